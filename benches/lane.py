@@ -1,0 +1,322 @@
+#!/usr/bin/env python3
+"""The pilmux lane: PRBS7 through the pad and a channel in both directions, on transistors.
+
+Run by signoff as a command bench: it writes one deck a direction from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, runs them in $SIGNOFF_DIR, and prints the figures as `name = number`."""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+UI = 1 / 14e9
+WORD = 8 * UI
+CORNERS = ("tt", "ss", "ff")
+UPPER = ["spice/ser8.spice", "spice/tx_path.spice", "spice/rx_path.spice", "spice/pilmux_afe.spice"]
+STAND_INS = ["benches/models/behavioural.spice", "spice/pilmux_afe.spice"]
+BENCH_MODELS = ["benches/models/channel{channel}.spice", "benches/models/dram_pin.spice", "benches/models/sources.spice"]
+NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                           r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                           r"Unable to open input file|^Too (few|many) parameters for subcircuit|doAnalyses: ", re.M)
+
+# codes set in the bench until training on the model supplies them
+CODES = {
+    # the flat-code LMS of the 9 dB line gives h1/h0 near 0.17: two of twelve slices
+    "ffe": 2,
+    # the top boost, which the 9 dB channel needs
+    "boost": 2,
+    # mid-scale Vref: 0.70 VDDQ, the POD mid level
+    "vref": 32,
+    # first-post-cursor estimate of the 9 dB line after the CTLE
+    "tap": 12,
+    # data slicers untrimmed; error slicers at a positive data level
+    "thr_data": 32,
+    "thr_err": 44,
+    # strobe delay: the centre of the read eye found by the dly sweep
+    "dly": 40,
+    "trim": 4,
+}
+
+
+class LaneError(Exception):
+    pass
+
+
+def environment_value(name):
+    value = os.environ.get(name)
+    if not value:
+        raise LaneError(f"${name} is not set: run the lane through signoff (make lane)")
+    return value
+
+
+def subckt_ports(path, name):
+    text = Path(path).read_text()
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
+    if not match:
+        raise LaneError(f"{path} has no .subckt {name}")
+    return [word for word in match[1].split() if "=" not in word]
+
+
+def bits_of(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def pwl(times, levels, edge):
+    """A PWL string that holds each level from its time and moves to the next over `edge`."""
+    points = [(0.0, levels[0])]
+    for when, level, before in zip(times[1:], levels[1:], levels[:-1]):
+        if level != before:
+            points += [(when, before), (when + edge, level)]
+    return " ".join(f"{t:.5e} {v}" for t, v in points)
+
+
+def level(bit, supply):
+    return f"{{{supply}}}" if bit else "0"
+
+
+class Lane:
+    def __init__(self, args):
+        self.args = args
+        self.corner = environment_value("SIGNOFF_CORNER")
+        if self.corner not in CORNERS:
+            raise LaneError(f"unknown corner {self.corner!r}: the lane runs at {', '.join(CORNERS)}")
+        self.header = Path(environment_value("SIGNOFF_HEADER"))
+        self.netlist = Path(environment_value("SIGNOFF_NETLIST"))
+        self.folder = Path(environment_value("SIGNOFF_DIR"))
+        self.vdd = float(environment_value("SIGNOFF_VDD"))
+        for path in (self.header, self.netlist):
+            if not path.is_file() or path.stat().st_size == 0:
+                raise LaneError(f"{path} is missing or empty")
+        upper = STAND_INS if args.behavioural else UPPER
+        models = [name.format(channel=args.channel) for name in BENCH_MODELS]
+        self.includes = [ROOT / name for name in upper + models]
+        for path in self.includes:
+            if not path.is_file():
+                raise LaneError(f"{path.relative_to(ROOT)} is missing")
+        self.afe_ports = subckt_ports(ROOT / "spice/pilmux_afe.spice", "pilmux_afe")
+        self.settle = args.settle_bits * UI
+        self.count = args.bits
+        self.sent = measure.prbs7(args.settle_bits + args.bits + 2 * args.spare_bits)
+        reset = args.reset_ns * 1e-9
+        self.first_word = int(np.ceil((reset + args.launch_ps * 1e-12) / WORD)) + 1
+        self.first_bit_time = self.first_word * WORD
+
+    # deck pieces
+
+    def preamble(self, title):
+        lines = [f"* pilmux lane, {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{path}"' for path in self.includes]
+        if self.args.behavioural:
+            # the stand-in transmitter is handed the serial bits, one word after the first txd word
+            times = [0.0] + [self.first_bit_time + (8 + n) * UI for n in range(len(self.sent))]
+            lines.append(f"vlane_serial lane_serial 0 pwl({pwl(times, [0] + list(self.sent), 15e-12)})")
+        # the IP's supplies, the DRAM's, and the bench's own for its sources
+        lines += ["vtx vdd_tx 0 {vdd}", "vrx vdd_rx 0 {vdd}", "vq vddq 0 {vddq}", "vdram vddq_dram 0 {vddq}",
+                  "vbench vbench 0 {vdd}", "xiref vbench iref iref_source"]
+        return lines
+
+    def codes(self, direction):
+        write = direction == "write"
+        fixed = {"tx_en": write, "rx_en": not write, "oe": write, "odt_en": not write, "cal_en": 0}
+        fixed |= dict(zip(("ffe0", "ffe1"), bits_of(CODES["ffe"], 2)))
+        fixed |= dict(zip(("boost0", "boost1"), bits_of(CODES["boost"], 2)))
+        fixed |= {f"vr{bit}": value for bit, value in enumerate(bits_of(CODES["vref"], 6))}
+        fixed |= {f"tap{bit}": value for bit, value in enumerate(bits_of(CODES["tap"], 5))}
+        for slicer, key in (("de", "thr_data"), ("do", "thr_data"), ("ee", "thr_err"), ("eo", "thr_err")):
+            fixed |= {f"thr_{slicer}{bit}": value for bit, value in enumerate(bits_of(CODES[key], 6))}
+        fixed |= {f"dly{bit}": value for bit, value in enumerate(bits_of(CODES["dly"], 7))}
+        fixed |= {f"trim{bit}": value for bit, value in enumerate(bits_of(CODES["trim"], 3))}
+        fixed["swap"] = 0
+        # supplies of codes: a code held by the logic is a CMOS level on the core supply
+        return [f"vc_{name} {name} 0 {level(value, 'vdd')}" for name, value in fixed.items() if name in self.afe_ports]
+
+    def clocks(self):
+        """The write clocks from one time base: ck7 edges a quarter UI after ck14's falling edges,
+        ck3p5 edges a quarter UI after ck7's rising edges."""
+        # ngspice stops with "timestep too small" where two sources' breakpoints coincide to within
+        # rounding, so the slower clocks sit a few femtoseconds off their ideal phase
+        ck14 = 0.0
+        ck7 = ck14 + UI / 2 + UI / 4 + 11e-15
+        ck3p5 = ck7 + UI / 4 + 12e-15
+        return [f"xck14 ck14p ck14n cml_clock freq=14e9 delay={ck14:.5e}",
+                f"xck7 ck7p ck7n cml_clock freq=7e9 delay={ck7:.5e}",
+                f"xck3p5 ck3p5p ck3p5n cml_clock freq=3.5e9 delay={ck3p5:.5e}"]
+
+    def afe(self):
+        return "xafe " + " ".join("0" if port == "vss" else port for port in self.afe_ports) + " pilmux_afe"
+
+    def write_deck(self):
+        lines = self.preamble("write direction")
+        lines += self.clocks()
+        reset = self.args.reset_ns * 1e-9
+        lines.append(f"vrst ser_rst_src 0 pwl(0 {{vdd}} {reset:.4e} {{vdd}} {reset + 20e-12:.4e} 0)")
+        lines.append("xrst 0 vdd_tx ser_rst_src ser_rst_b INVx2_ASAP7_75t_R")
+        lines.append("xrst2 0 vdd_tx ser_rst_b ser_rst INVx2_ASAP7_75t_R")
+        # the eight txd bits, launched a word apart through kit inverters as the logic's flops would drive them
+        first_word = self.first_word
+        words = int(np.ceil(len(self.sent) / 8))
+        sent = np.concatenate([self.sent, np.zeros(words * 8 - len(self.sent), int)])
+        times = [0.0] + [(first_word + w) * WORD + self.args.launch_ps * 1e-12 for w in range(words)]
+        for bit in range(8):
+            levels = [0] + [int(sent[8 * w + bit]) for w in range(words)]
+            values = ["0" if not value else "{vdd}" for value in levels]
+            lines.append(f"vtxd{bit} txd{bit}_src 0 pwl({pwl(times, values, 15e-12)})")
+            lines.append(f"xtxda{bit} 0 vdd_tx txd{bit}_src txd{bit}_b INVx2_ASAP7_75t_R")
+            lines.append(f"xtxdb{bit} 0 vdd_tx txd{bit}_b txd{bit} INVx2_ASAP7_75t_R")
+        lines += self.codes("write")
+        lines += ["vdqs_p dqsp 0 {vddq}", "vdqs_n dqsn 0 {vddq}"] * ("dqsp" in self.afe_ports)
+        lines.append(self.afe())
+        lines += [f"cw_dq dq 0 {{cw*cs}}", f"xch dq dram_pad 0 channel{self.args.channel}",
+                  "vmterm vddq_dram dram_vq 0", "vdram_in dram_in 0 0", "vdram_mode dram_rd 0 0",
+                  "xdram dram_pad dram_in dram_rd dram_vq 0 dram_pin"]
+        self.write_stop = self.first_bit_time + (len(self.sent) - self.args.spare_bits) * UI
+        vectors = ["v(dram_pad)", "i(vtx)", "i(vrx)", "i(vq)", "i(vmterm)", "v(dram_vq)"]
+        lines += self.transient(self.write_stop, "write.txt", vectors)
+        return "\n".join(lines) + "\n"
+
+    def read_deck(self):
+        lines = self.preamble("read direction")
+        start = self.args.reset_ns * 1e-9 + self.args.preamble_ns * 1e-9
+        self.read_first_bit = start
+        times = [0.0] + [start + n * UI for n in range(len(self.sent))]
+        levels = ["0"] + ["{vddq}" if bit else "0" for bit in self.sent]
+        lines.append(f"vdram_in dram_in 0 pwl({pwl(times, levels, 15e-12)})")
+        lines += ["vdram_mode dram_rd 0 {vddq}", "vmterm vddq_dram dram_vq 0", "xdram dram_pad dram_in dram_rd dram_vq 0 dram_pin",
+                  f"xch dram_pad dq_ch 0 channel{self.args.channel}", "vmdq dq_ch dq 0", "cw_dq dq 0 {cw*cs}"]
+        # the forwarded strobe: edge-aligned with the data, through its own pair of channels
+        lines += [f"xdqs dqs_srcp dqs_srcn strobe_source delay={start % (2 * UI):.5e}",
+                  f"xchp dqs_srcp dqsp_ch 0 channel{self.args.channel}", f"xchn dqs_srcn dqsn_ch 0 channel{self.args.channel}",
+                  "vmqp dqsp_ch dqsp 0", "vmqn dqsn_ch dqsn 0"]
+        reset = self.args.reset_ns * 1e-9
+        lines.append(f"vrxrst rx_rst_src 0 pwl(0 {{vdd}} {reset:.4e} {{vdd}} {reset + 20e-12:.4e} 0)")
+        lines.append("xrxrst 0 vdd_rx rx_rst_src rx_rst_b INVx2_ASAP7_75t_R")
+        lines.append("xrxrst2 0 vdd_rx rx_rst_b rx_rst INVx2_ASAP7_75t_R")
+        lines += [f"vtx_{name} {name} 0 0" for name in
+                  [f"txd{bit}" for bit in range(8)] + ["ck14p", "ck14n", "ck7p", "ck7n", "ck3p5p", "ck3p5n", "ser_rst"]
+                  if name in self.afe_ports]
+        lines += self.codes("read")
+        lines.append(self.afe())
+        self.read_stop = start + (len(self.sent) - self.args.spare_bits) * UI + 4 * WORD
+        outputs = [f"rxe{bit}" for bit in range(4)] + [f"rxo{bit}" for bit in range(4)]
+        vectors = ["v(rck)"] + [f"v({name})" for name in outputs] + ["i(vtx)", "i(vrx)", "i(vq)", "v(dqsp)", "v(dqsn)",
+                                                                     "i(vmqp)", "i(vmqn)"]
+        self.read_outputs = outputs
+        lines += self.transient(self.read_stop, "read.txt", vectors)
+        return "\n".join(lines) + "\n"
+
+    def transient(self, stop, name, vectors):
+        step = self.args.step_ps * 1e-12
+        return [f".tran {step:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
+                f"linearize {' '.join(vectors)}",
+                f"wrdata {name} {' '.join(vectors)}", "quit", ".endc", ".end"]
+
+    # runs
+
+    def simulate(self, name, deck):
+        path = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        path.write_text(deck)
+        (self.folder / f"{name}.txt").unlink(missing_ok=True)
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT,
+                                  timeout=self.args.minutes * 60)
+        text = log.read_text(errors="replace")
+        # ASAP7 runs can abort and still exit 0, so the log decides
+        found = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+        if done.returncode or found:
+            raise LaneError(f"ngspice {name} failed ({done.returncode}): {found[:2]}; see {log}")
+        return self.folder / f"{name}.txt"
+
+    def measure_write(self, path):
+        names = ["pad", "i_tx", "i_rx", "i_q", "i_term", "v_term"]
+        time, wave = measure.read_wrdata(path, names)
+        bits = self.sent[self.args.settle_bits:self.args.settle_bits + self.count]
+        start = self.first_bit_time + self.args.settle_bits * UI
+        latency, _ = measure.align(time, wave["pad"], bits, UI, start, range(0, self.args.spare_bits - 2))
+        height, width, phase, threshold = measure.eye(time, wave["pad"], bits, UI, start, latency)
+        decisions = measure.decide(time, wave["pad"], len(bits), UI, start, latency, phase, threshold)
+        errors = int(np.count_nonzero(decisions != bits))
+        stop = start + (latency + self.count) * UI
+        first = start + latency * UI
+        energy, total = measure.energy_per_bit(time, {
+            "vdd_tx": -wave["i_tx"] * self.vdd, "vdd_rx": -wave["i_rx"] * self.vdd, "vddq": -wave["i_q"] * self.vddq,
+            "dram_termination": wave["i_term"] ** 2 * self.args.dram_ohm}, first, stop, self.count)
+        return {"write_errors": errors, "write_bits": len(bits), "write_eye_mv": height * 1000, "write_eye_ui": width,
+                "write_latency_ui": latency, "write_pj_per_bit": total} | {f"write_pj_{name}": value for name, value in energy.items()}
+
+    def measure_read(self, path):
+        names = ["rck"] + self.read_outputs + ["i_tx", "i_rx", "i_q", "v_qp", "v_qn", "i_qp", "i_qn"]
+        time, wave = measure.read_wrdata(path, names)
+        after = self.read_first_bit + self.args.settle_bits * UI
+        edges, sampled = measure.sample_on_edges(time, wave["rck"], {name: wave[name] for name in self.read_outputs},
+                                                 self.vdd / 2, self.args.rck_sample_ps * 1e-12, rising=True, after=after)
+        order = [name for pair in zip(self.read_outputs[:4], self.read_outputs[4:]) for name in pair]
+        received = np.array([sampled[name][word] for word in range(len(edges)) for name in order])
+        errors, shift = measure.best_match(received, self.sent, range(0, len(self.sent) - len(received) + 1))
+        first, stop = edges[0], edges[-1]
+        count = int(round((stop - first) / UI))
+        energy, total = measure.energy_per_bit(time, {
+            "vdd_tx": -wave["i_tx"] * self.vdd, "vdd_rx": -wave["i_rx"] * self.vdd, "vddq": -wave["i_q"] * self.vddq,
+            "strobe_termination": wave["v_qp"] * wave["i_qp"] + wave["v_qn"] * wave["i_qn"]}, first, stop, count)
+        return {"read_errors": errors, "read_bits": len(received), "read_shift_bits": shift, "read_pj_per_bit": total} | {
+            f"read_pj_{name}": value for name, value in energy.items()}
+
+    @property
+    def vddq(self):
+        return float(environment_value("SIGNOFF_VDDQ"))
+
+    def run(self):
+        decks = {"write": self.write_deck(), "read": self.read_deck()}
+        directions = [name for name in decks if name in self.args.directions]
+        with concurrent.futures.ThreadPoolExecutor(len(directions)) as pool:
+            files = dict(zip(directions, pool.map(lambda name: self.simulate(name, decks[name]), directions)))
+        figures = {}
+        if "write" in files:
+            figures |= self.measure_write(files["write"])
+        if "read" in files:
+            figures |= self.measure_read(files["read"])
+        errors = [figures[f"{name}_errors"] for name in directions]
+        bits = [figures[f"{name}_bits"] for name in directions]
+        figures |= {"errors": sum(errors), "bits_min": min(bits)}
+        return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--channel", choices=("3", "9", "11"), default="9")
+    parser.add_argument("--behavioural", action="store_true", help="stand-ins for tx_path and rx_path: a test of the bench")
+    parser.add_argument("--directions", default="write,read")
+    parser.add_argument("--bits", type=int, default=127, help="bits compared in each direction")
+    parser.add_argument("--settle-bits", type=int, default=40)
+    parser.add_argument("--spare-bits", type=int, default=40, help="bits sent past the compared ones; the write latency search stops short of them")
+    parser.add_argument("--reset-ns", type=float, default=1.0)
+    parser.add_argument("--preamble-ns", type=float, default=1.0)
+    parser.add_argument("--launch-ps", type=float, default=100.0, help="txd launch after the word boundary")
+    parser.add_argument("--rck-sample-ps", type=float, default=100.0)
+    parser.add_argument("--dram-ohm", type=float, default=60.0)
+    parser.add_argument("--step-ps", type=float, default=0.5)
+    parser.add_argument("--minutes", type=float, default=25.0)
+    args = parser.parse_args()
+    args.directions = args.directions.split(",")
+    try:
+        figures = Lane(args).run()
+    except (LaneError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

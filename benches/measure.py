@@ -1,0 +1,146 @@
+"""Lane measurements: PRBS7, eye, bit compare and energy, on waveforms that ngspice wrote."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+PHASES_PER_UI = 64
+
+
+class MeasureError(Exception):
+    """A waveform or input that can't give a figure."""
+
+
+def prbs7(count, seed=0x7F):
+    """x^7 + x^6 + 1, first bit first."""
+    if not 0 < seed < 128:
+        raise MeasureError("a PRBS7 seed is 1 to 127")
+    state, bits = seed, []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        bits.append((state >> 6) & 1)
+        state = ((state << 1) | new) & 0x7F
+    return np.array(bits, dtype=int)
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: time, then one column per vector (wrdata repeats time before each)."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} was not written")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is garbled: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path} holds {table.shape[1]} columns, not {2 * len(names)} for {len(names)} vectors")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not a number")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def _sample(time, value, at):
+    if at.min() < time[0] or at.max() > time[-1]:
+        raise MeasureError("a sample lies outside the simulated time")
+    return np.interp(at, time, value)
+
+
+def align(time, value, bits, ui, start, latencies):
+    """The latency (whole UI) and phase (UI) at which the waveform best follows the bits.
+
+    The n-th bit is sought at start + (n + latency + phase) * ui."""
+    signs = 2 * np.asarray(bits) - 1
+    best = None
+    centre = np.median(value)
+    for latency in latencies:
+        for step in range(PHASES_PER_UI):
+            phase = step / PHASES_PER_UI
+            at = start + (np.arange(len(bits)) + latency + phase) * ui
+            score = float(np.dot(_sample(time, value, at) - centre, signs))
+            if best is None or score > best[0]:
+                best = (score, latency, phase)
+    if best[0] <= 0:
+        raise MeasureError("the waveform does not follow the bits at any latency")
+    return best[1], best[2]
+
+
+def eye(time, value, bits, ui, start, latency, height_mv=50.0):
+    """Inner eye height (V) at its best phase, its width (UI) where the height is at least height_mv,
+    the sampling phase at the centre of that width, and the decision level there."""
+    bits = np.asarray(bits)
+    if bits.min() == bits.max():
+        raise MeasureError("the bits hold one level only")
+    offsets = np.arange(-PHASES_PER_UI // 2, PHASES_PER_UI * 3 // 2) / PHASES_PER_UI
+    heights, levels = [], []
+    for offset in offsets:
+        at = start + (np.arange(len(bits)) + latency + offset) * ui
+        samples = _sample(time, value, at)
+        low, high = samples[bits == 0].max(), samples[bits == 1].min()
+        heights.append(high - low)
+        levels.append((high + low) / 2)
+    heights = np.array(heights)
+    best = int(np.argmax(heights))
+    open_ = heights >= height_mv / 1000
+    if not open_[best]:
+        return heights[best], 0.0, offsets[best], levels[best]
+    left = right = best
+    while left > 0 and open_[left - 1]:
+        left -= 1
+    while right < len(offsets) - 1 and open_[right + 1]:
+        right += 1
+    if left == 0 or right == len(offsets) - 1:
+        raise MeasureError("the eye is open across the whole window searched, so the bits and waveform do not match")
+    centre = (left + right) // 2
+    return heights[best], (right - left) / PHASES_PER_UI, offsets[centre], levels[centre]
+
+
+def decide(time, value, count, ui, start, latency, phase, level):
+    """Decisions of a sampler at a fixed phase and level, one a UI."""
+    at = start + (np.arange(count) + latency + phase) * ui
+    return (_sample(time, value, at) > level).astype(int)
+
+
+def best_match(received, sent, shifts):
+    """(errors, shift) where received[n] is compared with sent[n + shift]; the fewest errors win."""
+    received, sent = np.asarray(received), np.asarray(sent)
+    best = None
+    for shift in shifts:
+        if shift < 0 or shift + len(received) > len(sent):
+            continue
+        errors = int(np.count_nonzero(received != sent[shift:shift + len(received)]))
+        if best is None or errors < best[0]:
+            best = (errors, shift)
+    if best is None:
+        raise MeasureError("no shift lets the received bits lie inside the sent ones")
+    return best
+
+
+def sample_on_edges(time, clock, signals, threshold, delay, rising=True, after=0.0):
+    """Each signal sampled `delay` after every clock crossing of the threshold in one direction,
+    for crossings after `after`. Returns (edge times, {name: bits})."""
+    above = clock > threshold
+    turns = np.nonzero(above[1:] != above[:-1])[0]
+    turns = turns[above[turns + 1] == rising]
+    edges = []
+    for index in turns:
+        t0, t1, v0, v1 = time[index], time[index + 1], clock[index], clock[index + 1]
+        edges.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+    edges = np.array([edge for edge in edges if edge >= after and edge + delay <= time[-1]])
+    if len(edges) < 2:
+        raise MeasureError("the clock has fewer than two edges in the window")
+    return edges, {name: (np.interp(edges + delay, time, value) > threshold).astype(int) for name, value in signals.items()}
+
+
+def energy_per_bit(time, powers, start, stop, bits):
+    """Energy in pJ per bit of each named power waveform (W) over [start, stop], and their sum."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the energy window lies outside the simulated time")
+    if bits <= 0:
+        raise MeasureError("an energy per bit needs a positive count of bits")
+    grid = np.linspace(start, stop, 20001)
+    each = {name: float(np.trapezoid(np.interp(grid, time, power), grid)) / bits * 1e12 for name, power in powers.items()}
+    return each, math.fsum(each.values())

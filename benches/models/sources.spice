@@ -1,0 +1,36 @@
+* bench sources: each enters through a real impedance with real edges
+* edge is the 0-100% time of a linear edge, so 10-90% is 0.8 of it
+* levels default to the corner's vdd and vddq parameters
+
+* differential cml clock below vdd, 50 ohm a leg
+* outp rises at delay; the legs cross at top - swing/2
+.subckt cml_clock outp outn params: freq=14e9 swing=0.3 edge=12p delay=0 duty=0.5 top={vdd}
+vp sp 0 pulse({top - swing} {top} {delay} {edge} {edge} {duty / freq - edge} {1 / freq})
+vn sn 0 pulse({top} {top - swing} {delay} {edge} {edge} {duty / freq - edge} {1 / freq})
+rp sp outp 50
+rn sn outn 50
+.ends cml_clock
+
+* forwarded read strobe at the dram: two pod legs of 40 ohm, 0 to vddq
+* farp rises at delay; the bench puts one channel ladder on each leg
+.subckt strobe_source farp farn params: freq=7e9 edge=21p delay=0 duty=0.5 level={vddq}
+vp sp 0 pulse(0 {level} {delay} {edge} {edge} {duty / freq - edge} {1 / freq})
+vn sn 0 pulse({level} 0 {delay} {edge} {edge} {duty / freq - edge} {1 / freq})
+rp sp farp 40
+rn sn farn 40
+.ends strobe_source
+
+* reference current from vdd into a diode-connected nmos
+* rout is the source's own output resistance; the current ramps up over rise
+.subckt iref_source vdd out params: current=50u rout=1meg cout=20f rise=200p
+ii vdd out pwl(0 0 {rise} {current})
+ro vdd out {rout}
+co out 0 {cout}
+.ends iref_source
+
+* the same, drawn out of a diode-connected pmos to vss
+.subckt iref_sink out vss params: current=50u rout=1meg cout=20f rise=200p
+ii out vss pwl(0 0 {rise} {current})
+ro out vss {rout}
+co out vss {cout}
+.ends iref_sink

@@ -1,0 +1,335 @@
+ser: 8:1 serialiser, PRBS7 words from the core at 1.75 Gb/s out at 14 Gb/s
+.include spice/ser8.spice
+.param vdd=0.70 vddq=0.70 rs=1.0 cs=1.0 cw=0.15e-15
+.param ui=71.4286p tw={8*ui}
+* tck rises at tck0 + k*tw after reset; txd changes launch after each rise
+.param tck0=918.8p launch=40p
+.param tsample=1704.2p
+
+vdd vdd 0 {vdd}
+vdl vdl 0 {vdd}
+vdb vdb 0 {vdd}
+* bias block stand-in: bench current into the reference device
+ib vdb nb {50u*vdd/0.7/rs}
+Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+
+* one time base: ck7 rises at 0 mod 2 ui, ck14 falls 0.25 ui before, ck3p5 rises 0.25 ui after
+vk14p k14p 0 pulse({vdd-0.3} {vdd} {1.25*ui-5p} 10p 10p {ui/2-10p} {ui})
+vk14n k14n 0 pulse({vdd} {vdd-0.3} {1.25*ui-5p} 10p 10p {ui/2-10p} {ui})
+rk14p k14p ck14p 50
+rk14n k14n ck14n 50
+vk7p k7p 0 pulse({vdd-0.3} {vdd} {2*ui-5p} 10p 10p {2*ui/2-10p} {2*ui})
+vk7n k7n 0 pulse({vdd} {vdd-0.3} {2*ui-5p} 10p 10p {2*ui/2-10p} {2*ui})
+rk7p k7p ck7p 50
+rk7n k7n ck7n 50
+vk3p5p k3p5p 0 pulse({vdd-0.3} {vdd} {4.25*ui-5p} 10p 10p {4*ui/2-10p} {4*ui})
+vk3p5n k3p5n 0 pulse({vdd} {vdd-0.3} {4.25*ui-5p} 10p 10p {4*ui/2-10p} {4*ui})
+rk3p5p k3p5p ck3p5p 50
+rk3p5n k3p5n ck3p5n 50
+
+* reset from the core, released at 0.6 ns
+vrst rsts 0 pwl(0 {vdd} 0.6n {vdd} 0.62n 0)
+xr1 0 vdl rsts rstm INVx2_ASAP7_75t_R
+xr2 0 vdl rstm rst INVx2_ASAP7_75t_R
+
+* words from the core: txd changes at tck0 + launch + k*tw, word k of a PRBS7 sequence
+vtx0 txs0 0 pwl(0 {vdd*0} {tck0+launch+0*tw-10p} {vdd*0} {tck0+launch+0*tw+10p} {vdd*0} {tck0+launch+1*tw-10p} {vdd*0} {tck0+launch+1*tw+10p} {vdd*0} {tck0+launch+2*tw-10p} {vdd*0} {tck0+launch+2*tw+10p} {vdd*1} {tck0+launch+3*tw-10p} {vdd*1} {tck0+launch+3*tw+10p} {vdd*0} {tck0+launch+4*tw-10p} {vdd*0} {tck0+launch+4*tw+10p} {vdd*1} {tck0+launch+5*tw-10p} {vdd*1} {tck0+launch+5*tw+10p} {vdd*0})
+xt0a 0 vdl txs0 txm0 INVx2_ASAP7_75t_R
+xt0b 0 vdl txm0 txd0 INVx2_ASAP7_75t_R
+vtx1 txs1 0 pwl(0 {vdd*0} {tck0+launch+0*tw-10p} {vdd*0} {tck0+launch+0*tw+10p} {vdd*0} {tck0+launch+1*tw-10p} {vdd*0} {tck0+launch+1*tw+10p} {vdd*0} {tck0+launch+2*tw-10p} {vdd*0} {tck0+launch+2*tw+10p} {vdd*1} {tck0+launch+3*tw-10p} {vdd*1} {tck0+launch+3*tw+10p} {vdd*0} {tck0+launch+4*tw-10p} {vdd*0} {tck0+launch+4*tw+10p} {vdd*1} {tck0+launch+5*tw-10p} {vdd*1} {tck0+launch+5*tw+10p} {vdd*1})
+xt1a 0 vdl txs1 txm1 INVx2_ASAP7_75t_R
+xt1b 0 vdl txm1 txd1 INVx2_ASAP7_75t_R
+vtx2 txs2 0 pwl(0 {vdd*0} {tck0+launch+0*tw-10p} {vdd*0} {tck0+launch+0*tw+10p} {vdd*0} {tck0+launch+1*tw-10p} {vdd*0} {tck0+launch+1*tw+10p} {vdd*1} {tck0+launch+2*tw-10p} {vdd*1} {tck0+launch+2*tw+10p} {vdd*1} {tck0+launch+3*tw-10p} {vdd*1} {tck0+launch+3*tw+10p} {vdd*1} {tck0+launch+4*tw-10p} {vdd*1} {tck0+launch+4*tw+10p} {vdd*1} {tck0+launch+5*tw-10p} {vdd*1} {tck0+launch+5*tw+10p} {vdd*1})
+xt2a 0 vdl txs2 txm2 INVx2_ASAP7_75t_R
+xt2b 0 vdl txm2 txd2 INVx2_ASAP7_75t_R
+vtx3 txs3 0 pwl(0 {vdd*0} {tck0+launch+0*tw-10p} {vdd*0} {tck0+launch+0*tw+10p} {vdd*0} {tck0+launch+1*tw-10p} {vdd*0} {tck0+launch+1*tw+10p} {vdd*0} {tck0+launch+2*tw-10p} {vdd*0} {tck0+launch+2*tw+10p} {vdd*1} {tck0+launch+3*tw-10p} {vdd*1} {tck0+launch+3*tw+10p} {vdd*0} {tck0+launch+4*tw-10p} {vdd*0} {tck0+launch+4*tw+10p} {vdd*0} {tck0+launch+5*tw-10p} {vdd*0} {tck0+launch+5*tw+10p} {vdd*1})
+xt3a 0 vdl txs3 txm3 INVx2_ASAP7_75t_R
+xt3b 0 vdl txm3 txd3 INVx2_ASAP7_75t_R
+vtx4 txs4 0 pwl(0 {vdd*0} {tck0+launch+0*tw-10p} {vdd*0} {tck0+launch+0*tw+10p} {vdd*1} {tck0+launch+1*tw-10p} {vdd*1} {tck0+launch+1*tw+10p} {vdd*1} {tck0+launch+2*tw-10p} {vdd*1} {tck0+launch+2*tw+10p} {vdd*0} {tck0+launch+3*tw-10p} {vdd*0} {tck0+launch+3*tw+10p} {vdd*1} {tck0+launch+4*tw-10p} {vdd*1} {tck0+launch+4*tw+10p} {vdd*1} {tck0+launch+5*tw-10p} {vdd*1} {tck0+launch+5*tw+10p} {vdd*1})
+xt4a 0 vdl txs4 txm4 INVx2_ASAP7_75t_R
+xt4b 0 vdl txm4 txd4 INVx2_ASAP7_75t_R
+vtx5 txs5 0 pwl(0 {vdd*0} {tck0+launch+0*tw-10p} {vdd*0} {tck0+launch+0*tw+10p} {vdd*1} {tck0+launch+1*tw-10p} {vdd*1} {tck0+launch+1*tw+10p} {vdd*0} {tck0+launch+2*tw-10p} {vdd*0} {tck0+launch+2*tw+10p} {vdd*0} {tck0+launch+3*tw-10p} {vdd*0} {tck0+launch+3*tw+10p} {vdd*1} {tck0+launch+4*tw-10p} {vdd*1} {tck0+launch+4*tw+10p} {vdd*0} {tck0+launch+5*tw-10p} {vdd*0} {tck0+launch+5*tw+10p} {vdd*1})
+xt5a 0 vdl txs5 txm5 INVx2_ASAP7_75t_R
+xt5b 0 vdl txm5 txd5 INVx2_ASAP7_75t_R
+vtx6 txs6 0 pwl(0 {vdd*1} {tck0+launch+0*tw-10p} {vdd*1} {tck0+launch+0*tw+10p} {vdd*0} {tck0+launch+1*tw-10p} {vdd*0} {tck0+launch+1*tw+10p} {vdd*0} {tck0+launch+2*tw-10p} {vdd*0} {tck0+launch+2*tw+10p} {vdd*1} {tck0+launch+3*tw-10p} {vdd*1} {tck0+launch+3*tw+10p} {vdd*0} {tck0+launch+4*tw-10p} {vdd*0} {tck0+launch+4*tw+10p} {vdd*1} {tck0+launch+5*tw-10p} {vdd*1} {tck0+launch+5*tw+10p} {vdd*0})
+xt6a 0 vdl txs6 txm6 INVx2_ASAP7_75t_R
+xt6b 0 vdl txm6 txd6 INVx2_ASAP7_75t_R
+vtx7 txs7 0 pwl(0 {vdd*0} {tck0+launch+0*tw-10p} {vdd*0} {tck0+launch+0*tw+10p} {vdd*0} {tck0+launch+1*tw-10p} {vdd*0} {tck0+launch+1*tw+10p} {vdd*0} {tck0+launch+2*tw-10p} {vdd*0} {tck0+launch+2*tw+10p} {vdd*0} {tck0+launch+3*tw-10p} {vdd*0} {tck0+launch+3*tw+10p} {vdd*0} {tck0+launch+4*tw-10p} {vdd*0} {tck0+launch+4*tw+10p} {vdd*0} {tck0+launch+5*tw-10p} {vdd*0} {tck0+launch+5*tw+10p} {vdd*1})
+xt7a 0 vdl txs7 txm7 INVx2_ASAP7_75t_R
+xt7b 0 vdl txm7 txd7 INVx2_ASAP7_75t_R
+
+xdut txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 ck14p ck14n ck7p ck7n ck3p5p ck3p5n rst dp dn c14p c14n tck nb vdd 0 ser8
+
+* loads: stand-ins of the post-tap latches' input pairs (two CML pairs, 16 fins each) and of the core's clock root
+Nld1 ldn dp ldt 0 nmos_lvt nfin=4 nf=4 l=20n
+Nld2 ldp dn ldt 0 nmos_lvt nfin=4 nf=4 l=20n
+Nld3 ldt nb 0 0 nmos_lvt nfin=4 nf=4 l=20n
+Nld4 len dp let 0 nmos_lvt nfin=4 nf=4 l=20n
+Nld5 lep dn let 0 nmos_lvt nfin=4 nf=4 l=20n
+Nld6 let nb 0 0 nmos_lvt nfin=4 nf=4 l=20n
+* the post-tap latches' clock pairs: rvt, 32 fins each side, one latch on each phase
+Nlc1 lcn c14p lct 0 nmos_rvt nfin=4 nf=8 l=20n
+Nlc2 lcp c14n lct 0 nmos_rvt nfin=4 nf=8 l=20n
+Nlc3 lct nb 0 0 nmos_lvt nfin=4 nf=8 l=20n
+Nlc4 lfn c14n lft 0 nmos_rvt nfin=4 nf=8 l=20n
+Nlc5 lfp c14p lft 0 nmos_rvt nfin=4 nf=8 l=20n
+Nlc6 lft nb 0 0 nmos_lvt nfin=4 nf=8 l=20n
+rldn vdl ldn {1000*rs}
+rldp vdl ldp {1000*rs}
+rlen vdl len {1000*rs}
+rlep vdl lep {1000*rs}
+rlcn vdl lcn {1000*rs}
+rlcp vdl lcp {1000*rs}
+rlfn vdl lfn {1000*rs}
+rlfp vdl lfp {1000*rs}
+xk1 0 vdl tck tk1 INVx2_ASAP7_75t_R
+xk2 0 vdl tck tk2 INVx2_ASAP7_75t_R
+cwk1 dp 0 {cw*cs}
+cwk2 dn 0 {cw*cs}
+
+.tran 0.5p {tsample+42*ui}
+* measurement probe only
+bvd vd 0 v=v(dp)-v(dn)
+.save v(vd) v(dp) v(dn) v(tck) v(txs4) v(txd4) i(vdd)
+
+* dp-dn at each UI centre against what was sent, word 2 bit 0 first
+.meas tran v0 find v(vd) at={tsample+0*ui}
+.meas tran m0 param='-v0'
+.meas tran v1 find v(vd) at={tsample+1*ui}
+.meas tran m1 param='-v1'
+.meas tran v2 find v(vd) at={tsample+2*ui}
+.meas tran m2 param='v2'
+.meas tran v3 find v(vd) at={tsample+3*ui}
+.meas tran m3 param='-v3'
+.meas tran v4 find v(vd) at={tsample+4*ui}
+.meas tran m4 param='v4'
+.meas tran v5 find v(vd) at={tsample+5*ui}
+.meas tran m5 param='-v5'
+.meas tran v6 find v(vd) at={tsample+6*ui}
+.meas tran m6 param='-v6'
+.meas tran v7 find v(vd) at={tsample+7*ui}
+.meas tran m7 param='-v7'
+.meas tran v8 find v(vd) at={tsample+8*ui}
+.meas tran m8 param='v8'
+.meas tran v9 find v(vd) at={tsample+9*ui}
+.meas tran m9 param='v9'
+.meas tran v10 find v(vd) at={tsample+10*ui}
+.meas tran m10 param='v10'
+.meas tran v11 find v(vd) at={tsample+11*ui}
+.meas tran m11 param='v11'
+.meas tran v12 find v(vd) at={tsample+12*ui}
+.meas tran m12 param='-v12'
+.meas tran v13 find v(vd) at={tsample+13*ui}
+.meas tran m13 param='-v13'
+.meas tran v14 find v(vd) at={tsample+14*ui}
+.meas tran m14 param='v14'
+.meas tran v15 find v(vd) at={tsample+15*ui}
+.meas tran m15 param='-v15'
+.meas tran v16 find v(vd) at={tsample+16*ui}
+.meas tran m16 param='-v16'
+.meas tran v17 find v(vd) at={tsample+17*ui}
+.meas tran m17 param='-v17'
+.meas tran v18 find v(vd) at={tsample+18*ui}
+.meas tran m18 param='v18'
+.meas tran v19 find v(vd) at={tsample+19*ui}
+.meas tran m19 param='-v19'
+.meas tran v20 find v(vd) at={tsample+20*ui}
+.meas tran m20 param='v20'
+.meas tran v21 find v(vd) at={tsample+21*ui}
+.meas tran m21 param='v21'
+.meas tran v22 find v(vd) at={tsample+22*ui}
+.meas tran m22 param='-v22'
+.meas tran v23 find v(vd) at={tsample+23*ui}
+.meas tran m23 param='-v23'
+.meas tran v24 find v(vd) at={tsample+24*ui}
+.meas tran m24 param='v24'
+.meas tran v25 find v(vd) at={tsample+25*ui}
+.meas tran m25 param='v25'
+.meas tran v26 find v(vd) at={tsample+26*ui}
+.meas tran m26 param='v26'
+.meas tran v27 find v(vd) at={tsample+27*ui}
+.meas tran m27 param='-v27'
+.meas tran v28 find v(vd) at={tsample+28*ui}
+.meas tran m28 param='v28'
+.meas tran v29 find v(vd) at={tsample+29*ui}
+.meas tran m29 param='-v29'
+.meas tran v30 find v(vd) at={tsample+30*ui}
+.meas tran m30 param='v30'
+.meas tran v31 find v(vd) at={tsample+31*ui}
+.meas tran m31 param='-v31'
+.meas tran v32 find v(vd) at={tsample+32*ui}
+.meas tran m32 param='-v32'
+.meas tran v33 find v(vd) at={tsample+33*ui}
+.meas tran m33 param='v33'
+.meas tran v34 find v(vd) at={tsample+34*ui}
+.meas tran m34 param='v34'
+.meas tran v35 find v(vd) at={tsample+35*ui}
+.meas tran m35 param='v35'
+.meas tran v36 find v(vd) at={tsample+36*ui}
+.meas tran m36 param='v36'
+.meas tran v37 find v(vd) at={tsample+37*ui}
+.meas tran m37 param='v37'
+.meas tran v38 find v(vd) at={tsample+38*ui}
+.meas tran m38 param='-v38'
+.meas tran v39 find v(vd) at={tsample+39*ui}
+.meas tran m39 param='v39'
+.meas tran e0 param='0.5-0.5*sgn(m0)'
+.meas tran h0 param='m0'
+.meas tran e1 param='e0+0.5-0.5*sgn(m1)'
+.meas tran h1 param='min(h0,m1)'
+.meas tran e2 param='e1+0.5-0.5*sgn(m2)'
+.meas tran h2 param='min(h1,m2)'
+.meas tran e3 param='e2+0.5-0.5*sgn(m3)'
+.meas tran h3 param='min(h2,m3)'
+.meas tran e4 param='e3+0.5-0.5*sgn(m4)'
+.meas tran h4 param='min(h3,m4)'
+.meas tran e5 param='e4+0.5-0.5*sgn(m5)'
+.meas tran h5 param='min(h4,m5)'
+.meas tran e6 param='e5+0.5-0.5*sgn(m6)'
+.meas tran h6 param='min(h5,m6)'
+.meas tran e7 param='e6+0.5-0.5*sgn(m7)'
+.meas tran h7 param='min(h6,m7)'
+.meas tran e8 param='e7+0.5-0.5*sgn(m8)'
+.meas tran h8 param='min(h7,m8)'
+.meas tran e9 param='e8+0.5-0.5*sgn(m9)'
+.meas tran h9 param='min(h8,m9)'
+.meas tran e10 param='e9+0.5-0.5*sgn(m10)'
+.meas tran h10 param='min(h9,m10)'
+.meas tran e11 param='e10+0.5-0.5*sgn(m11)'
+.meas tran h11 param='min(h10,m11)'
+.meas tran e12 param='e11+0.5-0.5*sgn(m12)'
+.meas tran h12 param='min(h11,m12)'
+.meas tran e13 param='e12+0.5-0.5*sgn(m13)'
+.meas tran h13 param='min(h12,m13)'
+.meas tran e14 param='e13+0.5-0.5*sgn(m14)'
+.meas tran h14 param='min(h13,m14)'
+.meas tran e15 param='e14+0.5-0.5*sgn(m15)'
+.meas tran h15 param='min(h14,m15)'
+.meas tran e16 param='e15+0.5-0.5*sgn(m16)'
+.meas tran h16 param='min(h15,m16)'
+.meas tran e17 param='e16+0.5-0.5*sgn(m17)'
+.meas tran h17 param='min(h16,m17)'
+.meas tran e18 param='e17+0.5-0.5*sgn(m18)'
+.meas tran h18 param='min(h17,m18)'
+.meas tran e19 param='e18+0.5-0.5*sgn(m19)'
+.meas tran h19 param='min(h18,m19)'
+.meas tran e20 param='e19+0.5-0.5*sgn(m20)'
+.meas tran h20 param='min(h19,m20)'
+.meas tran e21 param='e20+0.5-0.5*sgn(m21)'
+.meas tran h21 param='min(h20,m21)'
+.meas tran e22 param='e21+0.5-0.5*sgn(m22)'
+.meas tran h22 param='min(h21,m22)'
+.meas tran e23 param='e22+0.5-0.5*sgn(m23)'
+.meas tran h23 param='min(h22,m23)'
+.meas tran e24 param='e23+0.5-0.5*sgn(m24)'
+.meas tran h24 param='min(h23,m24)'
+.meas tran e25 param='e24+0.5-0.5*sgn(m25)'
+.meas tran h25 param='min(h24,m25)'
+.meas tran e26 param='e25+0.5-0.5*sgn(m26)'
+.meas tran h26 param='min(h25,m26)'
+.meas tran e27 param='e26+0.5-0.5*sgn(m27)'
+.meas tran h27 param='min(h26,m27)'
+.meas tran e28 param='e27+0.5-0.5*sgn(m28)'
+.meas tran h28 param='min(h27,m28)'
+.meas tran e29 param='e28+0.5-0.5*sgn(m29)'
+.meas tran h29 param='min(h28,m29)'
+.meas tran e30 param='e29+0.5-0.5*sgn(m30)'
+.meas tran h30 param='min(h29,m30)'
+.meas tran e31 param='e30+0.5-0.5*sgn(m31)'
+.meas tran h31 param='min(h30,m31)'
+.meas tran e32 param='e31+0.5-0.5*sgn(m32)'
+.meas tran h32 param='min(h31,m32)'
+.meas tran e33 param='e32+0.5-0.5*sgn(m33)'
+.meas tran h33 param='min(h32,m33)'
+.meas tran e34 param='e33+0.5-0.5*sgn(m34)'
+.meas tran h34 param='min(h33,m34)'
+.meas tran e35 param='e34+0.5-0.5*sgn(m35)'
+.meas tran h35 param='min(h34,m35)'
+.meas tran e36 param='e35+0.5-0.5*sgn(m36)'
+.meas tran h36 param='min(h35,m36)'
+.meas tran e37 param='e36+0.5-0.5*sgn(m37)'
+.meas tran h37 param='min(h36,m37)'
+.meas tran e38 param='e37+0.5-0.5*sgn(m38)'
+.meas tran h38 param='min(h37,m38)'
+.meas tran e39 param='e38+0.5-0.5*sgn(m39)'
+.meas tran h39 param='min(h38,m39)'
+.meas tran ser_bits param='40'
+.meas tran ser_errors param='e39'
+* inner eye height: smallest margin on either side, both sides added
+.meas tran o0 param='m2'
+.meas tran o1 param='min(o0,m4)'
+.meas tran o2 param='min(o1,m8)'
+.meas tran o3 param='min(o2,m9)'
+.meas tran o4 param='min(o3,m10)'
+.meas tran o5 param='min(o4,m11)'
+.meas tran o6 param='min(o5,m14)'
+.meas tran o7 param='min(o6,m18)'
+.meas tran o8 param='min(o7,m20)'
+.meas tran o9 param='min(o8,m21)'
+.meas tran o10 param='min(o9,m24)'
+.meas tran o11 param='min(o10,m25)'
+.meas tran o12 param='min(o11,m26)'
+.meas tran o13 param='min(o12,m28)'
+.meas tran o14 param='min(o13,m30)'
+.meas tran o15 param='min(o14,m33)'
+.meas tran o16 param='min(o15,m34)'
+.meas tran o17 param='min(o16,m35)'
+.meas tran o18 param='min(o17,m36)'
+.meas tran o19 param='min(o18,m37)'
+.meas tran o20 param='min(o19,m39)'
+.meas tran z0 param='m0'
+.meas tran z1 param='min(z0,m1)'
+.meas tran z2 param='min(z1,m3)'
+.meas tran z3 param='min(z2,m5)'
+.meas tran z4 param='min(z3,m6)'
+.meas tran z5 param='min(z4,m7)'
+.meas tran z6 param='min(z5,m12)'
+.meas tran z7 param='min(z6,m13)'
+.meas tran z8 param='min(z7,m15)'
+.meas tran z9 param='min(z8,m16)'
+.meas tran z10 param='min(z9,m17)'
+.meas tran z11 param='min(z10,m19)'
+.meas tran z12 param='min(z11,m22)'
+.meas tran z13 param='min(z12,m23)'
+.meas tran z14 param='min(z13,m27)'
+.meas tran z15 param='min(z14,m29)'
+.meas tran z16 param='min(z15,m31)'
+.meas tran z17 param='min(z16,m32)'
+.meas tran z18 param='min(z17,m38)'
+.meas tran ser_eye_mv param='1000*(o20+z18)'
+* single-ended swing of dp and supply power over the compared words
+.meas tran dphi max v(dp) from={tsample} to={tsample+39*ui}
+.meas tran dplo min v(dp) from={tsample} to={tsample+39*ui}
+.meas tran ser_swing_mv param='1000*(dphi-dplo)'
+.meas tran iavg avg i(vdd) from={tsample} to={tsample+39*ui}
+.meas tran ser_power_mw param='-1000*iavg*vdd'
+* output crossings against the UI grid: duty-cycle distortion, rising against falling
+.meas tran tr1 when v(vd)=0 rise=1 from={tsample}
+.meas tran tf1 when v(vd)=0 fall=1 from={tsample}
+.meas tran pr1 param='(tr1-tsample)/ui-floor((tr1-tsample)/ui)'
+.meas tran pf1 param='(tf1-tsample)/ui-floor((tf1-tsample)/ui)'
+.meas tran tr2 when v(vd)=0 rise=2 from={tsample}
+.meas tran tf2 when v(vd)=0 fall=2 from={tsample}
+.meas tran pr2 param='(tr2-tsample)/ui-floor((tr2-tsample)/ui)'
+.meas tran pf2 param='(tf2-tsample)/ui-floor((tf2-tsample)/ui)'
+.meas tran tr3 when v(vd)=0 rise=3 from={tsample}
+.meas tran tf3 when v(vd)=0 fall=3 from={tsample}
+.meas tran pr3 param='(tr3-tsample)/ui-floor((tr3-tsample)/ui)'
+.meas tran pf3 param='(tf3-tsample)/ui-floor((tf3-tsample)/ui)'
+.meas tran tr4 when v(vd)=0 rise=4 from={tsample}
+.meas tran tf4 when v(vd)=0 fall=4 from={tsample}
+.meas tran pr4 param='(tr4-tsample)/ui-floor((tr4-tsample)/ui)'
+.meas tran pf4 param='(tf4-tsample)/ui-floor((tf4-tsample)/ui)'
+.meas tran tr5 when v(vd)=0 rise=5 from={tsample}
+.meas tran tf5 when v(vd)=0 fall=5 from={tsample}
+.meas tran pr5 param='(tr5-tsample)/ui-floor((tr5-tsample)/ui)'
+.meas tran pf5 param='(tf5-tsample)/ui-floor((tf5-tsample)/ui)'
+.meas tran ser_dcd_ui param='abs(pr1+pr2+pr3+pr4+pr5-pf1-pf2-pf3-pf4-pf5)/5'
+.meas tran ser_cross_ui param='(pr1+pr2+pr3+pr4+pr5+pf1+pf2+pf3+pf4+pf5)/10'
+* word clock: third rise after reset, against the bench's tck0
+.meas tran tck3 when v(tck)={vdd/2} rise=3
+.meas tran ser_tck_ps param='1e12*(tck3-tck0-2*tw)'
+* txd launch at the pins against the tck rise: source midpoint plus the two bench inverters
+.meas tran tdrv trig v(txs4) val={vdd/2} cross=1 targ v(txd4) val={vdd/2} cross=1
+.meas tran ser_launch_ps param='1e12*(launch+tdrv-(tck3-tck0-2*tw))'
+.end

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed twice before circuits existed, by reading only. The first round found nine
+faults (DR1 to DR9); the plan carries each fix. A second reading found six further cases (R1 to R6),
+entered here with the part of the design that answers them. Each row names the test or run that
+covers it; the status of each is kept in the review table of the documents (Review status).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - DR1
+     - The DFE loop was timed to a full UI, but the other phase samples half a strobe period later:
+       at ss 110 C with 48% strobe duty and 1 ps skew, clk_o follows clk_e by 67.5 ps and a tap that
+       just meets 71 ps still carries about 16% of its step.
+     - High
+     - Loop budget of 62 ps at ss with doubled wire loads (slicer 38, SR latch 8, tap 16); clk_o trim
+       in ck_split.
+     - dfe bench: settling from the deciding edge, and the residual at the other phase's own edge
+       with 48% duty.
+   * - DR2
+     - A 6-bit strobe delay line cannot hold its range and step over corners, nor make the one-UI move.
+     - High
+     - 7-bit line of MOS-gate unit loads; the one-UI move is ck_split's clock swap.
+     - dly bench at ff 0 C and ss 110 C with doubled wire loads; cksplit bench (swap without a runt).
+   * - DR3
+     - The read eye width budget summed to 0.40 UI and left out duty, skew, noise and quantisation.
+     - High
+     - Per-phase clk_o trim, finer delay step, noise term, ISI allowance 0.22 UI: margin 0.23 UI.
+     - Budget script and the model bench at 48% strobe duty (not built yet).
+   * - DR4
+     - A 4-bit DFE tap gives 15 steps, and its range falls with the supply at ss.
+     - High
+     - tap[4:0] as 31 thermometer unit cells, at least 60 mV at ss.
+     - dfe bench at ss 110 C; mismatch bench (not built yet).
+   * - DR5
+     - CTLE boost and flatness were budgeted at tt only, while resistors and capacitors spread 20%.
+     - High
+     - Top code at least 5.5 dB at ff 0 C with doubled wire loads; code 0 pole at least 14 GHz at ss;
+       MOS-gate degeneration capacitance.
+     - ctle bench at every corner and with doubled wire loads.
+   * - DR6
+     - The write FFE was tied to the read CTLE code, which leaves too little de-emphasis at ss.
+     - Medium
+     - The FFE code has its own register, trained from h1/h0 at the flat CTLE code.
+     - Logic bench case per channel; lane write eye at ss with the trained code (not built yet).
+   * - DR7
+     - Training could not start: word lock came before any phase search, LMS before centring.
+     - High
+     - Coarse phase search with a self-synchronous PRBS7 check in quarter-UI steps at the top CTLE
+       code, then word lock, then LMS and centring alternately.
+     - Logic bench case sweeping the strobe-to-data skew over one UI (not built yet).
+   * - DR8
+     - The read energy included the always-on transmit CML.
+     - High
+     - tx_en and rx_en power each direction down; separate VDD_TX and VDD_RX; energy per burst.
+     - Lane energy per supply and direction; turnaround run for the wake time.
+   * - DR9
+     - The strobe termination was left free while its budget fits none.
+     - Medium
+     - Differential 2 x 50 ohm with a decoupled centre tap, 2.7 mW budgeted.
+     - Lane read energy, with and without doubled wire loads.
+   * - R1
+     - PRBS7 cut into 16-bit words is a valid PRBS7 word sequence at every bit slip, so word lock on
+       PRBS7 alone can settle on a rotated word.
+     - High
+     - A framing word whose 16 rotations all differ sets the bit slip before PRBS7; the logic bench
+       compares ordinary words at rdata.
+     - Logic bench (not built yet).
+   * - R2
+     - After a write burst rx_div can restart in any of four phases, so the stored bit slip is wrong
+       for every later read.
+     - High
+     - rx_div and rx_gear are held in reset until strobe_rx has settled and released at a defined
+       point of the read preamble.
+     - deser bench reset case; read-write-read case in the logic bench (not built yet).
+   * - R3
+     - The strobe range move (swap plus a one-UI code move) was paired with an even/odd exchange in
+       rx_gear, which the net sampling shift of zero UI does not call for.
+     - Medium
+     - rx_gear exchanges even and odd only when the net sampling shift is an odd number of UI; the
+       word boundary is checked after the move.
+     - Logic bench case forcing the move (not built yet).
+   * - R4
+     - Centring in idle gaps had no agreed pattern, gap length or stop: an undriven POD line reads
+       all ones and a user read during the sweep is corrupted.
+     - High
+     - A request and grant for the gap, with its minimum length and PRBS7 plus strobe from the far
+       end; reads are held off until a valid code is restored.
+     - Logic bench (not built yet).
+   * - R5
+     - The txd handover from the logic to the serialiser had no timing window, so a corner can move
+       txd across a select window.
+     - High
+     - The ser bench measures the txd window against tck; the flow constrains txd to it; the lane
+       is run with txd at both limits.
+     - ser bench (window at tt); flow constraint and lane at both limits (not built yet).
+   * - R6
+     - A 100 ps strobe line is shorter than one UI plus the widest eye plus drift (about 120 ps).
+     - High
+     - dly_line sized for at least 125 ps at ff 0 C with doubled wire loads, steps within 3 ps.
+     - dly bench at ff 0 C with doubled wire loads; skew sweep over 2 UI in the model (not built yet).

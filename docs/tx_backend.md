@@ -1,0 +1,132 @@
+# Transmit back end: cml_latch, cml2cmos, tx_drv, pad
+
+The serialiser's 14 Gb/s CML output `d` goes two ways. One path goes straight to a `cml2cmos`, which
+gives `main`. The other goes through two `cml_latch`, which form a flip-flop and delay `d` by one UI,
+and then to a second `cml2cmos`, which gives `post`. `tx_drv` is a 40 ohm SST pseudo-open-drain
+driver of 12 slices. `ffe1 ffe0` selects 0 to 3 of its slices to follow `post` instead of `main`.
+`pad` stands in for the 150 fF bump, pad and ESD load that the driver and the CTLE share.
+
+## Ports
+
+```
+.subckt cml_latch dp dn ckp ckn qp qn nb vdd vss
+.subckt cml2cmos inp inn out nb vdd vss
+.subckt tx_drv main post ffe0 ffe1 oe odt_en pad vdd vddq vss
+.subckt pad pad vss
+```
+
+- `cml_latch` is transparent while `ckp` is high. In the flip-flop, the first latch takes `ckp = ck14n`
+  and the second takes `ckp = ck14p`, so the output moves on the rising edge of ck14.
+- The post `cml2cmos` takes the second latch's outputs swapped (`inp = qn`, `inn = qp`). So `post`
+  carries the inverted delayed bit, which is the bit the de-emphasis slices drive. `tx_drv` uses
+  `post` as it comes, and both of its inputs pass through the same logic.
+- `tx_drv`: the pre-drivers and logic run on `vdd` and the output devices on `vddq`. `oe = 0` turns
+  every slice off. `odt_en = 1` while `oe = 0` turns on the pull-ups of slices 0 to 7, which gives
+  60 ohm to VDDQ. Slices 9, 10 and 11 follow `post` when the thermometer of `ffe1 ffe0` reaches
+  them.
+
+## Design
+
+**cml_latch.** The load is 880 ohm. Below it sit a 16-fin slvt input pair and a 32-fin slvt hold pair,
+then a 32-fin rvt clock pair, then an 8 I_u tail (`nfin=4 nf=8`). With this three-high stack on
+0.7 V, the tail node sits at 0.15-0.18 V. The tail holds about 6.7 I_u there, and 880 ohm turns that
+into a 0.3 V swing. The clock pair is rvt because on a 0.3 V clock an slvt off-device still
+conducts with 0.2 V on its gate. The hold pair is twice the input pair, which keeps its loop gain above one.
+
+**cml2cmos.** Two 16-fin slvt source followers (2 I_u each) move the CML level down to mid-rail. Each
+follower drives an inverter chain, and weak 1-fin inverters cross-couple the two chains at both
+stages. A threshold offset then moves the rising and the falling edge of the two chains in opposite
+directions, and the cross-coupling averages it out. The first inverter's nmos is slvt, the same
+device as the followers, so the level shift and the switching threshold track over corners. The
+twin chain ends in a copy of the driver's input inverter, so both chains carry the same load.
+
+**tx_drv.** Each slice has a {360*rs} resistor to the pad and two slvt output devices. The pmos has
+56 fins (`nfin=4 nf=14`) on `vddq`, and the nmos has 44 (`nfin=4 nf=11`). Each device carries about a
+quarter of the slice's 480 ohm. Each output gate has its own AOI222 and a two-inverter taper. The
+pull-up AOI computes `main.a0 + post.a1 + odt_en.oeb` and the pull-down AOI computes
+`main.a0 + post.a1 + oeb`. The selects `a0 = oe.!t` and `a1 = oe.t` are static. With `oe` high both
+gates carry the slice bit, and `oe` low turns the pull-down off and hands the pull-up to `odt_en`.
+Every slice has both data pairs, with the unused one tied off, so `main` and `post` each drive 24
+equal inputs behind equal buffers.
+
+**Resistance over corners.** The resistor spreads by +/-20% with `rs`, and the device is slower in
+the same corner. Neither part can compensate the other. A device share below about 20% hardly
+narrows the spread, because pmos on-resistance moves by +50/-25% from ss 110 C to ff 0 C. It also
+costs gate and pad capacitance. The driver therefore misses the +/-10% budget, as shown below. Holding
++/-10% needs a calibration, with slices trimmed against an external reference resistor; the plan has
+neither.
+
+## Figures
+
+Benches: `txdrv` is `benches/txdrv.sp`. It drives `main` and `post` through the cml2cmos output
+stage from 15 ps source edges. The pad carries the `pad` cell and a CTLE input-device stand-in, and
+feeds a 20 ps lossless 45 ohm line to 60 ohm to VDDQ || 200 fF. `posttap` is `benches/posttap.sp`. It
+runs 14 Gb/s PRBS7 from a 50 ohm CML source with 18 ps edges and a 14 GHz CML clock with 0.3 V swing
+and 8 ps edges through 50 ohm. The two latches and two converters are loaded by the driver's input
+inverters.
+
+The figures are as the benches print them. The columns are corner and temperature; 2x means the wire
+loads are doubled (cw = 0.30 fF).
+
+| figure (bench) | tt | ss 110 C | ss 0 C | ff 0 C | ff 110 C | tt 2x | ss 110 C 2x | budget |
+|---|---|---|---|---|---|---|---|---|
+| clkq_ps (posttap) | 3.3 | 3.8 | 3.7 | 2.8 | 2.6 | 3.5 | 4.2 | <= 25 at ss |
+| c2c_dcd_ps (posttap) | 0.25 | 0.53 | 1.37 | 0.45 | 1.34 | 0.31 | 0.74 | <= 2 |
+| c2c_skew_ps, main vs post (posttap) | 1.6 | 1.4 | 0.5 | 2.3 | 1.6 | 1.3 | 2.3 | matched |
+| c2c delay rise/fall, ps (posttap) | 14.2/14.2 | 18.0/17.8 | 18.0/16.6 | 11.8/12.2 | 12.1/13.2 | 16.0/16.0 | 21.1/20.9 | |
+| post_lag_err_ps (posttap) | -7.8 | -4.9 | -7.5 | -8.8 | -7.4 | -7.3 | -3.6 | see below |
+| latches_mw, two (posttap) | 0.47 | 0.32 | 0.33 | 0.67 | 0.65 | 0.47 | 0.32 | |
+| c2c_mw, two (posttap) | 0.28 | 0.22 | 0.20 | 0.39 | 0.42 | 0.29 | 0.22 | with latches 2.5 at tt |
+| rdown_ohm (txdrv) | 39.8 | 49.6 | | 31.9 | | 39.8 | | 40 +/-10% |
+| rup_ohm (txdrv) | 40.2 | 51.6 | | 31.7 | | 40.2 | | 40 +/-10% |
+| rodt_ohm (txdrv) | 61.0 | 78.7 | | 47.9 | | 61.0 | | 60 |
+| rise_ps / fall_ps at the pad, 20-80% (txdrv) | 8.1 / 8.4 | 12.0 / 12.7 | | 5.5 / 5.8 | | 8.2 / 8.5 | | <= 20 |
+| far_swing_mv (txdrv) | 420 | 364 | | 480 | | 421 | | 0.6 VDDQ |
+| far_low_pct_vddq (txdrv) | 39.9 | 45.2 | | 34.7 | | 39.9 | | 40 |
+| post_step1/2/3_pct (txdrv) | 8.0/16.1/24.3 | 8.0/16.1/24.3 | | 7.9/16.0/24.2 | | 8.0/16.0/24.3 | | 8.3/16.7/25 ideal |
+| predrv_mw (txdrv) | 0.33 | 0.28 | | 0.42 | | 0.37 | | 2.0 at tt |
+| drv_term_mw, half zeros (txdrv) | 2.87 | 2.36 | | 3.48 | | 2.91 | | 2.5 at tt |
+| hiz_leak_ua (txdrv) | 0.0015 | 0.13 | | 0.0003 | | | | |
+
+Unmet:
+- **Output resistance spread.** Over ss 110 C to ff 0 C, rdown runs -20/+24%, rup -21/+29% and
+  rodt -20/+31%, against the +/-10% budget. The reason is given under Design.
+- **Driver and termination energy.** At tt with half zeros it is 2.87 mW, against a budget of 2.5 mW.
+  The DC part alone is VDDQ^2/100 ohm/2 = 2.45 mW. The rest charges the pad (150 fF), the output
+  devices' drains, the line and the far end's 200 fF on every rising edge. The budget leaves this
+  out. The write total still has the room for it.
+
+`post_lag_err_ps` is `post`'s delay after `main`, less one UI. It equals clk-q less the bench's
+launch delay of `d` (10 ps after the clock edge), plus the converters' skew. In the lane, `d` is launched
+by the serialiser's final flip-flop on the same edge, and the error shrinks to the difference between
+the two clk-q's. Hold: at tt the flip-flop captures correctly when `d` crosses 0 ps after the clock crossing at its
+pins, and fails at -5 ps. The serialiser's clk-q, less the clock skew between the two blocks, must
+therefore stay positive, with a few ps of margin.
+
+![post-tap flip-flop and converters at tt](plots/posttap_tt.png)
+
+![far-end pin for each FFE code at tt](plots/txdrv_ffe_tt.png)
+
+## Design failures
+
+- **Latch never held (first cut).** The first cut had 6-fin pairs, an slvt clock pair and a sine clock.
+  In the three-high stack the tail sat at 0.10 V in triode. The off clock device still had 0.2 V of
+  gate drive, and the 0.3 V clock never steered the current fully, so both latches were partly
+  transparent and the flip-flop raced through. Fix: 16-fin input and 32-fin hold pairs, an rvt clock
+  pair, and a bench clock with the 8 ps edges that cml_ckbuf is budgeted to give.
+- **Latch swing 0.25 V, not 0.3 V.** At its 0.15-0.18 V drain the tail holds about 6.7 of its 8 I_u.
+  Fix: the load went from 750 to 880 ohm.
+- **cml2cmos as a pmos-mirror amplifier.** The 4-fin diode load needed 0.5 V of gate drive. That
+  pressed the input pair into triode, so the output swung only 0.1-0.49 V. The post converter never
+  toggled, and main's DCD was 17 ps. Fix: source followers to mid-rail, and two cross-coupled
+  inverter chains in place of the amplifier.
+- **Followers too narrow.** With 4 fins the followers needed 0.46 V of gate drive, which left the
+  shifted level at 0.15 V, under the inverter threshold (DCD 55 ps). Fix: 16 fins.
+- **DCD 3.2 ps at ss 0 C.** The first inverters' nmos was lvt. The followers' slvt shift and the lvt
+  threshold moved apart over corners. Fix: slvt nmos in the first inverters, which brought DCD to
+  1.4 ps or less at every corner and temperature end.
+- **Split-gate inverter tried and dropped.** Driving the pmos from the CML level leaves it at most
+  0.3 V of gate drive. The converter became too slow: 65 ps of DCD at ss.
+- **Driver resistance spread (not fixed).** The resistor and the device move the same way, so over
+  ss 110 C to ff 0 C the output resistance spreads -21/+31%. A smaller device share hardly
+  helps. This needs a calibration that the plan does not have (see above).
