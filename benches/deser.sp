@@ -25,7 +25,8 @@ rrst rst_src rst_r 100
 xrst1 0 vb rst_r rst_b INVx2_ASAP7_75t_R
 xrst2 0 vb rst_b rst INVx2_ASAP7_75t_R
 
-* slicer outputs (sr latch stand-ins): bit k leaves DQ after the k-th rising edge of its clock
+* slicer outputs (sr latch stand-ins), each bit 40 ps after its clock edge
+* data: PRBS7 bytes alternating with their complements; errors: a second PRBS7
 vde de_src 0 pwl(0.0p {0} 1320.7p {0} 1330.7p {vdd} 1892.1p {vdd} 1902.1p {0} 2177.9p {0} 2187.9p {vdd} 2463.6p {vdd} 2473.6p {0} 2606.4p {0} 2616.4p {vdd} 2749.3p {vdd} 2759.3p {0} 3035.0p {0} 3045.0p {vdd} 3177.9p {vdd} 3187.9p {0} 3320.7p {0} 3330.7p {vdd} 3606.4p {vdd} 3616.4p {0} 3749.3p {0} 3759.3p {vdd} 3892.1p {vdd} 3902.1p {0} 4177.9p {0} 4187.9p {vdd} 4320.7p {vdd} 4330.7p {0} 4463.6p {0} 4473.6p {vdd} 4749.3p {vdd} 4759.3p {0} 4892.1p {0} 4902.1p {vdd} 5035.0p {vdd} 5045.0p {0} 5320.7p {0} 5330.7p {vdd} 5463.6p {vdd} 5473.6p {0} 5606.4p {0} 5616.4p {vdd} 5749.3p {vdd} 5759.3p {0} 6035.0p {0} 6045.0p {vdd} 6177.9p {vdd} 6187.9p {0} 6320.7p {0} 6330.7p {vdd} 6749.3p {vdd} 6759.3p {0} 6892.1p {0} 6902.1p {vdd} 7177.9p {vdd} 7187.9p {0} 7320.7p {0} 7330.7p {vdd} 7463.6p {vdd} 7473.6p {0} 7749.3p {0} 7759.3p {vdd} 7892.1p {vdd} 7902.1p {0} 8177.9p {0} 8187.9p {vdd} 8320.7p {vdd} 8330.7p {0} 8463.6p {0} 8473.6p {vdd} 8749.3p {vdd} 8759.3p {0} 9035.0p {0} 9045.0p {vdd})
 rde de_src de_r 100
 xde1 0 vb de_r de_b INVx2_ASAP7_75t_R
@@ -83,6 +84,8 @@ xc_qo2 0 vb rck qo2 cap_qo2 DFFHQNx1_ASAP7_75t_R
 xc_qo3 0 vb rck qo3 cap_qo3 DFFHQNx1_ASAP7_75t_R
 xc_qoe 0 vb rck qoe cap_qoe DFFHQNx1_ASAP7_75t_R
 
+* the operating point with the kit capture flops fails at ff 0 C without a shunt and a larger gmin
+.option rshunt=1e9 gmin=1e-10
 .tran 1p 9143p
 
 .control

@@ -1,6 +1,6 @@
 dfe tap range, monotonic steps and loop settling, one half-rate slice
 .param vdd=0.7 vddq=0.7 rs=1 cs=1 cw=0.15f
-.param vin=20m vcm={vdd-0.15} ui=71.43p t0=50p todd=67.5p tc=120p
+.param vin=20m vcm={0.73*vdd} ui=71.43p t0=50p todd=67.5p tc=200p
 
 * bench clock buffer, transistors: pulse -> four inverters -> clk
 .subckt ckbuf a y vdd vss
@@ -98,9 +98,9 @@ vpo po 0 pwl(0 0 {t0+todd+0*ui} 0 {t0+todd+0*ui+10p} {vdd} {t0+2*ui-10p} {vdd} {
 xbe pe clke vdd 0 ckbuf
 xbo po clko vdd 0 ckbuf
 * ctle stand-in: 20 mV through 400 ohm per side, 15 ps edges; -vin at edges 0 and 1,
-* +vin at edge 2, -vin at edge 3
-vde de 0 pwl(0 {vcm-vin/2} {t0+2*ui+30p} {vcm-vin/2} {t0+2*ui+45p} {vcm+vin/2} {t0+4*ui+30p} {vcm+vin/2} {t0+4*ui+45p} {vcm-vin/2})
-vdeb deb 0 pwl(0 {vcm+vin/2} {t0+2*ui+30p} {vcm+vin/2} {t0+2*ui+45p} {vcm-vin/2} {t0+4*ui+30p} {vcm-vin/2} {t0+4*ui+45p} {vcm+vin/2})
+* +vin at edge 2, -vin at edge 3, each change 100 ps after an edge
+vde de 0 pwl(0 {vcm-vin/2} {t0+2*ui+100p} {vcm-vin/2} {t0+2*ui+115p} {vcm+vin/2} {t0+4*ui+100p} {vcm+vin/2} {t0+4*ui+115p} {vcm-vin/2})
+vdeb deb 0 pwl(0 {vcm+vin/2} {t0+2*ui+100p} {vcm+vin/2} {t0+2*ui+115p} {vcm-vin/2} {t0+4*ui+100p} {vcm-vin/2} {t0+4*ui+115p} {vcm+vin/2})
 rde de ine {400}
 rdeb deb inen {400}
 * odd summer input at zero: its summing node carries the tap alone
@@ -146,14 +146,14 @@ cw20 fbs 0 {cw*cs}
 cw21 fbsb 0 {cw*cs}
 
 .control
-tran 0.25p 3.84n 0 1p
+tran 0.25p 6.4n 0 1p
 * static copy: tap amplitude, half the summing-node difference between the two feedback states
 let vs = v(sums) - v(sumsn)
 let amp = vector(32)
 let c = 0
 while c < 32
-  let ta = c*120e-12 + 55e-12
-  let tb = c*120e-12 + 115e-12
+  let ta = c*200e-12 + 95e-12
+  let tb = c*200e-12 + 195e-12
   meas tran da find vs at=$&ta
   meas tran db find vs at=$&tb
   let amp[c] = 0.5*(da - db)
@@ -175,8 +175,8 @@ let vpre = amp[31]
 let vpost = -amp[31]
 let step = 2*amp[31]
 let hv = v(vdd)[0]/2
-let te2 = 2*71.43e-12 + 40e-12
-let te3 = 4*71.43e-12 + 40e-12
+let te2 = 4*71.43e-12 + 40e-12
+let te3 = 6*71.43e-12 + 40e-12
 let vodd = v(sumo) - v(sumon)
 * decision 1 at edge 2: the odd node falls from +amp to -amp; decision 0 at edge 3: back
 let lev1 = vpost + 0.1*step

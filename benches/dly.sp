@@ -1,17 +1,20 @@
 strobe delay: strobe_rx -> dly_line -> ck_split, all 128 codes in one run
-.param tp={1/7e9} tr=20p tc={8*tp} t0=2n ncode=128
+.param tp={1/7e9} tr=20p tc={9*tp} t0=3n ncode=128
 
 * forwarded strobe, 7 GHz: each leg 0.28..0.70 V with 20 ps edges through 50 ohm;
-* it starts at the common mode so the receiver's ac coupling starts settled
-.param ta={t0-tp/2-tr} lo=0.28 hi=0.70 cm=0.49
-vsp srcp 0 pwl(0 {cm} {ta} {cm} {ta+tr/2} {hi} {ta+tp/2-tr/2} {hi} {ta+tp/2+tr/2} {lo} {ta+tp-tr/2} {lo} {ta+tp+tr/2} {hi}) r={ta+tr/2}
-vsn srcn 0 pwl(0 {cm} {ta} {cm} {ta+tr/2} {lo} {ta+tp/2-tr/2} {lo} {ta+tp/2+tr/2} {hi} {ta+tp-tr/2} {hi} {ta+tp+tr/2} {lo}) r={ta+tr/2}
+* a one-off step in series starts each leg at the common mode, so the receiver's
+* ac coupling starts settled (a repeating pwl collapses the time step after ~75 ns)
+.param ta={t0-tp/2-tr} lo=0.28 hi=0.70
+vsp srcp sp0 pulse({lo} {hi} {ta-tr/2} {tr} {tr} {tp/2-tr} {tp})
+vsn srcn sn0 pulse({hi} {lo} {ta-tr/2} {tr} {tr} {tp/2-tr} {tp})
+vcp sp0 0 pwl(0 {(hi-lo)/2} {ta-tr/2} {(hi-lo)/2} {ta+tr/2} 0)
+vcn sn0 0 pwl(0 {(lo-hi)/2} {ta-tr/2} {(lo-hi)/2} {ta+tr/2} 0)
 rsp srcp dqsp 50
 rsn srcn dqsn 50
 
 * code counter: dly_k is a square wave of period 2^(k+1) code slots
-* a slot is 8 strobe periods; each code starts half a period before a strobe rise;
-* edges 1 and 2 of a slot see the settled code on every node, at every corner
+* a slot is 9 strobe periods; each code starts half a period before a strobe rise;
+* edges 2 and 3 of a slot see the settled code on every node, at every corner
 .param tk={t0-tr/2}
 vd0 dly0 0 pulse(0 {vdd} {tk+tc} {tr} {tr} {tc-tr} {2*tc})
 vd1 dly1 0 pulse(0 {vdd} {tk+2*tc} {tr} {tr} {2*tc-tr} {4*tc})
@@ -54,7 +57,9 @@ Nlo2 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
 Nlo3 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
 Nlo4 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
 
-.option method=gear
+.option rshunt=1e12
+* the idle state (strobe_rx out high) as the operating point's first guess
+.nodeset v(rxo)=0.7 v(dlo)=0.7
 .tran 2p {t0+ncode*tc}
 
 .control
@@ -62,20 +67,20 @@ run
 meas tran vsup avg v(vdd) from=0 to=10p
 let vh = vsup/2
 let tp = 1/7e9
-let tc = 8*tp
-let t0 = 2e-9
+let tc = 9*tp
+let t0 = 3e-9
 let nc = 128
 let dl = vector(nc)
 let n = 0
 let prev = 0
 while n < nc
   let acc = 0
-  let e = 1
-  while e < 3
+  let e = 2
+  while e < 4
     let ts = t0 + n*tc + (e + 0.5)*tp - 20e-12
     meas tran tx when v(clk_e)=$&vh rise=1 td=$&ts
     let d = tx - ts
-    if n + e > 1
+    if n + e > 2
       while d < prev - tp/2
         let d = d + tp
       end

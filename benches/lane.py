@@ -216,7 +216,9 @@ class Lane:
 
     def transient(self, stop, name, vectors):
         step = self.args.step_ps * 1e-12
-        return [f".tran {step:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
+        # the kit has no junction models, so a switched-off diffusion (a delay-line load, an idle
+        # driver node) has no DC path; 10 Gohm to ground at every node gives the operating point one
+        return [".option rshunt=1e10", f".tran {step:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
                 f"linearize {' '.join(vectors)}",
                 f"wrdata {name} {' '.join(vectors)}", "quit", ".endc", ".end"]
 
@@ -301,7 +303,7 @@ def main():
     parser.add_argument("--spare-bits", type=int, default=40, help="bits sent past the compared ones; the write latency search stops short of them")
     parser.add_argument("--reset-ns", type=float, default=1.0)
     parser.add_argument("--preamble-ns", type=float, default=1.0)
-    parser.add_argument("--launch-ps", type=float, default=100.0, help="txd launch after the word boundary")
+    parser.add_argument("--launch-ps", type=float, default=150.0, help="txd launch after the word boundary: tck rises about 115 ps past it at tt, and ser8 takes txd from 40 ps before to 100 ps after that rise")
     parser.add_argument("--rck-sample-ps", type=float, default=100.0)
     parser.add_argument("--dram-ohm", type=float, default=60.0)
     parser.add_argument("--step-ps", type=float, default=0.5)

@@ -1,6 +1,6 @@
 sa_slicer resolve time, 20 mV through the dfe summer, one half-rate slice
 .param vdd=0.7 vddq=0.7 rs=1 cs=1 cw=0.15f
-.param vin=20m vcm={vdd-0.15} ui=71.43p t0=50p
+.param vin=20m vcm={0.73*vdd} ui=71.43p t0=50p
 
 * bench clock buffer, transistors: pulse -> four inverters -> clk
 .subckt ckbuf a y vdd vss
@@ -27,9 +27,9 @@ xbe pe clke vdd 0 ckbuf
 xbo po clko vdd 0 ckbuf
 
 * ctle stand-in: 20 mV steps through 400 ohm per side, 15 ps edges.
-* -vin at edges 0 and 1, +vin at edge 2, -vin at edge 3
-vde de 0 pwl(0 {vcm-vin/2} {t0+2*ui+30p} {vcm-vin/2} {t0+2*ui+45p} {vcm+vin/2} {t0+4*ui+30p} {vcm+vin/2} {t0+4*ui+45p} {vcm-vin/2})
-vdeb deb 0 pwl(0 {vcm+vin/2} {t0+2*ui+30p} {vcm+vin/2} {t0+2*ui+45p} {vcm-vin/2} {t0+4*ui+30p} {vcm-vin/2} {t0+4*ui+45p} {vcm+vin/2})
+* -vin at edges 0 and 1, +vin at edge 2, -vin at edge 3, each change 100 ps after an edge
+vde de 0 pwl(0 {vcm-vin/2} {t0+2*ui+100p} {vcm-vin/2} {t0+2*ui+115p} {vcm+vin/2} {t0+4*ui+100p} {vcm+vin/2} {t0+4*ui+115p} {vcm-vin/2})
+vdeb deb 0 pwl(0 {vcm+vin/2} {t0+2*ui+100p} {vcm+vin/2} {t0+2*ui+115p} {vcm-vin/2} {t0+4*ui+100p} {vcm-vin/2} {t0+4*ui+115p} {vcm+vin/2})
 rde de ine {400}
 rdeb deb inen {400}
 * odd phase input held at +100 mV so its slicers never sit at zero
@@ -77,12 +77,12 @@ cw15 clke 0 {cw*cs}
 cw16 clko 0 {cw*cs}
 cw17 nb 0 {cw*cs}
 
-.tran 0.25p {t0+6*ui+20p}
+.tran 0.25p {t0+8*ui}
 .control
 run
 let hv = v(vdd)[0]/2
-let te2 = 2*71.43e-12 + 40e-12
-let te3 = 4*71.43e-12 + 40e-12
+let te2 = 4*71.43e-12 + 40e-12
+let te3 = 6*71.43e-12 + 40e-12
 * rising decision at edge 2, falling at edge 3; later of q and qb
 meas tran tq_r trig v(clke) val=$&hv rise=1 td=$&te2 targ v(qe) val=$&hv rise=1 td=$&te2
 meas tran tqb_f trig v(clke) val=$&hv rise=1 td=$&te2 targ v(qbe) val=$&hv fall=1 td=$&te2

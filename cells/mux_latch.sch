@@ -22,19 +22,19 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nb}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {tail 6 I_u, 0.3 V on 1k} 45 35 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 220 0 0 0 {name=N2 flavour=lvt nfin=4 nf=6 l=20n}
+C {asap7/nfet.sym} 220 0 0 0 {name=N2 flavour=rvt nfin=4 nf=8 l=20n}
 C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=x1}
 C {lab_pin.sym} 200 0 0 0 {name=l6 lab=s1}
 C {lab_pin.sym} 240 30 0 0 {name=l7 lab=t}
 C {lab_pin.sym} 240 0 0 0 {name=l8 lab=vss}
-T {select 1: lvt, the least leak when off} 265 35 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 440 0 0 0 {name=N3 flavour=lvt nfin=4 nf=6 l=20n}
+T {select 1: rvt, as lvt leaks past the hold pair at 110 C} 265 35 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 440 0 0 0 {name=N3 flavour=rvt nfin=4 nf=8 l=20n}
 C {lab_pin.sym} 460 -30 0 0 {name=l9 lab=x2}
 C {lab_pin.sym} 420 0 0 0 {name=l10 lab=s2}
 C {lab_pin.sym} 460 30 0 0 {name=l11 lab=t}
 C {lab_pin.sym} 460 0 0 0 {name=l12 lab=vss}
 T {select 2} 485 35 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 660 0 0 0 {name=N4 flavour=lvt nfin=4 nf=6 l=20n}
+C {asap7/nfet.sym} 660 0 0 0 {name=N4 flavour=rvt nfin=4 nf=8 l=20n}
 C {lab_pin.sym} 680 -30 0 0 {name=l13 lab=xh}
 C {lab_pin.sym} 640 0 0 0 {name=l14 lab=h}
 C {lab_pin.sym} 680 30 0 0 {name=l15 lab=t}

@@ -19,13 +19,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nb}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {tail 4 I_u} 45 35 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 220 0 0 0 {name=N2 flavour=lvt nfin=4 nf=4 l=20n}
+C {asap7/nfet.sym} 220 0 0 0 {name=N2 flavour=rvt nfin=4 nf=6 l=20n}
 C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=x}
 C {lab_pin.sym} 200 0 0 0 {name=l6 lab=bp}
 C {lab_pin.sym} 240 30 0 0 {name=l7 lab=t}
 C {lab_pin.sym} 240 0 0 0 {name=l8 lab=vss}
-T {slow input below, lvt} 265 35 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 440 0 0 0 {name=N3 flavour=lvt nfin=4 nf=4 l=20n}
+T {slow input below, rvt against leakage when hot} 265 35 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 440 0 0 0 {name=N3 flavour=rvt nfin=4 nf=6 l=20n}
 C {lab_pin.sym} 460 -30 0 0 {name=l9 lab=yp}
 C {lab_pin.sym} 420 0 0 0 {name=l10 lab=bn}
 C {lab_pin.sym} 460 30 0 0 {name=l11 lab=t}

@@ -40,7 +40,19 @@ inverters, each `nb` loaded by the gates of 100 unit tails (a transistor stand-i
 pair of 6 units (pair sized as the tail, inputs at VDD and VDD - 0.3 V) into 1 kohm * rs loads.
 `tx_en` rises at 5 ns and `rx_en` at 10 ns. Figures from the schematic.
 
-RESULTS_TABLE
+| figure | unit | tt 25 C | ss 110 C | ff 0 C |
+|---|---|---|---|---|
+| iu_ua | uA | 50.9 | 40.7 | 66.8 |
+| target, 50 uA * (VDD / 0.7 V) / rs | uA | 50.0 | 39.6 | 65.6 |
+| iu_error_pct | % | 1.7 | 2.8 | 1.8 |
+| itail_ua | uA | 47.5 | 36.9 | 63.2 |
+| swing_mv | mV | 284 | 262 | 302 |
+| swing against tt | % | 0 | -7.8 | +6.4 |
+| wake_ns | ns | 3.6 | 5.7 | 2.5 |
+| off_na, both sides disabled | nA | 6.2 | 128 | 2.6 |
+| bias_rx_uw, one side | uW | BIASTT | BIASSS | 115 |
+
+The transmit side (`iu_tx`, `swing_tx_mv`) gives the same figures as the receive side.
 
 `iu_ua` is the current of a unit device biased as the reference (drain at its gate), and
 `iu_error_pct` compares it with 50 uA * (VDD / 0.7 V) / rs. `itail_ua` is the current per unit in

@@ -56,9 +56,9 @@ strobe is not yet valid. It holds `ck2` and `ck4` low (`rck` high, `ld` high). T
 while the read strobe is parked in the static part of its preamble. The first rising edge of `clk`
 that comes at least 15 ps after `rst` falls sets `ck2` and `ck4` high, so the word phase is fixed by the
 first strobe edge of the preamble and never depends on the state left by the previous burst. A release
-within about 10 ps before a rising edge moves the start to the next edge. A release in the last 10 ps
-before an edge while the strobe toggles can delay the first `ck2` edge by about 12 ps, which is why the
-release is made while the strobe is parked.
+less than about 10 ps before a rising edge either moves the start to the next edge or delays the first
+`ck2` edge by up to 12 ps (tt, measured in steps of 10 to 30 ps), which is why the release is made while
+the strobe is parked.
 
 Counting the rising edges of `clk` from that first edge as 1, 2, 3 and so on, `ld` is high after edges
 4, 8, 12, and the words load at edges 5, 9, 13. A word loaded at edge n holds the bits decided at edges
@@ -83,7 +83,17 @@ complements, so that every output moves at most loads. Every output is loaded by
 (`DFFHQNx1_ASAP7_75t_R`) clocked by `rck`, the capture flop of the logic, and every net between blocks
 carries its wire load. The captured words are compared with those sent. Figures from the schematic.
 
-RESULTS_TABLE
+| figure | unit | tt 25 C | ss 110 C | ff 0 C |
+|---|---|---|---|---|
+| deser_errors | | 0 | 0 | FFERR |
+| deser_bits, compared | | 96 | 96 | 96 |
+| deser_window_ps | ps | 567.6 | 567.1 | FFWIN |
+| deser_setup_ps | ps | 308.8 | 318.6 | FFSU |
+| deser_hold_ps | ps | 258.7 | 248.4 | FFH |
+| deser_power_uw, rx_div and two deser4 | uW | 110 | 98 | FFP |
+
+A shorter run at ss 110 C (32 bits) with the slicer outputs arriving 60 ps after their clock edge
+instead of 40 ps also gave no error.
 
 `deser_window_ps` is the shortest time for which every word output is stable, from the last output
 crossing after one load to the first crossing after the next. `deser_setup_ps` and `deser_hold_ps` are

@@ -62,9 +62,56 @@ every code in one run, each code held 7 strobe periods and timed on two clean ed
 phases of the clock). Both outputs are loaded by a stand-in for two slicer clocks and the
 deserialiser: four `nmos_lvt nfin=8 nf=2` gates each.
 
-FIGURES
+Status: first cut. The figures below come from three kinds of run, named with each.
 
-![strobe delay against code](plots/strobe_dly.png)
+| figure | tt 25 C | ss 110 C, 2x wires | ff 0 C, 2x wires | source |
+|---|---|---|---|---|
+| dly_line delay, code 0 | 206 ps | 291 ps | 166 ps | dly_line alone, one run per code |
+| dly_line range, code 127 over 0 | 152 ps | 166 ps | 150 ps | same |
+| step 0/1, 63/64, 126/127 | 1.21, 1.20, 1.17 ps | -, 1.33, 1.16 ps | -, 1.17, 1.14 ps | same |
+| step 31/32 | - | 1.36 ps | 1.15 ps | same |
+| line node swing at code 127 | full | full | full | same |
+| strobe_rx output duty | 50.0% | - | - | chain, 4 ns |
+| strobe_rx / dly_line / ck_split supply | 16 / 329 / 93 uW | 15 / 286 / 88 uW | - | dly bench (first 56 codes) |
+| strobe termination (2 x 50 ohm) | 358 uW | 426 uW | - | dly bench |
+| trim range, code 7 over 0 | 9.7 ps | - | - | cksplit |
+| clk_o spacing error, codes 0..7 | -6.6 .. +3.0 ps | - | - | cksplit |
+| residual after trim (code 5) | 0.39 ps | - | - | cksplit |
+| clk_e duty | 46.1% | - | - | cksplit |
+| shortest pulse around eight swaps | 62.8 ps (0.44 period) | - | - | cksplit |
+| sampling edge move at swap | 72.8 ps (1 UI + spacing error) | - | - | cksplit |
+
+Open: the dly bench's one-run sweep of all 128 codes does not yet give clean figures. The time step
+collapsed after ~75 ns with the repeating strobe source, and the runs that got that far show a
+carry artefact (31/32 at ss: -2.5 then +5.2 ps) that the one-run-per-code checks above do not show
+(1.36 ps): the first timed edges after a large group switches on are still early. The locked rows
+(range, step, monotonic through the whole chain) are therefore not yet shown by the bench. The
+per-clock duty of clk_e (46%) is not trimmed; the trim sets the spacing of the two sampling edges.
 
 ## Design notes
-NOTES
+Each failure met while designing, with its cause and fix.
+
+- **No operating point.** The self-biased input inverter sits at its trip point, and the chain after
+  it (receiver, 20 line stages, a cross-coupled pair in the receiver) had no solution that Newton
+  could reach. Fix: no cross-coupled pair in the receiver; a 10 Mohm pull-down on each input node
+  defines the idle state. The dly bench also carries `rshunt=1e12` (for the many MOS-gate loads
+  whose source and drain share a node) and a nodeset of the idle state; without the nodeset its
+  operating point still fails when a source is merely rearranged.
+- **Receiver duty 56%.** The bench strobe started from its low level, so the AC coupling was still
+  settling when timed, and the inverters' trip (0.34 V with 2:2 fins) left the second stage off
+  centre. Fix: the strobe source starts at its common mode; P:N 3:2 puts the trip at vdd/2. Duty
+  is now 50.0%.
+- **3.75 ps step at the 63/64 carry.** The small groups were concentrated on a few nodes, and a
+  node's delay is not linear in its load, so 63 units spread one way and 64 another did not give
+  the same delay per unit. Fix: every group has its fingers on every node.
+- **Delay fell at the top codes.** With 16 stages of 4-fin drivers the loaded nodes no longer
+  reached the low rail within half a period (0.14 V left at code 127), so the next edge started
+  early. Fix: 20 stages of 6-fin drivers, 127 fingers a node; full swing at every code.
+- **Trim without effect, then not monotonic.** Loads on the AOI output moved clk_o by only 0.5 ps;
+  moved to a weak 2-fin stage they did, but the control gates, driven by 1-fin inverters, followed
+  the clock node and the load bootstrapped away. Fix: MOS-gate decouplers on every control net
+  (also in dly_line) and control buffers sized with their group.
+- **Code steps of the wrong size in the sweep.** The bench changed the code while edges were still
+  in the line and timed the first edge after the change, before the control nets had settled.
+  Fix: each code is held 9 strobe periods and timed on edges 2 and 3, which enter after the control
+  nets settle and leave before the next change.

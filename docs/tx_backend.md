@@ -32,6 +32,9 @@ then a 32-fin rvt clock pair, then an 8 I_u tail (`nfin=4 nf=8`). With this thre
 0.7 V, the tail node sits at 0.15-0.18 V. The tail holds about 6.7 I_u there, and 880 ohm turns that
 into a 0.3 V swing. The clock pair is rvt because on a 0.3 V clock an slvt off-device still
 conducts with 0.2 V on its gate. The hold pair is twice the input pair, which keeps its loop gain above one.
+A {4k*rs} resistor in series with each data input forms an RC of about 6 ps with the input pair's
+gates. It delays only the data, so clk-q does not move, and it buys the hold margin that a
+flip-flop needs when its data come from the same clock edge.
 
 **cml2cmos.** Two 16-fin slvt source followers (2 I_u each) move the CML level down to mid-rail. Each
 follower drives an inverter chain, and weak 1-fin inverters cross-couple the two chains at both
@@ -70,13 +73,13 @@ loads are doubled (cw = 0.30 fF).
 
 | figure (bench) | tt | ss 110 C | ss 0 C | ff 0 C | ff 110 C | tt 2x | ss 110 C 2x | budget |
 |---|---|---|---|---|---|---|---|---|
-| clkq_ps (posttap) | 3.3 | 3.8 | 3.7 | 2.8 | 2.6 | 3.5 | 4.2 | <= 25 at ss |
-| c2c_dcd_ps (posttap) | 0.25 | 0.53 | 1.37 | 0.45 | 1.34 | 0.31 | 0.74 | <= 2 |
-| c2c_skew_ps, main vs post (posttap) | 1.6 | 1.4 | 0.5 | 2.3 | 1.6 | 1.3 | 2.3 | matched |
+| clkq_ps (posttap) | 3.6 | 4.2 | 4.0 | 3.1 | 3.0 | 3.8 | 4.5 | <= 25 at ss |
+| c2c_dcd_ps (posttap) | 0.27 | 0.48 | 1.38 | 0.50 | 1.42 | 0.34 | 0.64 | <= 2 |
+| c2c_skew_ps, main vs post (posttap) | 1.0 | 2.4 | 1.0 | 2.0 | 1.2 | 0.7 | 3.4 | matched |
 | c2c delay rise/fall, ps (posttap) | 14.2/14.2 | 18.0/17.8 | 18.0/16.6 | 11.8/12.2 | 12.1/13.2 | 16.0/16.0 | 21.1/20.9 | |
-| post_lag_err_ps (posttap) | -7.8 | -4.9 | -7.5 | -8.8 | -7.4 | -7.3 | -3.6 | see below |
-| latches_mw, two (posttap) | 0.47 | 0.32 | 0.33 | 0.67 | 0.65 | 0.47 | 0.32 | |
-| c2c_mw, two (posttap) | 0.28 | 0.22 | 0.20 | 0.39 | 0.42 | 0.29 | 0.22 | with latches 2.5 at tt |
+| post_lag_err_ps (posttap) | -6.9 | -3.5 | -6.2 | -8.1 | -6.6 | -6.3 | -2.2 | see below |
+| latches_mw, two (posttap) | 0.47 | 0.32 | 0.33 | 0.67 | 0.65 | 0.46 | 0.32 | |
+| c2c_mw, two (posttap) | 0.28 | 0.22 | 0.20 | 0.40 | 0.42 | 0.29 | 0.22 | with latches 2.5 at tt |
 | rdown_ohm (txdrv) | 39.8 | 49.6 | | 31.9 | | 39.8 | | 40 +/-10% |
 | rup_ohm (txdrv) | 40.2 | 51.6 | | 31.7 | | 40.2 | | 40 +/-10% |
 | rodt_ohm (txdrv) | 61.0 | 78.7 | | 47.9 | | 61.0 | | 60 |
@@ -99,9 +102,10 @@ Unmet:
 `post_lag_err_ps` is `post`'s delay after `main`, less one UI. It equals clk-q less the bench's
 launch delay of `d` (10 ps after the clock edge), plus the converters' skew. In the lane, `d` is launched
 by the serialiser's final flip-flop on the same edge, and the error shrinks to the difference between
-the two clk-q's. Hold: at tt the flip-flop captures correctly when `d` crosses 0 ps after the clock crossing at its
-pins, and fails at -5 ps. The serialiser's clk-q, less the clock skew between the two blocks, must
-therefore stay positive, with a few ps of margin.
+the two clk-q's. Hold: at ss 110 C and ff 0 C the flip-flop captures correctly when `d` crosses 3 ps before the
+clock crossing at its pins, and fails at 6 ps before. The serialiser's clk-q (about 3 ps for a latch
+like this one), less the clock skew between the two blocks, must therefore stay above -3 ps.
+Setup is not a concern: the data arrive more than 50 ps before the next edge.
 
 ![post-tap flip-flop and converters at tt](plots/posttap_tt.png)
 
@@ -124,7 +128,10 @@ therefore stay positive, with a few ps of margin.
   shifted level at 0.15 V, under the inverter threshold (DCD 55 ps). Fix: 16 fins.
 - **DCD 3.2 ps at ss 0 C.** The first inverters' nmos was lvt. The followers' slvt shift and the lvt
   threshold moved apart over corners. Fix: slvt nmos in the first inverters, which brought DCD to
-  1.4 ps or less at every corner and temperature end.
+  1.42 ps or less at every corner and temperature end.
+- **No hold margin at ss 110 C.** Without input resistors the flip-flop failed with `d` crossing 0 ps
+  after the clock. That left no margin against a serialiser whose clk-q is about 3 ps. Fix: {4k*rs}
+  in series with each data input. Hold is now -3 ps at ss 110 C and at ff 0 C.
 - **Split-gate inverter tried and dropped.** Driving the pmos from the CML level leaves it at most
   0.3 V of gate drive. The converter became too slow: 65 ps of DCD at ss.
 - **Driver resistance spread (not fixed).** The resistor and the device move the same way, so over
