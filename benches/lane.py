@@ -2,7 +2,12 @@
 """The pilmux lane: PRBS7 through the pad and a channel in both directions, on transistors.
 
 Run by signoff as a command bench: it writes one deck a direction from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, runs them in $SIGNOFF_DIR, and prints the figures as `name = number`."""
+$SIGNOFF_NETLIST, runs them in $SIGNOFF_DIR, and prints the figures as `name = number`.
+
+Each direction's deck holds that direction's whole data path, the bias and the pad, and the other
+direction's blocks that sit on the pad (the powered-down CTLE and Vref in writes, the driver whose
+pull-ups are the ODT in reads). The other direction's remaining blocks are powered down in use and
+are left out, which roughly halves the run."""
 
 import argparse
 import concurrent.futures
@@ -21,8 +26,8 @@ ROOT = Path(__file__).resolve().parents[1]
 UI = 1 / 14e9
 WORD = 8 * UI
 CORNERS = ("tt", "ss", "ff")
-UPPER = ["spice/ser8.spice", "spice/tx_path.spice", "spice/rx_path.spice", "spice/pilmux_afe.spice"]
-STAND_INS = ["benches/models/behavioural.spice", "spice/pilmux_afe.spice"]
+UPPER = ["spice/ser8.spice", "spice/tx_path.spice", "spice/rx_path.spice"]
+STAND_INS = ["benches/models/behavioural.spice"]
 BENCH_MODELS = ["benches/models/channel{channel}.spice", "benches/models/dram_pin.spice", "benches/models/sources.spice"]
 NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                            r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
@@ -103,7 +108,10 @@ class Lane:
         for path in self.includes:
             if not path.is_file():
                 raise LaneError(f"{path.relative_to(ROOT)} is missing")
-        self.afe_ports = subckt_ports(ROOT / "spice/pilmux_afe.spice", "pilmux_afe")
+        source = ROOT / ("benches/models/behavioural.spice" if args.behavioural else "spice/tx_path.spice")
+        self.tx_ports = subckt_ports(source, "tx_path")
+        source = ROOT / ("benches/models/behavioural.spice" if args.behavioural else "spice/rx_path.spice")
+        self.rx_ports = subckt_ports(source, "rx_path")
         self.settle = args.settle_bits * UI
         self.count = args.bits
         self.sent = measure.prbs7(args.settle_bits + args.bits + 2 * args.spare_bits)
@@ -125,7 +133,7 @@ class Lane:
                   "vbench vbench 0 {vdd}", "xiref vbench iref iref_source"]
         return lines
 
-    def codes(self, direction):
+    def codes(self, direction, nets):
         write = direction == "write"
         fixed = {"tx_en": write, "rx_en": not write, "oe": write, "odt_en": not write, "cal_en": 0}
         fixed |= dict(zip(("ffe0", "ffe1"), bits_of(CODES["ffe"], 2)))
@@ -138,7 +146,7 @@ class Lane:
         fixed |= {f"trim{bit}": value for bit, value in enumerate(bits_of(CODES["trim"], 3))}
         fixed["swap"] = 0
         # supplies of codes: a code held by the logic is a CMOS level on the core supply
-        return [f"vc_{name} {name} 0 {level(value, 'vdd')}" for name, value in fixed.items() if name in self.afe_ports]
+        return [f"vc_{name} {name} 0 {level(value, 'vdd')}" for name, value in fixed.items() if name in nets]
 
     def clocks(self):
         """The write clocks from one time base: ck7 edges a quarter UI after ck14's falling edges,
@@ -152,8 +160,16 @@ class Lane:
                 f"xck7 ck7p ck7n cml_clock freq=7e9 delay={ck7:.5e}",
                 f"xck3p5 ck3p5p ck3p5n cml_clock freq=3.5e9 delay={ck3p5:.5e}"]
 
-    def afe(self):
-        return "xafe " + " ".join("0" if port == "vss" else port for port in self.afe_ports) + " pilmux_afe"
+    @staticmethod
+    def instance(name, ports, cell, nets=None):
+        """An instance whose nets are named after its ports, less any renamed in nets; vss is ground."""
+        nets = {"vss": "0"} | (nets or {})
+        return f"{name} " + " ".join(nets.get(port, port) for port in ports) + f" {cell}"
+
+    def pad_side(self):
+        """What every direction has on the pad: the bias, the pad itself, and wire loads."""
+        return ["xbias iref tx_en rx_en nb_tx nb_rx vdd_tx vdd_rx 0 bias", "xpad dq 0 pad",
+                "cw_dq dq 0 {cw*cs}", "cw_nb_tx nb_tx 0 {cw*cs}", "cw_nb_rx nb_rx 0 {cw*cs}"]
 
     def write_deck(self):
         lines = self.preamble("write direction")
@@ -173,10 +189,14 @@ class Lane:
             lines.append(f"vtxd{bit} txd{bit}_src 0 pwl({pwl(times, values, 15e-12)})")
             lines.append(f"xtxda{bit} 0 vdd_tx txd{bit}_src txd{bit}_b INVx2_ASAP7_75t_R")
             lines.append(f"xtxdb{bit} 0 vdd_tx txd{bit}_b txd{bit} INVx2_ASAP7_75t_R")
-        lines += self.codes("write")
-        lines += ["vdqs_p dqsp 0 {vddq}", "vdqs_n dqsn 0 {vddq}"] * ("dqsp" in self.afe_ports)
-        lines.append(self.afe())
-        lines += [f"cw_dq dq 0 {{cw*cs}}", f"xch dq dram_pad 0 channel{self.args.channel}",
+        tx = self.instance("xtx", self.tx_ports, "tx_path", {"nb": "nb_tx", "vdd": "vdd_tx"})
+        front = ["xvref vr0 vr1 vr2 vr3 vr4 vr5 vref vddq 0 vref_dac",
+                 "xctle dq vref cp cn boost0 boost1 cal_en nb_rx vdd_rx vddq 0 ctle",
+                 "cw_vref vref 0 {cw*cs}", "cw_cp cp 0 {cw*cs}", "cw_cn cn 0 {cw*cs}"]
+        nets = set(self.tx_ports) | {"tx_en", "rx_en", "vr0", "vr1", "vr2", "vr3", "vr4", "vr5", "boost0", "boost1", "cal_en"}
+        lines += self.codes("write", nets)
+        lines += self.pad_side() + [tx] + front
+        lines += [f"xch dq dram_pad 0 channel{self.args.channel}",
                   "vmterm vddq_dram dram_vq 0", "vdram_in dram_in 0 0", "vdram_mode dram_rd 0 0",
                   "xdram dram_pad dram_in dram_rd dram_vq 0 dram_pin"]
         self.write_stop = self.first_bit_time + (len(self.sent) - self.args.spare_bits) * UI
@@ -192,7 +212,7 @@ class Lane:
         levels = ["0"] + ["{vddq}" if bit else "0" for bit in self.sent]
         lines.append(f"vdram_in dram_in 0 pwl({pwl(times, levels, 15e-12)})")
         lines += ["vdram_mode dram_rd 0 {vddq}", "vmterm vddq_dram dram_vq 0", "xdram dram_pad dram_in dram_rd dram_vq 0 dram_pin",
-                  f"xch dram_pad dq_ch 0 channel{self.args.channel}", "vmdq dq_ch dq 0", "cw_dq dq 0 {cw*cs}"]
+                  f"xch dram_pad dq_ch 0 channel{self.args.channel}", "vmdq dq_ch dq 0"]
         # the forwarded strobe: edge-aligned with the data, through its own pair of channels
         lines += [f"xdqs dqs_srcp dqs_srcn strobe_source delay={start % (2 * UI):.5e}",
                   f"xchp dqs_srcp dqsp_ch 0 channel{self.args.channel}", f"xchn dqs_srcn dqsn_ch 0 channel{self.args.channel}",
@@ -201,11 +221,12 @@ class Lane:
         lines.append(f"vrxrst rx_rst_src 0 pwl(0 {{vdd}} {reset:.4e} {{vdd}} {reset + 20e-12:.4e} 0)")
         lines.append("xrxrst 0 vdd_rx rx_rst_src rx_rst_b INVx2_ASAP7_75t_R")
         lines.append("xrxrst2 0 vdd_rx rx_rst_b rx_rst INVx2_ASAP7_75t_R")
-        lines += [f"vtx_{name} {name} 0 0" for name in
-                  [f"txd{bit}" for bit in range(8)] + ["ck14p", "ck14n", "ck7p", "ck7n", "ck3p5p", "ck3p5n", "ser_rst"]
-                  if name in self.afe_ports]
-        lines += self.codes("read")
-        lines.append(self.afe())
+        # the receive path, plus the transmit driver whose eight pull-ups are the ODT
+        rx = self.instance("xrx", self.rx_ports, "rx_path", {"nb": "nb_rx", "vdd": "vdd_rx"})
+        driver = "xdrv idle idle ffe0 ffe1 oe odt_en dq vdd_tx vddq 0 tx_drv"
+        nets = set(self.rx_ports) | {"tx_en", "rx_en", "ffe0", "ffe1", "oe", "odt_en"}
+        lines += self.codes("read", nets) + ["vidle idle 0 0"]
+        lines += self.pad_side() + [rx, driver]
         self.read_stop = start + (len(self.sent) - self.args.spare_bits) * UI + 4 * WORD
         outputs = [f"rxe{bit}" for bit in range(4)] + [f"rxo{bit}" for bit in range(4)]
         vectors = ["v(rck)"] + [f"v({name})" for name in outputs] + ["i(vtx)", "i(vrx)", "i(vq)", "v(dqsp)", "v(dqsn)",
@@ -218,7 +239,7 @@ class Lane:
         step = self.args.step_ps * 1e-12
         # the kit has no junction models, so a switched-off diffusion (a delay-line load, an idle
         # driver node) has no DC path; 10 Gohm to ground at every node gives the operating point one
-        return [".option rshunt=1e10", f".tran {step:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
+        return [".option rshunt=1e10", f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
                 f"linearize {' '.join(vectors)}",
                 f"wrdata {name} {' '.join(vectors)}", "quit", ".endc", ".end"]
 
@@ -262,15 +283,21 @@ class Lane:
         after = self.read_first_bit + self.args.settle_bits * UI
         edges, sampled = measure.sample_on_edges(time, wave["rck"], {name: wave[name] for name in self.read_outputs},
                                                  self.vdd / 2, self.args.rck_sample_ps * 1e-12, rising=True, after=after)
-        order = [name for pair in zip(self.read_outputs[:4], self.read_outputs[4:]) for name in pair]
-        received = np.array([sampled[name][word] for word in range(len(edges)) for name in order])
-        errors, shift = measure.best_match(received, self.sent, range(0, len(self.sent) - len(received) + 1))
+        # which phase holds the earlier bit of a pair is the word alignment that rx_gear sets, so both are tried
+        found = []
+        for odd_first in (False, True):
+            pairs = zip(self.read_outputs[4:], self.read_outputs[:4]) if odd_first else zip(self.read_outputs[:4], self.read_outputs[4:])
+            order = [name for pair in pairs for name in pair]
+            received = np.array([sampled[name][word] for word in range(len(edges)) for name in order])
+            found.append((*measure.best_match(received, self.sent, range(0, len(self.sent) - len(received) + 1)), odd_first, received))
+        errors, shift, odd_first, received = min(found, key=lambda entry: entry[0])
         first, stop = edges[0], edges[-1]
         count = int(round((stop - first) / UI))
         energy, total = measure.energy_per_bit(time, {
             "vdd_tx": -wave["i_tx"] * self.vdd, "vdd_rx": -wave["i_rx"] * self.vdd, "vddq": -wave["i_q"] * self.vddq,
             "strobe_termination": wave["v_qp"] * wave["i_qp"] + wave["v_qn"] * wave["i_qn"]}, first, stop, count)
-        return {"read_errors": errors, "read_bits": len(received), "read_shift_bits": shift, "read_pj_per_bit": total} | {
+        return {"read_errors": errors, "read_bits": len(received), "read_shift_bits": shift, "read_odd_first": int(odd_first),
+                "read_pj_per_bit": total} | {
             f"read_pj_{name}": value for name, value in energy.items()}
 
     @property
@@ -299,15 +326,15 @@ def main():
     parser.add_argument("--behavioural", action="store_true", help="stand-ins for tx_path and rx_path: a test of the bench")
     parser.add_argument("--directions", default="write,read")
     parser.add_argument("--bits", type=int, default=127, help="bits compared in each direction")
-    parser.add_argument("--settle-bits", type=int, default=40)
-    parser.add_argument("--spare-bits", type=int, default=40, help="bits sent past the compared ones; the write latency search stops short of them")
+    parser.add_argument("--settle-bits", type=int, default=32)
+    parser.add_argument("--spare-bits", type=int, default=32, help="bits sent past the compared ones; the write latency search stops short of them")
     parser.add_argument("--reset-ns", type=float, default=1.0)
     parser.add_argument("--preamble-ns", type=float, default=1.0)
     parser.add_argument("--launch-ps", type=float, default=150.0, help="txd launch after the word boundary: tck rises about 115 ps past it at tt, and ser8 takes txd from 40 ps before to 100 ps after that rise")
     parser.add_argument("--rck-sample-ps", type=float, default=100.0)
     parser.add_argument("--dram-ohm", type=float, default=60.0)
-    parser.add_argument("--step-ps", type=float, default=0.5)
-    parser.add_argument("--minutes", type=float, default=25.0)
+    parser.add_argument("--step-ps", type=float, default=1.0, help="largest time step")
+    parser.add_argument("--minutes", type=float, default=40.0)
     args = parser.parse_args()
     args.directions = args.directions.split(",")
     try:

@@ -9,10 +9,7 @@ bdrv drive 0 v = v(vddq) * (0.5 + 0.5 * tanh((v(lane_serial) - 0.5) / 0.05))
 sdrv drive driven oe vss hold_odt
 rout driven dq 39
 vtck tck 0 0
-* receive termination: 60 ohm to VDDQ while odt_en is high
-sodt vddq odt odt_en vss hold_odt
 .model hold_odt sw(vt=0.35 vh=0.05 ron=1 roff=1e12)
-rodt odt dq 59
 .ends tx_path
 
 

@@ -50,7 +50,7 @@ pair of 6 units (pair sized as the tail, inputs at VDD and VDD - 0.3 V) into 1 k
 | swing against tt | % | 0 | -7.8 | +6.4 |
 | wake_ns | ns | 3.6 | 5.7 | 2.5 |
 | off_na, both sides disabled | nA | 6.2 | 128 | 2.6 |
-| bias_rx_uw, one side | uW | BIASTT | BIASSS | 115 |
+| bias_rx_uw, one side | uW | 85 | 65 | 115 |
 
 The transmit side (`iu_tx`, `swing_tx_mv`) gives the same figures as the receive side.
 

@@ -53,14 +53,14 @@ high. Code 0 in either sign leaves both sides equal.
 
 ## Figures
 
-| figure | bench | tt | ss 110 C, 2x wires | ff 0 C | row |
+| figure | bench | tt 25 C | ss 110 C, 2x wires | ff 0 C (2x wires) | row |
 |---|---|---|---|---|---|
-| tap range, mV | dfe | TT_RANGE | SS_RANGE | FF_RANGE | >= 60 |
-| monotonic tap steps | dfe | TT_STEPS | SS_STEPS | FF_STEPS | >= 16 |
-| tap settled within 10 %, from the deciding edge, ps | dfe | TT_SETTLE | SS_SETTLE | FF_SETTLE | <= 71 |
-| residual at the other phase's edge (67.5 ps), % / mV | dfe | TT_RES | SS_RES | FF_RES | DR1 |
-| slicer resolves 20 mV, ps | slicer | TT_SLC | SS_SLC | FF_SLC | <= 45 |
-| slicer supply power at 7 GHz, uW | slicer | TT_PW | SS_PW | FF_PW | |
+| tap range, mV | dfe | 69.8 | 61.1 | 75.4 (75.5 with 2x wires) | >= 60 |
+| monotonic tap steps | dfe | 31 | 31 | 31 | >= 16 |
+| tap settled within 10 %, from the deciding edge, ps | dfe | 35.7 | 54.4 | 33.3 (32.1) | <= 71 |
+| residual at the other phase's edge (67.5 ps), % / mV | dfe | 1.34 / 1.87 | 0.37 / 0.45 | 1.43 / 2.15 (1.30 / 1.96) | DR1 |
+| slicer resolves 20 mV, ps | slicer | 30.7 (0 C), 43.5 (110 C); 2x wires 33.2, 40.1 | 49.7 | 28.8 (0 C), 28.6 with 2x wires | <= 45 |
+| slicer supply power at 7 GHz, uW | slicer | 53-59 | 44 | 70-77 | |
 
 Definitions. Tap amplitude: half the differential summing-node voltage between the two feedback
 states, with the summer input at zero; tap range is the top code's amplitude minus code 0's. The tap
@@ -72,18 +72,24 @@ strobe duty and 1 ps skew, pilmux design review of the plan, finding DR1). Slice
 edge (50 %) to the later of q and qb crossing vdd/2, for 20 mV differential at the summer input, worst of
 both decisions.
 
-The summer input is 20 mV through 400 ohm per side at the ctle's output common mode (0.73 vdd); the
-summer's gain is below one, so the slicer sees less than 20 mV.
+The summer input is 20 mV through 400 ohm per side at the ctle's output common mode (0.73 vdd). At
+that common mode the summer's tail node sits at only 77 mV at ss 110 C, the 14 I_u tail leaves
+saturation and carries about half its current, and the gain is 0.55 (11 mV at the slicer for 20 mV in).
+slvt input devices raise the tail node only to 106 mV (gain 0.57).
 
-Supply: dfe_sum draws the input tail (14 I_u, 0.7 mA at tt) and up to 31 tap units (about 0.19 mA),
-about 0.6 mW at tt; each slicer about 50 uW at 7 GHz.
+Supply: dfe_sum draws the input tail (14 I_u nominal, 0.7 mA at tt when saturated, less at the ctle's
+common mode) and up to 31 tap units (about 0.17 mA), at most about 0.6 mW at tt; each slicer 53-59 uW
+at 7 GHz and tt. Two summers and four slicers stay within the 2.0 mW of the read budget.
 
 ## Not met and open
 
-- Slicer resolve at ss 110 C with 2x wires: SS_SLC ps against 45. The second nand of the SR latch
-  adds 12 ps driving the other phase's tap pair (8 fins) and the wires; larger nands slowed the
-  StrongARM (see failures). Next: an output inverter pair before the SR latch or a smaller tap pair
-  with a larger unit mirror headroom.
+- Slicer resolve at ss 110 C with 2x wires: 49.7 ps against 45 (tt and ff meet it at 0 and 110 C;
+  ss at 0 C was not run). Two causes: the summer's starved tail gives the slicer 11 mV, not 20 mV, and
+  the second nand of the SR latch adds 12 ps driving the other phase's 8-fin tap pair and the wires.
+  4-fin feedback devices in the nands gained only 1.5 ps. Next: more summer headroom (a higher ctle
+  common mode or a pmos-loaded input with a lower tail), then an inverter pair before the SR latch.
+- The tap settles well inside the loop budget (54 ps from the deciding edge at ss 110 C, 2x wires,
+  against 62), because the tap pair follows q's first edge, about 37 ps after the clock.
 - The threshold DAC's step and range were not measured; the input offset to cover is about 5 mV sigma
   (input pair 3.5 mV, latch pairs referred to the input), 3 sigma about 15 mV.
 

@@ -79,21 +79,22 @@ Testbench `deser`: `rx_div` and two `deser4` instances. Clocks and reset come fr
 100 ohm and kit inverters, the clocks parked low until 1 ns and `clk_o` one UI after `clk_e`. Each
 phase's data and error inputs are 7 Gb/s PWL patterns through 100 ohm and two kit inverters, changing
 40 ps after their clock edge as a slicer would. The words are PRBS7 bytes alternating with their
-complements, so that every output moves at most loads. Every output is loaded by a kit flip-flop
+complements, so that most outputs move at every load. Every output is loaded by a kit flip-flop
 (`DFFHQNx1_ASAP7_75t_R`) clocked by `rck`, the capture flop of the logic, and every net between blocks
 carries its wire load. The captured words are compared with those sent. Figures from the schematic.
 
 | figure | unit | tt 25 C | ss 110 C | ff 0 C |
 |---|---|---|---|---|
-| deser_errors | | 0 | 0 | FFERR |
+| deser_errors | | 0 | 0 | 0 |
 | deser_bits, compared | | 96 | 96 | 96 |
-| deser_window_ps | ps | 567.6 | 567.1 | FFWIN |
-| deser_setup_ps | ps | 308.8 | 318.6 | FFSU |
-| deser_hold_ps | ps | 258.7 | 248.4 | FFH |
-| deser_power_uw, rx_div and two deser4 | uW | 110 | 98 | FFP |
+| deser_window_ps | ps | 567.6 | 567.1 | 568.2 |
+| deser_setup_ps | ps | 308.8 | 318.6 | 303.5 |
+| deser_hold_ps | ps | 258.7 | 248.4 | 264.5 |
+| deser_power_uw, rx_div and two deser4 | uW | 110 | 98 | 130 |
 
-A shorter run at ss 110 C (32 bits) with the slicer outputs arriving 60 ps after their clock edge
-instead of 40 ps also gave no error.
+The ss figures come from the testbench before its `.option rshunt=1e9 gmin=1e-10` line was added for
+the ff operating point. tt was run both ways with the same figures. A shorter run at ss 110 C (32 bits)
+with the slicer outputs arriving 60 ps after their clock edge instead of 40 ps also gave no error.
 
 `deser_window_ps` is the shortest time for which every word output is stable, from the last output
 crossing after one load to the first crossing after the next. `deser_setup_ps` and `deser_hold_ps` are
@@ -107,6 +108,8 @@ measured from those crossings to the rising edge of `rck` at the capture flops.
   strobe parked, because the TSPC output nodes float. Static transmission-gate flip-flops replaced
   them, which also keep the word while the strobe is parked. `rx_div` keeps TSPC stages: its reset
   drives every one of their nodes, so `rst` must be high at power-up.
+- At ff 0 C the testbench's operating point failed with the kit capture flops in place, while each
+  cell alone converged. A 1 Gohm shunt on every node and a gmin of 1e-10 in the testbench fix it.
 - The first testbench read each capture flop at the n-th falling edge of `rck` after its n-th rising
   edge, and reported 31 errors in 32 bits of a correct word stream. `rck` is high during reset, so
   its first falling edge comes before its first rising edge. The flops are now read at falling edge

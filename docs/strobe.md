@@ -81,6 +81,10 @@ Status: first cut. The figures below come from three kinds of run, named with ea
 | shortest pulse around eight swaps | 62.8 ps (0.44 period) | - | - | cksplit |
 | sampling edge move at swap | 72.8 ps (1 UI + spacing error) | - | - | cksplit |
 
+dly bench at tt 25 C (whole chain, all 128 codes): range 152.6 ps, largest step 2.63 ps, smallest
+-1.24 ps (code 0 to 1), monotonic 0. Every step outside 0.6..1.8 ps falls at code 1 or at a carry
+(32/33: 0.35/2.09, 64/65: -0.25/2.63, 96/97, 120/121), where the one-run-per-code checks give 1.2 ps.
+
 Open: the dly bench's one-run sweep of all 128 codes does not yet give clean figures. The time step
 collapsed after ~75 ns with the repeating strobe source, and the runs that got that far show a
 carry artefact (31/32 at ss: -2.5 then +5.2 ps) that the one-run-per-code checks above do not show
