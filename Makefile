@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/pilmux.toml
 CORNER ?= tt
 
-.PHONY: all netlists lane lane-behavioural unit test signoff pending clean
+.PHONY: all netlists lane lane-behavioural benches channels plots unit test pending clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -28,6 +28,19 @@ lane: netlists
 # the bench's own test: stand-ins for the transmit and receive paths
 lane-behavioural: netlists
 	signoff sim $(CONFIG) lane_behavioural --corner tt
+
+# block benches that no locked row reads, at one corner
+EXTRA_BENCHES := ser posttap txdrv vref_dac ctle_pulse cksplit deser bias
+benches: netlists
+	@status=0; for bench in $(EXTRA_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; done; exit $$status
+
+# the bench channels are generated; the committed ladders must equal the generator's output
+channels:
+	python3 benches/models/gen_channels.py
+
+# eye plots from the last make lane at this corner (needs matplotlib)
+plots:
+	python3 benches/plot_eyes.py build/signoff/pilmux.sim.lane/spec/lane/$(CORNER) docs/plots $(CORNER)
 
 unit:
 	python3 -m pytest -q tests

@@ -1,44 +1,35 @@
-strobe delay: strobe_rx -> dly_line -> ck_split, all 128 codes in one run
-.param tp={1/7e9} tr=20p tc={9*tp} t0=3n ncode=128
+strobe delay: strobe_rx -> dly_line -> ck_split, one short settled run per code
+.param code=127
+.param tp={1/7e9} tr=20p ta=20p lo=0.28 hi=0.70 cm={(lo+hi)/2}
 
-* forwarded strobe, 7 GHz: each leg 0.28..0.70 V with 20 ps edges through 50 ohm;
-* a one-off step in series starts each leg at the common mode, so the receiver's
-* ac coupling starts settled (a repeating pwl collapses the time step after ~75 ns)
-.param ta={t0-tp/2-tr} lo=0.28 hi=0.70
-vsp srcp sp0 pulse({lo} {hi} {ta-tr/2} {tr} {tr} {tp/2-tr} {tp})
-vsn srcn sn0 pulse({hi} {lo} {ta-tr/2} {tr} {tr} {tp/2-tr} {tp})
-vcp sp0 0 pwl(0 {(hi-lo)/2} {ta-tr/2} {(hi-lo)/2} {ta+tr/2} 0)
-vcn sn0 0 pwl(0 {(lo-hi)/2} {ta-tr/2} {(lo-hi)/2} {ta+tr/2} 0)
+* forwarded strobe, 7 GHz, 20 ps edges, 50 ohm a leg; each leg starts at the
+* common mode (ac coupling settled), falls at ta, and the full-swing rise at
+* ta+tp/2 is timed: every line node then sees the timed edge half a period
+* after its previous one, as in steady clocking
+vsp srcp 0 pwl(0 {cm} {ta-tr/2} {cm} {ta+tr/2} {lo} {ta+tp/2-tr/2} {lo} {ta+tp/2+tr/2} {hi})
+vsn srcn 0 pwl(0 {cm} {ta-tr/2} {cm} {ta+tr/2} {hi} {ta+tp/2-tr/2} {hi} {ta+tp/2+tr/2} {lo})
 rsp srcp dqsp 50
 rsn srcn dqsn 50
 
-* code counter: dly_k is a square wave of period 2^(k+1) code slots
-* a slot is 9 strobe periods; each code starts half a period before a strobe rise;
-* edges 2 and 3 of a slot see the settled code on every node, at every corner
-.param tk={t0-tr/2}
-vd0 dly0 0 pulse(0 {vdd} {tk+tc} {tr} {tr} {tc-tr} {2*tc})
-vd1 dly1 0 pulse(0 {vdd} {tk+2*tc} {tr} {tr} {2*tc-tr} {4*tc})
-vd2 dly2 0 pulse(0 {vdd} {tk+4*tc} {tr} {tr} {4*tc-tr} {8*tc})
-vd3 dly3 0 pulse(0 {vdd} {tk+8*tc} {tr} {tr} {8*tc-tr} {16*tc})
-vd4 dly4 0 pulse(0 {vdd} {tk+16*tc} {tr} {tr} {16*tc-tr} {32*tc})
-vd5 dly5 0 pulse(0 {vdd} {tk+32*tc} {tr} {tr} {32*tc-tr} {64*tc})
-vd6 dly6 0 pulse(0 {vdd} {tk+64*tc} {tr} {tr} {64*tc-tr} {128*tc})
+* code bits, static in each run; the line is settled at the operating point
+vd0 dly0 0 {vdd*(code-2*floor(code/2))}
+vd1 dly1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vd2 dly2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vd3 dly3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vd4 dly4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vd5 dly5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vd6 dly6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 
 vdd vdd 0 {vdd}
-* one supply a block, for their energies
-vdr vdr 0 {vdd}
-vdl vdl 0 {vdd}
-vdc vdc 0 {vdd}
 vsw swap 0 0
 vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 {vdd}
 
-xrx dqsp dqsn rxo vdr 0 strobe_rx
-xdl rxo dlo dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdl 0 dly_line
-xck dlo clk_e clk_o swap trim0 trim1 trim2 vdc 0 ck_split
+xrx dqsp dqsn rxo vdd 0 strobe_rx
+xdl rxo dlo dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd 0 dly_line
+xck dlo clk_e clk_o swap trim0 trim1 trim2 vdd 0 ck_split
 
-* wire loads on the nets between blocks
 cw1 dqsp 0 {cw*cs}
 cw2 dqsn 0 {cw*cs}
 cw3 rxo 0 {cw*cs}
@@ -58,70 +49,78 @@ Nlo3 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
 Nlo4 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
 
 .option rshunt=1e12
-* the idle state (strobe_rx out high) as the operating point's first guess
-.nodeset v(rxo)=0.7 v(dlo)=0.7
-.tran 2p {t0+ncode*tc}
+* the idle state (strobe_rx out high, line at the rails) as the op's first guess;
+* the devices with source on drain leave singular nodes, so gmin stepping still runs
+.nodeset v(xrx.ap)={0.5*vdd} v(xrx.an)={0.5*vdd} v(xrx.bp)={0.5*vdd} v(xrx.bn)={0.5*vdd}
++ v(xrx.cn)={0.44*vdd} v(rxo)={0.93*vdd} v(dlo)={vdd}
++ v(xdl.l0)={0} v(xdl.l1)={vdd} v(xdl.l2)={0} v(xdl.l3)={vdd} v(xdl.l4)={0} v(xdl.l5)={vdd} v(xdl.l6)={0}
++ v(xdl.l7)={vdd} v(xdl.l8)={0} v(xdl.l9)={vdd} v(xdl.l10)={0} v(xdl.l11)={vdd} v(xdl.l12)={0} v(xdl.l13)={vdd}
++ v(xdl.l14)={0} v(xdl.l15)={vdd} v(xdl.l16)={0} v(xdl.l17)={vdd} v(xdl.l18)={0} v(xdl.l19)={vdd} v(xdl.l20)={0}
++ v(xdl.ct0)={vdd*(code-2*floor(code/2))} v(xdl.cb0)={vdd*(1-(code-2*floor(code/2)))}
++ v(xdl.ct1)={vdd*(floor(code/2)-2*floor(code/4))} v(xdl.cb1)={vdd*(1-(floor(code/2)-2*floor(code/4)))}
++ v(xdl.ct2)={vdd*(floor(code/4)-2*floor(code/8))} v(xdl.cb2)={vdd*(1-(floor(code/4)-2*floor(code/8)))}
++ v(xdl.ct3)={vdd*(floor(code/8)-2*floor(code/16))} v(xdl.cb3)={vdd*(1-(floor(code/8)-2*floor(code/16)))}
++ v(xdl.ct4)={vdd*(floor(code/16)-2*floor(code/32))} v(xdl.cb4)={vdd*(1-(floor(code/16)-2*floor(code/32)))}
++ v(xdl.ct5)={vdd*(floor(code/32)-2*floor(code/64))} v(xdl.cb5)={vdd*(1-(floor(code/32)-2*floor(code/64)))}
++ v(xdl.ct6)={vdd*(floor(code/64)-2*floor(code/128))} v(xdl.cb6)={vdd*(1-(floor(code/64)-2*floor(code/128)))}
+* ck_split's latches are opaque while its input is high, so the op could pick
+* any state: start them as a long run with swap=0 leaves them (clk_e = t, clk_o = c)
+.ic v(xck.s1b)={vdd} v(xck.l1qb)=0 v(xck.s2)=0 v(xck.l2qb)={vdd} v(xck.s2b)={vdd}
++ v(xck.de_t)={vdd} v(xck.de_c)=0 v(xck.do_c)={vdd} v(xck.en_et)={vdd} v(xck.en_etb)=0
++ v(xck.en_ec)=0 v(xck.en_ecb)={vdd} v(xck.en_oc)={vdd} v(xck.en_ocb)=0 v(xck.en_ot)=0
++ v(xck.leqb)={vdd} v(xck.lcqb)=0 v(xck.loqb)={vdd}
 
 .control
-run
-meas tran vsup avg v(vdd) from=0 to=10p
-let vh = vsup/2
-let tp = 1/7e9
-let tc = 9*tp
-let t0 = 3e-9
+* codes downwards, each run stopped 10 ps after the last code's edge;
+* a run whose clk_e has not risen by then is run again to 1.5 ns
 let nc = 128
+let tf = 20e-12 + 0.5/7e9
 let dl = vector(nc)
-let n = 0
-let prev = 0
-while n < nc
-  let acc = 0
-  let e = 2
-  while e < 4
-    let ts = t0 + n*tc + (e + 0.5)*tp - 20e-12
-    meas tran tx when v(clk_e)=$&vh rise=1 td=$&ts
-    let d = tx - ts
-    if n + e > 2
-      while d < prev - tp/2
-        let d = d + tp
-      end
-      while d > prev + tp/2
-        let d = d - tp
-      end
-    end
-    let prev = d
-    let acc = acc + d
-    let e = e + 1
+let bad = 0
+let tst = 1.5e-9
+let c = nc - 1
+while c >= 0
+  alterparam code=$&c
+  reset
+  tran 1p $&tst 0 2p
+  let vh = v(vdd)[0]/2
+  let tx = 0
+  if v(clk_e)[length(time)-1] > vh
+    meas tran tx when v(clk_e)=$&vh rise=1 td=$&tf
   end
-  let dl[n] = acc/2
-  let prev = dl[n]
-  let dps = dl[n]*1e12
-  echo "code $&n delay $&dps ps"
-  let n = n + 1
+  if tx <= tf
+    reset
+    tran 1p 1.5e-9 0 2p
+    meas tran tx when v(clk_e)=$&vh rise=1 td=$&tf
+  end
+  if tx > tf
+    let dl[c] = tx - tf
+    let tst = tx + 10e-12
+  else
+    let bad = bad + 1
+    let tst = 1.5e-9
+  end
+  let dps = dl[c]*1e12
+  echo "code $&c delay $&dps ps"
+  let c = c - 1
 end
-let st = vector(nc - 1)
-let n = 0
-while n < nc - 1
-  let st[n] = dl[n+1] - dl[n]
-  let n = n + 1
+if bad = 0
+  let st = vector(nc - 1)
+  let n = 0
+  while n < nc - 1
+    let st[n] = dl[n+1] - dl[n]
+    let n = n + 1
+  end
+  let range_ps = (dl[nc - 1] - dl[0])*1e12
+  let step_max_ps = vecmax(st)*1e12
+  let step_min_ps = vecmin(st)*1e12
+  let monotonic = 0
+  if step_min_ps > 0
+    let monotonic = 1
+  end
+  print range_ps step_max_ps step_min_ps monotonic
+else
+  echo "no figures: $&bad codes without a clk_e edge"
 end
-let range_ps = (dl[nc - 1] - dl[0])*1e12
-let step_max_ps = vecmax(st)*1e12
-let step_min_ps = vecmin(st)*1e12
-let monotonic = 0
-if step_min_ps > 0
-  let monotonic = 1
-end
-let tend = t0 + nc*tc
-meas tran irx avg i(vdr) from=$&t0 to=$&tend
-meas tran idl avg i(vdl) from=$&t0 to=$&tend
-meas tran ick avg i(vdc) from=$&t0 to=$&tend
-let rx_uw = -irx*vsup*1e6
-let dly_uw = -idl*vsup*1e6
-let ck_uw = -ick*vsup*1e6
-let vdq = v(dqsp) - v(dqsn)
-let pdq = vdq*vdq
-meas tran pterm avg pdq from=$&t0 to=$&tend
-let term_uw = pterm/100*1e6
-print range_ps step_max_ps step_min_ps monotonic rx_uw dly_uw ck_uw term_uw
 .endc
 .end

@@ -230,7 +230,10 @@ class Lane:
         self.read_stop = start + (len(self.sent) - self.args.spare_bits) * UI + 4 * WORD
         outputs = [f"rxe{bit}" for bit in range(4)] + [f"rxo{bit}" for bit in range(4)]
         vectors = ["v(rck)"] + [f"v({name})" for name in outputs] + ["i(vtx)", "i(vrx)", "i(vq)", "v(dqsp)", "v(dqsn)",
-                                                                     "i(vmqp)", "i(vmqn)"]
+                                                                     "i(vmqp)", "i(vmqn)", "v(dq)"]
+        if not self.args.behavioural:
+            # the even phase's summing node and clock, for the read eye plot
+            vectors += ["v(xrx.sep)", "v(xrx.sen)", "v(xrx.clk_e)"]
         self.read_outputs = outputs
         lines += self.transient(self.read_stop, "read.txt", vectors)
         return "\n".join(lines) + "\n"
@@ -278,7 +281,8 @@ class Lane:
                 "write_latency_ui": latency, "write_pj_per_bit": total} | {f"write_pj_{name}": value for name, value in energy.items()}
 
     def measure_read(self, path):
-        names = ["rck"] + self.read_outputs + ["i_tx", "i_rx", "i_q", "v_qp", "v_qn", "i_qp", "i_qn"]
+        names = ["rck"] + self.read_outputs + ["i_tx", "i_rx", "i_q", "v_qp", "v_qn", "i_qp", "i_qn", "dq"]
+        names += [] if self.args.behavioural else ["sep", "sen", "clk_e"]
         time, wave = measure.read_wrdata(path, names)
         after = self.read_first_bit + self.args.settle_bits * UI
         edges, sampled = measure.sample_on_edges(time, wave["rck"], {name: wave[name] for name in self.read_outputs},

@@ -1,0 +1,80 @@
+"""The lane bench on ideal stand-ins for the transmit and receive paths: a known-good circuit that
+must come through the bench's channel, DRAM pin, eye and compare with no error."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+CELLS = ["bias", "pad", "tx_drv", "ctle", "vref_dac"]
+
+
+def kit_cell(name):
+    """A kit cell's subcircuit with the parasitic subcircuits it calls, from the kit's SPICE."""
+    text = (PDK / "netlist/asap7sc7p5t_28_R.sp").read_text()
+    blocks = re.findall(r"(?ims)^\.subckt\s+(\S+).*?^\.ends.*?$", text)
+    bodies = re.findall(r"(?ims)^\.subckt\s+\S+.*?^\.ends.*?$", text)
+    wanted = [body for name_, body in zip(blocks, bodies) if name_ == name or name_.startswith(f"PM_{name}%")]
+    if not any(body.split()[1] == name for body in wanted):
+        raise LookupError(f"the kit has no {name}")
+    # BSIM-CMG through OSDI wants N devices, sized by fins alone
+    text = "\n".join(wanted)
+    return re.sub(r"(?im)^M(\S+)(.*?)\s+w=\S+", r"NM\1\2", text)
+
+
+def run_lane(folder, *arguments):
+    netlists = [ROOT / "build/netlist" / f"{cell}.spice" for cell in CELLS]
+    missing = [path.name for path in netlists if not path.exists()]
+    if missing:
+        pytest.fail(f"build the netlists first (make netlists): {missing}")
+    (folder / "cells.spice").write_text("\n".join(path.read_text() for path in netlists) + kit_cell("INVx2_ASAP7_75t_R"))
+    (folder / "header.spice").write_text(f".include {PDK}/models/ngspice/7nm_TT.pm\n.temp 25\n"
+                                         ".param vdd=0.7 vddq=0.7 rs=1.0 cs=1.0 cw=0.15e-15\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK}/models/osdi/bsimcmg.osdi\n")
+    environment = os.environ | {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_VDDQ": "0.7", "SIGNOFF_DIR": str(folder),
+                                "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                                "SPICE_USERINIT_DIR": str(folder)}
+    done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), *arguments], env=environment,
+                          capture_output=True, text=True, timeout=1800)
+    return done.returncode, dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)), done.stderr
+
+
+def test_behavioural_lane_is_error_free(tmp_path):
+    code, figures, errors = run_lane(tmp_path, "--behavioural")
+    assert code == 0, errors
+    assert int(figures["errors"]) == 0
+    assert int(figures["bits_min"]) >= 127
+    # an ideal 40 ohm driver through the 9 dB channel with no equalisation: the eye is open but short
+    assert 50 < float(figures["write_eye_mv"]) < 300
+    assert 0.2 < float(figures["write_eye_ui"]) < 0.7
+    # the stand-in driver draws nothing from the IP's supplies; the DRAM's 60 ohm dissipates about
+    # (0.6 * 0.7 V)^2 / 60 ohm with half the bits low: 1.5 mW, 0.1 pJ a bit
+    assert 0.03 < float(figures["write_pj_dram_termination"]) < 0.2
+
+
+def test_unknown_corner_fails(tmp_path):
+    (tmp_path / "x").write_text("")
+    environment = os.environ | {"SIGNOFF_CORNER": "nokit", "SIGNOFF_VDD": "0.7", "SIGNOFF_DIR": str(tmp_path),
+                                "SIGNOFF_HEADER": str(tmp_path / "x"), "SIGNOFF_NETLIST": str(tmp_path / "x")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py")], env=environment, capture_output=True, text=True)
+    assert done.returncode != 0 and "unknown corner" in done.stderr
+
+
+def test_missing_netlist_fails(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    environment = os.environ | {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_DIR": str(tmp_path),
+                                "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "none.spice")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py")], env=environment, capture_output=True, text=True)
+    assert done.returncode != 0 and "missing" in done.stderr
+
+
+def test_aborted_run_fails(tmp_path):
+    """A deck that ngspice abandons with exit code 0 must still fail the lane."""
+    code, _, errors = run_lane(tmp_path, "--behavioural", "--step-ps", "1e-9", "--bits", "8", "--settle-bits", "2",
+                               "--spare-bits", "4", "--minutes", "2")
+    assert code != 0 and "aborted" in errors
