@@ -13,10 +13,10 @@ Np3 b3 b2 vdd vdd pmos_lvt nfin=3 nf=4 l=20n
 Nn4 y b3 vss vss nmos_lvt nfin=4 nf=6 l=20n
 Np4 y b3 vdd vdd pmos_lvt nfin=4 nf=6 l=20n
 .ends
-* stand-in of the sr latch output stage: a 2-fin nand's drive
+* stand-in of the slicer's output stage: 4-fin pull-up and pull-down
 .subckt fbdrv a y vdd vss
-Nn1 y a vss vss nmos_lvt nfin=2 nf=1 l=20n
-Np1 y a vdd vdd pmos_lvt nfin=2 nf=1 l=20n
+Nn1 y a vss vss nmos_lvt nfin=4 nf=1 l=20n
+Np1 y a vdd vdd pmos_lvt nfin=4 nf=1 l=20n
 .ends
 
 vdd vdd 0 {vdd}
@@ -120,7 +120,7 @@ Nfe2 fe1 ee vdd vdd pmos_lvt nfin=2 nf=1 l=20n
 Nfo1 fo1 eo 0 0 nmos_lvt nfin=2 nf=1 l=20n
 Nfo2 fo1 eo vdd vdd pmos_lvt nfin=2 nf=1 l=20n
 .nodeset v(qe)=0 v(qbe)={vdd} v(qo)=0 v(qbo)={vdd} v(ee)=0 v(eeb)={vdd} v(eo)=0 v(eob)={vdd}
-+ v(s1)=0 v(s1b)={vdd} v(s2)=0 v(s2b)={vdd}
+* no nodeset on the static copy's slicers: with their clock low it left no operating point at ss 0 C
 
 * wire loads on the nets between blocks
 cw1 ine 0 {cw*cs}

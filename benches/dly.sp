@@ -48,9 +48,10 @@ Nlo2 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
 Nlo3 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
 Nlo4 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
 
-.option rshunt=1e12
+.option rshunt=1e12 noopiter
 * the idle state (strobe_rx out high, line at the rails) as the op's first guess;
-* the devices with source on drain leave singular nodes, so gmin stepping still runs
+* the devices with source on drain leave singular nodes: plain newton fails, and
+* after it gmin stepping fails at some codes, so the op starts with gmin stepping
 .nodeset v(xrx.ap)={0.5*vdd} v(xrx.an)={0.5*vdd} v(xrx.bp)={0.5*vdd} v(xrx.bn)={0.5*vdd}
 + v(xrx.cn)={0.44*vdd} v(rxo)={0.93*vdd} v(dlo)={vdd}
 + v(xdl.l0)={0} v(xdl.l1)={vdd} v(xdl.l2)={0} v(xdl.l3)={vdd} v(xdl.l4)={0} v(xdl.l5)={vdd} v(xdl.l6)={0}
@@ -72,11 +73,12 @@ Nlo4 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
 
 .control
 * codes downwards, each run stopped 10 ps after the last code's edge;
-* a run whose clk_e has not risen by then is run again to 1.5 ns
+* a run whose clk_e has not risen by then is run again to 1.5 ns.
+* each run's plot is dropped once its edge is read (loop vectors stay in const)
 let nc = 128
 let tf = 20e-12 + 0.5/7e9
 let dl = vector(nc)
-let bad = 0
+let ok = vector(nc)*0
 let tst = 1.5e-9
 let c = nc - 1
 while c >= 0
@@ -89,22 +91,28 @@ while c >= 0
     meas tran tx when v(clk_e)=$&vh rise=1 td=$&tf
   end
   if tx <= tf
+    destroy $curplot
     reset
     tran 1p 1.5e-9 0 2p
+    let tx = 0
     meas tran tx when v(clk_e)=$&vh rise=1 td=$&tf
   end
+  set txs = "$&tx"
+  destroy $curplot
+  setplot const
+  let tx = $txs
   if tx > tf
     let dl[c] = tx - tf
+    let ok[c] = 1
     let tst = tx + 10e-12
   else
-    let bad = bad + 1
     let tst = 1.5e-9
   end
   let dps = dl[c]*1e12
   echo "code $&c delay $&dps ps"
   let c = c - 1
 end
-if bad = 0
+if vecmin(ok) > 0
   let st = vector(nc - 1)
   let n = 0
   while n < nc - 1
@@ -120,7 +128,7 @@ if bad = 0
   end
   print range_ps step_max_ps step_min_ps monotonic
 else
-  echo "no figures: $&bad codes without a clk_e edge"
+  echo "no figures: a code without a clk_e edge"
 end
 .endc
 .end

@@ -130,7 +130,7 @@ class Lane:
             lines.append(f"vlane_serial lane_serial 0 pwl({pwl(times, [0] + list(self.sent), 15e-12)})")
         # the IP's supplies, the DRAM's, and the bench's own for its sources
         lines += ["vtx vdd_tx 0 {vdd}", "vrx vdd_rx 0 {vdd}", "vq vddq 0 {vddq}", "vdram vddq_dram 0 {vddq}",
-                  "vbench vbench 0 {vdd}", "xiref vbench iref iref_source"]
+                  "vbench vbench 0 {vdd}", "xiref vbench iref iref_steady current=10u"]
         return lines
 
     def codes(self, direction, nets):
@@ -227,7 +227,8 @@ class Lane:
         nets = set(self.rx_ports) | {"tx_en", "rx_en", "ffe0", "ffe1", "oe", "odt_en"}
         lines += self.codes("read", nets) + ["vidle idle 0 0"]
         lines += self.pad_side() + [rx, driver]
-        self.read_stop = start + (len(self.sent) - self.args.spare_bits) * UI + 4 * WORD
+        # the compared bits, and three words for the channel, the slicers and the deserialiser's pipeline
+        self.read_stop = start + (self.args.settle_bits + self.count + 24) * UI
         outputs = [f"rxe{bit}" for bit in range(4)] + [f"rxo{bit}" for bit in range(4)]
         vectors = ["v(rck)"] + [f"v({name})" for name in outputs] + ["i(vtx)", "i(vrx)", "i(vq)", "v(dqsp)", "v(dqsn)",
                                                                      "i(vmqp)", "i(vmqn)", "v(dq)"]
@@ -332,13 +333,13 @@ def main():
     parser.add_argument("--bits", type=int, default=127, help="bits compared in each direction")
     parser.add_argument("--settle-bits", type=int, default=32)
     parser.add_argument("--spare-bits", type=int, default=32, help="bits sent past the compared ones; the write latency search stops short of them")
-    parser.add_argument("--reset-ns", type=float, default=1.0)
-    parser.add_argument("--preamble-ns", type=float, default=1.0)
+    parser.add_argument("--reset-ns", type=float, default=0.5)
+    parser.add_argument("--preamble-ns", type=float, default=0.5)
     parser.add_argument("--launch-ps", type=float, default=150.0, help="txd launch after the word boundary: tck rises about 115 ps past it at tt, and ser8 takes txd from 40 ps before to 100 ps after that rise")
     parser.add_argument("--rck-sample-ps", type=float, default=100.0)
     parser.add_argument("--dram-ohm", type=float, default=60.0)
     parser.add_argument("--step-ps", type=float, default=1.0, help="largest time step")
-    parser.add_argument("--minutes", type=float, default=40.0)
+    parser.add_argument("--minutes", type=float, default=60.0)
     args = parser.parse_args()
     args.directions = args.directions.split(",")
     try:

@@ -28,6 +28,13 @@ ro vdd out {rout}
 co out 0 {cout}
 .ends iref_source
 
+* the same, already flowing at the operating point, so a long run starts settled
+.subckt iref_steady vdd out params: current=10u rout=1meg cout=20f
+ii vdd out dc {current}
+ro vdd out {rout}
+co out 0 {cout}
+.ends iref_steady
+
 * the same, drawn out of a diode-connected pmos to vss
 .subckt iref_sink out vss params: current=50u rout=1meg cout=20f rise=200p
 ii out vss pwl(0 0 {rise} {current})

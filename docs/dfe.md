@@ -1,7 +1,7 @@
 # Half-rate direct DFE: dfe_sum and sa_slicer
 
 Each phase (even on `clk_e`, odd on `clk_o`, 7 GHz, complementary) has one `dfe_sum` driving two
-`sa_slicer`s, the data slicer and the error slicer, both clocked by that phase. The data slicer's SR
+`sa_slicer`s, the data slicer and the error slicer, both clocked by that phase. The data slicer's
 outputs drive the other phase's tap pair directly, with no retiming. Schematics: `cells/dfe_sum.sch`,
 `cells/sa_slicer.sch`. Benches: `benches/dfe.sp`, `benches/slicer.sp`; both build the whole half-rate
 slice (two summers, four slicers) so that every block carries its real load.
@@ -18,7 +18,7 @@ slice (two summers, four slicers) so that every block carries its real load.
 | dfe_sum | vdd, vss | supply | | VDD_RX |
 | sa_slicer | inp, inn | in | from dfe_sum | nmos_lvt 4 fins x 2 each side |
 | sa_slicer | clk | in | CMOS | high: evaluate; low: precharge. About 12 fins nmos + 16 fins pmos of gate |
-| sa_slicer | q, qb | out | CMOS | NAND SR latch; q high when inp - inn exceeds the threshold; change only after a rising clk |
+| sa_slicer | q, qb | out | CMOS | held output latch; q high when inp - inn exceeds the threshold; change only after a rising clk |
 | sa_slicer | thr0..thr4 | in | CMOS | threshold magnitude, binary, thr0 the least significant |
 | sa_slicer | thr5 | in | CMOS | threshold sign: high raises the threshold (adds current on the inn side) |
 | sa_slicer | vdd, vss | supply | | VDD_RX |
@@ -42,8 +42,11 @@ falls by half the tap amplitude, about 33 mV, at the top code.
 
 **sa_slicer.** A StrongARM latch: clocked tail (4 fins x 3), input pair (4 fins x 2; 10 mV / sqrt(8) =
 3.5 mV sigma), cross-coupled nmos (2 x 2) and pmos (2), precharge of the outputs (6 fins) and of the
-integration nodes x, y (2 fins). Its outputs set a NAND SR latch (2-fin nands), whose outputs drive the
-other phase's tap pair.
+integration nodes x, y (2 fins). Its outputs on, op drive the held output stage, whose q, qb drive the
+other phase's 8-fin tap pair: on pulls q up through a 4-fin pmos and, through an inverter (ra), pulls qb
+down through a 4-fin nmos; op does the same for qb and q. Both outputs therefore move one gate after
+the StrongARM decides, not one after the other as in a NAND SR latch. While clk is low on and op are
+high, all four drivers are off, and a pair of 1-fin cross-coupled inverters keeps q, qb.
 
 Threshold DAC: sign and magnitude. For each magnitude bit b and each side, a nand and inverter make the
 enable (thr_b and sign, or thr_b and not sign), which switches a bank of 2^b parallel stacks of six
@@ -83,13 +86,18 @@ at 7 GHz and tt. Two summers and four slicers stay within the 2.0 mW of the read
 
 ## Not met and open
 
-- Slicer resolve at ss 110 C with 2x wires: 49.7 ps against 45 (tt and ff meet it at 0 and 110 C;
-  ss at 0 C was not run). Two causes: the summer's starved tail gives the slicer 11 mV, not 20 mV, and
-  the second nand of the SR latch adds 12 ps driving the other phase's 8-fin tap pair and the wires.
-  4-fin feedback devices in the nands gained only 1.5 ps. Next: more summer headroom (a higher ctle
-  common mode or a pmos-loaded input with a lower tail), then an inverter pair before the SR latch.
-- The tap settles well inside the loop budget (54 ps from the deciding edge at ss 110 C, 2x wires,
-  against 62), because the tap pair follows q's first edge, about 37 ps after the clock.
+- The summer still starves at the ctle's common mode: at ss 110 C its gain is 0.55, so the slicer sees
+  about 11 mV for 20 mV in. The slicer resolve row holds in spite of it (35.1 ps at ss 110 C, 2x wires);
+  the slicer's sensitivity and noise margin are what it costs. More summer headroom (a higher ctle
+  common mode, or a pmos-loaded input with a lower tail) is still open.
+- The tap settles well inside the loop budget (40.4 ps from the deciding edge at ss 110 C, 2x wires,
+  against 62), because q and qb now both move about 31-35 ps after the clock.
+- The slicer's budget in the plan splits 38 ps for the StrongARM and 8 ps for the SR latch. At ss 110 C
+  with 2x wires the StrongARM output crosses vdd/2 18.5 ps after the clock and the output stage takes
+  another 16.6 ps to the later of q and qb (8-fin tap pair and wires on each); the sum, 35.1 ps, is
+  inside both the row and the plan's total, but the output stage alone exceeds its 8 ps share.
+- Tap range at ss 110 C, 2x wires, is 60.7 mV, 0.7 mV over its row. It fell 0.4 mV when the bench's
+  feedback driver stand-in went from 2 to 4 fins to match the new output stage.
 - The threshold DAC's step and range were not measured; the input offset to cover is about 5 mV sigma
   (input pair 3.5 mV, latch pairs referred to the input), 3 sigma about 15 mV.
 
@@ -107,6 +115,14 @@ at 7 GHz and tt. Two summers and four slicers stay within the 2.0 mW of the read
   previous decision won over 10 mV inputs. Output precharge is 6 fins, x and y 2 fins.
 - **Bigger SR nands stopped the slicer.** 3-fin nands loaded the StrongARM outputs until they no longer
   resolved 20 mV at ss 110 C; reverted to 2-fin nands.
+- **The SR latch's second nand set the slicer's delay.** In the NAND SR latch qb moved only after q had
+  risen, and each 2-fin nand drove the 8-fin tap pair: 15 ps for q and 12 ps more for qb, 49.7 ps in
+  all at ss 110 C with 2x wires (the second attempt at the row; bigger nands had loaded the StrongARM).
+  The output stage now drives q and qb at once from on and op through 4-fin devices, held by 1-fin
+  keepers: 35.1 ps.
+- **dfe bench found no operating point at ss 0 C.** The nodeset on the static copy's slicers, whose
+  clock is held low, made every operating-point method fail at ss 0 C (with the old and new slicer
+  alike). Those outputs load nothing measured; the nodeset is gone from them and the bench converges.
 - **Tap steps at 8, 16 and 24 looked non-monotonic at ss 110 C.** The static copy was read 55 ps after a
   code change, before the row switches had settled; with 95 ps every step is monotonic.
 - **Control loop lost its vectors.** Repeated `op` analyses each open a new plot, so the tap array
