@@ -49,11 +49,12 @@ Nlo3 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
 Nlo4 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
 
 .option rshunt=1e12 noopiter
-* the idle state (strobe_rx out high, line at the rails) as the op's first guess;
-* the devices with source on drain leave singular nodes: plain newton fails, and
-* after it gmin stepping fails at some codes, so the op starts with gmin stepping
-.nodeset v(xrx.ap)={0.5*vdd} v(xrx.an)={0.5*vdd} v(xrx.bp)={0.5*vdd} v(xrx.bn)={0.5*vdd}
-+ v(xrx.cn)={0.44*vdd} v(rxo)={0.93*vdd} v(dlo)={vdd}
+* the op starts from the idle state, held at it: the devices with source on drain
+* leave singular nodes, and with the receiver at its trip point neither newton nor
+* gmin stepping converged at every code. receiver at its tt trip, line at the rails,
+* control nets at their code; released at t=0, 10 ps before the first edge
+.ic v(xrx.ap)={0.504*vdd} v(xrx.an)={0.504*vdd} v(xrx.bp)={0.506*vdd} v(xrx.bn)={0.506*vdd}
++ v(xrx.cn)={0.443*vdd} v(rxo)={0.934*vdd} v(dlo)={vdd}
 + v(xdl.l0)={0} v(xdl.l1)={vdd} v(xdl.l2)={0} v(xdl.l3)={vdd} v(xdl.l4)={0} v(xdl.l5)={vdd} v(xdl.l6)={0}
 + v(xdl.l7)={vdd} v(xdl.l8)={0} v(xdl.l9)={vdd} v(xdl.l10)={0} v(xdl.l11)={vdd} v(xdl.l12)={0} v(xdl.l13)={vdd}
 + v(xdl.l14)={0} v(xdl.l15)={vdd} v(xdl.l16)={0} v(xdl.l17)={vdd} v(xdl.l18)={0} v(xdl.l19)={vdd} v(xdl.l20)={0}

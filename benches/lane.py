@@ -178,16 +178,18 @@ class Lane:
         lines.append(f"vrst ser_rst_src 0 pwl(0 {{vdd}} {reset:.4e} {{vdd}} {reset + 20e-12:.4e} 0)")
         lines.append("xrst 0 vdd_tx ser_rst_src ser_rst_b INVx2_ASAP7_75t_R")
         lines.append("xrst2 0 vdd_tx ser_rst_b ser_rst INVx2_ASAP7_75t_R")
-        # the eight txd bits, launched a word apart through kit inverters as the logic's flops would drive them
-        first_word = self.first_word
+        # the eight txd bits as the logic launches them: kit flip-flops on tck and kit inverters. Their
+        # inputs change a quarter and three quarters of a word from the word boundary, well away from
+        # either phase that ck_div's reset can give tck
         words = int(np.ceil(len(self.sent) / 8))
         sent = np.concatenate([self.sent, np.zeros(words * 8 - len(self.sent), int)])
-        times = [0.0] + [(first_word + w) * WORD + self.args.launch_ps * 1e-12 for w in range(words)]
+        times = [0.0] + [(self.first_word + w) * WORD + self.args.launch_ps * 1e-12 for w in range(words)]
         for bit in range(8):
-            levels = [0] + [int(sent[8 * w + bit]) for w in range(words)]
+            # the flop's output is inverted, so its input carries the complement
+            levels = [1] + [1 - int(sent[8 * w + bit]) for w in range(words)]
             values = ["0" if not value else "{vdd}" for value in levels]
             lines.append(f"vtxd{bit} txd{bit}_src 0 pwl({pwl(times, values, 15e-12)})")
-            lines.append(f"xtxda{bit} 0 vdd_tx txd{bit}_src txd{bit}_b INVx2_ASAP7_75t_R")
+            lines.append(f"xtxdf{bit} 0 vdd_tx tck txd{bit}_src txd{bit}_b DFFHQNx1_ASAP7_75t_R")
             lines.append(f"xtxdb{bit} 0 vdd_tx txd{bit}_b txd{bit} INVx2_ASAP7_75t_R")
         tx = self.instance("xtx", self.tx_ports, "tx_path", {"nb": "nb_tx", "vdd": "vdd_tx"})
         front = ["xvref vr0 vr1 vr2 vr3 vr4 vr5 vref vddq 0 vref_dac",
@@ -242,8 +244,9 @@ class Lane:
     def transient(self, stop, name, vectors):
         step = self.args.step_ps * 1e-12
         # the kit has no junction models, so a switched-off diffusion (a delay-line load, an idle
-        # driver node) has no DC path; 10 Gohm to ground at every node gives the operating point one
-        return [".option rshunt=1e10", f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
+        # driver node) has no DC path; 1 Gohm to ground at every node and a gmin of 1e-10 give the
+        # operating point one at every corner
+        return [".option rshunt=1e9 gmin=1e-10", f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
                 f"linearize {' '.join(vectors)}",
                 f"wrdata {name} {' '.join(vectors)}", "quit", ".endc", ".end"]
 
@@ -335,7 +338,7 @@ def main():
     parser.add_argument("--spare-bits", type=int, default=32, help="bits sent past the compared ones; the write latency search stops short of them")
     parser.add_argument("--reset-ns", type=float, default=0.5)
     parser.add_argument("--preamble-ns", type=float, default=0.5)
-    parser.add_argument("--launch-ps", type=float, default=150.0, help="txd launch after the word boundary: tck rises about 115 ps past it at tt, and ser8 takes txd from 40 ps before to 100 ps after that rise")
+    parser.add_argument("--launch-ps", type=float, default=258.0, help="change of the txd flops' inputs after the word boundary")
     parser.add_argument("--rck-sample-ps", type=float, default=100.0)
     parser.add_argument("--dram-ohm", type=float, default=60.0)
     parser.add_argument("--step-ps", type=float, default=1.0, help="largest time step")

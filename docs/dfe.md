@@ -56,14 +56,30 @@ high. Code 0 in either sign leaves both sides equal.
 
 ## Figures
 
-| figure | bench | tt 25 C | ss 110 C, 2x wires | ff 0 C (2x wires) | row |
+Bench dfe, schematic netlists, one half-rate slice:
+
+| corner point | tap range, mV | monotonic tap steps | tap settled within 10 %, ps | residual at the other phase's edge (67.5 ps), % / mV |
+|---|---|---|---|---|
+| ss 110 C, 2x wires | 60.7 | 31 | 40.4 | -0.25 / -0.30 |
+| ss 0 C, 2x wires | 64.0 | 31 | 36.0 | 0.42 / 0.53 |
+| tt 0 C, 2x wires | 70.7 | 31 | 28.6 | 0.97 / 1.37 |
+| tt 110 C | 67.3 | 31 | 28.1 | 1.12 / 1.51 |
+| ff 0 C, 2x wires | 75.4 | 31 | 23.3 | 1.33 / 2.00 |
+| ff 110 C, 2x wires | 72.1 | 31 | 26.1 | 1.01 / 1.45 |
+| row | >= 60 | >= 16 | <= 71 | DR1 |
+
+Bench slicer, slicer resolves 20 mV at the summer input, ps (row <= 45), and slicer supply power at
+7 GHz:
+
+| corner | 0 C | 110 C | 0 C, 2x wires | 110 C, 2x wires | supply, uW |
 |---|---|---|---|---|---|
-| tap range, mV | dfe | 69.8 | 61.1 | 75.4 (75.5 with 2x wires) | >= 60 |
-| monotonic tap steps | dfe | 31 | 31 | 31 | >= 16 |
-| tap settled within 10 %, from the deciding edge, ps | dfe | 35.7 | 54.4 | 33.3 (32.1) | <= 71 |
-| residual at the other phase's edge (67.5 ps), % / mV | dfe | 1.34 / 1.87 | 0.37 / 0.45 | 1.43 / 2.15 (1.30 / 1.96) | DR1 |
-| slicer resolves 20 mV, ps | slicer | 30.7 (0 C), 43.5 (110 C); 2x wires 33.2, 40.1 | 49.7 | 28.8 (0 C), 28.6 with 2x wires | <= 45 |
-| slicer supply power at 7 GHz, uW | slicer | 53-59 | 44 | 70-77 | |
+| tt | 21.6 | 24.1 | 24.4 | 27.1 | 55-61 |
+| ss | 26.5 | 29.2 | 30.8 | 35.1 | 42-47 |
+| ff | 18.1 | 20.5 | 19.9 | 22.4 | 71-79 |
+
+At ss 110 C with 2x wires the StrongARM output crosses vdd/2 at 18.5 ps and q, qb at 30.7 and 35.1 ps.
+The other dfe corner points (tt 110 C with 2x wires, the three corners at 1x wires and the other
+temperature) were not run with this slicer.
 
 Definitions. Tap amplitude: half the differential summing-node voltage between the two feedback
 states, with the summer input at zero; tap range is the top code's amplitude minus code 0's. The tap
@@ -81,8 +97,8 @@ saturation and carries about half its current, and the gain is 0.55 (11 mV at th
 slvt input devices raise the tail node only to 106 mV (gain 0.57).
 
 Supply: dfe_sum draws the input tail (14 I_u nominal, 0.7 mA at tt when saturated, less at the ctle's
-common mode) and up to 31 tap units (about 0.17 mA), at most about 0.6 mW at tt; each slicer 53-59 uW
-at 7 GHz and tt. Two summers and four slicers stay within the 2.0 mW of the read budget.
+common mode) and up to 31 tap units (about 0.17 mA), at most about 0.6 mW at tt; each slicer 55-61 uW
+at 7 GHz and tt (5 % more than with the NAND SR latch). Two summers and four slicers stay within the 2.0 mW of the read budget.
 
 ## Not met and open
 

@@ -56,8 +56,10 @@ dqsp, dqsn -> [strobe_rx] -> out -> [dly_line, dly6..dly0] -> out -> [ck_split, 
 
 ## Figures
 
-Benches: `benches/dly.sp` (strobe source through 50 ohm per leg -> strobe_rx -> dly_line -> ck_split,
-every code in one run, each code held 7 strobe periods and timed on two clean edges) and
+Benches: `benches/dly.sp` (strobe source through 50 ohm per leg -> strobe_rx -> dly_line -> ck_split;
+one short run per code, all 128 codes: the code is static from the operating point, the strobe
+falls and half a period later rises, and that rise is timed from the source's crossing to clk_e's
+vdd/2 crossing) and
 `benches/cksplit.sp` (ck_split fed by two kit inverters; trim codes 0..7, then swap toggled at eight
 phases of the clock). Both outputs are loaded by a stand-in for two slicer clocks and the
 deserialiser: four `nmos_lvt nfin=8 nf=2` gates each.
@@ -81,16 +83,19 @@ Status: first cut. The figures below come from three kinds of run, named with ea
 | shortest pulse around eight swaps | 62.8 ps (0.44 period) | - | - | cksplit |
 | sampling edge move at swap | 72.8 ps (1 UI + spacing error) | - | - | cksplit |
 
-dly bench at tt 25 C (whole chain, all 128 codes): range 152.6 ps, largest step 2.63 ps, smallest
--1.24 ps (code 0 to 1), monotonic 0. Every step outside 0.6..1.8 ps falls at code 1 or at a carry
-(32/33: 0.35/2.09, 64/65: -0.25/2.63, 96/97, 120/121), where the one-run-per-code checks give 1.2 ps.
+dly bench, whole chain, all 128 codes, one run per code (signoff sim, schematic netlists):
 
-Open: the dly bench's one-run sweep of all 128 codes does not yet give clean figures. The time step
-collapsed after ~75 ns with the repeating strobe source, and the runs that got that far show a
-carry artefact (31/32 at ss: -2.5 then +5.2 ps) that the one-run-per-code checks above do not show
-(1.36 ps): the first timed edges after a large group switches on are still early. The locked rows
-(range, step, monotonic through the whole chain) are therefore not yet shown by the bench. The
-per-clock duty of clk_e (46%) is not trimmed; the trim sets the spacing of the two sampling edges.
+| corner | delay code 0 / 127 | range | largest step | smallest step | monotonic | run time |
+|---|---|---|---|---|---|---|
+| tt 25 C, cw 0.15 fF | 284.8 / 440.6 ps | 155.8 ps | 1.33 ps | 1.13 ps | 1 | 6.0 min |
+| ss 110 C, cw 0.15 fF | SS_D | SS_R | SS_MAX | SS_MIN | SS_MON | SS_T |
+
+At tt the steps at the carries are 1.29 (0/1), 1.27 (31/32), 1.28 (63/64) and 1.16 ps (95/96):
+the artefacts of the former one-run sweep (down to -1.24 ps) were the bench's, not the line's.
+
+Open: the dly bench is not yet run at ff 0 C or with 2x wires; the per-clock duty of clk_e (46%)
+is not trimmed; the trim sets the spacing of the two sampling edges. The bench takes about 3 s a
+code, nearly all of it device evaluation of the ~380 BSIM-CMG devices.
 
 ## Design notes
 Each failure met while designing, with its cause and fix.
@@ -117,5 +122,12 @@ Each failure met while designing, with its cause and fix.
   (also in dly_line) and control buffers sized with their group.
 - **Code steps of the wrong size in the sweep.** The bench changed the code while edges were still
   in the line and timed the first edge after the change, before the control nets had settled.
-  Fix: each code is held 9 strobe periods and timed on edges 2 and 3, which enter after the control
-  nets settle and leave before the next change.
+  Holding each code 9 strobe periods and timing edges 2 and 3 still left artefacts at the carries
+  (down to -1.24 ps) and took 17 minutes a corner. Fix: one short run per code, the code static
+  from the operating point, so nothing in the line is left settling.
+- **dly bench's operating point failed at some codes, and ck_split started in the wrong state.**
+  The MOS loads with source on drain leave singular nodes and the receiver sits at its trip
+  point, so Newton and gmin stepping failed at about one code in seven; ck_split's latches are
+  opaque with its input high, so the op picked an enable state that the first clocks then swapped.
+  Fix: the bench holds the idle state (receiver at its trip, line at the rails, control nets at
+  their code, ck_split's latches as swap=0 leaves them) through the op with .ic.
