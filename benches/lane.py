@@ -178,18 +178,17 @@ class Lane:
         lines.append(f"vrst ser_rst_src 0 pwl(0 {{vdd}} {reset:.4e} {{vdd}} {reset + 20e-12:.4e} 0)")
         lines.append("xrst 0 vdd_tx ser_rst_src ser_rst_b INVx2_ASAP7_75t_R")
         lines.append("xrst2 0 vdd_tx ser_rst_b ser_rst INVx2_ASAP7_75t_R")
-        # the eight txd bits as the logic launches them: kit flip-flops on tck and kit inverters. Their
-        # inputs change a quarter and three quarters of a word from the word boundary, well away from
-        # either phase that ck_div's reset can give tck
+        # the eight txd bits, launched a word apart through kit inverters as the logic's flops would
+        # drive them: tck rises about 115 ps past the word boundary at tt with the reset released at
+        # 1 ns, and ser8 takes txd from 40 ps before to 100 ps after that rise
         words = int(np.ceil(len(self.sent) / 8))
         sent = np.concatenate([self.sent, np.zeros(words * 8 - len(self.sent), int)])
         times = [0.0] + [(self.first_word + w) * WORD + self.args.launch_ps * 1e-12 for w in range(words)]
         for bit in range(8):
-            # the flop's output is inverted, so its input carries the complement
-            levels = [1] + [1 - int(sent[8 * w + bit]) for w in range(words)]
+            levels = [0] + [int(sent[8 * w + bit]) for w in range(words)]
             values = ["0" if not value else "{vdd}" for value in levels]
             lines.append(f"vtxd{bit} txd{bit}_src 0 pwl({pwl(times, values, 15e-12)})")
-            lines.append(f"xtxdf{bit} 0 vdd_tx tck txd{bit}_src txd{bit}_b DFFHQNx1_ASAP7_75t_R")
+            lines.append(f"xtxda{bit} 0 vdd_tx txd{bit}_src txd{bit}_b INVx2_ASAP7_75t_R")
             lines.append(f"xtxdb{bit} 0 vdd_tx txd{bit}_b txd{bit} INVx2_ASAP7_75t_R")
         tx = self.instance("xtx", self.tx_ports, "tx_path", {"nb": "nb_tx", "vdd": "vdd_tx"})
         front = ["xvref vr0 vr1 vr2 vr3 vr4 vr5 vref vddq 0 vref_dac",
@@ -336,9 +335,9 @@ def main():
     parser.add_argument("--bits", type=int, default=127, help="bits compared in each direction")
     parser.add_argument("--settle-bits", type=int, default=32)
     parser.add_argument("--spare-bits", type=int, default=32, help="bits sent past the compared ones; the write latency search stops short of them")
-    parser.add_argument("--reset-ns", type=float, default=0.5)
+    parser.add_argument("--reset-ns", type=float, default=1.0, help="release of both dividers' resets; it sets the phase of tck")
     parser.add_argument("--preamble-ns", type=float, default=0.5)
-    parser.add_argument("--launch-ps", type=float, default=258.0, help="change of the txd flops' inputs after the word boundary")
+    parser.add_argument("--launch-ps", type=float, default=150.0, help="txd source change after the word boundary")
     parser.add_argument("--rck-sample-ps", type=float, default=100.0)
     parser.add_argument("--dram-ohm", type=float, default=60.0)
     parser.add_argument("--step-ps", type=float, default=1.0, help="largest time step")

@@ -32,7 +32,7 @@ def run_lane(folder, *arguments):
     missing = [path.name for path in netlists if not path.exists()]
     if missing:
         pytest.fail(f"build the netlists first (make netlists): {missing}")
-    kit = [kit_cell(name) for name in ("INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R")]
+    kit = [kit_cell("INVx2_ASAP7_75t_R")]
     (folder / "cells.spice").write_text("\n".join([path.read_text() for path in netlists] + kit) + "\n")
     (folder / "header.spice").write_text(f".include {PDK}/models/ngspice/7nm_TT.pm\n.temp 25\n"
                                          ".param vdd=0.7 vddq=0.7 rs=1.0 cs=1.0 cw=0.15e-15\n")

@@ -21,6 +21,12 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
 - **Read run started with the bias still waking.** The bench's reference current ramped up from zero
   over 200 ps, so the bias spent its 4 ns wake inside the compared bits' settling time. The lane now
   uses a reference current that already flows at the operating point.
+- **Write run failed at ss and ff, and at tt once the reset moved to 0.5 ns.** The bench's txd
+  sources are timed from the bench's word boundary, but tck's phase is set by where ck_div's reset
+  release falls among the 3.5 GHz edges, and by the corner's delays. Half a word off, bits 4 to 7
+  came from the neighbouring word (30 errors in 127). The reset is back at 1 ns, where tt is clean.
+  Launching txd from kit flip-flops on tck, as the logic does, gave 63 errors with eight flops on
+  the bare tck; a buffered tck was not finished in time. The handover across corners stays open.
 
 ## Serialiser (cml_ckbuf, ck_div, sel_gen, mux_latch)
 - **lvt pairs starved.** At about 37 uA a fin the tails sat at 0.13 V, the buffers swung 0.2 V and the

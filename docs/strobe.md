@@ -88,9 +88,9 @@ dly bench, whole chain, all 128 codes, one run per code (signoff sim, schematic 
 | corner | delay code 0 / 127 | range | largest step | smallest step | monotonic | run time |
 |---|---|---|---|---|---|---|
 | tt 25 C, cw 0.15 fF | 284.8 / 440.6 ps | 155.8 ps | 1.33 ps | 1.13 ps | 1 | 6.0 min |
-| ss 110 C, cw 0.15 fF | SS_D | SS_R | SS_MAX | SS_MIN | SS_MON | SS_T |
+| ss 110 C, cw 0.15 fF | 380.1 / 554.0 ps | 173.9 ps | 1.44 ps | 1.28 ps | 1 | 8.0 min |
 
-At tt the steps at the carries are 1.29 (0/1), 1.27 (31/32), 1.28 (63/64) and 1.16 ps (95/96):
+At tt the steps at the carries are 1.29 (0/1), 1.27 (31/32), 1.28 (63/64) and 1.16 ps (95/96), at ss 1.35, 1.44, 1.35, 1.35 ps:
 the artefacts of the former one-run sweep (down to -1.24 ps) were the bench's, not the line's.
 
 Open: the dly bench is not yet run at ff 0 C or with 2x wires; the per-clock duty of clk_e (46%)
