@@ -25,8 +25,10 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   sources are timed from the bench's word boundary, but tck's phase is set by where ck_div's reset
   release falls among the 3.5 GHz edges, and by the corner's delays. Half a word off, bits 4 to 7
   came from the neighbouring word (30 errors in 127). The reset is back at 1 ns, where tt is clean.
-  Launching txd from kit flip-flops on tck, as the logic does, gave 63 errors with eight flops on
-  the bare tck; a buffered tck was not finished in time. The handover across corners stays open.
+  Launching txd from kit flip-flops on tck, as the logic does, was tried and gave 63 errors, with
+  and without a buffered tck: the flops' inputs carried the complement of the bits for the QN output,
+  and the inverter after QN inverted them again, so every bit went out inverted. That launch, with
+  the polarity put right, is the way to hold the handover at every corner; it is not in the lane yet.
 
 ## Serialiser (cml_ckbuf, ck_div, sel_gen, mux_latch)
 - **lvt pairs starved.** At about 37 uA a fin the tails sat at 0.13 V, the buffers swung 0.2 V and the
