@@ -47,7 +47,42 @@ extracted layout.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (ngspice on the xschem netlists with wire loads), from
+one `signoff run signoff/pilmux.toml` on a clean clone on 2026-12-20 unless the row says otherwise.
+The lane compares 127 write bits and at least 127 read bits a run; a transistor run proves no low
+error rate. Codes are set in the bench, not yet trained (see Status).
+
+| row | limit | tt | ss 110 C | ff 0 C | bench |
+|---|---|---|---|---|---|
+| PRBS7 write, 9 dB, errors in 127 bits | 0 | 0 | 0 | 0 | lane |
+| PRBS7 read, 9 dB, errors | 0 | 0 | READ_SS | READ_FF | lane |
+| write eye height at the DRAM pad | >= 50 mV | 127 mV | 96 mV | 154 mV | lane |
+| write eye width at 50 mV | >= 0.45 UI | 0.61 UI | 0.47 UI | 0.66 UI | lane |
+| write energy, supplies and DRAM termination | <= 1.8 pJ/bit | 0.50 | 0.37 | 0.70 | lane |
+| read energy, supplies and strobe termination | <= 1.0 pJ/bit | READ_PJ | | | lane |
+| CTLE boost at 7 GHz, top code | >= 5.5 dB | 8.42 | 6.85 | 9.44 | ctle |
+| CTLE boost at 7 GHz, flat code | within 1 dB | -0.27 | -0.43 | -0.16 | ctle |
+| DFE tap range (worst temperature end) | >= 60 mV | 67.3 | 60.5 | 72.1 | dfe |
+| DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe |
+| DFE tap settled at the other phase's node (worst end) | <= 71 ps | 28.1 | 34.0 | 23.9 | dfe |
+| slicer resolves 20 mV (worst end) | <= 45 ps | 24.1 | 29.2 | 20.5 | slicer |
+| strobe delay range | >= 75 ps | 155.8 | 173.9 | see dly | dly |
+| largest strobe delay step | <= 3 ps | 1.33 | 1.44 | see dly | dly |
+| channel loss at 7 GHz, 9 dB / 3 dB / 11 dB | 9-10 / 3-3.5 / 11-12 dB | 9.50 / 3.25 / 11.50 | | | channel |
+| channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel |
+
+The strobe delay figures at tt and ss come from `signoff sim signoff/pilmux.toml dly` runs during
+the design (cw 0.15 fF); the doubled wire loads and the other temperature ends are in the sign-off
+run. Plots from the same runs: `docs/plots/channel_loss.png`, `docs/plots/write_eye_tt.png` and
+`docs/plots/read_eye_tt.png` (lane at tt, schematic, 127 and 152 bits).
+
+## Status
+
+This is the first cut of the whole lane on transistors. Still open, each listed with its reason in
+`signoff/pending`: the real-number model, the logic and its flow, training (the codes are set in the
+bench for the typical corner), the mismatch bench, the 3 dB lane, and the read direction at the slow
+corner. The write path's txd handover is timed by the bench for each run; the logic's launch on tck
+is not in the lane yet.
 
 ## Blocks
 
