@@ -58,19 +58,21 @@ def test_behavioural_lane_is_error_free(tmp_path):
     assert 0.03 < float(figures["write_pj_dram_termination"]) < 0.2
 
 
+def lane_without_run(folder, corner, header, netlist):
+    environment = os.environ | {"SIGNOFF_CORNER": corner, "SIGNOFF_VDD": "0.7", "SIGNOFF_DIR": str(folder),
+                                "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+    return subprocess.run([sys.executable, str(ROOT / "benches/lane.py")], env=environment, capture_output=True, text=True)
+
+
 def test_unknown_corner_fails(tmp_path):
     (tmp_path / "x").write_text("")
-    environment = os.environ | {"SIGNOFF_CORNER": "nokit", "SIGNOFF_VDD": "0.7", "SIGNOFF_DIR": str(tmp_path),
-                                "SIGNOFF_HEADER": str(tmp_path / "x"), "SIGNOFF_NETLIST": str(tmp_path / "x")}
-    done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py")], env=environment, capture_output=True, text=True)
+    done = lane_without_run(tmp_path, "nokit", tmp_path / "x", tmp_path / "x")
     assert done.returncode != 0 and "unknown corner" in done.stderr
 
 
 def test_missing_netlist_fails(tmp_path):
     (tmp_path / "header.spice").write_text("* header\n")
-    environment = os.environ | {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_DIR": str(tmp_path),
-                                "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "none.spice")}
-    done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py")], env=environment, capture_output=True, text=True)
+    done = lane_without_run(tmp_path, "tt", tmp_path / "header.spice", tmp_path / "none.spice")
     assert done.returncode != 0 and "missing" in done.stderr
 
 
