@@ -55,11 +55,11 @@ error rate. Codes are set in the bench, not yet trained (see Status).
 | row | limit | tt | ss 110 C | ff 0 C | bench |
 |---|---|---|---|---|---|
 | PRBS7 write, 9 dB, errors in 127 bits | 0 | 0 | 0 | 0 | lane |
-| PRBS7 read, 9 dB, errors | 0 | 0 | READ_SS | READ_FF | lane |
+| PRBS7 read, 9 dB, errors in 152 bits | 0 | 0 | 6 (open) | 0 | lane |
 | write eye height at the DRAM pad | >= 50 mV | 127 mV | 96 mV | 154 mV | lane |
 | write eye width at 50 mV | >= 0.45 UI | 0.61 UI | 0.47 UI | 0.66 UI | lane |
 | write energy, supplies and DRAM termination | <= 1.8 pJ/bit | 0.50 | 0.37 | 0.70 | lane |
-| read energy, supplies and strobe termination | <= 1.0 pJ/bit | READ_PJ | | | lane |
+| read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.32 | 0.25 | 0.42 | lane |
 | CTLE boost at 7 GHz, top code | >= 5.5 dB | 8.42 | 6.85 | 9.44 | ctle |
 | CTLE boost at 7 GHz, flat code | within 1 dB | -0.27 | -0.43 | -0.16 | ctle |
 | DFE tap range (worst temperature end) | >= 60 mV | 67.3 | 60.5 | 72.1 | dfe |

@@ -12,7 +12,7 @@ that shows it. Figures are from schematic runs (`signoff sim signoff/pilmux.toml
 | DR5 | `ctle` bench at every corner and with doubled wire loads | met at tt, ss 110 C and ff 0 C, both wire loads: top code 6.87 dB at worst (ss), flat code within 0.44 dB |
 | DR6 | logic bench case per channel; lane write eye at ss with the trained FFE | not built yet (the logic); tx_drv has its own ffe register inputs |
 | DR7 | logic bench case sweeping strobe-to-data skew over one UI | not built yet (the logic) |
-| DR8 | lane: energy per supply and direction over its own burst, with the other direction's tails off | met at tt: write 0.50 pJ/bit, read READ_PJ pJ/bit, each over its own burst with the other direction's tails off; wake time 3.6 ns at tt, 5.7 ns at ss (bias bench) |
+| DR8 | lane: energy per supply and direction over its own burst, with the other direction's tails off | met at tt: write 0.50 pJ/bit, read 0.32 pJ/bit, each over its own burst with the other direction's tails off; wake time 3.6 ns at tt, 5.7 ns at ss (bias bench) |
 | DR9 | lane read energy with the strobe's 2 x 50 ohm termination counted | counted: the strobe's 2 x 50 ohm dissipation is part of the read energy (0.009 pJ/bit at tt; the 9 dB channel leaves little swing) |
 | R1 | logic bench: framing word before PRBS7 | not built yet (the logic) |
 | R2 | `deser` bench reset rule; read-write-read case in the logic bench | rx_div reset built and documented; the logic case is not built yet |
