@@ -66,14 +66,13 @@ error rate. Codes are set in the bench, not yet trained (see Status).
 | DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe |
 | DFE tap settled at the other phase's node (worst end) | <= 71 ps | 28.1 | 34.0 | 23.9 | dfe |
 | slicer resolves 20 mV (worst end) | <= 45 ps | 24.1 | 29.2 | 20.5 | slicer |
-| strobe delay range | >= 75 ps | 155.8 | 173.9 | see dly | dly |
-| largest strobe delay step | <= 3 ps | 1.33 | 1.44 | see dly | dly |
+| strobe delay range (worst end) | >= 75 ps | 152.3 | 159.7 | 152.1 | dly |
+| largest strobe delay step (worst end) | <= 3 ps | 1.37 | 1.44 | 1.40 | dly |
 | channel loss at 7 GHz, 9 dB / 3 dB / 11 dB | 9-10 / 3-3.5 / 11-12 dB | 9.50 / 3.25 / 11.50 | | | channel |
 | channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel |
 
-The strobe delay figures at tt and ss come from `signoff sim signoff/pilmux.toml dly` runs during
-the design (cw 0.15 fF); the doubled wire loads and the other temperature ends are in the sign-off
-run. Plots from the same runs: `docs/plots/channel_loss.png`, `docs/plots/write_eye_tt.png` and
+Block figures are at cw 0.15 fF and both temperature ends; the doubled wire loads are in the same
+run's `spec/table.md`. Plots from the same runs: `docs/plots/channel_loss.png`, `docs/plots/write_eye_tt.png` and
 `docs/plots/read_eye_tt.png` (lane at tt, schematic, 127 and 152 bits).
 
 ## Status
