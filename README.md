@@ -58,8 +58,9 @@ error rate. Codes are set in the bench, not yet trained (see Status).
 | channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel |
 
 Block figures are at cw 0.15 fF and both temperature ends; the doubled wire loads are in the same
-run's `spec/table.md`. Plots from the same runs: `docs/plots/channel_loss.png`, `docs/plots/write_eye_tt.png` and
-`docs/plots/read_eye_tt.png` (lane at tt, schematic, 127 and 152 bits).
+run's `spec/table.md`. `docs/plots/channel_loss.png` is from the channel bench; the eyes
+`docs/plots/write_eye_tt.png` and `docs/plots/read_eye_tt.png` are from design runs of the same lane
+bench at tt (schematic, 127 write and 152 read bits), drawn by `make plots`.
 
 ## Status
 
