@@ -56,6 +56,7 @@ error rate. Codes are set in the bench, not yet trained (see Status).
 |---|---|---|---|---|---|
 | PRBS7 write, 9 dB, errors in 127 bits | 0 | 0 | 0 | 0 | lane |
 | PRBS7 read, 9 dB, errors in 152 bits | 0 | 0 | 6 (open) | 0 | lane |
+| PRBS7 read at tt, doubled wire loads, errors in 152 bits | 0 | 29 (open) | | | lane |
 | write eye height at the DRAM pad | >= 50 mV | 127 mV | 96 mV | 154 mV | lane |
 | write eye width at 50 mV | >= 0.45 UI | 0.61 UI | 0.47 UI | 0.66 UI | lane |
 | write energy, supplies and DRAM termination | <= 1.8 pJ/bit | 0.50 | 0.37 | 0.70 | lane |
@@ -81,7 +82,7 @@ bench at tt (schematic, 127 write and 152 read bits), drawn by `make plots`.
 This is the first cut of the whole lane on transistors. Still open, each listed with its reason in
 `signoff/pending`: the real-number model, the logic and its flow, training (the codes are set in the
 bench for the typical corner), the mismatch bench, the 3 dB lane, and the read direction at the slow
-corner. The write path's txd handover is timed by the bench for each run; the logic's launch on tck
+corner and with doubled wire loads, whose strobe delay code is the one found for tt. The write path's txd handover is timed by the bench for each run; the logic's launch on tck
 is not in the lane yet.
 
 ## Blocks
