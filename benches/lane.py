@@ -108,11 +108,9 @@ class Lane:
         for path in self.includes:
             if not path.is_file():
                 raise LaneError(f"{path.relative_to(ROOT)} is missing")
-        source = ROOT / ("benches/models/behavioural.spice" if args.behavioural else "spice/tx_path.spice")
-        self.tx_ports = subckt_ports(source, "tx_path")
-        source = ROOT / ("benches/models/behavioural.spice" if args.behavioural else "spice/rx_path.spice")
-        self.rx_ports = subckt_ports(source, "rx_path")
-        self.settle = args.settle_bits * UI
+        stand_in = ROOT / "benches/models/behavioural.spice"
+        self.tx_ports = subckt_ports(stand_in if args.behavioural else ROOT / "spice/tx_path.spice", "tx_path")
+        self.rx_ports = subckt_ports(stand_in if args.behavioural else ROOT / "spice/rx_path.spice", "rx_path")
         self.count = args.bits
         self.sent = measure.prbs7(args.settle_bits + args.bits + 2 * args.spare_bits)
         reset = args.reset_ns * 1e-9
