@@ -16,7 +16,7 @@ xsee sep sen clk_e ee eeb thr_ee0 thr_ee1 thr_ee2 thr_ee3 thr_ee4 thr_ee5 vdd vs
 xsdo sop son clk_o do dob thr_do0 thr_do1 thr_do2 thr_do3 thr_do4 thr_do5 vdd vss sa_slicer
 xseo sop son clk_o eo eob thr_eo0 thr_eo1 thr_eo2 thr_eo3 thr_eo4 thr_eo5 vdd vss sa_slicer
 
-xstrobe dqsp dqsn strobe vdd vss strobe_rx
+xstrobe dqsp dqsn strobe nb vdd vss strobe_rx
 xdly strobe dstrobe dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd vss dly_line
 xsplit dstrobe clk_e clk_o swap trim0 trim1 trim2 vdd vss ck_split
 

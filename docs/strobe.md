@@ -13,20 +13,51 @@ dqsp, dqsn -> [strobe_rx] -> out -> [dly_line, dly6..dly0] -> out -> [ck_split, 
 
 | cell | ports | function |
 |---|---|---|
-| strobe_rx | dqsp dqsn out vdd vss | 2 x 50 ohm termination to a decoupled centre tap (1 pF, no DC path to VDDQ); each leg AC-coupled (50 fF) into an inverter self-biased at its trip point (50 kohm); the n leg goes on through two inverters to `out` (in phase with dqsp); the p leg is a matched dummy |
+| strobe_rx | dqsp dqsn out nb vdd vss | 2 x 50 ohm termination to a decoupled centre tap (1 pF, no DC path to VDDQ); two CML stages on tails mirrored from `nb`, followers and two cross-coupled inverter chains; `out` in phase with dqsp; off with `nb` at 0 |
 | dly_line | in out dly0 .. dly6 vdd vss | 20 inverter stages of 6 fins; on each of the 20 nodes, 127 one-fin unit loads in binary-weighted groups (group k = 2^k fingers a node) |
 | ck_split | in clk_e clk_o swap trim0 trim1 trim2 vdd vss | true/complement split; two-latch synchroniser for `swap`; break-before-make gating of t and c into each output; 3-bit switched load on clk_o's path |
 
 ### strobe_rx
-- The AC coupling and self-bias put each leg's inverter exactly at its own trip point, so the duty
-  follows the strobe's over process, supply and temperature. P:N of 3:2 fins sets the trip at vdd/2,
-  so the second stage sees a swing centred on its own trip.
-- A 10 Mohm resistor from each input node to vss defines the output when the strobe is idle (out
-  high) and gives the DC operating point a solution; it moves the duty by less than 0.3%.
-- The AC coupling's corner is about 0.3 GHz. The receiver needs about 1 ns of strobe (or a preamble
-  starting from the common mode) before its duty is settled.
-- The centre tap has no DC path: the termination dissipates only the differential power
-  (V_diff^2 / 100 ohm).
+Both legs reach the output through a differential path, so a common-mode step on the pair moves
+no edge to first order. The pins sit at VDDQ/2, and the first stage is DC-coupled to them: an slvt
+pair of 128 fins a side, a 10 I_u tail and 1 kohm loads. The pair runs in weak inversion so that
+its gate-source voltage of about 0.21 V leaves the tail 0.14 V at tt (0.125 V at ss 0 C). The tail
+then carries about 8 I_u but is close to triode, and a common-mode step changes its current by a
+few percent. The second stage (64 fins a side, 6 I_u, 1 kohm) has its tail at 0.24 to 0.32 V, in
+saturation, and rejects the first stage's shift of output common mode. Slvt followers of 2 I_u
+each bring the 0.3 V swing down to the threshold of two matched inverter chains, whose nmos is slvt
+as well, so the level shift and the threshold track over corners. Weak cross-coupling at both
+stages of the chains averages their thresholds, and the twin of the output carries a copy of
+dly_line's input as its load.
+
+With `nb` at 0 every tail is off. A small inverter whose threshold lies well below the mirror
+voltage turns `nb` into an enable. Disabled, it pulls both followers' sources to vdd and opens the
+cross-coupling, so `out` rests at vdd and no device conducts.
+
+The centre tap has no DC path, so the termination dissipates only the differential power
+(V_diff^2 / 100 ohm).
+
+The strobe bench (`benches/strobe.sp`) feeds the receiver as the lane does, from the strobe source
+through a 9 dB channel ladder on each leg, and loads it with dly_line at code 40. The bias comes
+from the bench current into the reference device. At 4.75 ns both legs step 20 mV down, the harder
+direction for the nmos pair. `cm_shift_ps` is the larger of the moves of the mean rising and the
+mean falling edge, over seven edges after the step has settled at the pins against seven edges
+before it, each timed from the start of its own source period. The windows start 4 ns into the
+run, because the channel's slow tail moves the strobe's mean for that long after the source starts
+and that alone moves the edges by about 1.5 ps. `duty_pct` is taken over the seven edges before the
+step at vdd/2, `power_uw` is the receiver's own supply over the same window, and `off_ua` is its
+supply current at the operating point with `nb` held at 0.
+
+| run (schematic, cw 0.15 fF) | duty | edge move, rising / falling | power | off current |
+|---|---|---|---|---|
+| tt 25 C | 50.09% | 0.16 / 0.19 ps | 644 uW | 0.015 uA |
+| ss 110 C | 50.16% | 0.25 / 0.25 ps | 482 uW | 0.19 uA |
+| ff 0 C | 50.25% | 0.11 / 0.14 ps | 897 uW | 0.009 uA |
+| ss 0 C | 49.33% | 0.24 / 0.27 ps | 470 uW | 0.003 uA |
+| ff 110 C | 50.78% | 0.12 / 0.16 ps | 919 uW | 0.43 uA |
+
+With doubled wire loads (cw 0.30 fF) the duty is 50.09% at tt, 50.16% at ss 110 C and 50.25% at ff
+0 C, and the largest edge move is 0.25 ps. A 20 mV step up moves the edges by 0.18 ps at ss 0 C.
 
 ### dly_line
 - Binary-weighted groups of identical unit loads, not a thermometer: group k is 2^k units. A unit is
@@ -73,7 +104,7 @@ Status: first cut. The figures below come from three kinds of run, named with ea
 | step 0/1, 63/64, 126/127 | 1.21, 1.20, 1.17 ps | -, 1.33, 1.16 ps | -, 1.17, 1.14 ps | same |
 | step 31/32 | - | 1.36 ps | 1.15 ps | same |
 | line node swing at code 127 | full | full | full | same |
-| strobe_rx output duty | 50.0% | - | - | chain, 4 ns |
+| strobe_rx output duty | 50.09% | 50.16% | 50.25% | strobe bench |
 | strobe_rx / dly_line / ck_split supply | 16 / 329 / 93 uW | 15 / 286 / 88 uW | - | dly bench (first 56 codes) |
 | strobe termination (2 x 50 ohm) | 358 uW | 426 uW | - | dly bench |
 | trim range, code 7 over 0 | 9.7 ps | - | - | cksplit |
