@@ -1,162 +1,181 @@
-dfe tap range, monotonic steps and loop settling, one half-rate slice
+dfe tap range, monotonic steps and loop settling, one half-rate slice clocked by ck_split
 .param vdd=0.7 vddq=0.7 rs=1 cs=1 cw=0.15f
-.param vin=20m vcm={0.73*vdd} ui=71.43p t0=50p todd=67.5p tc=200p
+.param ui=71.43p tp={2*ui} duty=0.48 tstb=100p tlat=100p tedge=20p tc=100p
+.param dlo=-15m dhi=15m
 
-* bench clock buffer, transistors: pulse -> four inverters -> clk
-.subckt ckbuf a y vdd vss
-Nn1 b1 a vss vss nmos_lvt nfin=2 nf=1 l=20n
-Np1 b1 a vdd vdd pmos_lvt nfin=2 nf=1 l=20n
-Nn2 b2 b1 vss vss nmos_lvt nfin=3 nf=2 l=20n
-Np2 b2 b1 vdd vdd pmos_lvt nfin=3 nf=2 l=20n
-Nn3 b3 b2 vss vss nmos_lvt nfin=3 nf=4 l=20n
-Np3 b3 b2 vdd vdd pmos_lvt nfin=3 nf=4 l=20n
-Nn4 y b3 vss vss nmos_lvt nfin=4 nf=6 l=20n
-Np4 y b3 vdd vdd pmos_lvt nfin=4 nf=6 l=20n
-.ends
-* stand-in of the slicer's output stage: 4-fin pull-up and pull-down
-.subckt fbdrv a y vdd vss
-Nn1 y a vss vss nmos_lvt nfin=4 nf=1 l=20n
-Np1 y a vdd vdd pmos_lvt nfin=4 nf=1 l=20n
+* the last stages of dly_line: input buffer, two line stages with the unit loads of code 64,
+* output buffer
+.subckt line_tail a y vdd vss
+Ni0n l0 a vss vss nmos_lvt nfin=2 nf=1 l=20n
+Ni0p l0 a vdd vdd pmos_lvt nfin=2 nf=1 l=20n
+Ns1n l1 l0 vss vss nmos_lvt nfin=6 nf=1 l=20n
+Ns1p l1 l0 vdd vdd pmos_lvt nfin=6 nf=1 l=20n
+Nu1 l1 vdd l1 vss nmos_lvt nfin=1 nf=64 l=20n
+Ns2n l2 l1 vss vss nmos_lvt nfin=6 nf=1 l=20n
+Ns2p l2 l1 vdd vdd pmos_lvt nfin=6 nf=1 l=20n
+Nu2 l2 vdd l2 vss nmos_lvt nfin=1 nf=64 l=20n
+No1n y l2 vss vss nmos_lvt nfin=4 nf=1 l=20n
+No1p y l2 vdd vdd pmos_lvt nfin=4 nf=1 l=20n
+cw0 l0 vss {cw*cs}
+cw1 l1 vss {cw*cs}
+cw2 l2 vss {cw*cs}
 .ends
 
 vdd vdd 0 {vdd}
-* stand-in for bias: bench current into the reference diode
-iref vdd nb {50u*vdd/0.7/rs}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+vddq vddq 0 {vddq}
 vlo lo 0 0
 vhi hi 0 {vdd}
 
-* static copy: summer with its code and feedback from bench sources, loaded by two slicers
-* with their clock low (the state in which the summing node holds its level)
-iref2 vdd nbs {50u*vdd/0.7/rs}
-Nref2 nbs nbs 0 0 nmos_lvt nfin=4 nf=1 l=20n
-* code 0..31 as a staircase of tc each, feedback 0 then 1 within each step
-vt0 t0s 0 pwl(0 0 {1*tc} 0 {1*tc+5p} {vdd} {2*tc} {vdd} {2*tc+5p} 0 {3*tc} 0 {3*tc+5p} {vdd}
-+ {4*tc} {vdd} {4*tc+5p} 0 {5*tc} 0 {5*tc+5p} {vdd} {6*tc} {vdd} {6*tc+5p} 0 {7*tc} 0 {7*tc+5p}
-+ {vdd} {8*tc} {vdd} {8*tc+5p} 0 {9*tc} 0 {9*tc+5p} {vdd} {10*tc} {vdd} {10*tc+5p} 0 {11*tc} 0
-+ {11*tc+5p} {vdd} {12*tc} {vdd} {12*tc+5p} 0 {13*tc} 0 {13*tc+5p} {vdd} {14*tc} {vdd} {14*tc+5p}
-+ 0 {15*tc} 0 {15*tc+5p} {vdd} {16*tc} {vdd} {16*tc+5p} 0 {17*tc} 0 {17*tc+5p} {vdd} {18*tc} {vdd}
-+ {18*tc+5p} 0 {19*tc} 0 {19*tc+5p} {vdd} {20*tc} {vdd} {20*tc+5p} 0 {21*tc} 0 {21*tc+5p} {vdd}
-+ {22*tc} {vdd} {22*tc+5p} 0 {23*tc} 0 {23*tc+5p} {vdd} {24*tc} {vdd} {24*tc+5p} 0 {25*tc} 0
-+ {25*tc+5p} {vdd} {26*tc} {vdd} {26*tc+5p} 0 {27*tc} 0 {27*tc+5p} {vdd} {28*tc} {vdd} {28*tc+5p}
-+ 0 {29*tc} 0 {29*tc+5p} {vdd} {30*tc} {vdd} {30*tc+5p} 0 {31*tc} 0 {31*tc+5p} {vdd})
-vt1 t1s 0 pwl(0 0 {2*tc} 0 {2*tc+5p} {vdd} {4*tc} {vdd} {4*tc+5p} 0 {6*tc} 0 {6*tc+5p} {vdd}
-+ {8*tc} {vdd} {8*tc+5p} 0 {10*tc} 0 {10*tc+5p} {vdd} {12*tc} {vdd} {12*tc+5p} 0 {14*tc} 0
-+ {14*tc+5p} {vdd} {16*tc} {vdd} {16*tc+5p} 0 {18*tc} 0 {18*tc+5p} {vdd} {20*tc} {vdd} {20*tc+5p}
-+ 0 {22*tc} 0 {22*tc+5p} {vdd} {24*tc} {vdd} {24*tc+5p} 0 {26*tc} 0 {26*tc+5p} {vdd} {28*tc} {vdd}
-+ {28*tc+5p} 0 {30*tc} 0 {30*tc+5p} {vdd})
-vt2 t2s 0 pwl(0 0 {4*tc} 0 {4*tc+5p} {vdd} {8*tc} {vdd} {8*tc+5p} 0 {12*tc} 0 {12*tc+5p} {vdd}
-+ {16*tc} {vdd} {16*tc+5p} 0 {20*tc} 0 {20*tc+5p} {vdd} {24*tc} {vdd} {24*tc+5p} 0 {28*tc} 0
-+ {28*tc+5p} {vdd})
-vt3 t3s 0 pwl(0 0 {8*tc} 0 {8*tc+5p} {vdd} {16*tc} {vdd} {16*tc+5p} 0 {24*tc} 0 {24*tc+5p}
-+ {vdd})
-vt4 t4s 0 pwl(0 0 {16*tc} 0 {16*tc+5p} {vdd})
-vfb fbin 0 pwl(0 0 {0*tc+tc/2} 0 {0*tc+tc/2+10p} {vdd} {1*tc} {vdd} {1*tc+10p} 0 {1*tc+tc/2} 0
-+ {1*tc+tc/2+10p} {vdd} {2*tc} {vdd} {2*tc+10p} 0 {2*tc+tc/2} 0 {2*tc+tc/2+10p} {vdd} {3*tc} {vdd}
-+ {3*tc+10p} 0 {3*tc+tc/2} 0 {3*tc+tc/2+10p} {vdd} {4*tc} {vdd} {4*tc+10p} 0 {4*tc+tc/2} 0
-+ {4*tc+tc/2+10p} {vdd} {5*tc} {vdd} {5*tc+10p} 0 {5*tc+tc/2} 0 {5*tc+tc/2+10p} {vdd} {6*tc} {vdd}
-+ {6*tc+10p} 0 {6*tc+tc/2} 0 {6*tc+tc/2+10p} {vdd} {7*tc} {vdd} {7*tc+10p} 0 {7*tc+tc/2} 0
-+ {7*tc+tc/2+10p} {vdd} {8*tc} {vdd} {8*tc+10p} 0 {8*tc+tc/2} 0 {8*tc+tc/2+10p} {vdd} {9*tc} {vdd}
-+ {9*tc+10p} 0 {9*tc+tc/2} 0 {9*tc+tc/2+10p} {vdd} {10*tc} {vdd} {10*tc+10p} 0 {10*tc+tc/2} 0
-+ {10*tc+tc/2+10p} {vdd} {11*tc} {vdd} {11*tc+10p} 0 {11*tc+tc/2} 0 {11*tc+tc/2+10p} {vdd} {12*tc}
-+ {vdd} {12*tc+10p} 0 {12*tc+tc/2} 0 {12*tc+tc/2+10p} {vdd} {13*tc} {vdd} {13*tc+10p} 0
-+ {13*tc+tc/2} 0 {13*tc+tc/2+10p} {vdd} {14*tc} {vdd} {14*tc+10p} 0 {14*tc+tc/2} 0
-+ {14*tc+tc/2+10p} {vdd} {15*tc} {vdd} {15*tc+10p} 0 {15*tc+tc/2} 0 {15*tc+tc/2+10p} {vdd} {16*tc}
-+ {vdd} {16*tc+10p} 0 {16*tc+tc/2} 0 {16*tc+tc/2+10p} {vdd} {17*tc} {vdd} {17*tc+10p} 0
-+ {17*tc+tc/2} 0 {17*tc+tc/2+10p} {vdd} {18*tc} {vdd} {18*tc+10p} 0 {18*tc+tc/2} 0
-+ {18*tc+tc/2+10p} {vdd} {19*tc} {vdd} {19*tc+10p} 0 {19*tc+tc/2} 0 {19*tc+tc/2+10p} {vdd} {20*tc}
-+ {vdd} {20*tc+10p} 0 {20*tc+tc/2} 0 {20*tc+tc/2+10p} {vdd} {21*tc} {vdd} {21*tc+10p} 0
-+ {21*tc+tc/2} 0 {21*tc+tc/2+10p} {vdd} {22*tc} {vdd} {22*tc+10p} 0 {22*tc+tc/2} 0
-+ {22*tc+tc/2+10p} {vdd} {23*tc} {vdd} {23*tc+10p} 0 {23*tc+tc/2} 0 {23*tc+tc/2+10p} {vdd} {24*tc}
-+ {vdd} {24*tc+10p} 0 {24*tc+tc/2} 0 {24*tc+tc/2+10p} {vdd} {25*tc} {vdd} {25*tc+10p} 0
-+ {25*tc+tc/2} 0 {25*tc+tc/2+10p} {vdd} {26*tc} {vdd} {26*tc+10p} 0 {26*tc+tc/2} 0
-+ {26*tc+tc/2+10p} {vdd} {27*tc} {vdd} {27*tc+10p} 0 {27*tc+tc/2} 0 {27*tc+tc/2+10p} {vdd} {28*tc}
-+ {vdd} {28*tc+10p} 0 {28*tc+tc/2} 0 {28*tc+tc/2+10p} {vdd} {29*tc} {vdd} {29*tc+10p} 0
-+ {29*tc+tc/2} 0 {29*tc+tc/2+10p} {vdd} {30*tc} {vdd} {30*tc+10p} 0 {30*tc+tc/2} 0
-+ {30*tc+tc/2+10p} {vdd} {31*tc} {vdd} {31*tc+10p} 0 {31*tc+tc/2} 0 {31*tc+tc/2+10p} {vdd} {32*tc}
-+ {vdd} {32*tc+10p} 0)
-xfp fbin fbb vdd 0 fbdrv
-xfn fbb fbs vdd 0 fbdrv
-xfq fbs fbsb vdd 0 fbdrv
-vsp sp 0 {vcm}
-vsn sn 0 {vcm}
-rsp sp ins {400}
-rsn sn insn {400}
-xss ins insn fbs fbsb sums sumsn t0s t1s t2s t3s t4s nbs vdd 0 dfe_sum
-xs1 sums sumsn lo s1 s1b lo lo lo lo lo lo vdd 0 sa_slicer
-xs2 sums sumsn lo s2 s2b lo lo lo lo hi hi vdd 0 sa_slicer
+* bias stand-in: bench current into the reference diode; the static copies have their own,
+* so their code steps do not kick the loop's tails
+iref vdd nb {50u*vdd/0.7/rs}
+Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+irefs vdd nbs {50u*vdd/0.7/rs}
+Nrefs nbs nbs 0 0 nmos_lvt nfin=4 nf=1 l=20n
 
-* the loop: four clock edges of the even phase at t0 + k*2ui, the odd phase todd later
-vpe pe 0 pwl(0 0 {t0+0*ui} 0 {t0+0*ui+10p} {vdd} {t0+0*ui+todd} {vdd} {t0+0*ui+todd+10p} 0
-+ {t0+2*ui} 0 {t0+2*ui+10p} {vdd} {t0+2*ui+todd} {vdd} {t0+2*ui+todd+10p} 0 {t0+4*ui} 0
-+ {t0+4*ui+10p} {vdd} {t0+4*ui+todd} {vdd} {t0+4*ui+todd+10p} 0 {t0+6*ui} 0 {t0+6*ui+10p} {vdd}
-+ {t0+6*ui+todd} {vdd} {t0+6*ui+todd+10p} 0)
-vpo po 0 pwl(0 0 {t0+todd+0*ui} 0 {t0+todd+0*ui+10p} {vdd} {t0+2*ui-10p} {vdd} {t0+2*ui} 0
-+ {t0+todd+2*ui} 0 {t0+todd+2*ui+10p} {vdd} {t0+4*ui-10p} {vdd} {t0+4*ui} 0 {t0+todd+4*ui} 0
-+ {t0+todd+4*ui+10p} {vdd} {t0+6*ui-10p} {vdd} {t0+6*ui} 0 {t0+todd+6*ui} 0 {t0+todd+6*ui+10p}
-+ {vdd} {t0+8*ui-10p} {vdd} {t0+8*ui} 0)
-xbe pe clke vdd 0 ckbuf
-xbo po clko vdd 0 ckbuf
-* ctle stand-in: 20 mV through 400 ohm per side, 15 ps edges; -vin at edges 0 and 1,
-* +vin at edge 2, -vin at edge 3, each change 100 ps after an edge
-vde de 0 pwl(0 {vcm-vin/2} {t0+2*ui+100p} {vcm-vin/2} {t0+2*ui+115p} {vcm+vin/2} {t0+4*ui+100p} {vcm+vin/2} {t0+4*ui+115p} {vcm-vin/2})
-vdeb deb 0 pwl(0 {vcm+vin/2} {t0+2*ui+100p} {vcm+vin/2} {t0+2*ui+115p} {vcm-vin/2} {t0+4*ui+100p} {vcm-vin/2} {t0+4*ui+115p} {vcm+vin/2})
-rde de ine {400}
-rdeb deb inen {400}
-* odd summer input at zero: its summing node carries the tap alone
-vdo do 0 {vcm}
-rdo do ino {400}
-rdob do inon {400}
-* even phase at tap code 0 (the 20 mV alone); odd phase at the top code
-xse ine inen qo qbo sume sumen lo lo lo lo lo nb vdd 0 dfe_sum
-xde sume sumen clke qe qbe lo lo lo lo lo lo vdd 0 sa_slicer
-xee sume sumen clke ee eeb lo lo lo lo hi hi vdd 0 sa_slicer
-xso ino inon qe qbe sumo sumon hi hi hi hi hi nb vdd 0 dfe_sum
-xdo sumo sumon clko qo qbo lo lo lo lo lo lo vdd 0 sa_slicer
-xeo sumo sumon clko eo eob lo lo lo lo hi hi vdd 0 sa_slicer
-* error outputs: stand-in of the capture flop input
-Nfe1 fe1 ee 0 0 nmos_lvt nfin=2 nf=1 l=20n
-Nfe2 fe1 ee vdd vdd pmos_lvt nfin=2 nf=1 l=20n
-Nfo1 fo1 eo 0 0 nmos_lvt nfin=2 nf=1 l=20n
-Nfo2 fo1 eo vdd vdd pmos_lvt nfin=2 nf=1 l=20n
+* vref_dac stand-in: 0.7 vddq through its 6 k output, decoupled
+vvr vrs 0 {0.7*vddq}
+rvr vrs vref 6k
+cvr vref 0 {2p*cs}
+
+* pads through 30 ohm and 150 fF. The odd pad sits at vref, so the odd summing node carries
+* the tap alone; the even levels dlo, dhi come from the dc search below. The even data moves
+* tlat - 1 UI after a strobe edge: clk_e follows the strobe by 85 ps (ff 0 C) to 140 ps
+* (ss 110 C), so each level has 55 to 110 ps to settle before the edge that samples it.
+vpb pb 0 {0.7*vddq}
+vpd pde pb dc {dlo} pwl(0 {dlo} {tstb+3*tp+tlat-ui} {dlo} {tstb+3*tp+tlat-ui+tedge} {dhi}
++ {tstb+4*tp+tlat-ui} {dhi} {tstb+4*tp+tlat-ui+tedge} {dlo})
+rpe pde pade 30
+xpe pade 0 pad
+xce pade vref cpe cne lo lo lo nb vdd vddq 0 ctle
+vpo pdo pb 0
+rpo pdo pado 30
+xpo pado 0 pad
+xco pado vref cpo cno lo lo lo nb vdd vddq 0 ctle
+
+* clocks: strobe at 48% duty, ck_split at trim code 4 with swap low. The strobe starts high so
+* that at the operating point the even slicers evaluate a firm input and the odd ones
+* precharge; it stops after six periods, once the loop has been timed.
+vstb stb 0 pulse({vdd} 0 {tstb-(1-duty)*tp} {tedge} {tedge} {(1-duty)*tp-tedge} {tp} 6)
+xline stb dstrobe vdd 0 line_tail
+xsplit dstrobe clk_e clk_o lo lo lo hi vdd 0 ck_split
+
+* the loop: even summer at code 0 (the data alone), odd summer at the top code
+xse cpe cne qo qbo sume sumen lo lo lo lo lo nb vdd 0 dfe_sum
+xde sume sumen clk_e qe qbe lo lo lo lo lo lo vdd 0 sa_slicer
+xee sume sumen clk_e ee eeb lo lo lo lo hi hi vdd 0 sa_slicer
+xso cpo cno qe qbe sumo sumon hi hi hi hi hi nb vdd 0 dfe_sum
+xdo sumo sumon clk_o qo qbo lo lo lo lo lo lo vdd 0 sa_slicer
+xeo sumo sumon clk_o eo eob lo lo lo lo hi hi vdd 0 sa_slicer
+
+* the clocks' other loads, as in rx_path. rx_div is held in reset through the operating
+* point: with its clock high the divider's loop has no dc solution.
+vrst rst 0 pwl(0 {vdd} 40p {vdd} 60p 0)
+xdiv clk_e rst ck2 ck4 ld rck vdd 0 rx_div
+xdese qe ee clk_e clk_e ld rxe0 rxe1 rxe2 rxe3 erre vdd 0 deser4
+xdeso qo eo clk_o clk_e ld rxo0 rxo1 rxo2 rxo3 erro vdd 0 deser4
+
+* the ctles' other loads: a summer at code 0 on the even one; on the odd one two static copies
+* with their feedback held low (a) and high (b), stepped through codes 0..31, tc each. The
+* copies drive no slicer: they are read only where they have settled.
+xsd cpe cne lo hi dume dumen lo lo lo lo lo nb vdd 0 dfe_sum
+vc0 k0 0 pulse(0 {vdd} {tc} 5p 5p {tc-5p} {2*tc})
+vc1 k1 0 pulse(0 {vdd} {2*tc} 5p 5p {2*tc-5p} {4*tc})
+vc2 k2 0 pulse(0 {vdd} {4*tc} 5p 5p {4*tc-5p} {8*tc})
+vc3 k3 0 pulse(0 {vdd} {8*tc} 5p 5p {8*tc-5p} {16*tc})
+vc4 k4 0 pulse(0 {vdd} {16*tc} 5p 5p {16*tc-5p} {32*tc})
+xsa cpo cno lo hi sa san k0 k1 k2 k3 k4 nbs vdd 0 dfe_sum
+xsb cpo cno hi lo sb sbn k0 k1 k2 k3 k4 nbs vdd 0 dfe_sum
+
+.option rshunt=1e12 noopiter
+* the operating point starts from the state the strobe leaves: plain newton from zero did not
+* converge at every corner. ck_split's decoupling devices (source on drain) need the shunts,
+* and its latches start as a long run with swap low leaves them (clk_e on t, clk_o on c).
 .nodeset v(qe)=0 v(qbe)={vdd} v(qo)=0 v(qbo)={vdd} v(ee)=0 v(eeb)={vdd} v(eo)=0 v(eob)={vdd}
-* no nodeset on the static copy's slicers: with their clock low it left no operating point at ss 0 C
+.nodeset v(cpe)={0.73*vdd} v(cne)={0.73*vdd} v(cpo)={0.73*vdd} v(cno)={0.73*vdd}
++ v(sume)={0.84*vdd} v(sumen)={0.84*vdd} v(sumo)={0.84*vdd} v(sumon)={0.84*vdd}
++ v(xse.cs)={0.3*vdd} v(xso.cs)={0.3*vdd}
++ v(xde.on)={vdd} v(xde.op)=0 v(xee.on)={vdd} v(xee.op)=0 v(xdo.on)={vdd} v(xdo.op)={vdd}
++ v(xeo.on)={vdd} v(xeo.op)={vdd}
+.nodeset v(xline.l0)=0 v(xline.l1)={vdd} v(xline.l2)=0 v(dstrobe)={vdd}
++ v(xsplit.ta)=0 v(xsplit.t0)={vdd} v(xsplit.ca)=0 v(xsplit.c0)=0 v(xsplit.tb)=0 v(xsplit.t)={vdd}
++ v(xsplit.cb)={vdd} v(xsplit.c)=0 v(xsplit.ye)=0 v(xsplit.ze)={vdd} v(xsplit.we)=0 v(clk_e)={vdd}
++ v(xsplit.yo)={vdd} v(xsplit.zo)=0 v(xsplit.wo)={vdd} v(clk_o)=0
+.nodeset v(xsplit.s1b)={vdd} v(xsplit.l1qb)=0 v(xsplit.s2)=0 v(xsplit.l2qb)={vdd} v(xsplit.s2b)={vdd}
++ v(xsplit.de_t)={vdd} v(xsplit.de_c)=0 v(xsplit.do_c)={vdd} v(xsplit.en_et)={vdd} v(xsplit.en_etb)=0
++ v(xsplit.en_ec)=0 v(xsplit.en_ecb)={vdd} v(xsplit.en_oc)={vdd} v(xsplit.en_ocb)=0 v(xsplit.en_ot)=0
++ v(xsplit.leqb)={vdd} v(xsplit.lcqb)=0 v(xsplit.loqb)={vdd}
 
 * wire loads on the nets between blocks
-cw1 ine 0 {cw*cs}
-cw2 inen 0 {cw*cs}
-cw3 ino 0 {cw*cs}
-cw4 inon 0 {cw*cs}
-cw5 sume 0 {cw*cs}
-cw6 sumen 0 {cw*cs}
-cw7 sumo 0 {cw*cs}
-cw8 sumon 0 {cw*cs}
-cw9 qe 0 {cw*cs}
-cw10 qbe 0 {cw*cs}
-cw11 qo 0 {cw*cs}
-cw12 qbo 0 {cw*cs}
-cw13 ee 0 {cw*cs}
-cw14 eo 0 {cw*cs}
-cw15 clke 0 {cw*cs}
-cw16 clko 0 {cw*cs}
-cw17 nb 0 {cw*cs}
-cw18 sums 0 {cw*cs}
-cw19 sumsn 0 {cw*cs}
-cw20 fbs 0 {cw*cs}
-cw21 fbsb 0 {cw*cs}
+cw1 pade 0 {cw*cs}
+cw2 pado 0 {cw*cs}
+cw3 vref 0 {cw*cs}
+cw4 cpe 0 {cw*cs}
+cw5 cne 0 {cw*cs}
+cw6 cpo 0 {cw*cs}
+cw7 cno 0 {cw*cs}
+cw8 sume 0 {cw*cs}
+cw9 sumen 0 {cw*cs}
+cw10 sumo 0 {cw*cs}
+cw11 sumon 0 {cw*cs}
+cw12 qe 0 {cw*cs}
+cw13 qbe 0 {cw*cs}
+cw14 qo 0 {cw*cs}
+cw15 qbo 0 {cw*cs}
+cw16 ee 0 {cw*cs}
+cw17 eo 0 {cw*cs}
+cw18 dstrobe 0 {cw*cs}
+cw19 clk_e 0 {cw*cs}
+cw20 clk_o 0 {cw*cs}
+cw21 ck2 0 {cw*cs}
+cw22 ck4 0 {cw*cs}
+cw23 ld 0 {cw*cs}
+cw24 nb 0 {cw*cs}
+cw25 dume 0 {cw*cs}
+cw26 dumen 0 {cw*cs}
+cw27 sa 0 {cw*cs}
+cw28 san 0 {cw*cs}
+cw29 sb 0 {cw*cs}
+cw30 sbn 0 {cw*cs}
 
 .control
-tran 0.25p 6.4n 0 1p
-* static copy: tap amplitude, half the summing-node difference between the two feedback states
-let vs = v(sums) - v(sumsn)
+* dc search over the odd pad's offset, the copies at code 0: the summer's gain and the pad
+* offsets for +-20 mV at the even slicer input (the even summer's twin, on an identical ctle)
+dc vpo -26m 26m 2m
+let vsup = v(vdd)[0]
+set supply = "$&vsup"
+let vs = v(sa) - v(san)
+let vc = v(cpo) - v(cno)
+let gain = (vs[18] - vs[8])/(vc[18] - vc[8])
+meas dc dneg when vs=-0.02
+meas dc dpos when vs=0.02
+set plevlo = "$&dneg"
+set plevhi = "$&dpos"
+
+* tail headroom at the ctle's output common mode (point 13, odd pad at vref): V_DS - vdssat
+* of each loop summer's tail. vdssat is read at the last point; it follows the tail's gate,
+* which the sweep does not move.
+let me = v(xse.cs)[13] - @n.xse.n3[vdssat]
+let mo = v(xso.cs)[13] - @n.xso.n3[vdssat]
+let tail_margin_mv = 1e3*min(me, mo)
+let tail_vdsat_mv = 1e3*max(@n.xse.n3[vdssat], @n.xso.n3[vdssat])
+let cm_in_mv = 1e3*(v(cpo)[13] + v(cno)[13])/2
+let sum_cm_mv = 1e3*(v(sumo)[13] + v(sumon)[13])/2
+print gain dneg dpos tail_margin_mv tail_vdsat_mv cm_in_mv sum_cm_mv
+
+alterparam dlo = $plevlo
+alterparam dhi = $plevhi
+reset
+tran 0.25p 3.2n 0 2p
+
+* tap amplitude per code: half the difference of the two copies, 95 ps into each code
+let vab = (v(sa) - v(san)) - (v(sb) - v(sbn))
 let amp = vector(32)
 let c = 0
 while c < 32
-  let ta = c*200e-12 + 95e-12
-  let tb = c*200e-12 + 195e-12
-  meas tran da find vs at=$&ta
-  meas tran db find vs at=$&tb
-  let amp[c] = 0.5*(da - db)
+  let tr = c*100e-12 + 95e-12
+  meas tran dab find vab at=$&tr
+  let amp[c] = 0.5*dab
   let c = c + 1
 end
 let tap_range_mv = 1e3*(amp[31] - amp[0])
@@ -170,33 +189,45 @@ while c < 32
   let c = c + 1
 end
 print tap_range_mv tap_steps tap_top_mv
-* the loop: levels of the odd summing node at the top code, before and after a decision of 1
+
+* the loop: even decisions 0 0 0 1 0 at clock edges 0..4; the odd summing node moves from
+* +amp to -amp after edge 3 and back after edge 4
 let vpre = amp[31]
 let vpost = -amp[31]
 let step = 2*amp[31]
-let hv = v(vdd)[0]/2
-let te2 = 4*71.43e-12 + 40e-12
-let te3 = 6*71.43e-12 + 40e-12
+let hv = $supply/2
+let te3 = 100e-12 + 3*142.86e-12 + 20e-12
+let te4 = 100e-12 + 4*142.86e-12 + 20e-12
 let vodd = v(sumo) - v(sumon)
-* decision 1 at edge 2: the odd node falls from +amp to -amp; decision 0 at edge 3: back
+let veven = v(sume) - v(sumen)
 let lev1 = vpost + 0.1*step
 let lev0 = vpre - 0.1*step
-meas tran tce2 when v(clke)=$&hv rise=1 td=$&te2
-meas tran tco2 when v(clko)=$&hv rise=1 td=$&te2
-meas tran ts2 when vodd=$&lev1 fall=1 td=$&te2
-meas tran vo2 find vodd at=$&tco2
-meas tran tce3 when v(clke)=$&hv rise=1 td=$&te3
-meas tran tco3 when v(clko)=$&hv rise=1 td=$&te3
-meas tran ts3 when vodd=$&lev0 rise=1 td=$&te3
+meas tran tce3 when v(clk_e)=$&hv rise=1 td=$&te3
+meas tran tco3 when v(clk_o)=$&hv rise=1 td=$&tce3
+meas tran tq3 when v(qe)=$&hv rise=1 td=$&tce3
+meas tran tqb3 when v(qbe)=$&hv fall=1 td=$&tce3
+meas tran ts3 when vodd=$&lev1 fall=1 td=$&tce3
 meas tran vo3 find vodd at=$&tco3
-let settle_fall_ps = 1e12*(ts2 - tce2)
-let settle_rise_ps = 1e12*(ts3 - tce3)
+let tv3 = tce3 - 10e-12
+meas tran ve3 find veven at=$&tv3
+meas tran tce4 when v(clk_e)=$&hv rise=1 td=$&te4
+meas tran tco4 when v(clk_o)=$&hv rise=1 td=$&tce4
+meas tran tq4 when v(qe)=$&hv fall=1 td=$&tce4
+meas tran tqb4 when v(qbe)=$&hv rise=1 td=$&tce4
+meas tran ts4 when vodd=$&lev0 rise=1 td=$&tce4
+meas tran vo4 find vodd at=$&tco4
+let tv4 = tce4 - 10e-12
+meas tran ve4 find veven at=$&tv4
+let settle_fall_ps = 1e12*(ts3 - tce3)
+let settle_rise_ps = 1e12*(ts4 - tce4)
 let settle_ps = max(settle_fall_ps, settle_rise_ps)
-let res2 = vo2 - vpost
-let res3 = vpre - vo3
-let residual_mv = 1e3*max(res2, res3)
-let residual_pct = 100*max(res2, res3)/step
-let odd_edge_ps = 1e12*(tco2 - tce2)
-print settle_ps settle_fall_ps settle_rise_ps residual_pct residual_mv odd_edge_ps
+let tap_ps = 1e12*max(ts3 - max(tq3, tqb3), ts4 - max(tq4, tqb4))
+let res3 = vo3 - vpost
+let res4 = vpre - vo4
+let residual_mv = 1e3*max(res3, res4)
+let residual_pct = 100*max(res3, res4)/step
+let odd_edge_ps = 1e12*(tco3 - tce3)
+let slicer_in_mv = 1e3*min(ve3, -ve4)
+print settle_ps settle_fall_ps settle_rise_ps tap_ps residual_pct residual_mv odd_edge_ps slicer_in_mv
 .endc
 .end

@@ -1,101 +1,174 @@
-sa_slicer resolve time, 20 mV through the dfe summer, one half-rate slice
+sa_slicer resolve time, 20 mV at its input from the dfe summer, one half-rate slice clocked by ck_split
 .param vdd=0.7 vddq=0.7 rs=1 cs=1 cw=0.15f
-.param vin=20m vcm={0.73*vdd} ui=71.43p t0=50p
+.param ui=71.43p tp={2*ui} duty=0.5 tstb=100p tlat=100p tedge=20p
+.param dlo=-15m dhi=15m
 
-* bench clock buffer, transistors: pulse -> four inverters -> clk
-.subckt ckbuf a y vdd vss
-Nn1 b1 a vss vss nmos_lvt nfin=2 nf=1 l=20n
-Np1 b1 a vdd vdd pmos_lvt nfin=2 nf=1 l=20n
-Nn2 b2 b1 vss vss nmos_lvt nfin=3 nf=2 l=20n
-Np2 b2 b1 vdd vdd pmos_lvt nfin=3 nf=2 l=20n
-Nn3 b3 b2 vss vss nmos_lvt nfin=3 nf=4 l=20n
-Np3 b3 b2 vdd vdd pmos_lvt nfin=3 nf=4 l=20n
-Nn4 y b3 vss vss nmos_lvt nfin=4 nf=6 l=20n
-Np4 y b3 vdd vdd pmos_lvt nfin=4 nf=6 l=20n
+* the last stages of dly_line: input buffer, two line stages with the unit loads of code 64,
+* output buffer
+.subckt line_tail a y vdd vss
+Ni0n l0 a vss vss nmos_lvt nfin=2 nf=1 l=20n
+Ni0p l0 a vdd vdd pmos_lvt nfin=2 nf=1 l=20n
+Ns1n l1 l0 vss vss nmos_lvt nfin=6 nf=1 l=20n
+Ns1p l1 l0 vdd vdd pmos_lvt nfin=6 nf=1 l=20n
+Nu1 l1 vdd l1 vss nmos_lvt nfin=1 nf=64 l=20n
+Ns2n l2 l1 vss vss nmos_lvt nfin=6 nf=1 l=20n
+Ns2p l2 l1 vdd vdd pmos_lvt nfin=6 nf=1 l=20n
+Nu2 l2 vdd l2 vss nmos_lvt nfin=1 nf=64 l=20n
+No1n y l2 vss vss nmos_lvt nfin=4 nf=1 l=20n
+No1p y l2 vdd vdd pmos_lvt nfin=4 nf=1 l=20n
+cw0 l0 vss {cw*cs}
+cw1 l1 vss {cw*cs}
+cw2 l2 vss {cw*cs}
 .ends
 
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
-* stand-in for bias: bench current into the reference diode
-iref vdd nb {50u*vdd/0.7/rs}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
-
-* clocks: even rises at t0 + k*2ui, odd half a period later
-vpe pe 0 pulse(0 {vdd} {t0} 10p 10p {ui-10p} {2*ui})
-vpo po 0 pulse(0 {vdd} {t0+ui} 10p 10p {ui-10p} {2*ui})
-xbe pe clke vdd 0 ckbuf
-xbo po clko vdd 0 ckbuf
-
-* ctle stand-in: 20 mV steps through 400 ohm per side, 15 ps edges.
-* -vin at edges 0 and 1, +vin at edge 2, -vin at edge 3, each change 100 ps after an edge
-vde de 0 pwl(0 {vcm-vin/2} {t0+2*ui+100p} {vcm-vin/2} {t0+2*ui+115p} {vcm+vin/2} {t0+4*ui+100p} {vcm+vin/2} {t0+4*ui+115p} {vcm-vin/2})
-vdeb deb 0 pwl(0 {vcm+vin/2} {t0+2*ui+100p} {vcm+vin/2} {t0+2*ui+115p} {vcm-vin/2} {t0+4*ui+100p} {vcm-vin/2} {t0+4*ui+115p} {vcm+vin/2})
-rde de ine {400}
-rdeb deb inen {400}
-* odd phase input held at +100 mV so its slicers never sit at zero
-vdo do 0 {vcm+50m}
-vdob dob 0 {vcm-50m}
-rdo do ino {400}
-rdob dob inon {400}
-
-* codes: even tap 0 (the 20 mV alone), odd tap at the top code, slicer thresholds at 0,
-* error slicers at +16 lsb
+vddq vddq 0 {vddq}
 vlo lo 0 0
 vhi hi 0 {vdd}
 
-* even phase: summer, data slicer under test (own supply), error slicer
-xse ine inen qo qbo sume sumen lo lo lo lo lo nb vdd 0 dfe_sum
-xdut sume sumen clke qe qbe lo lo lo lo lo lo vdds 0 sa_slicer
-xerre sume sumen clke ee eeb lo lo lo lo hi hi vdd 0 sa_slicer
-* odd phase: summer fed back by the slicer under test, its two slicers
-xso ino inon qe qbe sumo sumon hi hi hi hi hi nb vdd 0 dfe_sum
-xdo sumo sumon clko qo qbo lo lo lo lo lo lo vdd 0 sa_slicer
-xerro sumo sumon clko eo eob lo lo lo lo hi hi vdd 0 sa_slicer
-* error outputs: stand-in of the capture flop input
-Nfe1 fe1 ee 0 0 nmos_lvt nfin=2 nf=1 l=20n
-Nfe2 fe1 ee vdd vdd pmos_lvt nfin=2 nf=1 l=20n
-Nfo1 fo1 eo 0 0 nmos_lvt nfin=2 nf=1 l=20n
-Nfo2 fo1 eo vdd vdd pmos_lvt nfin=2 nf=1 l=20n
+* bias stand-in: bench current into the reference diode
+iref vdd nb {50u*vdd/0.7/rs}
+Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+
+* vref_dac stand-in: 0.7 vddq through its 6 k output, decoupled
+vvr vrs 0 {0.7*vddq}
+rvr vrs vref 6k
+cvr vref 0 {2p*cs}
+
+* pads through 30 ohm and 150 fF. The odd pad sits at vref, so the odd summing node carries
+* the tap alone; the even levels dlo, dhi come from the dc search below. The even data moves
+* tlat - 1 UI after a strobe edge: clk_e follows the strobe by 85 ps (ff 0 C) to 140 ps
+* (ss 110 C), so each level has 55 to 110 ps to settle before the edge that samples it.
+vpb pb 0 {0.7*vddq}
+vpd pde pb dc {dlo} pwl(0 {dlo} {tstb+3*tp+tlat-ui} {dlo} {tstb+3*tp+tlat-ui+tedge} {dhi}
++ {tstb+4*tp+tlat-ui} {dhi} {tstb+4*tp+tlat-ui+tedge} {dlo})
+rpe pde pade 30
+xpe pade 0 pad
+xce pade vref cpe cne lo lo lo nb vdd vddq 0 ctle
+vpo pdo pb 0
+rpo pdo pado 30
+xpo pado 0 pad
+xco pado vref cpo cno lo lo lo nb vdd vddq 0 ctle
+
+* clocks: strobe at 50% duty, ck_split at trim code 4 with swap low. The strobe starts high so
+* that at the operating point the even slicers evaluate a firm input and the odd ones
+* precharge; it stops after six periods, once both decisions have been timed.
+vstb stb 0 pulse({vdd} 0 {tstb-(1-duty)*tp} {tedge} {tedge} {(1-duty)*tp-tedge} {tp} 6)
+xline stb dstrobe vdd 0 line_tail
+xsplit dstrobe clk_e clk_o lo lo lo hi vdd 0 ck_split
+
+* the slice: even summer at code 0 (the data alone) and its data slicer under test, on its own
+* supply; odd summer at the top code, steered by the slicer under test
+xse cpe cne qo qbo sume sumen lo lo lo lo lo nb vdd 0 dfe_sum
+xde sume sumen clk_e qe qbe lo lo lo lo lo lo vdds 0 sa_slicer
+xee sume sumen clk_e ee eeb lo lo lo lo hi hi vdd 0 sa_slicer
+xso cpo cno qe qbe sumo sumon hi hi hi hi hi nb vdd 0 dfe_sum
+xdo sumo sumon clk_o qo qbo lo lo lo lo lo lo vdd 0 sa_slicer
+xeo sumo sumon clk_o eo eob lo lo lo lo hi hi vdd 0 sa_slicer
+
+* the clocks' other loads, as in rx_path. rx_div is held in reset through the operating
+* point: with its clock high the divider's loop has no dc solution.
+vrst rst 0 pwl(0 {vdd} 40p {vdd} 60p 0)
+xdiv clk_e rst ck2 ck4 ld rck vdd 0 rx_div
+xdese qe ee clk_e clk_e ld rxe0 rxe1 rxe2 rxe3 erre vdd 0 deser4
+xdeso qo eo clk_o clk_e ld rxo0 rxo1 rxo2 rxo3 erro vdd 0 deser4
+
+* the ctles' other loads: a summer at code 0 on each; the one on the odd ctle, the even
+* summer's twin, is read in the dc search
+xsd cpe cne lo hi dume dumen lo lo lo lo lo nb vdd 0 dfe_sum
+xsa cpo cno lo hi sa san lo lo lo lo lo nb vdd 0 dfe_sum
+
+.option rshunt=1e12 noopiter
+* the operating point starts from the state the strobe leaves: plain newton from zero did not
+* converge at every corner. ck_split's decoupling devices (source on drain) need the shunts,
+* and its latches start as a long run with swap low leaves them (clk_e on t, clk_o on c).
 .nodeset v(qe)=0 v(qbe)={vdd} v(qo)=0 v(qbo)={vdd} v(ee)=0 v(eeb)={vdd} v(eo)=0 v(eob)={vdd}
+.nodeset v(cpe)={0.73*vdd} v(cne)={0.73*vdd} v(cpo)={0.73*vdd} v(cno)={0.73*vdd}
++ v(sume)={0.84*vdd} v(sumen)={0.84*vdd} v(sumo)={0.84*vdd} v(sumon)={0.84*vdd}
++ v(xse.cs)={0.3*vdd} v(xso.cs)={0.3*vdd}
++ v(xde.on)={vdd} v(xde.op)=0 v(xee.on)={vdd} v(xee.op)=0 v(xdo.on)={vdd} v(xdo.op)={vdd}
++ v(xeo.on)={vdd} v(xeo.op)={vdd}
+.nodeset v(xline.l0)=0 v(xline.l1)={vdd} v(xline.l2)=0 v(dstrobe)={vdd}
++ v(xsplit.ta)=0 v(xsplit.t0)={vdd} v(xsplit.ca)=0 v(xsplit.c0)=0 v(xsplit.tb)=0 v(xsplit.t)={vdd}
++ v(xsplit.cb)={vdd} v(xsplit.c)=0 v(xsplit.ye)=0 v(xsplit.ze)={vdd} v(xsplit.we)=0 v(clk_e)={vdd}
++ v(xsplit.yo)={vdd} v(xsplit.zo)=0 v(xsplit.wo)={vdd} v(clk_o)=0
+.nodeset v(xsplit.s1b)={vdd} v(xsplit.l1qb)=0 v(xsplit.s2)=0 v(xsplit.l2qb)={vdd} v(xsplit.s2b)={vdd}
++ v(xsplit.de_t)={vdd} v(xsplit.de_c)=0 v(xsplit.do_c)={vdd} v(xsplit.en_et)={vdd} v(xsplit.en_etb)=0
++ v(xsplit.en_ec)=0 v(xsplit.en_ecb)={vdd} v(xsplit.en_oc)={vdd} v(xsplit.en_ocb)=0 v(xsplit.en_ot)=0
++ v(xsplit.leqb)={vdd} v(xsplit.lcqb)=0 v(xsplit.loqb)={vdd}
 
 * wire loads on the nets between blocks
-cw1 ine 0 {cw*cs}
-cw2 inen 0 {cw*cs}
-cw3 ino 0 {cw*cs}
-cw4 inon 0 {cw*cs}
-cw5 sume 0 {cw*cs}
-cw6 sumen 0 {cw*cs}
-cw7 sumo 0 {cw*cs}
-cw8 sumon 0 {cw*cs}
-cw9 qe 0 {cw*cs}
-cw10 qbe 0 {cw*cs}
-cw11 qo 0 {cw*cs}
-cw12 qbo 0 {cw*cs}
-cw13 ee 0 {cw*cs}
-cw14 eo 0 {cw*cs}
-cw15 clke 0 {cw*cs}
-cw16 clko 0 {cw*cs}
-cw17 nb 0 {cw*cs}
+cw1 pade 0 {cw*cs}
+cw2 pado 0 {cw*cs}
+cw3 vref 0 {cw*cs}
+cw4 cpe 0 {cw*cs}
+cw5 cne 0 {cw*cs}
+cw6 cpo 0 {cw*cs}
+cw7 cno 0 {cw*cs}
+cw8 sume 0 {cw*cs}
+cw9 sumen 0 {cw*cs}
+cw10 sumo 0 {cw*cs}
+cw11 sumon 0 {cw*cs}
+cw12 qe 0 {cw*cs}
+cw13 qbe 0 {cw*cs}
+cw14 qo 0 {cw*cs}
+cw15 qbo 0 {cw*cs}
+cw16 ee 0 {cw*cs}
+cw17 eo 0 {cw*cs}
+cw18 dstrobe 0 {cw*cs}
+cw19 clk_e 0 {cw*cs}
+cw20 clk_o 0 {cw*cs}
+cw21 ck2 0 {cw*cs}
+cw22 ck4 0 {cw*cs}
+cw23 ld 0 {cw*cs}
+cw24 nb 0 {cw*cs}
+cw25 dume 0 {cw*cs}
+cw26 dumen 0 {cw*cs}
+cw27 sa 0 {cw*cs}
+cw28 san 0 {cw*cs}
 
-.tran 0.25p {t0+8*ui}
 .control
-run
-let hv = v(vdd)[0]/2
-let te2 = 4*71.43e-12 + 40e-12
-let te3 = 6*71.43e-12 + 40e-12
-* rising decision at edge 2, falling at edge 3; later of q and qb
-meas tran tq_r trig v(clke) val=$&hv rise=1 td=$&te2 targ v(qe) val=$&hv rise=1 td=$&te2
-meas tran tqb_f trig v(clke) val=$&hv rise=1 td=$&te2 targ v(qbe) val=$&hv fall=1 td=$&te2
-meas tran tq_f trig v(clke) val=$&hv rise=1 td=$&te3 targ v(qe) val=$&hv fall=1 td=$&te3
-meas tran tqb_r trig v(clke) val=$&hv rise=1 td=$&te3 targ v(qbe) val=$&hv rise=1 td=$&te3
-let resolve_ps = 1e12*max(max(tq_r, tqb_f), max(tq_f, tqb_r))
-let resolve_rise_ps = 1e12*max(tq_r, tqb_f)
-let resolve_fall_ps = 1e12*max(tq_f, tqb_r)
-meas tran islc avg i(vdds) from=$&te2 to=$&te3
-let slicer_uw = -1e6*islc*v(vdd)[0]
-print resolve_ps
-print resolve_rise_ps
-print resolve_fall_ps
-print slicer_uw
+* dc search over the odd pad's offset: the pad offsets for +-20 mV at the even slicer input,
+* read on the even summer's twin on an identical ctle
+dc vpo -26m 26m 2m
+let vsup = v(vdd)[0]
+set supply = "$&vsup"
+let vs = v(sa) - v(san)
+meas dc dneg when vs=-0.02
+meas dc dpos when vs=0.02
+set plevlo = "$&dneg"
+set plevhi = "$&dpos"
+
+* rising decision at edge 3, falling at edge 4, each to the later of q and qb
+alterparam dlo = $plevlo
+alterparam dhi = $plevhi
+reset
+tran 0.25p 0.95n 0 1p
+let hv = $supply/2
+let te3 = 100e-12 + 3*142.86e-12 + 20e-12
+let te4 = 100e-12 + 4*142.86e-12 + 20e-12
+let veven = v(sume) - v(sumen)
+meas tran tce3 when v(clk_e)=$&hv rise=1 td=$&te3
+meas tran tq3 when v(qe)=$&hv rise=1 td=$&tce3
+meas tran tqb3 when v(qbe)=$&hv fall=1 td=$&tce3
+meas tran ton3 when v(xde.on)=$&hv fall=1 td=$&tce3
+let tv3 = tce3 - 10e-12
+meas tran ve3 find veven at=$&tv3
+meas tran tce4 when v(clk_e)=$&hv rise=1 td=$&te4
+meas tran tq4 when v(qe)=$&hv fall=1 td=$&tce4
+meas tran tqb4 when v(qbe)=$&hv rise=1 td=$&tce4
+meas tran top4 when v(xde.op)=$&hv fall=1 td=$&tce4
+let tv4 = tce4 - 10e-12
+meas tran ve4 find veven at=$&tv4
+let resolve_rise_ps = 1e12*(max(tq3, tqb3) - tce3)
+let resolve_fall_ps = 1e12*(max(tq4, tqb4) - tce4)
+let resolve_ps = max(resolve_rise_ps, resolve_fall_ps)
+let strongarm_ps = 1e12*max(ton3 - tce3, top4 - tce4)
+let latch_ps = 1e12*max(max(tq3, tqb3) - ton3, max(tq4, tqb4) - top4)
+let slicer_in_mv = 1e3*min(ve3, -ve4)
+meas tran islc avg i(vdds) from=$&tce3 to=$&tce4
+let slicer_uw = -1e6*islc*$supply
+print resolve_ps resolve_rise_ps resolve_fall_ps strongarm_ps latch_ps slicer_in_mv slicer_uw
 .endc
 .end

@@ -3,18 +3,17 @@
 Each phase (even on `clk_e`, odd on `clk_o`, 7 GHz, complementary) has one `dfe_sum` driving two
 `sa_slicer`s, the data slicer and the error slicer, both clocked by that phase. The data slicer's
 outputs drive the other phase's tap pair directly, with no retiming. Schematics: `cells/dfe_sum.sch`,
-`cells/sa_slicer.sch`. Benches: `benches/dfe.sp`, `benches/slicer.sp`; both build the whole half-rate
-slice (two summers, four slicers) so that every block carries its real load.
+`cells/sa_slicer.sch`. Benches: `benches/dfe.sp`, `benches/slicer.sp`.
 
 ## Ports
 
 | cell | port | dir | level | note |
 |---|---|---|---|---|
-| dfe_sum | inp, inn | in | CM 0.49..0.53 V (ctle output) | nmos_lvt 4 fins x 4 each side |
+| dfe_sum | inp, inn | in | CM 0.49..0.53 V (ctle output) | nmos_slvt 4 fins x 10 each side |
 | dfe_sum | fbp, fbn | in | CMOS on vdd | the other phase's data slicer q, qb; fbp high pulls outp down |
-| dfe_sum | outp, outn | out | CM about 0.5 V at tt | outp rises with inp; 420 ohm * rs loads |
+| dfe_sum | outp, outn | out | CM 0.60 V at tt, top code | outp rises with inp; 450 ohm * rs loads |
 | dfe_sum | tap0..tap4 | in | CMOS on vdd | binary code 0..31, tap0 the least significant |
-| dfe_sum | nb | in | | tail bias (Design conventions, Bias): input tail 14 I_u, tap 31 units |
+| dfe_sum | nb | in | | bias reference gate (Design conventions, Bias); input tail about 8.5 I_u, tap 31 units |
 | dfe_sum | vdd, vss | supply | | VDD_RX |
 | sa_slicer | inp, inn | in | from dfe_sum | nmos_lvt 4 fins x 2 each side |
 | sa_slicer | clk | in | CMOS | high: evaluate; low: precharge. About 12 fins nmos + 16 fins pmos of gate |
@@ -25,11 +24,25 @@ slice (two summers, four slicers) so that every block carries its real load.
 
 ## Circuit
 
-**dfe_sum.** A CML summer: input pair (4 fins x 4, the size the ctle was budgeted to drive) on a tail of
-14 I_u, and a tap pair (4 fins x 2) steered by fbp/fbn at CMOS levels, both into 420 ohm * rs loads. The
-tap current is the sum of 31 identical unit cells. Each unit is a stack of two 1-fin mirrors on `nb`
-(about 0.12 I_u, measured against the 4-fin reference), so the tap amplitude is 31 * 0.12 * I_u * 420 ohm,
-which follows vdd and holds over the resistor spread like every other CML swing.
+**dfe_sum.** A CML summer: an input pair and a tap pair steered by fbp/fbn at CMOS levels, both into
+450 ohm * rs loads. The ctle's output common mode is only 0.486 V at ss 110 C, so the input pair is
+slvt (4 fins x 10) and its tail runs at a quarter of the bias reference's current density. The tail's
+gate `nbl` comes from a local diode of 16 fins fed with I_u through a 1:1 nmos and pmos mirror from
+`nb`, and the tail itself is 40 fingers of 4 fins, nominally 10 I_u. At ss 110 C the low density
+brings the tail's saturation voltage (BSIM-CMG's vdssat) to 0.11 V, against 0.18 V for a tail
+mirrored straight from `nb` in an operating-point run of the summer alone. The summer's tail node sits
+near 0.22 V there, so the tail keeps about 0.1 V of margin at every corner.
+The mirror chain's output conductance leaves about 8.5 I_u in the tail. Only the common mode sees the
+tail's drain capacitance, so the larger device costs no bandwidth.
+
+The input pair is the ctle's load: 40 slvt fins a side on each of the two summers. A larger pair (4
+fins x 16 on a tail mirrored straight from `nb`) gave the same headroom but took the ctle's code-0
+response at 7 GHz to -0.92 dB at ss 110 C with doubled wires, against the specification's limit of
+-1 dB. With 4 x 10 it is -0.67 dB.
+
+The tap current is the sum of 31 identical unit cells. Each unit is a stack of two 1-fin mirrors on
+`nb` (about 0.12 I_u), so the tap amplitude is 31 * 0.12 * I_u * 450 ohm, which follows vdd and holds
+over the resistor spread like every other CML swing.
 
 The code is thermometer-decoded with static CMOS in two levels. Rows: r1 = tap3 | tap4, r2 = tap4,
 r3 = tap3 & tap4. Columns: c_k = (tap2..tap0 >= k), k = 1..7. Unit k = 8r + c (c = 1..8) is on when its
@@ -38,15 +51,15 @@ column c), through nmos switches in series with the unit. Every code step theref
 and removes none: the steps are monotonic by construction, not by matching.
 
 A dummy branch to hold the output common mode constant over the code was left out: the common mode
-falls by half the tap amplitude, about 33 mV, at the top code.
+falls by half the tap amplitude, about 35 mV, at the top code.
 
 **sa_slicer.** A StrongARM latch: clocked tail (4 fins x 3), input pair (4 fins x 2; 10 mV / sqrt(8) =
 3.5 mV sigma), cross-coupled nmos (2 x 2) and pmos (2), precharge of the outputs (6 fins) and of the
 integration nodes x, y (2 fins). Its outputs on, op drive the held output stage, whose q, qb drive the
 other phase's 8-fin tap pair: on pulls q up through a 4-fin pmos and, through an inverter (ra), pulls qb
 down through a 4-fin nmos; op does the same for qb and q. Both outputs therefore move one gate after
-the StrongARM decides, not one after the other as in a NAND SR latch. While clk is low on and op are
-high, all four drivers are off, and a pair of 1-fin cross-coupled inverters keeps q, qb.
+the StrongARM decides. While clk is low on and op are high, all four drivers are off, and a pair of
+1-fin cross-coupled inverters keeps q, qb.
 
 Threshold DAC: sign and magnitude. For each magnitude bit b and each side, a nand and inverter make the
 enable (thr_b and sign, or thr_b and not sign), which switches a bank of 2^b parallel stacks of six
@@ -54,73 +67,122 @@ enable (thr_b and sign, or thr_b and not sign), which switches a bank of 2^b par
 significant step a small fraction of the input pair's current; they carry current only while clk is
 high. Code 0 in either sign leaves both sides equal.
 
+## Benches
+
+Both benches build one half-rate slice with every block on its real neighbours:
+
+- Each summer is fed by its own `ctle` (code 0) from a pad-like source: 30 ohm and the `pad` cell's
+  150 fF, around the POD mid level 0.7 VDDQ, against a vref of 0.7 VDDQ behind 6 kohm and 2 pF (the
+  `vref_dac`'s output). The even pad carries the data and the odd pad sits at vref, so the odd
+  summing node carries the tap alone. Each ctle drives two summers, as in `rx_path`; in the dfe
+  bench the odd one drives the odd summer and the two static copies described below.
+- The slicers are clocked by `ck_split` (trim code 4, swap low), whose input is the strobe through a
+  copy of `dly_line`'s last stages (its 2-fin input buffer, two 6-fin line stages loaded with the 64
+  unit loads of a mid code, and its 4-fin output buffer). `clk_e` drives two slicers, `rx_div` and both
+  `deser4` (one as clk, one as ckw); `clk_o` drives two slicers and the odd `deser4`'s clk.
+- Every net between blocks carries `{cw*cs}`.
+- A dc search before the transient sweeps the odd pad's offset and reads the summer on the odd ctle
+  at code 0, the even summer's twin: it gives the summer's gain and the even pad offsets that put
+  -20 mV and +20 mV at the even slicer's input. The transient then uses them, and prints the input it
+  actually found 10 ps before each deciding edge (`slicer_in_mv`).
+- The even slicer decides 0, 0, 0, 1, 0 at clk_e edges 0 to 4; edges 3 and 4 are measured. The even
+  data moves 100 ps - 1 UI after each strobe edge, which gives each level 55 ps (ff 0 C) to 110 ps
+  (ss 110 C) to settle before the edge that samples it.
+
+The dfe bench's strobe has 48% duty, so clk_o rises 66.6 to 68.4 ps after clk_e, about the 67.5 ps
+of the design review's case DR1; the slicer bench's has 50%. In the dfe bench two static copies of
+the summer on the odd ctle, with their feedback held low and high, step through codes 0 to 31 in the
+same transient, 100 ps a code, each read 95 ps into its code.
+
+Figure definitions:
+
+| figure | bench | definition |
+|---|---|---|
+| tap_range_mv | dfe | top code's tap amplitude minus code 0's; the amplitude is half the summing-node difference between the two feedback states, summer input at zero |
+| tap_steps | dfe | codes 1..31 whose amplitude exceeds the code below |
+| settle_ps | dfe | deciding clk_e edge (50%) to the odd summing node crossing within 10% of its step (the static copies' top-code levels), later of the two decisions |
+| tap_ps | dfe | the later of q, qb (vdd/2) to that crossing |
+| residual_pct, residual_mv | dfe | the step left at clk_o's own edge, later decision; negative is overshoot |
+| odd_edge_ps | dfe | clk_e to clk_o rising edges |
+| gain | dfe | differential dc gain from the ctle output to the summing node, over +-10 mV of pad |
+| tail_margin_mv | dfe | V_DS - vdssat of the input tail, worse of the two loop summers, at the dc search's centre (odd pad at vref, even pad 15 mV below); vdssat is BSIM-CMG's own, read through @device |
+| resolve_ps | slicer | clk_e edge (50%) to the later of q and qb crossing vdd/2, worse of both decisions, 20 mV at the slicer's input |
+| strongarm_ps, latch_ps | slicer | clk_e edge to the falling StrongARM output (vdd/2), and from there to the later of q, qb |
+| slicer_uw | slicer | the data slicer's own supply over one 7 GHz period |
+
 ## Figures
 
-Bench dfe, schematic netlists, one half-rate slice:
+All figures are from the schematic netlists, one ngspice run for each bench, corner, temperature
+and wire load, with the decks as committed. The dfe bench took 2.7 to 3.5 CPU minutes a run and the
+slicer bench 1.4 to 2.9.
 
-| corner point | tap range, mV | monotonic tap steps | tap settled within 10 %, ps | residual at the other phase's edge (67.5 ps), % / mV |
-|---|---|---|---|---|
-| ss 110 C, 2x wires | 60.7 | 31 | 40.4 | -0.25 / -0.30 |
-| ss 0 C, 2x wires | 64.0 | 31 | 36.0 | 0.42 / 0.53 |
-| tt 0 C, 2x wires | 70.7 | 31 | 28.6 | 0.97 / 1.37 |
-| tt 110 C | 67.3 | 31 | 28.1 | 1.12 / 1.51 |
-| ff 0 C, 2x wires | 75.4 | 31 | 23.3 | 1.33 / 2.00 |
-| ff 110 C, 2x wires | 72.1 | 31 | 26.1 | 1.01 / 1.45 |
-| row | >= 60 | >= 16 | <= 71 | DR1 |
+Bench dfe, doubled wire loads (cw 0.30 fF):
 
-Bench slicer, slicer resolves 20 mV at the summer input, ps (row <= 45), and slicer supply power at
-7 GHz:
+| corner | tap range, mV | monotonic steps | settle, ps | tap, ps | residual at clk_o, % / mV | clk_o after clk_e, ps | gain | tail margin, mV | ctle output CM, mV | slicer input, mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss 110 C | 63.2 | 31 | 45.9 | 10.0 | -3.7 / -4.7 | 68.4 | 1.06 | 106 | 486 | 20.1 |
+| ss 0 C | 66.9 | 31 | 41.8 | 9.1 | -3.9 / -5.2 | 68.2 | 1.27 | 110 | 488 | 20.1 |
+| tt 25 C | 73.3 | 31 | 32.9 | 7.2 | -2.9 / -4.3 | 67.5 | 1.28 | 131 | 508 | 20.0 |
+| tt 0 C | 74.2 | 31 | 32.3 | 7.2 | -2.9 / -4.3 | 67.5 | 1.34 | 133 | 508 | 19.9 |
+| tt 110 C | 70.4 | 31 | 35.0 | 7.7 | -2.7 / -3.7 | 67.4 | 1.13 | 127 | 507 | 20.0 |
+| ff 0 C | 79.3 | 31 | 26.1 | 5.7 | -2.3 / -3.7 | 67.0 | 1.38 | 152 | 531 | 19.8 |
+| ff 110 C | 75.3 | 31 | 28.6 | 6.1 | -1.9 / -2.9 | 66.6 | 1.16 | 144 | 530 | 19.9 |
+| row | >= 60 | >= 16 | <= 71 | | | | >= 0.8 | > 0 | | |
 
-| corner | 0 C | 110 C | 0 C, 2x wires | 110 C, 2x wires | supply, uW |
+Bench dfe, cw 0.15 fF (gain and tail margin are dc figures and the same as above):
+
+| corner | tap range, mV | monotonic steps | settle, ps | tap, ps | residual at clk_o, % / mV | clk_o after clk_e, ps |
+|---|---|---|---|---|---|---|
+| ss 110 C | 63.3 | 31 | 37.7 | 8.3 | -2.8 / -3.5 | 67.7 |
+| ss 0 C | 67.1 | 31 | 34.8 | 7.5 | -3.1 / -4.1 | 67.7 |
+| tt 25 C | 73.4 | 31 | 28.7 | 6.1 | -2.3 / -3.4 | 67.0 |
+| tt 0 C | 74.3 | 31 | 28.2 | 6.0 | -2.4 / -3.5 | 67.1 |
+| tt 110 C | 70.5 | 31 | 30.7 | 6.5 | -2.0 / -2.9 | 66.9 |
+| ff 0 C | 79.3 | 31 | 23.5 | 4.9 | -1.8 / -2.9 | 66.9 |
+| ff 110 C | 75.3 | 31 | 25.7 | 5.1 | -1.5 / -2.3 | 66.6 |
+
+Bench slicer, 20 mV at the slicer's input; resolve time (row <= 45 ps), its two parts, and the data
+slicer's supply power at 7 GHz:
+
+| corner | resolve, 2x wires, ps | StrongARM, ps | output stage, ps | resolve, cw 0.15 fF, ps | supply, 2x / 1x wires, uW |
 |---|---|---|---|---|---|
-| tt | 21.6 | 24.1 | 24.4 | 27.1 | 55-61 |
-| ss | 26.5 | 29.2 | 30.8 | 35.1 | 42-47 |
-| ff | 18.1 | 20.5 | 19.9 | 22.4 | 71-79 |
+| ss 110 C | 35.3 | 18.5 | 17.6 | 29.6 | 47 / 43 |
+| ss 0 C | 32.0 | 16.0 | 16.8 | 27.5 | 48 / 43 |
+| tt 25 C | 25.8 | 13.6 | 12.3 | 23.0 | 62 / 56 |
+| tt 0 C | 25.3 | 13.3 | 12.1 | 22.5 | 63 / 56 |
+| tt 110 C | 27.5 | 14.9 | 12.8 | 24.5 | 62 / 56 |
+| ff 0 C | 20.7 | 11.7 | 9.0 | 18.9 | 81 / 73 |
+| ff 110 C | 22.7 | 13.2 | 9.6 | 20.9 | 80 / 73 |
 
-At ss 110 C with 2x wires the StrongARM output crosses vdd/2 at 18.5 ps and q, qb at 30.7 and 35.1 ps.
-The other dfe corner points (tt 110 C with 2x wires, the three corners at 1x wires and the other
-temperature) were not run with this slicer.
+The input each slicer bench run found 10 ps before the deciding edges was 19.5 to 20.1 mV. The odd
+summer's common mode at the top code is 0.54 V at ss 110 C and 0.63 V at ff 0 C. With the new summer
+the ctle bench's code-0 response at 7 GHz over dc is -0.67 dB at ss 110 C with doubled wires (limit
+-1 dB) and its top code 6.63 dB (limit 5.5 dB).
 
-Definitions. Tap amplitude: half the differential summing-node voltage between the two feedback
-states, with the summer input at zero; tap range is the top code's amplitude minus code 0's. The tap
-settle time runs from the deciding slicer's clock edge (50 %) to the other phase's summing node crossing
-within 10 % of its step; the step and its end levels are the settled top-code levels of the static copy
-in the same deck. The later of the two decisions (0 to 1 and 1 to 0) is reported. The residual is the
-part of the step left at the other phase's own clock edge, placed 67.5 ps after the deciding edge (48 %
-strobe duty and 1 ps skew, pilmux design review of the plan, finding DR1). Slicer resolve time: clock
-edge (50 %) to the later of q and qb crossing vdd/2, for 20 mV differential at the summer input, worst of
-both decisions.
-
-The summer input is 20 mV through 400 ohm per side at the ctle's output common mode (0.73 vdd). At
-that common mode the summer's tail node sits at only 77 mV at ss 110 C, the 14 I_u tail leaves
-saturation and carries about half its current, and the gain is 0.55 (11 mV at the slicer for 20 mV in).
-slvt input devices raise the tail node only to 106 mV (gain 0.57).
-
-Supply: dfe_sum draws the input tail (14 I_u nominal, 0.7 mA at tt when saturated, less at the ctle's
-common mode) and up to 31 tap units (about 0.17 mA), at most about 0.6 mW at tt; each slicer 55-61 uW
-at 7 GHz and tt (5 % more than with the NAND SR latch). Two summers and four slicers stay within the 2.0 mW of the read budget.
+Supply: each dfe_sum draws its input tail (about 8.5 I_u, 0.43 mA at tt), its local bias (2 I_u) and
+up to 31 tap units (about 0.19 mA), at most about 0.5 mW at tt. Two summers and four slicers stay
+within the 2.0 mW of the read budget.
 
 ## Not met and open
 
-- The summer still starves at the ctle's common mode: at ss 110 C its gain is 0.55, so the slicer sees
-  about 11 mV for 20 mV in. The slicer resolve row holds in spite of it (35.1 ps at ss 110 C, 2x wires);
-  the slicer's sensitivity and noise margin are what it costs. More summer headroom (a higher ctle
-  common mode, or a pmos-loaded input with a lower tail) is still open.
-- The tap settles well inside the loop budget (40.4 ps from the deciding edge at ss 110 C, 2x wires,
-  against 62), because q and qb now both move about 31-35 ps after the clock.
-- The slicer's budget in the plan splits 38 ps for the StrongARM and 8 ps for the SR latch. At ss 110 C
-  with 2x wires the StrongARM output crosses vdd/2 18.5 ps after the clock and the output stage takes
-  another 16.6 ps to the later of q and qb (8-fin tap pair and wires on each); the sum, 35.1 ps, is
-  inside both the row and the plan's total, but the output stage alone exceeds its 8 ps share.
-- Tap range at ss 110 C, 2x wires, is 60.7 mV, 0.7 mV over its row. It fell 0.4 mV when the bench's
-  feedback driver stand-in went from 2 to 4 fins to match the new output stage.
+- The plan splits the slicer's budget into 38 ps for the StrongARM and 8 ps for its output latch at
+  ss 110 C with doubled wires. The StrongARM takes 18.5 ps and the output stage 17.6 ps (8-fin tap
+  pair, the deserialiser's input and wires on q and qb), so the total of 35.3 ps is inside both the
+  row and the plan's sum, but the output stage alone exceeds its share.
+- At clk_o's own edge the odd summing node has overshot its final level by 1.5 to 3.9% of the step
+  (2.3 to 5.2 mV), not fallen short of it: the tap settles 46 ps after the deciding edge at the worst
+  point, 22 ps before the other phase samples.
+- Both benches run longer than 2 CPU minutes at some points (dfe 2.7 to 3.5, slicer up to 2.9). The
+  dfe bench's tap staircase, 64 summer states read in the transient, is most of its time.
 - The threshold DAC's step and range were not measured; the input offset to cover is about 5 mV sigma
   (input pair 3.5 mV, latch pairs referred to the input), 3 sigma about 15 mV.
+- The benches need their nodesets and the rx_div reset to reach an operating point; a deck that
+  rearranges the slice may need them renewed.
 
 ## Design failures
 
 - **Summer loads came out at 1 k.** The resistor value was written without escaped braces, so xschem
-  dropped it and used its default. Values are now written `\{420*rs\}`.
+  dropped it and used its default. Values are now written `\{450*rs\}`.
 - **Tap pair starved the unit mirrors.** With a 4-fin tap pair the tap source node sat at 0.1 V and
   the unit stacks left saturation. The tap pair is 8 fins.
 - **No operating point with the threshold code at 0.** Series sign and magnitude switches left a
@@ -132,15 +194,23 @@ at 7 GHz and tt (5 % more than with the NAND SR latch). Two summers and four sli
 - **Bigger SR nands stopped the slicer.** 3-fin nands loaded the StrongARM outputs until they no longer
   resolved 20 mV at ss 110 C; reverted to 2-fin nands.
 - **The SR latch's second nand set the slicer's delay.** In the NAND SR latch qb moved only after q had
-  risen, and each 2-fin nand drove the 8-fin tap pair: 15 ps for q and 12 ps more for qb, 49.7 ps in
-  all at ss 110 C with 2x wires (the second attempt at the row; bigger nands had loaded the StrongARM).
-  The output stage now drives q and qb at once from on and op through 4-fin devices, held by 1-fin
-  keepers: 35.1 ps.
-- **dfe bench found no operating point at ss 0 C.** The nodeset on the static copy's slicers, whose
-  clock is held low, made every operating-point method fail at ss 0 C (with the old and new slicer
-  alike). Those outputs load nothing measured; the nodeset is gone from them and the bench converges.
+  risen, and each 2-fin nand drove the 8-fin tap pair: 49.7 ps in all at ss 110 C with 2x wires. The
+  output stage now drives q and qb at once from on and op through 4-fin devices, held by 1-fin keepers.
 - **Tap steps at 8, 16 and 24 looked non-monotonic at ss 110 C.** The static copy was read 55 ps after a
   code change, before the row switches had settled; with 95 ps every step is monotonic.
-- **Control loop lost its vectors.** Repeated `op` analyses each open a new plot, so the tap array
-  built in the first one vanished, and each op needed 30 s of stepping. The static copy now steps the
-  code and the feedback in one transient.
+- **Summer tail in triode at the ctle's common mode.** At ss 110 C the 14 I_u tail under a 4 x 4 lvt
+  pair sat at 77 mV, and the gain from the ctle output was 0.55. The pair is slvt 4 x 10 and the tail
+  runs at a quarter density from a local mirror: 0.1 V of margin and a gain of 1.06 there.
+- **Wider input pair loaded the ctle.** slvt 4 x 16 on a tail straight from `nb` gave the headroom but
+  brought the ctle's code-0 droop to -0.92 dB at ss 110 C (limit -1 dB). The low-density tail gives the
+  headroom with 4 x 10.
+- **Tap range fell below 60 mV.** With the tail saturated the summing node sits lower, and the top-code
+  tap came to 59.2 mV at ss 110 C with 2x wires. The loads went from 420 to 450 ohm * rs: 63.2 mV.
+- **Slices clocked by ck_split had no operating point.** rx_div's divide loop has no dc solution with
+  its clock high, a slicer evaluating a zero input has only its metastable one, and ck_split's
+  decoupling devices leave singular internal nodes. The benches hold rx_div in reset through the
+  operating point, start the strobe high with a firm input on the evaluating slicers, shunt every node
+  with 1 Tohm and start from nodesets of that state.
+- **A dc code sweep stepped gmin at every point.** Each logic step of the code failed plain newton on
+  the whole slice, so 64 dc points took longer than the transient. The tap staircase is read in the
+  transient from two static copies, one for each feedback state.
