@@ -102,7 +102,7 @@ module centre #(
     assign centre_code = 7'((8'(left_edge) + 8'(right_edge)) >> 1);
 
     function automatic logic far(input logic [6:0] a, input logic [6:0] b);
-        return (a > b + 7'd1) || (b > a + 7'd1);
+        return ({1'b0, a} > {1'b0, b} + 8'd1) || ({1'b0, b} > {1'b0, a} + 8'd1);
     endfunction
 
     always_ff @(posedge clk or posedge rst) begin

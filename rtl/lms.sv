@@ -99,8 +99,9 @@ module lms #(
         else                                                    return value;
     endfunction
 
+    // one bit wider, so that a code at the top does not wrap
     function automatic logic far(input logic [5:0] a, input logic [5:0] b);
-        return (a > b + 6'd1) || (b > a + 6'd1);
+        return ({1'b0, a} > {1'b0, b} + 7'd1) || ({1'b0, b} > {1'b0, a} + 7'd1);
     endfunction
 
     // votes of a word, summed a cycle later; a full block moves the codes one cycle after that

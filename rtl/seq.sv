@@ -71,7 +71,7 @@ module seq #(
     typedef enum logic [3:0] {
         IDLE = 4'd0, GRANT = 4'd1, BIAS = 4'd2, CAL = 4'd3, PHASE = 4'd4, PERIOD = 4'd5,
         LOCK = 4'd6, ADAPT = 4'd7, CENTRE = 4'd8, TRIM = 4'd9, RUN = 4'd10, GAP = 4'd11,
-        CHECK = 4'd12, SCAN = 4'd13, FAIL = 4'd15
+        CHECK = 4'd12, SCAN = 4'd13, REGRANT = 4'd14, FAIL = 4'd15
     } state_t;
 
     state_t      state;
@@ -85,6 +85,8 @@ module seq #(
     logic [16:0] rerun_count;
     logic        check_pending;
     logic        train_pending;
+    logic        resume_lock;
+    logic        released;
 
     assign state_code   = state;
     assign hold         = state != RUN || check_pending;
@@ -98,18 +100,19 @@ module seq #(
 
     always_comb begin
         case (state)
-            IDLE, FAIL: gap_req = 1'b0;
-            RUN:        gap_req = (mission && rerun_count == 17'(RERUN_INTERVAL)) || scan_request || check_pending;
-            default:    gap_req = 1'b1;
+            IDLE, FAIL, REGRANT: gap_req = 1'b0;
+            RUN:                 gap_req = released && ((mission && rerun_count == 17'(RERUN_INTERVAL)) ||
+                                                        scan_request || check_pending);
+            default:             gap_req = 1'b1;
         endcase
     end
 
     always_comb begin
         case (state)
-            LOCK, CHECK:     far_mode = 2'd1;
-            IDLE, FAIL:      far_mode = 2'd0;
-            RUN:             far_mode = gap_gnt && gap_req ? 2'd2 : 2'd0;
-            default:         far_mode = 2'd2;
+            LOCK, CHECK:         far_mode = 2'd1;
+            IDLE, FAIL, REGRANT: far_mode = 2'd0;
+            RUN:                 far_mode = gap_gnt && gap_req ? 2'd2 : 2'd0;
+            default:             far_mode = 2'd2;
         endcase
     end
 
@@ -139,6 +142,8 @@ module seq #(
             final_pass    <= 1'b0;
             rerun_count   <= '0;
             check_pending <= 1'b0;
+            resume_lock   <= 1'b0;
+            released      <= 1'b0;
             cal_start     <= 1'b0;
             lms_init      <= 1'b0;
             lms_start     <= 1'b0;
@@ -172,6 +177,7 @@ module seq #(
                 cal_fail      <= 1'b0;
                 timeout_state <= '0;
                 check_pending <= 1'b0;
+                resume_lock   <= 1'b0;
                 boost         <= 2'd2;
                 slip          <= '0;
                 exchange      <= 1'b0;
@@ -188,9 +194,15 @@ module seq #(
                     end
 
                     BIAS: if (state_cycles == 18'(BIAS_WAIT)) begin
-                        state        <= CAL;
                         state_cycles <= '0;
-                        cal_start    <= 1'b1;
+                        if (resume_lock) begin
+                            resume_lock <= 1'b0;
+                            lock_start  <= 1'b1;
+                            state       <= LOCK;
+                        end else begin
+                            cal_start <= 1'b1;
+                            state     <= CAL;
+                        end
                     end
 
                     CAL: if (cal_done) begin
@@ -225,9 +237,16 @@ module seq #(
                             if (centre_timed_out) timeout_state <= PERIOD;
                             state <= FAIL;
                         end else begin
-                            lock_start <= 1'b1;
-                            state      <= LOCK;
+                            resume_lock <= 1'b1;
+                            state       <= REGRANT;
                         end
+                    end
+
+                    // word lock runs on a new read, whose read path starts at the preamble as a user
+                    // burst's does. Swaps within one burst move its word boundary, a new burst's not.
+                    REGRANT: if (!gap_gnt && !rd_en) begin
+                        state_cycles <= '0;
+                        state        <= GRANT;
                     end
 
                     LOCK: if (lock_done) begin
@@ -267,9 +286,9 @@ module seq #(
                             if (centre_timed_out) timeout_state <= CENTRE;
                             state <= FAIL;
                         end else if (centre_range_moved) begin
-                            relock     <= 1'b1;
-                            lock_start <= 1'b1;
-                            state      <= LOCK;
+                            relock      <= 1'b1;
+                            resume_lock <= 1'b1;
+                            state       <= REGRANT;
                         end else if ((moved_lms || centre_moved) && round != 4'(ROUNDS - 1)) begin
                             round     <= round + 4'd1;
                             lms_start <= 1'b1;
@@ -301,14 +320,17 @@ module seq #(
                             if (centre_timed_out) timeout_state <= TRIM;
                             state <= FAIL;
                         end else begin
-                            trained     <= 1'b1;
-                            rerun_count <= '0;
-                            state       <= RUN;
+                            trained       <= 1'b1;
+                            rerun_count   <= '0;
+                            check_pending <= centre_range_moved;
+                            released      <= 1'b0;
+                            state         <= RUN;
                         end
                     end
 
                     // mission, with tracking and a centring run or scan point in each granted gap
                     RUN: begin
+                        if (!gap_gnt) released <= 1'b1;
                         if (rerun_count != 17'(RERUN_INTERVAL)) rerun_count <= rerun_count + 17'd1;
                         if (gap_req && gap_gnt && rd_en) begin
                             state_cycles <= '0;
@@ -325,21 +347,13 @@ module seq #(
                         end
                     end
 
-                    // a range move is checked on the framing word in the same gap, if it lasts
+                    // a range move is checked on the framing word in the next gap, a new burst
                     GAP: if (centre_done) begin
                         rerun_count <= '0;
+                        released    <= 1'b0;
                         if (centre_timed_out) timeout_state <= GAP;
-                        if (centre_range_moved) begin
-                            check_pending <= 1'b1;
-                            if (gap_gnt) begin
-                                lock_start <= 1'b1;
-                                state      <= CHECK;
-                            end else begin
-                                state <= RUN;
-                            end
-                        end else begin
-                            state <= RUN;
-                        end
+                        if (centre_range_moved) check_pending <= 1'b1;
+                        state <= RUN;
                     end
 
                     // the word boundary after a range move, on the framing word
@@ -347,6 +361,7 @@ module seq #(
                         state <= RUN;
                     end else if (lock_done) begin
                         check_pending <= 1'b0;
+                        released      <= 1'b0;
                         if (lock_fail) begin
                             trained       <= 1'b0;
                             timeout_state <= CHECK;
@@ -358,7 +373,10 @@ module seq #(
                         end
                     end
 
-                    SCAN: if (scan_done) state <= RUN;
+                    SCAN: if (scan_done) begin
+                        released <= 1'b0;
+                        state    <= RUN;
+                    end
 
                     default: state <= FAIL;
                 endcase
