@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/pilmux.toml
 CORNER ?= tt
 
-.PHONY: all netlists lane lane-behavioural benches channels plots unit test pending clean
+.PHONY: all netlists lane lane-op lane-behavioural benches channels plots unit logic test pending clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -24,6 +24,11 @@ build/netlist/%.spice: cells/%.sch tools/wireload.py xschem/xschemrc $(wildcard 
 # the lane at one corner: errors, eyes and energy
 lane: netlists
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# every 16th strobe delay code and both tap ends reach an operating point, at every corner
+lane-op: netlists
+	@status=0; for corner in tt ss ff; do signoff sim $(CONFIG) lane_op --corner $$corner || status=1; done; \
+	signoff sim $(CONFIG) lane_op --corner tt --at cw=0.30e-15 || status=1; exit $$status
 
 # the bench's own test: stand-ins for the transmit and receive paths
 lane-behavioural: netlists
@@ -42,8 +47,12 @@ channels:
 plots:
 	python3 benches/plot_eyes.py build/signoff/pilmux.sim.lane/spec/lane/$(CORNER) docs/plots $(CORNER)
 
-unit:
+unit: logic
 	python3 -m pytest -q tests
+
+# the logic: lint, synthesis with no latch, its unit benches and the reset test
+logic:
+	$(MAKE) -C rtl all
 
 pending:
 	@echo "open items (signoff/pending):"

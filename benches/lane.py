@@ -33,6 +33,16 @@ NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|si
                            r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                            r"Unable to open input file|^Too (few|many) parameters for subcircuit|doAnalyses: ", re.M)
 
+# the vectors each direction writes, by the names its measurement reads them under
+WRITE_VECTORS = {"pad": "v(dram_pad)", "i_tx": "i(vtx)", "i_rx": "i(vrx)", "i_q": "i(vq)", "i_term": "i(vmterm)",
+                 "v_term": "v(dram_vq)"}
+READ_OUTPUTS = [f"rxe{bit}" for bit in range(4)] + [f"rxo{bit}" for bit in range(4)]
+READ_VECTORS = {"rck": "v(rck)"} | {name: f"v({name})" for name in READ_OUTPUTS} | {
+    "i_tx": "i(vtx)", "i_rx": "i(vrx)", "i_q": "i(vq)", "v_qp": "v(dqsp)", "v_qn": "v(dqsn)", "i_qp": "i(vmqp)",
+    "i_qn": "i(vmqn)", "dq": "v(dq)"}
+# the even phase's summing node and clock, for the read eye plot
+READ_PROBES = {"sep": "v(xrx.sep)", "sen": "v(xrx.sen)", "clk_e": "v(xrx.clk_e)"}
+
 # codes set in the bench until training on the model supplies them
 CODES = {
     # the flat-code LMS of the 9 dB line gives h1/h0 near 0.17: two of twelve slices
@@ -112,7 +122,10 @@ class Lane:
         self.tx_ports = subckt_ports(stand_in if args.behavioural else ROOT / "spice/tx_path.spice", "tx_path")
         self.rx_ports = subckt_ports(stand_in if args.behavioural else ROOT / "spice/rx_path.spice", "rx_path")
         self.count = args.bits
-        self.sent = measure.prbs7(args.settle_bits + args.bits + 2 * args.spare_bits)
+        self.sent = measure.prbs7(max(args.settle_bits, args.read_settle_bits) + args.bits + 2 * args.spare_bits)
+        # the write burst opens with a clock pattern on which the DRAM trains its VrefDQ and phase
+        self.written = np.concatenate([np.tile([1, 0], args.training_bits // 2),
+                                       self.sent[:args.settle_bits + args.bits + 2 * args.spare_bits]])
         reset = args.reset_ns * 1e-9
         self.first_word = int(np.ceil((reset + args.launch_ps * 1e-12) / WORD)) + 1
         self.first_bit_time = self.first_word * WORD
@@ -124,24 +137,25 @@ class Lane:
         lines += [f'.include "{path}"' for path in self.includes]
         if self.args.behavioural:
             # the stand-in transmitter is handed the serial bits, one word after the first txd word
-            times = [0.0] + [self.first_bit_time + (8 + n) * UI for n in range(len(self.sent))]
-            lines.append(f"vlane_serial lane_serial 0 pwl({pwl(times, [0] + list(self.sent), 15e-12)})")
+            times = [0.0] + [self.first_bit_time + (8 + n) * UI for n in range(len(self.written))]
+            lines.append(f"vlane_serial lane_serial 0 pwl({pwl(times, [0] + list(self.written), 15e-12)})")
         # the IP's supplies, the DRAM's, and the bench's own for its sources
         lines += ["vtx vdd_tx 0 {vdd}", "vrx vdd_rx 0 {vdd}", "vq vddq 0 {vddq}", "vdram vddq_dram 0 {vddq}",
                   "vbench vbench 0 {vdd}", "xiref vbench iref iref_steady current=10u"]
         return lines
 
     def codes(self, direction, nets):
+        codes = CODES | self.args.code
         write = direction == "write"
         fixed = {"tx_en": write, "rx_en": not write, "oe": write, "odt_en": not write, "cal_en": 0}
-        fixed |= dict(zip(("ffe0", "ffe1"), bits_of(CODES["ffe"], 2)))
-        fixed |= dict(zip(("boost0", "boost1"), bits_of(CODES["boost"], 2)))
-        fixed |= {f"vr{bit}": value for bit, value in enumerate(bits_of(CODES["vref"], 6))}
-        fixed |= {f"tap{bit}": value for bit, value in enumerate(bits_of(CODES["tap"], 5))}
+        fixed |= dict(zip(("ffe0", "ffe1"), bits_of(codes["ffe"], 2)))
+        fixed |= dict(zip(("boost0", "boost1"), bits_of(codes["boost"], 2)))
+        fixed |= {f"vr{bit}": value for bit, value in enumerate(bits_of(codes["vref"], 6))}
+        fixed |= {f"tap{bit}": value for bit, value in enumerate(bits_of(codes["tap"], 5))}
         for slicer, key in (("de", "thr_data"), ("do", "thr_data"), ("ee", "thr_err"), ("eo", "thr_err")):
-            fixed |= {f"thr_{slicer}{bit}": value for bit, value in enumerate(bits_of(CODES[key], 6))}
-        fixed |= {f"dly{bit}": value for bit, value in enumerate(bits_of(CODES["dly"], 7))}
-        fixed |= {f"trim{bit}": value for bit, value in enumerate(bits_of(CODES["trim"], 3))}
+            fixed |= {f"thr_{slicer}{bit}": value for bit, value in enumerate(bits_of(codes[key], 6))}
+        fixed |= {f"dly{bit}": value for bit, value in enumerate(bits_of(codes["dly"], 7))}
+        fixed |= {f"trim{bit}": value for bit, value in enumerate(bits_of(codes["trim"], 3))}
         fixed["swap"] = 0
         # supplies of codes: a code held by the logic is a CMOS level on the core supply
         return [f"vc_{name} {name} 0 {level(value, 'vdd')}" for name, value in fixed.items() if name in nets]
@@ -176,17 +190,21 @@ class Lane:
         lines.append(f"vrst ser_rst_src 0 pwl(0 {{vdd}} {reset:.4e} {{vdd}} {reset + 20e-12:.4e} 0)")
         lines.append("xrst 0 vdd_tx ser_rst_src ser_rst_b INVx2_ASAP7_75t_R")
         lines.append("xrst2 0 vdd_tx ser_rst_b ser_rst INVx2_ASAP7_75t_R")
-        # the eight txd bits, launched a word apart through kit inverters as the logic's flops would
-        # drive them: tck rises about 115 ps past the word boundary at tt with the reset released at
-        # 1 ns, and ser8 takes txd from 40 ps before to 100 ps after that rise
-        words = int(np.ceil(len(self.sent) / 8))
-        sent = np.concatenate([self.sent, np.zeros(words * 8 - len(self.sent), int)])
+        # the eight txd bits as the logic launches them, from kit flip-flops on tck through kit
+        # inverters; the flops' inputs change a quarter and three quarters of a word from the word
+        # boundary, away from either phase that ck_div's reset can give tck
+        words = int(np.ceil(len(self.written) / 8))
+        sent = np.concatenate([self.written, np.zeros(words * 8 - len(self.written), int)])
         times = [0.0] + [(self.first_word + w) * WORD + self.args.launch_ps * 1e-12 for w in range(words)]
         for bit in range(8):
+            if self.args.behavioural:
+                # the stand-in transmitter takes the serial bits and never reads txd
+                lines.append(f"vtxd{bit} txd{bit} 0 0")
+                continue
             levels = [0] + [int(sent[8 * w + bit]) for w in range(words)]
             values = ["0" if not value else "{vdd}" for value in levels]
             lines.append(f"vtxd{bit} txd{bit}_src 0 pwl({pwl(times, values, 15e-12)})")
-            lines.append(f"xtxda{bit} 0 vdd_tx txd{bit}_src txd{bit}_b INVx2_ASAP7_75t_R")
+            lines.append(f"xtxdf{bit} 0 vdd_tx tck txd{bit}_src txd{bit}_b DFFHQNx1_ASAP7_75t_R")
             lines.append(f"xtxdb{bit} 0 vdd_tx txd{bit}_b txd{bit} INVx2_ASAP7_75t_R")
         tx = self.instance("xtx", self.tx_ports, "tx_path", {"nb": "nb_tx", "vdd": "vdd_tx"})
         front = ["xvref vr0 vr1 vr2 vr3 vr4 vr5 vref vddq 0 vref_dac",
@@ -198,9 +216,8 @@ class Lane:
         lines += [f"xch dq dram_pad 0 channel{self.args.channel}",
                   "vmterm vddq_dram dram_vq 0", "vdram_in dram_in 0 0", "vdram_mode dram_rd 0 0",
                   "xdram dram_pad dram_in dram_rd dram_vq 0 dram_pin"]
-        self.write_stop = self.first_bit_time + (len(self.sent) - self.args.spare_bits) * UI
-        vectors = ["v(dram_pad)", "i(vtx)", "i(vrx)", "i(vq)", "i(vmterm)", "v(dram_vq)"]
-        lines += self.transient(self.write_stop, "write.txt", vectors)
+        self.write_stop = self.first_bit_time + (len(self.written) - self.args.spare_bits) * UI
+        lines += self.transient(self.write_stop, "write.txt", WRITE_VECTORS.values())
         return "\n".join(lines) + "\n"
 
     def read_deck(self):
@@ -227,23 +244,22 @@ class Lane:
         lines += self.codes("read", nets) + ["vidle idle 0 0"]
         lines += self.pad_side() + [rx, driver]
         # the compared bits, and three words for the channel, the slicers and the deserialiser's pipeline
-        self.read_stop = start + (self.args.settle_bits + self.count + 24) * UI
-        outputs = [f"rxe{bit}" for bit in range(4)] + [f"rxo{bit}" for bit in range(4)]
-        vectors = ["v(rck)"] + [f"v({name})" for name in outputs] + ["i(vtx)", "i(vrx)", "i(vq)", "v(dqsp)", "v(dqsn)",
-                                                                     "i(vmqp)", "i(vmqn)", "v(dq)"]
-        if not self.args.behavioural:
-            # the even phase's summing node and clock, for the read eye plot
-            vectors += ["v(xrx.sep)", "v(xrx.sen)", "v(xrx.clk_e)"]
-        self.read_outputs = outputs
-        lines += self.transient(self.read_stop, "read.txt", vectors)
+        self.read_stop = start + (self.args.read_settle_bits + self.count + 24) * UI
+        self.read_vectors = READ_VECTORS | ({} if self.args.behavioural else READ_PROBES)
+        lines += self.transient(self.read_stop, "read.txt", self.read_vectors.values())
         return "\n".join(lines) + "\n"
 
     def transient(self, stop, name, vectors):
+        vectors = list(vectors)
         step = self.args.step_ps * 1e-12
         # the kit has no junction models, so a switched-off diffusion (a delay-line load, an idle
         # driver node) has no DC path; 1 Gohm to ground at every node and a gmin of 1e-10 give the
-        # operating point one at every corner
-        return [".option rshunt=1e9 gmin=1e-10", f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
+        # operating point one at every corner. With a 2 ps step the trapezoidal rule stopped the read
+        # run with "timestep too small" at the bias input, so the transistor decks integrate by gear;
+        # gear stalled the stand-ins' ideal switch at femtosecond steps, so they keep the trapezoidal rule
+        method = "trap" if self.args.behavioural else "gear"
+        return [f".option rshunt=1e9 gmin=1e-10 method={method}", f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
+                "let transient_end = time[length(time) - 1]", "echo transient_end $&transient_end",
                 f"linearize {' '.join(vectors)}",
                 f"wrdata {name} {' '.join(vectors)}", "quit", ".endc", ".end"]
 
@@ -262,36 +278,47 @@ class Lane:
         found = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
         if done.returncode or found:
             raise LaneError(f"ngspice {name} failed ({done.returncode}): {found[:2]}; see {log}")
+        # a transient that gives up can still end quietly with exit code 0, short of its stop time
+        stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", deck)[1])
+        ends = re.findall(r"(?m)^transient_end (\S+)", text)
+        if len(ends) != 1 or float(ends[0]) < stop * (1 - 1e-6):
+            raise LaneError(f"ngspice {name} stopped at {ends[0] if ends else 'an unknown time'} s, short of {stop:.4g} s; see {log}")
         return self.folder / f"{name}.txt"
 
     def measure_write(self, path):
-        names = ["pad", "i_tx", "i_rx", "i_q", "i_term", "v_term"]
-        time, wave = measure.read_wrdata(path, names)
+        time, wave = measure.read_wrdata(path, list(WRITE_VECTORS))
+        training = self.args.training_bits
         bits = self.sent[self.args.settle_bits:self.args.settle_bits + self.count]
-        start = self.first_bit_time + self.args.settle_bits * UI
-        latency, _ = measure.align(time, wave["pad"], bits, UI, start, range(0, self.args.spare_bits - 2))
-        height, width, phase, threshold = measure.eye(time, wave["pad"], bits, UI, start, latency)
-        decisions = measure.decide(time, wave["pad"], len(bits), UI, start, latency, phase, threshold)
+        start = self.first_bit_time + (training + self.args.settle_bits) * UI
+        latencies = range(0, self.args.spare_bits - 2)
+        # the burst's latency through the serialiser and channel, in whole UI, places the training
+        # pattern; the DRAM's level and phase come from that pattern alone
+        latency, _ = measure.align(time, wave["pad"], bits, UI, start, latencies)
+        level, phase = measure.train_receiver(time, wave["pad"], self.first_bit_time + (latency + 2) * UI, training - 4, UI)
+        latency, _ = measure.align(time, wave["pad"], bits, UI, start, latencies, phases=[phase])
+        decisions = measure.decide(time, wave["pad"], len(bits), UI, start, latency, phase, level)
         errors = int(np.count_nonzero(decisions != bits))
+        height, width, centre, centre_level = measure.eye(time, wave["pad"], bits, UI, start, latency)
         stop = start + (latency + self.count) * UI
         first = start + latency * UI
+        # the DRAM termination supply's power also heats the driver's pull-downs and the line
         energy, total = measure.energy_per_bit(time, {
             "vdd_tx": -wave["i_tx"] * self.vdd, "vdd_rx": -wave["i_rx"] * self.vdd, "vddq": -wave["i_q"] * self.vddq,
-            "dram_termination": wave["i_term"] ** 2 * self.args.dram_ohm}, first, stop, self.count)
+            "dram_termination": wave["i_term"] * self.vddq}, first, stop, self.count)
         return {"write_errors": errors, "write_bits": len(bits), "write_eye_mv": height * 1000, "write_eye_ui": width,
-                "write_latency_ui": latency, "write_pj_per_bit": total} | {f"write_pj_{name}": value for name, value in energy.items()}
+                "write_latency_ui": latency, "write_vref_mv": level * 1000, "write_phase_ui": phase,
+                "write_eye_level_mv": centre_level * 1000, "write_eye_phase_ui": centre % 1.0,
+                "write_pj_per_bit": total} | {f"write_pj_{name}": value for name, value in energy.items()}
 
     def measure_read(self, path):
-        names = ["rck"] + self.read_outputs + ["i_tx", "i_rx", "i_q", "v_qp", "v_qn", "i_qp", "i_qn", "dq"]
-        names += [] if self.args.behavioural else ["sep", "sen", "clk_e"]
-        time, wave = measure.read_wrdata(path, names)
-        after = self.read_first_bit + self.args.settle_bits * UI
-        edges, sampled = measure.sample_on_edges(time, wave["rck"], {name: wave[name] for name in self.read_outputs},
+        time, wave = measure.read_wrdata(path, list(self.read_vectors))
+        after = self.read_first_bit + self.args.read_settle_bits * UI
+        edges, sampled = measure.sample_on_edges(time, wave["rck"], {name: wave[name] for name in READ_OUTPUTS},
                                                  self.vdd / 2, self.args.rck_sample_ps * 1e-12, rising=True, after=after)
         # which phase holds the earlier bit of a pair is the word alignment that rx_gear sets, so both are tried
         found = []
         for odd_first in (False, True):
-            pairs = zip(self.read_outputs[4:], self.read_outputs[:4]) if odd_first else zip(self.read_outputs[:4], self.read_outputs[4:])
+            pairs = zip(READ_OUTPUTS[4:], READ_OUTPUTS[:4]) if odd_first else zip(READ_OUTPUTS[:4], READ_OUTPUTS[4:])
             order = [name for pair in pairs for name in pair]
             received = np.array([sampled[name][word] for word in range(len(edges)) for name in order])
             found.append((*measure.best_match(received, self.sent, range(0, len(self.sent) - len(received) + 1)), odd_first, received))
@@ -309,7 +336,35 @@ class Lane:
     def vddq(self):
         return float(environment_value("SIGNOFF_VDDQ"))
 
+    def check_operating_points(self):
+        """Short read runs over a spread of strobe delay and tap codes: each must reach its operating
+        point and start the transient, since trained codes can be any codes."""
+        runs = [(dly, tap) for dly in list(range(0, 128, 16)) + [127] for tap in (0, 31)]
+        stop = self.args.reset_ns * 1e-9 / 4
+
+        def one(codes):
+            dly, tap = codes
+            lane = Lane(self.args)
+            lane.args = argparse.Namespace(**vars(self.args) | {"code": {"dly": dly, "tap": tap}})
+            deck = lane.read_deck()
+            deck = re.sub(r"(?m)^\.tran .*$", f".tran 1e-12 {stop:.3e} 0 2e-12", deck)
+            deck = re.sub(r"(?m)^linearize .*$", "", deck)
+            deck = re.sub(r"(?m)^wrdata read.txt .*$", f"wrdata op_dly{dly}_tap{tap}.txt v(rck)", deck)
+            try:
+                measure.read_wrdata(self.simulate(f"op_dly{dly}_tap{tap}", deck), ["rck"])
+                return None
+            except (LaneError, measure.MeasureError) as error:
+                return f"dly {dly} tap {tap}: {error}"
+
+        with concurrent.futures.ThreadPoolExecutor(self.args.jobs) as pool:
+            failures = [failure for failure in pool.map(one, runs) if failure]
+        for failure in failures:
+            print(failure, file=sys.stderr)
+        return {"op_runs": len(runs), "op_failures": len(failures)}
+
     def run(self):
+        if self.args.op_check:
+            return self.check_operating_points()
         decks = {"write": self.write_deck(), "read": self.read_deck()}
         directions = [name for name in decks if name in self.args.directions]
         with concurrent.futures.ThreadPoolExecutor(len(directions)) as pool:
@@ -331,16 +386,27 @@ def main():
     parser.add_argument("--behavioural", action="store_true", help="stand-ins for tx_path and rx_path: a test of the bench")
     parser.add_argument("--directions", default="write,read")
     parser.add_argument("--bits", type=int, default=127, help="bits compared in each direction")
-    parser.add_argument("--settle-bits", type=int, default=32)
-    parser.add_argument("--spare-bits", type=int, default=32, help="bits sent past the compared ones; the write latency search stops short of them")
-    parser.add_argument("--reset-ns", type=float, default=1.0, help="release of both dividers' resets; it sets the phase of tck")
-    parser.add_argument("--preamble-ns", type=float, default=0.5)
-    parser.add_argument("--launch-ps", type=float, default=150.0, help="txd source change after the word boundary")
+    parser.add_argument("--settle-bits", type=int, default=16, help="write bits sent between the training pattern and the compared ones")
+    parser.add_argument("--read-settle-bits", type=int, default=32, help="read bits ahead of the compared words, the receive pipeline's latency included")
+    parser.add_argument("--training-bits", type=int, default=32, help="clock pattern that opens the write burst")
+    parser.add_argument("--spare-bits", type=int, default=20, help="bits sent past the compared ones; the write latency search stops short of them")
+    parser.add_argument("--reset-ns", type=float, default=0.5, help="release of both dividers' resets")
+    parser.add_argument("--preamble-ns", type=float, default=0.3, help="strobe toggling ahead of the first read bit")
+    parser.add_argument("--launch-ps", type=float, default=258.0, help="change of the txd flops' inputs after the word boundary")
     parser.add_argument("--rck-sample-ps", type=float, default=100.0)
-    parser.add_argument("--dram-ohm", type=float, default=60.0)
-    parser.add_argument("--step-ps", type=float, default=1.0, help="largest time step")
+    parser.add_argument("--step-ps", type=float, default=2.0, help="largest time step")
     parser.add_argument("--minutes", type=float, default=60.0)
+    parser.add_argument("--code", action="append", default=[], metavar="NAME=VALUE", help=f"a code other than the bench's: {', '.join(CODES)}")
+    parser.add_argument("--op-check", action="store_true", help="short read runs at every 16th strobe delay code and both tap ends")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once in --op-check")
     args = parser.parse_args()
+    codes = {}
+    for item in args.code:
+        name, _, value = item.partition("=")
+        if name not in CODES or not value.isdigit():
+            parser.error(f"--code {item}: a name of {', '.join(CODES)} and a whole number")
+        codes[name] = int(value)
+    args.code = codes
     args.directions = args.directions.split(",")
     try:
         figures = Lane(args).run()

@@ -49,53 +49,87 @@ def _sample(time, value, at):
     return np.interp(at, time, value)
 
 
-def align(time, value, bits, ui, start, latencies):
+def align(time, value, bits, ui, start, latencies, phases=None):
     """The latency (whole UI) and phase (UI) at which the waveform best follows the bits.
 
-    The n-th bit is sought at start + (n + latency + phase) * ui."""
+    The n-th bit is sought at start + (n + latency + phase) * ui, over the given phases (default: a
+    grid across the UI)."""
     signs = 2 * np.asarray(bits) - 1
     best = None
     centre = np.median(value)
+    if phases is None:
+        phases = np.arange(PHASES_PER_UI) / PHASES_PER_UI
     for latency in latencies:
-        for step in range(PHASES_PER_UI):
-            phase = step / PHASES_PER_UI
+        for phase in phases:
             at = start + (np.arange(len(bits)) + latency + phase) * ui
             score = float(np.dot(_sample(time, value, at) - centre, signs))
             if best is None or score > best[0]:
                 best = (score, latency, phase)
+    if best is None:
+        raise MeasureError("no latency to search")
     if best[0] <= 0:
         raise MeasureError("the waveform does not follow the bits at any latency")
     return best[1], best[2]
 
 
+def train_receiver(time, value, start, count, ui):
+    """Write training of a DRAM receiver on a balanced clock pattern of `count` bits from `start`.
+
+    VrefDQ is the pattern's mean level, as a filtered reference settles to, and the receiver samples
+    half a UI after the pattern's mean crossing of that level. Returns (level, phase), the phase in UI
+    after start, modulo 1."""
+    stop = start + count * ui
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the training window lies outside the simulated time")
+    grid = np.linspace(start, stop, count * PHASES_PER_UI * 4 + 1)
+    samples = np.interp(grid, time, value)
+    level = float(np.trapezoid(samples, grid) / (stop - start))
+    above = samples > level
+    turns = np.nonzero(above[1:] != above[:-1])[0]
+    if len(turns) < count // 2:
+        raise MeasureError(f"the training pattern crosses its mean {len(turns)} times in {count} bits")
+    crossings = grid[turns] + (level - samples[turns]) * (grid[turns + 1] - grid[turns]) / (samples[turns + 1] - samples[turns])
+    angle = 2 * np.pi * (crossings - start) / ui
+    mean = np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi)
+    return level, float((mean + 0.5) % 1.0)
+
+
 def eye(time, value, bits, ui, start, latency, height_mv=50.0):
-    """Inner eye height (V) at its best phase, its width (UI) where the height is at least height_mv,
-    the sampling phase at the centre of that width, and the decision level there."""
+    """Inner eye height (V) at its best phase, and the widest rectangle height_mv high at one level:
+    its width (UI), the phase at its centre and its level.
+
+    A receiver with one reference level sees that rectangle; a level that moved with the phase would
+    report a wider eye than any real receiver has."""
     bits = np.asarray(bits)
     if bits.min() == bits.max():
         raise MeasureError("the bits hold one level only")
     offsets = np.arange(-PHASES_PER_UI // 2, PHASES_PER_UI * 3 // 2) / PHASES_PER_UI
-    heights, levels = [], []
+    lows, highs = [], []
     for offset in offsets:
         at = start + (np.arange(len(bits)) + latency + offset) * ui
         samples = _sample(time, value, at)
-        low, high = samples[bits == 0].max(), samples[bits == 1].min()
-        heights.append(high - low)
-        levels.append((high + low) / 2)
-    heights = np.array(heights)
+        lows.append(samples[bits == 0].max())
+        highs.append(samples[bits == 1].min())
+    lows, highs = np.array(lows), np.array(highs)
+    heights = highs - lows
     best = int(np.argmax(heights))
-    open_ = heights >= height_mv / 1000
-    if not open_[best]:
-        return heights[best], 0.0, offsets[best], levels[best]
-    left = right = best
-    while left > 0 and open_[left - 1]:
-        left -= 1
-    while right < len(offsets) - 1 and open_[right + 1]:
-        right += 1
+    half = height_mv / 2000
+    if heights[best] < 2 * half:
+        return heights[best], 0.0, offsets[best], (highs[best] + lows[best]) / 2
+    widest = (0, best, best, (highs[best] + lows[best]) / 2)
+    for level in np.arange(lows.min() + half, highs.max() - half, 0.0005):
+        open_ = (highs >= level + half) & (lows <= level - half)
+        run, first = 0, 0
+        for index, is_open in enumerate(open_):
+            run = run + 1 if is_open else 0
+            if run == 1:
+                first = index
+            if run > widest[0]:
+                widest = (run, first, index, level)
+    run, left, right, level = widest
     if left == 0 or right == len(offsets) - 1:
         raise MeasureError("the eye is open across the whole window searched, so the bits and waveform do not match")
-    centre = (left + right) // 2
-    return heights[best], (right - left) / PHASES_PER_UI, offsets[centre], levels[centre]
+    return heights[best], (right - left) / PHASES_PER_UI, offsets[(left + right) // 2], float(level)
 
 
 def decide(time, value, count, ui, start, latency, phase, level):

@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from lane import READ_PROBES, READ_VECTORS, WRITE_VECTORS  # noqa: E402
 
 UI = 1 / 14e9
 
@@ -30,7 +31,7 @@ def fold(axis, time, value, period, start, stop, offset):
 def main():
     run, out, corner = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
     out.mkdir(parents=True, exist_ok=True)
-    time, wave = measure.read_wrdata(run / "write.txt", ["pad", "i_tx", "i_rx", "i_q", "i_term", "v_term"])
+    time, wave = measure.read_wrdata(run / "write.txt", list(WRITE_VECTORS))
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     fold(axis, time, wave["pad"], 2 * UI, time[-1] * 0.4, time[-1], 0.0)
     axis.set(xlabel="UI", ylabel="mV", title=f"write eye at the DRAM pad, 9 dB channel, {corner} (schematic)")
@@ -38,9 +39,7 @@ def main():
     figure.tight_layout()
     figure.savefig(out / f"write_eye_{corner}.png")
 
-    names = ["rck"] + [f"rxe{bit}" for bit in range(4)] + [f"rxo{bit}" for bit in range(4)]
-    names += ["i_tx", "i_rx", "i_q", "v_qp", "v_qn", "i_qp", "i_qn", "dq", "sep", "sen", "clk_e"]
-    time, wave = measure.read_wrdata(run / "read.txt", names)
+    time, wave = measure.read_wrdata(run / "read.txt", list(READ_VECTORS | READ_PROBES))
     edges, _ = measure.sample_on_edges(time, wave["clk_e"], {}, float(np.median(wave["clk_e"])), 0.0, rising=True,
                                        after=time[-1] * 0.4)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)

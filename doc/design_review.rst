@@ -106,3 +106,103 @@ covers it; the status of each is kept in the review table of the documents (Revi
      - High
      - dly_line sized for at least 125 ps at ff 0 C with doubled wire loads, steps within 3 ps.
      - dly bench at ff 0 C with doubled wire loads; skew sweep over 2 UI in the model (not built yet).
+
+Review of the logic and model plan
+----------------------------------
+
+A reading of the logic, model and strobe sections of the plan after the first lane found five more
+cases (DR10 to DR14).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - DR10
+     - Idle-gap centring ran with the receiver off and no pattern: in a bus-idle gap every code
+       counts 0 errors over 0 bits and centring settles anywhere.
+     - High
+     - The grant is a training read: rd_en held for at least 1024 words with PRBS7 and strobe, and
+       errors count only over a minimum number of bits.
+     - logic bench idle-gap case; model ramp with reruns.
+   * - DR11
+     - The strobe margin counted off-centre terms at half weight (0.185 UI with edge error against
+       0.20).
+     - High
+     - Quantisation, drift and edge error come off one side in full; clk_o trim in training.
+     - model/budget.py prints every term; model ramp strobe margin.
+   * - DR12
+     - 4-entry Gray FIFOs cannot carry a word a cycle between equal-rate clocks; rx_gear cannot
+       stall, so words drop.
+     - High
+     - 8 entries, reads from half full, sticky overflow and underflow.
+     - logic bench case stepping the rck-to-wclk phase over one wclk period; rtl fifo bench.
+   * - DR13
+     - Codes per UI taken from the eye's width (32 instead of 59.5) land the strobe on the crossing,
+       and the range move's even/odd exchange swaps every bit pair.
+     - High
+     - Codes per UI from the same edge after a swap; the code stepped one at a time; no exchange on
+       a zero net shift.
+     - logic bench forced range move with rdata compared.
+   * - DR14
+     - A 100 ps line at ff 0 C is below one UI plus the eye plus drift: for 12% of skews no setting
+       holds both edges.
+     - High
+     - At least 125 ps at ff 0 C with doubled wire loads.
+     - dly bench at ff 0 C with doubled wire loads; logic bench skew sweep at the ff step size.
+
+Review of the first lane
+------------------------
+
+A reading of the first lane's netlists, benches, logs and plots, with the dfe and ctle benches rerun
+at ss 110 C, found six faults (LR1 to LR6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - LR1
+     - The write compare decided each bit at a level and phase chosen afterwards from the same bits,
+       so write errors were 0 whenever the eye was open at any phase.
+     - High
+     - The bench DRAM's write receiver trains its VrefDQ and phase on a clock pattern ahead of the
+       compared bits and holds both for the run; the eye width is the widest 50 mV rectangle at one
+       level.
+     - measure test of a tilted eye (one-level width below the per-phase width); lane write rows at
+       every corner.
+   * - LR2
+     - strobe_rx was single-ended: 10 mV of common mode moved the edge about 3 ps.
+     - High
+     - A differential receiver; both legs reach the output; off with nb_rx at 0.
+     - strobe bench: a 20 mV common-mode step moves the edge under 0.5 ps; duty at the lane's swing.
+   * - LR3
+     - The dfe_sum tail sat in triode at ss 110 C (gain 0.55 from the CTLE output).
+     - High
+     - Tail headroom at the CTLE's output common mode; gain of 0.8 or more.
+     - dfe bench prints the tail's margin and the gain at every corner.
+   * - LR4
+     - The dly bench drove the strobe chain with 0.84 V differential and forced the receiver's state.
+     - Medium
+     - The bench drives through the strobe source and its channel ladders, lets the receiver settle,
+       and steps every code in one transient.
+     - dly bench at every corner.
+   * - LR5
+     - Write energy counted only the DRAM resistor's dissipation.
+     - Low
+     - VDDQ times the DRAM termination supply's current is counted.
+     - lane energy per supply.
+   * - LR6
+     - The read deck had no operating point at most strobe delay codes.
+     - High
+     - Every node has a DC path at every code.
+     - lane_op bench (make lane-op): short read runs at every 16th dly code and both tap ends, at
+       each corner.

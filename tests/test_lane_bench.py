@@ -81,3 +81,21 @@ def test_aborted_run_fails(tmp_path):
     code, _, errors = run_lane(tmp_path, "--behavioural", "--step-ps", "1e-9", "--bits", "8", "--settle-bits", "2",
                                "--spare-bits", "4", "--minutes", "2")
     assert code != 0 and "aborted" in errors
+
+
+def test_quietly_short_run_fails(tmp_path):
+    """A transient that gives up part-way and still exits 0 with a clean log must fail the lane."""
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\n"
+                                  "out=$(sed -n 's/^wrdata \\([^ ]*\\).*/\\1/p' \"$2\")\n"
+                                  "printf '0 0 0 0\\n1e-09 0 1e-09 0\\n' > \"$out\"\n"
+                                  "echo transient_end 1e-09\n")
+    (fake / "ngspice").chmod(0o755)
+    (tmp_path / "x.spice").write_text("* empty\n")
+    environment = os.environ | {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_VDDQ": "0.7", "SIGNOFF_DIR": str(tmp_path),
+                                "SIGNOFF_HEADER": str(tmp_path / "x.spice"), "SIGNOFF_NETLIST": str(tmp_path / "x.spice"),
+                                "PATH": f"{fake}:{os.environ['PATH']}"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--behavioural", "--directions", "write"],
+                          env=environment, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and "short of" in done.stderr

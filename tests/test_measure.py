@@ -111,3 +111,42 @@ def test_wrdata_missing_and_garbled(tmp_path):
     good.write_text("0 1 0 2\n1e-12 1.5 1e-12 2.5\n")
     time, columns = measure.read_wrdata(good, ["a", "b"])
     assert list(columns["b"]) == [2, 2.5]
+
+
+def test_tilted_eye_width_is_taken_at_one_level():
+    # a sawtooth of 0.6 V a UI tilts the eye: each phase alone is open 0.95 UI wide, but one level
+    # holds a 50 mV rectangle only over (0.4 - 0.05) / 0.6 UI
+    bits = measure.prbs7(127)
+    time, value = nrz(bits, start=2 * UI, lead=8)
+    value = value + 0.6 * (((time - 2 * UI) / UI) % 1.0 - 0.5)
+    height, width, centre, level = measure.eye(time, value, bits, UI, 2 * UI, 0)
+    assert height == pytest.approx(0.4, abs=0.01)
+    assert width == pytest.approx(0.35 / 0.6, abs=2 / measure.PHASES_PER_UI)
+    assert centre == pytest.approx(0.5, abs=2 / measure.PHASES_PER_UI)
+    assert level == pytest.approx(0.5, abs=0.01)
+    # the same eye untilted is wider, so the tilt is what narrowed it
+    _, flat_width, _, _ = measure.eye(*nrz(bits, start=2 * UI, lead=8), bits, UI, 2 * UI, 0)
+    assert flat_width > width + 0.3
+
+
+def test_receiver_trains_on_a_delayed_clock_pattern():
+    pattern = np.tile([1, 0], 16)
+    for delay in (0.1, 0.35):
+        time, value = nrz(pattern, low=0.28, high=0.7, start=(2 + delay) * UI, lead=8)
+        level, phase = measure.train_receiver(time, value, 2 * UI, len(pattern), UI)
+        assert level == pytest.approx(0.49, abs=0.005)
+        assert phase == pytest.approx(delay + 0.5, abs=0.01)
+    time, value = nrz(pattern, start=2 * UI, lead=8)
+    with pytest.raises(measure.MeasureError):
+        measure.train_receiver(time, value, 2 * UI, 64, UI)
+    with pytest.raises(measure.MeasureError):
+        measure.train_receiver(time, np.full_like(time, 0.5), 2 * UI, len(pattern), UI)
+
+
+def test_align_at_a_fixed_phase():
+    bits = measure.prbs7(127)
+    time, value = nrz(bits, start=5.3 * UI, lead=8)
+    latency, phase = measure.align(time, value, bits, UI, 0.0, range(0, 9), phases=[0.8])
+    assert (latency, phase) == (5, 0.8)
+    with pytest.raises(measure.MeasureError):
+        measure.align(time, value, bits, UI, 0.0, range(0, 9), phases=[])

@@ -30,6 +30,27 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   and the inverter after QN inverted them again, so every bit went out inverted. That launch, with
   the polarity put right, is the way to hold the handover at every corner; it is not in the lane yet.
 
+- **Write errors were counted at a level and phase taken from the judged waveform.** The compare
+  sampled every bit at the mid level of the best of 128 phases of the same bits, so any open phase
+  gave zero errors. The DRAM's write receiver now trains on a 32-bit clock pattern that opens the
+  burst: its VrefDQ is the pattern's mean level, its phase half a UI past the pattern's mean
+  crossing, and both stay fixed for the compared bits. The eye width is now the widest 50 mV
+  rectangle at one level, which a DRAM with one VrefDQ sees.
+- **Write energy left out part of the DRAM termination supply's power.** Only the 60 ohm resistor's
+  dissipation was counted. The bench now counts VDDQ times the DRAM termination supply's current,
+  which also heats the driver's pull-downs and the line (0.17 pJ/bit against 0.06 at tt).
+- **txd went out inverted when launched from kit flip-flops.** The flops' QN output and the inverter
+  after it restore the bit, so their inputs must carry the bit itself, not its complement. With that
+  the lane launches txd from flip-flops on tck, so the handover follows tck at every corner.
+- **A read run ended quietly at the reset release.** Tried with the KLU solver, ngspice stopped at
+  1 ns, wrote what it had, and exited 0 with no error in its log. The lane now also requires each
+  run's last time point to reach its stop time.
+- **The read run took about 30 CPU-minutes a corner.** The time step was held at 1 ps, the run
+  opened with 1.5 ns of reset and preamble and 32 settling bits, and about 50 CPU-seconds went into
+  gmin stepping at the operating point. A 2 ps step moves clk_e edges by about 1 ps against the 1 ps
+  step and changes no decision; reset 0.5 ns, preamble 0.3 ns and 16 settling bits keep every
+  compared bit.
+
 ## Serialiser (cml_ckbuf, ck_div, sel_gen, mux_latch)
 - **lvt pairs starved.** At about 37 uA a fin the tails sat at 0.13 V, the buffers swung 0.2 V and the
   divider never toggled. slvt pairs at 15 to 19 uA a fin fixed it.
