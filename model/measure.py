@@ -1,0 +1,907 @@
+#!/usr/bin/env python3
+"""Block figures of the real-number model, measured on the schematics at one corner, at 0 C and 110 C.
+
+python3 model/measure.py --header HEADER --netlist NETLIST --corner tt --folder build/model/tt/measured
+
+Each block runs in a short ngspice deck of its own, written from the corner's header (with the
+temperature replaced) and the leaf cells' netlist, fed through a real source impedance and loaded by
+its next stage as the project's block benches do. A figure that a deck does not print fails the run.
+"""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+UI = 1 / 14e9
+PERIOD = 2 * UI
+DLY_CODES = list(range(0, 128, 16)) + [127]
+BISECTIONS = 10
+SEARCH_V = 0.25
+# the small input of the resolve runs: 2 mV fell inside the slicer's history at ss 0 C
+SMALL_MV = 5
+NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|failed!|simulation\(s\) aborted|"
+                           r"interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|"
+                           r"^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit|"
+                           r"doAnalyses: ", re.M)
+FIGURE = re.compile(r"^figure (\S+) (\S+)\s*$", re.M)
+# processor seconds of each deck run, by deck name
+CPU_SECONDS = {}
+
+
+class MeasureError(Exception):
+    pass
+
+
+# netlists and instances
+
+def subckt_ports(text, cell):
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", text)
+    if not match:
+        raise MeasureError(f"no .subckt {cell}")
+    return [word for word in match[1].split() if "=" not in word]
+
+
+class Cells:
+    """port lists of the leaf cells from build/netlist, checked against the run's netlist"""
+
+    def __init__(self, netlist, rebuild=True):
+        self.text = Path(netlist).read_text()
+        self.rebuild = rebuild
+        self.ports = {}
+
+    def port_list(self, cell):
+        if cell in self.ports:
+            return self.ports[cell]
+        ports = subckt_ports(self.text, cell)
+        leaf = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if (ROOT / "cells" / f"{cell}.sch").is_file():
+            if self.rebuild:
+                done = subprocess.run(["make", "-s", "-C", str(ROOT), f"build/netlist/{cell}.spice"],
+                                      capture_output=True, text=True)
+                if done.returncode:
+                    raise MeasureError(f"make build/netlist/{cell}.spice failed: {done.stderr.strip()[:200]}")
+            built = subckt_ports(leaf.read_text(), cell)
+            if built != ports:
+                raise MeasureError(f"{cell}: the run's netlist has ports {ports}, build/netlist has {built}")
+        self.ports[cell] = ports
+        return ports
+
+    def resistor(self, cell, a, b):
+        """the value, as written, of the resistor between two ports of a cell"""
+        body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", self.text)
+        if not body:
+            raise MeasureError(f"no .subckt {cell}")
+        for line in body[0].splitlines():
+            words = line.split()
+            if len(words) >= 4 and words[0][0] in "rR" and {words[1], words[2]} == {a, b}:
+                return words[3]
+        raise MeasureError(f"{cell} has no resistor from {a} to {b}")
+
+    def inverter_levels(self, cell, inputs):
+        """{net: level expression} of every inverter output of a cell, from expressions (0 to 1) of
+        its inputs; an inverter is a pmos from vdd and an nmos to vss on the same gate and drain"""
+        body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", self.text)
+        if not body:
+            raise MeasureError(f"no .subckt {cell}")
+        pulls = {}
+        for line in body[0].splitlines():
+            words = line.split()
+            if len(words) >= 6 and words[0][0] in "nN" and words[3] in ("vdd", "vss") and words[1] != words[3]:
+                pulls.setdefault((words[1], words[2]), set()).add(words[3])
+        stages = {out: gate for (out, gate), rails in pulls.items() if rails == {"vdd", "vss"}}
+        # each net as (the input it follows, inverted or not)
+        levels = {net: (net, False) for net in inputs}
+        while True:
+            found = {out: (levels[gate][0], not levels[gate][1]) for out, gate in stages.items()
+                     if gate in levels and out not in levels}
+            if not found:
+                break
+            levels.update(found)
+        out = {}
+        for net, (source, inverted) in levels.items():
+            if net in inputs:
+                continue
+            level = inputs[source]
+            if level in ("0", "1"):
+                out[net] = str(int(level) ^ inverted)
+            else:
+                out[net] = f"(1-{level})" if inverted else level
+        return out
+
+    def instance(self, name, cell, **nets):
+        ports = self.port_list(cell)
+        missing = [port for port in ports if port not in nets]
+        extra = [port for port in nets if port not in ports]
+        if missing or extra:
+            raise MeasureError(f"{name}: {cell} has ports {ports}; not given {missing}, unknown {extra}")
+        return f"{name} {' '.join(str(nets[port]) for port in ports)} {cell}"
+
+
+def header_at(header, temp):
+    """the corner's header with its own temperature replaced"""
+    text = Path(header).read_text()
+    if len(re.findall(r"(?im)^\s*\.temp\s", text)) != 1:
+        raise MeasureError(f"{header} holds no single .temp line")
+    return re.sub(r"(?im)^\s*\.temp\s.*$", f".temp {temp:g}", text)
+
+
+def supplies(header_text):
+    out = {}
+    for name in ("vdd", "vddq"):
+        match = re.search(rf"(?im)^\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)\s*$", header_text)
+        if not match:
+            raise MeasureError(f"the header sets no .param {name}")
+        out[name] = float(match[1])
+    return out
+
+
+def bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+# decks
+
+def tx_deck(cells, supply):
+    """tx_drv: output resistance and odt at dc, post-tap steps from the far end's settled levels,
+    and the pad's edges in one transient"""
+    x = cells.instance
+    vdd = supply["vdd"]
+    steps = []
+    for code in (1, 2, 3):
+        steps += [f"alter vf0 dc={vdd * (code & 1)}", f"alter vf1 dc={vdd * (code >> 1)}", "op",
+                  f"let step = ($fh - v(far))/($fh - $fl)*100", f'echo "figure ffe_step{code}_pct $&step"']
+    steps = "\n".join(steps)
+    return f"""
+vddi vddi 0 {{vdd}}
+vddb vddb 0 {{vdd}}
+vqi vqi 0 {{vddq}}
+vqd vqd 0 {{vddq}}
+voe oe 0 {{vdd}}
+vodt odt 0 0
+vf0 ffe0 0 0
+vf1 ffe1 0 0
+
+* main and post from cml2cmos's output stage, 15 ps source edges: main low, then eight ones
+* from 400 ps, then low; post carries the inverted bit one ui later. vmo and vpo force a level
+* at dc.
+vbm bm0 0 pwl(0 1 400p 1 415p 0 971.4p 0 986.4p 1)
+vbp bp0 0 pwl(0 0 471.4p 0 486.4p 1 1042.9p 1 1057.9p 0)
+emm bm bmo bm0 0 {{vdd}}
+vmo bmo 0 0
+epp bp bpo bp0 0 {{vdd}}
+vpo bpo 0 0
+Nm1 main bm vddb vddb pmos_lvt nfin=4 nf=1
+Nm2 main bm 0 0 nmos_lvt nfin=3 nf=1
+Np1 post bp vddb vddb pmos_lvt nfin=4 nf=1
+Np2 post bp 0 0 nmos_lvt nfin=3 nf=1
+
+{x("xdrv", "tx_drv", main="main", post="post", ffe0="ffe0", ffe1="ffe1", oe="oe", odt_en="odt", pad="pad", vdd="vddi", vddq="vqi", vss="0")}
+{x("xpad", "pad", pad="pad", vss="0")}
+* the ctle's input device on the pad
+Nct vddb pad ctls 0 nmos_lvt nfin=8 nf=1
+ict ctls 0 50u
+
+* short line to the dram pin: 60 ohm to vddq, 200 fF
+t1 pad 0 far 0 z0=45 td=20p
+rtq far vqd 60
+rts far 0 1e9
+cfar far 0 200f
+cw1 main 0 {{cw*cs}}
+cw2 post 0 {{cw*cs}}
+cw3 pad 0 {{cw*cs}}
+
+.control
+set num_threads=1
+op
+let vlo = v(pad)
+let rdown = 60*vlo/(v(vqi) - vlo)
+echo "figure tx_rdown_ohm $&rdown"
+let fl = v(far)
+set fl = "$&fl"
+alter vmo dc=-0.8
+alter vpo dc=0.8
+op
+let fh = v(far)
+set fh = "$&fh"
+{steps}
+alter vf0 dc=0
+alter vf1 dc=0
+alter rtq 1e9
+alter rts 60
+op
+let vhi = v(pad)
+let rup = 60*(v(vqi) - vhi)/vhi
+echo "figure tx_rup_ohm $&rup"
+alter voe dc=0
+alter vodt dc={vdd}
+alter rts 40
+op
+let vo = v(pad)
+let rodt = 40*(v(vqi) - vo)/vo
+echo "figure odt_r_ohm $&rodt"
+alter vodt dc=0
+alter voe dc={vdd}
+alter rts 1e9
+alter rtq 60
+alter vmo dc=0
+alter vpo dc=0
+tran 1p 1.1n 0 1p
+meas tran vl find v(pad) at=390p
+meas tran vh find v(pad) at=960p
+let sw = vh - vl
+let v20 = vl + 0.2*sw
+let v80 = vl + 0.8*sw
+meas tran tr1 when v(pad)=$&v20 rise=1 td=390p
+meas tran tr2 when v(pad)=$&v80 rise=1 td=390p
+meas tran tf1 when v(pad)=$&v80 fall=1 td=960p
+meas tran tf2 when v(pad)=$&v20 fall=1 td=960p
+let rise = (tr2 - tr1)*1e12
+let fall = (tf2 - tf1)*1e12
+echo "figure tx_rise_ps $&rise"
+echo "figure tx_fall_ps $&fall"
+.endc
+"""
+
+
+def ctle_deck(cells, folder, supply):
+    x = cells.instance
+    control = []
+    for code in range(3):
+        control += [f"alter vb0 dc={supply['vdd'] * (code == 1)}", f"alter vb1 dc={supply['vdd'] * (code == 2)}",
+                    "ac dec 50 1meg 40g", "let h = (v(outp) - v(outn))/(v(inp) - v(vref))",
+                    f"wrdata {folder}/ctle_ac{code}.txt h"]
+    for level in (0, 1):
+        control += [f"alter vk{i} dc={supply['vddq'] * level}" for i in range(6)]
+        control += ["op", "let ratio = v(vref)/v(vddq)", f'echo "figure vref_end{level} $&ratio"']
+    control = "\n".join(control)
+    codes = "\n".join(f"vk{i} k{i}s 0 {{{bit}*vddq}}\nrk{i} k{i}s k{i} 1k" for i, bit in enumerate(bits(32, 6)))
+    return f"""
+vddc vddc 0 {{vdd}}
+vdds vdds 0 {{vdd}}
+vddq vddq 0 {{vddq}}
+
+* bias stand-in: bench current into the reference device
+iref vdds nb {{50u*(vdd/0.7)/rs}}
+Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+
+* pad: 30 ohm (60 ohm odt against the 40 ohm dram driver) at 0.7 vddq
+vpad src 0 {{0.7*vddq}} ac 1
+rpad src inp 30
+{x("xpad", "pad", pad="inp", vss="0")}
+
+* vref_dac, codes through the driving gates' own resistance
+{codes}
+{x("xdac", "vref_dac", code0="k0", code1="k1", code2="k2", code3="k3", code4="k4", code5="k5", vref="vref", vddq="vddq", vss="0")}
+
+vb0 b0s 0 0
+vb1 b1s 0 0
+rb0 b0s b0 1k
+rb1 b1s b1 1k
+{x("xctle", "ctle", inp="inp", vref="vref", outp="outp", outn="outn", boost0="b0", boost1="b1", cal_en="0", nb="nb", vdd="vddc", vddq="vddq", vss="0")}
+
+* next stage: the even and odd dfe_sum, taps at code 0
+{x("xsume", "dfe_sum", inp="outp", inn="outn", fbp="vdds", fbn="0", outp="sep", outn="sen", tap0=0, tap1=0, tap2=0, tap3=0, tap4=0, nb="nb", vdd="vdds", vss="0")}
+{x("xsumo", "dfe_sum", inp="outp", inn="outn", fbp="vdds", fbn="0", outp="sop", outn="son", tap0=0, tap1=0, tap2=0, tap3=0, tap4=0, nb="nb", vdd="vdds", vss="0")}
+cw1 inp 0 {{cw*cs}}
+cw2 vref 0 {{cw*cs}}
+cw3 outp 0 {{cw*cs}}
+cw4 outn 0 {{cw*cs}}
+cw5 nb 0 {{cw*cs}}
+
+.control
+set num_threads=1
+set wr_singlescale
+{control}
+.endc
+"""
+
+
+def dfe_deck(cells, supply):
+    """dfe_sum on the ctle at the top code, loaded by its two slicers: gain from the ctle output,
+    the tap at codes 0 and 31, and the output common mode, all at dc"""
+    x = cells.instance
+    vdd = supply["vdd"]
+    control = []
+    for sign, name in ((-1, "sneg"), (1, "spos")):
+        control += [f"alter vdp dc={sign * 0.005}", f"alter vdn dc={-sign * 0.005}", "op",
+                    "let s = v(sa) - v(san)", f'set {name} = "$&s"']
+    control += ["let gain = ($spos - $sneg)/20m", 'echo "figure summer_gain $&gain"',
+                "alter vdp dc=0", "alter vdn dc=0", "op", "let cm = (v(sa) + v(san))/2", 'echo "figure summer_cm_v $&cm"',
+                "let cm = (v(cpo) + v(cno))/2", 'echo "figure ctle_cm_v $&cm"']
+    for code in (0, 31):
+        control += [f"alter vk{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(5)]
+        control += ["alter vfp dc=0", f"alter vfn dc={vdd}", "op", "let s = v(sa) - v(san)", 'set one = "$&s"',
+                    f"alter vfp dc={vdd}", "alter vfn dc=0", "op", "let s = v(sa) - v(san)",
+                    "let amp = abs($one - s)/2", f'echo "figure tap_amp{code}_v $&amp"']
+    control = "\n".join(control)
+    return f"""
+vdd vdd 0 {{vdd}}
+vddq vddq 0 {{vddq}}
+iref vdd nb {{50u*(vdd/0.7)/rs}}
+Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+
+* vref_dac at code 32 and the pad at 0.7 vddq through 30 ohm, into the ctle at the top code
+vk5 k5 0 {{vddq}}
+{x("xdac", "vref_dac", code0=0, code1=0, code2=0, code3=0, code4=0, code5="k5", vref="vref", vddq="vddq", vss="0")}
+vpad src 0 {{0.7*vddq}}
+rpad src pad 30
+{x("xpad", "pad", pad="pad", vss="0")}
+{x("xctle", "ctle", inp="pad", vref="vref", outp="cpo", outn="cno", boost0=0, boost1="vdd", cal_en=0, nb="nb", vdd="vdd", vddq="vddq", vss="0")}
+
+* the summer's input is the ctle's output with a differential step in series
+vdp cp cpo 0
+vdn cn cno 0
+vk0 k0 0 0
+vk1 k1 0 0
+vk2 k2 0 0
+vk3 k3 0 0
+vk4 k4 0 0
+vfp fp 0 0
+vfn fn 0 {{vdd}}
+{x("xsum", "dfe_sum", inp="cp", inn="cn", fbp="fp", fbn="fn", outp="sa", outn="san", tap0="k0", tap1="k1", tap2="k2", tap3="k3", tap4="k4", nb="nb", vdd="vdd", vss="0")}
+* its next stage: the data and error slicers, clock low
+{x("xd", "sa_slicer", inp="sa", inn="san", clk=0, q="q", qb="qb", thr0=0, thr1=0, thr2=0, thr3=0, thr4=0, thr5="vdd", vdd="vdd", vss="0")}
+{x("xe", "sa_slicer", inp="sa", inn="san", clk=0, q="e", qb="eb", thr0=0, thr1=0, thr2=0, thr3=0, thr4="vdd", thr5="vdd", vdd="vdd", vss="0")}
+.nodeset v(q)={{vdd}} v(qb)=0 v(e)={{vdd}} v(eb)=0
+cw1 pad 0 {{cw*cs}}
+cw2 vref 0 {{cw*cs}}
+cw3 cpo 0 {{cw*cs}}
+cw4 cno 0 {{cw*cs}}
+cw5 sa 0 {{cw*cs}}
+cw6 san 0 {{cw*cs}}
+* 1 Gohm at every node and a gmin of 1e-10 give switched-off nodes a dc path
+.option rshunt=1e9 gmin=1e-10
+
+.control
+set num_threads=1
+{control}
+.endc
+"""
+
+
+def slicer_source(name, cm, load):
+    """the summer's output as the slicer sees it: its load resistors at its output common mode; the
+    input moves from the first level to the second between 30 and 50 ps"""
+    return [f"vsp{name} sp{name} 0 pwl(0 {{{cm}+d{name}1/2}} 30p {{{cm}+d{name}1/2}} 50p {{{cm}+d{name}2/2}})",
+            f"vsn{name} sn{name} 0 pwl(0 {{{cm}-d{name}1/2}} 30p {{{cm}-d{name}1/2}} 50p {{{cm}-d{name}2/2}})",
+            f"rsp{name} sp{name} s{name} {load}", f"rsn{name} sn{name} s{name}n {load}",
+            f"cws{name} s{name} 0 {{cw*cs}}", f"cwsn{name} s{name}n 0 {{cw*cs}}"]
+
+
+SLICER_CLOCK = """* slicer clock: 7 GHz with real edges through kit inverters, high at the operating point (a
+* precharged latch gave none) and rising near 100 ps, 243 ps and so on. The operating point leaves
+* the output latch in either state, so a timed decision follows one made in the transient.
+vck ck0 0 pulse({vdd} 0 20p 15p 15p 56.43p 142.86p)"""
+
+
+def threshold_deck(cells, supply, cm):
+    """sa_slicer at codes 32, 63 and 31 after a high decision, and 32 after a low one: each
+    threshold by bisection of its input over one-edge transients"""
+    x = cells.instance
+    vdd = supply["vdd"]
+    # slice d repeats code 32 after a low decision; the others follow a high one
+    chains = {"a": 32, "b": 63, "c": 31, "d": 32}
+    # the evaluating phase lasts 300 ps here, so that a small input has resolved before the latch is
+    # read: read at the end of a 7 GHz phase, small inputs at ss 0 C gave no decision yet
+    clock = SLICER_CLOCK.replace("56.43p 142.86p)", "56.43p 400p)")
+    lines = [clock, x("xdrive", "INVx2_ASAP7_75t_R", VSS="0", VDD="vdd", A="ck0", Y="ckb")]
+    for name, code in chains.items():
+        thr = {f"thr{i}": ("vdd" if bit else 0) for i, bit in enumerate(bits(code, 6))}
+        lines += [f"* code {code}"] + slicer_source(name, cm, cells.resistor("dfe_sum", "vdd", "outp")) + [
+            x(f"xbuf{name}", "INVx3_ASAP7_75t_R", VSS="0", VDD="vdd", A="ckb", Y=f"clk{name}"),
+            x(f"xd{name}", "sa_slicer", inp=f"s{name}", inn=f"s{name}n", clk=f"clk{name}", q=f"q_{name}", qb=f"qn_{name}",
+              vdd="vdd", vss="0", **thr),
+            f".nodeset v(q_{name})={{vdd}} v(qn_{name})=0",
+            f"cwc{name} clk{name} 0 {{cw*cs}}"]
+    control = []
+    for name in chains:
+        control += [f"set low_{name} = {-SEARCH_V}", f"set high_{name} = {SEARCH_V}"]
+    # numbers pass between analyses as strings: a vector lives in the plot that made it
+    for _ in range(BISECTIONS):
+        for name in chains:
+            control += [f"let m = ($low_{name} + $high_{name})/2", f'set mid_{name} = "$&m"',
+                        f"alterparam d{name}1 = {-0.2 if name == 'd' else 0.2}", f"alterparam d{name}2 = $mid_{name}"]
+        control += ["reset", "tran 1p 240p"]
+        for name in chains:
+            control += [f"if v(q_{name})[length(time) - 1] > v(qn_{name})[length(time) - 1]",
+                        f'  set high_{name} = "$mid_{name}"', "else", f'  set low_{name} = "$mid_{name}"', "end"]
+        control += ["destroy $curplot"]
+    for name in chains:
+        control += [f"let at = ($low_{name} + $high_{name})/2", f'echo "figure threshold_{name}_v $&at"']
+    params = " ".join(f"d{name}1=0 d{name}2=0" for name in chains)
+    body = "\n".join(lines)
+    control = "\n".join(control)
+    return f"""
+.param {params}
+vdd vdd 0 {{vdd}}
+{body}
+.option rshunt=1e9 gmin=1e-10
+
+.control
+set num_threads=1
+{control}
+.endc
+"""
+
+
+def resolve_deck(cells, supply, cm, after_high, after_low, ctle_cm):
+    """sa_slicer at code 32 loaded by the other phase's summer and a deserialiser: the time from
+    each clock rise to the later output for 20 mV and SMALL_MV beyond its threshold, each sign, in
+    one run whose inputs alternate in sign so that every decision moves the outputs"""
+    x = cells.instance
+    vdd = supply["vdd"]
+    load = cells.resistor("dfe_sum", "vdd", "outp")
+    levels = [-100, 20, -20, SMALL_MV, -SMALL_MV]
+    points_p, points_n = [], []
+    # a rising decision follows a low one, so it is taken from the threshold after a low decision
+    threshold = [after_low if level > 0 else after_high for level in levels]
+    for k, level in enumerate(levels):
+        value = threshold[k] + level * 1e-3
+        if k:
+            move = 195e-12 + (k - 1) * PERIOD
+            points_p.append(f"{move:.5e} {{{cm}+{previous / 2:.6g}}}")
+            points_n.append(f"{move:.5e} {{{cm}-{previous / 2:.6g}}}")
+            points_p.append(f"{move + 20e-12:.5e} {{{cm}+{value / 2:.6g}}}")
+            points_n.append(f"{move + 20e-12:.5e} {{{cm}-{value / 2:.6g}}}")
+        else:
+            points_p.append(f"0 {{{cm}+{value / 2:.6g}}}")
+            points_n.append(f"0 {{{cm}-{value / 2:.6g}}}")
+        previous = value
+    control = ["tran 0.25p 730p", "let vd = v(sa) - v(san)"]
+    for k, level in enumerate(levels[1:], 1):
+        tag = f"{'m' if level < 0 else ''}{abs(level)}"
+        rising, falling = ("rise", "fall") if level > 0 else ("fall", "rise")
+        control += [f"meas tran tck{k} when v(clka)={vdd / 2} rise=1 td={200e-12 + (k - 1) * PERIOD:.5e}",
+                    f"meas tran vin{k} find vd at=$&tck{k}",
+                    f"meas tran tq{k} when v(q_a)={vdd / 2} {rising}=1 td=$&tck{k}",
+                    f"meas tran tqb{k} when v(qn_a)={vdd / 2} {falling}=1 td=$&tck{k}",
+                    f"let resolve = 1e12*(max(tq{k}, tqb{k}) - tck{k})", f"let inmv = 1e3*(vin{k} - {threshold[k]:.6g})",
+                    f'echo "figure resolve_{tag}_ps $&resolve"', f'echo "figure resolve_{tag}_in_mv $&inmv"']
+    control = "\n".join(control)
+    source = "\n".join([f"vspa spa 0 pwl({' '.join(points_p)})", f"vsna sna 0 pwl({' '.join(points_n)})",
+                        f"rspa spa sa {load}", f"rsna sna san {load}", "cwsa sa 0 {cw*cs}", "cwsan san 0 {cw*cs}"])
+    return f"""
+vdd vdd 0 {{vdd}}
+iref vdd nb {{50u*(vdd/0.7)/rs}}
+Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+{SLICER_CLOCK}
+{x("xdrive", "INVx2_ASAP7_75t_R", VSS="0", VDD="vdd", A="ck0", Y="ckb")}
+{x("xbufa", "INVx3_ASAP7_75t_R", VSS="0", VDD="vdd", A="ckb", Y="clka")}
+{source}
+{x("xda", "sa_slicer", inp="sa", inn="san", clk="clka", q="q_a", qb="qn_a", thr0=0, thr1=0, thr2=0, thr3=0, thr4=0, thr5="vdd", vdd="vdd", vss="0")}
+.nodeset v(q_a)={{vdd}} v(qn_a)=0
+* next stage: the other phase's summer (its feedback pair) and the deserialiser's data input
+vcm cmo 0 {ctle_cm:.6g}
+{x("xso", "dfe_sum", inp="cmo", inn="cmo", fbp="q_a", fbn="qn_a", outp="so", outn="son", tap0="vdd", tap1="vdd", tap2="vdd", tap3="vdd", tap4="vdd", nb="nb", vdd="vdd", vss="0")}
+{x("xdes", "deser4", d="q_a", err=0, clk="clka", ckw="clka", ld=0, q0="w0", q1="w1", q2="w2", q3="w3", qe="we", vdd="vdd", vss="0")}
+cwq q_a 0 {{cw*cs}}
+cwqn qn_a 0 {{cw*cs}}
+cwc clka 0 {{cw*cs}}
+.option rshunt=1e9 gmin=1e-10
+
+.control
+set num_threads=1
+{control}
+.endc
+"""
+
+
+def strobe_code_deck(cells):
+    """strobe_rx, dly_line and ck_split: clk_e's delay after the strobe's rising crossing at every
+    16th code and 127, one short settled run a code"""
+    x = cells.instance
+    bit_levels = {f"dly{i}": f"(floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)}))" for i in range(7)}
+    line = cells.inverter_levels("dly_line", {"in": "1", **bit_levels})
+    if "out" not in line:
+        raise MeasureError("dly_line: no inverter path from in to out")
+    line_ic = "\n".join(f".ic v(xdl.{net})={{vdd*{level}}}" for net, level in sorted(line.items()) if net != "out")
+    codes = "\n".join(f"vd{i} dly{i} 0 {{vdd*(floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)}))}}" for i in range(7))
+    loads = "\n".join(f"Nl{side}{k} 0 clk_{side} 0 0 nmos_lvt nfin=8 nf=2 l=20n" for side in "eo" for k in range(4))
+    control = ['set stop = "1.2e-9"', "let tf = 20e-12 + 0.5/7e9", 'set tf = "$&tf"']
+    for code in reversed(DLY_CODES):
+        control += [f"alterparam code = {code}", "reset", "tran 1p $stop 0 2p", "let vh = v(vdd)[0]/2",
+                    "meas tran tx when v(clk_e)=$&vh rise=1 td=$tf", "let delay = 1e12*(tx - $tf)",
+                    f'echo "figure dly_code{code}_ps $&delay"', "let stop = tx + 40e-12", 'set stop = "$&stop"',
+                    "destroy $curplot"]
+    control = "\n".join(control)
+    return f"""
+.param code=127
+.param tp={{1/7e9}} tr=20p ta=20p lo={{0.4*vddq}} hi={{vddq}}
+vdd vdd 0 {{vdd}}
+
+* bias stand-in for the strobe receiver's cml stages
+iref vdd nb {{50u*(vdd/0.7)/rs}}
+Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+
+* forwarded strobe, 50 ohm a leg: high at the operating point, low at ta, and the timed rise
+* at ta + tp/2, so every line node sees it half a period after its previous edge
+vsp srcp 0 pwl(0 {{hi}} {{ta-tr/2}} {{hi}} {{ta+tr/2}} {{lo}} {{ta+tp/2-tr/2}} {{lo}} {{ta+tp/2+tr/2}} {{hi}})
+vsn srcn 0 pwl(0 {{lo}} {{ta-tr/2}} {{lo}} {{ta+tr/2}} {{hi}} {{ta+tp/2-tr/2}} {{hi}} {{ta+tp/2+tr/2}} {{lo}})
+rsp srcp dqsp 50
+rsn srcn dqsn 50
+
+{codes}
+vsw swap 0 0
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 {{vdd}}
+{x("xrx", "strobe_rx", dqsp="dqsp", dqsn="dqsn", out="rxo", nb="nb", vdd="vdd", vss="0")}
+{x("xdl", "dly_line", **{"in": "rxo"}, out="dlo", dly0="dly0", dly1="dly1", dly2="dly2", dly3="dly3", dly4="dly4", dly5="dly5", dly6="dly6", vdd="vdd", vss="0")}
+{x("xck", "ck_split", **{"in": "dlo"}, clk_e="clk_e", clk_o="clk_o", swap="swap", trim0="trim0", trim1="trim1", trim2="trim2", vdd="vdd", vss="0")}
+* two slicer clocks and a deserialiser on each output
+{loads}
+cw1 dqsp 0 {{cw*cs}}
+cw2 dqsn 0 {{cw*cs}}
+cw3 rxo 0 {{cw*cs}}
+cw4 dlo 0 {{cw*cs}}
+cw5 clk_e 0 {{cw*cs}}
+cw6 clk_o 0 {{cw*cs}}
+* 1 Gohm at every node and a gmin of 1e-10, as in the lane. The line's unit loads leave their
+* devices' inner nodes without a dc path, and the operating point failed at some codes at ss 0 C,
+* so every inverter of the line starts at the level its code and a high input give it, and the
+* operating point goes straight to gmin stepping as in the dly bench.
+.option rshunt=1e9 gmin=1e-10 noopiter
+{line_ic}
+{CK_SPLIT_NODESET.format(name="xck")}
+
+.control
+set num_threads=1
+{control}
+.endc
+"""
+
+
+# ck_split's latches are opaque while its input is high, so the operating point could pick any
+# state: they are held as a long run with swap low leaves them (clk_e on t, clk_o on c). As a
+# nodeset the operating point still chose the swapped state, so they are initial conditions.
+CK_SPLIT_NODESET = """.ic v({name}.s1b)={{vdd}} v({name}.l1qb)=0 v({name}.s2)=0 v({name}.l2qb)={{vdd}} v({name}.s2b)={{vdd}}
++ v({name}.de_t)={{vdd}} v({name}.de_c)=0 v({name}.do_c)={{vdd}} v({name}.en_et)={{vdd}} v({name}.en_etb)=0
++ v({name}.en_ec)=0 v({name}.en_ecb)={{vdd}} v({name}.en_oc)={{vdd}} v({name}.en_ocb)=0 v({name}.en_ot)=0
++ v({name}.leqb)={{vdd}} v({name}.lcqb)=0 v({name}.loqb)={{vdd}}"""
+
+
+def strobe_duty_deck(cells, duty, periods, trim_change):
+    """the lane's strobe through channel9 into strobe_rx, dly_line at code 40 and ck_split: duty at
+    the pins and after the receiver, and clk_o's spacing after clk_e at trim 0 and 7"""
+    x = cells.instance
+    loads = "\n".join(f"Nl{side}{k} 0 clk_{side} 0 0 nmos_lvt nfin=8 nf=2 l=20n" for side in "eo" for k in range(4))
+    edge = 21e-12
+    start = 50e-12
+    high = duty * PERIOD
+    # each leg rests near its own mean before the first edge, so the ladder's slow tail starts
+    # nearly settled; 0.15 V off it, so the receiver sits firmly high at the operating point (50 mV
+    # left it near its trip point, where the operating point failed at ss 0 C)
+    legs = {}
+    for leg, level in (("p", 0), ("n", 1)):
+        mean = duty if level == 0 else 1 - duty
+        offset = 0.05 if level == 0 else -0.05
+        points = [f"0 {{{mean:.4f}*vddq+{offset}}}"]
+        t = start
+        for _ in range(periods):
+            for width in (high, PERIOD - high):
+                points += [f"{t:.5e} {{{level}*vddq}}", f"{t + edge:.5e} {{{1 - level}*vddq}}"]
+                level = 1 - level
+                t += width
+        legs[leg] = " ".join(points)
+    change = start + trim_change * PERIOD
+    return f"""
+.include {ROOT}/benches/models/channel9.spice
+vdd vdd 0 {{vdd}}
+iref vdd nb {{50u*(vdd/0.7)/rs}}
+Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+
+* pod legs of the dram's strobe, 40 ohm, 21 ps edges; leg p rises first
+vsp sp 0 pwl({legs["p"]})
+vsn sn 0 pwl({legs["n"]})
+rsp sp farp 40
+rsn sn farn 40
+xchp farp dqsp 0 channel9
+xchn farn dqsn 0 channel9
+
+vd0 dly0 0 0
+vd1 dly1 0 0
+vd2 dly2 0 0
+vd3 dly3 0 {{vdd}}
+vd4 dly4 0 0
+vd5 dly5 0 {{vdd}}
+vd6 dly6 0 0
+vsw swap 0 0
+vt trim 0 pwl(0 0 {change:.5e} 0 {change + 20e-12:.5e} {{vdd}})
+{x("xrx", "strobe_rx", dqsp="dqsp", dqsn="dqsn", out="rxo", nb="nb", vdd="vdd", vss="0")}
+{x("xdl", "dly_line", **{"in": "rxo"}, out="dlo", dly0="dly0", dly1="dly1", dly2="dly2", dly3="dly3", dly4="dly4", dly5="dly5", dly6="dly6", vdd="vdd", vss="0")}
+{x("xck", "ck_split", **{"in": "dlo"}, clk_e="clk_e", clk_o="clk_o", swap="swap", trim0="trim", trim1="trim", trim2="trim", vdd="vdd", vss="0")}
+{loads}
+cw1 dqsp 0 {{cw*cs}}
+cw2 dqsn 0 {{cw*cs}}
+cw3 rxo 0 {{cw*cs}}
+cw4 dlo 0 {{cw*cs}}
+cw5 clk_e 0 {{cw*cs}}
+cw6 clk_o 0 {{cw*cs}}
+.option rshunt=1e9 gmin=1e-10
+{CK_SPLIT_NODESET.format(name="xck")}
+
+.control
+set num_threads=1
+set wr_singlescale
+tran 1p {start + periods * PERIOD:.5e} 0 1p
+let vdiff = v(dqsp) - v(dqsn)
+linearize vdiff rxo clk_e clk_o vdd
+wrdata {{folder}}/strobe_duty.txt vdiff rxo clk_e clk_o vdd
+.endc
+"""
+
+
+# edges of a recorded waveform
+
+def crossings(time, wave, level, rising):
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in index:
+        if bool(above[i + 1]) != rising:
+            continue
+        a, b = wave[i] - level, wave[i + 1] - level
+        out.append(time[i] + (time[i + 1] - time[i]) * a / (a - b))
+    return np.array(out)
+
+
+def duty_figures(path, first, last, change, start):
+    """duty at the pins and after strobe_rx, and clk_o's spacing after clk_e less one UI, over
+    whole periods in the windows before and after the trim change"""
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 6 or len(table) < 100:
+        raise MeasureError(f"{path} holds {table.shape} values, not six columns of a run")
+    time, vdiff, rxo, clk_e, clk_o, supply = table.T
+    half = supply[0] / 2
+    out = {}
+
+    def window(low, high):
+        return lambda edges: edges[(edges >= low) & (edges < high)]
+
+    def duty(wave, level, low, high):
+        rises = window(low, high)(crossings(time, wave, level, True))
+        falls = crossings(time, wave, level, False)
+        widths = []
+        for rise in rises:
+            later = falls[falls > rise]
+            if len(later) and later[0] - rise < PERIOD:
+                widths.append(later[0] - rise)
+        if len(widths) < 3:
+            raise MeasureError(f"{path}: fewer than three whole strobe periods between {low * 1e12:.0f} and {high * 1e12:.0f} ps")
+        return float(np.mean(widths)) / PERIOD
+
+    def spacing(low, high):
+        rises_e = window(low, high)(crossings(time, clk_e, half, True))
+        rises_o = crossings(time, clk_o, half, True)
+        gaps = []
+        for rise in rises_e:
+            later = rises_o[rises_o > rise]
+            if len(later) and later[0] - rise < PERIOD:
+                gaps.append(later[0] - rise - UI)
+        if len(gaps) < 3:
+            raise MeasureError(f"{path}: fewer than three clk_e and clk_o pairs between {low * 1e12:.0f} and {high * 1e12:.0f} ps")
+        return float(np.mean(gaps))
+
+    early = (start + first * PERIOD, start + change * PERIOD)
+    late = (start + (change + 2) * PERIOD, start + last * PERIOD)
+    out["strobe_duty_pins"] = duty(vdiff, 0.0, *early)
+    out["strobe_duty_rx"] = duty(rxo, half, *early)
+    out["split_spacing_trim0_ps"] = spacing(*early) * 1e12
+    out["split_spacing_trim7_ps"] = spacing(*late) * 1e12
+    return out
+
+
+# running
+
+def run_deck(folder, name, header, netlist, body):
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    text = f"pilmux model, {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
+    path.write_text(text)
+    with open(log, "w") as out:
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+    code = child.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    output = log.read_text(errors="replace")
+    found = [line.strip() for line in output.splitlines() if NGSPICE_ERROR.search(line)]
+    if code or found:
+        raise MeasureError(f"ngspice {name} failed ({code}): {found[:2]}; see {log}")
+    figures = {}
+    for key, value in FIGURE.findall(output):
+        try:
+            figures[key] = float(value)
+        except ValueError:
+            raise MeasureError(f"{name}: {key} printed {value!r}, not a number; see {log}") from None
+        if not math.isfinite(figures[key]):
+            raise MeasureError(f"{name}: {key} is {value}; see {log}")
+    return figures
+
+
+def need(figures, names, deck):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{deck} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def ctle_figures(folder):
+    out = {}
+    for code in range(3):
+        path = folder / f"ctle_ac{code}.txt"
+        if not path.is_file():
+            raise MeasureError(f"the ctle deck wrote no {path.name}")
+        table = np.loadtxt(path, ndmin=2)
+        if table.shape[1] != 3 or len(table) < 100:
+            raise MeasureError(f"{path} holds {table.shape} values")
+        freq = table[:, 0]
+        gain = 20 * np.log10(np.hypot(table[:, 1], table[:, 2]))
+        dc = float(np.interp(1e6, freq, gain))
+        at7 = float(np.interp(7e9, freq, gain))
+        out[f"ctle_gain{code}_db"] = dc
+        out[f"ctle_boost{code}_db"] = at7 - dc
+        if code == 2:
+            k = int(np.argmax(gain))
+            if k in (0, len(gain) - 1):
+                raise MeasureError("the top code's response peaks at an end of the sweep")
+            out["ctle_peak2_db"] = float(gain[k]) - dc
+            out["ctle_peak2_ghz"] = float(freq[k]) / 1e9
+    return out
+
+
+def measure_temperatures(header, netlist, temps, folder, jobs=3, rebuild=True, corner=""):
+    """{temp: {name: (value, source)}}: every deck of every temperature, at most `jobs` at once"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = Cells(netlist, rebuild)
+    netlist = Path(netlist).resolve()
+    duty_args = dict(duty=0.48, periods=22, trim_change=15)
+    plans = {}
+    for temp in temps:
+        text = header_at(header, temp)
+        local = folder / f"header_{temp:g}.spice"
+        local.write_text(text)
+        supply = supplies(text)
+        plans[temp] = (local, supply)
+
+    def run(temp, name, body):
+        return run_deck(folder, f"{name}_{temp:g}", plans[temp][0], netlist, body.replace("{folder}", str(folder / f"{name}_{temp:g}")))
+
+    # the slicer's decks need the summer's output level and then the threshold, so they run in turn
+    def slicer_chain(temp):
+        supply = plans[temp][1]
+        dfe = run(temp, "dfe", dfe_deck(cells, supply))
+        cm, ctle_cm = need(dfe, ["summer_cm_v", "ctle_cm_v"], "dfe")
+        threshold = run(temp, "threshold", threshold_deck(cells, supply, cm))
+        after_high, after_low = need(threshold, ["threshold_a_v", "threshold_d_v"], "threshold")
+        resolve = run(temp, "resolve", resolve_deck(cells, supply, cm, after_high, after_low, ctle_cm))
+        return {**dfe, **threshold, **resolve}
+
+    results = {temp: {} for temp in temps}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {}
+        for temp in temps:
+            supply = plans[temp][1]
+            futures[pool.submit(slicer_chain, temp)] = (temp, "slicer")
+            for name, body in (("strobe_duty", strobe_duty_deck(cells, **duty_args)),
+                               ("strobe_codes", strobe_code_deck(cells)),
+                               ("tx", tx_deck(cells, supply)),
+                               ("ctle", ctle_deck(cells, "{folder}", supply))):
+                futures[pool.submit(run, temp, name, body)] = (temp, name)
+        for future in concurrent.futures.as_completed(futures):
+            temp, name = futures[future]
+            results[temp][name] = future.result()
+    return {temp: figures(results[temp], folder, temp, duty_args, corner) for temp in temps}
+
+
+SLICER_DECKS = {"summer_gain": "dfe", "tap_range_mv": "dfe", "slicer_offset_mv": "threshold", "slicer_hysteresis_mv": "threshold",
+                "slicer_thr_step_mv": "threshold", "slicer_resolve_ps": "resolve", "slicer_tau_ps": "resolve"}
+
+
+def slicer_figures(slicer):
+    """the summer's and slicer's figures from what their three decks printed; the slower sign of
+    each resolve time counts"""
+    out = {}
+    gain, amp0, amp31 = need(slicer, ["summer_gain", "tap_amp0_v", "tap_amp31_v"], "dfe")
+    out["summer_gain"] = gain
+    out["tap_range_mv"] = (amp31 - amp0) * 1e3
+    at32, at63, at31, at32_low = need(slicer, ["threshold_a_v", "threshold_b_v", "threshold_c_v", "threshold_d_v"],
+                                      "threshold")
+    for value, code in ((at32, 32), (at63, 63), (at31, 31), (at32_low, 32)):
+        if abs(value) > SEARCH_V - 2 * SEARCH_V / 2 ** BISECTIONS:
+            raise MeasureError(f"threshold: the flip at code {code} lies at the end of the search, {value * 1e3:.1f} mV")
+    # the model's slicer has no memory, so its offset is the mean over both histories
+    out["slicer_offset_mv"] = (at32 + at32_low) / 2 * 1e3
+    out["slicer_hysteresis_mv"] = (at32_low - at32) * 1e3
+    out["slicer_thr_step_mv"] = (at63 - at31) * 1e3 / 62
+    times = {}
+    for level in (20, SMALL_MV, -20, -SMALL_MV):
+        tag = f"{'m' if level < 0 else ''}{abs(level)}"
+        times[level], reached = need(slicer, [f"resolve_{tag}_ps", f"resolve_{tag}_in_mv"], "resolve")
+        if abs(reached - level) > 0.25 * abs(level):
+            raise MeasureError(f"resolve: the run at {level} mV reached {reached:.2f} mV at the slicer")
+    out["slicer_resolve_ps"] = max(times[20], times[-20])
+    out["slicer_tau_ps"] = max(times[SMALL_MV] - times[20], times[-SMALL_MV] - times[-20]) / math.log(20 / SMALL_MV)
+    if out["slicer_tau_ps"] <= 0:
+        raise MeasureError(f"resolve: {SMALL_MV} mV resolved no later than 20 mV ({times})")
+    return out
+
+
+def figures(results, folder, temp, duty_args, corner=""):
+    where = f"model/measure.py, deck {{}}_{temp:g}, {corner} {temp:g} C".replace(",  ", ", ")
+    out = {}
+
+    def put(name, value, deck):
+        out[name] = (value, where.format(deck))
+
+    tx = results["tx"]
+    rdown, rup, odt, rise, fall = need(tx, ["tx_rdown_ohm", "tx_rup_ohm", "odt_r_ohm", "tx_rise_ps", "tx_fall_ps"], "tx")
+    put("tx_r_ohm", (rdown + rup) / 2, "tx")
+    put("odt_r_ohm", odt, "tx")
+    put("tx_edge_ps", (rise + fall) / 2, "tx")
+    for step in (1, 2, 3):
+        put(f"ffe_step{step}_pct", need(tx, [f"ffe_step{step}_pct"], "tx")[0], "tx")
+
+    for name, value in ctle_figures(folder / f"ctle_{temp:g}").items():
+        put(name, value, "ctle")
+    low, high = need(results["ctle"], ["vref_end0", "vref_end1"], "ctle")
+    put("vref_low_of_vddq", low, "ctle")
+    put("vref_high_of_vddq", high, "ctle")
+
+    for name, value in slicer_figures(results["slicer"]).items():
+        put(name, value, SLICER_DECKS[name])
+
+    delays = need(results["strobe_codes"], [f"dly_code{code}_ps" for code in DLY_CODES], "strobe_codes")
+    for code, delay in zip(DLY_CODES, delays):
+        put(f"dly_code{code}_ps", delay, "strobe_codes")
+
+    duty = duty_figures(folder / f"strobe_duty_{temp:g}" / "strobe_duty.txt", first=9, last=duty_args["periods"] - 1,
+                        change=duty_args["trim_change"], start=50e-12)
+    put("strobe_duty_pins", duty["strobe_duty_pins"], "strobe_duty")
+    put("strobe_duty_rx", duty["strobe_duty_rx"], "strobe_duty")
+    arrival = (duty["strobe_duty_pins"] - 0.5) * PERIOD * 1e12
+    put("trim_skew0_ps", duty["split_spacing_trim0_ps"] - arrival, "strobe_duty")
+    put("trim_step_ps", (duty["split_spacing_trim7_ps"] - duty["split_spacing_trim0_ps"]) / 7, "strobe_duty")
+    put("split_spacing_trim0_ps", duty["split_spacing_trim0_ps"], "strobe_duty")
+    put("split_spacing_trim7_ps", duty["split_spacing_trim7_ps"], "strobe_duty")
+    return out
+
+
+def write(figures, path, corner, temp):
+    lines = [f"# measured block figures, {corner} {temp:g} C"]
+    lines += [f"{name} {value:.6g}  # measured: {source}" for name, (value, source) in figures.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--header", type=Path, required=True)
+    parser.add_argument("--netlist", type=Path, required=True)
+    parser.add_argument("--corner", default="tt", help="named in the files' headers")
+    parser.add_argument("--temps", type=float, nargs="+", default=[0.0, 110.0])
+    parser.add_argument("--folder", type=Path, required=True, help="where the decks run and measured_T.txt go")
+    parser.add_argument("--jobs", type=int, default=3)
+    args = parser.parse_args()
+    try:
+        measured = measure_temperatures(args.header, args.netlist, args.temps, args.folder, args.jobs, corner=args.corner)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for temp, figures in measured.items():
+        write(figures, args.folder / f"measured_{temp:g}.txt", args.corner, temp)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
