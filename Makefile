@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/pilmux.toml
 CORNER ?= tt
 
-.PHONY: all netlists lane lane-op lane-behavioural benches channels plots unit logic test pending clean
+.PHONY: all netlists lane lane-op model lane-behavioural benches channels plots unit logic test pending clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -29,6 +29,10 @@ lane: netlists
 lane-op: netlists
 	@status=0; for corner in tt ss ff; do signoff sim $(CONFIG) lane_op --corner $$corner || status=1; done; \
 	signoff sim $(CONFIG) lane_op --corner tt --at cw=0.30e-15 || status=1; exit $$status
+
+# the model's ramp at every corner, codes from the model's own scan
+model: netlists
+	@status=0; for corner in tt ss ff; do signoff sim $(CONFIG) model_scan --corner $$corner || status=1; done; exit $$status
 
 # the bench's own test: stand-ins for the transmit and receive paths
 lane-behavioural: netlists

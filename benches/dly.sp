@@ -1,135 +1,189 @@
-strobe delay: strobe_rx -> dly_line -> ck_split, one short settled run per code
-.param code=127
-.param tp={1/7e9} tr=20p ta=20p lo=0.28 hi=0.70 cm={(lo+hi)/2}
+strobe delay: lane strobe through strobe_rx, dly_line and ck_split into its slicer clocks, all 128 codes in one run
+.include models/sources.spice
+.include models/channel9.spice
+.param tp={1/7e9} hold=5 tstart=4.56n settle=100p tedge=20p
+.csparam tp={tp} hold={hold} tstart={tstart} settle={settle}
 
-* forwarded strobe, 7 GHz, 20 ps edges, 50 ohm a leg; each leg starts at the
-* common mode (ac coupling settled), falls at ta, and the full-swing rise at
-* ta+tp/2 is timed: every line node then sees the timed edge half a period
-* after its previous one, as in steady clocking
-vsp srcp 0 pwl(0 {cm} {ta-tr/2} {cm} {ta+tr/2} {lo} {ta+tp/2-tr/2} {lo} {ta+tp/2+tr/2} {hi})
-vsn srcn 0 pwl(0 {cm} {ta-tr/2} {cm} {ta+tr/2} {hi} {ta+tp/2-tr/2} {hi} {ta+tp/2+tr/2} {lo})
-rsp srcp dqsp 50
-rsn srcn dqsn 50
+* no operating point: the bench starts unpowered and the supplies ramp, so every state
+* is one the circuit takes by itself
+vdd vdd 0 pwl(0 0 100p {vdd})
 
-* code bits, static in each run; the line is settled at the operating point
-vd0 dly0 0 {vdd*(code-2*floor(code/2))}
-vd1 dly1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vd2 dly2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vd3 dly3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vd4 dly4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vd5 dly5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-vd6 dly6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+* bias stand-in: bench current into the reference device
+ib vdd nb pwl(0 0 100p {50u*vdd/0.7/rs})
+Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
 
-vdd vdd 0 {vdd}
+* strobe as in the lane: pod legs at the dram, one channel ladder a leg
+xdqs srcp srcn strobe_source
+xchp srcp dqsp 0 channel9
+xchn srcn dqsn 0 channel9
+
+* code counter: code k from tstart+(k-1)*hold*tp, every bit switching together. the channels'
+* slow tail moves the strobe's edges for about 4 ns, so code 0 starts timing at 3.85 ns. a code is
+* held five periods, so at ss 110 C with 2x wires an edge that enters the line after the
+* settling time still leaves it before the next change
+vd0 dly0 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {hold*tp-tedge} {2*hold*tp})
+vd1 dly1 0 pulse(0 {vdd} {tstart+hold*tp} {tedge} {tedge} {2*hold*tp-tedge} {4*hold*tp})
+vd2 dly2 0 pulse(0 {vdd} {tstart+3*hold*tp} {tedge} {tedge} {4*hold*tp-tedge} {8*hold*tp})
+vd3 dly3 0 pulse(0 {vdd} {tstart+7*hold*tp} {tedge} {tedge} {8*hold*tp-tedge} {16*hold*tp})
+vd4 dly4 0 pulse(0 {vdd} {tstart+15*hold*tp} {tedge} {tedge} {16*hold*tp-tedge} {32*hold*tp})
+vd5 dly5 0 pulse(0 {vdd} {tstart+31*hold*tp} {tedge} {tedge} {32*hold*tp-tedge} {64*hold*tp})
+vd6 dly6 0 pulse(0 {vdd} {tstart+63*hold*tp} {tedge} {tedge} {64*hold*tp-tedge} {128*hold*tp})
+
 vsw swap 0 0
 vt0 trim0 0 0
 vt1 trim1 0 0
-vt2 trim2 0 {vdd}
+vrst rst 0 pwl(0 0 100p {vdd} 1n {vdd} {1n+tedge} 0)
 
-xrx dqsp dqsn rxo vdd 0 strobe_rx
-xdl rxo dlo dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd 0 dly_line
-xck dlo clk_e clk_o swap trim0 trim1 trim2 vdd 0 ck_split
+
+xrx dqsp dqsn strobe nb vdd 0 strobe_rx
+xdl strobe dstrobe dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd 0 dly_line
+xck dstrobe clk_e clk_o swap trim0 trim1 vdd vdd 0 ck_split
+
+* the deserialisers' clock inputs: each of clk and ckw into deser4's own two-inverter buffer
+.subckt deser_clock clk ckw vdd vss
+Ncnp cn clk vdd vdd pmos_lvt l=20n nfin=3 nf=1
+Ncnn cn clk vss vss nmos_lvt l=20n nfin=3 nf=1
+Nckp ck cn vdd vdd pmos_lvt l=20n nfin=3 nf=1
+Nckn ck cn vss vss nmos_lvt l=20n nfin=3 nf=1
+Nwnp wn ckw vdd vdd pmos_lvt l=20n nfin=3 nf=1
+Nwnn wn ckw vss vss nmos_lvt l=20n nfin=3 nf=1
+Nwkp wk wn vdd vdd pmos_lvt l=20n nfin=3 nf=1
+Nwkn wk wn vss vss nmos_lvt l=20n nfin=3 nf=1
+cw1 cn vss {cw*cs}
+cw2 ck vss {cw*cs}
+cw3 wn vss {cw*cs}
+cw4 wk vss {cw*cs}
+.ends deser_clock
+
+* each slicer's clocked devices as in sa_slicer: the tail and the four precharge pmos, their
+* drains swinging rail to rail each period as in a decision. the rest of the slicer does not
+* load the clock, and four whole slicers tripled the run time
+.subckt slicer_clock clk vdd vss
+NT tail clk vss vss nmos_lvt l=20n nfin=4 nf=3
+Ntp tail clk vdd vdd pmos_lvt l=20n nfin=2 nf=1
+N7 on clk vdd vdd pmos_lvt l=20n nfin=6 nf=1
+N8 op clk vdd vdd pmos_lvt l=20n nfin=6 nf=1
+N9 x clk vdd vdd pmos_lvt l=20n nfin=2 nf=1
+N10 y clk vdd vdd pmos_lvt l=20n nfin=2 nf=1
+Non on clk vss vss nmos_lvt l=20n nfin=2 nf=1
+Nop op clk vss vss nmos_lvt l=20n nfin=2 nf=1
+Nx x clk vss vss nmos_lvt l=20n nfin=1 nf=1
+Ny y clk vss vss nmos_lvt l=20n nfin=1 nf=1
+cw1 tail vss {cw*cs}
+cw2 on vss {cw*cs}
+cw3 op vss {cw*cs}
+cw4 x vss {cw*cs}
+cw5 y vss {cw*cs}
+.ends slicer_clock
+
+* the clocks' loads as in rx_path
+xsde clk_e vdd 0 slicer_clock
+xsee clk_e vdd 0 slicer_clock
+xsdo clk_o vdd 0 slicer_clock
+xseo clk_o vdd 0 slicer_clock
+xdiv clk_e rst ck2 ck4 ld rck vdd 0 rx_div
+xdese clk_e clk_e vdd 0 deser_clock
+xdeso clk_o clk_e vdd 0 deser_clock
 
 cw1 dqsp 0 {cw*cs}
 cw2 dqsn 0 {cw*cs}
-cw3 rxo 0 {cw*cs}
-cw4 dlo 0 {cw*cs}
+cw3 strobe 0 {cw*cs}
+cw4 dstrobe 0 {cw*cs}
 cw5 clk_e 0 {cw*cs}
 cw6 clk_o 0 {cw*cs}
+cw7 nb 0 {cw*cs}
+cw8 ck2 0 {cw*cs}
+cw9 ck4 0 {cw*cs}
+cw10 ld 0 {cw*cs}
+cw11 rck 0 {cw*cs}
 
-* stand-in for 2 sa_slicer clocks + deserialiser on each output:
-* 4 strongarm clock devices, nmos_lvt nfin=8 nf=2, gate load only
-Nle1 0 clk_e 0 0 nmos_lvt nfin=8 nf=2 l=20n
-Nle2 0 clk_e 0 0 nmos_lvt nfin=8 nf=2 l=20n
-Nle3 0 clk_e 0 0 nmos_lvt nfin=8 nf=2 l=20n
-Nle4 0 clk_e 0 0 nmos_lvt nfin=8 nf=2 l=20n
-Nlo1 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
-Nlo2 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
-Nlo3 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
-Nlo4 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
-
-.option rshunt=1e12 noopiter
-* the op starts from the idle state, held at it: the devices with source on drain
-* leave singular nodes, and with the receiver at its trip point neither newton nor
-* gmin stepping converged at every code. receiver at its tt trip, line at the rails,
-* control nets at their code; released at t=0, 10 ps before the first edge
-.ic v(xrx.ap)={0.504*vdd} v(xrx.an)={0.504*vdd} v(xrx.bp)={0.506*vdd} v(xrx.bn)={0.506*vdd}
-+ v(xrx.cn)={0.443*vdd} v(rxo)={0.934*vdd} v(dlo)={vdd}
-+ v(xdl.l0)={0} v(xdl.l1)={vdd} v(xdl.l2)={0} v(xdl.l3)={vdd} v(xdl.l4)={0} v(xdl.l5)={vdd} v(xdl.l6)={0}
-+ v(xdl.l7)={vdd} v(xdl.l8)={0} v(xdl.l9)={vdd} v(xdl.l10)={0} v(xdl.l11)={vdd} v(xdl.l12)={0} v(xdl.l13)={vdd}
-+ v(xdl.l14)={0} v(xdl.l15)={vdd} v(xdl.l16)={0} v(xdl.l17)={vdd} v(xdl.l18)={0} v(xdl.l19)={vdd} v(xdl.l20)={0}
-+ v(xdl.ct0)={vdd*(code-2*floor(code/2))} v(xdl.cb0)={vdd*(1-(code-2*floor(code/2)))}
-+ v(xdl.ct1)={vdd*(floor(code/2)-2*floor(code/4))} v(xdl.cb1)={vdd*(1-(floor(code/2)-2*floor(code/4)))}
-+ v(xdl.ct2)={vdd*(floor(code/4)-2*floor(code/8))} v(xdl.cb2)={vdd*(1-(floor(code/4)-2*floor(code/8)))}
-+ v(xdl.ct3)={vdd*(floor(code/8)-2*floor(code/16))} v(xdl.cb3)={vdd*(1-(floor(code/8)-2*floor(code/16)))}
-+ v(xdl.ct4)={vdd*(floor(code/16)-2*floor(code/32))} v(xdl.cb4)={vdd*(1-(floor(code/16)-2*floor(code/32)))}
-+ v(xdl.ct5)={vdd*(floor(code/32)-2*floor(code/64))} v(xdl.cb5)={vdd*(1-(floor(code/32)-2*floor(code/64)))}
-+ v(xdl.ct6)={vdd*(floor(code/64)-2*floor(code/128))} v(xdl.cb6)={vdd*(1-(floor(code/64)-2*floor(code/128)))}
-* ck_split's latches are opaque while its input is high, so the op could pick
-* any state: start them as a long run with swap=0 leaves them (clk_e = t, clk_o = c)
-.ic v(xck.s1b)={vdd} v(xck.l1qb)=0 v(xck.s2)=0 v(xck.l2qb)={vdd} v(xck.s2b)={vdd}
-+ v(xck.de_t)={vdd} v(xck.de_c)=0 v(xck.do_c)={vdd} v(xck.en_et)={vdd} v(xck.en_etb)=0
-+ v(xck.en_ec)=0 v(xck.en_ecb)={vdd} v(xck.en_oc)={vdd} v(xck.en_ocb)=0 v(xck.en_ot)=0
-+ v(xck.leqb)={vdd} v(xck.lcqb)=0 v(xck.loqb)={vdd}
+* trtol 20 halves the run time and moves no delay by more than 0.01 ps
+.option rshunt=1e9 trtol=20
+.tran 0.5p {tstart+127*hold*tp+0.7n} 0 2p uic
 
 .control
-* codes downwards, each run stopped 10 ps after the last code's edge;
-* a run whose clk_e has not risen by then is run again to 1.5 ns.
-* each run's plot is dropped once its edge is read (loop vectors stay in const)
+run
+let vh = vecmax(v(vdd))/2
+let vdq = v(dqsp) - v(dqsn)
 let nc = 128
-let tf = 20e-12 + 0.5/7e9
-let dl = vector(nc)
-let ok = vector(nc)*0
-let tst = 1.5e-9
-let c = nc - 1
-while c >= 0
-  alterparam code=$&c
-  reset
-  tran 1p $&tst 0 2p
-  let vh = v(vdd)[0]/2
-  let tx = 0
-  if v(clk_e)[length(time)-1] > vh
-    meas tran tx when v(clk_e)=$&vh rise=1 td=$&tf
+let delay = vector(nc)*0
+let edges = vector(nc)*0
+let broken = 0
+
+* an edge is followed from the strobe_rx output through every fourth line node, each hop
+* shorter than a period so that no edge is taken for its neighbour. it counts for a code
+* if it entered the line once the code had settled and left it before the next code
+let c = 0
+while c < nc
+  let tcode = tstart + (c - 1)*hold*tp
+  let tnext = tcode + hold*tp
+  let tfrom = tcode + settle
+  let more = 1
+  while more > 0
+    let tin = 0
+    meas tran tin when v(strobe)=$&vh rise=1 td=$&tfrom
+    if tin > tnext
+      let more = 0
+    else
+      let tback = tin - tp
+      let tref = 0
+      let tl4 = 0
+      let tl8 = 0
+      let tl12 = 0
+      let tl16 = 0
+      let tl20 = 0
+      let tout = 0
+      let tclk = 0
+      meas tran tref when vdq=0 rise=1 td=$&tback
+      meas tran tl4 when v(xdl.l4)=$&vh fall=1 td=$&tin
+      meas tran tl8 when v(xdl.l8)=$&vh fall=1 td=$&tl4
+      meas tran tl12 when v(xdl.l12)=$&vh fall=1 td=$&tl8
+      meas tran tl16 when v(xdl.l16)=$&vh fall=1 td=$&tl12
+      meas tran tl20 when v(xdl.l20)=$&vh fall=1 td=$&tl16
+      meas tran tout when v(dstrobe)=$&vh rise=1 td=$&tl20
+      meas tran tclk when v(clk_e)=$&vh rise=1 td=$&tout
+      let ordered = (tin gt tfrom) and (tref gt tback) and (tref lt tin) and (tl4 gt tin) and (tl8 gt tl4)
+      let ordered = ordered and (tl12 gt tl8) and (tl16 gt tl12) and (tl20 gt tl16) and (tout gt tl20) and (tclk gt tout)
+      if ordered = 0
+        let broken = broken + 1
+        let more = 0
+      else
+        if tout < tnext
+          let delay[c] = delay[c] + tclk - tref
+          let edges[c] = edges[c] + 1
+          let tfrom = tin + tp/2
+        else
+          let more = 0
+        end
+      end
+    end
   end
-  if tx <= tf
-    destroy $curplot
-    reset
-    tran 1p 1.5e-9 0 2p
-    let tx = 0
-    meas tran tx when v(clk_e)=$&vh rise=1 td=$&tf
+  if edges[c] > 0
+    let delay[c] = delay[c]/edges[c]
   end
-  set txs = "$&tx"
-  destroy $curplot
-  setplot const
-  let tx = $txs
-  if tx > tf
-    let dl[c] = tx - tf
-    let ok[c] = 1
-    let tst = tx + 10e-12
-  else
-    let tst = 1.5e-9
-  end
-  let dps = dl[c]*1e12
-  echo "code $&c delay $&dps ps"
-  let c = c - 1
+  let dps = delay[c]*1e12
+  let ne = edges[c]
+  echo "code $&c delay $&dps ps over $&ne edges"
+  let c = c + 1
 end
-if vecmin(ok) > 0
-  let st = vector(nc - 1)
+
+if (vecmin(edges) gt 0) and (broken eq 0)
+  let step = vector(nc - 1)
   let n = 0
   while n < nc - 1
-    let st[n] = dl[n+1] - dl[n]
+    let step[n] = delay[n + 1] - delay[n]
     let n = n + 1
   end
-  let range_ps = (dl[nc - 1] - dl[0])*1e12
-  let step_max_ps = vecmax(st)*1e12
-  let step_min_ps = vecmin(st)*1e12
+  let range_ps = (delay[nc - 1] - delay[0])*1e12
+  let step_max_ps = vecmax(step)*1e12
+  let step_min_ps = vecmin(step)*1e12
   let monotonic = 0
   if step_min_ps > 0
     let monotonic = 1
   end
   print range_ps step_max_ps step_min_ps monotonic
 else
-  echo "no figures: a code without a clk_e edge"
+  echo "no figures: a code without a whole edge through the line"
 end
 .endc
 .end

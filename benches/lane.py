@@ -11,6 +11,7 @@ are left out, which roughly halves the run."""
 
 import argparse
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -190,21 +191,18 @@ class Lane:
         lines.append(f"vrst ser_rst_src 0 pwl(0 {{vdd}} {reset:.4e} {{vdd}} {reset + 20e-12:.4e} 0)")
         lines.append("xrst 0 vdd_tx ser_rst_src ser_rst_b INVx2_ASAP7_75t_R")
         lines.append("xrst2 0 vdd_tx ser_rst_b ser_rst INVx2_ASAP7_75t_R")
-        # the eight txd bits as the logic launches them, from kit flip-flops on tck through kit
-        # inverters; the flops' inputs change a quarter and three quarters of a word from the word
-        # boundary, away from either phase that ck_div's reset can give tck
+        # the eight txd bits, launched a word apart through kit inverters as the logic's flops would
+        # drive them: tck rises about 115 ps past the word boundary at tt with ser_rst released at
+        # 1 ns, and ser8 takes txd from 40 ps before to 100 ps after that rise. Kit flip-flops on tck
+        # gave the write deck no operating point at ss, their latches having no defined state
         words = int(np.ceil(len(self.written) / 8))
         sent = np.concatenate([self.written, np.zeros(words * 8 - len(self.written), int)])
         times = [0.0] + [(self.first_word + w) * WORD + self.args.launch_ps * 1e-12 for w in range(words)]
         for bit in range(8):
-            if self.args.behavioural:
-                # the stand-in transmitter takes the serial bits and never reads txd
-                lines.append(f"vtxd{bit} txd{bit} 0 0")
-                continue
             levels = [0] + [int(sent[8 * w + bit]) for w in range(words)]
             values = ["0" if not value else "{vdd}" for value in levels]
             lines.append(f"vtxd{bit} txd{bit}_src 0 pwl({pwl(times, values, 15e-12)})")
-            lines.append(f"xtxdf{bit} 0 vdd_tx tck txd{bit}_src txd{bit}_b DFFHQNx1_ASAP7_75t_R")
+            lines.append(f"xtxda{bit} 0 vdd_tx txd{bit}_src txd{bit}_b INVx2_ASAP7_75t_R")
             lines.append(f"xtxdb{bit} 0 vdd_tx txd{bit}_b txd{bit} INVx2_ASAP7_75t_R")
         tx = self.instance("xtx", self.tx_ports, "tx_path", {"nb": "nb_tx", "vdd": "vdd_tx"})
         front = ["xvref vr0 vr1 vr2 vr3 vr4 vr5 vref vddq 0 vref_dac",
@@ -222,7 +220,7 @@ class Lane:
 
     def read_deck(self):
         lines = self.preamble("read direction")
-        start = self.args.reset_ns * 1e-9 + self.args.preamble_ns * 1e-9
+        start = self.args.read_reset_ns * 1e-9 + self.args.preamble_ns * 1e-9
         self.read_first_bit = start
         times = [0.0] + [start + n * UI for n in range(len(self.sent))]
         levels = ["0"] + ["{vddq}" if bit else "0" for bit in self.sent]
@@ -233,7 +231,7 @@ class Lane:
         lines += [f"xdqs dqs_srcp dqs_srcn strobe_source delay={start % (2 * UI):.5e}",
                   f"xchp dqs_srcp dqsp_ch 0 channel{self.args.channel}", f"xchn dqs_srcn dqsn_ch 0 channel{self.args.channel}",
                   "vmqp dqsp_ch dqsp 0", "vmqn dqsn_ch dqsn 0"]
-        reset = self.args.reset_ns * 1e-9
+        reset = self.args.read_reset_ns * 1e-9
         lines.append(f"vrxrst rx_rst_src 0 pwl(0 {{vdd}} {reset:.4e} {{vdd}} {reset + 20e-12:.4e} 0)")
         lines.append("xrxrst 0 vdd_rx rx_rst_src rx_rst_b INVx2_ASAP7_75t_R")
         lines.append("xrxrst2 0 vdd_rx rx_rst_b rx_rst INVx2_ASAP7_75t_R")
@@ -256,7 +254,7 @@ class Lane:
         # driver node) has no DC path; 1 Gohm to ground at every node and a gmin of 1e-10 give the
         # operating point one at every corner. With a 2 ps step the trapezoidal rule stopped the read
         # run with "timestep too small" at the bias input, so the transistor decks integrate by gear;
-        # gear stalled the stand-ins' ideal switch at femtosecond steps, so they keep the trapezoidal rule
+        # the stand-ins keep the trapezoidal rule they were proven with
         method = "trap" if self.args.behavioural else "gear"
         return [f".option rshunt=1e9 gmin=1e-10 method={method}", f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
                 "let transient_end = time[length(time) - 1]", "echo transient_end $&transient_end",
@@ -265,7 +263,48 @@ class Lane:
 
     # runs
 
+    def operating_point(self, name, deck):
+        """The deck's operating point found by the KLU solver, as .ic lines on every circuit node.
+
+        At some strobe delay codes and corners the sparse solver's gmin and source stepping find no
+        operating point, while KLU reaches it directly; KLU in turn can end a transient quietly, so
+        the transient keeps the sparse solver and starts from this point."""
+        deck = re.sub(r"(?m)^(\.option rshunt\S* .*)$", r"\1 klu", deck)
+        deck = re.sub(r"(?ms)^\.tran .*?^\.end$", ".control\nop\nprint all\nquit\n.endc\n.end", deck)
+        path, log = self.folder / f"{name}_op.sp", self.folder / f"{name}_op.log"
+        path.write_text(deck)
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT,
+                                  timeout=self.args.minutes * 60)
+        text = log.read_text(errors="replace")
+        found = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+        voltages = re.findall(r"(?m)^([^\s#=]+) = (\S+)$", text)
+        voltages = [(node, value) for node, value in voltages if not node.endswith("branch")]
+        if done.returncode or found or not voltages or not all(math.isfinite(float(value)) for _, value in voltages):
+            return None
+        return [".ic " + " ".join(f"v({node})={value}" for node, value in voltages[start:start + 8])
+                for start in range(0, len(voltages), 8)]
+
     def simulate(self, name, deck):
+        """A deck's run; a transient that gives up is run once more at a 1 ps step by the trapezoidal
+        rule, the finer setting, which costs about twice the time."""
+        try:
+            return self.run_deck(name, deck)
+        except LaneError as error:
+            finer = re.sub(r"(?m)^\.tran \S+ (\S+) 0 \S+$", r".tran 5e-13 \1 0 1e-12", deck)
+            finer = finer.replace("method=gear", "method=trap")
+            if finer == deck or "operating point" in str(error):
+                raise
+            print(f"note: {name}: {error}; run again at a 1 ps step", file=sys.stderr)
+            return self.run_deck(name, finer)
+
+    def run_deck(self, name, deck):
+        if not self.args.behavioural:
+            start = self.operating_point(name, deck)
+            if start is None:
+                print(f"note: {name}: KLU found no operating point, so the transient finds its own", file=sys.stderr)
+            else:
+                deck = re.sub(r"(?m)^(\.option rshunt)", "\n".join(start) + "\n\\1", deck, count=1)
         path = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         path.write_text(deck)
@@ -340,7 +379,7 @@ class Lane:
         """Short read runs over a spread of strobe delay and tap codes: each must reach its operating
         point and start the transient, since trained codes can be any codes."""
         runs = [(dly, tap) for dly in list(range(0, 128, 16)) + [127] for tap in (0, 31)]
-        stop = self.args.reset_ns * 1e-9 / 4
+        stop = self.args.read_reset_ns * 1e-9 / 2
 
         def one(codes):
             dly, tap = codes
@@ -390,9 +429,10 @@ def main():
     parser.add_argument("--read-settle-bits", type=int, default=32, help="read bits ahead of the compared words, the receive pipeline's latency included")
     parser.add_argument("--training-bits", type=int, default=32, help="clock pattern that opens the write burst")
     parser.add_argument("--spare-bits", type=int, default=20, help="bits sent past the compared ones; the write latency search stops short of them")
-    parser.add_argument("--reset-ns", type=float, default=0.5, help="release of both dividers' resets")
+    parser.add_argument("--reset-ns", type=float, default=1.0, help="release of ser_rst; it sets the phase of tck that the txd timing assumes")
+    parser.add_argument("--read-reset-ns", type=float, default=0.5, help="release of rx_rst")
     parser.add_argument("--preamble-ns", type=float, default=0.3, help="strobe toggling ahead of the first read bit")
-    parser.add_argument("--launch-ps", type=float, default=258.0, help="change of the txd flops' inputs after the word boundary")
+    parser.add_argument("--launch-ps", type=float, default=150.0, help="txd source change after the word boundary")
     parser.add_argument("--rck-sample-ps", type=float, default=100.0)
     parser.add_argument("--step-ps", type=float, default=2.0, help="largest time step")
     parser.add_argument("--minutes", type=float, default=60.0)

@@ -50,6 +50,14 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   gmin stepping at the operating point. A 2 ps step moves clk_e edges by about 1 ps against the 1 ps
   step and changes no decision; reset 0.5 ns, preamble 0.3 ns and 16 settling bits keep every
   compared bit.
+- **The read deck had no operating point at tt with the differential strobe receiver.** Sparse
+  gmin and source stepping failed with singular BSIM-CMG inner nodes in dly_line's unit loads (at
+  other codes also in ck_split, the CTLE and tx_drv), though no net lacks a DC path. The KLU solver
+  finds the operating point directly, in about 20 s; the lane runs that operating point first and
+  starts the transient from it as initial conditions, with the sparse solver. A start from zero with
+  the supplies ramped was tried and left the bias at 0.14 V instead of 0.42 V after 3.5 ns.
+- **The stand-in lane's write run crawled at femtosecond steps.** The kit flip-flops that launch txd
+  sat on a tck held at 0 in the stand-in, which reads no txd; the stand-in deck drives txd to 0.
 
 ## Serialiser (cml_ckbuf, ck_div, sel_gen, mux_latch)
 - **lvt pairs starved.** At about 37 uA a fin the tails sat at 0.13 V, the buffers swung 0.2 V and the
@@ -100,6 +108,21 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   still open.
 - **dfe bench had no operating point at ss 0 C.** The nodeset on the static copy's clock-low slicers;
   removed.
+- **Summer tail in triode at the CTLE's common mode.** At 0.486 V in, the lvt 4x4 pair left the
+  14-unit tail at 77 mV and the gain at 0.55. An slvt 4x10 pair on a tail at a quarter of the
+  reference's current density (40 fingers on a local mirror) gives 106 mV of margin and a gain of
+  1.06 at ss 110 C with doubled wires.
+- **A wider input pair loaded the CTLE.** slvt 4x16 on a tail mirrored straight from nb took the
+  CTLE's flat code to -0.92 dB at ss 110 C (limit -1 dB); the low-density tail reaches the headroom
+  with 4x10 and leaves -0.67 dB.
+- **Tap range fell to 59.2 mV at ss 110 C with doubled wires** once the tail left triode and the
+  summing node sat lower. Loads of 450 ohm (from 420) give 63.2 mV.
+- **Benches clocked by ck_split had no operating point.** rx_div's divide loop has no DC solution
+  with its clock high, a slicer on a zero input has only a metastable one, and ck_split's decoupling
+  devices leave singular inner nodes. The benches hold rx_div in reset through the operating point,
+  start the strobe high with a firm input on the evaluating slicers, and skip the plain Newton start.
+- **A DC sweep of the tap code fell back to gmin stepping at every code**, far too slow on the whole
+  slice; the tap staircase is read in the transient instead.
 
 ## Strobe path (strobe_rx, dly_line, ck_split)
 - **No DC operating point.** A self-biased receiver input ahead of a long chain; a cross-coupled pair
@@ -111,6 +134,24 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   replaced 16 of 4 fins.
 - **Trim had no effect, then went non-monotonic.** The load moved to a weak stage, and each control
   net got a decoupler and a sized buffer.
+- **One CML stage in the differential receiver moved the edge 0.51 ps for a 20 mV common-mode step
+  at ss 0 C.** With the pins at VDDQ/2 its tail sat at 0.125 V, near triode, so the tail current
+  followed the common mode. A second CML stage with a saturated tail, and 1 kohm first-stage loads
+  so the second stage switches hard, gives 0.27 ps at worst.
+- **Strobe edges moved 1.5 ps with no step applied.** The channel ladder's slow tail shifts the
+  strobe's mean for about 4 ns after the source starts; the strobe bench measures from 4 ns.
+- **Receiver duty 51.2% at ff 110 C.** The outputs crossed away from vdd/2 as the output inverters'
+  rise and fall moved over corners; 4:4 output inverters and 2-fin cross-coupling give 49.3 to 50.8%.
+- **The dly bench through the channel ladders had no operating point at ff 0 C.** With the ladders
+  and real loads, gmin stepping, source stepping and the transient's own operating point all failed,
+  though each part converged alone. The bench starts unpowered and ramps vdd and the bias in 100 ps.
+- **The dly bench stopped with "timestep too small" at random nodes.** The stand-in's inner nets and
+  unused slicer outputs had only the kit's 1 mohm resistances; every bench net now carries {cw*cs}.
+- **Code 0 was timed while the strobe was still drifting.** The channel's slow tail moves the edges
+  for about 4 ns after the source starts; timing starts at 3.85 ns.
+- **Four whole slicers as the clocks' loads tripled the dly bench's run time** (about 40 minutes a
+  point). Each slicer's five clocked devices, their drains swinging as in a decision, stand in for it,
+  as deser4's input buffers stand in for deser4; a point takes about 12 CPU-minutes.
 
 ## Receive dividers, deserialisers and bias
 - **TSPC deserialiser flops floated with the strobe parked**, so the operating point failed; static
@@ -124,3 +165,54 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
 - **First branch fit 45% off at its band edge**, with an infinite resistor; corners spaced by 3 and
   zero-weight branches dropped fixed it.
 - **10 ps via stub** put the notch at 21.9 GHz and 20.9 dB at 14 GHz; a 7 ps stub moved it to 31.5 GHz.
+
+## Logic
+- **Even and odd edges pulled together in centring.** The reference checker reseeds after a bad word,
+  so one slicer's errors raised the other's count, and trim saw about a third of the skew. Each half
+  of the interleave is itself a PRBS7, so each is checked on its own.
+- **Training words flagged valid at rdata.** Gap words still in the read FIFO, and one stale word at
+  the start of the next burst, raised rd_valid. A burst is now the user's only if it starts outside
+  training and gaps.
+- **The first word of each burst was rx_gear's reset contents.** The gear writes only once its window
+  is full.
+- **A slip change added or dropped a word.** slip[3] chose the writing cycle, so the word search
+  overflowed the read FIFO. The gear writes at a fixed cycle from a four-byte window, and the slip
+  only selects bits.
+- **Reads resumed between a range move and its word check.** The check now runs in the same gap, and
+  reads are held until it passes.
+- **An eye-scan result went to a superseded point.** The point is latched at the start, and a result
+  is kept only if SCAN_ADDR still holds that point.
+- **The phase-search watchdog was shorter than its own retries** (8 steps x 3 tries x 4096 cycles
+  against 32768). PHASE and TRIM time out at 131072 cycles.
+- **Threshold codes in the wrong format.** The engines counted offset binary, but the slicer DAC takes
+  sign and magnitude; core converts at its outputs.
+- **The trained tap stayed on during a retrain's calibration.** It is held at 0 while cal_en is high.
+- **The read FIFO sat about one word from full.** The reader started at four words seen, six or seven
+  stored; it starts at two seen, about four stored.
+- **A 28-level path** from the sequencer state through the slip multiplexer into the LMS tap update
+  was cut by registering the slip, exchange, mask, the LMS inputs, votes, block sums and meter counts.
+- **LMS and centring never converged**, found by the logic bench on the model. The "moved by more than
+  one code" test added one to the code in its own width, so a level at 62 or 63 always counted as
+  moved and every CTLE code ran all eight rounds. The comparison is one bit wider; training takes
+  76,000 to 98,000 wclk cycles instead of 206,000.
+- **Every user read came out two bits off after training**, found by the logic bench. A swap toggle
+  inside a burst moves that burst's word boundary by one bit, and word lock ran in the training read
+  after the phase search had set and cleared swap. The sequencer now ends the read (state REGRANT),
+  and word lock runs on a new read; the same follows a range move.
+
+## Real-number model
+- **A slicer always decided 1.** A module's random state passed as an inout argument of a package
+  function read back as zero under Verilator 5.046; each module advances its own state.
+- **Three of four deserialised bits were 0.** A delayed non-blocking assignment inside a loop kept only
+  the last bit under Verilator 5.046; the word is built first and assigned once.
+- **Write eye 11% too large.** The periodic eye sum left out bits launched after the one judged.
+- **tck period assertion failed (571 against 571.43 ps).** Verilator rounded every delay to 1 ps; every
+  module carries timeunit 1ps and timeprecision 1fs, and every clock is scheduled from absolute time.
+- **A clock-order assertion fired after a 127 to 0 jump of dly.** Pulses of the old delay were still in
+  flight; the code moves one step at a time, as centring does.
+- **The ck_split latch started swapped** in the model's block decks, with its state as a nodeset; it
+  is an initial condition, as in the dly bench.
+- **Slicer thresholds were read too early** at ss 0 C (code 32 at -7.9 mV and code 31 at -150 mV);
+  the evaluating phase lasts 300 ps, giving about 0.2 mV of offset and a symmetric DAC.
+- **The strobe line's delay grows 30 ps from 0 to 110 C at tt (0.43 UI)**, so codes held over the
+  ramp would leave the eye; the model's read run recentres in 16 segments over the ramp.

@@ -74,6 +74,10 @@ With doubled wire loads (cw 0.30 fF) the duty is 50.09% at tt, 50.16% at ss 110 
 - Mismatch: the step at the 63/64 carry is the difference of two sums of 63 and 64 units. With 10 mV
   per fin pair the unit's capacitance varies by about 2%, so that difference has a sigma of about
   0.2 unit against a mean of 1 unit (5 sigma).
+- Every net has a DC path at every code: the line nodes and control nets are inverter outputs, and
+  a unit's source and drain sit on its own line node. The kit gives a device no junctions and clamps
+  its source and drain resistances to 1 mohm, so the singular-matrix warnings of a failed operating
+  point name a unit's internal nodes (`#di`, `#si`, `#t`), not a floating net.
 
 ### ck_split
 - `t` is two inverters from `in`, `c` an inverter and a pass gate; a weak cross-coupled pair
@@ -87,13 +91,10 @@ With doubled wire loads (cw 0.30 fF) the duty is 50.09% at tt, 50.16% at ss 110 
 
 ## Figures
 
-Benches: `benches/dly.sp` (strobe source through 50 ohm per leg -> strobe_rx -> dly_line -> ck_split;
-one short run per code, all 128 codes: the code is static from the operating point, the strobe
-falls and half a period later rises, and that rise is timed from the source's crossing to clk_e's
-vdd/2 crossing) and
+Benches: `benches/dly.sp` (described with its table below) and
 `benches/cksplit.sp` (ck_split fed by two kit inverters; trim codes 0..7, then swap toggled at eight
-phases of the clock). Both outputs are loaded by a stand-in for two slicer clocks and the
-deserialiser: four `nmos_lvt nfin=8 nf=2` gates each.
+phases of the clock). In cksplit both outputs are loaded by a stand-in for two slicer clocks and
+the deserialiser: four `nmos_lvt nfin=8 nf=2` gates each.
 
 Status: first cut. The figures below come from three kinds of run, named with each.
 
@@ -105,8 +106,8 @@ Status: first cut. The figures below come from three kinds of run, named with ea
 | step 31/32 | - | 1.36 ps | 1.15 ps | same |
 | line node swing at code 127 | full | full | full | same |
 | strobe_rx output duty | 50.09% | 50.16% | 50.25% | strobe bench |
-| strobe_rx / dly_line / ck_split supply | 16 / 329 / 93 uW | 15 / 286 / 88 uW | - | dly bench (first 56 codes) |
-| strobe termination (2 x 50 ohm) | 358 uW | 426 uW | - | dly bench |
+| strobe_rx / dly_line / ck_split supply | 16 / 329 / 93 uW | 15 / 286 / 88 uW | - | former dly bench, 50 ohm sources (first 56 codes) |
+| strobe termination (2 x 50 ohm) | 358 uW | 426 uW | - | former dly bench, 50 ohm sources |
 | trim range, code 7 over 0 | 9.7 ps | - | - | cksplit |
 | clk_o spacing error, codes 0..7 | -6.6 .. +3.0 ps | - | - | cksplit |
 | residual after trim (code 5) | 0.39 ps | - | - | cksplit |
@@ -114,19 +115,39 @@ Status: first cut. The figures below come from three kinds of run, named with ea
 | shortest pulse around eight swaps | 62.8 ps (0.44 period) | - | - | cksplit |
 | sampling edge move at swap | 72.8 ps (1 UI + spacing error) | - | - | cksplit |
 
-dly bench, whole chain, all 128 codes, one run per code (signoff sim, schematic netlists):
+`benches/dly.sp` feeds strobe_rx as the lane does, from `strobe_source` through one `channel9`
+ladder a leg, with `nb` from the bench current into the reference device. clk_e and clk_o carry
+their loads from rx_path: two sa_slicer clocks each (inputs at the summer's common mode, 20 mV
+apart), rx_div on clk_e, and the deserialisers' clock inputs, which are deser4's own two-inverter
+buffers on clk and ckw. The bench starts unpowered and ramps vdd and the bias in 100 ps, so no
+state is forced. The channels' slow tail moves the strobe's edges for about 4 ns, so timing starts
+at 3.85 ns, and from there every code from 0 to 127 is held five strobe periods in one transient,
+all bits switching together with 20 ps edges.
 
-| corner | delay code 0 / 127 | range | largest step | smallest step | monotonic | run time |
+A code's delay runs from the rising differential crossing at the receiver's pins to clk_e's rising
+vdd/2 crossing. Each edge is followed from strobe_rx's output through every fourth line node, a hop
+always shorter than a period, and counts only if it entered the line at least 100 ps after the code
+changed and left it before the next change. A code's delay is the mean over its one to three such
+edges. If any code has none, or an edge cannot be followed, the bench prints no figures.
+
+| run (schematic) | delay code 0 / 127 | range | largest step | smallest step | monotonic | run time |
 |---|---|---|---|---|---|---|
-| tt 25 C, cw 0.15 fF | 284.8 / 440.6 ps | 155.8 ps | 1.33 ps | 1.13 ps | 1 | 6.0 min |
-| ss 110 C, cw 0.15 fF | 380.1 / 554.0 ps | 173.9 ps | 1.44 ps | 1.28 ps | 1 | 8.0 min |
+| tt 0 C, cw 0.15 fF | 281.5 / 433.8 ps | 152.3 ps | 1.44 ps | 1.02 ps | 1 | 45 min |
+| ss 110 C, cw 0.30 fF | 417.6 / 587.7 ps | 170.1 ps | 1.60 ps | 1.01 ps | 1 | 40 min |
+| ff 0 C, cw 0.30 fF | 239.5 / 391.3 ps | 151.7 ps | 1.39 ps | 0.89 ps | 1 | 44 min |
+| ss 0 C, cw 0.30 fF | 391.9 / 549.8 ps | 157.9 ps | 1.46 ps | 1.00 ps | 1 | 41 min |
+| ff 110 C, cw 0.15 fF | 251.3 / 413.7 ps | 162.4 ps | 1.52 ps | 1.04 ps | 1 | 42 min |
 
-At tt the steps at the carries are 1.29 (0/1), 1.27 (31/32), 1.28 (63/64) and 1.16 ps (95/96), at ss 1.35, 1.44, 1.35, 1.35 ps:
-the artefacts of the former one-run sweep (down to -1.24 ps) were the bench's, not the line's.
+The first three runs used the first differential strobe_rx (one CML stage) and started timing at
+1.85 ns, the last two the present receiver and deck. In all five the step at the 63/64 carry is
+1.09 to 1.11 ps, 0.1 to 0.3 ps below its neighbours. At ss the step after it is the larger one
+(1.60 ps at 110 C, 1.39 ps at 0 C).
 
-Open: the dly bench is not yet run at ff 0 C or with 2x wires; the per-clock duty of clk_e (46%)
-is not trimmed; the trim sets the spacing of the two sampling edges. The bench takes about 3 s a
-code, nearly all of it device evaluation of the ~380 BSIM-CMG devices.
+Open: the per-clock duty of clk_e (46%) is not trimmed; the trim sets the spacing of the two
+sampling edges. The dly bench takes 40 to 45 minutes a point on a shared machine. The chain alone
+runs at about 8 s a simulated nanosecond, the four slicers and the clock loads triple that, and 128
+codes at five periods are 91 ns. Not yet run: tt 110 C, ss 110 C, ss 0 C and ff 0 C at cw 0.15 fF,
+and tt 0 C, tt 110 C and ff 110 C at cw 0.30 fF.
 
 ## Design notes
 Each failure met while designing, with its cause and fix.
@@ -160,5 +181,14 @@ Each failure met while designing, with its cause and fix.
   The MOS loads with source on drain leave singular nodes and the receiver sits at its trip
   point, so Newton and gmin stepping failed at about one code in seven; ck_split's latches are
   opaque with its input high, so the op picked an enable state that the first clocks then swapped.
-  Fix: the bench holds the idle state (receiver at its trip, line at the rails, control nets at
-  their code, ck_split's latches as swap=0 leaves them) through the op with .ic.
+  Fix then: the bench held that idle state through the op with .ic. That bench fed the receiver
+  0.84 V from ideal 50 ohm sources, kinder than the lane, and it has since been replaced.
+- **dly bench without an operating point at ff 0 C.** With the lane's strobe path and the clocks'
+  real loads, gmin stepping, source stepping and the transient op all failed at ff 0 C, although
+  each part alone, the whole without the channel ladders and the whole without the loads all
+  converged. Fix: the bench starts unpowered and ramps vdd and the bias in 100 ps, so the circuit
+  takes its own state and no operating point is needed.
+- **dly bench stopped with "timestep too small" at nodes all over the chain.** The deserialiser
+  clock stand-in's inner nets and the error slicers' unused outputs carried no capacitance, only the
+  kit's 1 mohm source and drain resistances. Fix: {cw*cs} on every net of the bench. The maximum
+  step stays at 2 ps; at 5 ps the run stopped the same way.
