@@ -203,6 +203,8 @@ at ss 110 C, found six faults (LR1 to LR6).
    * - LR6
      - The read deck had no operating point at most strobe delay codes.
      - High
-     - Every node has a DC path at every code.
+     - No net lacks a DC path; the singular points are BSIM-CMG inner nodes under the sparse
+       solver's gmin and source stepping. The lane finds each deck's operating point with the KLU
+       solver and starts the transient from it.
      - lane_op bench (make lane-op): short read runs at every 16th dly code and both tap ends, at
        each corner.

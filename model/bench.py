@@ -19,7 +19,7 @@ from pathlib import Path
 # the model folder holds sources only, so no bytecode is written beside them
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
+import blocks  # noqa: E402
 import params as model_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -111,10 +111,10 @@ def main():
                 raise BenchError(f"{path} is missing or empty")
 
         # block figures and parameter files at both ends of the ramp
-        measured = measure.measure_temperatures(header, netlist, TEMPS, folder / "measure", args.jobs, corner=corner)
+        measured = blocks.measure_temperatures(header, netlist, TEMPS, folder / "measure", args.jobs, corner=corner)
         spice_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         for temp in TEMPS:
-            measure.write(measured[temp], folder / f"measured_{temp:g}.txt", corner, temp)
+            blocks.write(measured[temp], folder / f"measured_{temp:g}.txt", corner, temp)
             model_params.write(model_params.build(corner, int(temp), measured[temp]), folder / f"params_{temp:g}.txt")
             code, text = run([sys.executable, str(ROOT / "model" / "pulse.py"), "--params", str(folder / f"params_{temp:g}.txt"),
                               "--out", str(folder / f"tables_{temp:g}"), "--corner", corner], folder / f"pulse_{temp:g}.log")
@@ -126,7 +126,7 @@ def main():
             futures = {key: pool.submit(run_channel, binary, folder, key, args) for key in CHANNELS}
             results = {key: future.result()[0] for key, future in futures.items()}
         total_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    except (BenchError, measure.MeasureError, model_params.ParamsError) as error:
+    except (BenchError, blocks.MeasureError, model_params.ParamsError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -144,7 +144,7 @@ def main():
               f"read {int(result['read_errors'])} errors in {int(result['read_bits'])} bits, "
               f"strobe margin {result['strobe_margin_ui']:.3f} UI, codes in range {int(result['codes_in_range'])}")
     print(f"cpu: {spice_cpu:.0f} s of block simulation, {total_cpu - spice_cpu:.0f} s of tables, build and model runs")
-    print("cpu by deck: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(measure.CPU_SECONDS.items())))
+    print("cpu by deck: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(blocks.CPU_SECONDS.items())))
     figures = worst(results)
     print(f"errors = {figures['errors']}")
     print(f"bits_min = {figures['bits_min']}")

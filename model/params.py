@@ -4,7 +4,7 @@
 python3 model/params.py --corner tt --temp 25 --out build/model/tt_25/params.txt
 python3 model/params.py --corner tt --temp 0 --measured build/model/tt/measured_0.txt --out ...
 
-Every figure is measured (from model/measure.py at the corner and temperature), typed from a
+Every figure is measured (from model/blocks.py at the corner and temperature), typed from a
 project datasheet, stated by the specification, or assumed where no bench measures it yet, and the
 file says which beside each value. Figures derived from others (the CTLE's poles and zeros) name
 what they were fitted to.
@@ -107,7 +107,7 @@ ASSUMED = {
     "slicer_offset_mv": (0.0, "systematic offset at threshold code 32, zero without mismatch"),
 }
 
-# what model/measure.py gives; in the measured mode every one must be there
+# what model/blocks.py gives; in the measured mode every one must be there
 MEASURED = ("tx_r_ohm", "odt_r_ohm", "tx_edge_ps", "ffe_step1_pct", "ffe_step2_pct", "ffe_step3_pct",
             "ctle_gain0_db", "ctle_gain1_db", "ctle_gain2_db", "ctle_boost0_db", "ctle_boost1_db", "ctle_boost2_db",
             "ctle_peak2_db", "ctle_peak2_ghz", "vref_low_of_vddq", "vref_high_of_vddq",
@@ -260,7 +260,7 @@ def build(corner, temp, measured=None):
 
 
 def read_measured(path):
-    """{name: (value, source)} of a file that model/measure.py wrote; a garbled line fails"""
+    """{name: (value, source)} of a file that model/blocks.py wrote; a garbled line fails"""
     out = {}
     try:
         text = Path(path).read_text()
@@ -321,7 +321,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--temp", type=float, help="C; the corner's own temperature by default")
-    parser.add_argument("--measured", type=Path, help="measured_T.txt of model/measure.py at this temperature")
+    parser.add_argument("--measured", type=Path, help="measured_T.txt of model/blocks.py at this temperature")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
     temp = int(args.temp) if args.temp is not None else CORNERS[args.corner]

@@ -1,4 +1,4 @@
-"""Tests of the model's parameter files (model/params.py), block measurements (model/measure.py)
+"""Tests of the model's parameter files (model/params.py), block measurements (model/blocks.py)
 and the model bench's row figures (model/bench.py)."""
 
 import glob
@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import bench  # noqa: E402
-import measure  # noqa: E402
+import blocks  # noqa: E402
 import params as model_params  # noqa: E402
 
 UI = 1 / 14e9
@@ -87,7 +87,7 @@ def test_a_line_delay_that_falls_fails():
 
 def test_measured_file_round_trip_and_garbled_line(tmp_path):
     path = tmp_path / "measured_0.txt"
-    measure.write({"summer_gain": (1.26, "deck dfe_0, 0 C")}, path, "tt", 0)
+    blocks.write({"summer_gain": (1.26, "deck dfe_0, 0 C")}, path, "tt", 0)
     assert model_params.read_measured(path) == {"summer_gain": (1.26, "deck dfe_0, 0 C")}
     path.write_text("summer_gain 1.26  # typed: somewhere\n")
     with pytest.raises(model_params.ParamsError):
@@ -102,8 +102,8 @@ def test_measured_file_round_trip_and_garbled_line(tmp_path):
 # measurements
 
 def test_a_deck_that_prints_nothing_fails():
-    with pytest.raises(measure.MeasureError, match="printed no tx_rup_ohm"):
-        measure.need({"tx_rdown_ohm": 40.0}, ["tx_rdown_ohm", "tx_rup_ohm"], "tx")
+    with pytest.raises(blocks.MeasureError, match="printed no tx_rup_ohm"):
+        blocks.need({"tx_rdown_ohm": 40.0}, ["tx_rdown_ohm", "tx_rup_ohm"], "tx")
 
 
 def test_a_failed_measure_fails_the_deck(tmp_path):
@@ -113,8 +113,8 @@ def test_a_failed_measure_fails_the_deck(tmp_path):
     netlist.write_text("* none\n")
     body = "v1 a 0 pulse(0 1 10p 10p 10p 50p 100p)\nr1 a 0 1k\n.control\ntran 1p 200p\n" \
            "meas tran x when v(a)=2 rise=1\necho \"figure x $&x\"\n.endc\n"
-    with pytest.raises(measure.MeasureError, match="failed"):
-        measure.run_deck(tmp_path, "deck", header, netlist, body)
+    with pytest.raises(blocks.MeasureError, match="failed"):
+        blocks.run_deck(tmp_path, "deck", header, netlist, body)
 
 
 def test_a_deck_figure_is_read(tmp_path):
@@ -123,32 +123,32 @@ def test_a_deck_figure_is_read(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* none\n")
     body = "v1 a 0 dc 0.25\nr1 a 0 1k\n.control\nop\nlet x = v(a)*4\necho \"figure x $&x\"\n.endc\n"
-    assert measure.run_deck(tmp_path, "deck", header, netlist, body) == {"x": pytest.approx(1.0)}
+    assert blocks.run_deck(tmp_path, "deck", header, netlist, body) == {"x": pytest.approx(1.0)}
 
 
 def test_header_temperature_is_replaced_once(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.include models\n.temp 25\n.param vdd=0.7\n.param vddq=0.7\n")
-    text = measure.header_at(header, 110)
+    text = blocks.header_at(header, 110)
     assert ".temp 110" in text and ".temp 25" not in text
-    assert measure.supplies(text) == {"vdd": 0.7, "vddq": 0.7}
+    assert blocks.supplies(text) == {"vdd": 0.7, "vddq": 0.7}
     header.write_text("* tt\n.param vdd=0.7\n")
-    with pytest.raises(measure.MeasureError):
-        measure.header_at(header, 0)
+    with pytest.raises(blocks.MeasureError):
+        blocks.header_at(header, 0)
 
 
 def test_instance_ports_by_name():
-    cells = measure.Cells.__new__(measure.Cells)
+    cells = blocks.Cells.__new__(blocks.Cells)
     cells.ports = {"pad": ["pad", "vss"]}
     assert cells.instance("xpad", "pad", vss="0", pad="p") == "xpad p 0 pad"
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(blocks.MeasureError):
         cells.instance("xpad", "pad", pad="p")
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(blocks.MeasureError):
         cells.instance("xpad", "pad", pad="p", vss="0", extra="x")
 
 
 def test_inverter_levels_follow_the_chain():
-    cells = measure.Cells.__new__(measure.Cells)
+    cells = blocks.Cells.__new__(blocks.Cells)
     cells.text = (".subckt line in out c vdd vss\nNap a in vdd vdd pmos_lvt\nNan a in vss vss nmos_lvt\n"
                   "Nbp out a vdd vdd pmos_lvt\nNbn out a vss vss nmos_lvt\nNcp cb c vdd vdd pmos_lvt\n"
                   "Ncn cb c vss vss nmos_lvt\nNu a cb a vss nmos_lvt\n.ends\n")
@@ -157,10 +157,10 @@ def test_inverter_levels_follow_the_chain():
 
 
 def test_summer_load_is_read_from_the_netlist():
-    cells = measure.Cells.__new__(measure.Cells)
+    cells = blocks.Cells.__new__(blocks.Cells)
     cells.text = ".subckt dfe_sum inp inn outp outn vdd vss\nR1 vdd outp {450*rs} m=1\nR2 vdd outn {450*rs}\n.ends\n"
     assert cells.resistor("dfe_sum", "vdd", "outp") == "{450*rs}"
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(blocks.MeasureError):
         cells.resistor("dfe_sum", "vdd", "inp")
 
 
@@ -173,7 +173,7 @@ def slicer_printed(rise, fall):
 
 @pytest.mark.parametrize("rise, fall", [(20.0, 23.0), (23.0, 20.0)])
 def test_slicer_figures_take_the_slower_sign(rise, fall):
-    out = measure.slicer_figures(slicer_printed(rise, fall))
+    out = blocks.slicer_figures(slicer_printed(rise, fall))
     assert out["slicer_resolve_ps"] == 23.0
     assert out["slicer_tau_ps"] == pytest.approx(12.0 / math.log(4))
     assert out["slicer_thr_step_mv"] == pytest.approx(170.0 / 62)
@@ -184,13 +184,13 @@ def test_slicer_figures_take_the_slower_sign(rise, fall):
 
 def test_slicer_figures_refuse_a_flip_at_the_search_end_and_a_missed_level():
     printed = slicer_printed(20.0, 21.0)
-    printed["threshold_b_v"] = measure.SEARCH_V - measure.SEARCH_V / 2 ** measure.BISECTIONS
-    with pytest.raises(measure.MeasureError, match="end of the search"):
-        measure.slicer_figures(printed)
+    printed["threshold_b_v"] = blocks.SEARCH_V - blocks.SEARCH_V / 2 ** blocks.BISECTIONS
+    with pytest.raises(blocks.MeasureError, match="end of the search"):
+        blocks.slicer_figures(printed)
     printed = slicer_printed(20.0, 21.0)
     printed["resolve_5_in_mv"] = 8.0
-    with pytest.raises(measure.MeasureError, match="reached"):
-        measure.slicer_figures(printed)
+    with pytest.raises(blocks.MeasureError, match="reached"):
+        blocks.slicer_figures(printed)
 
 
 def square(time, period, duty, delay, high=0.7):
@@ -209,7 +209,7 @@ def test_duty_and_spacing_of_known_waves(tmp_path):
     clk_o = square(time - spacing, PERIOD, 0.5, start + 300e-12 + UI)
     path = tmp_path / "strobe_duty.txt"
     np.savetxt(path, np.column_stack([time, vdiff, rxo, clk_e, clk_o, np.full_like(time, 0.7)]))
-    out = measure.duty_figures(path, first=4, last=periods - 1, change=change, start=start)
+    out = blocks.duty_figures(path, first=4, last=periods - 1, change=change, start=start)
     assert out["strobe_duty_pins"] == pytest.approx(0.47, abs=0.002)
     assert out["strobe_duty_rx"] == pytest.approx(0.45, abs=0.002)
     assert out["split_spacing_trim0_ps"] == pytest.approx(-5.0, abs=0.3)
@@ -220,8 +220,8 @@ def test_duty_figures_refuse_a_short_record(tmp_path):
     path = tmp_path / "strobe_duty.txt"
     time = np.arange(0, 300e-12, 1e-12)
     np.savetxt(path, np.column_stack([time] + [np.zeros_like(time)] * 4 + [np.full_like(time, 0.7)]))
-    with pytest.raises(measure.MeasureError):
-        measure.duty_figures(path, first=4, last=13, change=8, start=50e-12)
+    with pytest.raises(blocks.MeasureError):
+        blocks.duty_figures(path, first=4, last=13, change=8, start=50e-12)
 
 
 def test_ctle_figures_of_a_known_response(tmp_path):
@@ -233,7 +233,7 @@ def test_ctle_figures_of_a_known_response(tmp_path):
         if zero_code:
             h = h * (1 + s / (2 * np.pi * zero_code)) / (1 + s / (2 * np.pi * pole1))
         np.savetxt(tmp_path / f"ctle_ac{code}.txt", np.column_stack([freq, h.real, h.imag]))
-    out = measure.ctle_figures(tmp_path)
+    out = blocks.ctle_figures(tmp_path)
     h7 = (1 + 7j / 2) / (1 + 7j / 9) / (1 + 7j / 28)
     assert out["ctle_gain2_db"] == pytest.approx(20 * math.log10(0.8), abs=0.01)
     assert out["ctle_boost2_db"] == pytest.approx(20 * math.log10(abs(h7)), abs=0.05)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Block figures of the real-number model, measured on the schematics at one corner, at 0 C and 110 C.
 
-python3 model/measure.py --header HEADER --netlist NETLIST --corner tt --folder build/model/tt/measured
+python3 model/blocks.py --header HEADER --netlist NETLIST --corner tt --folder build/model/tt/measured
 
 Each block runs in a short ngspice deck of its own, written from the corner's header (with the
 temperature replaced) and the leaf cells' netlist, fed through a real source impedance and loaded by
@@ -839,7 +839,7 @@ def slicer_figures(slicer):
 
 
 def figures(results, folder, temp, duty_args, corner=""):
-    where = f"model/measure.py, deck {{}}_{temp:g}, {corner} {temp:g} C".replace(",  ", ", ")
+    where = f"model/blocks.py, deck {{}}_{temp:g}, {corner} {temp:g} C".replace(",  ", ", ")
     out = {}
 
     def put(name, value, deck):

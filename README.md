@@ -65,11 +65,22 @@ bench at tt (schematic, 127 write and 152 read bits), drawn by `make plots`.
 
 ## Status
 
-This is the first cut of the whole lane on transistors. Still open, each listed with its reason in
-`signoff/pending`: the real-number model, the logic and its flow, training (the codes are set in the
-bench for the typical corner), the mismatch bench, the 3 dB lane, and the read direction at the slow
-corner and with doubled wire loads, whose strobe delay code is the one found for tt. The write path's txd handover is timed by the bench for each run; the logic's launch on tck
-is not in the lane yet.
+Every data-path block is transistors, and the lane carries PRBS7 through the 9 dB channel both ways.
+The logic (`rtl/`, training sequencer, PRBS7, LMS, centring, eye scan, gears) trains on the
+real-number model (`model/`) in the logic bench, and the model takes its parameters from block
+decks at each corner, 0 and 110 C. The lane's transistor decks still run with codes set in the bench
+for the typical corner: training the logic on the model at the lane's own corner and handing its codes
+to the decks is the next step, and with it the read direction at the slow corner and with doubled
+wire loads, the 3 dB lane and the model's agreement with the transistors. The mismatch bench, the
+logic's OpenROAD flow and the stretch rows are not built. Each open item stands with its reason in
+`signoff/pending`.
+
+CI builds the netlists, runs the unit tests (the logic's lint, synthesis and benches, and the
+measurement, model and runner tests), then `signoff run` on each configuration in `signoff/`. It
+takes longer than the 30 minutes and 200 CPU-minutes the project allows itself: the dly bench steps
+all 128 codes through the real strobe path in one run (about 12 CPU-minutes a point, 12 points), the
+read lane takes about 15 CPU-minutes a run, and the dfe and slicer benches, clocked by ck_split with
+their real loads, about 3 each.
 
 ## Use
 
@@ -77,16 +88,21 @@ is not in the lane yet.
 |---|---|
 | `make lane` | the lane at one corner (`CORNER=tt` by default): PRBS7 both ways through the 9 dB channel on transistors, printing errors, bits, the write eye and energy per bit |
 | `make test` | builds the netlists from the schematics, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make logic` | the logic's lint, synthesis (no latch) and unit benches, and the Icarus reset test |
+| `make model` | the model's 0 to 110 C ramp at every corner, with parameters measured from block decks and codes from the model's own scan |
+| `make lane-op` | short read runs at every 16th strobe delay code and both tap ends, at every corner: each must reach its operating point |
 
 `make lane-behavioural` runs the same bench with ideal stand-ins for the transmit and receive
 paths, as a test of the bench, its channel and its compare. Block benches run one at a time with
-`signoff sim signoff/pilmux.toml BENCH --corner tt`.
+`signoff sim signoff/pilmux.toml BENCH --corner tt`; the logic bench is `signoff sim
+signoff/pilmux.toml logic`.
 
 The project needs `signoff`, the sign-off tool of this design environment, which judges every row
 of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is
 signed off. Items not yet met are listed with their reasons in `signoff/pending`, which CI prints.
-The other tools are xschem, ngspice 45 with the ASAP7 BSIM-CMG models under `$PDK_ROOT`, Python 3
-with NumPy and pytest; `.ci/run` installs what is missing.
+The other tools are xschem, ngspice 45 with the ASAP7 BSIM-CMG models under `$PDK_ROOT`, Verilator
+5, Icarus Verilog, Yosys with read_slang, and Python 3 with NumPy and pytest; `.ci/run` installs
+what is missing and checks the rest.
 
 ## Documents
 
@@ -96,5 +112,8 @@ with NumPy and pytest; `.ci/run` installs what is missing.
 | `docs/channels.md` | bench channels, DRAM pin and sources |
 | `docs/failures.md` | design failures met, with cause and fix |
 | `docs/review.md` | status of each design-review finding |
-| `doc/design_review.rst` | the design review of the plan |
+| `doc/design_review.rst` | the design reviews of the plan, the first lane and the logic and model plan |
+| `docs/datasheet.md` | pins, results and status |
+| `docs/model.md` | the real-number model: equations, parameters, block decks and the ramp |
+| `docs/logic.md` | the logic: ports, registers, training, mission and the logic bench |
 | `docs/*.md` by block | block datasheets |

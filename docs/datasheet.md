@@ -1,10 +1,10 @@
 # pilmux datasheet
 
 pilmux is one DQ of a GDDR-style memory-controller PHY at 14 Gb/s NRZ, with its forwarded read
-strobe, on one pad for both directions. This first cut is a schematic design on the ASAP7 models:
+strobe, on one pad for both directions. It is a schematic design on the ASAP7 models:
 every block is transistors, with the estimated wire load on every net, and no block is laid out.
-The figures below come from ngspice runs of the schematics; none comes from the model or an
-extracted layout.
+Each figure below says whether it comes from the schematic (ngspice), the real-number model or the
+logic; none comes from an extracted layout.
 
 ## Electrical frame
 
@@ -79,11 +79,12 @@ bench at tt (schematic, 127 write and 152 read bits), drawn by `make plots`.
 
 ## Status
 
-This is the first cut of the whole lane on transistors. Still open, each listed with its reason in
-`signoff/pending`: the real-number model, the logic and its flow, training (the codes are set in the
-bench for the typical corner), the mismatch bench, the 3 dB lane, and the read direction at the slow
-corner and with doubled wire loads, whose strobe delay code is the one found for tt. The write path's txd handover is timed by the bench for each run; the logic's launch on tck
-is not in the lane yet.
+Every data-path block is transistors, and the lane carries PRBS7 through the 9 dB channel both ways
+with codes set in the bench for the typical corner. The logic trains on the real-number model in the
+logic bench, and the model takes its parameters from block decks at each corner; the lane's own
+training on the model, and with it the read direction at the slow corner and with doubled wire
+loads, is open. The write path's txd handover is timed by the bench for the typical corner's tck
+phase. Each open item is listed with its reason in `signoff/pending`.
 
 ## Blocks
 
@@ -94,6 +95,8 @@ is not in the lane yet.
 | vref_dac, ctle | `docs/ctle.md` |
 | dfe_sum, sa_slicer | `docs/dfe.md` |
 | strobe_rx, dly_line, ck_split | `docs/strobe.md` |
+| the logic | `docs/logic.md` |
+| the real-number model | `docs/model.md` |
 | rx_div, deser4 | `docs/rx_div_deser4.md` |
 | bias | `docs/bias.md` |
 | bench channels, DRAM pin, sources | `docs/channels.md` |

@@ -41,15 +41,20 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   which also heats the driver's pull-downs and the line (0.17 pJ/bit against 0.06 at tt).
 - **txd went out inverted when launched from kit flip-flops.** The flops' QN output and the inverter
   after it restore the bit, so their inputs must carry the bit itself, not its complement. With that
-  the lane launches txd from flip-flops on tck, so the handover follows tck at every corner.
+  put right, the write deck had no operating point at ss: the flops' latches hold no defined state at
+  DC, and neither KLU nor gmin and source stepping found one. The lane keeps the bench-timed txd
+  through kit inverters; the launch from tck stays open.
 - **A read run ended quietly at the reset release.** Tried with the KLU solver, ngspice stopped at
   1 ns, wrote what it had, and exited 0 with no error in its log. The lane now also requires each
   run's last time point to reach its stop time.
 - **The read run took about 30 CPU-minutes a corner.** The time step was held at 1 ps, the run
-  opened with 1.5 ns of reset and preamble and 32 settling bits, and about 50 CPU-seconds went into
-  gmin stepping at the operating point. A 2 ps step moves clk_e edges by about 1 ps against the 1 ps
-  step and changes no decision; reset 0.5 ns, preamble 0.3 ns and 16 settling bits keep every
-  compared bit.
+  opened with 1.5 ns of reset and preamble, and about 50 CPU-seconds went into gmin stepping at the
+  operating point. A 2 ps step with gear integration moves clk_e edges by about 1 ps against the 1 ps
+  step and changes no decision; the read reset and preamble now take 0.8 ns, and KLU finds the
+  operating point in about 20 s. The trapezoidal rule at 2 ps stopped with "timestep too small" at
+  4.3 ns at tt, and gear at 2 ps did so at 3.2 ns at ff, so a run that gives up is run again at 1 ps
+  by the trapezoidal rule.
+
 - **The read deck had no operating point at tt with the differential strobe receiver.** Sparse
   gmin and source stepping failed with singular BSIM-CMG inner nodes in dly_line's unit loads (at
   other codes also in ck_split, the CTLE and tx_drv), though no net lacks a DC path. The KLU solver

@@ -101,7 +101,7 @@ reference.
 `model/params.py --corner C [--temp T] --out FILE` writes one `name value  # kind: source` a line,
 which every module reads through `figure()` in `model_pkg` (`$fopen`, `$fgets`, `$sscanf`) from the
 file given by `+params=FILE`. A missing name or a value that is not a number stops the run. The
-kinds are measured (by `model/measure.py` at the corner and temperature, with the deck that gave
+kinds are measured (by `model/blocks.py` at the corner and temperature, with the deck that gave
 it), typed (from a project datasheet, with its section and the corner and temperature it was
 measured at), derived (fitted or divided from other figures), assumed (no bench measures it yet),
 bench (the bench DRAM, sources and pad) and specification. Where a datasheet has a figure at one
@@ -145,7 +145,7 @@ The typed figures:
 
 ## Block measurements
 
-`model/measure.py` measures the blocks on their schematics at one corner. It copies
+`model/blocks.py` measures the blocks on their schematics at one corner. It copies
 `$SIGNOFF_HEADER` with its `.temp` replaced by 0 and by 110, includes `$SIGNOFF_NETLIST`, and runs
 one short ngspice deck a block group and temperature, three at a time, one thread each. Each cell's
 ports are read from `build/netlist/CELL.spice` (rebuilt by make) and must equal those of the run's
