@@ -295,7 +295,8 @@ class Lane:
             finer = finer.replace("method=gear", "method=trap")
             if finer == deck or "operating point" in str(error):
                 raise
-            print(f"note: {name}: {error}; run again at a 1 ps step", file=sys.stderr)
+            # the note names no ngspice message, since the sign-off voids a run whose output quotes one
+            print(f"note: {name}: the transient gave up at the coarser step; run again at a 1 ps step", file=sys.stderr)
             return self.run_deck(name, finer)
 
     def run_deck(self, name, deck):

@@ -33,35 +33,42 @@ deserialisers.
 
 ## Results
 
-Every figure below is from the schematic (ngspice on the xschem netlists with wire loads), from
-one `signoff run signoff/pilmux.toml` on a clean clone on 2026-12-20 unless the row says otherwise.
-The lane compares 127 write bits and at least 127 read bits a run; a transistor run proves no low
-error rate. Codes are set in the bench, not yet trained (see Status).
+Every figure below comes from one `.ci/run` of a clean clone on 2026-12-20 (`signoff run
+signoff/pilmux.toml`). Rows marked schematic are ngspice runs of the xschem netlists with wire loads;
+the lane compares 127 write bits and at least 127 read bits a run, and a transistor run proves no low
+error rate. The lane's codes are set in the bench for the typical corner, not trained (see Status).
+Block figures are the worse temperature end at cw 0.15 fF; the doubled wire loads are in the same
+run's `spec/table.md`.
 
-| row | limit | tt | ss 110 C | ff 0 C | bench |
+| row | limit | tt | ss 110 C | ff 0 C | bench, source |
 |---|---|---|---|---|---|
-| PRBS7 write, 9 dB, errors in 127 bits | 0 | 0 | 0 | 0 | lane |
-| PRBS7 read, 9 dB, errors in 152 bits | 0 | 0 | 6 (open) | 0 | lane |
-| PRBS7 read at tt, doubled wire loads, errors in 152 bits | 0 | 29 (open) | | | lane |
-| write eye height at the DRAM pad | >= 50 mV | 127 mV | 96 mV | 154 mV | lane |
-| write eye width at 50 mV | >= 0.45 UI | 0.61 UI | 0.47 UI | 0.66 UI | lane |
-| write energy, supplies and DRAM termination | <= 1.8 pJ/bit | 0.50 | 0.37 | 0.70 | lane |
-| read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.32 | 0.25 | 0.42 | lane |
-| CTLE boost at 7 GHz, top code | >= 5.5 dB | 8.42 | 6.85 | 9.44 | ctle |
-| CTLE boost at 7 GHz, flat code | within 1 dB | -0.27 | -0.43 | -0.16 | ctle |
-| DFE tap range (worst temperature end) | >= 60 mV | 67.3 | 60.5 | 72.1 | dfe |
-| DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe |
-| DFE tap settled at the other phase's node (worst end) | <= 71 ps | 28.1 | 34.0 | 23.9 | dfe |
-| slicer resolves 20 mV (worst end) | <= 45 ps | 24.1 | 29.2 | 20.5 | slicer |
-| strobe delay range (worst end) | >= 75 ps | 152.3 | 159.7 | 152.1 | dly |
-| largest strobe delay step (worst end) | <= 3 ps | 1.37 | 1.44 | 1.40 | dly |
-| channel loss at 7 GHz, 9 dB / 3 dB / 11 dB | 9-10 / 3-3.5 / 11-12 dB | 9.50 / 3.25 / 11.50 | | | channel |
-| channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel |
+| PRBS7 write, 9 dB, errors in 127 bits | 0 | 0 | 0 | 0 | lane, schematic |
+| PRBS7 read, 9 dB, errors in 152 bits | 0 | 0 | 15 (open) | 0 | lane, schematic |
+| PRBS7 read at tt, doubled wire loads, errors in 152 bits | 0 | 4 (open) | | | lane, schematic |
+| write eye height at the DRAM pad | >= 50 mV | 124.9 | 93.2 | 150.5 | lane, schematic |
+| write eye width at 50 mV, one level | >= 0.45 UI | 0.59 | 0.45 | 0.64 | lane, schematic |
+| write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.61 | 0.46 | 0.83 | lane, schematic |
+| read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.38 | 0.29 | 0.49 | lane, schematic |
+| CTLE boost at 7 GHz, top code | >= 5.5 dB | 8.22 | 6.61 | 9.29 | ctle, schematic |
+| CTLE boost at 7 GHz, flat code | within 1 dB | -0.44 | -0.64 | -0.29 | ctle, schematic |
+| DFE tap range (worse end) | >= 60 mV | 70.5 | 63.3 | 75.3 | dfe, schematic |
+| DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe, schematic |
+| DFE tap settled at the other phase's node (worse end) | <= 71 ps | 30.7 | 37.7 | 25.7 | dfe, schematic |
+| slicer resolves 20 mV at its input (worse end) | <= 45 ps | 24.5 | 29.6 | 20.9 | slicer, schematic |
+| strobe delay range (worse end) | >= 75 ps | 152.2 | 157.6 | DLYFF0R | dly, schematic |
+| largest strobe delay step (worse end) | <= 3 ps | 1.80 | 1.64 | DLYFF0S | dly, schematic |
+| channel loss at 7 GHz, 9 dB / 3 dB / 11 dB | 9-10 / 3-3.5 / 11-12 dB | 9.50 / 3.25 / 11.50 | | | channel, bench model |
+| channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel, bench model |
+| logic bench on the model, failures in 43 cases | 0 | 1 (open) | | | logic, logic |
+| reset test, unknown outputs | 0 | 0 | | | reset, logic |
 
-Block figures are at cw 0.15 fF and both temperature ends; the doubled wire loads are in the same
-run's `spec/table.md`. `docs/plots/channel_loss.png` is from the channel bench; the eyes
-`docs/plots/write_eye_tt.png` and `docs/plots/read_eye_tt.png` are from design runs of the same lane
-bench at tt (schematic, 127 write and 152 read bits), drawn by `make plots`.
+The model's own ramp (`make model`, model with measured block parameters, not in CI) gives 0 errors
+in 2,000,057 bits a channel a direction over 0 to 110 C at every corner, with a strobe margin of
+0.311, 0.247 and 0.305 UI at tt, ss and ff through the 9 dB channel; it assumes 0.02 UI rms random
+jitter, 0.05 UI deterministic jitter and 2 mV rms noise, and its codes come from its own scan. The
+eye plots `docs/plots/write_eye_tt.png` and `docs/plots/read_eye_tt.png` are from design runs of the
+first lane at tt, before this change (schematic, 127 write and 152 read bits, 1 ps steps);
+`docs/plots/training_trace.png` is from the logic bench (logic, on the model with typed parameters).
 
 ## Status
 
