@@ -97,9 +97,10 @@ cw9 ck4 0 {cw*cs}
 cw10 ld 0 {cw*cs}
 cw11 rck 0 {cw*cs}
 
-* trtol 20 halves the run time and moves no delay by more than 0.01 ps
+* trtol 20 halves the run time and moves no delay by more than 0.01 ps. At a 2 ps step the run
+* stopped with "timestep too small" at ff 0 C, so the step is held at 1 ps
 .option rshunt=1e9 trtol=20
-.tran 0.5p {tstart+127*hold*tp+0.7n} 0 2p uic
+.tran 0.5p {tstart+127*hold*tp+0.7n} 0 1p uic
 
 .control
 run

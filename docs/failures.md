@@ -156,7 +156,10 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   for about 4 ns after the source starts; timing starts at 3.85 ns.
 - **Four whole slicers as the clocks' loads tripled the dly bench's run time** (about 40 minutes a
   point). Each slicer's five clocked devices, their drains swinging as in a decision, stand in for it,
-  as deser4's input buffers stand in for deser4; a point takes about 12 CPU-minutes.
+  as deser4's input buffers stand in for deser4; a point takes about 12 CPU-minutes at a 2 ps step.
+- **The dly bench stopped with "timestep too small" at ff 0 C** at a 2 ps step (2.9 ns into the run at
+  cw 0.15 fF, at the first line node; 44 ns at 0.30 fF, at the bias node), and the same with gmin or
+  gear integration. The step is held at 1 ps, which doubles the run time.
 
 ## Receive dividers, deserialisers and bias
 - **TSPC deserialiser flops floated with the strobe parked**, so the operating point failed; static
