@@ -55,8 +55,8 @@ run's `spec/table.md`.
 | DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe, schematic |
 | DFE tap settled at the other phase's node (worse end) | <= 71 ps | 30.7 | 37.7 | 25.7 | dfe, schematic |
 | slicer resolves 20 mV at its input (worse end) | <= 45 ps | 24.5 | 29.6 | 20.9 | slicer, schematic |
-| strobe delay range (worse end) | >= 75 ps | 152.2 | 157.6 | 162.4 at 110 C, 0 C stopped (open) | dly, schematic |
-| largest strobe delay step (worse end) | <= 3 ps | 1.80 | 1.64 | 1.48 at 110 C, 0 C stopped (open) | dly, schematic |
+| strobe delay range (worse end) | >= 75 ps | 152.2 | 157.6 | 162.4 at 110 C; 0 C not measured (see Status) | dly, schematic |
+| largest strobe delay step (worse end) | <= 3 ps | 1.80 | 1.64 | 1.48 at 110 C; 0 C not measured (see Status) | dly, schematic |
 | channel loss at 7 GHz, 9 dB / 3 dB / 11 dB | 9-10 / 3-3.5 / 11-12 dB | 9.50 / 3.25 / 11.50 | | | channel, bench model |
 | channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel, bench model |
 | logic bench on the model, failures in 43 cases | 0 | 1 (open) | | | logic, logic |
@@ -85,8 +85,9 @@ logic's OpenROAD flow and the stretch rows are not built. Each open item stands 
 CI builds the netlists, runs the unit tests (the logic's lint, synthesis and benches, and the
 measurement, model and runner tests), then `signoff run` on each configuration in `signoff/`. It
 takes longer than the 30 minutes and 200 CPU-minutes the project allows itself: a clean-clone run
-took 57.6 minutes and 375 CPU-minutes on 8 cores with the dly bench at a 2 ps step, and the dly bench
-now runs at 1 ps, about twice its cost. The dly bench steps all 128 codes through the real strobe
+took 57.6 minutes and 375 CPU-minutes on 8 cores with the dly bench at a 2 ps step; that run stopped
+with "timestep too small" at ff 0 C, so the dly bench now runs at 1 ps, about twice its cost, and its
+ff 0 C figures come from the next run. The dly bench steps all 128 codes through the real strobe
 path in one run (12 points), the read lane takes about 15 CPU-minutes a run at its 2 ps step, and the
 dfe and slicer benches, clocked by ck_split with their real loads, about 3 each.
 
