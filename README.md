@@ -33,7 +33,7 @@ deserialisers.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of a clean clone on 2026-12-20 (`signoff run
+Every figure below comes from one `.ci/run` of a clean clone of commit 4815a4a on 2026-12-20 (`signoff run
 signoff/pilmux.toml`). Rows marked schematic are ngspice runs of the xschem netlists with wire loads;
 the lane compares 127 write bits and at least 127 read bits a run, and a transistor run proves no low
 error rate. The lane's codes are set in the bench for the typical corner, not trained (see Status).
