@@ -69,8 +69,8 @@ run's `spec/table.md`.
 | DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe, schematic |
 | DFE tap settled at the other phase's node (worse end) | <= 71 ps | 30.7 | 37.7 | 25.7 | dfe, schematic |
 | slicer resolves 20 mV at its input (worse end) | <= 45 ps | 24.5 | 29.6 | 20.9 | slicer, schematic |
-| strobe delay range (worse end) | >= 75 ps | 152.2 | 157.6 | 162.4 at 110 C; 0 C not measured (see Status) | dly, schematic |
-| largest strobe delay step (worse end) | <= 3 ps | 1.80 | 1.64 | 1.48 at 110 C; 0 C not measured (see Status) | dly, schematic |
+| strobe delay range (worse end) | >= 75 ps | 152.2 | 157.6 | 152.2 (0 C at 1 ps, a run of its own) | dly, schematic |
+| largest strobe delay step (worse end) | <= 3 ps | 1.80 | 1.64 | 1.48 | dly, schematic |
 | channel loss at 7 GHz, 9 dB / 3 dB / 11 dB | 9-10 / 3-3.5 / 11-12 dB | 9.50 / 3.25 / 11.50 | | | channel, bench model |
 | channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel, bench model |
 | logic bench on the model, failures in 43 cases | 0 | 1 (open) | | | logic, logic |
