@@ -86,8 +86,8 @@ CI builds the netlists, runs the unit tests (the logic's lint, synthesis and ben
 measurement, model and runner tests), then `signoff run` on each configuration in `signoff/`. It
 takes longer than the 30 minutes and 200 CPU-minutes the project allows itself: a clean-clone run
 took 57.6 minutes and 375 CPU-minutes on 8 cores with the dly bench at a 2 ps step; that run stopped
-with "timestep too small" at ff 0 C, so the dly bench now runs at 1 ps, about twice its cost, and its
-ff 0 C figures come from the next run. The dly bench steps all 128 codes through the real strobe
+with "timestep too small" at ff 0 C, so the dly bench now runs at 1 ps, about twice its cost; its ff 0 C
+figures above come from that deck run on its own. The dly bench steps all 128 codes through the real strobe
 path in one run (12 points), the read lane takes about 15 CPU-minutes a run at its 2 ps step, and the
 dfe and slicer benches, clocked by ck_split with their real loads, about 3 each.
 
