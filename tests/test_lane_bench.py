@@ -76,26 +76,34 @@ def test_missing_netlist_fails(tmp_path):
     assert done.returncode != 0 and "missing" in done.stderr
 
 
+def fake_ngspice(folder, script):
+    """A stand-in ngspice on PATH that runs the given shell lines in place of a simulation."""
+    fake = folder / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\n" + script)
+    (fake / "ngspice").chmod(0o755)
+    (folder / "x.spice").write_text("* empty\n")
+    return os.environ | {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_VDDQ": "0.7", "SIGNOFF_DIR": str(folder),
+                         "SIGNOFF_HEADER": str(folder / "x.spice"), "SIGNOFF_NETLIST": str(folder / "x.spice"),
+                         "PATH": f"{fake}:{os.environ['PATH']}"}
+
+
 def test_aborted_run_fails(tmp_path):
-    """A deck that ngspice abandons with exit code 0 must still fail the lane."""
-    code, _, errors = run_lane(tmp_path, "--behavioural", "--step-ps", "1e-9", "--bits", "8", "--settle-bits", "2",
-                               "--spare-bits", "4", "--minutes", "2")
-    assert code != 0 and "aborted" in errors
+    """A deck that ngspice abandons with exit code 0 fails the lane, after one retry at the finer step
+    that is abandoned too."""
+    environment = fake_ngspice(tmp_path, "echo 'doAnalyses: TRANSIENT:  Timestep too small'\n"
+                                         "echo 'simulation(s) aborted'\nexit 0\n")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--behavioural", "--directions", "write"],
+                          env=environment, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and "aborted" in done.stderr
+    assert "run again at a 1 ps step" in done.stderr
 
 
 def test_quietly_short_run_fails(tmp_path):
     """A transient that gives up part-way and still exits 0 with a clean log must fail the lane."""
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    (fake / "ngspice").write_text("#!/bin/sh\n"
-                                  "out=$(sed -n 's/^wrdata \\([^ ]*\\).*/\\1/p' \"$2\")\n"
-                                  "printf '0 0 0 0\\n1e-09 0 1e-09 0\\n' > \"$out\"\n"
-                                  "echo transient_end 1e-09\n")
-    (fake / "ngspice").chmod(0o755)
-    (tmp_path / "x.spice").write_text("* empty\n")
-    environment = os.environ | {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_VDDQ": "0.7", "SIGNOFF_DIR": str(tmp_path),
-                                "SIGNOFF_HEADER": str(tmp_path / "x.spice"), "SIGNOFF_NETLIST": str(tmp_path / "x.spice"),
-                                "PATH": f"{fake}:{os.environ['PATH']}"}
+    environment = fake_ngspice(tmp_path, "out=$(sed -n 's/^wrdata \\([^ ]*\\).*/\\1/p' \"$2\")\n"
+                                         "printf '0 0 0 0\\n1e-09 0 1e-09 0\\n' > \"$out\"\n"
+                                         "echo transient_end 1e-09\n")
     done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--behavioural", "--directions", "write"],
                           env=environment, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0 and "short of" in done.stderr
