@@ -1,6 +1,9 @@
-dfe tap range, monotonic steps and loop settling, one half-rate slice clocked by ck_split
+dfe loop settling and summer gain, one half-rate slice clocked by ck_split (the tap staircase is dfe_taps.sp)
 .param vdd=0.7 vddq=0.7 rs=1 cs=1 cw=0.15f
-.param ui=71.43p tp={2*ui} duty=0.48 tstb=100p tlat=100p tedge=20p tc=100p
+.param ui=71.43p tp={2*ui} duty=0.48 tstb=100p tlat=100p tedge=20p
+* the top code's tap amplitude, from dfe_taps.sp: benches/dfe.py writes it here
+.param tap_top=0
+.csparam tap_top={tap_top}
 .param dlo=-15m dhi=15m
 
 * the last stages of dly_line: input buffer, two line stages with the unit loads of code 64,
@@ -26,12 +29,9 @@ vddq vddq 0 {vddq}
 vlo lo 0 0
 vhi hi 0 {vdd}
 
-* bias stand-in: bench current into the reference diode; the static copies have their own,
-* so their code steps do not kick the loop's tails
+* bias stand-in: bench current into the reference diode
 iref vdd nb {50u*vdd/0.7/rs}
 Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
-irefs vdd nbs {50u*vdd/0.7/rs}
-Nrefs nbs nbs 0 0 nmos_lvt nfin=4 nf=1 l=20n
 
 * vref_dac stand-in: 0.7 vddq through its 6 k output, decoupled
 vvr vrs 0 {0.7*vddq}
@@ -75,19 +75,14 @@ xdiv clk_e rst ck2 ck4 ld rck vdd 0 rx_div
 xdese qe ee clk_e clk_e ld rxe0 rxe1 rxe2 rxe3 erre vdd 0 deser4
 xdeso qo eo clk_o clk_e ld rxo0 rxo1 rxo2 rxo3 erro vdd 0 deser4
 
-* the ctles' other loads: a summer at code 0 on the even one; on the odd one two static copies
-* with their feedback held low (a) and high (b), stepped through codes 0..31, tc each. The
-* copies drive no slicer: they are read only where they have settled.
+* the ctles' other loads: a summer at code 0 on each, so that each ctle drives two summers as in
+* rx_path; the one on the odd ctle, the even summer's twin, is read in the dc search
 xsd cpe cne lo hi dume dumen lo lo lo lo lo nb vdd 0 dfe_sum
-vc0 k0 0 pulse(0 {vdd} {tc} 5p 5p {tc-5p} {2*tc})
-vc1 k1 0 pulse(0 {vdd} {2*tc} 5p 5p {2*tc-5p} {4*tc})
-vc2 k2 0 pulse(0 {vdd} {4*tc} 5p 5p {4*tc-5p} {8*tc})
-vc3 k3 0 pulse(0 {vdd} {8*tc} 5p 5p {8*tc-5p} {16*tc})
-vc4 k4 0 pulse(0 {vdd} {16*tc} 5p 5p {16*tc-5p} {32*tc})
-xsa cpo cno lo hi sa san k0 k1 k2 k3 k4 nbs vdd 0 dfe_sum
-xsb cpo cno hi lo sb sbn k0 k1 k2 k3 k4 nbs vdd 0 dfe_sum
+xsa cpo cno lo hi sa san lo lo lo lo lo nb vdd 0 dfe_sum
 
-.option rshunt=1e12 noopiter
+* KLU reaches each operating point in about a quarter of the sparse solver's iterations; a
+* transient that it ends short of its stop prints no figures (checked below)
+.option rshunt=1e12 noopiter klu
 * the operating point starts from the state the strobe leaves: plain newton from zero did not
 * converge at every corner. ck_split's decoupling devices (source on drain) need the shunts,
 * and its latches start as a long run with swap low leaves them (clk_e on t, clk_o on c).
@@ -135,11 +130,9 @@ cw25 dume 0 {cw*cs}
 cw26 dumen 0 {cw*cs}
 cw27 sa 0 {cw*cs}
 cw28 san 0 {cw*cs}
-cw29 sb 0 {cw*cs}
-cw30 sbn 0 {cw*cs}
 
 .control
-* dc search over the odd pad's offset, the copies at code 0: the summer's gain and the pad
+* dc search over the odd pad's offset: the summer's gain and the pad
 * offsets for +-20 mV at the even slicer input (the even summer's twin, on an identical ctle)
 dc vpo -26m 26m 2m
 let vsup = v(vdd)[0]
@@ -166,35 +159,18 @@ print gain dneg dpos tail_margin_mv tail_vdsat_mv cm_in_mv sum_cm_mv
 alterparam dlo = $plevlo
 alterparam dhi = $plevhi
 reset
-tran 0.25p 3.2n 0 2p
-
-* tap amplitude per code: half the difference of the two copies, 95 ps into each code
-let vab = (v(sa) - v(san)) - (v(sb) - v(sbn))
-let amp = vector(32)
-let c = 0
-while c < 32
-  let tr = c*100e-12 + 95e-12
-  meas tran dab find vab at=$&tr
-  let amp[c] = 0.5*dab
-  let c = c + 1
+tran 0.25p 1.05n 0 2p
+let tend = time[length(time) - 1]
+if tend < 1.049e-9
+  echo "no figures: the transient ended at $&tend s, short of its stop"
+  quit
 end
-let tap_range_mv = 1e3*(amp[31] - amp[0])
-let tap_top_mv = 1e3*amp[31]
-let tap_steps = 0
-let c = 1
-while c < 32
-  if amp[c] > amp[c-1]
-    let tap_steps = tap_steps + 1
-  end
-  let c = c + 1
-end
-print tap_range_mv tap_steps tap_top_mv
 
 * the loop: even decisions 0 0 0 1 0 at clock edges 0..4; the odd summing node moves from
 * +amp to -amp after edge 3 and back after edge 4
-let vpre = amp[31]
-let vpost = -amp[31]
-let step = 2*amp[31]
+let vpre = tap_top
+let vpost = -tap_top
+let step = 2*tap_top
 let hv = $supply/2
 let te3 = 100e-12 + 3*142.86e-12 + 20e-12
 let te4 = 100e-12 + 4*142.86e-12 + 20e-12

@@ -1,4 +1,4 @@
-strobe delay: lane strobe through strobe_rx, dly_line and ck_split into its slicer clocks, all 128 codes in one run
+strobe delay: lane strobe through strobe_rx into dly_line, loaded by ck_split, all 128 codes in one run
 .include models/sources.spice
 .include models/channel9.spice
 .param tp={1/7e9} hold=5 tstart=4.56n settle=100p tedge=20p
@@ -29,78 +29,27 @@ vd4 dly4 0 pulse(0 {vdd} {tstart+15*hold*tp} {tedge} {tedge} {16*hold*tp-tedge} 
 vd5 dly5 0 pulse(0 {vdd} {tstart+31*hold*tp} {tedge} {tedge} {32*hold*tp-tedge} {64*hold*tp})
 vd6 dly6 0 pulse(0 {vdd} {tstart+63*hold*tp} {tedge} {tedge} {64*hold*tp-tedge} {128*hold*tp})
 
-vsw swap 0 0
-vt0 trim0 0 0
-vt1 trim1 0 0
-vrst rst 0 pwl(0 0 100p {vdd} 1n {vdd} {1n+tedge} 0)
-
-
 xrx dqsp dqsn strobe nb vdd 0 strobe_rx
 xdl strobe dstrobe dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd 0 dly_line
-xck dstrobe clk_e clk_o swap trim0 trim1 vdd vdd 0 ck_split
 
-* the deserialisers' clock inputs: each of clk and ckw into deser4's own two-inverter buffer
-.subckt deser_clock clk ckw vdd vss
-Ncnp cn clk vdd vdd pmos_lvt l=20n nfin=3 nf=1
-Ncnn cn clk vss vss nmos_lvt l=20n nfin=3 nf=1
-Nckp ck cn vdd vdd pmos_lvt l=20n nfin=3 nf=1
-Nckn ck cn vss vss nmos_lvt l=20n nfin=3 nf=1
-Nwnp wn ckw vdd vdd pmos_lvt l=20n nfin=3 nf=1
-Nwnn wn ckw vss vss nmos_lvt l=20n nfin=3 nf=1
-Nwkp wk wn vdd vdd pmos_lvt l=20n nfin=3 nf=1
-Nwkn wk wn vss vss nmos_lvt l=20n nfin=3 nf=1
-cw1 cn vss {cw*cs}
-cw2 ck vss {cw*cs}
-cw3 wn vss {cw*cs}
-cw4 wk vss {cw*cs}
-.ends deser_clock
-
-* each slicer's clocked devices as in sa_slicer: the tail and the four precharge pmos, their
-* drains swinging rail to rail each period as in a decision. the rest of the slicer does not
-* load the clock, and four whole slicers tripled the run time
-.subckt slicer_clock clk vdd vss
-NT tail clk vss vss nmos_lvt l=20n nfin=4 nf=3
-Ntp tail clk vdd vdd pmos_lvt l=20n nfin=2 nf=1
-N7 on clk vdd vdd pmos_lvt l=20n nfin=6 nf=1
-N8 op clk vdd vdd pmos_lvt l=20n nfin=6 nf=1
-N9 x clk vdd vdd pmos_lvt l=20n nfin=2 nf=1
-N10 y clk vdd vdd pmos_lvt l=20n nfin=2 nf=1
-Non on clk vss vss nmos_lvt l=20n nfin=2 nf=1
-Nop op clk vss vss nmos_lvt l=20n nfin=2 nf=1
-Nx x clk vss vss nmos_lvt l=20n nfin=1 nf=1
-Ny y clk vss vss nmos_lvt l=20n nfin=1 nf=1
-cw1 tail vss {cw*cs}
-cw2 on vss {cw*cs}
-cw3 op vss {cw*cs}
-cw4 x vss {cw*cs}
-cw5 y vss {cw*cs}
-.ends slicer_clock
-
-* the clocks' loads as in rx_path
-xsde clk_e vdd 0 slicer_clock
-xsee clk_e vdd 0 slicer_clock
-xsdo clk_o vdd 0 slicer_clock
-xseo clk_o vdd 0 slicer_clock
-xdiv clk_e rst ck2 ck4 ld rck vdd 0 rx_div
-xdese clk_e clk_e vdd 0 deser_clock
-xdeso clk_o clk_e vdd 0 deser_clock
+* the line's load: ck_split's front, every device of ck_split that drives ta, t0, ca, c0, tb, t,
+* cb or c, with their wire loads, as benches/dly.py takes them from ck_split's netlist. What lies
+* behind t and c (the swap latches, the gating and the trim) does not load the line's output, and
+* the whole of ck_split with its slicer, rx_div and deser4 clock loads cost half of the run
+xck dstrobe vdd 0 ck_split_front
 
 cw1 dqsp 0 {cw*cs}
 cw2 dqsn 0 {cw*cs}
 cw3 strobe 0 {cw*cs}
 cw4 dstrobe 0 {cw*cs}
-cw5 clk_e 0 {cw*cs}
-cw6 clk_o 0 {cw*cs}
 cw7 nb 0 {cw*cs}
-cw8 ck2 0 {cw*cs}
-cw9 ck4 0 {cw*cs}
-cw10 ld 0 {cw*cs}
-cw11 rck 0 {cw*cs}
 
-* trtol 20 halves the run time and moves no delay by more than 0.01 ps. At a 2 ps step the run
-* stopped with "timestep too small" at ff 0 C, so the step is held at 1 ps
+* trtol 20 halves the run time and moves no delay by more than 0.01 ps. A 2 ps step puts every
+* edge about 1 ps later than a 1 ps step, the same at every code (clk_e's edges at tt, 0.13 ps apart
+* at most over 52), so steps and range stand. Where ngspice gives this transient up (ff 0 C did),
+* benches/dly.py runs the deck once more at 1 ps
 .option rshunt=1e9 trtol=20
-.tran 0.5p {tstart+127*hold*tp+0.7n} 0 1p uic
+.tran 0.5p {tstart+127*hold*tp+0.7n} 0 2p uic
 
 .control
 run
@@ -113,7 +62,8 @@ let broken = 0
 
 * an edge is followed from the strobe_rx output through every fourth line node, each hop
 * shorter than a period so that no edge is taken for its neighbour. it counts for a code
-* if it entered the line once the code had settled and left it before the next code
+* if it entered the line once the code had settled and left it before the next code. a code's
+* delay runs from the strobe pins' differential crossing to the line's output
 let c = 0
 while c < nc
   let tcode = tstart + (c - 1)*hold*tp
@@ -134,7 +84,6 @@ while c < nc
       let tl16 = 0
       let tl20 = 0
       let tout = 0
-      let tclk = 0
       meas tran tref when vdq=0 rise=1 td=$&tback
       meas tran tl4 when v(xdl.l4)=$&vh fall=1 td=$&tin
       meas tran tl8 when v(xdl.l8)=$&vh fall=1 td=$&tl4
@@ -142,15 +91,14 @@ while c < nc
       meas tran tl16 when v(xdl.l16)=$&vh fall=1 td=$&tl12
       meas tran tl20 when v(xdl.l20)=$&vh fall=1 td=$&tl16
       meas tran tout when v(dstrobe)=$&vh rise=1 td=$&tl20
-      meas tran tclk when v(clk_e)=$&vh rise=1 td=$&tout
       let ordered = (tin gt tfrom) and (tref gt tback) and (tref lt tin) and (tl4 gt tin) and (tl8 gt tl4)
-      let ordered = ordered and (tl12 gt tl8) and (tl16 gt tl12) and (tl20 gt tl16) and (tout gt tl20) and (tclk gt tout)
+      let ordered = ordered and (tl12 gt tl8) and (tl16 gt tl12) and (tl20 gt tl16) and (tout gt tl20)
       if ordered = 0
         let broken = broken + 1
         let more = 0
       else
         if tout < tnext
-          let delay[c] = delay[c] + tclk - tref
+          let delay[c] = delay[c] + tout - tref
           let edges[c] = edges[c] + 1
           let tfrom = tin + tp/2
         else

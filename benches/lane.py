@@ -96,6 +96,15 @@ def pwl(times, levels, edge):
     return " ".join(f"{t:.5e} {v}" for t, v in points)
 
 
+def expression_pwl(name, node, times, levels, edge):
+    """A B source holding each level from its time and moving to the next over `edge`: the PWL of
+    pwl() as an expression of time, with no corners for ngspice to cut its step at."""
+    pairs = pwl(times, levels, edge).split()
+    items = [f"{pairs[k]}, {pairs[k + 1]}" for k in range(0, len(pairs), 2)]
+    rows = [", ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+    return f"{name} {node} 0 v = pwl(time, " + ",\n+ ".join(rows) + ")"
+
+
 def level(bit, supply):
     return f"{{{supply}}}" if bit else "0"
 
@@ -201,7 +210,7 @@ class Lane:
         for bit in range(8):
             levels = [0] + [int(sent[8 * w + bit]) for w in range(words)]
             values = ["0" if not value else "{vdd}" for value in levels]
-            lines.append(f"vtxd{bit} txd{bit}_src 0 pwl({pwl(times, values, 15e-12)})")
+            lines.append(expression_pwl(f"btxd{bit}", f"txd{bit}_src", times, values, 15e-12))
             lines.append(f"xtxda{bit} 0 vdd_tx txd{bit}_src txd{bit}_b INVx2_ASAP7_75t_R")
             lines.append(f"xtxdb{bit} 0 vdd_tx txd{bit}_b txd{bit} INVx2_ASAP7_75t_R")
         tx = self.instance("xtx", self.tx_ports, "tx_path", {"nb": "nb_tx", "vdd": "vdd_tx"})
@@ -224,7 +233,7 @@ class Lane:
         self.read_first_bit = start
         times = [0.0] + [start + n * UI for n in range(len(self.sent))]
         levels = ["0"] + ["{vddq}" if bit else "0" for bit in self.sent]
-        lines.append(f"vdram_in dram_in 0 pwl({pwl(times, levels, 15e-12)})")
+        lines.append(expression_pwl("bdram_in", "dram_in", times, levels, 15e-12))
         lines += ["vdram_mode dram_rd 0 {vddq}", "vmterm vddq_dram dram_vq 0", "xdram dram_pad dram_in dram_rd dram_vq 0 dram_pin",
                   f"xch dram_pad dq_ch 0 channel{self.args.channel}", "vmdq dq_ch dq 0"]
         # the forwarded strobe: edge-aligned with the data, through its own pair of channels

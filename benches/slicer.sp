@@ -79,7 +79,9 @@ xdeso qo eo clk_o clk_e ld rxo0 rxo1 rxo2 rxo3 erro vdd 0 deser4
 xsd cpe cne lo hi dume dumen lo lo lo lo lo nb vdd 0 dfe_sum
 xsa cpo cno lo hi sa san lo lo lo lo lo nb vdd 0 dfe_sum
 
-.option rshunt=1e12 noopiter
+* KLU reaches each operating point in about a quarter of the sparse solver's iterations (the
+* resolve time moved by 0.004 ps); a transient that it ends short of its stop prints no figures
+.option rshunt=1e12 noopiter klu
 * the operating point starts from the state the strobe leaves: plain newton from zero did not
 * converge at every corner. ck_split's decoupling devices (source on drain) need the shunts,
 * and its latches start as a long run with swap low leaves them (clk_e on t, clk_o on c).
@@ -145,6 +147,11 @@ alterparam dlo = $plevlo
 alterparam dhi = $plevhi
 reset
 tran 0.25p 0.95n 0 1p
+let tend = time[length(time) - 1]
+if tend < 0.949e-9
+  echo "no figures: the transient ended at $&tend s, short of its stop"
+  quit
+end
 let hv = $supply/2
 let te3 = 100e-12 + 3*142.86e-12 + 20e-12
 let te4 = 100e-12 + 4*142.86e-12 + 20e-12

@@ -4,18 +4,31 @@
 
 * differential cml clock below vdd, 50 ohm a leg
 * outp rises at delay; the legs cross at top - swing/2
+* each leg is the pulse source's trapezoid written as an expression of time: ngspice cuts its step
+* at every corner of a pulse source, and three clocks' corners held the lane's write run to about
+* 1 ps steps; without them the step follows the truncation error. The edges cross at the same
+* times as the pulse source's (tests/test_sources.py)
 .subckt cml_clock outp outn params: freq=14e9 swing=0.3 edge=12p delay=0 duty=0.5 top={vdd}
-vp sp 0 pulse({top - swing} {top} {delay} {edge} {edge} {duty / freq - edge} {1 / freq})
-vn sn 0 pulse({top} {top - swing} {delay} {edge} {edge} {duty / freq - edge} {1 / freq})
+bp sp 0 v = ({top - swing}) + ({swing}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
++ - floor((time - ({delay})) * ({freq}))) / ({edge * freq}), (({duty}) + ({edge * freq}) - ((time - ({delay})) * ({freq})
++ - floor((time - ({delay})) * ({freq})))) / ({edge * freq}))))
+bn sn 0 v = ({top}) - ({swing}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
++ - floor((time - ({delay})) * ({freq}))) / ({edge * freq}), (({duty}) + ({edge * freq}) - ((time - ({delay})) * ({freq})
++ - floor((time - ({delay})) * ({freq})))) / ({edge * freq}))))
 rp sp outp 50
 rn sn outn 50
 .ends cml_clock
 
 * forwarded read strobe at the dram: two pod legs of 40 ohm, 0 to vddq
 * farp rises at delay; the bench puts one channel ladder on each leg
+* written as an expression of time, with no corners for ngspice to cut its step at, as cml_clock
 .subckt strobe_source farp farn params: freq=7e9 edge=21p delay=0 duty=0.5 level={vddq}
-vp sp 0 pulse(0 {level} {delay} {edge} {edge} {duty / freq - edge} {1 / freq})
-vn sn 0 pulse({level} 0 {delay} {edge} {edge} {duty / freq - edge} {1 / freq})
+bp sp 0 v = ({level}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
++ - floor((time - ({delay})) * ({freq}))) / ({edge * freq}), (({duty}) + ({edge * freq}) - ((time - ({delay})) * ({freq})
++ - floor((time - ({delay})) * ({freq})))) / ({edge * freq}))))
+bn sn 0 v = ({level}) - ({level}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
++ - floor((time - ({delay})) * ({freq}))) / ({edge * freq}), (({duty}) + ({edge * freq}) - ((time - ({delay})) * ({freq})
++ - floor((time - ({delay})) * ({freq})))) / ({edge * freq}))))
 rp sp farp 40
 rn sn farn 40
 .ends strobe_source

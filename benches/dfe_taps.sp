@@ -1,0 +1,84 @@
+dfe tap staircase: two static copies of dfe_sum on the ctle, feedback held low and high, stepped through codes 0..31
+.param vdd=0.7 vddq=0.7 rs=1 cs=1 cw=0.15f
+.param tc=100p
+
+vdd vdd 0 {vdd}
+vddq vddq 0 {vddq}
+vlo lo 0 0
+vhi hi 0 {vdd}
+
+* bias stand-in: bench current into the reference diode; the copies have their own, so that
+* their code steps do not kick the ctle's tail
+iref vdd nb {50u*vdd/0.7/rs}
+Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+irefs vdd nbs {50u*vdd/0.7/rs}
+Nrefs nbs nbs 0 0 nmos_lvt nfin=4 nf=1 l=20n
+
+* vref_dac stand-in: 0.7 vddq through its 6 k output, decoupled
+vvr vrs 0 {0.7*vddq}
+rvr vrs vref 6k
+cvr vref 0 {2p*cs}
+
+* the pad at vref through 30 ohm and 150 fF, so the summing nodes carry the tap alone
+vpb pb 0 {0.7*vddq}
+rpo pb pado 30
+xpo pado 0 pad
+xco pado vref cpo cno lo lo lo nb vdd vddq 0 ctle
+
+* the two copies are the ctle's two summers, as in rx_path; the tap code counts up by one each
+* tc, every bit switching together, as the logic's register would step it
+vc0 k0 0 pulse(0 {vdd} {tc} 5p 5p {tc-5p} {2*tc})
+vc1 k1 0 pulse(0 {vdd} {2*tc} 5p 5p {2*tc-5p} {4*tc})
+vc2 k2 0 pulse(0 {vdd} {4*tc} 5p 5p {4*tc-5p} {8*tc})
+vc3 k3 0 pulse(0 {vdd} {8*tc} 5p 5p {8*tc-5p} {16*tc})
+vc4 k4 0 pulse(0 {vdd} {16*tc} 5p 5p {16*tc-5p} {32*tc})
+xsa cpo cno lo hi sa san k0 k1 k2 k3 k4 nbs vdd 0 dfe_sum
+xsb cpo cno hi lo sb sbn k0 k1 k2 k3 k4 nbs vdd 0 dfe_sum
+
+* wire loads on the nets between blocks
+cw1 pado 0 {cw*cs}
+cw2 vref 0 {cw*cs}
+cw3 cpo 0 {cw*cs}
+cw4 cno 0 {cw*cs}
+cw5 sa 0 {cw*cs}
+cw6 san 0 {cw*cs}
+cw7 sb 0 {cw*cs}
+cw8 sbn 0 {cw*cs}
+cw9 nb 0 {cw*cs}
+cw10 nbs 0 {cw*cs}
+
+.option rshunt=1e12 klu
+.control
+tran 0.25p 3.2n 0 2p
+let tend = time[length(time) - 1]
+if tend < 3.199e-9
+  echo "no figures: the transient ended at $&tend s, short of its stop"
+  quit
+end
+* tap amplitude per code: half the difference of the two copies, 95 ps into each code
+let vab = (v(sa) - v(san)) - (v(sb) - v(sbn))
+let amp = vector(32)
+let c = 0
+while c < 32
+  let tr = c*100e-12 + 95e-12
+  meas tran dab find vab at=$&tr
+  let amp[c] = 0.5*dab
+  let c = c + 1
+end
+let tap_range_mv = 1e3*(amp[31] - amp[0])
+let tap_top_mv = 1e3*amp[31]
+let tap_steps = 0
+let step_min_mv = 1e3*(amp[1] - amp[0])
+let c = 1
+while c < 32
+  if amp[c] > amp[c-1]
+    let tap_steps = tap_steps + 1
+  end
+  if 1e3*(amp[c] - amp[c-1]) < step_min_mv
+    let step_min_mv = 1e3*(amp[c] - amp[c-1])
+  end
+  let c = c + 1
+end
+print tap_range_mv tap_steps tap_top_mv step_min_mv
+.endc
+.end

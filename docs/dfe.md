@@ -3,7 +3,8 @@
 Each phase (even on `clk_e`, odd on `clk_o`, 7 GHz, complementary) has one `dfe_sum` driving two
 `sa_slicer`s, the data slicer and the error slicer, both clocked by that phase. The data slicer's
 outputs drive the other phase's tap pair directly, with no retiming. Schematics: `cells/dfe_sum.sch`,
-`cells/sa_slicer.sch`. Benches: `benches/dfe.sp`, `benches/slicer.sp`.
+`cells/sa_slicer.sch`. Benches: `benches/dfe.py` (running `benches/dfe_taps.sp`, then `benches/dfe.sp`),
+`benches/slicer.sp`.
 
 ## Ports
 
@@ -74,8 +75,7 @@ Both benches build one half-rate slice with every block on its real neighbours:
 - Each summer is fed by its own `ctle` (code 0) from a pad-like source: 30 ohm and the `pad` cell's
   150 fF, around the POD mid level 0.7 VDDQ, against a vref of 0.7 VDDQ behind 6 kohm and 2 pF (the
   `vref_dac`'s output). The even pad carries the data and the odd pad sits at vref, so the odd
-  summing node carries the tap alone. Each ctle drives two summers, as in `rx_path`; in the dfe
-  bench the odd one drives the odd summer and the two static copies described below.
+  summing node carries the tap alone. Each ctle drives two summers, as in `rx_path`.
 - The slicers are clocked by `ck_split` (trim code 4, swap low), whose input is the strobe through a
   copy of `dly_line`'s last stages (its 2-fin input buffer, two 6-fin line stages loaded with the 64
   unit loads of a mid code, and its 4-fin output buffer). `clk_e` drives two slicers, `rx_div` and both
@@ -90,9 +90,11 @@ Both benches build one half-rate slice with every block on its real neighbours:
   (ss 110 C) to settle before the edge that samples it.
 
 The dfe bench's strobe has 48% duty, so clk_o rises 66.6 to 68.4 ps after clk_e, about the 67.5 ps
-of the design review's case DR1; the slicer bench's has 50%. In the dfe bench two static copies of
-the summer on the odd ctle, with their feedback held low and high, step through codes 0 to 31 in the
-same transient, 100 ps a code, each read 95 ps into its code.
+of the design review's case DR1; the slicer bench's has 50%. The tap staircase has a deck of its own,
+`benches/dfe_taps.sp`: the odd pad at vref into a ctle whose two summers are static copies with their
+feedback held low and high, stepping through codes 0 to 31 in one transient, 100 ps a code, each read
+95 ps into its code. `benches/dfe.py` runs it first, then the slice (`benches/dfe.sp`) for 1.05 ns,
+with the top code's amplitude as the loop's step; the slice runs only as long as the loop needs.
 
 Figure definitions:
 
@@ -172,8 +174,10 @@ within the 2.0 mW of the read budget.
 - At clk_o's own edge the odd summing node has overshot its final level by 1.5 to 3.9% of the step
   (2.3 to 5.2 mV), not fallen short of it: the tap settles 46 ps after the deciding edge at the worst
   point, 22 ps before the other phase samples.
-- Both benches run longer than 2 CPU minutes at some points (dfe 2.7 to 3.5, slicer up to 2.9). The
-  dfe bench's tap staircase, 64 summer states read in the transient, is most of its time.
+- Both benches ran longer than 2 CPU minutes at some points (dfe 2.7 to 3.5, slicer up to 2.9), the
+  dfe bench's tap staircase being most of its time. With the staircase in its own deck and KLU at the
+  operating points, the dfe bench took 110 CPU-seconds a point at tt (six points) with settling within
+  0.07 ps and tap range within 0.002 mV of the one-deck bench.
 - The threshold DAC's step and range were not measured; the input offset to cover is about 5 mV sigma
   (input pair 3.5 mV, latch pairs referred to the input), 3 sigma about 15 mV.
 - The benches need their nodesets and the rx_div reset to reach an operating point; a deck that

@@ -63,6 +63,19 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   the supplies ramped was tried and left the bias at 0.14 V instead of 0.42 V after 3.5 ns.
 - **The stand-in lane's write run crawled at femtosecond steps.** The kit flip-flops that launch txd
   sat on a tck held at 0 in the stand-in, which reads no txd; the stand-in deck drives txd to 0.
+- **The write run stepped at about 1 ps although its largest step was 2 ps.** ngspice cuts its step
+  at every corner of a pulse or PWL source, and the three write clocks alone have about 100 corners
+  a nanosecond; looser truncation control (trtol 20) changed nothing (3,643 against 3,733 time
+  points in 4 ns). The clocks, the strobe and the lane's txd and DRAM data are now the same
+  trapezoids written as expressions of time (B sources), which have no corners to cut at: 2,099 time
+  points and 37% less CPU for the same 4 ns of write, with the pad's edges 0.3 to 0.65 ps from the
+  pulse-source run. tests/test_sources.py holds the expressions equal to the pulse sources. A first
+  version was 6 ps off: numparam writes `{edge * freq}` as `(a) * (b)` without outer brackets, so a
+  division by it multiplied by the frequency.
+- **The test of an abandoned run stopped failing once the lane retried at 1 ps.** The test made
+  ngspice abandon the deck by asking for a 1e-9 ps step; the retry set the step to 1 ps and the run
+  went on to a training error instead, so CI failed on the test. The test now puts a stand-in ngspice
+  on PATH that abandons every run, and requires both the retry's note and the failure.
 
 ## Serialiser (cml_ckbuf, ck_div, sel_gen, mux_latch)
 - **lvt pairs starved.** At about 37 uA a fin the tails sat at 0.13 V, the buffers swung 0.2 V and the
@@ -128,6 +141,22 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   start the strobe high with a firm input on the evaluating slicers, and skip the plain Newton start.
 - **A DC sweep of the tap code fell back to gmin stepping at every code**, far too slow on the whole
   slice; the tap staircase is read in the transient instead.
+- **The dfe bench ran the whole slice for 3.2 ns, only for the tap staircase** (32 codes of 100 ps),
+  where the loop's settling needs about 1 ns: 250 CPU-seconds a point, 18 points a run. A DC sweep of
+  the code with the sparse solver or KLU, with the code's bits stepped or moved smoothly, still fell
+  back to gmin stepping at most codes. The staircase now has a deck of its own (the CTLE and the two
+  static copies, its two summers as in rx_path) and the slice runs 1.05 ns for the loop, with the
+  top code's amplitude handed over by benches/dfe.py: 110 CPU-seconds a point at tt (six points),
+  settling within 0.07 ps and tap range within 0.002 mV of the one-deck bench's.
+- **The dfe and slicer benches spent a third of their time on operating points**, about 1,700
+  iterations each of gmin stepping over 2,300 devices, twice a run. KLU reaches them in 400 to 560
+  iterations; the slicer's resolve time moved by 0.004 ps and the dfe's figures not at all. KLU once
+  ended a lane transient quietly short of its stop, so both decks print no figures unless the
+  transient reached its stop.
+- **A command bench's deck overrode the corner.** The dfe deck's own defaults (`.param vdd=0.7 ...
+  cw=0.15f`) came after the header's in the deck that benches/dfe.py wrote, so the doubled-wire
+  points gave the single-wire figures to the last digit. benches/spice.py drops a deck's defaults of
+  every parameter that the header sets, with a unit test.
 
 ## Strobe path (strobe_rx, dly_line, ck_split)
 - **No DC operating point.** A self-biased receiver input ahead of a long chain; a cross-coupled pair
@@ -160,6 +189,15 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
 - **The dly bench stopped with "timestep too small" at ff 0 C** at a 2 ps step (2.9 ns into the run at
   cw 0.15 fF, at the first line node; 44 ns at 0.30 fF, at the bias node), and the same with gmin or
   gear integration. The step is held at 1 ps, which doubles the run time.
+- **At a 1 ps step the dly bench cost 25 to 40 CPU-minutes a point**, twelve points a run, against
+  CI's 200 CPU-minutes in all. Larger steps end in "timestep too small" at 2.5 to 9 ns (3, 4, 5 and
+  10 ps, with or without an operating point, by either rule, with tighter or looser truncation
+  control), and looser tolerances saved 10%: BSIM-CMG costs about 10 us a device evaluation here
+  (200 devices, 16,000 iterations, 33 s), so the cost is devices times iterations. The bench is now
+  benches/dly.py: the deck at 2 ps, and once more at 1 ps where ngspice gives that up (it does at
+  ff 0 C); the line is loaded by ck_split's front (the 20 devices that drive its nets ahead of the
+  swap latches, taken from ck_split's netlist) and timed at its output, since ck_split's delay is
+  the same at every code and its latches, trim and clock loads were half the devices of the deck.
 
 ## Receive dividers, deserialisers and bias
 - **TSPC deserialiser flops floated with the strobe parked**, so the operating point failed; static

@@ -91,7 +91,7 @@ With doubled wire loads (cw 0.30 fF) the duty is 50.09% at tt, 50.16% at ss 110 
 
 ## Figures
 
-Benches: `benches/dly.sp` (described with its table below) and
+Benches: `benches/dly.py`, which runs `benches/dly.sp` (described with its tables below), and
 `benches/cksplit.sp` (ck_split fed by two kit inverters; trim codes 0..7, then swap toggled at eight
 phases of the clock). In cksplit both outputs are loaded by a stand-in for two slicer clocks and
 the deserialiser: four `nmos_lvt nfin=8 nf=2` gates each.
@@ -116,16 +116,16 @@ Status: first cut. The figures below come from three kinds of run, named with ea
 | sampling edge move at swap | 72.8 ps (1 UI + spacing error) | - | - | cksplit |
 
 `benches/dly.sp` feeds strobe_rx as the lane does, from `strobe_source` through one `channel9`
-ladder a leg, with `nb` from the bench current into the reference device. clk_e and clk_o carry
-their loads from rx_path: two sa_slicer clocks each (inputs at the summer's common mode, 20 mV
-apart), rx_div on clk_e, and the deserialisers' clock inputs, which are deser4's own two-inverter
-buffers on clk and ckw. The bench starts unpowered and ramps vdd and the bias in 100 ps, so no
-state is forced. The channels' slow tail moves the strobe's edges for about 4 ns, so timing starts
+ladder a leg, with `nb` from the bench current into the reference device. The line's output is
+loaded by ck_split's front: the 20 devices of ck_split that drive its nets ahead of the swap latches
+(ta, t0, ca, c0, tb, t, cb, c) with their wire loads, which `benches/dly.py` takes from ck_split's
+netlist as built. The bench starts unpowered and ramps vdd and the bias in 100 ps, so no state is
+forced. The channels' slow tail moves the strobe's edges for about 4 ns, so timing starts
 at 3.85 ns, and from there every code from 0 to 127 is held five strobe periods in one transient,
 all bits switching together with 20 ps edges.
 
-A code's delay runs from the rising differential crossing at the receiver's pins to clk_e's rising
-vdd/2 crossing. Each edge is followed from strobe_rx's output through every fourth line node, a hop
+A code's delay runs from the rising differential crossing at the receiver's pins to the line
+output's rising vdd/2 crossing. Each edge is followed from strobe_rx's output through every fourth line node, a hop
 always shorter than a period, and counts only if it entered the line at least 100 ps after the code
 changed and left it before the next change. A code's delay is the mean over its one to three such
 edges. If any code has none, or an edge cannot be followed, the bench prints no figures.
@@ -138,16 +138,34 @@ edges. If any code has none, or an edge cannot be followed, the bench prints no 
 | ss 0 C, cw 0.30 fF | 391.9 / 549.8 ps | 157.9 ps | 1.46 ps | 1.00 ps | 1 | 41 min |
 | ff 110 C, cw 0.15 fF | 251.3 / 413.7 ps | 162.4 ps | 1.52 ps | 1.04 ps | 1 | 42 min |
 
-The first three runs used the first differential strobe_rx (one CML stage) and started timing at
-1.85 ns, the last two the present receiver and deck. In all five the step at the 63/64 carry is
+These runs timed each code to clk_e's rising edge with ck_split whole, loaded by two slicer clocks
+each, rx_div and the deserialisers' clock buffers, at a 1 ps step. The first three used the first
+differential strobe_rx (one CML stage) and started timing at 1.85 ns, the last two the present
+receiver. In all five the step at the 63/64 carry is
 1.09 to 1.11 ps, 0.1 to 0.3 ps below its neighbours. At ss the step after it is the larger one
 (1.60 ps at 110 C, 1.39 ps at 0 C).
 
+That deck cost 25 to 45 CPU-minutes a point at a 1 ps step, and a 2 ps step gave up at ff 0 C
+("timestep too small"). ck_split's delay is the same at every code, and its latches, trim and clock
+loads were half the devices of the deck, so the present deck times the line at its output with
+ck_split's front as its load; it runs at a 2 ps step, and `benches/dly.py` runs it once more at 1 ps
+where ngspice gives that up. A 2 ps step put clk_e's edges about 1.0 ps later than a 1 ps step at tt,
+the same at every edge to 0.13 ps, so steps and range stand. Runs of the present deck (schematic,
+`signoff sim signoff/pilmux.toml dly`, every code held five periods):
+
+| run (schematic) | delay code 0 / 127 | range | largest step | smallest step | monotonic | step | CPU |
+|---|---|---|---|---|---|---|---|
+| tt 0 C, cw 0.15 fF | 226.8 / 378.7 ps | 152.0 ps | 1.32 ps | 1.01 ps | 1 | 2 ps | 14 min a point, tt |
+| tt 110 C, cw 0.15 fF | 246.0 / 410.1 ps | 164.1 ps | 1.75 ps | 0.97 ps | 1 | 2 ps | |
+| tt 0 C, cw 0.30 fF | 238.2 / 390.2 ps | 152.0 ps | 1.34 ps | 1.09 ps | 1 | 2 ps | |
+| tt 110 C, cw 0.30 fF | 258.3 / 422.1 ps | 163.8 ps | 1.52 ps | 1.19 ps | 1 | 2 ps | |
+
+Every code had two or three whole edges at tt. The codes' delays are in `codes.txt` in each run's
+folder.
+
 Open: the per-clock duty of clk_e (46%) is not trimmed; the trim sets the spacing of the two
-sampling edges. The dly bench takes 40 to 45 minutes a point on a shared machine. The chain alone
-runs at about 8 s a simulated nanosecond, the four slicers and the clock loads triple that, and 128
-codes at five periods are 91 ns. Not yet run: tt 110 C, ss 110 C, ss 0 C and ff 0 C at cw 0.15 fF,
-and tt 0 C, tt 110 C and ff 110 C at cw 0.30 fF.
+sampling edges. The line's 219 devices are four fifths of the deck, and BSIM-CMG costs about 10 us a
+device evaluation here, so twelve points a run still cost about 170 CPU-minutes.
 
 ## Design notes
 Each failure met while designing, with its cause and fix.
