@@ -7,12 +7,16 @@
 * each leg is the pulse source's trapezoid written as an expression of time: ngspice cuts its step
 * at every corner of a pulse source, and three clocks' corners held the lane's write run to about
 * 1 ps steps; without them the step follows the truncation error. The edges cross at the same
-* times as the pulse source's (tests/test_sources.py)
+* times as the pulse source's (tests/test_sources.py). Each leg's level at time 0 is a dc source
+* and the expression only adds the clock, so it is zero at the operating point, whose source
+* stepping scales independent sources alone
 .subckt cml_clock outp outn params: freq=14e9 swing=0.3 edge=12p delay=0 duty=0.5 top={vdd}
-bp sp 0 v = ({top - swing}) + ({swing}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
+vp0 sp0 0 dc {top - swing}
+vn0 sn0 0 dc {top}
+bp sp sp0 v = ({swing}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
 + - floor((time - ({delay})) * ({freq}))) / ({edge * freq}), (({duty}) + ({edge * freq}) - ((time - ({delay})) * ({freq})
 + - floor((time - ({delay})) * ({freq})))) / ({edge * freq}))))
-bn sn 0 v = ({top}) - ({swing}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
+bn sn sn0 v = -({swing}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
 + - floor((time - ({delay})) * ({freq}))) / ({edge * freq}), (({duty}) + ({edge * freq}) - ((time - ({delay})) * ({freq})
 + - floor((time - ({delay})) * ({freq})))) / ({edge * freq}))))
 rp sp outp 50
@@ -21,12 +25,14 @@ rn sn outn 50
 
 * forwarded read strobe at the dram: two pod legs of 40 ohm, 0 to vddq
 * farp rises at delay; the bench puts one channel ladder on each leg
-* written as an expression of time, with no corners for ngspice to cut its step at, as cml_clock
+* written as an expression of time, with no corners for ngspice to cut its step at, and a dc
+* source for each leg's level at time 0, as cml_clock
 .subckt strobe_source farp farn params: freq=7e9 edge=21p delay=0 duty=0.5 level={vddq}
+vn0 sn0 0 dc {level}
 bp sp 0 v = ({level}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
 + - floor((time - ({delay})) * ({freq}))) / ({edge * freq}), (({duty}) + ({edge * freq}) - ((time - ({delay})) * ({freq})
 + - floor((time - ({delay})) * ({freq})))) / ({edge * freq}))))
-bn sn 0 v = ({level}) - ({level}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
+bn sn sn0 v = -({level}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
 + - floor((time - ({delay})) * ({freq}))) / ({edge * freq}), (({duty}) + ({edge * freq}) - ((time - ({delay})) * ({freq})
 + - floor((time - ({delay})) * ({freq})))) / ({edge * freq}))))
 rp sp farp 40

@@ -71,7 +71,10 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   points and 37% less CPU for the same 4 ns of write, with the pad's edges 0.3 to 0.65 ps from the
   pulse-source run. tests/test_sources.py holds the expressions equal to the pulse sources. A first
   version was 6 ps off: numparam writes `{edge * freq}` as `(a) * (b)` without outer brackets, so a
-  division by it multiplied by the frequency.
+  division by it multiplied by the frequency. With the clocks' whole levels in B sources, KLU's
+  operating point of the write deck diverged (source stepping scales independent sources alone);
+  each leg's level at time 0 is now a dc source and the expression adds only the clock, zero at the
+  operating point, which KLU then reaches in 4 s.
 - **The test of an abandoned run stopped failing once the lane retried at 1 ps.** The test made
   ngspice abandon the deck by asking for a 1e-9 ps step; the retry set the step to 1 ps and the run
   went on to a training error instead, so CI failed on the test. The test now puts a stand-in ngspice
