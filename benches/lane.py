@@ -98,8 +98,11 @@ def pwl(times, levels, edge):
 
 def expression_pwl(name, node, times, levels, edge):
     """A B source holding each level from its time and moving to the next over `edge`: the PWL of
-    pwl() as an expression of time, with no corners for ngspice to cut its step at."""
+    pwl() as an expression of time, with no corners for ngspice to cut its step at. A B source's
+    pwl() goes on along its last segment past its last point, so a last point a second later holds
+    the last level."""
     pairs = pwl(times, levels, edge).split()
+    pairs += [f"{float(pairs[-2]) + 1.0:.5e}", pairs[-1]]
     items = [f"{pairs[k]}, {pairs[k + 1]}" for k in range(0, len(pairs), 2)]
     rows = [", ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
     return f"{name} {node} 0 v = pwl(time, " + ",\n+ ".join(rows) + ")"

@@ -47,3 +47,22 @@ def test_expression_sources_equal_pulse_sources(tmp_path):
         new, old = values[:, k], values[:, k + 1]
         assert old.max() - old.min() > 0.25
         assert np.abs(new - old).max() < 1e-4
+
+
+def test_expression_pwl_holds_its_last_level(tmp_path):
+    """The lane's txd and DRAM data: a B source's pwl() extrapolates its last segment, so the source
+    must hold its last level long after its last change."""
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane
+    source = lane.expression_pwl("bx", "x", [0.0, 50e-12, 100e-12], ["0", "0.7", "0.7"], 15e-12)
+    lines = ["expression pwl", source, "rx x 0 1k", ".tran 1p 2n", ".control", "run",
+             "wrdata out.txt v(x)", "quit", ".endc", ".end"]
+    (tmp_path / "check.sp").write_text("\n".join(lines) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stdout[-2000:]
+    data = np.loadtxt(tmp_path / "out.txt")
+    late = data[data[:, 0] > 100e-12, 1]
+    assert np.abs(late - 0.7).max() < 1e-6
