@@ -33,9 +33,9 @@ deserialisers.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of a clean clone of commit 4815a4a on 2026-12-20 (`signoff run
+Every figure below comes from one `.ci/run` of a clean clone of commit a7ae926 on 2026-12-20 (`signoff run
 signoff/pilmux.toml`). Rows marked schematic are ngspice runs of the xschem netlists with wire loads;
-the lane compares 127 write bits and at least 127 read bits a run, and a transistor run proves no low
+the lane compares 127 write bits and 144 to 152 read bits a run, and a transistor run proves no low
 error rate. The lane's codes are set in the bench for the typical corner, not trained (see Status).
 Block figures are the worse temperature end at cw 0.15 fF; the doubled wire loads are in the same
 run's `spec/table.md`.
@@ -43,9 +43,9 @@ run's `spec/table.md`.
 | row | limit | tt | ss 110 C | ff 0 C | bench, source |
 |---|---|---|---|---|---|
 | PRBS7 write, 9 dB, errors in 127 bits | 0 | 0 | 0 | 0 | lane, schematic |
-| PRBS7 read, 9 dB, errors in 152 bits | 0 | 0 | 15 (open) | 0 | lane, schematic |
-| PRBS7 read at tt, doubled wire loads, errors in 152 bits | 0 | 4 (open) | | | lane, schematic |
-| write eye height at the DRAM pad | >= 50 mV | 124.9 | 93.2 | 150.5 | lane, schematic |
+| PRBS7 read, 9 dB, errors (bits compared) | 0 | 0 (144) | 11 (152, open) | 0 (144) | lane, schematic |
+| PRBS7 read at tt, doubled wire loads, errors (bits compared) | 0 | 5 (144, open) | | | lane, schematic |
+| write eye height at the DRAM pad | >= 50 mV | 124.4 | 93.1 | 150.7 | lane, schematic |
 | write eye width at 50 mV, one level | >= 0.45 UI | 0.59 | 0.45 | 0.64 | lane, schematic |
 | write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.61 | 0.46 | 0.83 | lane, schematic |
 | read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.38 | 0.29 | 0.49 | lane, schematic |
@@ -53,14 +53,17 @@ run's `spec/table.md`.
 | CTLE boost at 7 GHz, flat code | within 1 dB | -0.44 | -0.64 | -0.29 | ctle, schematic |
 | DFE tap range (worse end) | >= 60 mV | 70.5 | 63.3 | 75.3 | dfe, schematic |
 | DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe, schematic |
-| DFE tap settled at the other phase's node (worse end) | <= 71 ps | 30.7 | 37.7 | 25.7 | dfe, schematic |
-| slicer resolves 20 mV at its input (worse end) | <= 45 ps | 24.5 | 29.6 | 20.9 | slicer, schematic |
-| strobe delay range (worse end) | >= 75 ps | 152.2 | 157.6 | 152.2 (0 C at 1 ps, a run of its own) | dly, schematic |
-| largest strobe delay step (worse end) | <= 3 ps | 1.80 | 1.64 | 1.48 | dly, schematic |
+| DFE tap settled at the other phase's node (worse end) | <= 71 ps | 30.8 | 37.8 | 25.7 | dfe, schematic |
+| slicer resolves 20 mV at its input (worse end) | <= 45 ps | 24.5 | 29.7 | 20.9 | slicer, schematic |
+| strobe delay range (worse end) | >= 75 ps | 152.0 | 157.0 | 152.0 (0 C, rerun at 1 ps) | dly, schematic |
+| largest strobe delay step (worse end) | <= 3 ps | 1.73 | 1.63 | 1.55 | dly, schematic |
 | channel loss at 7 GHz, 9 dB / 3 dB / 11 dB | 9-10 / 3-3.5 / 11-12 dB | 9.50 / 3.25 / 11.50 | | | channel, bench model |
 | channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel, bench model |
 | logic bench on the model, failures in 43 cases | 0 | 1 (open) | | | logic, logic |
 | reset test, unknown outputs | 0 | 0 | | | reset, logic |
+
+The strobe delay rows time the delay line from the strobe pins to the line's output, loaded by
+ck_split's front (`docs/strobe.md`); each point's 128 code delays are in its run folder.
 
 The model's own ramp (`make model`, model with measured block parameters, not in CI) gives 0 errors
 in 2,000,057 bits a channel a direction over 0 to 110 C at every corner, with a strobe margin of
@@ -83,13 +86,20 @@ logic's OpenROAD flow and the stretch rows are not built. Each open item stands 
 `signoff/pending`.
 
 CI builds the netlists, runs the unit tests (the logic's lint, synthesis and benches, and the
-measurement, model and runner tests), then `signoff run` on each configuration in `signoff/`. It
-takes longer than the 30 minutes and 200 CPU-minutes the project allows itself: a clean-clone run
-took 57.6 minutes and 375 CPU-minutes on 8 cores with the dly bench at a 2 ps step; that run stopped
-with "timestep too small" at ff 0 C, so the dly bench now runs at 1 ps, about twice its cost; its ff 0 C
-figures above come from that deck run on its own. The dly bench steps all 128 codes through the real strobe
-path in one run (12 points), the read lane takes about 15 CPU-minutes a run at its 2 ps step, and the
-dfe and slicer benches, clocked by ck_split with their real loads, about 3 each.
+measurement, model, runner and source tests), then `signoff run` on each configuration in `signoff/`.
+It takes longer than the 30 minutes and 200 CPU-minutes the project allows itself: the clean-clone
+run above took 53.2 minutes and 350 CPU-minutes (20,868 s user and 113 s system, `/usr/bin/time -v`)
+on 8 cores, with an empty HOME. BSIM-CMG costs about 10 us a device evaluation on these machines, so a
+bench costs its devices times its Newton iterations. By the times of each run's files in that run, the
+dly bench's twelve points (128 codes held five strobe periods each, 91 ns through the line's 219
+devices) took 12 to 16 minutes each at a 2 ps step and 25 at ff 0 C, where the 2 ps transient gave
+up and ran again at 1 ps; the lane's four points took about 10 minutes a write and 20 a read (32 at
+ff, whose read also ran again at 1 ps); dfe and slicer about 2 minutes a point. This run's changes
+(the dly and dfe benches' decks, KLU at the dfe and slicer operating points, bench clocks without
+corners for ngspice to cut its step at) took the dly bench from 25 to 40 CPU-minutes a point at 1 ps
+to about 13 at 2 ps, the dfe bench from 250 to 110 CPU-seconds a point, the slicer's from 180 to
+100, and a write run from about 15 to 7 minutes. The open item, with what is left to try, is
+`budget:ci_cpu` in `signoff/pending`.
 
 ## Use
 

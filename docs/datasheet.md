@@ -47,9 +47,9 @@ logic; none comes from an extracted layout.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of a clean clone of commit 4815a4a on 2026-12-20 (`signoff run
+Every figure below comes from one `.ci/run` of a clean clone of commit a7ae926 on 2026-12-20 (`signoff run
 signoff/pilmux.toml`). Rows marked schematic are ngspice runs of the xschem netlists with wire loads;
-the lane compares 127 write bits and at least 127 read bits a run, and a transistor run proves no low
+the lane compares 127 write bits and 144 to 152 read bits a run, and a transistor run proves no low
 error rate. The lane's codes are set in the bench for the typical corner, not trained (see Status).
 Block figures are the worse temperature end at cw 0.15 fF; the doubled wire loads are in the same
 run's `spec/table.md`.
@@ -57,9 +57,9 @@ run's `spec/table.md`.
 | row | limit | tt | ss 110 C | ff 0 C | bench, source |
 |---|---|---|---|---|---|
 | PRBS7 write, 9 dB, errors in 127 bits | 0 | 0 | 0 | 0 | lane, schematic |
-| PRBS7 read, 9 dB, errors in 152 bits | 0 | 0 | 15 (open) | 0 | lane, schematic |
-| PRBS7 read at tt, doubled wire loads, errors in 152 bits | 0 | 4 (open) | | | lane, schematic |
-| write eye height at the DRAM pad | >= 50 mV | 124.9 | 93.2 | 150.5 | lane, schematic |
+| PRBS7 read, 9 dB, errors (bits compared) | 0 | 0 (144) | 11 (152, open) | 0 (144) | lane, schematic |
+| PRBS7 read at tt, doubled wire loads, errors (bits compared) | 0 | 5 (144, open) | | | lane, schematic |
+| write eye height at the DRAM pad | >= 50 mV | 124.4 | 93.1 | 150.7 | lane, schematic |
 | write eye width at 50 mV, one level | >= 0.45 UI | 0.59 | 0.45 | 0.64 | lane, schematic |
 | write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.61 | 0.46 | 0.83 | lane, schematic |
 | read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.38 | 0.29 | 0.49 | lane, schematic |
@@ -67,10 +67,10 @@ run's `spec/table.md`.
 | CTLE boost at 7 GHz, flat code | within 1 dB | -0.44 | -0.64 | -0.29 | ctle, schematic |
 | DFE tap range (worse end) | >= 60 mV | 70.5 | 63.3 | 75.3 | dfe, schematic |
 | DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe, schematic |
-| DFE tap settled at the other phase's node (worse end) | <= 71 ps | 30.7 | 37.7 | 25.7 | dfe, schematic |
-| slicer resolves 20 mV at its input (worse end) | <= 45 ps | 24.5 | 29.6 | 20.9 | slicer, schematic |
-| strobe delay range (worse end) | >= 75 ps | 152.2 | 157.6 | 152.2 (0 C at 1 ps, a run of its own) | dly, schematic |
-| largest strobe delay step (worse end) | <= 3 ps | 1.80 | 1.64 | 1.48 | dly, schematic |
+| DFE tap settled at the other phase's node (worse end) | <= 71 ps | 30.8 | 37.8 | 25.7 | dfe, schematic |
+| slicer resolves 20 mV at its input (worse end) | <= 45 ps | 24.5 | 29.7 | 20.9 | slicer, schematic |
+| strobe delay range (worse end) | >= 75 ps | 152.0 | 157.0 | 152.0 (0 C, rerun at 1 ps) | dly, schematic |
+| largest strobe delay step (worse end) | <= 3 ps | 1.73 | 1.63 | 1.55 | dly, schematic |
 | channel loss at 7 GHz, 9 dB / 3 dB / 11 dB | 9-10 / 3-3.5 / 11-12 dB | 9.50 / 3.25 / 11.50 | | | channel, bench model |
 | channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel, bench model |
 | logic bench on the model, failures in 43 cases | 0 | 1 (open) | | | logic, logic |

@@ -28,6 +28,6 @@ that shows it. Figures are from schematic runs (`signoff sim signoff/pilmux.toml
 | LR1 | measure test of a tilted eye; lane write rows | the DRAM receiver trains its VrefDQ and phase on a clock pattern ahead of the compared bits; `tests/test_measure.py` holds the tilted eye; the model does not yet set them |
 | LR2 | `strobe` bench | met: a 20 mV common-mode step moves the edge 0.27 ps at worst; duty 49.3 to 50.8% at the lane's swing; off with nb_rx at 0 (schematic) |
 | LR3 | `dfe` bench `tail_margin_mv` and `gain` at every corner | met: margin 106 mV or more and gain 1.06 or more at every corner and wire load (schematic) |
-| LR4 | `dly` bench through the strobe source and channel ladders, every code in one transient | met; the slicers' clock loads are their clocked devices, and a point costs about 12 CPU-minutes |
+| LR4 | `dly` bench through the strobe source and channel ladders, every code in one transient | met; the line is loaded by ck_split's front and timed at its output, at a 2 ps step with a 1 ps rerun where ngspice gives up (ff 0 C), about 14 CPU-minutes a point at tt and ss |
 | LR5 | lane energy per supply | met: VDDQ times the DRAM termination supply's current |
 | LR6 | `lane_op` bench (`make lane-op`) | the lane finds each deck's operating point with the KLU solver and starts the transient from it; the sweep over codes is a make target |
