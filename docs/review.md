@@ -19,12 +19,12 @@ that shows it. Figures are from schematic runs (`signoff sim signoff/pilmux.toml
 | R3 | logic bench case forcing the range move | met on the model (logic): one swap, 126 reads right, codes per UI 58 against the model's 58.2 |
 | R4 | logic bench: idle-gap request and grant | met on the model (logic): 3 full gaps and 3 cut short by a user read, code restored each time |
 | R5 | `ser` bench txd window against tck; flow constraint; lane at both limits | the lane launches txd from kit flip-flops on tck; the window is measured at tt only (-40 to +100 ps); the flow constraint and the lane at both limits are not built yet |
-| R6 | `dly` bench at ff 0 C with doubled wire loads against 125 ps | a sign-off goal holds the dly range at 125 ps or more at every run; 151.7 ps at ff 0 C with doubled wire loads (dly bench, schematic) |
+| R6 | `dly` bench at ff 0 C with doubled wire loads against 125 ps | open (`review:R6` in signoff/pending): a sign-off goal on the dly range named a figure that signoff does not keep, so no gate holds 125 ps yet; 151.5 ps at ff 0 C with doubled wire loads (dly bench, schematic, clean clone of a7ae926) |
 | DR10 | logic bench idle-gap case; model ramp with reruns | met on the model (logic): the grant is a training read of PRBS7 and strobe |
 | DR11 | `model/budget.py`; model ramp strobe margin | budget counts off-centre terms against one side in full; clk_o trim saturates at code 7 at every corner (the strobe chain's own skew exceeds the trim range), listed in `signoff/pending` |
 | DR12 | logic bench rck-to-wclk phase case; rtl fifo bench | met on the model (logic): 16 phase steps over one wclk period, no word lost, no FIFO flag |
 | DR13 | logic bench forced range move | met on the model (logic) |
-| DR14 | dly bench at ff 0 C with doubled wire loads; skew sweep at the ff step size | met: 151.7 ps (schematic); 9 of 9 skews trained with the ff step (logic) |
+| DR14 | dly bench at ff 0 C with doubled wire loads; skew sweep at the ff step size | met: 151.5 ps (schematic, clean clone of a7ae926); 9 of 9 skews trained with the ff step (logic) |
 | LR1 | measure test of a tilted eye; lane write rows | the DRAM receiver trains its VrefDQ and phase on a clock pattern ahead of the compared bits; `tests/test_measure.py` holds the tilted eye; the model does not yet set them |
 | LR2 | `strobe` bench | met: a 20 mV common-mode step moves the edge 0.27 ps at worst; duty 49.3 to 50.8% at the lane's swing; off with nb_rx at 0 (schematic) |
 | LR3 | `dfe` bench `tail_margin_mv` and `gain` at every corner | met: margin 106 mV or more and gain 1.06 or more at every corner and wire load (schematic) |
