@@ -103,7 +103,10 @@ is drawn from its internal source, not from the vddq port, while the termination
 ## Sources
 
 `benches/models/sources.spice` holds the bench's sources. Each `edge` is the 0-100% time of a linear
-edge.
+edge. The clock and strobe legs are a dc source at the leg's level at time 0 plus a B source that
+writes the pulse source's trapezoid as an expression of time: ngspice cuts its step at every corner
+of a pulse or PWL source, and the expression has none. `tests/test_sources.py` holds them equal to
+pulse sources; the lane writes its txd and DRAM data the same way (B sources with `pwl(time, ...)`).
 
 | subcircuit | ports | parameters (default) | behaviour |
 |---|---|---|---|
