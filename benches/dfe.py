@@ -11,7 +11,6 @@
 The staircase needs 32 codes of 100 ps and the loop about 1 ns, so the whole slice runs only for the
 loop, which roughly halves the bench's time against one deck of 3.2 ns."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -25,21 +24,9 @@ LOOP = ["gain", "dneg", "dpos", "tail_margin_mv", "tail_vdsat_mv", "cm_in_mv", "
 MINUTES = 20
 
 
-def environment_value(name):
-    value = os.environ.get(name)
-    if not value:
-        raise spice.SpiceError(f"${name} is not set: run the bench through signoff (signoff sim signoff/pilmux.toml dfe)")
-    return value
-
-
 def main():
     try:
-        header = Path(environment_value("SIGNOFF_HEADER"))
-        netlist = Path(environment_value("SIGNOFF_NETLIST"))
-        folder = Path(environment_value("SIGNOFF_DIR"))
-        for path in (header, netlist):
-            if not path.is_file() or path.stat().st_size == 0:
-                raise spice.SpiceError(f"{path} is missing or empty")
+        header, netlist, folder = spice.environment("dfe")
         text = spice.run(folder, "dfe_taps", spice.deck(ROOT / "benches/dfe_taps.sp", header, netlist), MINUTES)
         found = spice.figures(text, TAPS, "dfe_taps.sp")
         if found["tap_top_mv"] <= 0:

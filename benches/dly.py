@@ -9,7 +9,6 @@ which held at every point and costs about 1.6 times as much; the figures come fr
 finished. Every code's delay is written to codes.txt in the run folder."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -20,13 +19,6 @@ import spice  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/dly.sp"
 FIGURES = ["range_ps", "step_max_ps", "step_min_ps", "monotonic"]
-
-
-def environment_value(name):
-    value = os.environ.get(name)
-    if not value:
-        raise spice.SpiceError(f"${name} is not set: run the bench through signoff (signoff sim signoff/pilmux.toml dly)")
-    return value
 
 
 # ck_split's nets ahead of its swap latches: the devices that drive them are the line's load
@@ -67,18 +59,13 @@ def main():
     parser.add_argument("--minutes", type=float, default=90.0, help="time-out of each ngspice run")
     args = parser.parse_args()
     try:
-        header = Path(environment_value("SIGNOFF_HEADER"))
-        netlist = Path(environment_value("SIGNOFF_NETLIST"))
-        folder = Path(environment_value("SIGNOFF_DIR"))
-        for path in (header, netlist):
-            if not path.is_file() or path.stat().st_size == 0:
-                raise spice.SpiceError(f"{path} is missing or empty")
+        header, netlist, folder = spice.environment("dly")
         deck = spice.deck(DECK, header, netlist, front=ck_split_front(netlist))
         try:
             text = spice.run(folder, "dly", deck, args.minutes)
-        except spice.SpiceError as error:
-            if "ran past" in str(error):
-                raise
+        except spice.SpiceTimeout:
+            raise
+        except spice.SpiceError:
             # the note names no ngspice message: the sign-off voids a run whose output quotes one
             print("note: dly: the transient at a 2 ps step gave up; run again at a 1 ps step", file=sys.stderr)
             text = spice.run(folder, "dly_1ps", spice.finer(deck), args.minutes)

@@ -22,6 +22,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = 1 / 14e9
@@ -30,9 +31,7 @@ CORNERS = ("tt", "ss", "ff")
 UPPER = ["spice/ser8.spice", "spice/tx_path.spice", "spice/rx_path.spice"]
 STAND_INS = ["benches/models/behavioural.spice"]
 BENCH_MODELS = ["benches/models/channel{channel}.spice", "benches/models/dram_pin.spice", "benches/models/sources.spice"]
-NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                           r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                           r"Unable to open input file|^Too (few|many) parameters for subcircuit|doAnalyses: ", re.M)
+NGSPICE_ERROR = spice.ERROR
 
 # the vectors each direction writes, by the names its measurement reads them under
 WRITE_VECTORS = {"pad": "v(dram_pad)", "i_tx": "i(vtx)", "i_rx": "i(vrx)", "i_q": "i(vq)", "i_term": "i(vmterm)",

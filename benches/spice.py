@@ -2,6 +2,7 @@
 still exit 0, and a transient that gives up is run once more at a finer step."""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -17,6 +18,25 @@ class SpiceError(Exception):
     pass
 
 
+class SpiceTimeout(SpiceError):
+    """A run that went past its time-out: no finer rerun can help."""
+
+
+def environment(bench):
+    """The header, netlist and run folder that signoff hands a command bench, the first two present
+    and not empty."""
+    values = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            raise SpiceError(f"${name} is not set: run the bench through signoff (signoff sim signoff/pilmux.toml {bench})")
+        values[name] = Path(os.environ[name])
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = values[name]
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SpiceError(f"{path} is missing or empty")
+    return values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["SIGNOFF_DIR"]
+
+
 def run(folder, name, deck, minutes):
     """Runs one deck in folder and returns its log; any error line, a non-zero exit or a time-out
     raises SpiceError."""
@@ -28,7 +48,7 @@ def run(folder, name, deck, minutes):
             done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                   timeout=minutes * 60)
         except subprocess.TimeoutExpired:
-            raise SpiceError(f"ngspice {name} ran past {minutes} minutes; see {log}") from None
+            raise SpiceTimeout(f"ngspice {name} ran past {minutes} minutes; see {log}") from None
     text = log.read_text(errors="replace")
     found = [line.strip() for line in text.splitlines() if ERROR.search(line)]
     if done.returncode or found:
