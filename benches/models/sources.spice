@@ -2,39 +2,39 @@
 * edge is the 0-100% time of a linear edge, so 10-90% is 0.8 of it
 * levels default to the corner's vdd and vddq parameters
 
+* a trapezoid from 0 to 1 V at w, as pulse(0 1 delay edge edge duty/freq-edge 1/freq) gives it, written
+* as an expression of time: ngspice cuts its step at every corner of a pulse source, and three
+* clocks' corners held the lane's write run to about 1 ps steps; without them the step follows the
+* truncation error. The sources below scale it; tests/test_sources.py holds them equal to pulse
+* sources
+.subckt trapezoid w params: freq=7e9 edge=21p delay=0 duty=0.5
+bw w 0 v = u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
++ - floor((time - ({delay})) * ({freq}))) / ({edge * freq}), (({duty}) + ({edge * freq}) - ((time - ({delay})) * ({freq})
++ - floor((time - ({delay})) * ({freq})))) / ({edge * freq}))))
+.ends trapezoid
+
 * differential cml clock below vdd, 50 ohm a leg
 * outp rises at delay; the legs cross at top - swing/2
-* each leg is the pulse source's trapezoid written as an expression of time: ngspice cuts its step
-* at every corner of a pulse source, and three clocks' corners held the lane's write run to about
-* 1 ps steps; without them the step follows the truncation error. The edges cross at the same
-* times as the pulse source's (tests/test_sources.py). Each leg's level at time 0 is a dc source
-* and the expression only adds the clock, so it is zero at the operating point, whose source
-* stepping scales independent sources alone
+* each leg's level at time 0 is a dc source and the trapezoid only adds the clock, so it is zero at
+* the operating point, whose source stepping scales independent sources alone
 .subckt cml_clock outp outn params: freq=14e9 swing=0.3 edge=12p delay=0 duty=0.5 top={vdd}
+xw w trapezoid freq={freq} edge={edge} delay={delay} duty={duty}
 vp0 sp0 0 dc {top - swing}
 vn0 sn0 0 dc {top}
-bp sp sp0 v = ({swing}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
-+ - floor((time - ({delay})) * ({freq}))) / ({edge * freq}), (({duty}) + ({edge * freq}) - ((time - ({delay})) * ({freq})
-+ - floor((time - ({delay})) * ({freq})))) / ({edge * freq}))))
-bn sn sn0 v = -({swing}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
-+ - floor((time - ({delay})) * ({freq}))) / ({edge * freq}), (({duty}) + ({edge * freq}) - ((time - ({delay})) * ({freq})
-+ - floor((time - ({delay})) * ({freq})))) / ({edge * freq}))))
+bp sp sp0 v = ({swing}) * v(w)
+bn sn sn0 v = -({swing}) * v(w)
 rp sp outp 50
 rn sn outn 50
 .ends cml_clock
 
 * forwarded read strobe at the dram: two pod legs of 40 ohm, 0 to vddq
 * farp rises at delay; the bench puts one channel ladder on each leg
-* written as an expression of time, with no corners for ngspice to cut its step at, and a dc
-* source for each leg's level at time 0, as cml_clock
+* the trapezoid on a dc source for each leg's level at time 0, as cml_clock
 .subckt strobe_source farp farn params: freq=7e9 edge=21p delay=0 duty=0.5 level={vddq}
+xw w trapezoid freq={freq} edge={edge} delay={delay} duty={duty}
 vn0 sn0 0 dc {level}
-bp sp 0 v = ({level}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
-+ - floor((time - ({delay})) * ({freq}))) / ({edge * freq}), (({duty}) + ({edge * freq}) - ((time - ({delay})) * ({freq})
-+ - floor((time - ({delay})) * ({freq})))) / ({edge * freq}))))
-bn sn sn0 v = -({level}) * u(time - ({delay})) * max(0, min(1, min(((time - ({delay})) * ({freq})
-+ - floor((time - ({delay})) * ({freq}))) / ({edge * freq}), (({duty}) + ({edge * freq}) - ((time - ({delay})) * ({freq})
-+ - floor((time - ({delay})) * ({freq})))) / ({edge * freq}))))
+bp sp 0 v = ({level}) * v(w)
+bn sn sn0 v = -({level}) * v(w)
 rp sp farp 40
 rn sn farn 40
 .ends strobe_source
