@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """The strobe delay bench: benches/dly.sp (the lane's strobe through its channel ladders and strobe_rx
-into dly_line, loaded by ck_split's front, all 128 codes in one transient) at the corner that signoff
-gives, printing range_ps, step_max_ps, step_min_ps and monotonic.
+into dly_line, loaded by ck_split's front, all 128 codes in one transient, each code set once the
+edge timed at the one before has left the line) at the corner that signoff gives, printing range_ps,
+step_max_ps, step_min_ps and monotonic.
 
 The deck steps at most 2 ps by the trapezoidal rule. Where ngspice gives that transient up ("timestep
 too small": at ff 0 C it did, at 2.9 ns and at 44 ns), the same deck runs once more at a 1 ps step,
 which held at every point and costs about 1.6 times as much; the figures come from the run that
-finished. Every code's delay is written to codes.txt in the run folder."""
+finished. Every code's delay, and how long after the code was set its edge entered the line, are
+written to codes.txt in the run folder."""
 
 import argparse
 import re
@@ -69,7 +71,7 @@ def main():
             # the note names no ngspice message: the sign-off voids a run whose output quotes one
             print("note: dly: the transient at a 2 ps step gave up; run again at a 1 ps step", file=sys.stderr)
             text = spice.run(folder, "dly_1ps", spice.finer(deck), args.minutes)
-        codes = re.findall(r"(?m)^code (\d+) delay (\S+) ps over (\d+) edges$", text)
+        codes = re.findall(r"(?m)^code (\d+) delay (\S+) ps, entered (\S+) ps after the code was set$", text)
         if len(codes) != 128:
             raise spice.SpiceError(f"the deck printed {len(codes)} code delays, not 128")
         (folder / "codes.txt").write_text("".join(f"{c} {d} {n}\n" for c, d, n in codes))

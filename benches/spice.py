@@ -1,5 +1,6 @@
 """Running an ngspice deck from a command bench: the log decides, since ASAP7 runs can abort and
-still exit 0, and a transient that gives up is run once more at a finer step."""
+still exit 0, and a transient that gives up is run once more at a finer step. A deck's own pause
+('stop when', then 'resume') is not an error: ngspice reports it as "doAnalyses: pause requested"."""
 
 import math
 import os
@@ -9,7 +10,7 @@ from pathlib import Path
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                   r"Unable to open input file|^Too (few|many) parameters for subcircuit|doAnalyses: ", re.M)
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit|doAnalyses: (?!pause requested)", re.M)
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 TRAN = re.compile(r"(?m)^\.tran \S+ (\S+) 0 \S+( uic)?$")
 

@@ -9,10 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # prints what benches/dly.sp prints for a run that finished: 128 codes, then the figures
-FINISHED = ("i=0; while [ $i -lt 128 ]; do echo \"code $i delay $((200 + i)) ps over 3 edges\"; i=$((i + 1)); done\n"
+FINISHED = ("i=0; while [ $i -lt 128 ]; do echo \"code $i delay $((200 + i)) ps, entered 150 ps after the code was set\"; i=$((i + 1)); done\n"
             "echo 'range_ps = 1.2700000000e+02'\necho 'step_max_ps = 1.0000000000e+00'\n"
             "echo 'step_min_ps = 1.0000000000e+00'\necho 'monotonic = 1.0000000000e+00'\n")
 ABORTED = "echo 'doAnalyses: TRAN:  Timestep too small'\necho 'simulation(s) aborted'\n"
+# the deck pauses the transient between codes: ngspice reports each pause, which is no error
+PAUSES = "echo 'doAnalyses: pause requested'\necho 'simulation interrupted'\n"
 
 
 # a ck_split whose front is two inverters, ta and t0 and ca and c0 ... as in the cell, with one device
@@ -47,7 +49,7 @@ def run_dly(folder, script, netlist=CK_SPLIT):
 
 
 def test_finished_run_prints_figures(tmp_path):
-    done = run_dly(tmp_path, FINISHED)
+    done = run_dly(tmp_path, PAUSES + FINISHED)
     assert done.returncode == 0, done.stderr
     assert "range_ps = 127" in done.stdout and "monotonic = 1" in done.stdout
     assert "note:" not in done.stderr
@@ -71,7 +73,7 @@ def test_run_that_gives_up_twice_fails(tmp_path):
 
 
 def test_missing_codes_fail(tmp_path):
-    done = run_dly(tmp_path, "echo 'code 0 delay 200 ps over 3 edges'\necho 'range_ps = 1'\n")
+    done = run_dly(tmp_path, "echo 'code 0 delay 200 ps, entered 150 ps after the code was set'\necho 'range_ps = 1'\n")
     assert done.returncode != 0 and "1 code delays" in done.stderr
 
 

@@ -1,4 +1,5 @@
-"""Decks that command benches write: the corner's parameters come from the header alone."""
+"""Decks that command benches write: the corner's parameters come from the header alone; and which
+ngspice lines count as a failed run."""
 
 import sys
 from pathlib import Path
@@ -36,3 +37,9 @@ def test_header_without_parameters_fails(tmp_path):
     header.write_text("* nothing\n")
     with pytest.raises(spice.SpiceError, match="sets no parameter"):
         spice.deck(path, header, tmp_path / "cells.spice")
+
+
+def test_a_pause_is_no_error_but_a_failed_step_is():
+    assert not spice.ERROR.search("doAnalyses: pause requested\nsimulation interrupted\n")
+    assert spice.ERROR.search("doAnalyses: TRAN:  Timestep too small; time = 3.185e-09")
+    assert spice.ERROR.search("doAnalyses: iteration limit reached")

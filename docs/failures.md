@@ -201,6 +201,32 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   ff 0 C); the line is loaded by ck_split's front (the 20 devices that drive its nets ahead of the
   swap latches, taken from ck_split's netlist) and timed at its output, since ck_split's delay is
   the same at every code and its latches, trim and clock loads were half the devices of the deck.
+- **Every code was held five strobe periods (715 ps)** so that, at ss 110 C with doubled wires, the
+  top codes still had one whole edge through the line; most codes need far less. The deck now sets
+  each code as soon as the edge timed at the code before has left the line: its control section
+  pauses the transient (`stop when`, `resume`) and alters seven dc code sources, each through
+  1 kohm into 9 fF. Each code is timed over one edge, against one to three before; the delays agree
+  with the five-period bench's to 0.02 to 0.05 ps (standard deviation over the 128 codes, each of
+  the twelve CI points).
+- **Codes 64 and 96 came out 0.4 and 0.55 ps early at ss 110 C with doubled wires** in the first
+  self-timed run, edges 145 and 102 ps after the code was set: the control nets of bits 3 to 6 carry
+  8 to 64 times the gate load of bit 0 behind drivers scaled by the same factor, and settle for
+  longer than 100 ps. Codes at which bit 3 or a higher bit changes (every eighth) now settle 400 ps;
+  the others, which agreed to 0.08 ps, keep 100 ps.
+- **Some self-timed runs printed no figures**: the deck predicted the timed edge from the strobe's
+  phase as the first rise 5 ps or more after the code had settled, but measured the first rise after
+  the settling time itself, and where a rise fell within those 5 ps the two differed. The rise is now
+  looked for from 20 ps before its predicted time and must lie within 5 ps of it.
+- **Larger steps and other solver settings did not hold at ff 0 C** (tried again for CI time): with
+  KLU the dly deck took 31% less time at a 3 ps step at tt and ss, but at ff 0 C 3 ps ended in
+  "timestep too small" at 0.69 ns with KLU or the sparse solver, with itl4=40, gmin=1e-10, lower pivot
+  thresholds, gear integration or xmu=0.4, and 4 and 5 ps failed sooner; ngspice warned of a singular
+  matrix at inner drain nodes of dly_line's unit loads each time. The 2 ps deck gives up at 3.19 ns
+  at ff 0 C whatever the solver, just as the last line node l20 settles at 0 V, where its unit loads
+  have gate, drain and source at 0 V (code 0); nothing else moves there. 1.5 ps held there; the lane's ff read at 1.5 ps with gear and
+  KLU gave up at 9.0 ns. Looser reltol, abstol and vntol saved 1 to 4%. The decks keep 2 ps with the
+  1 ps rerun; KLU (7% less time in the dly deck, about 15% less a Newton iteration in the read deck)
+  and `.save` of the measured vectors alone (4%) are taken.
 
 ## Receive dividers, deserialisers and bias
 - **TSPC deserialiser flops floated with the strobe parked**, so the operating point failed; static

@@ -121,14 +121,20 @@ loaded by ck_split's front: the 20 devices of ck_split that drive its nets ahead
 (ta, t0, ca, c0, tb, t, cb, c) with their wire loads, which `benches/dly.py` takes from ck_split's
 netlist as built. The bench starts unpowered and ramps vdd and the bias in 100 ps, so no state is
 forced. The channels' slow tail moves the strobe's edges for about 4 ns, so timing starts
-at 3.85 ns, and from there every code from 0 to 127 is held five strobe periods in one transient,
-all bits switching together with 20 ps edges.
+at 3.85 ns, and from there every code from 0 to 127 is stepped in one transient, all bits switching
+together through 1 kohm into 9 fF (a 20 ps edge).
 
 A code's delay runs from the rising differential crossing at the receiver's pins to the line
-output's rising vdd/2 crossing. Each edge is followed from strobe_rx's output through every fourth line node, a hop
-always shorter than a period, and counts only if it entered the line at least 100 ps after the code
-changed and left it before the next change. A code's delay is the mean over its one to three such
-edges. If any code has none, or an edge cannot be followed, the bench prints no figures.
+output's rising vdd/2 crossing, over one edge: the first rise at the line's input that the strobe's
+phase puts at least 5 ps after the code has settled, 100 ps after it was set, or 400 ps where bit 3
+or a higher bit changes (their control nets carry 8 to 64 times bit 0's gate load). The deck's
+control section pauses the transient (`stop when`, `resume`) once that edge is due to have entered,
+and again 40 ps past the exit that the previous code's delay predicts, follows the edge from
+strobe_rx's output through every fourth line node (a hop always shorter than a period, so no edge is
+taken for its neighbour), and then alters the code sources to the next code. A code therefore lasts
+its own delay, the settling time, the wait for the strobe's next rise and the 40 ps margin, and no
+longer; the former bench held every code five strobe periods (715 ps). If any edge cannot be
+followed, or is not where the strobe's phase puts it, the bench prints no figures.
 
 | run (schematic) | delay code 0 / 127 | range | largest step | smallest step | monotonic | run time |
 |---|---|---|---|---|---|---|
