@@ -309,7 +309,7 @@ class Lane:
             return self.run_deck(name, deck)
         except LaneError as error:
             finer = re.sub(r"(?m)^\.tran \S+ (\S+) 0 \S+$", r".tran 5e-13 \1 0 1e-12", deck)
-            finer = finer.replace("method=gear", "method=trap").replace(" klu", "")
+            finer = finer.replace("method=gear", "method=trap")
             if finer == deck or "operating point" in str(error):
                 raise
             # the note names no ngspice message, since the sign-off voids a run whose output quotes one

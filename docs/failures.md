@@ -226,7 +226,9 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   have gate, drain and source at 0 V (code 0); nothing else moves there. 1.5 ps held there; the lane's ff read at 1.5 ps with gear and
   KLU gave up at 9.0 ns. Looser reltol, abstol and vntol saved 1 to 4%. The decks keep 2 ps with the
   1 ps rerun; KLU (7% less time in the dly deck, about 15% less a Newton iteration in the read deck)
-  and `.save` of the measured vectors alone (4%) are taken.
+  and `.save` of the measured vectors alone (4%) are taken. The ff read rerun at 1 ps by the
+  trapezoidal rule with KLU took 23.6 CPU-minutes and gave the sparse solver's figures to six digits
+  (0 errors in 144 bits, 0.494338 pJ/bit).
 
 ## Receive dividers, deserialisers and bias
 - **TSPC deserialiser flops floated with the strobe parked**, so the operating point failed; static
