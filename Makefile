@@ -43,6 +43,14 @@ EXTRA_BENCHES := ser posttap txdrv vref_dac ctle_pulse cksplit deser bias
 benches: netlists
 	@status=0; for bench in $(EXTRA_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; done; exit $$status
 
+# block benches at six crossings of process, temperature, supplies and passives that the locked
+# corners leave out; a hand run of about an hour, never part of make test
+CROSSED ?= build/crossed
+JOBS ?= 5
+.PHONY: crossed
+crossed: netlists
+	python3 tools/crossed_corners.py $(CROSSED) --jobs $(JOBS)
+
 # the bench channels are generated; the committed ladders must equal the generator's output
 channels:
 	python3 benches/models/gen_channels.py

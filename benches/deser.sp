@@ -93,10 +93,11 @@ run
 meas tran vsup avg v(vdd) from=0 to=100p
 let half = vsup/2
 let nerr = 0
+* vq stays at -1 where a measure finds nothing; a captured low can sit tens of microvolts below 0 V
 let vq = -1
 meas tran vq find v(cap_qe0) when v(rck)=$&half fall=3
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -104,7 +105,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe1) when v(rck)=$&half fall=3
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -112,7 +113,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe2) when v(rck)=$&half fall=3
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -120,7 +121,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe3) when v(rck)=$&half fall=3
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -128,7 +129,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qee) when v(rck)=$&half fall=3
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -136,7 +137,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo0) when v(rck)=$&half fall=3
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -144,7 +145,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo1) when v(rck)=$&half fall=3
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -152,7 +153,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo2) when v(rck)=$&half fall=3
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -160,7 +161,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo3) when v(rck)=$&half fall=3
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -168,7 +169,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qoe) when v(rck)=$&half fall=3
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -176,7 +177,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe0) when v(rck)=$&half fall=4
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -184,7 +185,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe1) when v(rck)=$&half fall=4
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -192,7 +193,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe2) when v(rck)=$&half fall=4
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -200,7 +201,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe3) when v(rck)=$&half fall=4
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -208,7 +209,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qee) when v(rck)=$&half fall=4
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -216,7 +217,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo0) when v(rck)=$&half fall=4
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -224,7 +225,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo1) when v(rck)=$&half fall=4
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -232,7 +233,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo2) when v(rck)=$&half fall=4
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -240,7 +241,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo3) when v(rck)=$&half fall=4
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -248,7 +249,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qoe) when v(rck)=$&half fall=4
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -256,7 +257,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe0) when v(rck)=$&half fall=5
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -264,7 +265,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe1) when v(rck)=$&half fall=5
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -272,7 +273,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe2) when v(rck)=$&half fall=5
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -280,7 +281,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe3) when v(rck)=$&half fall=5
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -288,7 +289,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qee) when v(rck)=$&half fall=5
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -296,7 +297,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo0) when v(rck)=$&half fall=5
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -304,7 +305,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo1) when v(rck)=$&half fall=5
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -312,7 +313,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo2) when v(rck)=$&half fall=5
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -320,7 +321,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo3) when v(rck)=$&half fall=5
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -328,7 +329,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qoe) when v(rck)=$&half fall=5
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -336,7 +337,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe0) when v(rck)=$&half fall=6
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -344,7 +345,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe1) when v(rck)=$&half fall=6
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -352,7 +353,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe2) when v(rck)=$&half fall=6
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -360,7 +361,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe3) when v(rck)=$&half fall=6
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -368,7 +369,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qee) when v(rck)=$&half fall=6
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -376,7 +377,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo0) when v(rck)=$&half fall=6
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -384,7 +385,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo1) when v(rck)=$&half fall=6
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -392,7 +393,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo2) when v(rck)=$&half fall=6
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -400,7 +401,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo3) when v(rck)=$&half fall=6
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -408,7 +409,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qoe) when v(rck)=$&half fall=6
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -416,7 +417,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe0) when v(rck)=$&half fall=7
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -424,7 +425,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe1) when v(rck)=$&half fall=7
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -432,7 +433,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe2) when v(rck)=$&half fall=7
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -440,7 +441,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe3) when v(rck)=$&half fall=7
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -448,7 +449,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qee) when v(rck)=$&half fall=7
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -456,7 +457,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo0) when v(rck)=$&half fall=7
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -464,7 +465,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo1) when v(rck)=$&half fall=7
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -472,7 +473,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo2) when v(rck)=$&half fall=7
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -480,7 +481,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo3) when v(rck)=$&half fall=7
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -488,7 +489,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qoe) when v(rck)=$&half fall=7
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -496,7 +497,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe0) when v(rck)=$&half fall=8
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -504,7 +505,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe1) when v(rck)=$&half fall=8
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -512,7 +513,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe2) when v(rck)=$&half fall=8
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -520,7 +521,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe3) when v(rck)=$&half fall=8
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -528,7 +529,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qee) when v(rck)=$&half fall=8
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -536,7 +537,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo0) when v(rck)=$&half fall=8
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -544,7 +545,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo1) when v(rck)=$&half fall=8
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -552,7 +553,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo2) when v(rck)=$&half fall=8
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -560,7 +561,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo3) when v(rck)=$&half fall=8
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -568,7 +569,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qoe) when v(rck)=$&half fall=8
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -576,7 +577,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe0) when v(rck)=$&half fall=9
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -584,7 +585,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe1) when v(rck)=$&half fall=9
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -592,7 +593,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe2) when v(rck)=$&half fall=9
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -600,7 +601,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe3) when v(rck)=$&half fall=9
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -608,7 +609,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qee) when v(rck)=$&half fall=9
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -616,7 +617,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo0) when v(rck)=$&half fall=9
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -624,7 +625,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo1) when v(rck)=$&half fall=9
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -632,7 +633,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo2) when v(rck)=$&half fall=9
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -640,7 +641,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo3) when v(rck)=$&half fall=9
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -648,7 +649,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qoe) when v(rck)=$&half fall=9
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -656,7 +657,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe0) when v(rck)=$&half fall=10
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -664,7 +665,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe1) when v(rck)=$&half fall=10
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -672,7 +673,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe2) when v(rck)=$&half fall=10
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -680,7 +681,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe3) when v(rck)=$&half fall=10
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -688,7 +689,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qee) when v(rck)=$&half fall=10
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -696,7 +697,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo0) when v(rck)=$&half fall=10
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -704,7 +705,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo1) when v(rck)=$&half fall=10
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -712,7 +713,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo2) when v(rck)=$&half fall=10
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -720,7 +721,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo3) when v(rck)=$&half fall=10
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -728,7 +729,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qoe) when v(rck)=$&half fall=10
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -736,7 +737,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe0) when v(rck)=$&half fall=11
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -744,7 +745,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe1) when v(rck)=$&half fall=11
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -752,7 +753,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe2) when v(rck)=$&half fall=11
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -760,7 +761,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe3) when v(rck)=$&half fall=11
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -768,7 +769,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qee) when v(rck)=$&half fall=11
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -776,7 +777,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo0) when v(rck)=$&half fall=11
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -784,7 +785,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo1) when v(rck)=$&half fall=11
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -792,7 +793,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo2) when v(rck)=$&half fall=11
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -800,7 +801,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo3) when v(rck)=$&half fall=11
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -808,7 +809,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qoe) when v(rck)=$&half fall=11
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -816,7 +817,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe0) when v(rck)=$&half fall=12
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -824,7 +825,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe1) when v(rck)=$&half fall=12
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -832,7 +833,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe2) when v(rck)=$&half fall=12
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -840,7 +841,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe3) when v(rck)=$&half fall=12
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -848,7 +849,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qee) when v(rck)=$&half fall=12
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -856,7 +857,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo0) when v(rck)=$&half fall=12
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -864,7 +865,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo1) when v(rck)=$&half fall=12
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -872,7 +873,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo2) when v(rck)=$&half fall=12
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -880,7 +881,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo3) when v(rck)=$&half fall=12
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -888,7 +889,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qoe) when v(rck)=$&half fall=12
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -896,7 +897,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe0) when v(rck)=$&half fall=13
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -904,7 +905,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe1) when v(rck)=$&half fall=13
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -912,7 +913,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe2) when v(rck)=$&half fall=13
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -920,7 +921,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe3) when v(rck)=$&half fall=13
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -928,7 +929,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qee) when v(rck)=$&half fall=13
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -936,7 +937,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo0) when v(rck)=$&half fall=13
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -944,7 +945,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo1) when v(rck)=$&half fall=13
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -952,7 +953,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo2) when v(rck)=$&half fall=13
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -960,7 +961,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo3) when v(rck)=$&half fall=13
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -968,7 +969,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qoe) when v(rck)=$&half fall=13
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -976,7 +977,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe0) when v(rck)=$&half fall=14
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -984,7 +985,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe1) when v(rck)=$&half fall=14
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -992,7 +993,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe2) when v(rck)=$&half fall=14
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -1000,7 +1001,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qe3) when v(rck)=$&half fall=14
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -1008,7 +1009,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qee) when v(rck)=$&half fall=14
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -1016,7 +1017,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo0) when v(rck)=$&half fall=14
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -1024,7 +1025,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo1) when v(rck)=$&half fall=14
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -1032,7 +1033,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo2) when v(rck)=$&half fall=14
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 0
 end
@@ -1040,7 +1041,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qo3) when v(rck)=$&half fall=14
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
@@ -1048,7 +1049,7 @@ let nerr = nerr + bad
 let vq = -1
 meas tran vq find v(cap_qoe) when v(rck)=$&half fall=14
 let bad = 1
-if vq ge 0
+if vq gt -0.5
   let high = vq gt half
   let bad = high eq 1
 end
