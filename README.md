@@ -33,7 +33,7 @@ deserialisers.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of a clean clone of commit a7ae926 on 2026-12-20 (`signoff run
+Every figure below comes from one `.ci/run` of a clean clone of commit 99136c7 on 2026-12-20 (`signoff run
 signoff/pilmux.toml`). Rows marked schematic are ngspice runs of the xschem netlists with wire loads;
 the lane compares 127 write bits and 144 to 152 read bits a run, and a transistor run proves no low
 error rate. The lane's codes are set in the bench for the typical corner, not trained (see Status).
@@ -43,7 +43,7 @@ run's `spec/table.md`.
 | row | limit | tt | ss 110 C | ff 0 C | bench, source |
 |---|---|---|---|---|---|
 | PRBS7 write, 9 dB, errors in 127 bits | 0 | 0 | 0 | 0 | lane, schematic |
-| PRBS7 read, 9 dB, errors (bits compared) | 0 | 0 (144) | 11 (152, open) | 0 (144) | lane, schematic |
+| PRBS7 read, 9 dB, errors (bits compared) | 0 | 0 (144) | 13 (152, open) | 0 (144) | lane, schematic |
 | PRBS7 read at tt, doubled wire loads, errors (bits compared) | 0 | 5 (144, open) | | | lane, schematic |
 | write eye height at the DRAM pad | >= 50 mV | 124.4 | 93.1 | 150.7 | lane, schematic |
 | write eye width at 50 mV, one level | >= 0.45 UI | 0.59 | 0.45 | 0.64 | lane, schematic |
@@ -55,8 +55,8 @@ run's `spec/table.md`.
 | DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe, schematic |
 | DFE tap settled at the other phase's node (worse end) | <= 71 ps | 30.8 | 37.8 | 25.7 | dfe, schematic |
 | slicer resolves 20 mV at its input (worse end) | <= 45 ps | 24.5 | 29.7 | 20.9 | slicer, schematic |
-| strobe delay range (worse end) | >= 75 ps | 152.0 | 157.0 | 152.0 (0 C, rerun at 1 ps) | dly, schematic |
-| largest strobe delay step (worse end) | <= 3 ps | 1.73 | 1.63 | 1.55 | dly, schematic |
+| strobe delay range (worse end) | >= 75 ps | 152.0 | 157.1 | 152.0 (0 C, rerun at 1 ps) | dly, schematic |
+| largest strobe delay step (worse end) | <= 3 ps | 1.43 | 1.54 | 1.42 | dly, schematic |
 | channel loss at 7 GHz, 9 dB / 3 dB / 11 dB | 9-10 / 3-3.5 / 11-12 dB | 9.50 / 3.25 / 11.50 | | | channel, bench model |
 | channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel, bench model |
 | logic bench on the model, failures in 43 cases | 0 | 1 (open) | | | logic, logic |
@@ -88,18 +88,23 @@ logic's OpenROAD flow and the stretch rows are not built. Each open item stands 
 CI builds the netlists, runs the unit tests (the logic's lint, synthesis and benches, and the
 measurement, model, runner and source tests), then `signoff run` on each configuration in `signoff/`.
 It takes longer than the 30 minutes and 200 CPU-minutes the project allows itself: the clean-clone
-run above took 53.2 minutes and 350 CPU-minutes (20,868 s user and 113 s system, `/usr/bin/time -v`)
-on 8 cores, with an empty HOME. BSIM-CMG costs about 10 us a device evaluation on these machines, so a
-bench costs its devices times its Newton iterations. By the times of each run's files in that run, the
-dly bench's twelve points (128 codes held five strobe periods each, 91 ns through the line's 219
-devices) took 12 to 16 minutes each at a 2 ps step and 25 at ff 0 C, where the 2 ps transient gave
-up and ran again at 1 ps; the lane's four points took about 10 minutes a write and 20 a read (32 at
-ff, whose read also ran again at 1 ps); dfe and slicer about 2 minutes a point. This run's changes
-(the dly and dfe benches' decks, KLU at the dfe and slicer operating points, bench clocks without
-corners for ngspice to cut its step at) took the dly bench from 25 to 40 CPU-minutes a point at 1 ps
-to about 13 at 2 ps, the dfe bench from 250 to 110 CPU-seconds a point, the slicer's from 180 to
-100, and a write run from about 15 to 7 minutes. The open item, with what is left to try, is
-`budget:ci_cpu` in `signoff/pending`.
+run above took 42.8 minutes and 285 CPU-minutes (17,010 s user and 65 s system, `/usr/bin/time -v`)
+on 8 cores, with an empty HOME, against 58.9 minutes and 374 CPU-minutes for commit 4ac854e on the
+same machine. BSIM-CMG costs about 10 us a device evaluation here, so a bench costs its devices times
+its Newton iterations. By the times of each run's files, the dly bench's twelve points took 6 to 10
+minutes each at a 2 ps step and 14 at ff 0 C, where the 2 ps transient gave up and ran again at
+1 ps; the lane's four points took about 7 minutes a write and 16 a read (33 at ff, whose read also
+ran again at 1 ps); dfe and slicer about 2 minutes a point, the logic bench 9 and the unit tests
+about 7. This run's changes set each strobe delay code as soon as the edge timed at the code before
+has left the line (the former bench held every code five strobe periods), and run the lane's and the
+dly bench's transients with the KLU solver, keeping only the vectors that are measured. The open
+item, with what is left to try, is `budget:ci_cpu` in `signoff/pending`.
+
+The block benches were also run once at six crossings of process, temperature, supplies and passive
+spread that the locked corners leave out (`make crossed`, outside CI; `docs/crossed_corners.md`).
+At slow devices and 110 C with fast passives the CTLE's top boost falls to 4.05 dB, the summer's
+gain to 0.79 and ser8 stops working, since every CML swing there is a unit current into a resistor
+at 0.8 of nominal; these stand in `signoff/pending` until the bias is mended.
 
 ## Use
 

@@ -47,7 +47,7 @@ logic; none comes from an extracted layout.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of a clean clone of commit a7ae926 on 2026-12-20 (`signoff run
+Every figure below comes from one `.ci/run` of a clean clone of commit 99136c7 on 2026-12-20 (`signoff run
 signoff/pilmux.toml`). Rows marked schematic are ngspice runs of the xschem netlists with wire loads;
 the lane compares 127 write bits and 144 to 152 read bits a run, and a transistor run proves no low
 error rate. The lane's codes are set in the bench for the typical corner, not trained (see Status).
@@ -57,7 +57,7 @@ run's `spec/table.md`.
 | row | limit | tt | ss 110 C | ff 0 C | bench, source |
 |---|---|---|---|---|---|
 | PRBS7 write, 9 dB, errors in 127 bits | 0 | 0 | 0 | 0 | lane, schematic |
-| PRBS7 read, 9 dB, errors (bits compared) | 0 | 0 (144) | 11 (152, open) | 0 (144) | lane, schematic |
+| PRBS7 read, 9 dB, errors (bits compared) | 0 | 0 (144) | 13 (152, open) | 0 (144) | lane, schematic |
 | PRBS7 read at tt, doubled wire loads, errors (bits compared) | 0 | 5 (144, open) | | | lane, schematic |
 | write eye height at the DRAM pad | >= 50 mV | 124.4 | 93.1 | 150.7 | lane, schematic |
 | write eye width at 50 mV, one level | >= 0.45 UI | 0.59 | 0.45 | 0.64 | lane, schematic |
@@ -69,8 +69,8 @@ run's `spec/table.md`.
 | DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe, schematic |
 | DFE tap settled at the other phase's node (worse end) | <= 71 ps | 30.8 | 37.8 | 25.7 | dfe, schematic |
 | slicer resolves 20 mV at its input (worse end) | <= 45 ps | 24.5 | 29.7 | 20.9 | slicer, schematic |
-| strobe delay range (worse end) | >= 75 ps | 152.0 | 157.0 | 152.0 (0 C, rerun at 1 ps) | dly, schematic |
-| largest strobe delay step (worse end) | <= 3 ps | 1.73 | 1.63 | 1.55 | dly, schematic |
+| strobe delay range (worse end) | >= 75 ps | 152.0 | 157.1 | 152.0 (0 C, rerun at 1 ps) | dly, schematic |
+| largest strobe delay step (worse end) | <= 3 ps | 1.43 | 1.54 | 1.42 | dly, schematic |
 | channel loss at 7 GHz, 9 dB / 3 dB / 11 dB | 9-10 / 3-3.5 / 11-12 dB | 9.50 / 3.25 / 11.50 | | | channel, bench model |
 | channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel, bench model |
 | logic bench on the model, failures in 43 cases | 0 | 1 (open) | | | logic, logic |

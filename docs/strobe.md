@@ -157,32 +157,36 @@ loads were half the devices of the deck, so the present deck times the line at i
 ck_split's front as its load; it runs at a 2 ps step, and `benches/dly.py` runs it once more at 1 ps
 where ngspice gives that up. A 2 ps step put clk_e's edges about 1.0 ps later than a 1 ps step at tt,
 the same at every edge to 0.13 ps, so steps and range stand. The present deck in the clean-clone CI
-run of commit a7ae926 (schematic, every code held five strobe periods):
+run of commit 99136c7 (schematic, each code set once the edge timed at the code before had left the
+line):
 
-| run (schematic) | delay code 0 / 127 | range | largest step | smallest step | monotonic | fewest edges a code | step |
+| run (schematic) | delay code 0 / 127 | range | largest step | smallest step | monotonic | transient | step |
 |---|---|---|---|---|---|---|---|
-| tt 0 C, cw 0.15 fF | 226.8 / 378.8 ps | 152.0 ps | 1.33 ps | 1.01 ps | 1 | 2 | 2 ps |
-| tt 110 C, cw 0.15 fF | 246.1 / 410.1 ps | 164.1 ps | 1.73 ps | 0.97 ps | 1 | 2 | 2 ps |
-| ss 0 C, cw 0.15 fF | 290.7 / 447.7 ps | 157.0 ps | 1.55 ps | 1.11 ps | 1 | 1 | 2 ps |
-| ss 110 C, cw 0.15 fF | 312.0 / 483.5 ps | 171.6 ps | 1.63 ps | 1.08 ps | 1 | 1 | 2 ps |
-| ff 0 C, cw 0.15 fF | 180.7 / 332.7 ps | 152.0 ps | 1.38 ps | 1.04 ps | 1 | 2 | 1 ps (2 ps gave up) |
-| ff 110 C, cw 0.15 fF | 197.8 / 359.9 ps | 162.2 ps | 1.55 ps | 1.16 ps | 1 | 2 | 2 ps |
-| tt 0 C, cw 0.30 fF | 238.3 / 390.3 ps | 152.0 ps | 1.35 ps | 1.08 ps | 1 | 2 | 2 ps |
-| tt 110 C, cw 0.30 fF | 258.3 / 422.1 ps | 163.8 ps | 1.49 ps | 1.19 ps | 1 | 2 | 2 ps |
-| ss 0 C, cw 0.30 fF | 309.6 / 466.9 ps | 157.3 ps | 1.45 ps | 1.14 ps | 1 | 1 | 2 ps |
-| ss 110 C, cw 0.30 fF | 332.0 / 501.7 ps | 169.7 ps | 1.58 ps | 1.13 ps | 1 | 1 | 2 ps |
-| ff 0 C, cw 0.30 fF | 188.4 / 339.9 ps | 151.5 ps | 1.32 ps | 1.08 ps | 1 | 2 | 2 ps |
-| ff 110 C, cw 0.30 fF | 205.0 / 367.1 ps | 162.2 ps | 1.44 ps | 1.14 ps | 1 | 2 | 2 ps |
+| tt 0 C, cw 0.15 fF | 226.8 / 378.8 ps | 152.0 ps | 1.31 ps | 1.08 ps | 1 | 72.7 ns | 2 ps |
+| tt 110 C, cw 0.15 fF | 246.1 / 410.2 ps | 164.1 ps | 1.43 ps | 1.14 ps | 1 | 75.3 ns | 2 ps |
+| ss 0 C, cw 0.15 fF | 290.7 / 447.7 ps | 157.1 ps | 1.38 ps | 1.07 ps | 1 | 79.8 ns | 2 ps |
+| ss 110 C, cw 0.15 fF | 312.0 / 483.5 ps | 171.5 ps | 1.54 ps | 1.16 ps | 1 | 85.2 ns | 2 ps |
+| ff 0 C, cw 0.15 fF | 180.7 / 332.7 ps | 152.0 ps | 1.31 ps | 1.08 ps | 1 | 67.5 ns | 1 ps (2 ps gave up) |
+| ff 110 C, cw 0.15 fF | 197.8 / 359.9 ps | 162.2 ps | 1.42 ps | 1.14 ps | 1 | 70.2 ns | 2 ps |
+| tt 0 C, cw 0.30 fF | 238.3 / 390.3 ps | 152.0 ps | 1.31 ps | 1.07 ps | 1 | 73.8 ns | 2 ps |
+| tt 110 C, cw 0.30 fF | 258.3 / 422.1 ps | 163.8 ps | 1.44 ps | 1.16 ps | 1 | 76.5 ns | 2 ps |
+| ss 0 C, cw 0.30 fF | 309.6 / 466.9 ps | 157.4 ps | 1.38 ps | 1.12 ps | 1 | 82.5 ns | 2 ps |
+| ss 110 C, cw 0.30 fF | 332.0 / 501.7 ps | 169.7 ps | 1.51 ps | 1.11 ps | 1 | 86.8 ns | 2 ps |
+| ff 0 C, cw 0.30 fF | 188.4 / 339.9 ps | 151.5 ps | 1.36 ps | 1.01 ps | 1 | 68.4 ns | 2 ps |
+| ff 110 C, cw 0.30 fF | 204.9 / 367.1 ps | 162.2 ps | 1.40 ps | 1.14 ps | 1 | 70.8 ns | 2 ps |
 
-At ss the top codes have one whole edge each within their five periods, so the hold cannot be
-shortened without moving the code changes against the strobe's edges. The codes' delays are in
-`codes.txt` in each run's folder. A run took 12 to 16 minutes at 2 ps and 25 at ff 0 C with its
-rerun (by the times of its files, on 8 busy cores).
+The five-period bench took 95.4 ns a point. Code delays agree with its figures (clean clone of
+4ac854e) to 0.02 to 0.05 ps rms over the 128 codes of each point; where they differ most (0.1 to
+0.4 ps, at codes 32, 64 and 96), the former bench had averaged in an edge that entered 100 to 250 ps
+after bit 5 or 6 changed, before its control net had settled. The codes' delays, and how long after
+each code was set its edge entered the line, are in `codes.txt` in each run's folder. A point took
+6 to 10 minutes at 2 ps and 14 at ff 0 C with its rerun (by the times of its files, on 8 busy
+cores), against 12 to 16 and 25 for the five-period bench.
 
 Open: the per-clock duty of clk_e (46%) is not trimmed; the trim sets the spacing of the two
 sampling edges. The line's 219 devices (140 of them MOS-gate loads, seven groups on each of 20
 nodes) are four fifths of the deck, and BSIM-CMG costs about 10 us a device evaluation here, so the
-twelve points still cost about 170 CPU-minutes, most of CI's 200.
+twelve points still cost about 100 CPU-minutes of CI's 200.
 
 ## Design notes
 Each failure met while designing, with its cause and fix.
