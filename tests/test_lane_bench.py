@@ -107,3 +107,19 @@ def test_quietly_short_run_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--behavioural", "--directions", "write"],
                           env=environment, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0 and "short of" in done.stderr
+
+
+def test_transistor_decks_keep_klu_and_saved_vectors(tmp_path):
+    """The transient keeps only the vectors it writes, by KLU, also at the finer step, while the
+    operating-point deck prints every node."""
+    environment = fake_ngspice(tmp_path, "echo 'doAnalyses: TRANSIENT:  Timestep too small'\nexit 0\n")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--directions", "read"],
+                          env=environment, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and "run again at a 1 ps step" in done.stderr
+    operating_point = (tmp_path / "read_op.sp").read_text()
+    assert ".save" not in operating_point and "print all" in operating_point
+    assert len(re.findall(r" klu\b", operating_point)) == 1
+    finer = (tmp_path / "read.sp").read_text()
+    assert re.search(r"(?m)^\.save v\(rck\) ", finer)
+    assert re.search(r"(?m)^\.option .*method=trap klu$", finer)
+    assert re.search(r"(?m)^\.tran 5e-13 \S+ 0 1e-12$", finer)
