@@ -334,7 +334,9 @@ deserialisers are the same bits as at tt, one for one. The deck tells a measure 
 from a captured level by testing the level for at least 0 V, and at x1 and x5 a captured low can
 read a few tens of microvolts below 0 V (about -55 uV at x1). Each such low is counted as an error.
 The deserialiser itself captures every bit at every crossing, with a valid window of at least
-566.8 ps.
+566.8 ps. The deck now tells a failed measure (its sentinel of -1 V) from a captured level by
+testing for more than -0.5 V; rerun so (`tools/crossed_corners.py WORK --benches deser --crossings
+x1,x5`), it counts 0 errors at tt, x1 and x5. The table above keeps the first runs.
 
 **bias at x3 and x4.** At x3 the tail carries 47.3 uA for a unit current of 56.1 uA (84%, against
 93% at tt), and the load is 0.8 of nominal, so the swing falls by 22%. At x4 the swing is 11% above
