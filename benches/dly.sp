@@ -69,7 +69,6 @@ cw7 nb 0 {cw*cs}
 .control
 let nc = 128
 let delay = vector(nc)*0
-let tcode = vector(nc + 1)*0
 let broken = 0
 let dprev = 0
 
@@ -102,7 +101,6 @@ meas tran tphase when v(strobe)=$&vh rise=1 td=$&tback
 let c = 0
 while c < nc
   let now = time[length(time) - 1]
-  let tcode[c] = now
   if c > 0
     let rest = c
     let l0 = (rest - 2*floor(rest/2))*2*vh
@@ -182,12 +180,11 @@ while c < nc
   let dprev = tout - tin
   let tphase = tin
   let dps = delay[c]*1e12
-  let sps = (tin - tcode[c])*1e12
+  let sps = (tin - now)*1e12
   echo "code $&c delay $&dps ps, entered $&sps ps after the code was set"
   let c = c + 1
 end
-let tcode[nc] = time[length(time) - 1]
-let tend = tcode[nc]
+let tend = time[length(time) - 1]
 echo transient_end $&tend
 
 if broken eq 0
