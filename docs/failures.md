@@ -237,6 +237,10 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
 - **Dummy pair of 4 fingers for 6 units of current** gave a swing 13.8% low at ss; sized as its tail.
 - **Wake took 14.7 ns.** A 10 uA amplifier tail slewed into 200 fF; 20 uA and 100 fF fixed it.
 - **rck starts high**, so the bench read the word at the wrong edge; the bench reads falling edge n+1.
+- **The deser bench counted captured lows as errors at ss 0 C and at vdd 0.665 V with vddq 0.735 V**
+  (58 and 40 of 96). It told a measure that found nothing (left at -1 V) from a captured level by
+  testing for at least 0 V, and a captured low sat about 55 uV below 0 V. It now tests for more than
+  -0.5 V; both crossings count 0 errors (docs/crossed_corners.md).
 
 ## Channels
 - **First branch fit 45% off at its band edge**, with an infinite resistor; corners spaced by 3 and
