@@ -229,6 +229,18 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   and `.save` of the measured vectors alone (4%) are taken. The ff read rerun at 1 ps by the
   trapezoidal rule with KLU took 23.6 CPU-minutes and gave the sparse solver's figures to six digits
   (0 errors in 144 bits, 0.494338 pJ/bit).
+- **The ff 0 C give-up is not the solver's, the bias node's or a model option's** (tried again for CI
+  time, on the dly deck at ff 0 C, 2 ps, cut to 3.4 to 12 ns). It gives up at 3.185 ns, the step in
+  which l20 falls through 0 V (+0.11 mV to -1.66 mV) with its unit loads' gates at -7 mV, and the
+  step collapses to 2.5e-24 s, which no capacitance allows unless a device evaluation fails. The same
+  with pivrel 0.1 or 0.9 under KLU or the sparse solver, trtol 7 or 1, 20 or 100 fF on the bench's
+  bias node nb (ngspice names nb, dly0 or dqsp as the trouble node, never a device node), the kit's
+  model with gidlmod 0 or igcmod/igbmod 0 (diagnostic copies only), and at 1 C. A 2.1 ps step gives
+  up at 0.76 ns, 1.9 ps ran to 3.4 ns. With the unit loads turned over (gate on the line, channel on
+  ct, a numerical trial with the code's sense inverted) it gives up at 0.14 ns, naming the group
+  decoupling device Nk6, another device with drain and source on one node. One unit load or the line
+  alone, crossing 0 V the same way in a small deck, ran through. At tt 0 C a 3 ps step gives up at
+  11.3 ns (unit load Nu5_3); 3 ps is not taken.
 
 ## Receive dividers, deserialisers and bias
 - **TSPC deserialiser flops floated with the strobe parked**, so the operating point failed; static
