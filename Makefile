@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/pilmux.toml
 CORNER ?= tt
 
-.PHONY: all netlists lane lane-op model lane-behavioural benches channels plots unit logic test pending clean
+.PHONY: all netlists lane logic-build lane-op model lane-behavioural benches channels plots unit logic test pending clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -22,8 +22,12 @@ build/netlist/%.spice: cells/%.sch tools/wireload.py xschem/xschemrc $(wildcard 
 	python3 tools/wireload.py $(RAW)/$*.spice $@
 
 # the lane at one corner: errors, eyes and energy
-lane: netlists
+lane: netlists logic-build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# the logic bench's binary, which the lane also trains with
+logic-build:
+	$(MAKE) -s -C benches/logic
 
 # every 16th strobe delay code and both tap ends reach an operating point, at every corner
 lane-op: netlists
@@ -71,7 +75,7 @@ pending:
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
 
 # build from source, unit tests, then every sign-off configuration whole
-test: netlists unit pending
+test: netlists logic-build unit pending
 	@status=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || status=1; \

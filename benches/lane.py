@@ -23,6 +23,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+import training  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = 1 / 14e9
@@ -43,7 +44,8 @@ READ_VECTORS = {"rck": "v(rck)"} | {name: f"v({name})" for name in READ_OUTPUTS}
 # the even phase's summing node and clock, for the read eye plot
 READ_PROBES = {"sep": "v(xrx.sep)", "sen": "v(xrx.sen)", "clk_e": "v(xrx.clk_e)"}
 
-# codes set in the bench until training on the model supplies them
+# codes of the runs that do not train (the stand-ins' test of the bench, the operating-point check);
+# the transistor lane runs with the codes that the logic trains on the model at its corner
 CODES = {
     # the flat-code LMS of the 9 dB line gives h1/h0 near 0.17: two of twelve slices
     "ffe": 2,
@@ -54,10 +56,13 @@ CODES = {
     # first-post-cursor estimate of the 9 dB line after the CTLE
     "tap": 12,
     # data slicers untrimmed; error slicers at a positive data level
-    "thr_data": 32,
-    "thr_err": 44,
+    "thr_de": 32,
+    "thr_do": 32,
+    "thr_ee": 44,
+    "thr_eo": 44,
     # strobe delay: the centre of the read eye found by the dly sweep
     "dly": 40,
+    "swap": 0,
     "trim": 4,
 }
 
@@ -134,6 +139,8 @@ class Lane:
         self.tx_ports = subckt_ports(stand_in if args.behavioural else ROOT / "spice/tx_path.spice", "tx_path")
         self.rx_ports = subckt_ports(stand_in if args.behavioural else ROOT / "spice/rx_path.spice", "rx_path")
         self.count = args.bits
+        self.trained = {}
+        self.model_eyes = {}
         self.sent = measure.prbs7(max(args.settle_bits, args.read_settle_bits) + args.bits + 2 * args.spare_bits)
         # the write burst opens with a clock pattern on which the DRAM trains its VrefDQ and phase
         self.written = np.concatenate([np.tile([1, 0], args.training_bits // 2),
@@ -157,18 +164,18 @@ class Lane:
         return lines
 
     def codes(self, direction, nets):
-        codes = CODES | self.args.code
+        codes = CODES | self.trained | self.args.code
         write = direction == "write"
         fixed = {"tx_en": write, "rx_en": not write, "oe": write, "odt_en": not write, "cal_en": 0}
         fixed |= dict(zip(("ffe0", "ffe1"), bits_of(codes["ffe"], 2)))
         fixed |= dict(zip(("boost0", "boost1"), bits_of(codes["boost"], 2)))
         fixed |= {f"vr{bit}": value for bit, value in enumerate(bits_of(codes["vref"], 6))}
         fixed |= {f"tap{bit}": value for bit, value in enumerate(bits_of(codes["tap"], 5))}
-        for slicer, key in (("de", "thr_data"), ("do", "thr_data"), ("ee", "thr_err"), ("eo", "thr_err")):
-            fixed |= {f"thr_{slicer}{bit}": value for bit, value in enumerate(bits_of(codes[key], 6))}
+        for slicer in ("de", "do", "ee", "eo"):
+            fixed |= {f"thr_{slicer}{bit}": value for bit, value in enumerate(bits_of(codes[f"thr_{slicer}"], 6))}
         fixed |= {f"dly{bit}": value for bit, value in enumerate(bits_of(codes["dly"], 7))}
         fixed |= {f"trim{bit}": value for bit, value in enumerate(bits_of(codes["trim"], 3))}
-        fixed["swap"] = 0
+        fixed["swap"] = codes["swap"]
         # supplies of codes: a code held by the logic is a CMOS level on the core supply
         return [f"vc_{name} {name} 0 {level(value, 'vdd')}" for name, value in fixed.items() if name in nets]
 
@@ -385,9 +392,18 @@ class Lane:
         energy, total = measure.energy_per_bit(time, {
             "vdd_tx": -wave["i_tx"] * self.vdd, "vdd_rx": -wave["i_rx"] * self.vdd, "vddq": -wave["i_q"] * self.vddq,
             "strobe_termination": wave["v_qp"] * wave["i_qp"] + wave["v_qn"] * wave["i_qn"]}, first, stop, count)
-        return {"read_errors": errors, "read_bits": len(received), "read_shift_bits": shift, "read_odd_first": int(odd_first),
-                "read_pj_per_bit": total} | {
-            f"read_pj_{name}": value for name, value in energy.items()}
+        figures = {"read_errors": errors, "read_bits": len(received), "read_shift_bits": shift, "read_odd_first": int(odd_first),
+                   "read_pj_per_bit": total} | {f"read_pj_{name}": value for name, value in energy.items()}
+        if "sep" in wave:
+            # the inner eye at the even summing node, the slicer's input, against the model's
+            clocks, _ = measure.sample_on_edges(time, wave["clk_e"], {}, self.vdd / 2, 0.0, rising=True, after=after)
+            clocks = np.array([edge for edge in clocks if edge < time[-1] - UI])
+            height, offset = measure.clocked_eye(time, wave["sep"] - wave["sen"], clocks, self.sent, UI)
+            figures |= {"read_eye_mv": height * 1000, "read_eye_offset_ps": offset * 1e12}
+            if self.model_eyes:
+                figures["read_eye_model_mv"] = self.model_eyes["read_eye_mv"]
+                figures["read_eye_model_error_pct"] = abs(self.model_eyes["read_eye_mv"] / (height * 1000) - 1) * 100
+        return figures
 
     @property
     def vddq(self):
@@ -419,9 +435,20 @@ class Lane:
             print(failure, file=sys.stderr)
         return {"op_runs": len(runs), "op_failures": len(failures)}
 
+    def train(self):
+        """The codes that the logic trains on the model at this corner, with the lane's channel."""
+        try:
+            self.trained, self.model_eyes, note = training.train(self.header, self.netlist, self.folder / "training", self.corner,
+                                                self.args.channel, jobs=self.args.jobs)
+        except training.TrainingError as error:
+            raise LaneError(f"training: {error}") from None
+        print(f"note: {note}")
+
     def run(self):
         if self.args.op_check:
             return self.check_operating_points()
+        if not self.args.behavioural and not self.args.untrained:
+            self.train()
         decks = {"write": self.write_deck(), "read": self.read_deck()}
         directions = [name for name in decks if name in self.args.directions]
         with concurrent.futures.ThreadPoolExecutor(len(directions)) as pool:
@@ -431,9 +458,13 @@ class Lane:
             figures |= self.measure_write(files["write"])
         if "read" in files:
             figures |= self.measure_read(files["read"])
+        if "write" in files and self.model_eyes:
+            figures["write_eye_model_mv"] = self.model_eyes["write_eye_mv"]
+            figures["write_eye_model_error_pct"] = abs(self.model_eyes["write_eye_mv"] / figures["write_eye_mv"] - 1) * 100
         errors = [figures[f"{name}_errors"] for name in directions]
         bits = [figures[f"{name}_bits"] for name in directions]
         figures |= {"errors": sum(errors), "bits_min": min(bits)}
+        figures |= {f"code_{name}": value for name, value in (CODES | self.trained | self.args.code).items()}
         return figures
 
 
@@ -456,7 +487,8 @@ def main():
     parser.add_argument("--minutes", type=float, default=60.0)
     parser.add_argument("--code", action="append", default=[], metavar="NAME=VALUE", help=f"a code other than the bench's: {', '.join(CODES)}")
     parser.add_argument("--op-check", action="store_true", help="short read runs at every 16th strobe delay code and both tap ends")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once in --op-check")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once in --op-check and in the training's block decks")
+    parser.add_argument("--untrained", action="store_true", help="the bench's own codes instead of the trained ones")
     args = parser.parse_args()
     codes = {}
     for item in args.code:

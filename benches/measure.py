@@ -132,6 +132,34 @@ def eye(time, value, bits, ui, start, latency, height_mv=50.0):
     return heights[best], (right - left) / PHASES_PER_UI, offsets[(left + right) // 2], float(level)
 
 
+def clocked_eye(time, value, edges, sent, ui, agree=0.9):
+    """Inner eye height (V) of one half-rate phase and its offset (s) from the clock edges: the
+    value sampled at every edge plus an offset of up to half a UI, sorted by the bit sent for that
+    edge.
+
+    The edges take every other bit of `sent`; where in `sent` they start is the placing whose bits
+    agree best with the signs sampled over the window, and at one offset at least `agree` of them
+    must."""
+    edges = np.asarray(edges)
+    sent = np.asarray(sent).astype(bool)
+    offsets = np.arange(-PHASES_PER_UI // 2, PHASES_PER_UI // 2 + 1) / PHASES_PER_UI * ui
+    samples = np.array([_sample(time, value, edges + offset) for offset in offsets])
+    count = len(edges)
+    placings = [sent[first:first + 2 * count:2] for first in range(len(sent) - 2 * count + 2)]
+    placings = [bits for bits in placings if len(bits) == count]
+    if not placings:
+        raise MeasureError(f"{count} edges need {2 * count - 1} bits sent, against {len(sent)}")
+    # a placing one bit off agrees near the bit boundary too, so the whole window decides
+    scores = [((samples > 0) == bits).sum() for bits in placings]
+    bits = placings[int(np.argmax(scores))]
+    agreeing = ((samples > 0) == bits).sum(axis=1).max()
+    if agreeing < agree * count or bits.min() == bits.max():
+        raise MeasureError(f"the sampled signs agree with the bits sent at {agreeing} of {count} edges at best")
+    heights = samples[:, bits].min(axis=1) - samples[:, ~bits].max(axis=1)
+    best = int(np.argmax(heights))
+    return float(heights[best]), float(offsets[best])
+
+
 def decide(time, value, count, ui, start, latency, phase, level):
     """Decisions of a sampler at a fixed phase and level, one a UI."""
     at = start + (np.arange(count) + latency + phase) * ui

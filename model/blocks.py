@@ -19,6 +19,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import params as model_params  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 UI = 1 / 14e9
 PERIOD = 2 * UI
@@ -27,6 +30,11 @@ BISECTIONS = 10
 SEARCH_V = 0.25
 # the small input of the resolve runs: 2 mV fell inside the slicer's history at ss 0 C
 SMALL_MV = 5
+# the pad step of the read timing deck, its bisections and the error slicer's code there
+RX_STEP_AT = 150e-12
+RX_BISECTIONS = 7
+RX_WINDOW = (-40e-12, 60e-12)
+RX_ERR_CODE = 44
 NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|failed!|simulation\(s\) aborted|"
                            r"interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|"
                            r"^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit|"
@@ -456,7 +464,7 @@ def resolve_deck(cells, supply, cm, after_high, after_low, ctle_cm):
             points_p.append(f"0 {{{cm}+{value / 2:.6g}}}")
             points_n.append(f"0 {{{cm}-{value / 2:.6g}}}")
         previous = value
-    control = ["tran 0.25p 730p", "let vd = v(sa) - v(san)"]
+    control = ["tran 0.25p 780p", "let vd = v(sa) - v(san)"]
     for k, level in enumerate(levels[1:], 1):
         tag = f"{'m' if level < 0 else ''}{abs(level)}"
         rising, falling = ("rise", "fall") if level > 0 else ("fall", "rise")
@@ -493,6 +501,104 @@ set num_threads=1
 {control}
 .endc
 """
+
+
+def rx_timing_deck(cells, supply, folder):
+    """the read data path's timing: a step at the pad through the ctle at the top code and the even
+    summer into its data slicer, and the clock rise at which the slicer first takes the new level,
+    by bisection of the clock source's time; each run times its clock at the slicer, and one writes
+    the pad and vref for the model's own ctle"""
+    x = cells.instance
+    vdd = supply["vdd"]
+    thr_err = {f"thr{bit}": ("vdd" if (RX_ERR_CODE >> bit) & 1 else 0) for bit in range(6)}
+    control = [f'set low = "{RX_STEP_AT + RX_WINDOW[0]:.4e}"', f'set high = "{RX_STEP_AT + RX_WINDOW[1]:.4e}"']
+    for turn in range(RX_BISECTIONS):
+        control += ["let mid = ($low + $high)/2", 'set mid = "$&mid"', "alterparam tc = $mid", "reset",
+                    f"tran 0.5p {RX_STEP_AT + RX_WINDOW[1] + 65e-12:.4e} 0 1p",
+                    f"meas tran tclk when v(clka)={vdd / 2} rise=1 td=60p", "let lag = tclk - $mid", 'set lag = "$&lag"',
+                    "if v(q)[length(time) - 1] > v(qb)[length(time) - 1]", '  set high = "$mid"',
+                    "else", '  set low = "$mid"', "end"]
+        if turn == 0:
+            control += ["let vin = v(pad) - v(vref)", "meas tran tpad when vin=0 rise=1",
+                        'set tpad = "$&tpad"', f"wrdata {{folder}}/rx_timing.txt vin"]
+        control += ["destroy $curplot"]
+    control += ["let flip = 1e12*(($low + $high)/2 + $lag - $tpad)", 'echo "figure rx_flip_ps $&flip"',
+                "let pad_at = 1e12*$tpad", 'echo "figure rx_pad_cross_ps $&pad_at"']
+    control = "\n".join(control).replace("{folder}", str(folder))
+    return f"""
+.param tc={RX_STEP_AT + 50e-12:.4e}
+vdd vdd 0 {{vdd}}
+vddq vddq 0 {{vddq}}
+iref vdd nb {{50u*(vdd/0.7)/rs}}
+Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+
+* the far end's step, its low level against the odt to its high one, through 30 ohm
+vk5 k5 0 {{vddq}}
+{x("xdac", "vref_dac", code0=0, code1=0, code2=0, code3=0, code4=0, code5="k5", vref="vref", vddq="vddq", vss="0")}
+vpad src 0 pwl(0 {{0.4*vddq}} {RX_STEP_AT - 15e-12:.4e} {{0.4*vddq}} {RX_STEP_AT + 15e-12:.4e} {{vddq}})
+rpad src pad 30
+{x("xpad", "pad", pad="pad", vss="0")}
+{x("xctle", "ctle", inp="pad", vref="vref", outp="cp", outn="cn", boost0=0, boost1="vdd", cal_en=0, nb="nb", vdd="vdd", vddq="vddq", vss="0")}
+
+* both summers on the ctle, taps at code 0; the even one into its data and error slicers
+{x("xsume", "dfe_sum", inp="cp", inn="cn", fbp="vdd", fbn="0", outp="sa", outn="san", tap0=0, tap1=0, tap2=0, tap3=0, tap4=0, nb="nb", vdd="vdd", vss="0")}
+{x("xsumo", "dfe_sum", inp="cp", inn="cn", fbp="vdd", fbn="0", outp="so", outn="son", tap0=0, tap1=0, tap2=0, tap3=0, tap4=0, nb="nb", vdd="vdd", vss="0")}
+
+* slicer clock: high at the operating point, low from 30 ps, and the timed rise at tc
+vck ck0 0 pwl(0 {{vdd}} 25p {{vdd}} 40p 0 {{tc-7.5p}} 0 {{tc+7.5p}} {{vdd}})
+{x("xdrive", "INVx2_ASAP7_75t_R", VSS="0", VDD="vdd", A="ck0", Y="ckb")}
+{x("xbufa", "INVx3_ASAP7_75t_R", VSS="0", VDD="vdd", A="ckb", Y="clka")}
+{x("xd", "sa_slicer", inp="sa", inn="san", clk="clka", q="q", qb="qb", thr0=0, thr1=0, thr2=0, thr3=0, thr4=0, thr5="vdd", vdd="vdd", vss="0")}
+{x("xe", "sa_slicer", inp="sa", inn="san", clk="clka", q="e", qb="eb", vdd="vdd", vss="0", **thr_err)}
+.nodeset v(q)=0 v(qb)={{vdd}} v(e)=0 v(eb)={{vdd}}
+cw1 pad 0 {{cw*cs}}
+cw2 vref 0 {{cw*cs}}
+cw3 cp 0 {{cw*cs}}
+cw4 cn 0 {{cw*cs}}
+cw5 sa 0 {{cw*cs}}
+cw6 san 0 {{cw*cs}}
+cw7 clka 0 {{cw*cs}}
+cw8 q 0 {{cw*cs}}
+cw9 qb 0 {{cw*cs}}
+.option rshunt=1e9 gmin=1e-10
+
+.control
+set num_threads=1
+set wr_singlescale
+{control}
+.endc
+"""
+
+
+def model_ctle_crossing(path, zero, pole1, pole2):
+    """when the model's ctle, H = G (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), driven by the pad less vref
+    from its settled start, crosses zero; integrated as model/ctle.sv does on its own grid"""
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 or len(table) < 50:
+        raise MeasureError(f"{path} holds {table.shape} values")
+    dt = UI / 64
+    grid = np.arange(table[0, 0], table[-1, 0], dt)
+    x = np.interp(grid, table[:, 0], table[:, 1])
+
+    def low_pass(y, x0, x1, pole_ghz):
+        tau = 1.0 / (2 * math.pi * pole_ghz * 1e9)
+        a = math.exp(-dt / tau)
+        return a * y + x1 - a * x0 - (tau / dt) * (1.0 - a) * (x1 - x0)
+
+    ratio = pole1 / zero
+    lp1, y2 = x[0], x[0]
+    out = np.empty_like(x)
+    x_last = y1_last = x[0]
+    for i, value in enumerate(x):
+        lp1 = low_pass(lp1, x_last, value, pole1)
+        y1 = ratio * value + (1.0 - ratio) * lp1
+        y2 = low_pass(y2, y1_last, y1, pole2)
+        out[i] = y2
+        x_last, y1_last = value, y1
+    if out[0] >= 0 or out[-1] <= 0:
+        raise MeasureError(f"the model's ctle output does not cross zero in {path} ({out[0]:.4f} to {out[-1]:.4f})")
+    k = int(np.argmax(out >= 0))
+    return grid[k - 1] + dt * (-out[k - 1]) / (out[k] - out[k - 1])
 
 
 def strobe_code_deck(cells):
@@ -797,7 +903,8 @@ def measure_temperatures(header, netlist, temps, folder, jobs=3, rebuild=True, c
             for name, body in (("strobe_duty", strobe_duty_deck(cells, **duty_args)),
                                ("strobe_codes", strobe_code_deck(cells)),
                                ("tx", tx_deck(cells, supply)),
-                               ("ctle", ctle_deck(cells, "{folder}", supply))):
+                               ("ctle", ctle_deck(cells, "{folder}", supply)),
+                               ("rx_timing", rx_timing_deck(cells, supply, "{folder}"))):
                 futures[pool.submit(run, temp, name, body)] = (temp, name)
         for future in concurrent.futures.as_completed(futures):
             temp, name = futures[future]
@@ -861,6 +968,17 @@ def figures(results, folder, temp, duty_args, corner=""):
 
     for name, value in slicer_figures(results["slicer"]).items():
         put(name, value, SLICER_DECKS[name])
+
+    # the read path's delay beyond the model's ctle: the slicer's flip less the model's own crossing
+    ctle = {name: value for name, (value, _) in out.items() if name.startswith("ctle_")}
+    pole2, zeros, pole1 = model_params.fit_ctle(ctle["ctle_boost0_db"], ctle["ctle_boost1_db"], ctle["ctle_boost2_db"],
+                                                ctle["ctle_peak2_db"], ctle["ctle_peak2_ghz"])
+    flip, pad_at = need(results["rx_timing"], ["rx_flip_ps", "rx_pad_cross_ps"], "rx_timing")
+    ends = [(RX_STEP_AT + end) * 1e12 - pad_at for end in RX_WINDOW]
+    if not ends[0] + 5 < flip < ends[1] - 5:
+        raise MeasureError(f"rx_timing: the slicer's flip at {flip:.1f} ps lies at an end of the search, {ends[0]:.0f} to {ends[1]:.0f} ps")
+    crossing = model_ctle_crossing(folder / f"rx_timing_{temp:g}" / "rx_timing.txt", zeros[2], pole1, pole2)
+    put("rx_delay_ps", flip - (crossing * 1e12 - pad_at), "rx_timing")
 
     delays = need(results["strobe_codes"], [f"dly_code{code}_ps" for code in DLY_CODES], "strobe_codes")
     for code, delay in zip(DLY_CODES, delays):

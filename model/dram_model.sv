@@ -22,6 +22,8 @@ module dram_model
   real write_step [COUNT], write_step_hot [COUNT];
   real vddq;
   real write_phase_ps, vref_dq, read_skew_ps, strobe_duty, rj_ui, dj_ui, noise_mv;
+  real data_lag_ps;
+  real lagged [$];
   bit configured;
   longint unsigned state;
   bit memory [MEMORY];
@@ -52,6 +54,8 @@ module dram_model
     noise_mv = figure("noise_mv");
     if (!$value$plusargs("read_skew_ps=%f", read_skew_ps)) read_skew_ps = 0.0;
     if (!$value$plusargs("strobe_duty=%f", strobe_duty)) strobe_duty = 0.5;
+    if (!$value$plusargs("data_lag_ps=%f", data_lag_ps)) data_lag_ps = 0.0;
+    assert (data_lag_ps >= 0.0 && data_lag_ps < 4.0 * UI) else $fatal(1, "dram_model: data lag %f ps", data_lag_ps);
     assert (strobe_duty > 0.4 && strobe_duty < 0.6) else $fatal(1, "dram_model: strobe duty %f", strobe_duty);
     dq_far = vddq;
     eye_count = 0;
@@ -156,6 +160,7 @@ module dram_model
     automatic longint k = 0;
     automatic longint start = 0;
     automatic bit reading = 1'b0;
+    real level;
     forever begin
       #(k * UI + read_skew_ps - $realtime);
       if (read && !reading) begin
@@ -163,11 +168,25 @@ module dram_model
         start = k + longint'(PREAMBLE_UI) + (k + longint'(PREAMBLE_UI)) % 2;
       end else if (!read && reading) reading = 1'b0;
       if (reading && k >= start) begin
-        dq_far = pattern(k - start) ? vddq : 0.0;
+        level = pattern(k - start) ? vddq : 0.0;
         if ((k - start) % 2 == 0) dqs_far = 1'b1;
-      end else dq_far = reading ? 0.0 : vddq;
+      end else level = reading ? 0.0 : vddq;
+      if (data_lag_ps == 0.0) dq_far = level;
+      else lagged.push_back(level);
       k++;
     end
+  end
+
+  // data trailing the strobe by data_lag_ps, as where the strobe's path is the shorter
+  initial begin
+    automatic longint k = 0;
+    #1;
+    if (data_lag_ps > 0.0)
+      forever begin
+        #(k * UI + read_skew_ps + data_lag_ps - $realtime);
+        if (lagged.size() > 0) dq_far = lagged.pop_front();
+        k++;
+      end
   end
 
   always @(posedge dqs_far) begin

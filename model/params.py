@@ -28,6 +28,7 @@ DFE_FIGURES = "docs/dfe.md, Figures"
 DFE_OPEN = "docs/dfe.md, Not met and open"
 TX_FIGURES = "docs/tx_backend.md, Figures"
 STROBE_FIGURES = "docs/strobe.md, Figures"
+LANE_TRAINING = "docs/lane.md, Trained codes"
 CHANNELS = "docs/channels.md, DRAM pin"
 SOURCES = "docs/channels.md, Sources"
 CONVENTIONS = "docs/conventions.md, Corners and parameters"
@@ -83,7 +84,8 @@ TYPED = {
     "tap_settle_ps": {"tt": {110: (28.1, README), 0: (28.6, DFE_FIGURES)},
                       "ss": {110: (34.0, README), 0: (36.0, DFE_FIGURES)},
                       "ff": {0: (23.9, README), 110: (26.1, DFE_FIGURES)}},
-    "summer_gain": {"ss": {110: (0.55, DFE_OPEN)}},
+    "summer_gain": {"tt": {25: (1.285, LANE_TRAINING)}, "ss": {110: (1.064, LANE_TRAINING)}, "ff": {0: (1.379, LANE_TRAINING)}},
+    "rx_delay_ps": {"tt": {25: (1.85, LANE_TRAINING)}, "ss": {110: (4.77, LANE_TRAINING)}, "ff": {0: (0.42, LANE_TRAINING)}},
     "slicer_resolve_ps": {"tt": {110: (24.1, DFE_FIGURES), 0: (21.6, DFE_FIGURES)},
                           "ss": {110: (29.2, DFE_FIGURES), 0: (26.5, DFE_FIGURES)},
                           "ff": {110: (20.5, DFE_FIGURES), 0: (18.1, DFE_FIGURES)}},
@@ -99,11 +101,9 @@ TYPED = {
 
 # figures that no bench measures yet, each with the reason for its value
 ASSUMED = {
-    "summer_gain": (0.55, "no bench prints it at this corner; the ss 110 C figure of docs/dfe.md, Not met and open, stands in"),
     "slicer_thr_step_mv": (2.0, "docs/dfe.md leaves the threshold DAC's step unmeasured; 31 steps then cover a 15 mV 3-sigma offset and a data level up to 62 mV"),
     "slicer_tau_ps": (4.0, "regeneration time constant of the StrongARM latch, not measured"),
     "tx_latency_ui": (10.0, "ser8 and driver latency from the tck edge that takes a word to its first bit at the pad, not measured"),
-    "rx_delay_ps": (20.0, "pad to summing node delay of the CTLE and summer beyond their poles, not measured"),
     "slicer_offset_mv": (0.0, "systematic offset at threshold code 32, zero without mismatch"),
 }
 
@@ -112,7 +112,7 @@ MEASURED = ("tx_r_ohm", "odt_r_ohm", "tx_edge_ps", "ffe_step1_pct", "ffe_step2_p
             "ctle_gain0_db", "ctle_gain1_db", "ctle_gain2_db", "ctle_boost0_db", "ctle_boost1_db", "ctle_boost2_db",
             "ctle_peak2_db", "ctle_peak2_ghz", "vref_low_of_vddq", "vref_high_of_vddq",
             "summer_gain", "tap_range_mv", "slicer_offset_mv", "slicer_thr_step_mv", "slicer_resolve_ps", "slicer_tau_ps",
-            "trim_skew0_ps", "trim_step_ps", "strobe_duty_pins", "strobe_duty_rx")
+            "trim_skew0_ps", "trim_step_ps", "strobe_duty_pins", "strobe_duty_rx", "rx_delay_ps")
 LINE_STEP = 16
 LINE_CODES = tuple(range(0, 128, LINE_STEP)) + (127,)
 MEASURED += tuple(f"dly_code{code}_ps" for code in LINE_CODES)

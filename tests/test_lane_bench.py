@@ -113,7 +113,7 @@ def test_transistor_decks_keep_klu_and_saved_vectors(tmp_path):
     """The transient keeps only the vectors it writes, by KLU, also at the finer step, while the
     operating-point deck prints every node."""
     environment = fake_ngspice(tmp_path, "echo 'doAnalyses: TRANSIENT:  Timestep too small'\nexit 0\n")
-    done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--directions", "read"],
+    done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--untrained", "--directions", "read"],
                           env=environment, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0 and "run again at a 1 ps step" in done.stderr
     operating_point = (tmp_path / "read_op.sp").read_text()

@@ -150,3 +150,31 @@ def test_align_at_a_fixed_phase():
     assert (latency, phase) == (5, 0.8)
     with pytest.raises(measure.MeasureError):
         measure.align(time, value, bits, UI, 0.0, range(0, 9), phases=[])
+
+
+def test_clocked_eye_of_one_phase():
+    # a waveform centred on 0 V whose bits start 3 UI in; the even clock's edges sit 5 ps before the
+    # centres of bits 10, 12, ..., so they carry every other bit from bit 10 of the sequence
+    bits = measure.prbs7(127)
+    time, value = nrz(bits, low=-0.2, high=0.2, ramp=0.4, start=3 * UI, lead=8)
+    edges = 3 * UI + (np.arange(10, 110, 2) + 0.5) * UI - 5e-12
+    height, offset = measure.clocked_eye(time, value, edges, bits, UI)
+    assert height == pytest.approx(0.4, abs=1e-3)
+    assert abs(offset - 5e-12) <= 0.3 * UI
+    # an odd clock takes the other half of the bits at the same height
+    height_odd, _ = measure.clocked_eye(time, value, edges + UI, bits, UI)
+    assert height_odd == pytest.approx(0.4, abs=1e-3)
+    # half the swing halves the height
+    half, _ = measure.clocked_eye(time, value / 2, edges, bits, UI)
+    assert half == pytest.approx(0.2, abs=1e-3)
+
+
+def test_clocked_eye_of_a_closed_eye_or_foreign_bits():
+    bits = measure.prbs7(127)
+    time, value = nrz(bits, low=-0.2, high=0.2, start=3 * UI, lead=8)
+    edges = 3 * UI + (np.arange(10, 110, 2) + 0.5) * UI
+    # a waveform whose signs no placing of the bits matches is refused
+    with pytest.raises(measure.MeasureError, match="agree"):
+        measure.clocked_eye(time, -value, edges, bits, UI)
+    with pytest.raises(measure.MeasureError, match="bits sent"):
+        measure.clocked_eye(time, value, edges, bits[:60], UI)

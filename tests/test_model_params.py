@@ -266,3 +266,20 @@ def test_bench_outside_signoff_fails():
                           env=environment)
     assert done.returncode != 0
     assert "SIGNOFF_CORNER" in done.stderr
+
+
+def test_model_ctle_crossing_of_a_one_pole_step(tmp_path):
+    """With its zero on its first pole the model's CTLE is one pole, whose response to a step from -1
+    to +1 crosses zero tau ln 2 after the step's middle."""
+    path = tmp_path / "rx_timing.txt"
+    time = np.arange(0, 400e-12, 0.25e-12)
+    value = np.clip((time - 100e-12) / 2e-12, -1, 1)
+    np.savetxt(path, np.column_stack([time, value]))
+    crossing = blocks.model_ctle_crossing(path, 5.0, 5.0, 10.0)
+    tau = 1 / (2 * np.pi * 10e9)
+    assert crossing == pytest.approx(100e-12 + tau * np.log(2), abs=0.3e-12)
+    # a peaking CTLE crosses earlier than its output pole alone
+    assert blocks.model_ctle_crossing(path, 2.0, 9.0, 10.0) < crossing - 2e-12
+    np.savetxt(path, np.column_stack([time, -value]))
+    with pytest.raises(blocks.MeasureError, match="does not cross zero"):
+        blocks.model_ctle_crossing(path, 5.0, 5.0, 10.0)

@@ -6,7 +6,9 @@ module logic_tb;
 
   localparam real WCLK_HALF = 8 * UI;
   localparam int RERUN = 4096;
-  localparam real STROBE_BASE_PS = 100.0;
+  // the relay schedules each strobe pulse from mid-UI, so the skew may go half a UI short of this
+  // base; the range case drifts the strobe up to 100 ps early
+  localparam real STROBE_BASE_PS = 200.0;
   localparam int TRAIN_LIMIT = 600000;
   localparam int FILLER_WORDS = 24;
   localparam logic [4:0] CTRL = 5'd0, STATUS = 5'd1, FIFO = 5'd2, CODE_FFE = 5'd12, EYE = 5'd19,
@@ -405,6 +407,17 @@ module logic_tb;
                      h0_flat * 1.0e3, h1_flat * 1.0e3, ratio));
   endtask
 
+  // the model's noise-free inner eyes at the trained codes, for the lane's comparison with its
+  // transistors: read at the even summing node, write at the DRAM pad, each at its best delay
+  task automatic model_eyes(string name);
+    real post, read_delay, write_width, write_delay, read_height, write_height;
+    post = ffe == 2'd0 ? 0.0 : figure($sformatf("ffe_step%0d_pct", ffe)) / 100.0;
+    read_height = afe.slicer_eye(read_delay);
+    write_height = dram.write_eye(post, 0.05, write_width, write_delay);
+    $display("%s: model eyes: read %.4f mV at %.2f ps, write %.4f mV at %.2f ps", name, read_height * 1.0e3,
+             read_delay, write_height * 1.0e3, write_delay);
+  endtask
+
   // read, then a PRBS7 write burst into the DRAM's receiver, then read again
   task automatic turnaround_case(string name);
     logic [15:0] data [$];
@@ -624,6 +637,10 @@ module logic_tb;
         if (trained) ffe_case("ffe_3db");
       end
       "cal": cal_case("cal_fail");
+      "lane_train": begin
+        train_and_read(case_name, 20000, trained);
+        if (trained) model_eyes(case_name);
+      end
       default: train_and_read(case_name, 20000, trained);
     endcase
 

@@ -75,14 +75,15 @@ first lane at tt, before this change (schematic, 127 write and 152 read bits, 1 
 
 ## Status
 
-Every data-path block is transistors, and the lane carries PRBS7 through the 9 dB channel both ways.
-The logic (`rtl/`, training sequencer, PRBS7, LMS, centring, eye scan, gears) trains on the
-real-number model (`model/`) in the logic bench, and the model takes its parameters from block
-decks at each corner, 0 and 110 C. The lane's transistor decks still run with codes set in the bench
-for the typical corner: training the logic on the model at the lane's own corner and handing its codes
-to the decks is the next step, and with it the read direction at the slow corner and with doubled
-wire loads, the 3 dB lane and the model's agreement with the transistors. The mismatch bench, the
-logic's OpenROAD flow and the stretch rows are not built. Each open item stands with its reason in
+Every data-path block is transistors, and the lane carries PRBS7 through the 9 dB channel both ways
+at every corner with codes that the logic trains on the real-number model at that corner: the lane
+bench measures the blocks on the schematics at its own corner, trains the logic (`rtl/`, training
+sequencer, PRBS7, LMS, centring, eye scan, gears) on the model (`model/`) with those figures, and
+runs the transistor decks with the codes it found (`docs/lane.md`). The model's inner eyes agree
+with the transistors' within 12% at every corner. The 3 dB lane (`lane3`) runs the same way at tt.
+The error slicers' threshold DAC does not reach the data level at the slicer input, so the tap and
+the 3 dB FFE code train on a data level that is too low. The mismatch bench, the logic's OpenROAD
+flow and the stretch rows are not built. Each open item stands with its reason in
 `signoff/pending`.
 
 CI builds the netlists, runs the unit tests (the logic's lint, synthesis and benches, and the
@@ -110,7 +111,7 @@ at 0.8 of nominal; these stand in `signoff/pending` until the bias is mended.
 
 | command | what it does |
 |---|---|
-| `make lane` | the lane at one corner (`CORNER=tt` by default): PRBS7 both ways through the 9 dB channel on transistors, printing errors, bits, the write eye and energy per bit |
+| `make lane` | the lane at one corner (`CORNER=tt` by default): block figures measured at that corner, the logic trained on the model with them, then PRBS7 both ways through the 9 dB channel on transistors with the trained codes, printing errors, bits, eyes against the model's, energy per bit and the codes |
 | `make test` | builds the netlists from the schematics, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make logic` | the logic's lint, synthesis (no latch) and unit benches, and the Icarus reset test |
 | `make model` | the model's 0 to 110 C ramp at every corner, with parameters measured from block decks and codes from the model's own scan |
@@ -138,6 +139,7 @@ what is missing and checks the rest.
 | `docs/review.md` | status of each design-review finding |
 | `doc/design_review.rst` | the design reviews of the plan, the first lane and the logic and model plan |
 | `docs/datasheet.md` | pins, results and status |
+| `docs/lane.md` | the lane bench, its training on the model, trained codes and agreement |
 | `docs/model.md` | the real-number model: equations, parameters, block decks and the ramp |
 | `docs/logic.md` | the logic: ports, registers, training, mission and the logic bench |
 | `docs/*.md` by block | block datasheets |

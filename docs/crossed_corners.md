@@ -86,25 +86,25 @@ even where the log holds some figures.
 | ctle | ohi2 | 0.10448 | 0.11059 | 0.090843 | 0.10085 | 0.10393 | 0.085974 | 0.11894 |  |
 | ctle | compress2_db | 0.12549 | 0.2092 | -0.41958 | -0.66719 | -0.14334 | -0.47417 | 0.36478 |  |
 | ctle | cal_gain_db | -157.33 | -169.2 | -110.2 | -108.86 | -178.94 | -138.29 | -176.12 |  |
-| dfe | tap_range_mv | 73.353 | 67.078 | 64.031 | failed | 82.649 | 67.396 | failed | >= 60 (row dfe_tap_range) |
-| dfe | tap_steps | 31 | 31 | 31 | failed | 31 | 31 | failed | >= 16 (row dfe_tap_steps) |
-| dfe | tap_top_mv | 73.355 | 67.078 | 64.076 | failed | 82.65 | 67.398 | failed |  |
-| dfe | step_min_mv | 1.6978 | 1.4553 | 1.3432 | failed | 2.2274 | 1.5014 | failed |  |
-| dfe | gain | 1.2846 | 1.2667 | 1.0745 | failed | 1.7768 | 1.2356 | failed | >= 0.8 (budget: gain from the CTLE output >= 0.8) |
-| dfe | dneg | -0.012184 | -0.012134 | -0.016615 | failed | -0.0075222 | -0.013464 | failed |  |
-| dfe | dpos | 0.012284 | 0.012248 | 0.016802 | failed | 0.0075475 | 0.013657 | failed |  |
-| dfe | tail_margin_mv | 131.45 | 110.01 | 116.17 | failed | 173.65 | 110.72 | failed | >= 0 (budget: every tail in saturation) |
-| dfe | tail_vdsat_mv | 97.442 | 92.382 | 111.5 | failed | 86.628 | 95.448 | failed |  |
-| dfe | cm_in_mv | 508.24 | 487.83 | 483.97 | failed | 524.5 | 478.8 | failed |  |
-| dfe | sum_cm_mv | 601.88 | 577.88 | 538.1 | failed | 575.93 | 575.75 | failed |  |
-| dfe | settle_ps | 28.764 | 34.819 | 27.997 | failed | 25.61 | 30.27 | failed | <= 71 (row dfe_tap_settle) |
-| dfe | settle_fall_ps | 28.764 | 34.819 | 27.997 | failed | 25.61 | 30.27 | failed |  |
-| dfe | settle_rise_ps | 26.948 | 32.026 | 26.327 | failed | 23.849 | 28.279 | failed |  |
-| dfe | tap_ps | 6.1117 | 7.5608 | 5.8217 | failed | 6.0959 | 6.4616 | failed |  |
-| dfe | residual_pct | -2.3566 | -3.1422 | -2.0424 | failed | -2.836 | -2.6589 | failed |  |
-| dfe | residual_mv | -3.4574 | -4.2155 | -2.6174 | failed | -4.6879 | -3.584 | failed |  |
-| dfe | odd_edge_ps | 67.005 | 67.678 | 66.665 | failed | 67.013 | 67.21 | failed |  |
-| dfe | slicer_in_mv | 19.845 | 19.933 | 19.914 | failed | 17.681 | 19.951 | failed |  |
+| dfe | tap_range_mv | 73.353 | 67.078 | 64.031 | failed | 82.649 | 67.396 | 79.096 | >= 60 (row dfe_tap_range) |
+| dfe | tap_steps | 31 | 31 | 31 | failed | 31 | 31 | 31 | >= 16 (row dfe_tap_steps) |
+| dfe | tap_top_mv | 73.355 | 67.078 | 64.076 | failed | 82.65 | 67.398 | 79.098 |  |
+| dfe | step_min_mv | 1.6978 | 1.4553 | 1.3432 | failed | 2.2274 | 1.5014 | 1.8987 |  |
+| dfe | gain | 1.2846 | 1.2667 | 1.0745 | failed | 1.7768 | 1.2356 | 1.3287 | >= 0.8 (budget: gain from the CTLE output >= 0.8) |
+| dfe | dneg | -0.012184 | -0.012134 | -0.016615 | failed | -0.0075222 | -0.013464 | -0.011252 |  |
+| dfe | dpos | 0.012284 | 0.012248 | 0.016802 | failed | 0.0075475 | 0.013657 | 0.011324 |  |
+| dfe | tail_margin_mv | 131.45 | 110.01 | 116.17 | failed | 173.65 | 110.72 | 154.04 | >= 0 (budget: every tail in saturation) |
+| dfe | tail_vdsat_mv | 97.442 | 92.382 | 111.5 | failed | 86.628 | 95.448 | 99.409 |  |
+| dfe | cm_in_mv | 508.24 | 487.83 | 483.97 | failed | 524.5 | 478.8 | 539.4 |  |
+| dfe | sum_cm_mv | 601.88 | 577.88 | 538.1 | failed | 575.93 | 575.75 | 627.86 |  |
+| dfe | settle_ps | 28.764 | 34.819 | 27.997 | failed | 25.61 | 30.27 | 27.613 | <= 71 (row dfe_tap_settle) |
+| dfe | settle_fall_ps | 28.764 | 34.819 | 27.997 | failed | 25.61 | 30.27 | 27.613 |  |
+| dfe | settle_rise_ps | 26.948 | 32.026 | 26.327 | failed | 23.849 | 28.279 | 25.708 |  |
+| dfe | tap_ps | 6.1117 | 7.5608 | 5.8217 | failed | 6.0959 | 6.4616 | 5.8302 |  |
+| dfe | residual_pct | -2.3566 | -3.1422 | -2.0424 | failed | -2.836 | -2.6589 | -2.1694 |  |
+| dfe | residual_mv | -3.4574 | -4.2155 | -2.6174 | failed | -4.6879 | -3.584 | -3.4319 |  |
+| dfe | odd_edge_ps | 67.005 | 67.678 | 66.665 | failed | 67.013 | 67.21 | 66.961 |  |
+| dfe | slicer_in_mv | 19.845 | 19.933 | 19.914 | failed | 17.681 | 19.951 | 19.697 |  |
 | slicer | dneg | -0.012184 | -0.012134 | -0.016615 | failed | -0.0075224 | -0.013464 | -0.011252 |  |
 | slicer | dpos | 0.012284 | 0.012248 | 0.016802 | failed | 0.0075498 | 0.013657 | 0.011324 |  |
 | slicer | tce3 | 6.2861e-10 | 6.4613e-10 | 6.2656e-10 | failed | 6.1637e-10 | 6.3318e-10 | 6.2488e-10 |  |
@@ -282,14 +282,13 @@ even where the log holds some figures.
 
 ## Failures and misses
 
-Six runs failed to work, and eleven figures, counted once for each crossing, lie outside a limit or
+Five runs failed to work, and eleven figures, counted once for each crossing, lie outside a limit or
 budget. They are listed by bench, with the cause where the logs show it.
 
 | bench | crossing | outcome | figure |
 |---|---|---|---|
 | ctle | x3 | misses the row ctle_boost_top | boost_top_db 4.05 dB against at least 5.5 dB (tt 8.22 dB) |
 | dfe | x3 | failed to work (dc search out of range) | from its first deck's log: tap_range_mv 49.0 mV against at least 60 mV, 31 monotonic steps |
-| dfe | x6 | failed to work (Timestep too small at 0.38 ns, node nb) | none printed |
 | slicer | x3 | failed to work (dc search out of range) | none valid |
 | strobe | x4, x6 | failed to work (operating point not found) | none printed |
 | ser | x3 | failed to work (tck3 not found) | from its log: ser_errors 12 in 40 bits, ser_swing_mv 74 mV |
@@ -314,9 +313,11 @@ default levels of +/-15 mV at the pad, so its transient resolved 11.7 mV rather 
 resolve time of 30.5 ps is not the row's figure.
 
 **dfe at x6.** The loop deck's transient stopped with "Timestep too small" at 0.38 ns, at node nb,
-at the bench's largest step of 2 ps. A rerun of the same deck with a 1 ps largest step ran through
-(settle_ps 27.6 ps, gain 1.33), so the failure is the solver's at 2 ps. Unlike dly, the dfe bench
-has no rerun at a finer step.
+at the bench's largest step of 2 ps, and a rerun of the same deck with a 1 ps largest step ran
+through, so the failure was the solver's at 2 ps. The dfe bench now runs its loop deck once more at
+1 ps where the 2 ps transient gives up, as dly does. Run again at x6 with it
+(`python3 tools/crossed_corners.py WORK --benches dfe --crossings x6`), every dfe figure is within its row or budget
+(settle 27.6 ps, gain 1.33, tap range 79.1 mV), and the x6 column above is from that run.
 
 **strobe at x4 and x6.** ngspice found no operating point. Dynamic gmin, true gmin and source
 stepping all failed, with singular-matrix warnings at inner nodes of dly_line's unit loads

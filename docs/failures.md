@@ -309,3 +309,12 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   the evaluating phase lasts 300 ps, giving about 0.2 mV of offset and a symmetric DAC.
 - **The strobe line's delay grows 30 ps from 0 to 110 C at tt (0.43 UI)**, so codes held over the
   ramp would leave the eye; the model's read run recentres in 16 segments over the ramp.
+- **The model's resolve deck ended before a 5 mV decision** at ss 110 C with doubled wire loads: the
+  last timed edge came at 689 ps and the run stopped at 730 ps, before q fell. The run lasts 780 ps.
+- **The model put the read clock about 25 ps late on the transistors' eye.** Trained on the model at tt,
+  the logic chose strobe delay 61, while the transistors' eye at the slicer input (lane, tt, code 40)
+  centred 11 ps ahead of clk_e, about nine codes below 40. The model took
+  the read path's delay from the pad to the slicer beyond the CTLE's poles as an assumed 20 ps. A
+  peaking CTLE crosses ahead of its input, and the slicer takes a new level on a clock rise 4.4 ps
+  before the pad crosses vref (tt 25 C). The `rx_timing` block deck now measures that delay against
+  the model's own CTLE (1.8 ps at tt), and the logic trains to 38.

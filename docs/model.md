@@ -133,10 +133,10 @@ The typed figures:
 | `tap_residual_pct` | 0.97 | -0.25 | 1.33 | typed, docs/dfe.md, Figures |
 | `slicer_resolve_ps` | 21.6 (tt 0 C) | 29.2 | 18.1 | typed, docs/dfe.md, Figures |
 | `slicer_offset_sigma_mv` | 5 | 5 | 5 | typed, docs/dfe.md, Not met and open |
-| `summer_gain` | 0.55 | 0.55 | 0.55 | typed at ss 110 C, assumed at tt and ff |
+| `summer_gain` | 1.285 | 1.064 | 1.379 | typed, docs/lane.md, Trained codes |
 | `slicer_thr_step_mv` | 2.0 | 2.0 | 2.0 | assumed, not measured |
 | `slicer_tau_ps` | 4 | 4 | 4 | assumed, not measured |
-| `rx_delay_ps` | 20 | 20 | 20 | assumed, not measured |
+| `rx_delay_ps` | 1.85 | 4.77 | 0.42 | typed, docs/lane.md, Trained codes |
 | `dly_step_ps` (range / 127) | 1.227 | 1.369 | 1.198 | derived from docs/strobe.md and README |
 | `dly_step_max_ps` | 1.33 | 1.44 | 1.40 | typed, docs/strobe.md and README |
 | `dly_base_ps` | 284.8 | 380.1 | 284.8 (tt) | typed, docs/strobe.md, Figures |
@@ -163,6 +163,7 @@ level.
 | `resolve` | `sa_slicer` at code 32 fed the same way, loaded by the other phase's summer and a `deser4`, inputs alternating in sign from one edge to the next | `slicer_resolve_ps` at 20 mV beyond the threshold for its history, `slicer_tau_ps` from 20 mV and 5 mV, the slower sign of each |
 | `strobe_codes` | `strobe_rx`, `dly_line` and `ck_split` loaded by the slicer clocks, strobe 0.4 VDDQ to VDDQ a leg through 50 ohm, one settled run a code, the line's inverters started at their levels | `dly_code0_ps` to `dly_code127_ps`, clk_e's rise after the input crossing at every 16th code |
 | `strobe_duty` | the DRAM's 48% strobe (40 ohm, 21 ps) through channel9 into the same chain at dly 40, trim 0 and then 7 | `strobe_duty_pins`, `strobe_duty_rx`, `trim_skew0_ps` (clk_o's spacing less one UI at trim 0, less the spacing the pins bring), `trim_step_ps` |
+| `rx_timing` | the pad stepped from 0.4 VDDQ to VDDQ in 30 ps through 30 ohm, `vref_dac` at code 32, the CTLE at boost 2 loaded by both summers (taps at code 0), the even summer's data and error slicers; the slicer clock through kit inverters, its one rise moved by seven halvings of -40 to +60 ps about the step | `rx_delay_ps`: the earliest clock rise at the slicer that takes the new level, less the time at which the model's own CTLE (the fitted top code), driven by the same pad less vref, crosses zero |
 
 The strobe legs rest near their mean level before the first edge, so that the ladder's slow tail
 does not move the edges much; the legs start 50 mV apart so that the receiver sits firmly high at
@@ -170,8 +171,12 @@ the operating point. The figures are averaged over whole periods from the tenth 
 the fifteenth, when the trim moves, and from the seventeenth to the twenty-first. The clock spacing
 still drifts by about 0.1 ps a period there as the ladder's tail settles, and the arrival duty
 through channel9 comes to 46.7% at tt, against the 46.6% of the channel bench.
-`ctle_limit_v`, `tap_residual_pct`, `tap_settle_ps`, `slicer_offset_sigma_mv`, `rx_delay_ps` and
-`tx_latency_ui` stay typed or assumed.
+`rx_delay_ps` thus holds the summer's delay, the slicer's aperture and whatever the fitted poles
+leave out, so that the model's clock and data meet where the transistors' do. A peaking CTLE crosses
+before its input does: at tt 25 C the slicer takes the new level on a clock rise 4.4 ps before the
+pad crosses vref, the model's CTLE crosses 6.2 ps before it, and `rx_delay_ps` is 1.8 ps (schematic,
+tt, cw 0.15 fF), against the 20 ps assumed before it was measured. `ctle_limit_v`, `tap_residual_pct`,
+`tap_settle_ps`, `slicer_offset_sigma_mv` and `tx_latency_ui` stay typed or assumed.
 
 ## Channel tables
 
@@ -335,23 +340,26 @@ Measured figures from the same runs:
 
 ## Agreement with the transistors
 
+The lane (`docs/lane.md`) compares the model's noise-free inner eyes at the codes the logic trained
+on it with the transistors' eyes from the same run: the read eye at the even summing node and the
+write eye at the DRAM pad (rows `model_agreement_read` and `model_agreement_write`, within 20%).
+
 | eye | run | transistors | model | difference |
 |---|---|---|---|---|
-| write, DRAM pad, 9 dB, FFE 2 | lane, tt 25 C, cw 0.15 fF, 127 bits | 127 mV, 0.61 UI | 129.9 mV, 0.625 UI | +2.3% |
-| same | lane, ss 110 C | 96 mV, 0.47 UI | 104.6 mV, 0.562 UI | +9.0% |
-| same | lane, ff 0 C | 154 mV, 0.66 UI | 155.0 mV, 0.656 UI | +0.6% |
-| read, even summing node, 9 dB, boost 2, tap 12, vref 32 | lane, tt 25 C, cw 0.15 fF, 70 even bits | 69.7 mV (58.8 mV at its clk_e edge) | 56.6 mV | -18.8% |
+| write, DRAM pad, 9 dB, trained FFE | lane, tt 25 C, cw 0.15 fF, 127 bits | 143.9 mV | 149.6 mV | +4.0% |
+| same | lane, ss 110 C | 112.5 mV | 122.3 mV | +8.7% |
+| same | lane, ff 0 C | 127.6 mV | 133.3 mV | +4.5% |
+| read, even summing node, 9 dB, trained codes | lane, tt 25 C, cw 0.15 fF, 72 even bits | 243.5 mV | 257.2 mV | +5.6% |
+| same | lane, ss 110 C | 185.0 mV | 206.5 mV | +11.6% |
+| same | lane, ff 0 C | 237.7 mV | 258.1 mV | +8.6% |
 | CTLE output, one-tap peak-distortion eye, code 2 | ctle_pulse, cw 0.30 fF, tt / ss 110 C / ff 0 C | 200 / 171 / 217 mV | 208.0 / 179.8 / 213.6 mV | +4.0 / +5.1 / -1.6% |
 | same, code 1 | same | 205 / 177 / 210 mV | 203.9 / 174.2 / 215.3 mV | -0.5 / -1.6 / +2.5% |
 | same, code 0 | same | 177 / 163 / 162 mV | 153.8 / 138.4 / 153.3 mV | -13 / -15 / -5.4% |
 
-The transistor read eye was measured from the lane's recorded summing node at the clk_e edges,
-each labelled by the bit it decides; the model's is its best delay over a PRBS7 period. At code 2
-the model's first post-cursor at the CTLE output is -25 mV at tt against +4 mV on transistors,
-so the lane's tap of 12 (27 mV) over-cancels it more in the model. Code 0 is compressed on
+The transistor read eye is sampled at every clk_e rise plus an offset of up to half a UI, each
+sample sorted by the bit sent for it, and the tallest opening counts; the model's is its best
+delay over a PRBS7 period. The model's eyes are the taller in every run, by 4 to 12%. Code 0 is compressed on
 transistors (-1.6 dB at full swing), which the model holds only as a static limit on the output.
-The model places the read eye's centre at dly 47 with the lane's codes at 50% duty, where the lane
-found 40.
 
 ## Budget
 

@@ -10,7 +10,7 @@ that shows it. Figures are from schematic runs (`signoff sim signoff/pilmux.toml
 | DR3 | `model/budget.py` prints every term; model ramp at 48% strobe duty | budget: margin 0.220 UI at tt, 0.220 at ss against 0.20 (model, typed figures); the model ramp (`make model`) holds 0.247 UI or more at every corner with codes from the model's own scan, not yet the logic's |
 | DR4 | `dfe` bench: 31 thermometer unit cells, range and monotonic steps at ss 110 C | met: 31 monotonic steps and 60.5 mV at ss 110 C (limit 60); the mismatch bench is not built yet |
 | DR5 | `ctle` bench at every corner and with doubled wire loads | met at tt, ss 110 C and ff 0 C, both wire loads: top code 6.87 dB at worst (ss), flat code within 0.44 dB |
-| DR6 | logic bench case per channel; lane write eye at ss with the trained FFE | logic bench: ffe_9db passes (code 3), ffe_3db fails (code 0 against 1, the error slicers' level saturates at the model's assumed threshold step); the lane still runs the bench's FFE code |
+| DR6 | logic bench case per channel; lane write eye at ss with the trained FFE | logic bench: ffe_9db passes (code 3), ffe_3db fails (code 0 against 1, the error slicers' level saturates at the top of the threshold DAC); the lane runs the FFE code trained on the model at its corner: 112.5 mV at ss 110 C with code 3 (`docs/lane.md`) |
 | DR7 | logic bench case sweeping strobe-to-data skew | met on the model (logic): 9 of 9 skews over 2 UI trained and read back right |
 | DR8 | lane: energy per supply and direction over its own burst, with the other direction's tails off | met at tt: write 0.50 pJ/bit, read 0.32 pJ/bit, each over its own burst with the other direction's tails off; wake time 3.6 ns at tt, 5.7 ns at ss (bias bench) |
 | DR9 | lane read energy with the strobe's 2 x 50 ohm termination counted | counted: the strobe's 2 x 50 ohm dissipation is part of the read energy (0.009 pJ/bit at tt; the 9 dB channel leaves little swing) |
@@ -25,7 +25,7 @@ that shows it. Figures are from schematic runs (`signoff sim signoff/pilmux.toml
 | DR12 | logic bench rck-to-wclk phase case; rtl fifo bench | met on the model (logic): 16 phase steps over one wclk period, no word lost, no FIFO flag |
 | DR13 | logic bench forced range move | met on the model (logic) |
 | DR14 | dly bench at ff 0 C with doubled wire loads; skew sweep at the ff step size | met: 151.5 ps (schematic, clean clone of 99136c7); 9 of 9 skews trained with the ff step (logic) |
-| LR1 | measure test of a tilted eye; lane write rows | the DRAM receiver trains its VrefDQ and phase on a clock pattern ahead of the compared bits; `tests/test_measure.py` holds the tilted eye; the model does not yet set them |
+| LR1 | measure test of a tilted eye; lane write rows | the DRAM receiver trains its VrefDQ and phase on a clock pattern ahead of the compared bits, as a DRAM does, and decides the compared bits at that one level and phase; `tests/test_measure.py` holds the tilted eye; the model's write eye at the trained FFE agrees with the transistors' within 9% at every corner (`docs/lane.md`) |
 | LR2 | `strobe` bench | met: a 20 mV common-mode step moves the edge 0.27 ps at worst; duty 49.3 to 50.8% at the lane's swing; off with nb_rx at 0 (schematic) |
 | LR3 | `dfe` bench `tail_margin_mv` and `gain` at every corner | met: margin 106 mV or more and gain 1.06 or more at every corner and wire load (schematic) |
 | LR4 | `dly` bench through the strobe source and channel ladders, every code in one transient | met; the line is loaded by ck_split's front and timed at its output, each code set once the edge timed at the one before has left the line, at a 2 ps step with a 1 ps rerun where ngspice gives up (ff 0 C): 6 to 10 minutes a point, 14 at ff 0 C (clean clone of 99136c7) |

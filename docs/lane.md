@@ -1,0 +1,90 @@
+# Lane bench
+
+The lane bench (`benches/lane.py`, benches `lane` and `lane3`) runs PRBS7 through the pad and one
+bench channel in each direction on the transistors of every data-path block, at the corner that
+signoff gives it. Each direction is one ngspice deck written from `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`. The write deck holds ser8, the post tap, both cml2cmos, tx_drv, the bias, the pad
+and the powered-down CTLE and Vref DAC that sit on it, the channel and the DRAM pin. The read deck
+holds the DRAM pin sending PRBS7 with its strobe, one channel ladder on DQ and one on each strobe leg,
+the pad, the whole receive path and the driver whose pull-ups are the ODT.
+
+## Codes
+
+The decks run with the codes that the logic trains on the real-number model at the lane's own
+corner (`benches/training.py`), before any transistor deck runs:
+
+1. `model/blocks.py` measures the blocks on the schematics at the corner and temperature of the
+   lane's header (`docs/model.md`, Block measurements).
+2. `model/params.py` builds the model's parameter file from those figures. The slicers' random offset
+   is set to zero, since the schematic has no mismatch, so each slicer keeps its measured
+   systematic offset. `model/pulse.py` writes the channel tables with that corner's driver and
+   terminations.
+3. The logic bench's binary (`logic_tb` with `core`, `afe_model` and `dram_model`, built by `make
+   logic-build`) trains once through the lane's channel, case `lane_train`, and reads 20,000 PRBS7
+   bits back. The far end sends its strobe edge-aligned with its data, as the lane's DRAM does, and
+   the logic is told neither that nor any delay.
+4. The codes it ends with (boost, tap, FFE, the four slicer thresholds, strobe delay, swap, trim) go
+   into both decks; Vref stays at mid-scale, where the logic holds it outside the eye scan.
+
+The lane prints each code as `code_NAME` and a note naming where they came from. `--untrained`
+runs the bench's own codes instead, and `--code NAME=VALUE` overrides one. The stand-in run
+(`lane_behavioural`) and the operating-point check (`lane_op`) keep the bench's own codes.
+
+## Compares
+
+The DRAM's write receiver trains its VrefDQ and phase on a 32-bit clock pattern that opens the
+burst, then decides the 127 compared bits at that one level and phase. The write eye is the inner
+height at the best phase at the DRAM pad, and its width the widest 50 mV rectangle at one level.
+The read compare takes the deserialisers' outputs on rck and matches them to the bits sent, in
+either phase order. The read eye is the inner height at the even summing node, the slicer's input,
+sampled at each clk_e rise plus an offset of up to half a UI and sorted by the bit sent there.
+
+The model's eyes at the trained codes (the noise-free inner height at the even summing node over a
+PRBS7 period, and at the DRAM pad with the trained FFE, each at its best delay) are printed by the
+same training run, and `read_eye_model_error_pct` and `write_eye_model_error_pct` are their
+distance from the transistors' in percent of the transistors'.
+
+## Trained codes
+
+The codes and some of the block figures behind them, from `signoff sim signoff/pilmux.toml lane`
+at each corner (schematic, 9 dB channel, before the clean-clone run of README, Results). `thr` is
+sign and magnitude, bit 5 the sign; the error slicers' data level ends at the top of the threshold
+DAC (63) at tt and ff, whose range is short of the data level at the slicer input (see
+`signoff/pending`), so the tap trains on a data level that is too low.
+
+| run | boost | tap | ffe | thr de/do/ee/eo | dly | swap | trim | summer gain | rx_delay_ps | threshold step |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 25 C, cw 0.15 fF | 2 | 0 | 3 | 32/33/63/63 | 38 | 0 | 6 | 1.285 | 1.85 | 2.96 mV |
+| tt 25 C, cw 0.30 fF | 2 | 0 | 3 | 32/33/63/63 | 26 | 0 | 4 | 1.285 | 3.53 | 3.50 mV |
+| ss 110 C, cw 0.15 fF | 2 | 0 | 3 | 33/33/58/59 | 75 | 1 | 5 | 1.064 | 4.77 | 3.87 mV |
+| ff 0 C, cw 0.15 fF | 2 | 2 | 1 | 33/33/63/63 | 26 | 0 | 5 | 1.379 | 0.42 | 1.76 mV |
+| lane3, 3 dB, tt 25 C | 1 | 0 | 0 | 32/33/63/63 | 44 | 0 | 5 | 1.285 | 1.85 | 2.96 mV |
+
+The summer gain and `rx_delay_ps` of the three locked corners are the typed figures of the model's
+parameter files (`docs/model.md`, Parameter file), which the logic bench uses.
+
+## Results
+
+The same runs, with the read and write eyes and the model's eyes at the trained codes (schematic;
+127 write bits and 144 or 152 read bits a run; the model's eyes are noise-free, over a PRBS7
+period). At tt the agreement figures come from the run's recorded waveforms and its training files,
+read again after the run, since the bench printed them from the next run on.
+
+| run | write errors | read errors | write eye, transistors / model | read eye, transistors / model | read eye offset from clk_e |
+|---|---|---|---|---|---|
+| tt 25 C, cw 0.15 fF | 0 in 127 | 0 in 144 | 143.9 / 149.6 mV (+4.0%) | 243.5 / 257.2 mV (+5.6%) | -10.0 ps |
+| tt 25 C, cw 0.30 fF | 0 in 127 | 0 in 144 | 140.4 / 149.5 mV (+6.5%) | 243.8 / 257.6 mV (+5.7%) | -13.4 ps |
+| ss 110 C, cw 0.15 fF | 0 in 127 | 0 in 152 | 112.5 / 122.3 mV (+8.7%) | 185.0 / 206.5 mV (+11.6%) | -19.0 ps |
+| ff 0 C, cw 0.15 fF | 0 in 127 | 0 in 144 | 127.6 / 133.3 mV (+4.5%) | 237.7 / 258.1 mV (+8.6%) | -16.7 ps |
+| lane3, 3 dB, tt 25 C, cw 0.15 fF | 0 in 127 | 0 in 152 | 291.3 / 296.6 mV (+1.8%) | 350.2 / 449.0 mV (+28.2%) | -16.7 ps |
+
+The read eye offset is where the even summing node's eye is tallest, measured from the clk_e rise;
+the slicer takes its input a few picoseconds after the rise (`docs/model.md`, Block measurements).
+With the bench's own codes (tap 12, dly 40, trim 4, FFE 2, set for tt) the read direction had 13
+errors in 152 bits at ss 110 C and 5 in 144 at tt with doubled wires (clean clone of 99136c7).
+
+Through the 3 dB channel the model's read eye is 28% taller than the transistors'. The CTLE's
+output swing there is about twice that of the 9 dB channel, and the transistors compress it
+progressively, while the model limits it only at 0.36 V (`ctle_limit_v`). No row compares the two
+through the 3 dB channel; the rows `model_agreement_read` and `model_agreement_write` name the
+9 dB channel.
