@@ -13,6 +13,7 @@ bench: $(BUILD)/Vlogic_tb
 
 # the logic carries no time unit, so it takes the model's 1ps/1fs
 $(BUILD)/Vlogic_tb: $(SOURCES)
+	@mkdir -p $(BUILD)
 	verilator --binary --timing --timescale 1ps/1fs -Wno-fatal -Wno-lint -Wno-style \
 	  --build-jobs 2 -O3 --Mdir $(BUILD) --top-module logic_tb -o Vlogic_tb $(SOURCES) > $(BUILD).log 2>&1 \
 	  || { cat $(BUILD).log; exit 1; }
