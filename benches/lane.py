@@ -67,6 +67,10 @@ CODES = {
 }
 
 
+# when a trained code replaces the bench's own in the decks
+CODE_MOVE = 50e-12
+
+
 class LaneError(Exception):
     pass
 
@@ -163,9 +167,8 @@ class Lane:
                   "vbench vbench 0 {vdd}", "xiref vbench iref iref_steady current=10u"]
         return lines
 
-    def codes(self, direction, nets):
-        codes = CODES | self.trained | self.args.code
-        write = direction == "write"
+    @staticmethod
+    def code_bits(codes, write):
         fixed = {"tx_en": write, "rx_en": not write, "oe": write, "odt_en": not write, "cal_en": 0}
         fixed |= dict(zip(("ffe0", "ffe1"), bits_of(codes["ffe"], 2)))
         fixed |= dict(zip(("boost0", "boost1"), bits_of(codes["boost"], 2)))
@@ -176,8 +179,26 @@ class Lane:
         fixed |= {f"dly{bit}": value for bit, value in enumerate(bits_of(codes["dly"], 7))}
         fixed |= {f"trim{bit}": value for bit, value in enumerate(bits_of(codes["trim"], 3))}
         fixed["swap"] = codes["swap"]
-        # supplies of codes: a code held by the logic is a CMOS level on the core supply
-        return [f"vc_{name} {name} 0 {level(value, 'vdd')}" for name, value in fixed.items() if name in nets]
+        return fixed
+
+    def codes(self, direction, nets):
+        """Sources of the codes, each a CMOS level on the core supply as the logic holds it. The
+        operating point is found at the bench's own codes, which reach one at every corner; a code
+        that training set otherwise moves to its value at CODE_MOVE, as the logic writes a code, long
+        before a reset is released (the write deck at ff with FFE code 0 found no operating point)."""
+        write = direction == "write"
+        start = self.code_bits(CODES, write)
+        final = self.code_bits(CODES | self.trained | self.args.code, write)
+        lines = []
+        for name, value in final.items():
+            if name not in nets:
+                continue
+            if value == start[name]:
+                lines.append(f"vc_{name} {name} 0 {level(value, 'vdd')}")
+            else:
+                lines.append(f"vc_{name} {name} 0 pwl(0 {level(start[name], 'vdd')} {CODE_MOVE:.3e} "
+                             f"{level(start[name], 'vdd')} {CODE_MOVE + 20e-12:.3e} {level(value, 'vdd')})")
+        return lines
 
     def clocks(self):
         """The write clocks from one time base: ck7 edges a quarter UI after ck14's falling edges,

@@ -123,3 +123,20 @@ def test_transistor_decks_keep_klu_and_saved_vectors(tmp_path):
     assert re.search(r"(?m)^\.save v\(rck\) ", finer)
     assert re.search(r"(?m)^\.option .*method=trap klu$", finer)
     assert re.search(r"(?m)^\.tran 5e-13 \S+ 0 1e-12$", finer)
+
+
+def test_trained_codes_move_after_the_operating_point():
+    """The operating point is found at the bench's own codes, and a trained code that differs moves
+    to its value early in the transient; a code that does not differ is a plain level."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import argparse
+    import lane
+    bench = lane.Lane.__new__(lane.Lane)
+    bench.args = argparse.Namespace(code={})
+    bench.trained = {"ffe": 0, "dly": lane.CODES["dly"], "swap": 1}
+    write = bench.codes("write", {"ffe0", "ffe1", "oe"})
+    assert "vc_oe oe 0 {vdd}" in write and "vc_ffe0 ffe0 0 0" in write
+    assert "vc_ffe1 ffe1 0 pwl(0 {vdd} 5.000e-11 {vdd} 7.000e-11 0)" in write
+    read = bench.codes("read", {"swap", "dly3", "dly5"})
+    assert "vc_swap swap 0 pwl(0 0 5.000e-11 0 7.000e-11 {vdd})" in read
+    assert "vc_dly3 dly3 0 {vdd}" in read and "vc_dly5 dly5 0 {vdd}" in read
