@@ -33,22 +33,27 @@ deserialisers.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of a clean clone of commit 99136c7 on 2026-12-20 (`signoff run
-signoff/pilmux.toml`). Rows marked schematic are ngspice runs of the xschem netlists with wire loads;
-the lane compares 127 write bits and 144 to 152 read bits a run, and a transistor run proves no low
-error rate. The lane's codes are set in the bench for the typical corner, not trained (see Status).
-Block figures are the worse temperature end at cw 0.15 fF; the doubled wire loads are in the same
-run's `spec/table.md`.
+Every figure below comes from one `.ci/run` of a clean clone of commit 4e7cb3b on 2026-12-21 (`signoff run
+signoff/pilmux.toml`), except the lane's figures at ff, which come from `signoff sim
+signoff/pilmux.toml lane --corner ff` of the same tree before it (that clean-clone run found no
+operating point for the ff write deck at the FFE code trained there, 0; the decks now start at the
+bench's own codes and move to the trained ones at 50 ps). Rows marked schematic are ngspice runs of
+the xschem netlists with wire loads; the lane compares 127 write bits and 144 to 152 read bits a
+run, and a transistor run proves no low error rate. The lane's codes are trained by the logic on
+the model at each corner (`docs/lane.md`). Block figures are the worse temperature end at cw
+0.15 fF; the doubled wire loads are in the same run's `spec/table.md`.
 
 | row | limit | tt | ss 110 C | ff 0 C | bench, source |
 |---|---|---|---|---|---|
 | PRBS7 write, 9 dB, errors in 127 bits | 0 | 0 | 0 | 0 | lane, schematic |
-| PRBS7 read, 9 dB, errors (bits compared) | 0 | 0 (144) | 13 (152, open) | 0 (144) | lane, schematic |
-| PRBS7 read at tt, doubled wire loads, errors (bits compared) | 0 | 5 (144, open) | | | lane, schematic |
-| write eye height at the DRAM pad | >= 50 mV | 124.4 | 93.1 | 150.7 | lane, schematic |
-| write eye width at 50 mV, one level | >= 0.45 UI | 0.59 | 0.45 | 0.64 | lane, schematic |
-| write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.61 | 0.46 | 0.83 | lane, schematic |
-| read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.38 | 0.29 | 0.49 | lane, schematic |
+| PRBS7 read, 9 dB, errors (bits compared) | 0 | 0 (144) | 0 (152) | 0 (144) | lane, schematic |
+| PRBS7 at tt, doubled wire loads, errors write / read (bits compared) | 0 | 0 (127) / 0 (144) | | | lane, schematic |
+| PRBS7 through the 3 dB channel at tt, errors write / read (bits compared) | 0 | 0 (127) / 0 (152) | | | lane3, schematic |
+| write eye height at the DRAM pad | >= 50 mV | 143.9 | 112.5 | 127.6 | lane, schematic |
+| write eye width at 50 mV, one level | >= 0.45 UI | 0.66 | 0.55 | 0.53 | lane, schematic |
+| write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.63 | 0.47 | 0.80 | lane, schematic |
+| read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.37 | 0.29 | 0.48 | lane, schematic |
+| model's inner eye against the transistors', read / write, 9 dB | <= 20% | 5.6 / 4.0 | 11.4 / 8.7 | 8.6 / 4.5 | lane, schematic and model |
 | CTLE boost at 7 GHz, top code | >= 5.5 dB | 8.22 | 6.61 | 9.29 | ctle, schematic |
 | CTLE boost at 7 GHz, flat code | within 1 dB | -0.44 | -0.64 | -0.29 | ctle, schematic |
 | DFE tap range (worse end) | >= 60 mV | 70.5 | 63.3 | 75.3 | dfe, schematic |
@@ -86,20 +91,17 @@ the 3 dB FFE code train on a data level that is too low. The mismatch bench, the
 flow and the stretch rows are not built. Each open item stands with its reason in
 `signoff/pending`.
 
-CI builds the netlists, runs the unit tests (the logic's lint, synthesis and benches, and the
-measurement, model, runner and source tests), then `signoff run` on each configuration in `signoff/`.
-It takes longer than the 30 minutes and 200 CPU-minutes the project allows itself: the clean-clone
-run above took 42.8 minutes and 285 CPU-minutes (17,010 s user and 65 s system, `/usr/bin/time -v`)
-on 8 cores, with an empty HOME, against 58.9 minutes and 374 CPU-minutes for commit 4ac854e on the
-same machine. BSIM-CMG costs about 10 us a device evaluation here, so a bench costs its devices times
-its Newton iterations. By the times of each run's files, the dly bench's twelve points took 6 to 10
-minutes each at a 2 ps step and 14 at ff 0 C, where the 2 ps transient gave up and ran again at
-1 ps; the lane's four points took about 7 minutes a write and 16 a read (33 at ff, whose read also
-ran again at 1 ps); dfe and slicer about 2 minutes a point, the logic bench 9 and the unit tests
-about 7. This run's changes set each strobe delay code as soon as the edge timed at the code before
-has left the line (the former bench held every code five strobe periods), and run the lane's and the
-dly bench's transients with the KLU solver, keeping only the vectors that are measured. The open
-item, with what is left to try, is `budget:ci_cpu` in `signoff/pending`.
+CI builds the netlists and the logic bench's binary, runs the unit tests (the logic's lint,
+synthesis and benches, and the measurement, model, runner and source tests), then `signoff run` on
+each configuration in `signoff/`. It takes far longer than the 30 minutes and 200 CPU-minutes the
+project allows itself. The clean-clone run of 4e7cb3b took 76 minutes and 364 CPU-minutes (21,761 s
+user and 92 s system, `/usr/bin/time -v`) on 8 cores with an empty HOME, with block simulations of
+another design task running beside it for most of its time, and its ff write deck stopped early;
+the run of 99136c7 took 42.8 minutes and 285 CPU-minutes. The lane's training adds its block decks
+(about 6 CPU-minutes a lane point), lane3 a fifth lane point, and the read decks at ff and through the
+3 dB channel give up at 2 ps and run again at 1 ps (about 64 minutes each by their files' times).
+BSIM-CMG costs about 10 us a device evaluation here, so a bench costs its devices times its Newton
+iterations. The open item, with what is left to try, is `budget:ci_cpu` in `signoff/pending`.
 
 The block benches were also run once at six crossings of process, temperature, supplies and passive
 spread that the locked corners leave out (`make crossed`, outside CI; `docs/crossed_corners.md`).

@@ -47,22 +47,27 @@ logic; none comes from an extracted layout.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of a clean clone of commit 99136c7 on 2026-12-20 (`signoff run
-signoff/pilmux.toml`). Rows marked schematic are ngspice runs of the xschem netlists with wire loads;
-the lane compares 127 write bits and 144 to 152 read bits a run, and a transistor run proves no low
-error rate. The lane's codes are set in the bench for the typical corner, not trained (see Status).
-Block figures are the worse temperature end at cw 0.15 fF; the doubled wire loads are in the same
-run's `spec/table.md`.
+Every figure below comes from one `.ci/run` of a clean clone of commit 4e7cb3b on 2026-12-21 (`signoff run
+signoff/pilmux.toml`), except the lane's figures at ff, which come from `signoff sim
+signoff/pilmux.toml lane --corner ff` of the same tree before it (that clean-clone run found no
+operating point for the ff write deck at the FFE code trained there, 0; the decks now start at the
+bench's own codes and move to the trained ones at 50 ps). Rows marked schematic are ngspice runs of
+the xschem netlists with wire loads; the lane compares 127 write bits and 144 to 152 read bits a
+run, and a transistor run proves no low error rate. The lane's codes are trained by the logic on
+the model at each corner (`docs/lane.md`). Block figures are the worse temperature end at cw
+0.15 fF; the doubled wire loads are in the same run's `spec/table.md`.
 
 | row | limit | tt | ss 110 C | ff 0 C | bench, source |
 |---|---|---|---|---|---|
 | PRBS7 write, 9 dB, errors in 127 bits | 0 | 0 | 0 | 0 | lane, schematic |
-| PRBS7 read, 9 dB, errors (bits compared) | 0 | 0 (144) | 13 (152, open) | 0 (144) | lane, schematic |
-| PRBS7 read at tt, doubled wire loads, errors (bits compared) | 0 | 5 (144, open) | | | lane, schematic |
-| write eye height at the DRAM pad | >= 50 mV | 124.4 | 93.1 | 150.7 | lane, schematic |
-| write eye width at 50 mV, one level | >= 0.45 UI | 0.59 | 0.45 | 0.64 | lane, schematic |
-| write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.61 | 0.46 | 0.83 | lane, schematic |
-| read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.38 | 0.29 | 0.49 | lane, schematic |
+| PRBS7 read, 9 dB, errors (bits compared) | 0 | 0 (144) | 0 (152) | 0 (144) | lane, schematic |
+| PRBS7 at tt, doubled wire loads, errors write / read (bits compared) | 0 | 0 (127) / 0 (144) | | | lane, schematic |
+| PRBS7 through the 3 dB channel at tt, errors write / read (bits compared) | 0 | 0 (127) / 0 (152) | | | lane3, schematic |
+| write eye height at the DRAM pad | >= 50 mV | 143.9 | 112.5 | 127.6 | lane, schematic |
+| write eye width at 50 mV, one level | >= 0.45 UI | 0.66 | 0.55 | 0.53 | lane, schematic |
+| write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.63 | 0.47 | 0.80 | lane, schematic |
+| read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.37 | 0.29 | 0.48 | lane, schematic |
+| model's inner eye against the transistors', read / write, 9 dB | <= 20% | 5.6 / 4.0 | 11.4 / 8.7 | 8.6 / 4.5 | lane, schematic and model |
 | CTLE boost at 7 GHz, top code | >= 5.5 dB | 8.22 | 6.61 | 9.29 | ctle, schematic |
 | CTLE boost at 7 GHz, flat code | within 1 dB | -0.44 | -0.64 | -0.29 | ctle, schematic |
 | DFE tap range (worse end) | >= 60 mV | 70.5 | 63.3 | 75.3 | dfe, schematic |
@@ -87,11 +92,10 @@ first lane at tt, before this change (schematic, 127 write and 152 read bits, 1 
 ## Status
 
 Every data-path block is transistors, and the lane carries PRBS7 through the 9 dB channel both ways
-with codes set in the bench for the typical corner. The logic trains on the real-number model in the
-logic bench, and the model takes its parameters from block decks at each corner; the lane's own
-training on the model, and with it the read direction at the slow corner and with doubled wire
-loads, is open. The write path's txd handover is timed by the bench for the typical corner's tck
-phase. Each open item is listed with its reason in `signoff/pending`.
+at every corner, and through the 3 dB channel at tt, with codes that the logic trains on the
+real-number model at the lane's own corner (`docs/lane.md`). The error slicers' threshold DAC does
+not reach the data level at the slicer input. The write path's txd handover is timed by the bench
+for the typical corner's tck phase. Each open item is listed with its reason in `signoff/pending`.
 
 ## Blocks
 

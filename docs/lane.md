@@ -26,6 +26,11 @@ corner (`benches/training.py`), before any transistor deck runs:
 4. The codes it ends with (boost, tap, FFE, the four slicer thresholds, strobe delay, swap, trim) go
    into both decks; Vref stays at mid-scale, where the logic holds it outside the eye scan.
 
+Each deck finds its operating point at the bench's own codes, which reach one at every corner, and
+every trained code that differs moves to its value at 50 ps with a 20 ps edge, as the logic writes
+a code, well before any reset is released. The write deck at ff with the trained FFE code 0 found no
+operating point (clean clone of 4e7cb3b).
+
 The lane prints each code as `code_NAME` and a note naming where they came from. `--untrained`
 runs the bench's own codes instead, and `--code NAME=VALUE` overrides one. The stand-in run
 (`lane_behavioural`) and the operating-point check (`lane_op`) keep the bench's own codes.
