@@ -54,8 +54,9 @@ operating point for the ff write deck at the FFE code trained there, 0; the deck
 bench's own codes and move to the trained ones at 50 ps). Rows marked schematic are ngspice runs of
 the xschem netlists with wire loads; the lane compares 127 write bits and 144 to 152 read bits a
 run, and a transistor run proves no low error rate. The lane's codes are trained by the logic on
-the model at each corner (`docs/lane.md`). Block figures are the worse temperature end at cw
-0.15 fF; the doubled wire loads are in the same run's `spec/table.md`.
+the model at each corner (`docs/lane.md`); CI's lane bench now runs the bench's own codes (see
+Status). Block figures are the worse temperature end at cw 0.15 fF; the doubled wire loads are in
+the same run's `spec/table.md`.
 
 | row | limit | tt | ss 110 C | ff 0 C | bench, source |
 |---|---|---|---|---|---|
