@@ -415,15 +415,14 @@ class Lane:
             "strobe_termination": wave["v_qp"] * wave["i_qp"] + wave["v_qn"] * wave["i_qn"]}, first, stop, count)
         figures = {"read_errors": errors, "read_bits": len(received), "read_shift_bits": shift, "read_odd_first": int(odd_first),
                    "read_pj_per_bit": total} | {f"read_pj_{name}": value for name, value in energy.items()}
-        if "sep" in wave:
+        if "sep" in wave and self.model_eyes:
             # the inner eye at the even summing node, the slicer's input, against the model's
             clocks, _ = measure.sample_on_edges(time, wave["clk_e"], {}, self.vdd / 2, 0.0, rising=True, after=after)
             clocks = np.array([edge for edge in clocks if edge < time[-1] - UI])
             height, offset = measure.clocked_eye(time, wave["sep"] - wave["sen"], clocks, self.sent, UI)
-            figures |= {"read_eye_mv": height * 1000, "read_eye_offset_ps": offset * 1e12}
-            if self.model_eyes:
-                figures["read_eye_model_mv"] = self.model_eyes["read_eye_mv"]
-                figures["read_eye_model_error_pct"] = abs(self.model_eyes["read_eye_mv"] / (height * 1000) - 1) * 100
+            figures |= {"read_eye_mv": height * 1000, "read_eye_offset_ps": offset * 1e12,
+                        "read_eye_model_mv": self.model_eyes["read_eye_mv"],
+                        "read_eye_model_error_pct": abs(self.model_eyes["read_eye_mv"] / (height * 1000) - 1) * 100}
         return figures
 
     @property
