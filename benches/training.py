@@ -7,7 +7,6 @@ ends with are the ones the transistor decks run with."""
 
 import importlib.util
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import blocks  # noqa: E402
 import params as model_params  # noqa: E402
+from bench import run  # noqa: E402
 
 # the logic bench's own parser of a run's output
 _spec = importlib.util.spec_from_file_location("logic_run", ROOT / "benches" / "logic" / "run.py")
@@ -44,12 +44,6 @@ def header_temperature(header):
     if len(found) != 1:
         raise TrainingError(f"{header} sets the temperature {len(found)} times")
     return float(found[0])
-
-
-def run(command, log, cwd):
-    with open(log, "w") as out:
-        done = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
-    return done.returncode, Path(log).read_text(errors="replace")
 
 
 def logic_codes(text, log):
