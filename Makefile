@@ -14,12 +14,12 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch tools/wireload.py xschem/xschemrc $(wildcard xschem/asap7/*.sym)
+build/netlist/%.spice: cells/%.sch tools/leaf_netlist.py xschem/xschemrc $(wildcard xschem/asap7/*.sym)
 	@mkdir -p $(RAW) "$(XSCHEM_HOME)/.xschem"
 	@rm -f $(RAW)/$*.spice
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(RAW) -N $*.spice $< >/dev/null
 	@test -s $(RAW)/$*.spice || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
-	python3 tools/wireload.py $(RAW)/$*.spice $@
+	python3 tools/leaf_netlist.py $(RAW)/$*.spice $@
 
 # the lane at one corner: errors, eyes and energy
 lane: netlists logic-build

@@ -20,8 +20,23 @@ always with a spread value: `value="\{480*rs\}"`, `value="\{20f*cs\}"`. The reas
 short text (`T {...}`) beside the device.
 
 `make build/netlist/NAME.spice` runs `xschem -n -s -q -x` (which fails on an unconnected pin) and then
-`tools/wireload.py`, which puts `{cw*cs}` from every inner net to `vss`. Benches and upper levels put
-the same load on every net that joins two blocks.
+`tools/leaf_netlist.py`, which gives every device its junctions and puts `{cw*cs}` from every inner
+net to `vss`. Benches and upper levels put the same load on every net that joins two blocks.
+
+## Junctions
+The kit's model cards carry junction capacitance and leakage that act only through the BSIM-CMG
+instance parameters `asej`, `adej`, `psej` and `pdej` (m^2 and m). The netlist step estimates them
+from the kit's layout rules (ASAP7 design rule manual, FIN, GATE and ACTIVE rules): the active
+region of an `nfin` device is nfin x 27 nm wide (fin pitch), and a diffusion between two gates is
+54 - 20 = 34 nm long (gate pitch less gate width). Fingers share their inner diffusions, so a
+device of `nf` fingers has nf + 1 regions. With odd nf, drain and source each have one outer
+region and (nf - 1)/2 inner ones. With even nf, the drain has nf/2 inner regions and the source the
+two outer ones and nf/2 - 1 inner ones. An inner region's perimeter is its two active edges
+(2 x 34 nm), an outer one's adds its far end (nfin x 27 nm). The gate edges are left out, since the
+model counts that sidewall itself per fin. Long-channel devices (l above 20 nm) get the same
+diffusions. A device line without a whole `nfin` and `nf`, or with junctions already set, stops the
+build. The kit's standard cells, which a few benches and the lane use as logic loads, come from the
+kit's own netlists and carry no junctions.
 
 ## Ports
 Lower case. Supplies `vdd`, `vss` and, where used, `vddq`; the upper levels join `vdd` to VDD_TX or
