@@ -2,8 +2,11 @@ rx_div and two deser4, 7 Gb/s per phase
 * default corner for hand runs; signoff appends the corner's own
 .param vdd=0.7 vddq=0.7 rs=1.0 cs=1.0 cw=0.15e-15
 
-vdd vdd 0 {vdd}
-vbench vb 0 {vdd}
+* no operating point: the kit's capture flops hold internal nodes that no dc solution pins down at
+* ff 0 C, so the bench starts unpowered and the supplies ramp, and every state is one the circuit
+* takes by itself before reset is released at 600 ps
+vdd vdd 0 pwl(0 0 100p {vdd})
+vbench vb 0 pwl(0 0 100p {vdd})
 
 * 7 GHz strobe-derived clocks, parked low until the preamble; clk_o one UI after clk_e
 vcke cke_src 0 pulse(0 {vdd} 992.5p 15p 15p 56.428p 142.857p)
@@ -84,13 +87,11 @@ xc_qo2 0 vb rck qo2 cap_qo2 DFFHQNx1_ASAP7_75t_R
 xc_qo3 0 vb rck qo3 cap_qo3 DFFHQNx1_ASAP7_75t_R
 xc_qoe 0 vb rck qoe cap_qoe DFFHQNx1_ASAP7_75t_R
 
-* the operating point with the kit capture flops fails at ff 0 C without a shunt and a larger gmin
-.option rshunt=1e9 gmin=1e-10
-.tran 1p 9143p
+.tran 1p 9143p uic
 
 .control
 run
-meas tran vsup avg v(vdd) from=0 to=100p
+meas tran vsup avg v(vdd) from=200p to=300p
 let half = vsup/2
 let nerr = 0
 * vq stays at -1 where a measure finds nothing; a captured low can sit tens of microvolts below 0 V
