@@ -241,6 +241,17 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   decoupling device Nk6, another device with drain and source on one node. One unit load or the line
   alone, crossing 0 V the same way in a small deck, ran through. At tt 0 C a 3 ps step gives up at
   11.3 ns (unit load Nu5_3); 3 ps is not taken.
+- **ck_split's trim and balance loads had drain and source on one node.** The trim bits were MOS
+  gates whose channel sat on `zo`, the balance a 64-finger one on `ze`, and the decouplers MOS gates
+  with drain, source and body on vss. Their inner nodes left the operating point singular (cksplit
+  named `nto1#di` at tt and `nk2#di` at ff 0 C), they stopped 2 ps transients, and the 64-finger
+  load let a first Newton step settle on a false point drawing 10^7 A from vdd. Each bit is now an
+  nmos switch from `zo` onto an ideal capacitor, with a 1-fin pull-down on the bit's complement, so
+  every node has a DC path at every code; the balance is the same switch and capacitor held on, and the decouplers are ideal
+  capacitors. With 0.15 fF of wire load on each new node a unit step needed about one wire load on
+  the 2-fin stage, so the `zo` and `ze` stages are now 4 fins. The ideal capacitors do not track the
+  process as MOS gates did: the range is 6.4 ps at ff 0 C and 16 ps at ss 110 C (cksplit, schematic),
+  and the 8 ps range at ff is open.
 
 ## Receive dividers, deserialisers and bias
 - **TSPC deserialiser flops floated with the strobe parked**, so the operating point failed; static

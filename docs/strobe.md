@@ -15,7 +15,7 @@ dqsp, dqsn -> [strobe_rx] -> out -> [dly_line, dly6..dly0] -> out -> [ck_split, 
 |---|---|---|
 | strobe_rx | dqsp dqsn out nb vdd vss | 2 x 50 ohm termination to a decoupled centre tap (1 pF, no DC path to VDDQ); two CML stages on tails mirrored from `nb`, followers and two cross-coupled inverter chains; `out` in phase with dqsp; off with `nb` at 0 |
 | dly_line | in out dly0 .. dly6 vdd vss | 20 inverter stages of 6 fins; on each of the 20 nodes, 127 one-fin unit loads in binary-weighted groups (group k = 2^k fingers a node) |
-| ck_split | in clk_e clk_o swap trim0 trim1 trim2 vdd vss | true/complement split; two-latch synchroniser for `swap`; break-before-make gating of t and c into each output; 3-bit switched load on clk_o's path |
+| ck_split | in clk_e clk_o swap trim0 trim1 trim2 vdd vss | true/complement split; two-latch synchroniser for `swap`; break-before-make gating of t and c into each output; 3-bit switched capacitive load on clk_o's path |
 
 ### strobe_rx
 Both legs reach the output through a differential path, so a common-mode step on the pair moves
@@ -86,8 +86,16 @@ With doubled wire loads (cw 0.30 fF) the duty is 50.09% at tt, 50.16% at ss 110 
   is a latch that is transparent only while its own clock is low, and the enables interlock (break
   before make): a swap leaves the output low for one extra half period, so each slicer's sampling
   instant moves by exactly one UI, later, with no runt pulse. `swap` is first retimed by two latches.
-- trim2..trim0 add 8, 16 and 32 fingers of switched load to a 2-fin stage of clk_o's path; a fixed
-  64-finger load on clk_e's matching stage centres the range on the path offset.
+- The trim acts on `zo`, the node between clk_o's AOI and its output buffers, driven by a 4-fin
+  inverter. Each bit k has an nmos switch (gate `rt{k}`) from `zo` to a node of its own, which
+  carries an ideal capacitor to vss and a 1-fin pull-down gated by the bit's complement `rb{k}`, so
+  the node has a DC path at every code. The switches are 1, 2 and 4 fingers onto 0.12, 0.5 and
+  1.3 fF; with the 0.15 fF wire load of each node the steps come out about equal, since the switch
+  hides part of the larger loads. clk_e's matching stage `ze` carries the same switch and
+  capacitor, held on (8 fingers onto 2.4 fF, about 8 units), which centres the range on the offset
+  between the t and c paths. Every control net carries an ideal decoupling capacitor of twice its
+  switch's gate capacitance, so the gate does not follow `zo`. No device has drain and source on
+  one node.
 
 ## Figures
 
@@ -108,12 +116,31 @@ Status: first cut. The figures below come from three kinds of run, named with ea
 | strobe_rx output duty | 50.09% | 50.16% | 50.25% | strobe bench |
 | strobe_rx / dly_line / ck_split supply | 16 / 329 / 93 uW | 15 / 286 / 88 uW | - | former dly bench, 50 ohm sources (first 56 codes) |
 | strobe termination (2 x 50 ohm) | 358 uW | 426 uW | - | former dly bench, 50 ohm sources |
-| trim range, code 7 over 0 | 9.7 ps | - | - | cksplit |
-| clk_o spacing error, codes 0..7 | -6.6 .. +3.0 ps | - | - | cksplit |
-| residual after trim (code 5) | 0.39 ps | - | - | cksplit |
-| clk_e duty | 46.1% | - | - | cksplit |
-| shortest pulse around eight swaps | 62.8 ps (0.44 period) | - | - | cksplit |
-| sampling edge move at swap | 72.8 ps (1 UI + spacing error) | - | - | cksplit |
+
+The cksplit bench with the switched capacitive trim (schematic, cw 0.15 fF, runs ck_tt, ck_ss and
+ck_ff of commit ca210e6). Each run reaches its operating point by ngspice's own gmin stepping, with
+no shunt and the default gmin, and no transient gives up.
+
+| figure (cksplit, schematic, cw 0.15 fF) | tt 25 C | ss 110 C | ff 0 C |
+|---|---|---|---|
+| trim range, code 7 over 0 | 9.48 ps | 15.95 ps | 6.41 ps |
+| clk_o spacing error, codes 0..7 | -5.55 .. +3.93 ps | -9.90 .. +6.06 ps | -3.39 .. +3.01 ps |
+| largest step | 1.57 ps | 2.96 ps | 1.41 ps |
+| residual after trim | 0.15 ps (code 4) | 0.11 ps (code 4) | 0.50 ps (code 4) |
+| clk_e duty | 45.5% | 42.5% | 47.2% |
+| shortest pulse around eight swaps | 63.4 ps | 56.5 ps | 66.6 ps |
+| sampling edge move at swap | 71.9 ps | 72.5 ps | 71.6 ps |
+| vdd supply, ck_split and the two source inverters | 121 uW | 106 uW | 144 uW |
+
+The MOS-gate trim it replaced gave, on the same bench and netlist step: range 9.00 / 10.95 / 8.94 ps,
+spacing error -5.11 .. +3.89 / -3.44 .. +7.51 / -6.27 .. +2.67 ps, clk_e duty 43.2 / 36.1 / 45.4%,
+shortest pulse 56.7 / 36.0 / 62.6 ps (tt / ss / ff), and at ss its code 4 came out earlier than code 3.
+The figures given here before, from runs made before the netlist step added junction areas, were
+9.7 ps, -6.6 .. +3.0 ps, 46.1%, 62.8 ps and 72.8 ps at tt.
+
+The trim's range now follows the corner: the capacitors spread with `cs` and the 4-fin stage's drive
+with the process, so the range is 6.4 ps at ff 0 C, below the 8 ps that trim_o needs to move clk_o by
++/- 4 ps, and steps reach 3 ps at ss 110 C, where a residual of up to 1.5 ps can remain. This is open.
 
 `benches/dly.sp` feeds strobe_rx as the lane does, from `strobe_source` through one `channel9`
 ladder a leg, with `nb` from the bench current into the reference device. The line's output is
