@@ -7,7 +7,7 @@ E {}
 T {codes 0 flat, 1 mid, 2 top; 3 acts as 2} 0 -80 0 0 0.3 0.3 {}
 T {pad and reference, with calibration} 100 130 0 0 0.3 0.3 {}
 T {input pair, loads and tails} 100 370 0 0 0.3 0.3 {}
-T {degeneration: switched R, MOS-gate C} 100 610 0 0 0.3 0.3 {}
+T {degeneration: switched R and C} 100 610 0 0 0.3 0.3 {}
 T {boost decode} 100 1000 0 0 0.3 0.3 {}
 C {ipin.sym} -200 0 0 0 {name=p0 lab=inp}
 C {ipin.sym} -200 30 0 0 {name=p1 lab=vref}
@@ -126,29 +126,37 @@ C {lab_pin.sym} 1440 700 0 0 {name=l20g lab=t0}
 C {lab_pin.sym} 1480 730 0 1 {name=l20s lab=sb}
 C {lab_pin.sym} 1480 700 0 1 {name=l20b lab=vss}
 T {on at code 0} 1440 745 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1760 700 0 0 {name=N7 flavour=lvt nfin=4 nf=24 l=500n}
-C {lab_pin.sym} 1780 670 0 1 {name=l21d lab=sa}
-C {lab_pin.sym} 1740 700 0 0 {name=l21g lab=cg}
-C {lab_pin.sym} 1780 730 0 1 {name=l21s lab=sa}
-C {lab_pin.sym} 1780 700 0 1 {name=l21b lab=vss}
-T {MOS-gate C 90 fF: code 2 zero ~1.8 GHz, no cs spread} 1740 745 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2060 700 0 0 {name=N8 flavour=lvt nfin=4 nf=24 l=500n}
-C {lab_pin.sym} 2080 670 0 1 {name=l22d lab=sb}
-C {lab_pin.sym} 2040 700 0 0 {name=l22g lab=cg}
-C {lab_pin.sym} 2080 730 0 1 {name=l22s lab=sb}
-C {lab_pin.sym} 2080 700 0 1 {name=l22b lab=vss}
-T {cg low at code 0: C falls to 2 fF, flat} 2040 745 0 0 0.15 0.15 {}
+C {capa.sym} 1760 700 0 0 {name=C3 value="\{120f*cs\}" m=1}
+C {lab_pin.sym} 1760 670 0 0 {name=l21p lab=sa}
+C {lab_pin.sym} 1760 730 0 1 {name=l21m lab=ma}
+T {code 2 zero 1.3 GHz, 2.1 at ff: 7 GHz boost holds at cs 0.8} 1740 745 0 0 0.15 0.15 {}
+C {capa.sym} 2060 700 0 0 {name=C4 value="\{120f*cs\}" m=1}
+C {lab_pin.sym} 2060 670 0 0 {name=l22p lab=sb}
+C {lab_pin.sym} 2060 730 0 1 {name=l22m lab=mb}
 C {asap7/nfet.sym} 2360 700 0 0 {name=N23 flavour=lvt nfin=2 nf=2 l=20n}
 C {lab_pin.sym} 2380 670 0 1 {name=l23d lab=cg}
 C {lab_pin.sym} 2340 700 0 0 {name=l23g lab=t0}
 C {lab_pin.sym} 2380 730 0 1 {name=l23s lab=vss}
 C {lab_pin.sym} 2380 700 0 1 {name=l23b lab=vss}
-T {cg = !t0; carries common mode only} 2340 745 0 0 0.15 0.15 {}
+T {cg = !t0} 2340 745 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 260 850 0 0 {name=N24 flavour=lvt nfin=2 nf=2 l=20n}
 C {lab_pin.sym} 280 820 0 1 {name=l24d lab=cg}
 C {lab_pin.sym} 240 850 0 0 {name=l24g lab=t0}
 C {lab_pin.sym} 280 880 0 1 {name=l24s lab=vdd}
 C {lab_pin.sym} 280 850 0 1 {name=l24b lab=vdd}
+C {asap7/nfet.sym} 560 850 0 0 {name=N7 flavour=lvt nfin=4 nf=32 l=20n}
+C {lab_pin.sym} 580 820 0 1 {name=l31d lab=ma}
+C {lab_pin.sym} 540 850 0 0 {name=l31g lab=cg}
+C {lab_pin.sym} 580 880 0 1 {name=l31s lab=mb}
+C {lab_pin.sym} 580 850 0 1 {name=l31b lab=vss}
+T {on at codes 1, 2: 41 ohm (57 at ss), the two C 380 ohm at 7 GHz} 540 895 0 0 0.15 0.15 {}
+C {res.sym} 860 850 0 0 {name=R6 value="\{20k*rs\}" m=1}
+C {lab_pin.sym} 860 820 0 0 {name=l32p lab=ma}
+C {lab_pin.sym} 860 880 0 1 {name=l32m lab=vss}
+T {dc path for ma; a switched pull-down would ground C at code 0 and peak it} 840 895 0 0 0.15 0.15 {}
+C {res.sym} 1160 850 0 0 {name=R7 value="\{20k*rs\}" m=1}
+C {lab_pin.sym} 1160 820 0 0 {name=l33p lab=mb}
+C {lab_pin.sym} 1160 880 0 1 {name=l33m lab=vss}
 C {asap7/nfet.sym} 260 1090 0 0 {name=N9 flavour=lvt nfin=2 nf=1 l=20n}
 C {lab_pin.sym} 280 1060 0 1 {name=l25d lab=t1}
 C {lab_pin.sym} 240 1090 0 0 {name=l25g lab=boost1}
