@@ -27,19 +27,27 @@ Benches: `benches/ctle.sp` (AC, every code, linearity, cal), `benches/vref_dac.s
 6 I_u (about 270 uA at tt), 700 ohm loads. The 0.49 V input common mode leaves only about 0.22 V across
 the tails, hence slvt input devices sized for moderate inversion. Between the sources:
 
-| code | degeneration between sources | MOS capacitors |
+| code | degeneration between sources | capacitor switch N7 |
 |---|---|---|
-| 0 | 2 k \|\| 0.9 k \|\| 1.2 k, about 440 ohm | gate `cg` at vss: about 2 fF each |
-| 1 | 2 k \|\| 0.9 k, about 640 ohm | gate `cg` at vdd: 90 fF each |
-| 2 | 2 k | gate `cg` at vdd: 90 fF each |
+| 0 | 2 k \|\| 0.9 k \|\| 1.2 k, about 440 ohm | off |
+| 1 | 2 k \|\| 0.9 k, about 640 ohm | on |
+| 2 | 2 k | on |
 
-The capacitors are nmos gates (l = 500 nm, 96 fins) from each source to the common node `cg`; their
-value follows the process, not the capacitor spread, so the zero moves only with the resistors (pilmux design review
-of the plan, finding DR5). Differential currents cancel at `cg`, so the small inverter that drives it sees only
-common mode. Switching them off at code 0 keeps code 0 flat even though it carries enough degeneration to
-stay nearly linear over the pad swing. 4 fF on each output, with the `dfe_sum` load, puts the output pole
-near 28 GHz (21 GHz at ss with doubled wires): code 2 then peaks at 13-16 GHz instead of 18-20 GHz,
-which cuts the code-2 output noise from 2.3 to 2.0 mV rms at tt, while code 0 keeps under 0.5 dB of droop at 7 GHz.
+Each source drives a capacitor of 120 fF ({120f*cs}, C3 and C4) to a node of its own (`ma`, `mb`), and
+an lvt switch of 4 fins x 32 (N7, gate `cg`, the inverse of t0) joins `ma` and `mb` at codes 1 and 2,
+which puts 60 fF between the sources. The switch's on resistance, 41 ohm at tt and 57 ohm at ss, is
+small beside the 380 ohm that the two capacitors present in series at 7 GHz (316 ohm at ss). A 20 k
+resistor from each of `ma` and `mb` to vss sets their DC level at every code. At 0 V the switch has its
+whole gate drive, and at code 0, with the switch open, each capacitor sees only its 20 k, far above the
+440 ohm of degeneration. Code 0 therefore stays flat even though it carries enough degeneration to stay
+nearly linear over the pad swing. Pull-downs switched by the complement were not used because at code 0
+they would tie each capacitor from its source to vss and peak the flat code.
+
+The capacitors spread with cs as the resistors do with rs, so the code-2 zero, about 1/(pi R1 C), moves
+with both: 1.3 GHz at tt, 0.9 GHz at ss and 2.1 GHz at ff. The value is set by ff, where both passives
+are fast and the zero is highest, and 120 fF leaves 7.8 dB of boost there. 4 fF on each output, with
+the `dfe_sum` load, puts the output pole near 28 GHz (21 GHz at ss with doubled wires), so code 2 peaks
+at 7 to 15 GHz instead of 18 to 20 GHz, and code 0 droops by 0.25 to 0.65 dB at 7 GHz.
 
 For cal_en, transmission gates (nmos and pmos, the pmos body on vddq since the pad reaches VDDQ) open
 the pad side and tie the pad-side gate to vref; the vref side carries a matching always-on gate.
@@ -54,26 +62,33 @@ After a code change it settles to half a step in about 85 ns at ss (time constan
 
 `benches/ctle.sp`: ctle fed through 30 ohm and 150 fF of pad, vref from a `vref_dac` at code 32,
 outputs loaded by two `dfe_sum` cells (taps at code 0), bias by a bench current into the reference device.
-Gains are v(outp, outn) over v(inp, vref), DC at 1 MHz. Doubled wire loads (cw = 0.30 fF).
+Gains are v(outp, outn) over v(inp, vref), DC at 1 MHz. Schematic figures (ngspice on the xschem
+netlists) at each corner's own temperature, doubled wire loads (cw = 0.30 fF).
 
 | figure | tt 25 C | ss 110 C | ff 0 C | row |
 |---|---|---|---|---|
-| boost_top_db, code 2, 7 GHz over DC (dB) | 8.44 | 6.87 | 9.46 | >= 5.5 |
-| boost_mid_db, code 1 (dB) | 4.28 | 3.40 | 5.01 | |
-| boost_low_db, code 0 (dB) | -0.27 | -0.44 | -0.16 | -1..1 |
+| boost_top_db, code 2, 7 GHz over DC (dB) | 9.15 | 8.72 | 7.77 | >= 5.5 |
+| boost_mid_db, code 1 (dB) | 5.03 | 5.28 | 3.68 | |
+| boost_low_db, code 0 (dB) | -0.43 | -0.65 | -0.25 | -1..1 |
 | dc_gain0_db / dc_gain1_db / dc_gain2_db | 2.10 / 0.01 / -3.85 | 1.10 / -0.80 / -4.05 | 2.37 / 0.20 / -3.88 | |
-| code 2 peak, over DC (dB at GHz) | 10.2 at 14.2 | 8.1 at 12.6 | 11.4 at 15.9 | |
+| code 2 peak, over DC (dB at GHz) | 9.7 at 10.5 | 8.7 at 7.3 | 9.6 at 15.2 | |
 | compress0_db, code 0, +/-0.21 V at the pad | -1.61 | -1.75 | -1.53 | |
 | compress2_db, code 2 | 0.13 | -0.29 | 0.14 | |
 | cal_gain_db, cal_en high, pad to output | -157 | -109 | -179 | |
 | ctle_idd_ua, ctle from vdd (uA) | 548 | 426 | 729 | |
 | power_mw, ctle + vref_dac (mW) | 0.40 | 0.30 | 0.56 | budget 1.5 |
 | out_cm_v (V) | 0.508 | 0.486 | 0.531 | |
-| output noise, 10 MHz-40 GHz, code 0 / 2 (mV rms) | 1.6 / 2.0 | 1.7 / 2.1 | 1.5 / 1.9 | |
+| output noise, 10 MHz-40 GHz, code 0 / 2 (mV rms) | 1.4 / 1.8 | 1.6 / 2.0 | 1.3 / 1.6 | |
 
-At the other temperature end (doubled wires): boost_top_db 7.68 at ss 0 C, 8.39 at ff 110 C, 8.68 and
-7.74 at tt 0 and 110 C; boost_low_db within -0.45..-0.16 dB everywhere. The normal wire loads change
-every figure by less than 0.03 dB.
+The peak's frequency and the output noise come from the bench's own deck with a finer AC sweep
+(50 points a decade) and a .noise analysis from the pad source added; the bench itself does not
+print them.
+
+At the other temperature end (doubled wires): boost_top_db 9.60 at ss 0 C, 7.26 at ff 110 C, 9.34 and
+8.59 at tt 0 and 110 C; boost_low_db within -0.69..-0.22 dB everywhere. The normal wire loads change
+every figure by less than 0.03 dB. At ss 110 C with fast passives (rs = cs = 0.8), a crossing outside
+the locked corners (x3 in docs/crossed_corners.md), boost_top_db is 5.34 dB against the row's 5.5 dB,
+with the code-2 peak only 6.1 dB over DC; the MOS-gate capacitors gave 4.09 dB there.
 
 `benches/vref_dac.sp`: all 64 codes, loaded by a ctle's vref input.
 
@@ -93,12 +108,13 @@ every figure by less than 0.03 dB.
 pad (60 ohm ODT, 150 fF), the ctle at each code, both `dfe_sum` loads, doubled wire loads. Cursors are
 differential at the ctle output, one UI apart, at the sampling phase that opens the eye most with one
 DFE tap; the inner eye is the peak-distortion eye over 28 UI (h0 less the other cursors' magnitudes).
+Schematic figures, each corner at its own temperature.
 
 | corner | code | h0 (mV) | h1 (mV) | h1/h0 | eye, 1-tap DFE (mV) | eye, no DFE (mV) |
 |---|---|---|---|---|---|---|
-| tt 25 C | 0 / 1 / 2 | 284 / 306 / 285 | 87 / 43 / 4 | 0.31 / 0.14 / 0.01 | 177 / 205 / 200 | 90 / 162 / 196 |
-| ss 110 C | 0 / 1 / 2 | 245 / 262 / 248 | 72 / 44 / 20 | 0.29 / 0.17 / 0.08 | 163 / 177 / 171 | 90 / 133 / 151 |
-| ff 0 C | 0 / 1 / 2 | 288 / 313 / 286 | 92 / 32 / -18 | 0.32 / 0.10 / -0.06 | 162 / 210 / 217 | 71 / 178 / 198 |
+| tt 25 C | 0 / 1 / 2 | 282 / 319 / 300 | 89 / 36 / 0 | 0.31 / 0.11 / 0.00 | 174 / 226 / 228 | 85 / 190 / 228 |
+| ss 110 C | 0 / 1 / 2 | 243 / 301 / 297 | 75 / 31 / 10 | 0.31 / 0.10 / 0.04 | 159 / 236 / 238 | 84 / 205 / 228 |
+| ff 0 C | 0 / 1 / 2 | 288 / 284 / 246 | 94 / 49 / 6 | 0.33 / 0.17 / 0.02 | 160 / 177 / 167 | 66 / 128 / 161 |
 
 The pad's own pulse peaks at 222-236 mV over a 0.42 V step. The remaining ISI is mostly the channel's
 long tail (10-15 mV a UI for several UI) and its stub reflections near 5 and 6.5 UI, which one tap
@@ -112,8 +128,8 @@ cannot remove.
   +/-0.36 V limit); codes 1 and 2 stay within 0.3 dB. A flat-code measurement of h1/h0 on a 3 dB line
   sees that compression on long runs.
 - The output common mode, 0.49-0.53 V, leaves the `dfe_sum` tail (lvt input pair) only 0.11-0.12 V.
-- On the 9 dB channel code 0 leaves h1 at 72-92 mV, above a 60-70 mV DFE tap; codes 1 and 2 leave
-  at most 44 mV.
+- On the 9 dB channel code 0 leaves h1 at 75-94 mV, above a 60-70 mV DFE tap; codes 1 and 2 leave
+  at most 49 mV.
 - The smallest ladder step, at the middle code, is 0.58-0.65 of a nominal step (driver resistance against 2R);
   the ladder stays monotonic at every corner.
 
@@ -135,6 +151,10 @@ cannot remove.
 - Stepping a second ladder through 64 operating points inside the ctle deck took 3 minutes (the
   `dfe_sum` loads), and a counter of behavioural sources in a DC sweep did not converge. Fix: a separate
   `vref_dac` bench loaded by a ctle alone, 6 s a corner.
+- The MOS-gate capacitors had drain and source on one node, which left the operating point singular
+  at their inner nodes, and their value followed the process (90 fF at tt, about 65 fF at ss 110 C,
+  129 fF at ff 0 C). Fix: ideal capacitors behind a switch. They are 120 fF rather than 90 because
+  they now spread with cs, and ff, with both passives fast, sets the size.
 
 ## Signoff
 
@@ -142,5 +162,6 @@ cannot remove.
     signoff sim signoff/pilmux.toml ctle vref_dac --corner ss --at temp=110 --at cw=0.15e-15,0.30e-15
     signoff sim signoff/pilmux.toml ctle vref_dac --corner ff --at temp=0 --at cw=0.15e-15,0.30e-15
     signoff sim signoff/pilmux.toml ctle_pulse --corner tt --at cw=0.30e-15
+    signoff sim signoff/pilmux.toml ctle --corner ss --at rs=0.8 --at cs=0.8
 
 The configuration lists `ctle`, `vref_dac` and `dfe_sum` among its cells.

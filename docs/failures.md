@@ -111,6 +111,12 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
 - **Output pole near 45 GHz.** Code 2 peaked at 18 to 20 GHz; 4 fF on each output and 96-fin gate
   capacitors put the peak at 13 to 16 GHz.
 - **Bench measures lost across AC plots.** Each figure is now formed in its own plot.
+- **MOS-gate degeneration capacitors with drain and source on one node.** ngspice warned of a
+  singular matrix at their inner nodes in every ctle run. Their value also followed the process: 90 fF
+  at tt, about 65 fF near threshold at ss 110 C (boost_top_db 6.65 dB there) and 129 fF at ff 0 C.
+  Each source now drives a {120f*cs} capacitor to a node of its own, a 4 x 32-fin switch joins the
+  two nodes at codes 1 and 2, and 20 kohm to vss holds them at every code. Since the capacitors now
+  spread with cs, 120 fF (not 90) keeps 7.8 dB at ff, where the zero is highest.
 
 ## DFE summer and slicer
 - **Resistors came out as 1 kohm.** Unescaped braces let xschem's default stand; values are now
