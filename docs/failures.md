@@ -270,6 +270,12 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   (58 and 40 of 96). It told a measure that found nothing (left at -1 V) from a captured level by
   testing for at least 0 V, and a captured low sat about 55 uV below 0 V. It now tests for more than
   -0.5 V; both crossings count 0 errors (docs/crossed_corners.md).
+- **The deser bench found no operating point at ff 0 C without a 1 Gohm shunt and a gmin of 1e-10.**
+  With deser4 and rx_div alone the operating point converges; with the kit's capture flops added,
+  gmin and source stepping fail, singular at the flops' inner nodes (`n_qn_1`) and at a deser4 stack
+  node. A flop's storage loop has no unique dc solution, so the bench now starts unpowered and the
+  supplies ramp over 100 ps before reset is released at 600 ps (as the dly bench does). At ff 0 C it
+  counts 0 errors in 96 bits (deser bench, schematic).
 
 ## Channels
 - **First branch fit 45% off at its band edge**, with an infinite resistor; corners spaced by 3 and
