@@ -62,8 +62,8 @@ cw7 nb 0 {cw*cs}
 * at most over 52), so steps and range stand. Where ngspice gives this transient up (ff 0 C did),
 * benches/dly.py runs the deck once more at 1 ps. KLU takes about 7% less time than the sparse
 * solver here, and only the vectors below are kept
-.save v(strobe) v(dqsp) v(dqsn) v(xdl.l4) v(xdl.l8) v(xdl.l12) v(xdl.l16) v(xdl.l20) v(dstrobe) v(vdd)
-.option rshunt=1e9 trtol=20 klu
+.save v(strobe) v(dqsp) v(dqsn) v(xdl.l4) v(xdl.l8) v(xdl.l12) v(xdl.l16) v(xdl.l20) v(xdl.l24) v(xdl.l28) v(xdl.l32) v(dstrobe) v(vdd)
+.option trtol=20 klu
 .tran 0.5p {tlast} 0 2p uic
 
 .control
@@ -161,6 +161,9 @@ while c < nc
   let tl12 = 0
   let tl16 = 0
   let tl20 = 0
+  let tl24 = 0
+  let tl28 = 0
+  let tl32 = 0
   let tout = 0
   let vdq = v(dqsp) - v(dqsn)
   meas tran tref when vdq=0 rise=1 td=$&tback
@@ -169,9 +172,13 @@ while c < nc
   meas tran tl12 when v(xdl.l12)=$&vh fall=1 td=$&tl8
   meas tran tl16 when v(xdl.l16)=$&vh fall=1 td=$&tl12
   meas tran tl20 when v(xdl.l20)=$&vh fall=1 td=$&tl16
-  meas tran tout when v(dstrobe)=$&vh rise=1 td=$&tl20
+  meas tran tl24 when v(xdl.l24)=$&vh fall=1 td=$&tl20
+  meas tran tl28 when v(xdl.l28)=$&vh fall=1 td=$&tl24
+  meas tran tl32 when v(xdl.l32)=$&vh fall=1 td=$&tl28
+  meas tran tout when v(dstrobe)=$&vh rise=1 td=$&tl32
   let ordered = (tin gt tfrom) and (tin gt tenter - 5e-12) and (tin lt tenter + 5e-12) and (tref gt tback) and (tref lt tin) and (tl4 gt tin)
-  let ordered = ordered and (tl8 gt tl4) and (tl12 gt tl8) and (tl16 gt tl12) and (tl20 gt tl16) and (tout gt tl20)
+  let ordered = ordered and (tl8 gt tl4) and (tl12 gt tl8) and (tl16 gt tl12) and (tl20 gt tl16) and (tl24 gt tl20)
+  let ordered = ordered and (tl28 gt tl24) and (tl32 gt tl28) and (tout gt tl32)
   let ordered = ordered and (tout lt twait)
   if ordered = 0
     let broken = broken + 1
