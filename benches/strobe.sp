@@ -41,10 +41,6 @@ cw3 nb 0 {cw*cs}
 cw4 strobe 0 {cw*cs}
 cw5 dstrobe 0 {cw*cs}
 
-* dly_line's unit loads, source on drain, leave nodes whose operating point
-* fails at some corners (ss and ff at 0 C) without a path to ground
-.option rshunt=1e12
-
 .control
 tran 0.5p 6.9n 0 1p
 
