@@ -14,7 +14,7 @@ dqsp, dqsn -> [strobe_rx] -> out -> [dly_line, dly6..dly0] -> out -> [ck_split, 
 | cell | ports | function |
 |---|---|---|
 | strobe_rx | dqsp dqsn out nb vdd vss | 2 x 50 ohm termination to a decoupled centre tap (1 pF, no DC path to VDDQ); two CML stages on tails mirrored from `nb`, followers and two cross-coupled inverter chains; `out` in phase with dqsp; off with `nb` at 0 |
-| dly_line | in out dly0 .. dly6 vdd vss | 20 inverter stages of 6 fins; on each of the 20 nodes, 127 one-fin unit loads in binary-weighted groups (group k = 2^k fingers a node) |
+| dly_line | in out dly0 .. dly6 vdd vss | 32 inverter stages of 6 fins; 127 identical switched-capacitor cells on the line nodes in binary-weighted groups (group k = 2^k cells) |
 | ck_split | in clk_e clk_o swap trim0 trim1 trim2 vdd vss | true/complement split; two-latch synchroniser for `swap`; break-before-make gating of t and c into each output; 3-bit switched load on clk_o's path |
 
 ### strobe_rx
@@ -60,24 +60,58 @@ With doubled wire loads (cw 0.30 fF) the duty is 50.09% at tt, 50.16% at ss 110 
 0 C, and the largest edge move is 0.25 ps. A 20 mV step up moves the edges by 0.18 ps at ss 0 C.
 
 ### dly_line
-- Binary-weighted groups of identical unit loads, not a thermometer: group k is 2^k units. A unit is
-  one finger of `nmos_lvt nfin=1 l=20n` on each of the 20 line nodes; a group is one device per node
-  with nf = 2^k. Every code therefore loads every node alike, so the delay is a smooth function of
-  the code and the only source of non-monotonicity at a carry is mismatch. The unit is an NMOS
-  whose channel (source and drain) sits on the line node and whose gate is the group's control net:
-  with the gate high the channel inverts while the node is low; with it low the device adds only its
-  overlap and junction capacitance. No {C*cs} is in the step.
-- Each control net carries a MOS-gate decoupler as large as its group, so it does not follow the
-  line (a weakly held gate bootstraps the load away).
-- The stages are identical and the loads sit on every node, so the rise/fall difference of one node
-  cancels over the next.
-- Mismatch: the step at the 63/64 carry is the difference of two sums of 63 and 64 units. With 10 mV
-  per fin pair the unit's capacitance varies by about 2%, so that difference has a sigma of about
-  0.2 unit against a mean of 1 unit (5 sigma).
-- Every net has a DC path at every code: the line nodes and control nets are inverter outputs, and
-  a unit's source and drain sit on its own line node. The kit gives a device no junctions and clamps
-  its source and drain resistances to 1 mohm, so the singular-matrix warnings of a failed operating
-  point name a unit's internal nodes (`#di`, `#si`, `#t`), not a floating net.
+The line is 32 identical inverter stages of 6 fins (lvt) between a 2-fin input buffer and a 4-fin
+output buffer, 34 inversions in all, so `out` is in phase with `in`. The delay is set by 127
+identical switched-capacitor cells on the line nodes, wired in seven binary-weighted groups: group
+k is 2^k cells, switched together by the control net `ct{k}`, which an inverter pair makes from
+`dly{k}` (`cb{k}` is its complement).
+
+| part | connection | size |
+|---|---|---|
+| switch `Nu{k}_{i}` | nmos_lvt, gate `ct{k}`, from its line node to the inner net `u{k}_{i}` | nfin=4 nf=1 |
+| capacitor `Cu{k}_{i}` | `u{k}_{i}` to vss | {0.24f*cs}, group 0 {0.05f*cs} |
+| pull-down `Nz{k}_{i}` | nmos_lvt, gate `cb{k}`, `u{k}_{i}` to vss | nfin=1 nf=1 |
+| decoupler `Ck{k}` | `ct{k}` to vss | 0.8 fF a cell, times cs |
+| code buffers `Nc{k}`, `Nd{k}` | inverters, `dly{k}` to `cb{k}` to `ct{k}` | 1 to 8 fins and 1 to 32 fins, with the group |
+
+| group | cells | line nodes |
+|---|---|---|
+| 6 | 64 | two on each of l1 to l32 |
+| 5 | 32 | one on each of l1 to l32 |
+| 4 | 16 | the pairs l1/l2, l5/l6 and every other pair up to l29/l30 |
+| 3 | 8 | l3/l4, l11/l12, l19/l20, l27/l28 |
+| 2 | 4 | l7/l8, l23/l24 |
+| 1 | 2 | l15/l16 |
+| 0 | 1 | l31 |
+
+- With `ct{k}` high the switch joins each cap of the group to its line node. The nmos passes a
+  rising node up to about vdd - Vt, past the vdd/2 crossing, and follows a falling node once it has
+  fallen below that level. With `ct{k}` low the pull-down holds the inner net at vss, and the node
+  sees only the switch's drain junction and overlap, the same at every code. No device has drain
+  and source on one net, and every net has a DC path at every code.
+- The cells are identical because the netlist step puts {cw*cs} on every inner net, and the switch
+  and pull-down add their junctions there: a cell's load is its cap plus about as much again of wire
+  and junction. With one inner net per group and node, those parasitics come with every group
+  whatever its weight, and each carry loses those of the groups it turns off. A sizing deck with
+  groups of two to sixteen larger cells (schematic, one edge, ss 110 C, cw 0.30 fF) stepped
+  -0.84 ps at the 63/64 carry. With 2^k cells in group k the parasitics scale with the weight.
+- A cell on a rising node delays the edge more than one on a falling node, so every group but group
+  0 has as many cells on odd nodes as on even ones, and rising and falling strobe edges see the
+  same load. Group 0 is one cell on l31, a rising node for the timed edge; its cap of 0.05 fF instead
+  of 0.24 fF makes its step equal to the others': at ss 110 C with doubled wire loads the steps into
+  odd codes and into even codes both average 2.26 ps (dly bench).
+- The caps and the inner nets' wires scale with cs (1.2 at ss, 0.8 at ff) on top of the slower
+  drive, so the range at ss 110 C is about 2.3 times that at ff 0 C. A node can add about 17 ps
+  at ss 110 C and still swing fully in half a strobe period; with the cells on 16 nodes of a 20-stage
+  line the dly bench lost the edges above code 113 at ss 110 C with doubled wire loads. On 32 nodes
+  each adds at most about 9 ps.
+- 4-fin switches keep each cap following its node, so a cell weighs little more at code 127 than at
+  code 0; with 2-fin switches a sizing deck (schematic, one edge, cells on 16 nodes, ss 110 C,
+  cw 0.30 fF) gave steps at the top codes twice those at the bottom.
+- Each control net carries a decoupler of 0.8 fF a cell, so `ct{k}` does not follow the line
+  through the switches' overlap.
+- The step at a carry is the difference of two sums of identical cells, so its error is the cells'
+  mismatch; the mismatch bench is not built yet.
 
 ### ck_split
 - `t` is two inverters from `in`, `c` an inverter and a pass gate; a weak cross-coupled pair
@@ -96,17 +130,16 @@ Benches: `benches/dly.py`, which runs `benches/dly.sp` (described with its table
 phases of the clock). In cksplit both outputs are loaded by a stand-in for two slicer clocks and
 the deserialiser: four `nmos_lvt nfin=8 nf=2` gates each.
 
-Status: first cut. The figures below come from three kinds of run, named with each.
+Status: first cut. The figures below come from the runs named with each.
 
 | figure | tt 25 C | ss 110 C, 2x wires | ff 0 C, 2x wires | source |
 |---|---|---|---|---|
-| dly_line delay, code 0 | 206 ps | 291 ps | 166 ps | dly_line alone, one run per code |
-| dly_line range, code 127 over 0 | 152 ps | 166 ps | 150 ps | same |
-| step 0/1, 63/64, 126/127 | 1.21, 1.20, 1.17 ps | -, 1.33, 1.16 ps | -, 1.17, 1.14 ps | same |
-| step 31/32 | - | 1.36 ps | 1.15 ps | same |
-| line node swing at code 127 | full | full | full | same |
+| strobe pins to dly_line output, code 0 | 185.5 ps | 281.3 ps | 154.4 ps | dly bench |
+| dly_line range, code 127 over 0 | 154.0 ps | 287.1 ps | 127.4 ps | dly bench |
+| largest / smallest step | 1.48 / 0.67 ps | 2.68 / 1.18 ps | 1.31 / 0.56 ps | dly bench |
+| every code's edge followed through the line | yes | yes | yes | dly bench |
 | strobe_rx output duty | 50.09% | 50.16% | 50.25% | strobe bench |
-| strobe_rx / dly_line / ck_split supply | 16 / 329 / 93 uW | 15 / 286 / 88 uW | - | former dly bench, 50 ohm sources (first 56 codes) |
+| strobe_rx / dly_line / ck_split supply | 16 / 329 / 93 uW | 15 / 286 / 88 uW | - | former dly bench and line, 50 ohm sources (first 56 codes) |
 | strobe termination (2 x 50 ohm) | 358 uW | 426 uW | - | former dly bench, 50 ohm sources |
 | trim range, code 7 over 0 | 9.7 ps | - | - | cksplit |
 | clk_o spacing error, codes 0..7 | -6.6 .. +3.0 ps | - | - | cksplit |
@@ -136,57 +169,41 @@ its own delay, the settling time, the wait for the strobe's next rise and the 40
 longer; the former bench held every code five strobe periods (715 ps). If any edge cannot be
 followed, or is not where the strobe's phase puts it, the bench prints no figures.
 
-| run (schematic) | delay code 0 / 127 | range | largest step | smallest step | monotonic | run time |
-|---|---|---|---|---|---|---|
-| tt 0 C, cw 0.15 fF | 281.5 / 433.8 ps | 152.3 ps | 1.44 ps | 1.02 ps | 1 | 45 min |
-| ss 110 C, cw 0.30 fF | 417.6 / 587.7 ps | 170.1 ps | 1.60 ps | 1.01 ps | 1 | 40 min |
-| ff 0 C, cw 0.30 fF | 239.5 / 391.3 ps | 151.7 ps | 1.39 ps | 0.89 ps | 1 | 44 min |
-| ss 0 C, cw 0.30 fF | 391.9 / 549.8 ps | 157.9 ps | 1.46 ps | 1.00 ps | 1 | 41 min |
-| ff 110 C, cw 0.15 fF | 251.3 / 413.7 ps | 162.4 ps | 1.52 ps | 1.04 ps | 1 | 42 min |
+The present line's figures come from this bench, one `signoff sim signoff/pilmux.toml dly` run a
+point on commit 046ea1d (schematic, ngspice on the xschem netlists). Every point ran its transient
+to the end at the 2 ps step, with no 1 ps rerun, and no log names a singular matrix or a step too
+small. The run time is the point's wall time from its deck to its last file, one ngspice thread
+each, three points at a time on 8 cores, so it is close to its CPU time.
 
-These runs timed each code to clk_e's rising edge with ck_split whole, loaded by two slicer clocks
-each, rx_div and the deserialisers' clock buffers, at a 1 ps step. The first three used the first
-differential strobe_rx (one CML stage) and started timing at 1.85 ns, the last two the present
-receiver. In all five the step at the 63/64 carry is
-1.09 to 1.11 ps, 0.1 to 0.3 ps below its neighbours. At ss the step after it is the larger one
-(1.60 ps at 110 C, 1.39 ps at 0 C).
+| run (schematic) | delay code 0 / 127 | range | largest step | smallest step | monotonic | transient | step | run time |
+|---|---|---|---|---|---|---|---|---|
+| tt 25 C, cw 0.15 fF | 185.5 / 339.5 ps | 154.0 ps | 1.48 ps | 0.67 ps | 1 | 67.2 ns | 2 ps | 5.0 min |
+| ss 0 C, cw 0.15 fF | 235.0 / 438.0 ps | 203.0 ps | 1.98 ps | 0.98 ps | 1 | 74.2 ns | 2 ps | 6.1 min |
+| ss 110 C, cw 0.15 fF | 253.4 / 490.8 ps | 237.4 ps | 2.38 ps | 1.16 ps | 1 | 78.8 ns | 2 ps | 5.6 min |
+| ff 0 C, cw 0.15 fF | 145.2 / 254.7 ps | 109.5 ps | 1.28 ps | 0.06 ps | 1 | 61.3 ns | 2 ps | 5.0 min |
+| ff 110 C, cw 0.15 fF | 158.3 / 284.9 ps | 126.6 ps | 1.25 ps | 0.57 ps | 1 | 63.2 ns | 2 ps | 5.2 min |
+| tt 110 C, cw 0.15 fF | 196.8 / 369.6 ps | 172.8 ps | 1.70 ps | 0.89 ps | 1 | 69.7 ns | 2 ps | 5.2 min |
+| ss 110 C, cw 0.30 fF | 281.3 / 568.5 ps | 287.1 ps | 2.68 ps | 1.18 ps | 1 | 85.5 ns | 2 ps | 5.6 min |
+| ff 0 C, cw 0.30 fF | 154.4 / 281.8 ps | 127.4 ps | 1.31 ps | 0.56 ps | 1 | 62.7 ns | 2 ps | 4.9 min |
 
-That deck cost 25 to 45 CPU-minutes a point at a 1 ps step, and a 2 ps step gave up at ff 0 C
-("timestep too small"). ck_split's delay is the same at every code, and its latches, trim and clock
-loads were half the devices of the deck, so the present deck times the line at its output with
-ck_split's front as its load; it runs at a 2 ps step, and `benches/dly.py` runs it once more at 1 ps
-where ngspice gives that up. A 2 ps step put clk_e's edges about 1.0 ps later than a 1 ps step at tt,
-the same at every edge to 0.13 ps, so steps and range stand. The present deck in the clean-clone CI
-run of commit 99136c7 (schematic, each code set once the edge timed at the code before had left the
-line):
+The steps grow towards code 127, at ss 110 C with doubled wire loads from about 2.0 ps at the
+bottom codes to 2.7 ps at the top, and the carry into bit 5 is the smallest step there (1.18 ps).
+The codes' delays, and how long after each code was set its edge entered the line, are in
+`codes.txt` in each run's folder.
 
-| run (schematic) | delay code 0 / 127 | range | largest step | smallest step | monotonic | transient | step |
-|---|---|---|---|---|---|---|---|
-| tt 0 C, cw 0.15 fF | 226.8 / 378.8 ps | 152.0 ps | 1.31 ps | 1.08 ps | 1 | 72.7 ns | 2 ps |
-| tt 110 C, cw 0.15 fF | 246.1 / 410.2 ps | 164.1 ps | 1.43 ps | 1.14 ps | 1 | 75.3 ns | 2 ps |
-| ss 0 C, cw 0.15 fF | 290.7 / 447.7 ps | 157.1 ps | 1.38 ps | 1.07 ps | 1 | 79.8 ns | 2 ps |
-| ss 110 C, cw 0.15 fF | 312.0 / 483.5 ps | 171.5 ps | 1.54 ps | 1.16 ps | 1 | 85.2 ns | 2 ps |
-| ff 0 C, cw 0.15 fF | 180.7 / 332.7 ps | 152.0 ps | 1.31 ps | 1.08 ps | 1 | 67.5 ns | 1 ps (2 ps gave up) |
-| ff 110 C, cw 0.15 fF | 197.8 / 359.9 ps | 162.2 ps | 1.42 ps | 1.14 ps | 1 | 70.2 ns | 2 ps |
-| tt 0 C, cw 0.30 fF | 238.3 / 390.3 ps | 152.0 ps | 1.31 ps | 1.07 ps | 1 | 73.8 ns | 2 ps |
-| tt 110 C, cw 0.30 fF | 258.3 / 422.1 ps | 163.8 ps | 1.44 ps | 1.16 ps | 1 | 76.5 ns | 2 ps |
-| ss 0 C, cw 0.30 fF | 309.6 / 466.9 ps | 157.4 ps | 1.38 ps | 1.12 ps | 1 | 82.5 ns | 2 ps |
-| ss 110 C, cw 0.30 fF | 332.0 / 501.7 ps | 169.7 ps | 1.51 ps | 1.11 ps | 1 | 86.8 ns | 2 ps |
-| ff 0 C, cw 0.30 fF | 188.4 / 339.9 ps | 151.5 ps | 1.36 ps | 1.01 ps | 1 | 68.4 ns | 2 ps |
-| ff 110 C, cw 0.30 fF | 204.9 / 367.1 ps | 162.2 ps | 1.40 ps | 1.14 ps | 1 | 70.8 ns | 2 ps |
-
-The five-period bench took 95.4 ns a point. Code delays agree with its figures (clean clone of
-4ac854e) to 0.02 to 0.05 ps rms over the 128 codes of each point; where they differ most (0.1 to
-0.4 ps, at codes 32, 64 and 96), the former bench had averaged in an edge that entered 100 to 250 ps
-after bit 5 or 6 changed, before its control net had settled. The codes' delays, and how long after
-each code was set its edge entered the line, are in `codes.txt` in each run's folder. A point took
-6 to 10 minutes at 2 ps and 14 at ff 0 C with its rerun (by the times of its files, on 8 busy
-cores), against 12 to 16 and 25 for the five-period bench.
+At ff the 2 ps step leaves the code delays scattered by a few tenths of a picosecond: at ff 0 C the
+steps of codes 1 to 23 run from 0.06 to 1.28 ps at 2 ps, and from 0.75 to 0.91 ps when the same
+deck, cut to 24 codes, runs at 1 ps. A settling time of 300 ps instead of 100 ps leaves the scatter
+at 2 ps as it is (0.21 to 1.37 ps), so it is the step's, not the circuit's. The smallest step at
+ff 0 C (0.06 ps, code 6 to 7) is therefore the 2 ps deck's figure; with the former line a 2 ps step
+moved clk_e's edges at tt by the same 1.0 ps at every edge to 0.13 ps.
 
 Open: the per-clock duty of clk_e (46%) is not trimmed; the trim sets the spacing of the two
-sampling edges. The line's 219 devices (140 of them MOS-gate loads, seven groups on each of 20
-nodes) are four fifths of the deck, and BSIM-CMG costs about 10 us a device evaluation here, so the
-twelve points still cost about 100 CPU-minutes of CI's 200.
+sampling edges. The line has 350 devices (254 of them in the cells) against 219 with the MOS-gate
+loads, but a point takes 5 to 6 CPU-minutes at 2 ps against 6 to 10 before and 14 at ff 0 C with
+its rerun, so the twelve points cost about 65 CPU-minutes of CI's 200. At ff the 2 ps step scatters
+the steps by a few tenths of a picosecond (above), which leaves the smallest step at ff 0 C close to
+0 in the bench's figures.
 
 ## Design notes
 Each failure met while designing, with its cause and fix.
@@ -194,9 +211,9 @@ Each failure met while designing, with its cause and fix.
 - **No operating point.** The self-biased input inverter sits at its trip point, and the chain after
   it (receiver, 20 line stages, a cross-coupled pair in the receiver) had no solution that Newton
   could reach. Fix: no cross-coupled pair in the receiver; a 10 Mohm pull-down on each input node
-  defines the idle state. The dly bench also carries `rshunt=1e12` (for the many MOS-gate loads
-  whose source and drain share a node) and a nodeset of the idle state; without the nodeset its
-  operating point still fails when a source is merely rearranged.
+  defines the idle state. The dly bench then also carried `rshunt=1e12` (for the MOS-gate loads
+  whose source and drain shared a node, since replaced) and a nodeset of the idle state; without
+  the nodeset its operating point still failed when a source was merely rearranged.
 - **Receiver duty 56%.** The bench strobe started from its low level, so the AC coupling was still
   settling when timed, and the inverters' trip (0.34 V with 2:2 fins) left the second stage off
   centre. Fix: the strobe source starts at its common mode; P:N 3:2 puts the trip at vdd/2. Duty
