@@ -241,6 +241,19 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   decoupling device Nk6, another device with drain and source on one node. One unit load or the line
   alone, crossing 0 V the same way in a small deck, ran through. At tt 0 C a 3 ps step gives up at
   11.3 ns (unit load Nu5_3); 3 ps is not taken.
+- **Shorted-channel loads left the strobe decks singular.** dly_line's unit loads were nmos devices
+  with drain and source on their line node and the gate on the group's control net, and each
+  control net's decoupler had drain, source and body on vss. Such devices leave BSIM-CMG's inner
+  nodes singular: at ff 0 C there was no operating point without a 1 Gohm shunt (singular at Nu6_3's
+  inner nodes), and the dly deck gave up its 2 ps step where l20 crossed 0 V. Each load is now a cell: a 4-fin switch from the line node onto a
+  {0.24f*cs} capacitor, whose inner net a 1-fin pull-down holds at vss while the group is off, and the
+  decouplers are capacitors. Group k is 2^k identical cells, because every inner net carries its own
+  wire load and junctions, which with one inner net per group and node would come with every group
+  whatever its weight (a sizing deck with fewer, larger cells stepped -0.84 ps at the 63/64 carry at
+  ss 110 C). The capacitors and wires scale with cs, so the range at ss 110 C is 2.3 times that at
+  ff 0 C; on 16 nodes of the 20-stage line the dly bench lost the edges above code 113 there, and the
+  line now has 32 stages, each node loaded. Neither deck carries rshunt, and the dly deck keeps its
+  2 ps step at every point.
 
 ## Receive dividers, deserialisers and bias
 - **TSPC deserialiser flops floated with the strobe parked**, so the operating point failed; static
