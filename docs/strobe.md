@@ -194,7 +194,8 @@ The codes' delays, and how long after each code was set its edge entered the lin
 At ff the 2 ps step leaves the code delays scattered by a few tenths of a picosecond: at ff 0 C the
 steps of codes 1 to 23 run from 0.06 to 1.28 ps at 2 ps, and from 0.75 to 0.91 ps when the same
 deck, cut to 24 codes, runs at 1 ps. A settling time of 300 ps instead of 100 ps leaves the scatter
-at 2 ps as it is (0.21 to 1.37 ps), so it is the step's, not the circuit's. The smallest step at
+at 2 ps as it is (0.21 to 1.37 ps), and so does trtol 7 instead of 20 (0.06 to 1.28 ps), so it is
+the step's, not the circuit's. The smallest step at
 ff 0 C (0.06 ps, code 6 to 7) is therefore the 2 ps deck's figure; with the former line a 2 ps step
 moved clk_e's edges at tt by the same 1.0 ps at every edge to 0.13 ps.
 
