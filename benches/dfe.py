@@ -11,7 +11,6 @@
 The staircase needs 32 codes of 100 ps and the loop about 1 ns, so the whole slice runs only for the
 loop, which roughly halves the bench's time against one deck of 3.2 ns."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -33,17 +32,7 @@ def main():
         if found["tap_top_mv"] <= 0:
             raise spice.SpiceError(f"the top code's tap amplitude is {found['tap_top_mv']} mV, so the loop has no step to settle")
         deck = spice.deck(ROOT / "benches/dfe.sp", header, netlist, tap_top=found["tap_top_mv"] * 1e-3)
-        try:
-            found |= spice.figures(spice.run(folder, "dfe_loop", deck, MINUTES), LOOP, "dfe.sp")
-        except spice.SpiceTimeout:
-            raise
-        except spice.SpiceError:
-            # the note names no ngspice message: the sign-off voids a run whose output quotes one
-            finer = re.sub(r"(?m)^tran (\S+) (\S+) 0 2p$", r"tran \1 \2 0 1p", deck)
-            if finer == deck:
-                raise
-            print("note: dfe: the loop's transient at a 2 ps step gave up; run again at a 1 ps step", file=sys.stderr)
-            found |= spice.figures(spice.run(folder, "dfe_loop_1ps", finer, MINUTES), LOOP, "dfe.sp")
+        found |= spice.figures(spice.run(folder, "dfe_loop", deck, MINUTES), LOOP, "dfe.sp")
     except spice.SpiceError as error:
         print(f"dfe: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 dfe tap staircase: two static copies of dfe_sum on the ctle, feedback held low and high, stepped through codes 0..31
 .param vdd=0.7 vddq=0.7 rs=1 cs=1 cw=0.15f
-.param tc=100p
+.param tc=250p
+.csparam tc={tc}
 
 vdd vdd 0 {vdd}
 vddq vddq 0 {vddq}
@@ -26,7 +27,9 @@ xpo pado 0 pad
 xco pado vref cpo cno lo lo lo nb vdd vddq 0 ctle
 
 * the two copies are the ctle's two summers, as in rx_path; the tap code counts up by one each
-* tc, every bit switching together, as the logic's register would step it
+* tc, every bit switching together, as the logic's register would step it. At ss 110 C with
+* doubled wire loads a step of the upper bits settles to 0.2 mV in 195 ps and to 0.04 mV in
+* 245 ps (100 ps per code read steps of -1.5 mV at the carries), so a code lasts 250 ps
 vc0 k0 0 pulse(0 {vdd} {tc} 5p 5p {tc-5p} {2*tc})
 vc1 k1 0 pulse(0 {vdd} {2*tc} 5p 5p {2*tc-5p} {4*tc})
 vc2 k2 0 pulse(0 {vdd} {4*tc} 5p 5p {4*tc-5p} {8*tc})
@@ -47,20 +50,20 @@ cw8 sbn 0 {cw*cs}
 cw9 nb 0 {cw*cs}
 cw10 nbs 0 {cw*cs}
 
-.option rshunt=1e12 klu
+.option klu
 .control
-tran 0.25p 3.2n 0 2p
+tran 0.25p 8n 0 2p
 let tend = time[length(time) - 1]
-if tend < 3.199e-9
+if tend < 7.999e-9
   echo "no figures: the transient ended at $&tend s, short of its stop"
   quit
 end
-* tap amplitude per code: half the difference of the two copies, 95 ps into each code
+* tap amplitude per code: half the difference of the two copies, 5 ps before the next code
 let vab = (v(sa) - v(san)) - (v(sb) - v(sbn))
 let amp = vector(32)
 let c = 0
 while c < 32
-  let tr = c*100e-12 + 95e-12
+  let tr = (c + 1)*tc - 5e-12
   meas tran dab find vab at=$&tr
   let amp[c] = 0.5*dab
   let c = c + 1

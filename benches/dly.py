@@ -4,11 +4,9 @@ into dly_line, loaded by ck_split's front, all 128 codes in one transient, each 
 edge timed at the one before has left the line) at the corner that signoff gives, printing range_ps,
 step_max_ps, step_min_ps and monotonic.
 
-The deck steps at most 2 ps by the trapezoidal rule. Where ngspice gives that transient up ("timestep
-too small": at ff 0 C it did, at 2.9 ns and at 44 ns), the same deck runs once more at a 1 ps step,
-which held at every point and costs about 1.6 times as much; the figures come from the run that
-finished. Every code's delay, and how long after the code was set its edge entered the line, are
-written to codes.txt in the run folder."""
+The deck steps at most 2 ps by the trapezoidal rule; a transient that gives up fails the bench. Every
+code's delay, and how long after the code was set its edge entered the line, are written to codes.txt
+in the run folder."""
 
 import argparse
 import re
@@ -58,19 +56,12 @@ def ck_split_front(netlist):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--minutes", type=float, default=90.0, help="time-out of each ngspice run")
+    parser.add_argument("--minutes", type=float, default=90.0, help="time-out of the ngspice run")
     args = parser.parse_args()
     try:
         header, netlist, folder = spice.environment("dly")
         deck = spice.deck(DECK, header, netlist, front=ck_split_front(netlist))
-        try:
-            text = spice.run(folder, "dly", deck, args.minutes)
-        except spice.SpiceTimeout:
-            raise
-        except spice.SpiceError:
-            # the note names no ngspice message: the sign-off voids a run whose output quotes one
-            print("note: dly: the transient at a 2 ps step gave up; run again at a 1 ps step", file=sys.stderr)
-            text = spice.run(folder, "dly_1ps", spice.finer(deck), args.minutes)
+        text = spice.run(folder, "dly", deck, args.minutes)
         codes = re.findall(r"(?m)^code (\d+) delay (\S+) ps, entered (\S+) ps after the code was set$", text)
         if len(codes) != 128:
             raise spice.SpiceError(f"the deck printed {len(codes)} code delays, not 128")

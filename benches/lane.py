@@ -289,16 +289,14 @@ class Lane:
     def transient(self, stop, name, vectors):
         vectors = list(vectors)
         step = self.args.step_ps * 1e-12
-        # the kit has no junction models, so a switched-off diffusion (a delay-line load, an idle
-        # driver node) has no DC path; 1 Gohm to ground at every node and a gmin of 1e-10 give the
-        # operating point one at every corner. With a 2 ps step the trapezoidal rule stopped the read
-        # run with "timestep too small" at the bias input, so the transistor decks integrate by gear;
-        # the stand-ins keep the trapezoidal rule they were proven with
+        # with a 2 ps step the trapezoidal rule stopped the read run with "timestep too small" at the
+        # bias input, so the transistor decks integrate by gear; the stand-ins keep the trapezoidal
+        # rule they were proven with
         method = "trap" if self.args.behavioural else "gear"
         # KLU solves the transistor decks' matrices in about 15% less time a Newton iteration than the
         # sparse solver, and ngspice keeps only the vectors written, not every inner node of every device
         solver = "" if self.args.behavioural else " klu"
-        return [f".save {' '.join(vectors)}", f".option rshunt=1e9 gmin=1e-10 method={method}{solver}",
+        return [f".save {' '.join(vectors)}", f".option method={method}{solver}",
                 f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
                 "let transient_end = time[length(time) - 1]", "echo transient_end $&transient_end",
                 f"linearize {' '.join(vectors)}",
@@ -311,8 +309,8 @@ class Lane:
 
         At some strobe delay codes and corners the sparse solver's gmin and source stepping find no
         operating point, while KLU reaches it directly; the transient starts from this point."""
-        if not re.search(r"(?m)^\.option rshunt.* klu", deck):
-            deck = re.sub(r"(?m)^(\.option rshunt\S* .*)$", r"\1 klu", deck)
+        if not re.search(r"(?m)^\.option method=\S+ klu", deck):
+            deck = re.sub(r"(?m)^(\.option method=\S+)$", r"\1 klu", deck)
         # every node's voltage is printed, not only the vectors that the transient keeps
         deck = re.sub(r"(?m)^\.save .*\n", "", deck)
         deck = re.sub(r"(?ms)^\.tran .*?^\.end$", ".control\nop\nprint all\nquit\n.endc\n.end", deck)
@@ -330,27 +328,13 @@ class Lane:
         return [".ic " + " ".join(f"v({node})={value}" for node, value in voltages[start:start + 8])
                 for start in range(0, len(voltages), 8)]
 
-    def simulate(self, name, deck):
-        """A deck's run; a transient that gives up is run once more at a 1 ps step by the trapezoidal
-        rule, the finer setting, which costs about twice the time."""
-        try:
-            return self.run_deck(name, deck)
-        except LaneError as error:
-            finer = re.sub(r"(?m)^\.tran \S+ (\S+) 0 \S+$", r".tran 5e-13 \1 0 1e-12", deck)
-            finer = finer.replace("method=gear", "method=trap")
-            if finer == deck or "operating point" in str(error):
-                raise
-            # the note names no ngspice message, since the sign-off voids a run whose output quotes one
-            print(f"note: {name}: the transient gave up at the coarser step; run again at a 1 ps step", file=sys.stderr)
-            return self.run_deck(name, finer)
-
     def run_deck(self, name, deck):
         if not self.args.behavioural:
             start = self.operating_point(name, deck)
             if start is None:
                 print(f"note: {name}: KLU found no operating point, so the transient finds its own", file=sys.stderr)
             else:
-                deck = re.sub(r"(?m)^(\.option rshunt)", "\n".join(start) + "\n\\1", deck, count=1)
+                deck = re.sub(r"(?m)^(\.option method=)", "\n".join(start) + "\n\\1", deck, count=1)
         path = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         path.write_text(deck)
@@ -444,7 +428,7 @@ class Lane:
             deck = re.sub(r"(?m)^linearize .*$", "", deck)
             deck = re.sub(r"(?m)^wrdata read.txt .*$", f"wrdata op_dly{dly}_tap{tap}.txt v(rck)", deck)
             try:
-                measure.read_wrdata(self.simulate(f"op_dly{dly}_tap{tap}", deck), ["rck"])
+                measure.read_wrdata(self.run_deck(f"op_dly{dly}_tap{tap}", deck), ["rck"])
                 return None
             except (LaneError, measure.MeasureError) as error:
                 return f"dly {dly} tap {tap}: {error}"
@@ -472,7 +456,7 @@ class Lane:
         decks = {"write": self.write_deck(), "read": self.read_deck()}
         directions = [name for name in decks if name in self.args.directions]
         with concurrent.futures.ThreadPoolExecutor(len(directions)) as pool:
-            files = dict(zip(directions, pool.map(lambda name: self.simulate(name, decks[name]), directions)))
+            files = dict(zip(directions, pool.map(lambda name: self.run_deck(name, decks[name]), directions)))
         figures = {}
         if "write" in files:
             figures |= self.measure_write(files["write"])

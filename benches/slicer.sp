@@ -3,22 +3,49 @@ sa_slicer resolve time, 20 mV at its input from the dfe summer, one half-rate sl
 .param ui=71.43p tp={2*ui} duty=0.5 tstb=100p tlat=100p tedge=20p
 .param dlo=-15m dhi=15m
 
-* the last stages of dly_line: input buffer, two line stages with the unit loads of code 64,
-* output buffer
+* the last stages of dly_line at code 64: input buffer, two line stages standing for l31 and l32
+* with their switched-capacitor cells (group 6 on; groups 0 and 5 off, inner net held at vss),
+* output buffer; junctions as the netlist step gives them
 .subckt line_tail a y vdd vss
-Ni0n l0 a vss vss nmos_lvt nfin=2 nf=1 l=20n
-Ni0p l0 a vdd vdd pmos_lvt nfin=2 nf=1 l=20n
-Ns1n l1 l0 vss vss nmos_lvt nfin=6 nf=1 l=20n
-Ns1p l1 l0 vdd vdd pmos_lvt nfin=6 nf=1 l=20n
-Nu1 l1 vdd l1 vss nmos_lvt nfin=1 nf=64 l=20n
-Ns2n l2 l1 vss vss nmos_lvt nfin=6 nf=1 l=20n
-Ns2p l2 l1 vdd vdd pmos_lvt nfin=6 nf=1 l=20n
-Nu2 l2 vdd l2 vss nmos_lvt nfin=1 nf=64 l=20n
-No1n y l2 vss vss nmos_lvt nfin=4 nf=1 l=20n
-No1p y l2 vdd vdd pmos_lvt nfin=4 nf=1 l=20n
+Ni0n l0 a vss vss nmos_lvt nfin=2 nf=1 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ni0p l0 a vdd vdd pmos_lvt nfin=2 nf=1 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ns1n l1 l0 vss vss nmos_lvt nfin=6 nf=1 l=20n asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Ns1p l1 l0 vdd vdd pmos_lvt nfin=6 nf=1 l=20n asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Nu1a l1 vdd u1a vss nmos_lvt nfin=4 nf=1 l=20n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nz1a u1a vss vss vss nmos_lvt nfin=1 nf=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nu1b l1 vdd u1b vss nmos_lvt nfin=4 nf=1 l=20n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nz1b u1b vss vss vss nmos_lvt nfin=1 nf=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nu1c l1 vss u1c vss nmos_lvt nfin=4 nf=1 l=20n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nz1c u1c vdd vss vss nmos_lvt nfin=1 nf=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nu1d l1 vss u1d vss nmos_lvt nfin=4 nf=1 l=20n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nz1d u1d vdd vss vss nmos_lvt nfin=1 nf=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+cu1a u1a vss {0.24f*cs}
+cu1b u1b vss {0.24f*cs}
+cu1c u1c vss {0.24f*cs}
+cu1d u1d vss {0.05f*cs}
+Ns2n l2 l1 vss vss nmos_lvt nfin=6 nf=1 l=20n asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Ns2p l2 l1 vdd vdd pmos_lvt nfin=6 nf=1 l=20n asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Nu2a l2 vdd u2a vss nmos_lvt nfin=4 nf=1 l=20n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nz2a u2a vss vss vss nmos_lvt nfin=1 nf=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nu2b l2 vdd u2b vss nmos_lvt nfin=4 nf=1 l=20n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nz2b u2b vss vss vss nmos_lvt nfin=1 nf=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nu2c l2 vss u2c vss nmos_lvt nfin=4 nf=1 l=20n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nz2c u2c vdd vss vss nmos_lvt nfin=1 nf=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+cu2a u2a vss {0.24f*cs}
+cu2b u2b vss {0.24f*cs}
+cu2c u2c vss {0.24f*cs}
+No1n y l2 vss vss nmos_lvt nfin=4 nf=1 l=20n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+No1p y l2 vdd vdd pmos_lvt nfin=4 nf=1 l=20n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 cw0 l0 vss {cw*cs}
 cw1 l1 vss {cw*cs}
 cw2 l2 vss {cw*cs}
+cw3 u1a vss {cw*cs}
+cw4 u1b vss {cw*cs}
+cw5 u1c vss {cw*cs}
+cw6 u1d vss {cw*cs}
+cw7 u2a vss {cw*cs}
+cw8 u2b vss {cw*cs}
+cw9 u2c vss {cw*cs}
 .ends
 
 vdd vdd 0 {vdd}
@@ -81,10 +108,10 @@ xsa cpo cno lo hi sa san lo lo lo lo lo nb vdd 0 dfe_sum
 
 * KLU reaches each operating point in about a quarter of the sparse solver's iterations (the
 * resolve time moved by 0.004 ps); a transient that it ends short of its stop prints no figures
-.option rshunt=1e12 noopiter klu
+.option noopiter klu
 * the operating point starts from the state the strobe leaves: plain newton from zero did not
-* converge at every corner. ck_split's decoupling devices (source on drain) need the shunts,
-* and its latches start as a long run with swap low leaves them (clk_e on t, clk_o on c).
+* converge at every corner, and ck_split's latches start as a long run with swap low leaves
+* them (clk_e on t, clk_o on c).
 .nodeset v(qe)=0 v(qbe)={vdd} v(qo)=0 v(qbo)={vdd} v(ee)=0 v(eeb)={vdd} v(eo)=0 v(eob)={vdd}
 .nodeset v(cpe)={0.73*vdd} v(cne)={0.73*vdd} v(cpo)={0.73*vdd} v(cno)={0.73*vdd}
 + v(sume)={0.84*vdd} v(sumen)={0.84*vdd} v(sumo)={0.84*vdd} v(sumon)={0.84*vdd}

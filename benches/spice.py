@@ -1,5 +1,5 @@
 """Running an ngspice deck from a command bench: the log decides, since ASAP7 runs can abort and
-still exit 0, and a transient that gives up is run once more at a finer step. A deck's own pause
+still exit 0. A deck's own pause
 ('stop when', then 'resume') is not an error: ngspice reports it as "doAnalyses: pause requested"."""
 
 import math
@@ -12,7 +12,6 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|doAnalyses: (?!pause requested)", re.M)
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
-TRAN = re.compile(r"(?m)^\.tran \S+ (\S+) 0 \S+( uic)?$")
 
 
 class SpiceError(Exception):
@@ -20,7 +19,7 @@ class SpiceError(Exception):
 
 
 class SpiceTimeout(SpiceError):
-    """A run that went past its time-out: no finer rerun can help."""
+    """A run that went past its time-out."""
 
 
 def environment(bench):
@@ -78,14 +77,6 @@ def deck(path, header, netlist, front="", **params):
             raise SpiceError(f"{path.name} has no '.param {key}=' line of its own")
     body = re.sub(r"(?m)^\.include (models/\S+)$", lambda m: f'.include "{path.parent / m[1]}"', body)
     return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{front}\n{body}"
-
-
-def finer(deck, step="1p"):
-    """The deck with its transient's largest step set to step (trapezoidal rule, as before)."""
-    match = TRAN.search(deck)
-    if not match:
-        raise SpiceError("the deck has no '.tran TSTEP TSTOP 0 TMAX' line")
-    return deck[:match.start()] + f".tran 0.5p {match[1]} 0 {step}{match[2] or ''}" + deck[match.end():]
 
 
 def figures(text, names, deck):

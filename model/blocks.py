@@ -366,8 +366,6 @@ cw3 cpo 0 {{cw*cs}}
 cw4 cno 0 {{cw*cs}}
 cw5 sa 0 {{cw*cs}}
 cw6 san 0 {{cw*cs}}
-* 1 Gohm at every node and a gmin of 1e-10 give switched-off nodes a dc path
-.option rshunt=1e9 gmin=1e-10
 
 .control
 set num_threads=1
@@ -432,7 +430,6 @@ def threshold_deck(cells, supply, cm):
 .param {params}
 vdd vdd 0 {{vdd}}
 {body}
-.option rshunt=1e9 gmin=1e-10
 
 .control
 set num_threads=1
@@ -494,7 +491,6 @@ vcm cmo 0 {ctle_cm:.6g}
 cwq q_a 0 {{cw*cs}}
 cwqn qn_a 0 {{cw*cs}}
 cwc clka 0 {{cw*cs}}
-.option rshunt=1e9 gmin=1e-10
 
 .control
 set num_threads=1
@@ -560,7 +556,6 @@ cw6 san 0 {{cw*cs}}
 cw7 clka 0 {{cw*cs}}
 cw8 q 0 {{cw*cs}}
 cw9 qb 0 {{cw*cs}}
-.option rshunt=1e9 gmin=1e-10
 
 .control
 set num_threads=1
@@ -651,11 +646,9 @@ cw3 rxo 0 {{cw*cs}}
 cw4 dlo 0 {{cw*cs}}
 cw5 clk_e 0 {{cw*cs}}
 cw6 clk_o 0 {{cw*cs}}
-* 1 Gohm at every node and a gmin of 1e-10, as in the lane. The line's unit loads leave their
-* devices' inner nodes without a dc path, and the operating point failed at some codes at ss 0 C,
-* so every inverter of the line starts at the level its code and a high input give it, and the
-* operating point goes straight to gmin stepping as in the dly bench.
-.option rshunt=1e9 gmin=1e-10 noopiter
+* every inverter of the line starts at the level its code and a high input give it, and the
+* operating point goes straight to gmin stepping
+.option noopiter
 {line_ic}
 {CK_SPLIT_NODESET.format(name="xck")}
 
@@ -732,7 +725,6 @@ cw3 rxo 0 {{cw*cs}}
 cw4 dlo 0 {{cw*cs}}
 cw5 clk_e 0 {{cw*cs}}
 cw6 clk_o 0 {{cw*cs}}
-.option rshunt=1e9 gmin=1e-10
 {CK_SPLIT_NODESET.format(name="xck")}
 
 .control

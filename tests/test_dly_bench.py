@@ -1,5 +1,5 @@
-"""The dly command bench around a stand-in ngspice: a 2 ps run that gives up is run once more at 1 ps,
-and a run that gives up twice, or prints too few codes, fails the bench."""
+"""The dly command bench around a stand-in ngspice: a run that gives up, or prints too few codes, fails
+the bench, with no second run at a finer step."""
 
 import os
 import subprocess
@@ -56,20 +56,14 @@ def test_finished_run_prints_figures(tmp_path):
     assert len((tmp_path / "codes.txt").read_text().splitlines()) == 128
 
 
-def test_coarse_step_that_gives_up_runs_again_at_1ps(tmp_path):
-    # the stand-in gives up on the 2 ps deck and finishes the 1 ps one
+def test_run_that_gives_up_fails(tmp_path):
+    # the stand-in gives up on the 2 ps deck and would finish a 1 ps one
     script = f"if grep -q '^\\.tran .* 0 2p uic$' \"$2\"; then\n{ABORTED}else\n{FINISHED}fi\n"
     done = run_dly(tmp_path, script)
-    assert done.returncode == 0, done.stderr
-    assert "run again at a 1 ps step" in done.stderr
-    assert "range_ps = 127" in done.stdout
-    assert "0 1p uic" in (tmp_path / "dly_1ps.sp").read_text()
-
-
-def test_run_that_gives_up_twice_fails(tmp_path):
-    done = run_dly(tmp_path, ABORTED)
     assert done.returncode != 0
     assert "aborted" in done.stderr and "range_ps" not in done.stdout
+    assert sorted(path.name for path in tmp_path.glob("*.sp")) == ["dly.sp"]
+    assert "rshunt" not in (tmp_path / "dly.sp").read_text()
 
 
 def test_missing_codes_fail(tmp_path):

@@ -89,14 +89,14 @@ def fake_ngspice(folder, script):
 
 
 def test_aborted_run_fails(tmp_path):
-    """A deck that ngspice abandons with exit code 0 fails the lane, after one retry at the finer step
-    that is abandoned too."""
+    """A deck that ngspice abandons with exit code 0 fails the lane, with no second run at a finer step."""
     environment = fake_ngspice(tmp_path, "echo 'doAnalyses: TRANSIENT:  Timestep too small'\n"
                                          "echo 'simulation(s) aborted'\nexit 0\n")
     done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--behavioural", "--directions", "write"],
                           env=environment, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0 and "aborted" in done.stderr
-    assert "run again at a 1 ps step" in done.stderr
+    assert "1 ps" not in done.stderr
+    assert sorted(path.name for path in tmp_path.glob("*.sp")) == ["write.sp"]
 
 
 def test_quietly_short_run_fails(tmp_path):
@@ -110,19 +110,21 @@ def test_quietly_short_run_fails(tmp_path):
 
 
 def test_transistor_decks_keep_klu_and_saved_vectors(tmp_path):
-    """The transient keeps only the vectors it writes, by KLU, also at the finer step, while the
-    operating-point deck prints every node."""
+    """The transient keeps only the vectors it writes, by KLU and gear at the 2 ps step, with no shunt
+    and no raised gmin, while the operating-point deck prints every node."""
     environment = fake_ngspice(tmp_path, "echo 'doAnalyses: TRANSIENT:  Timestep too small'\nexit 0\n")
     done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--untrained", "--directions", "read"],
                           env=environment, capture_output=True, text=True, timeout=60)
-    assert done.returncode != 0 and "run again at a 1 ps step" in done.stderr
+    assert done.returncode != 0 and "Timestep too small" in done.stderr
     operating_point = (tmp_path / "read_op.sp").read_text()
     assert ".save" not in operating_point and "print all" in operating_point
     assert len(re.findall(r" klu\b", operating_point)) == 1
-    finer = (tmp_path / "read.sp").read_text()
-    assert re.search(r"(?m)^\.save v\(rck\) ", finer)
-    assert re.search(r"(?m)^\.option .*method=trap klu$", finer)
-    assert re.search(r"(?m)^\.tran 5e-13 \S+ 0 1e-12$", finer)
+    transient = (tmp_path / "read.sp").read_text()
+    assert re.search(r"(?m)^\.save v\(rck\) ", transient)
+    assert re.search(r"(?m)^\.option method=gear klu$", transient)
+    assert re.search(r"(?m)^\.tran 1\.000e-12 \S+ 0 2\.000e-12$", transient)
+    for deck in (operating_point, transient):
+        assert not re.search(r"(?im)rshunt|gmin", deck)
 
 
 def test_trained_codes_move_after_the_operating_point():

@@ -53,6 +53,8 @@ def test_netlist_step_writes_junctions_and_wire_loads():
     "N3 y a vss vss l=20n nfin=4 nf=1",
     "N3 y a vss vss nmos_lvt l=20n nfin=4 nf=1 adej=1e-15",
     "N3 y a vss vss nmos_lvt l=20n nfin=0 nf=1",
+    "N3 y a y vss nmos_lvt l=20n nfin=1 nf=4",
+    "N3 vss a vss vss nmos_lvt l=20n nfin=1 nf=4",
 ])
 def test_unreadable_device_line_fails(line):
     with pytest.raises(ValueError):

@@ -61,6 +61,9 @@ def add_junction_areas(words):
     """A device line with its junction areas and perimeters appended."""
     if len(words) < 6 or not re.fullmatch(r"[np]mos_\w+", words[5].lower()):
         raise ValueError(f"not an ASAP7 device line: {' '.join(words)}")
+    # a channel with drain and source on one node leaves the operating point singular at its inner nodes
+    if words[1].lower() == words[3].lower():
+        raise ValueError(f"drain and source on one node: {' '.join(words)}")
     sizes = {}
     for word in words[6:]:
         if "=" not in word:
