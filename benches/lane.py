@@ -11,7 +11,6 @@ are left out, which roughly halves the run."""
 
 import argparse
 import concurrent.futures
-import math
 import os
 import re
 import subprocess
@@ -304,37 +303,9 @@ class Lane:
 
     # runs
 
-    def operating_point(self, name, deck):
-        """The deck's operating point found by the KLU solver, as .ic lines on every circuit node.
-
-        At some strobe delay codes and corners the sparse solver's gmin and source stepping find no
-        operating point, while KLU reaches it directly; the transient starts from this point."""
-        if not re.search(r"(?m)^\.option method=\S+ klu", deck):
-            deck = re.sub(r"(?m)^(\.option method=\S+)$", r"\1 klu", deck)
-        # every node's voltage is printed, not only the vectors that the transient keeps
-        deck = re.sub(r"(?m)^\.save .*\n", "", deck)
-        deck = re.sub(r"(?ms)^\.tran .*?^\.end$", ".control\nop\nprint all\nquit\n.endc\n.end", deck)
-        path, log = self.folder / f"{name}_op.sp", self.folder / f"{name}_op.log"
-        path.write_text(deck)
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT,
-                                  timeout=self.args.minutes * 60)
-        text = log.read_text(errors="replace")
-        found = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
-        voltages = re.findall(r"(?m)^([^\s#=]+) = (\S+)$", text)
-        voltages = [(node, value) for node, value in voltages if not node.endswith("branch")]
-        if done.returncode or found or not voltages or not all(math.isfinite(float(value)) for _, value in voltages):
-            return None
-        return [".ic " + " ".join(f"v({node})={value}" for node, value in voltages[start:start + 8])
-                for start in range(0, len(voltages), 8)]
-
     def run_deck(self, name, deck):
-        if not self.args.behavioural:
-            start = self.operating_point(name, deck)
-            if start is None:
-                print(f"note: {name}: KLU found no operating point, so the transient finds its own", file=sys.stderr)
-            else:
-                deck = re.sub(r"(?m)^(\.option method=)", "\n".join(start) + "\n\\1", deck, count=1)
+        """A deck's transient, which finds its own operating point by KLU; an error line, a non-zero
+        exit or a stop short of the deck's end fails the lane."""
         path = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         path.write_text(deck)

@@ -126,6 +126,11 @@ xsa cpo cno lo hi sa san lo lo lo lo lo nb vdd 0 dfe_sum
 + v(xsplit.de_t)={vdd} v(xsplit.de_c)=0 v(xsplit.do_c)={vdd} v(xsplit.en_et)={vdd} v(xsplit.en_etb)=0
 + v(xsplit.en_ec)=0 v(xsplit.en_ecb)={vdd} v(xsplit.en_oc)={vdd} v(xsplit.en_ocb)=0 v(xsplit.en_ot)=0
 + v(xsplit.leqb)={vdd} v(xsplit.lcqb)=0 v(xsplit.loqb)={vdd}
+* rx_div starts in its reset state, as rst holds it: its stack nodes are held only by leakage, and
+* the operating points at ss failed gmin and source stepping there without a start
+.nodeset v(xdiv.d2_a)=0 v(xdiv.d2_b)={vdd} v(xdiv.o2)=0 v(xdiv.c2b)={vdd} v(ck2)=0
++ v(xdiv.d4_a)=0 v(xdiv.d4_b)={vdd} v(xdiv.o4)=0 v(xdiv.c4b)={vdd} v(ck4)=0
++ v(ld)={vdd} v(xdiv.ld_x)={vdd} v(rck)={vdd}
 
 * wire loads on the nets between blocks
 cw1 pade 0 {cw*cs}

@@ -208,3 +208,95 @@ at ss 110 C, found six faults (LR1 to LR6).
        solver and starts the transient from it.
      - lane_op bench (make lane-op): short read runs at every 16th dly code and both tap ends, at
        each corner.
+
+Second review of the lane
+-------------------------
+
+Two readings of the lane, one of the circuits and benches and one of the logic, the model and the
+training, each working cases through the netlists, logs and the logic bench, found five circuit
+faults (CR1 to CR5) and six in the logic and training (TR1 to TR6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - CR1
+     - The bias regulated a current into a diode reference, not the swing, and the three-high CML
+       stacks had no headroom: at ss with fast passives (rs = cs = 0.8) a mux_latch tail sat 68 mV
+       below V_DSAT and ser8 gave 74 mV with 12 of 40 bits wrong.
+     - High
+     - A swing loop: a replica of the three-high stack with its load drives nb; every stack
+       saturated at 1.25 I_u at ss 110 C.
+     - ser, dfe and bias benches fed by the real bias at ss 110 C and at ss with fast passives,
+       the swing at every corner and crossing within 10% (not built yet).
+   * - CR2
+     - The error slicers' threshold DAC could not reach the data level (top code 54 to 120 mV against
+       120 to 180 mV), so the error thresholds trained to 63 and LMS left the tap at 0.
+     - High
+     - The error level from bias units into resistor loads at the summing node, at least 250 mV at
+       every corner; the slicers' DAC trims offset only.
+     - dfe bench prints the error level's range at every corner; trained codes strictly inside
+       their ranges (not built yet).
+   * - CR3
+     - clk_o trim ended at its top code at every corner: the chain's offset and the strobe's 46.7%
+       duty need more than the one-sided range.
+     - Medium
+     - A two-sided trim of at least +/-8 ps about the chain's own offset.
+     - cksplit bench through strobe_rx and dly_line at 48% strobe duty at every corner; trained trim
+       inside its range (not built yet).
+   * - CR4
+     - Devices with drain and source on one node (dly_line's unit loads, ck_split's trim loads, the
+       CTLE's MOS capacitors) left operating points singular without a 1 Gohm shunt and a raised
+       gmin, and stopped 2 ps transients; no device carried junction areas.
+     - High
+     - Switched-capacitor loads whose inner nodes are held at every code; every device gets junction
+       areas and perimeters from the kit's layout rules in the netlist step, which refuses a device
+       with drain and source on one node; no deck sets rshunt or gmin.
+     - tests/test_leaf_netlist.py; lane_op bench (make lane-op) at every corner and with doubled wire
+       loads; dly, dfe and the lane's decks at their 2 ps step with no rerun.
+   * - CR5
+     - The CTLE's top boost fell to 4.05 dB at ss with fast passives: its MOS degeneration capacitor
+       fell from 90 to 66 fF near threshold and its tail sat in triode.
+     - High
+     - Degeneration by ideal capacitors behind a switch; the tail saturated at 1.25 I_u; the top code
+       placed for 0.8 R.
+     - ctle bench at the locked corners and at ss with fast passives (the tail is not mended yet).
+   * - TR1
+     - Every write burst lost its last four words: tx_en followed wr_en while oe reached the driver
+       four words later.
+     - High
+     - tx_en generated on tck from the word stream, up a wake time before the first oe and down
+       after the serialiser's latency.
+     - logic bench case reading back a whole written burst (not built yet).
+   * - TR2
+     - A cut CHECK gap left gap_req high for good.
+     - High
+     - Every path out of a gap clears released.
+     - logic bench cases cutting CHECK and SCAN gaps (not built yet).
+   * - TR3
+     - A gap cut during a strobe range move ended one UI off.
+     - High
+     - The home code moves with the range move.
+     - logic bench case cutting a gap during the move (not built yet).
+   * - TR4
+     - Leaving override jumped the strobe to a code the engines chose blind (48 of 48 words wrong at
+       ss).
+     - High
+     - The engines freeze under override and load from the CODE registers on release.
+     - logic bench case leaving override at ss (not built yet).
+   * - TR5
+     - The reset test could not fail on a flop without reset.
+     - Medium
+     - A 0-to-1 reset edge, clocks as the AFE gives them, every output checked at every edge.
+     - reset test with a planted no-reset patch as its fault (not built yet).
+   * - TR6
+     - The FFE code was computed from two step sizes typed into the RTL.
+     - High
+     - h1/h0 from the error levels split by the previous bit, in one unit.
+     - logic bench FFE cases on parameter files measured at every corner; the lane's write eye with
+       the trained FFE (not built yet).

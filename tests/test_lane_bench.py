@@ -110,21 +110,18 @@ def test_quietly_short_run_fails(tmp_path):
 
 
 def test_transistor_decks_keep_klu_and_saved_vectors(tmp_path):
-    """The transient keeps only the vectors it writes, by KLU and gear at the 2 ps step, with no shunt
-    and no raised gmin, while the operating-point deck prints every node."""
+    """The transient finds its own operating point and keeps only the vectors it writes, by KLU and
+    gear at the 2 ps step, with no shunt and no raised gmin."""
     environment = fake_ngspice(tmp_path, "echo 'doAnalyses: TRANSIENT:  Timestep too small'\nexit 0\n")
     done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--untrained", "--directions", "read"],
                           env=environment, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0 and "Timestep too small" in done.stderr
-    operating_point = (tmp_path / "read_op.sp").read_text()
-    assert ".save" not in operating_point and "print all" in operating_point
-    assert len(re.findall(r" klu\b", operating_point)) == 1
+    assert sorted(path.name for path in tmp_path.glob("*.sp")) == ["read.sp"]
     transient = (tmp_path / "read.sp").read_text()
     assert re.search(r"(?m)^\.save v\(rck\) ", transient)
     assert re.search(r"(?m)^\.option method=gear klu$", transient)
     assert re.search(r"(?m)^\.tran 1\.000e-12 \S+ 0 2\.000e-12$", transient)
-    for deck in (operating_point, transient):
-        assert not re.search(r"(?im)rshunt|gmin", deck)
+    assert not re.search(r"(?im)rshunt|gmin|^\.ic ", transient)
 
 
 def test_trained_codes_move_after_the_operating_point():
