@@ -79,6 +79,12 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   ngspice abandon the deck by asking for a 1e-9 ps step; the retry set the step to 1 ps and the run
   went on to a training error instead, so CI failed on the test. The test now puts a stand-in ngspice
   on PATH that abandons every run, and requires both the retry's note and the failure.
+- **With the shunts gone, KLU stopped the write deck with "out of memory" at its first step.** The
+  lane took each deck's operating point from a separate KLU run and wrote it back as initial
+  conditions on every node; without the 1 Gohm shunt and the raised gmin, KLU could not factor the
+  initial transient solution with those conditions (the sparse solver could, and KLU without them
+  reached the operating point itself by dynamic gmin stepping). Each deck's transient now finds its
+  own operating point by KLU; the separate run is gone, and no transient reruns at 1 ps.
 
 ## Serialiser (cml_ckbuf, ck_div, sel_gen, mux_latch)
 - **lvt pairs starved.** At about 37 uA a fin the tails sat at 0.13 V, the buffers swung 0.2 V and the
@@ -128,6 +134,15 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
 - **Steps at codes 8, 16 and 24 looked non-monotonic at ss.** The bench read the summing node before it
   settled; with 200 ps a code every step is monotonic, and the range at ss needed the load raised to
   420 ohm.
+- **Junctions made the staircase read non-monotonic again at ss 110 C with doubled wire loads.** With
+  drain and source junctions on every device, a step of the upper tap bits settles to 0.2 mV in
+  195 ps and to 0.04 mV in 245 ps, and at 100 ps a code the bench read -1.5 mV steps at codes 8,
+  16 and 24 (28 monotonic steps of 31). At 250 ps a code every step is 1.27 mV or more at every
+  point (dfe bench, schematic).
+- **The dfe and slicer decks found no operating point at ss once the shunts were gone.** gmin and
+  source stepping failed at rx_div's stack nodes (`ld_x`, `o4`), which only leakage holds while the
+  divider's clocks are high. rst holds the divider in reset at time 0, so the decks now start it in
+  its reset state by nodeset; every point of both benches reaches its operating point.
 - **Slicer resolve at ss 110 C with doubled wires was 49.7 ps (row 45).** The NAND SR latch moved qb
   only after q, each 2-fin nand driving the 8-fin tap pair (27 ps after the StrongARM decided); the
   starved summer tail (gain 0.55 at the CTLE's common mode) added the rest. An output stage driving q
