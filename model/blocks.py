@@ -598,7 +598,7 @@ def model_ctle_crossing(path, zero, pole1, pole2):
 
 def strobe_code_deck(cells):
     """strobe_rx, dly_line and ck_split: clk_e's delay after the strobe's rising crossing at every
-    16th code and 127, one short settled run a code"""
+    16th code and 127, a run a code on a running clock"""
     x = cells.instance
     bit_levels = {f"dly{i}": f"(floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)}))" for i in range(7)}
     line = cells.inverter_levels("dly_line", {"in": "1", **bit_levels})
@@ -607,12 +607,24 @@ def strobe_code_deck(cells):
     line_ic = "\n".join(f".ic v(xdl.{net})={{vdd*{level}}}" for net, level in sorted(line.items()) if net != "out")
     codes = "\n".join(f"vd{i} dly{i} 0 {{vdd*(floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)}))}}" for i in range(7))
     loads = "\n".join(f"Nl{side}{k} 0 clk_{side} 0 0 nmos_lvt nfin=8 nf=2 l=20n" for side in "eo" for k in range(4))
-    control = ['set stop = "1.2e-9"', "let tf = 20e-12 + 0.5/7e9", 'set tf = "$&tf"']
+    # the timed edge is the strobe's fifth rise: the first pulses after the parked strobe come
+    # through the switched-capacitor line narrower than the steady clock's (the first dies at ss
+    # 110 C, code 127), so the line is timed on a running clock, followed through every fourth node
+    hops = [f"l{node}" for node in range(4, 33, 4)]
+    follow = ["let vh = v(vdd)[0]/2", "let vdq = v(dqsp) - v(dqsn)", "let tref = 0", "let tin = 0", "let tdl = 0", "let tx = 0",
+              "meas tran tref when vdq=0 rise=1 td=$tlook", "meas tran tin when v(rxo)=$&vh rise=1 td=$&tref"]
+    previous = "tin"
+    for node in hops:
+        follow += [f"let t{node} = 0", f"meas tran t{node} when v(xdl.{node})=$&vh fall=1 td=$&{previous}"]
+        previous = f"t{node}"
+    follow += [f"meas tran tdl when v(dlo)=$&vh rise=1 td=$&{previous}", "meas tran tx when v(clk_e)=$&vh rise=1 td=$&tdl"]
+    ordered = " and ".join(f"({later} gt {earlier})" for earlier, later in
+                           zip(["tref", "tin", *[f"t{node}" for node in hops], "tdl"], ["tin", *[f"t{node}" for node in hops], "tdl", "tx"]))
+    control = ['set stop = "2.2e-9"', "let tlook = 20e-12 + 4.4/7e9", 'set tlook = "$&tlook"']
     for code in reversed(DLY_CODES):
-        control += [f"alterparam code = {code}", "reset", "tran 1p $stop 0 2p", "let vh = v(vdd)[0]/2",
-                    "meas tran tx when v(clk_e)=$&vh rise=1 td=$tf", "let delay = 1e12*(tx - $tf)",
-                    f'echo "figure dly_code{code}_ps $&delay"', "let stop = tx + 40e-12", 'set stop = "$&stop"',
-                    "destroy $curplot"]
+        control += [f"alterparam code = {code}", "reset", "tran 1p $stop 0 2p", *follow,
+                    f"if {ordered}", "let delay = 1e12*(tx - tref)", f'echo "figure dly_code{code}_ps $&delay"', "end",
+                    "let stop = tx + 40e-12", 'set stop = "$&stop"', "destroy $curplot"]
     control = "\n".join(control)
     return f"""
 .param code=127
@@ -623,10 +635,9 @@ vdd vdd 0 {{vdd}}
 iref vdd nb {{50u*(vdd/0.7)/rs}}
 Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
 
-* forwarded strobe, 50 ohm a leg: high at the operating point, low at ta, and the timed rise
-* at ta + tp/2, so every line node sees it half a period after its previous edge
-vsp srcp 0 pwl(0 {{hi}} {{ta-tr/2}} {{hi}} {{ta+tr/2}} {{lo}} {{ta+tp/2-tr/2}} {{lo}} {{ta+tp/2+tr/2}} {{hi}})
-vsn srcn 0 pwl(0 {{lo}} {{ta-tr/2}} {{lo}} {{ta+tr/2}} {{hi}} {{ta+tp/2-tr/2}} {{hi}} {{ta+tp/2+tr/2}} {{lo}})
+* forwarded strobe, 50 ohm a leg: high at the operating point, then a 7 GHz clock from ta
+vsp srcp 0 pulse({{hi}} {{lo}} {{ta-tr/2}} {{tr}} {{tr}} {{tp/2-tr}} {{tp}})
+vsn srcn 0 pulse({{lo}} {{hi}} {{ta-tr/2}} {{tr}} {{tr}} {{tp/2-tr}} {{tp}})
 rsp srcp dqsp 50
 rsn srcn dqsn 50
 

@@ -287,6 +287,15 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   process as MOS gates did: the range is 6.4 ps at ff 0 C and 16 ps at ss 110 C (cksplit, schematic),
   and the 8 ps range at ff is open.
 
+- **The model's strobe delay deck lost its edge at ss 110 C, code 127, with the switched-capacitor
+  line.** The deck sent one strobe pulse after a parked strobe and timed clk_e on it. The first
+  pulses after a long rest come through the new line narrower than the running clock's (the cells'
+  capacitors start fully charged or empty), and at ss 110 C with code 127 the first pulse died by
+  l32, so the lane's training stopped. The deck now runs the strobe as a 7 GHz clock and times its
+  fifth rise, followed through every fourth line node to clk_e; at tt the delays agree with the
+  single-pulse deck's within 1.4 ps, and at ss 110 C the range is 238 ps (model block deck,
+  schematic), as the dly bench gives. A read burst's preamble covers the first pulses.
+
 ## Receive dividers, deserialisers and bias
 - **TSPC deserialiser flops floated with the strobe parked**, so the operating point failed; static
   transmission-gate flip-flops replaced them.
