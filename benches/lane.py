@@ -43,8 +43,9 @@ READ_VECTORS = {"rck": "v(rck)"} | {name: f"v({name})" for name in READ_OUTPUTS}
 # the even phase's summing node and clock, for the read eye plot
 READ_PROBES = {"sep": "v(xrx.sep)", "sen": "v(xrx.sen)", "clk_e": "v(xrx.clk_e)"}
 
-# codes of the runs that do not train (the stand-ins' test of the bench, the operating-point check);
-# the transistor lane runs with the codes that the logic trains on the model at its corner
+# codes of the runs that do not train (the stand-ins' test of the bench, the operating-point check),
+# and the codes every deck finds its operating point at; the transistor lane runs with the codes
+# that the logic trains on the model at its corner, or with codes given as --code
 CODES = {
     # the flat-code LMS of the 9 dB line gives h1/h0 near 0.17: two of twelve slices
     "ffe": 2,

@@ -93,3 +93,28 @@ output swing there is about twice that of the 9 dB channel, and the transistors 
 progressively, while the model limits it only at 0.36 V (`ctle_limit_v`). No row compares the two
 through the 3 dB channel; the rows `model_agreement_read` and `model_agreement_write` name the
 9 dB channel.
+
+## With junctions and switched-capacitor loads
+
+The tables above come from the netlists before every device carried its junction areas and before
+dly_line, ck_split and the CTLE lost their shorted-channel loads. The trained lane was run again on
+the new netlists (`signoff sim` with the lane bench's trained command, schematic, cw 0.15 fF; 127
+write bits and 144 or 152 read bits a run). The strobe delay codes are larger, since the new line
+has 32 stages and a different delay a code.
+
+| run | boost | tap | ffe | thr de/do/ee/eo | dly | trim | write errors | read errors | write eye, transistors / model | width | read eye, transistors / model |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 25 C | 1 | 13 | 3 | 32/33/63/63 | 86 | 4 | 0 in 127 | 0 in 144 | 138.3 / 149.5 mV (+8.1%) | 0.66 UI | 243.0 / 319.3 mV (+31.4%) |
+| ss 110 C | 1 | 7 | 3 | 32/32/52/51 | 52 | 4 | 0 in 127 | 0 in 152 | 91.0 / 122.2 mV (+34.3%) | 0.375 UI | 226.8 / 287.3 mV (+26.7%) |
+| ff 0 C | 2 | 1 | 3 | 33/33/63/63 | 85 | 3 | 0 in 127 | 0 in 144 | 164.7 / 175.2 mV (+6.4%) | 0.69 UI | 229.4 / 252.6 mV (+10.1%) |
+| lane3, 3 dB, tt 25 C | 1 | 5 | 2 | 32/33/63/63 | 28 | 4 | 0 in 127 | 0 in 152 | 246.2 / 255.3 mV (+3.7%) | 0.875 UI | 328.0 / 436.5 mV (+33.1%) |
+
+Every run is error-free, but at ss 110 C the write eye is 0.375 UI wide against the 0.45 UI row
+with FFE at its top code, and the model's eyes are 27 to 34% taller than the transistors' there
+and 31% taller in the read direction at tt. The transmit path's junction capacitance slows its
+edges at ss, and the model's block decks do not yet carry that into its eyes (`signoff/pending`).
+
+CI's `lane` bench runs the tt codes above at every corner, given as `--code` (FFE 3, boost 1, tap
+13, thr_do 33, dly 86; the error slicers stay at the bench's 44): each deck finds its operating point
+at the bench's own codes and moves to these at 50 ps. Training at each corner would add about
+5 CPU-minutes a point.
