@@ -28,6 +28,7 @@ that shows it. Figures are from schematic runs (`signoff sim signoff/pilmux.toml
 | LR1 | measure test of a tilted eye; lane write rows | the DRAM receiver trains its VrefDQ and phase on a clock pattern ahead of the compared bits, as a DRAM does, and decides the compared bits at that one level and phase; `tests/test_measure.py` holds the tilted eye; the model's write eye at the trained FFE agrees with the transistors' within 9% at every corner (`docs/lane.md`) |
 | LR2 | `strobe` bench | met: a 20 mV common-mode step moves the edge 0.27 ps at worst; duty 49.3 to 50.8% at the lane's swing; off with nb_rx at 0 (schematic) |
 | LR3 | `dfe` bench `tail_margin_mv` and `gain` at every corner | met: margin 106 mV or more and gain 1.06 or more at every corner and wire load (schematic) |
-| LR4 | `dly` bench through the strobe source and channel ladders, every code in one transient | met; the line is loaded by ck_split's front and timed at its output, each code set once the edge timed at the one before has left the line, at a 2 ps step with a 1 ps rerun where ngspice gives up (ff 0 C): 6 to 10 minutes a point, 14 at ff 0 C (clean clone of 99136c7) |
+| LR4 | `dly` bench through the strobe source and channel ladders, every code in one transient | met; the line is loaded by ck_split's front and timed at its output, each code set once the edge timed at the one before has left the line, at a 2 ps step with no rerun: 4.9 to 6.1 CPU-minutes a point (dly bench, schematic, 32-stage switched-capacitor line) |
 | LR5 | lane energy per supply | met: VDDQ times the DRAM termination supply's current |
-| LR6 | `lane_op` bench (`make lane-op`) | the lane finds each deck's operating point with the KLU solver and starts the transient from it; the sweep over codes is a make target |
+| LR6 | `lane_op` bench (`make lane-op`) | met: each deck's transient finds its own operating point by KLU, with no shunt and no raised gmin; `lane_op` reached it in all 18 short read runs (every 16th dly code and 127, tap 0 and 31) at tt, ss 110 C, ff 0 C and tt with doubled wire loads (schematic) |
+| CR4 | `tests/test_leaf_netlist.py`; `lane_op` at every corner and with doubled wire loads; dly, dfe, slicer and the lane's decks with no shunt, no raised gmin and no 1 ps rerun | met: every device of every leaf netlist carries junction areas and perimeters from the kit's layout rules, and the netlist step refuses a device with drain and source on one node; dly_line, ck_split and the CTLE load through switches onto capacitors; no deck sets rshunt or gmin (schematic). The benches' own gate-load stand-ins on ground are listed in `signoff/pending` |
