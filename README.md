@@ -33,45 +33,46 @@ deserialisers.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of a clean clone of commit 4e7cb3b on 2026-12-21 (`signoff run
-signoff/pilmux.toml`), except the lane's figures at ff, which come from `signoff sim
-signoff/pilmux.toml lane --corner ff` of the same tree before it (that clean-clone run found no
-operating point for the ff write deck at the FFE code trained there, 0; the decks now start at the
-bench's own codes and move to the trained ones at 50 ps). Rows marked schematic are ngspice runs of
-the xschem netlists with wire loads; the lane compares 127 write bits and 144 to 152 read bits a
-run, and a transistor run proves no low error rate. The lane's codes are trained by the logic on
-the model at each corner (`docs/lane.md`); CI's lane bench now runs the bench's own codes (see
-Status). Block figures are the worse temperature end at cw 0.15 fF; the doubled wire loads are in
-the same run's `spec/table.md`.
+Every figure below comes from one `.ci/run` of a clean clone of commit f6e3a8d on 2026-12-21
+(`signoff run signoff/pilmux.toml`). Rows marked schematic are ngspice runs of the xschem netlists,
+with junction areas on every device and wire loads on every net; the lane compares 127 write bits
+and 144 to 152 read bits a run, and a transistor run proves no low error rate. CI's lane runs at
+every corner with the codes that the logic trained on the model at tt through the 9 dB channel;
+lane3 trains its own through the 3 dB channel (`docs/lane.md`). Block figures are the worse
+temperature end at cw 0.15 fF; the doubled wire loads are in the same run's `spec/table.md`, and
+`docs/datasheet.md` gives each figure beside the one before junctions.
 
 | row | limit | tt | ss 110 C | ff 0 C | bench, source |
 |---|---|---|---|---|---|
 | PRBS7 write, 9 dB, errors in 127 bits | 0 | 0 | 0 | 0 | lane, schematic |
 | PRBS7 read, 9 dB, errors (bits compared) | 0 | 0 (144) | 0 (152) | 0 (144) | lane, schematic |
-| PRBS7 at tt, doubled wire loads, errors write / read (bits compared) | 0 | 0 (127) / 0 (144) | | | lane, schematic |
+| PRBS7 at tt, doubled wire loads, errors write / read | 0 | 0 / 0 | | | lane, schematic |
 | PRBS7 through the 3 dB channel at tt, errors write / read (bits compared) | 0 | 0 (127) / 0 (152) | | | lane3, schematic |
-| write eye height at the DRAM pad | >= 50 mV | 143.9 | 112.5 | 127.6 | lane, schematic |
-| write eye width at 50 mV, one level | >= 0.45 UI | 0.66 | 0.55 | 0.53 | lane, schematic |
-| write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.63 | 0.47 | 0.80 | lane, schematic |
-| read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.37 | 0.29 | 0.48 | lane, schematic |
-| model's inner eye against the transistors', read / write, 9 dB | <= 20% | 5.6 / 4.0 | 11.4 / 8.7 | 8.6 / 4.5 | lane, schematic and model |
-| CTLE boost at 7 GHz, top code | >= 5.5 dB | 8.22 | 6.61 | 9.29 | ctle, schematic |
-| CTLE boost at 7 GHz, flat code | within 1 dB | -0.44 | -0.64 | -0.29 | ctle, schematic |
-| DFE tap range (worse end) | >= 60 mV | 70.5 | 63.3 | 75.3 | dfe, schematic |
+| write eye height at the DRAM pad | >= 50 mV | 138.3 | 91.0 | 164.7 | lane, schematic |
+| write eye width at 50 mV, one level | >= 0.45 UI | 0.66 | 0.375 (open) | 0.69 | lane, schematic |
+| write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.63 | 0.48 | 0.85 | lane, schematic |
+| read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.39 | 0.30 | 0.50 | lane, schematic |
+| CTLE boost at 7 GHz, top code | >= 5.5 dB | 9.15 | 8.73 | 7.76 | ctle, schematic |
+| CTLE boost at 7 GHz, flat code | within 1 dB | -0.41 | -0.63 | -0.24 | ctle, schematic |
+| DFE tap range | >= 60 mV | 73.4 | 63.4 | 79.3 | dfe, schematic |
 | DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe, schematic |
-| DFE tap settled at the other phase's node (worse end) | <= 71 ps | 30.8 | 37.8 | 25.7 | dfe, schematic |
-| slicer resolves 20 mV at its input (worse end) | <= 45 ps | 24.5 | 29.7 | 20.9 | slicer, schematic |
-| strobe delay range (worse end) | >= 75 ps | 152.0 | 157.1 | 152.0 (0 C, rerun at 1 ps) | dly, schematic |
-| largest strobe delay step (worse end) | <= 3 ps | 1.43 | 1.54 | 1.42 | dly, schematic |
+| DFE tap settled at the other phase's node (worse end) | <= 71 ps | 37.0 | 47.8 | 30.5 | dfe, schematic |
+| slicer resolves 20 mV at its input (worse end) | <= 45 ps | 28.7 | 36.2 | 24.0 | slicer, schematic |
+| strobe delay range (worse end) | >= 75 ps | 148.0 | 203.0 | 109.5 | dly, schematic |
+| largest strobe delay step (worse end) | <= 3 ps | 1.70 | 2.38 | 1.28 | dly, schematic |
 | channel loss at 7 GHz, 9 dB / 3 dB / 11 dB | 9-10 / 3-3.5 / 11-12 dB | 9.50 / 3.25 / 11.50 | | | channel, bench model |
 | channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel, bench model |
 | logic bench on the model, failures in 43 cases | 0 | 1 (open) | | | logic, logic |
 | reset test, unknown outputs | 0 | 0 | | | reset, logic |
 
-The strobe delay rows time the delay line from the strobe pins to the line's output, loaded by
-ck_split's front (`docs/strobe.md`); each point's 128 code delays are in its run folder.
+The model's agreement with the transistors is printed only where the lane trains its own codes: in
+trained runs at each corner (`docs/lane.md`, schematic and model) the model's read eye is 31% taller
+than the transistors' at tt and 27% at ss, and its write eye 34% taller at ss, against the 20% row.
+With doubled wire loads the slowest points are 55.5 ps for the tap (ss 110 C), 42.2 ps for the
+slicer (ss 110 C) and 127.4 ps of strobe delay range at ff 0 C.
 
-The model's own ramp (`make model`, model with measured block parameters, not in CI) gives 0 errors
+The model's own ramp (`make model`, model with measured block parameters, not in CI, run before
+junctions) gives 0 errors
 in 2,000,057 bits a channel a direction over 0 to 110 C at every corner, with a strobe margin of
 0.311, 0.247 and 0.305 UI at tt, ss and ff through the 9 dB channel; it assumes 0.02 UI rms random
 jitter, 0.05 UI deterministic jitter and 2 mV rms noise, and its codes come from its own scan. The
@@ -81,37 +82,36 @@ first lane at tt, before this change (schematic, 127 write and 152 read bits, 1 
 
 ## Status
 
-Every data-path block is transistors, and the lane carries PRBS7 through the 9 dB channel both ways
-at every corner with codes that the logic trains on the real-number model at that corner: the lane
-bench measures the blocks on the schematics at its own corner, trains the logic (`rtl/`, training
-sequencer, PRBS7, LMS, centring, eye scan, gears) on the model (`model/`) with those figures, and
-runs the transistor decks with the codes it found (`docs/lane.md`). The model's inner eyes agree
-with the transistors' within 12% at every corner. The 3 dB lane (`lane3`) runs the same way at tt.
-At ff the FFE code trained on the model (0) left the write eye 0.42 UI wide against the 0.45 UI row
-(clean clone of acb1a53), so the `lane` bench in CI runs the bench's own codes (`--untrained`) until
-the FFE training holds the write eye; `lane3` runs trained.
-The error slicers' threshold DAC does not reach the data level at the slicer input, so the tap and
-the 3 dB FFE code train on a data level that is too low. The mismatch bench, the logic's OpenROAD
-flow and the stretch rows are not built. Each open item stands with its reason in
+Every data-path block is transistors, every device carries junction areas and perimeters estimated
+from the kit's layout rules, and no device has drain and source on one node: the strobe delay
+line, ck_split's trim and the CTLE's degeneration switch onto capacitors (`docs/conventions.md`,
+`docs/strobe.md`, `docs/ctle.md`). No deck sets a shunt resistor or raises gmin, and no transient
+reruns at a finer step. The lane carries PRBS7 through the 9 dB channel both ways at every corner
+and with doubled wire loads, with the codes that the logic trained on the real-number model at tt
+(`docs/lane.md`); `lane3` trains its own codes through the 3 dB channel. Trained at each corner,
+the lane is also error-free everywhere, but at ss 110 C the write eye is 0.375 UI wide against the
+0.45 UI row, and the model's eyes are up to 34% taller than the transistors'. The error slicers'
+threshold DAC does not reach the data level at the slicer input. The mismatch bench, the logic's
+OpenROAD flow and the stretch rows are not built. Each open item stands with its reason in
 `signoff/pending`.
 
 CI builds the netlists and the logic bench's binary, runs the unit tests (the logic's lint,
 synthesis and benches, and the measurement, model, runner and source tests), then `signoff run` on
-each configuration in `signoff/`. It takes far longer than the 30 minutes and 200 CPU-minutes the
-project allows itself. The clean-clone run of 4e7cb3b took 76 minutes and 364 CPU-minutes (21,761 s
-user and 92 s system, `/usr/bin/time -v`) on 8 cores with an empty HOME, with block simulations of
-another design task running beside it for most of its time, and its ff write deck stopped early;
-the run of 99136c7 took 42.8 minutes and 285 CPU-minutes. The lane's training adds its block decks
-(about 6 CPU-minutes a lane point), lane3 a fifth lane point, and the read decks at ff and through the
-3 dB channel give up at 2 ps and run again at 1 ps (about 64 minutes each by their files' times).
-BSIM-CMG costs about 10 us a device evaluation here, so a bench costs its devices times its Newton
-iterations. The open item, with what is left to try, is `budget:ci_cpu` in `signoff/pending`.
+each configuration in `signoff/`. The clean-clone run of f6e3a8d took 31.6 minutes and 209
+CPU-minutes (12,494 s user and 51 s system, `/usr/bin/time -v`) on 8 cores with an empty HOME and
+nothing else running, against 200 CPU-minutes in all; the run of 4e7cb3b took 364. The dly bench's
+twelve points take about 89 CPU-minutes by their run folders' times, the lane's four points about
+67 (a write deck 5 and a read deck 10 to 13 a point), lane3 with its training about 20, the dfe
+bench's eighteen points 34 and the slicer's twelve 13, all with eight jobs sharing the machine. BSIM-CMG costs
+about 10 us a device evaluation here, so a bench costs its devices times its Newton iterations.
+The open item, with what is left to try, is `budget:ci_cpu` in `signoff/pending`.
 
 The block benches were also run once at six crossings of process, temperature, supplies and passive
 spread that the locked corners leave out (`make crossed`, outside CI; `docs/crossed_corners.md`).
-At slow devices and 110 C with fast passives the CTLE's top boost falls to 4.05 dB, the summer's
-gain to 0.79 and ser8 stops working, since every CML swing there is a unit current into a resistor
-at 0.8 of nominal; these stand in `signoff/pending` until the bias is mended.
+At slow devices and 110 C with fast passives the CTLE's top boost fell to 4.05 dB (5.34 dB with
+the switched capacitors), the summer's gain to 0.79 and ser8 stopped working, since every CML swing
+there is a unit current into a resistor at 0.8 of nominal; these stand in `signoff/pending` until
+the bias is mended. Those runs were made before junctions.
 
 ## Use
 

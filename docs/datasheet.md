@@ -47,56 +47,51 @@ logic; none comes from an extracted layout.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of a clean clone of commit 4e7cb3b on 2026-12-21 (`signoff run
-signoff/pilmux.toml`), except the lane's figures at ff, which come from `signoff sim
-signoff/pilmux.toml lane --corner ff` of the same tree before it (that clean-clone run found no
-operating point for the ff write deck at the FFE code trained there, 0; the decks now start at the
-bench's own codes and move to the trained ones at 50 ps). Rows marked schematic are ngspice runs of
-the xschem netlists with wire loads; the lane compares 127 write bits and 144 to 152 read bits a
-run, and a transistor run proves no low error rate. The lane's codes are trained by the logic on
-the model at each corner (`docs/lane.md`); CI's lane bench now runs the bench's own codes (see
-Status). Block figures are the worse temperature end at cw 0.15 fF; the doubled wire loads are in
-the same run's `spec/table.md`.
+The figures come from one `.ci/run` of a clean clone of commit f6e3a8d on 2026-12-21 (`signoff run
+signoff/pilmux.toml`), schematic: ngspice on the xschem netlists with junction areas on every device
+and wire loads on every net. Beside each stands the figure of the clean-clone run of 4e7cb3b, made
+before the devices carried junctions and while dly_line, ck_split and the CTLE still loaded
+through devices with drain and source on one node, so each move holds both changes. Block figures
+are the worse temperature end at cw 0.15 fF. The lane compares 127 write bits and 144 to 152 read
+bits a run, and a transistor run proves no low error rate. The lane ran with codes trained at its
+own corner before and with the codes trained at tt now (`docs/lane.md`).
 
-| row | limit | tt | ss 110 C | ff 0 C | bench, source |
+| row | limit | tt now / before | ss 110 C now / before | ff 0 C now / before | bench |
 |---|---|---|---|---|---|
-| PRBS7 write, 9 dB, errors in 127 bits | 0 | 0 | 0 | 0 | lane, schematic |
-| PRBS7 read, 9 dB, errors (bits compared) | 0 | 0 (144) | 0 (152) | 0 (144) | lane, schematic |
-| PRBS7 at tt, doubled wire loads, errors write / read (bits compared) | 0 | 0 (127) / 0 (144) | | | lane, schematic |
-| PRBS7 through the 3 dB channel at tt, errors write / read (bits compared) | 0 | 0 (127) / 0 (152) | | | lane3, schematic |
-| write eye height at the DRAM pad | >= 50 mV | 143.9 | 112.5 | 127.6 | lane, schematic |
-| write eye width at 50 mV, one level | >= 0.45 UI | 0.66 | 0.55 | 0.53 | lane, schematic |
-| write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.63 | 0.47 | 0.80 | lane, schematic |
-| read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.37 | 0.29 | 0.48 | lane, schematic |
-| model's inner eye against the transistors', read / write, 9 dB | <= 20% | 5.6 / 4.0 | 11.4 / 8.7 | 8.6 / 4.5 | lane, schematic and model |
-| CTLE boost at 7 GHz, top code | >= 5.5 dB | 8.22 | 6.61 | 9.29 | ctle, schematic |
-| CTLE boost at 7 GHz, flat code | within 1 dB | -0.44 | -0.64 | -0.29 | ctle, schematic |
-| DFE tap range (worse end) | >= 60 mV | 70.5 | 63.3 | 75.3 | dfe, schematic |
-| DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe, schematic |
-| DFE tap settled at the other phase's node (worse end) | <= 71 ps | 30.8 | 37.8 | 25.7 | dfe, schematic |
-| slicer resolves 20 mV at its input (worse end) | <= 45 ps | 24.5 | 29.7 | 20.9 | slicer, schematic |
-| strobe delay range (worse end) | >= 75 ps | 152.0 | 157.1 | 152.0 (0 C, rerun at 1 ps) | dly, schematic |
-| largest strobe delay step (worse end) | <= 3 ps | 1.43 | 1.54 | 1.42 | dly, schematic |
-| channel loss at 7 GHz, 9 dB / 3 dB / 11 dB | 9-10 / 3-3.5 / 11-12 dB | 9.50 / 3.25 / 11.50 | | | channel, bench model |
-| channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel, bench model |
-| logic bench on the model, failures in 43 cases | 0 | 1 (open) | | | logic, logic |
-| reset test, unknown outputs | 0 | 0 | | | reset, logic |
+| PRBS7 write and read, 9 dB, errors | 0 | 0 / 0 | 0 / 0 | 0 / 0 | lane |
+| PRBS7 through the 3 dB channel at tt, errors | 0 | 0 / 0 | | | lane3 |
+| write eye height at the DRAM pad | >= 50 mV | 138.3 / 143.9 | 91.0 / 112.5 | 164.7 / 127.6 | lane |
+| write eye width at 50 mV, one level | >= 0.45 UI | 0.66 / 0.66 | 0.375 / 0.55 (open) | 0.69 / 0.53 | lane |
+| write energy | <= 1.8 pJ/bit | 0.63 / 0.63 | 0.48 / 0.47 | 0.85 / 0.80 | lane |
+| read energy | <= 1.0 pJ/bit | 0.39 / 0.37 | 0.30 / 0.29 | 0.50 / 0.48 | lane |
+| CTLE boost at 7 GHz, top code | >= 5.5 dB | 9.15 / 8.22 | 8.73 / 6.61 | 7.76 / 9.29 | ctle |
+| CTLE boost at 7 GHz, flat code | within 1 dB | -0.41 / -0.44 | -0.63 / -0.64 | -0.24 / -0.29 | ctle |
+| DFE tap range | >= 60 mV | 73.4 / 70.5 | 63.4 / 63.3 | 79.3 / 75.3 | dfe |
+| DFE monotonic tap steps | >= 16 | 31 / 31 | 31 / 31 | 31 / 31 | dfe |
+| DFE tap settled at the other phase's node | <= 71 ps | 37.0 / 30.8 | 47.8 / 37.8 | 30.5 / 25.7 | dfe |
+| slicer resolves 20 mV at its input | <= 45 ps | 28.7 / 24.5 | 36.2 / 29.7 | 24.0 / 20.9 | slicer |
+| strobe delay range | >= 75 ps | 148.0 / 152.0 | 203.0 / 157.1 | 109.5 / 152.0 | dly |
+| largest strobe delay step | <= 3 ps | 1.70 / 1.43 | 2.38 / 1.54 | 1.28 / 1.42 | dly |
 
-The model's own ramp (`make model`, model with measured block parameters, not in CI) gives 0 errors
-in 2,000,057 bits a channel a direction over 0 to 110 C at every corner, with a strobe margin of
-0.311, 0.247 and 0.305 UI at tt, ss and ff through the 9 dB channel; it assumes 0.02 UI rms random
-jitter, 0.05 UI deterministic jitter and 2 mV rms noise, and its codes come from its own scan. The
-eye plots `docs/plots/write_eye_tt.png` and `docs/plots/read_eye_tt.png` are from design runs of the
-first lane at tt, before this change (schematic, 127 write and 152 read bits, 1 ps steps);
-`docs/plots/training_trace.png` is from the logic bench (logic, on the model with typed parameters).
+The tap range before was the worse temperature end; CI now reads it at each corner's own
+temperature. The CTLE's top code moved with its capacitors, which now spread with the capacitor
+corner (`docs/ctle.md`), and the strobe range with the new 32-stage line, whose capacitors do too
+(`docs/strobe.md`). The tap and the slicer are 5 to 10 ps slower with junctions (`docs/dfe.md`). At
+ss 110 C the write eye closed to 0.375 UI, 91 mV, with FFE at its top code: the transmit path's
+junction capacitance slows its edges where ser8's swing is already short, and the row stands open
+in `signoff/pending`. With doubled wire loads the slowest points are 55.5 ps for the tap and
+42.2 ps for the slicer (ss 110 C) and 127.4 ps of strobe range (ff 0 C).
+
+The channels (9.50, 3.25 and 11.50 dB at 7 GHz, pulse within 0.02% of the FFT of S21), the logic
+bench (1 failure in 43 cases, open) and the reset test (0 unknown outputs) are as before.
 
 ## Status
 
-Every data-path block is transistors, and the lane carries PRBS7 through the 9 dB channel both ways
-at every corner, and through the 3 dB channel at tt, with codes that the logic trains on the
-real-number model at the lane's own corner (`docs/lane.md`). The error slicers' threshold DAC does
-not reach the data level at the slicer input. The write path's txd handover is timed by the bench
-for the typical corner's tck phase. Each open item is listed with its reason in `signoff/pending`.
+Every data-path block is transistors with junctions, no device has drain and source on one node,
+and no deck sets a shunt or raises gmin. The lane carries PRBS7 through the 9 dB channel both ways
+at every corner, and through the 3 dB channel at tt. The write eye at ss 110 C, the model's
+agreement, the error slicers' threshold range, the mismatch bench, the logic's flow and the stretch
+rows are open; each is listed with its reason in `signoff/pending`.
 
 ## Blocks
 
