@@ -8,8 +8,8 @@
   tail headroom from a dc search, then the loop's settling at the other phase's summing node, the
   step taken as twice the top code's amplitude from the first deck (settle_ps and the rest).
 
-The staircase needs 32 codes of 100 ps and the loop about 1 ns, so the whole slice runs only for the
-loop, which roughly halves the bench's time against one deck of 3.2 ns."""
+The staircase needs 32 codes of 250 ps and the loop about 1 ns, so the whole slice runs only for the
+loop."""
 
 import sys
 from pathlib import Path

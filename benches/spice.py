@@ -1,6 +1,6 @@
 """Running an ngspice deck from a command bench: the log decides, since ASAP7 runs can abort and
-still exit 0. A deck's own pause
-('stop when', then 'resume') is not an error: ngspice reports it as "doAnalyses: pause requested"."""
+still exit 0. A deck's own pause ('stop when', then 'resume') is not an error: ngspice reports it
+as "doAnalyses: pause requested"."""
 
 import math
 import os
