@@ -5,11 +5,11 @@ that shows it. Figures are from schematic runs (`signoff sim signoff/pilmux.toml
 
 | id | test or run | status |
 |---|---|---|
-| DR1 | `dfe` bench: `settle_ps` from the deciding edge, and `residual_pct` at the other phase's own edge with 48% strobe duty | met: settle 34.0 ps at ss 110 C (limit 71, budget 62); residual at the other phase's edge 0.67% of the step at ss 110 C with clk_o 67.5 ps after clk_e |
-| DR2 | `dly` bench at every corner and temperature end, with doubled wire loads; `cksplit` bench for the swap | met at every corner and temperature end: range 151.5 ps or more, largest step 1.54 ps or less, monotonic (dly bench, schematic, clean clone of 99136c7). cksplit at tt: no runt (shortest pulse 62.8 ps of 143) |
+| DR1 | `dfe` bench: `settle_ps` from the deciding edge, and `residual_pct` at the other phase's own edge with 48% strobe duty | met: settle 47.8 ps at ss 110 C, 55.5 ps with doubled wire loads (limit 71, budget 62); residual at the other phase's edge -1.2% of the step at ss 110 C with doubled wire loads (dfe bench, schematic with junctions, clean clone of f6e3a8d) |
+| DR2 | `dly` bench at every corner and temperature end, with doubled wire loads; `cksplit` bench for the swap | met at every corner and temperature end: range 109.5 ps or more, largest step 2.68 ps or less, monotonic (dly bench, schematic with junctions, 32-stage switched-capacitor line, clean clone of f6e3a8d). cksplit: no runt (shortest pulse 56.5 ps at ss 110 C, schematic) |
 | DR3 | `model/budget.py` prints every term; model ramp at 48% strobe duty | budget: margin 0.220 UI at tt, 0.220 at ss against 0.20 (model, typed figures); the model ramp (`make model`) holds 0.247 UI or more at every corner with codes from the model's own scan, not yet the logic's |
-| DR4 | `dfe` bench: 31 thermometer unit cells, range and monotonic steps at ss 110 C | met: 31 monotonic steps and 60.5 mV at ss 110 C (limit 60); the mismatch bench is not built yet |
-| DR5 | `ctle` bench at every corner and with doubled wire loads | met at tt, ss 110 C and ff 0 C, both wire loads: top code 6.87 dB at worst (ss), flat code within 0.44 dB |
+| DR4 | `dfe` bench: 31 thermometer unit cells, range and monotonic steps at ss 110 C | met: 31 monotonic steps and 63.4 mV at ss 110 C (limit 60), at 250 ps a code (dfe bench, schematic with junctions, clean clone of f6e3a8d); the mismatch bench is not built yet |
+| DR5 | `ctle` bench at every corner and with doubled wire loads | met at tt, ss 110 C and ff 0 C, both wire loads: top code 7.76 dB at worst (ff 0 C, switched ideal capacitors that spread with the capacitor corner), flat code within 0.66 dB (ctle bench, schematic, clean clone of f6e3a8d) |
 | DR6 | logic bench case per channel; lane write eye at ss with the trained FFE | logic bench: ffe_9db passes (code 3), ffe_3db fails (code 0 against 1, the error slicers' level saturates at the top of the threshold DAC); the lane runs the FFE code trained on the model at its corner: 112.5 mV at ss 110 C with code 3 (`docs/lane.md`) |
 | DR7 | logic bench case sweeping strobe-to-data skew | met on the model (logic): 9 of 9 skews over 2 UI trained and read back right |
 | DR8 | lane: energy per supply and direction over its own burst, with the other direction's tails off | met at tt: write 0.50 pJ/bit, read 0.32 pJ/bit, each over its own burst with the other direction's tails off; wake time 3.6 ns at tt, 5.7 ns at ss (bias bench) |
@@ -19,12 +19,12 @@ that shows it. Figures are from schematic runs (`signoff sim signoff/pilmux.toml
 | R3 | logic bench case forcing the range move | met on the model (logic): one swap, 126 reads right, codes per UI 58 against the model's 58.2 |
 | R4 | logic bench: idle-gap request and grant | met on the model (logic): 3 full gaps and 3 cut short by a user read, code restored each time |
 | R5 | `ser` bench txd window against tck; flow constraint; lane at both limits | the lane launches txd from kit flip-flops on tck; the window is measured at tt only (-40 to +100 ps); the flow constraint and the lane at both limits are not built yet |
-| R6 | `dly` bench at ff 0 C with doubled wire loads against 125 ps | open (`review:R6` in signoff/pending): a sign-off goal on the dly range named a figure that signoff does not keep, so no gate holds 125 ps yet; 151.5 ps at ff 0 C with doubled wire loads (dly bench, schematic, clean clone of 99136c7) |
+| R6 | `dly` bench at ff 0 C with doubled wire loads against 125 ps | open (`review:R6` in signoff/pending): a sign-off goal on the dly range named a figure that signoff does not keep, so no gate holds 125 ps yet; 127.4 ps at ff 0 C with doubled wire loads (dly bench, schematic, clean clone of f6e3a8d) |
 | DR10 | logic bench idle-gap case; model ramp with reruns | met on the model (logic): the grant is a training read of PRBS7 and strobe |
 | DR11 | `model/budget.py`; model ramp strobe margin | budget counts off-centre terms against one side in full; clk_o trim saturates at code 7 at every corner (the strobe chain's own skew exceeds the trim range), listed in `signoff/pending` |
 | DR12 | logic bench rck-to-wclk phase case; rtl fifo bench | met on the model (logic): 16 phase steps over one wclk period, no word lost, no FIFO flag |
 | DR13 | logic bench forced range move | met on the model (logic) |
-| DR14 | dly bench at ff 0 C with doubled wire loads; skew sweep at the ff step size | met: 151.5 ps (schematic, clean clone of 99136c7); 9 of 9 skews trained with the ff step (logic) |
+| DR14 | dly bench at ff 0 C with doubled wire loads; skew sweep at the ff step size | met: 127.4 ps (schematic with junctions, clean clone of f6e3a8d); 9 of 9 skews trained with the ff step of the former line (logic) |
 | LR1 | measure test of a tilted eye; lane write rows | the DRAM receiver trains its VrefDQ and phase on a clock pattern ahead of the compared bits, as a DRAM does, and decides the compared bits at that one level and phase; `tests/test_measure.py` holds the tilted eye; the model's write eye at the trained FFE agrees with the transistors' within 9% at every corner (`docs/lane.md`) |
 | LR2 | `strobe` bench | met: a 20 mV common-mode step moves the edge 0.27 ps at worst; duty 49.3 to 50.8% at the lane's swing; off with nb_rx at 0 (schematic) |
 | LR3 | `dfe` bench `tail_margin_mv` and `gain` at every corner | met: margin 106 mV or more and gain 1.06 or more at every corner and wire load (schematic) |
