@@ -74,15 +74,11 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
 
-# ngspice jobs sharing all eight cores took about 30% more CPU a point than three did (dly bench:
-# 7.4 against 5.5 CPU-minutes), so on a large machine signoff runs five of every eight at once
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n * 5 / 8)); else echo $$n; fi)
-
 # build from source, unit tests, then every sign-off configuration whole
 test: netlists logic-build unit pending
 	@status=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	    signoff run $$config || status=1; \
 	done; exit $$status
 
 clean:
