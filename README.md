@@ -99,7 +99,8 @@ CI builds the netlists and the logic bench's binary, runs the unit tests (the lo
 synthesis and benches, and the measurement, model, runner and source tests), then `signoff run` on
 each configuration in `signoff/`. The clean-clone run of f6e3a8d took 31.6 minutes and 209
 CPU-minutes (12,494 s user and 51 s system, `/usr/bin/time -v`) on 8 cores with an empty HOME and
-nothing else running, against 200 CPU-minutes in all; the run of 4e7cb3b took 364. The dly bench's
+nothing else running, and that of aa741a9, with the same figures, 36.1 minutes and 240
+CPU-minutes, against 200 CPU-minutes in all; the run of 4e7cb3b took 364. The dly bench's
 twelve points take about 89 CPU-minutes by their run folders' times, the lane's four points about
 67 (a write deck 5 and a read deck 10 to 13 a point), lane3 with its training about 20, the dfe
 bench's eighteen points 34 and the slicer's twelve 13, all with eight jobs sharing the machine. BSIM-CMG costs
