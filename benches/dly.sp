@@ -57,11 +57,10 @@ cw3 strobe 0 {cw*cs}
 cw4 dstrobe 0 {cw*cs}
 cw7 nb 0 {cw*cs}
 
-* trtol 20 halves the run time and moves no delay by more than 0.01 ps. A 2 ps step puts every
-* edge about 1 ps later than a 1 ps step, the same at every code (clk_e's edges at tt, 0.13 ps apart
-* at most over 52), so steps and range stand. Where ngspice gives this transient up (ff 0 C did),
-* benches/dly.py runs the deck once more at 1 ps. KLU takes about 7% less time than the sparse
-* solver here, and only the vectors below are kept
+* trtol 20 halved the run time of the former 20-stage line's deck and moved no delay by more than
+* 0.01 ps. With the 32-stage line the 2 ps step scatters the code delays at ff by a few tenths of a
+* picosecond against a 1 ps step (docs/strobe.md); a transient that gives up fails the bench. KLU
+* takes about 7% less time than the sparse solver here, and only the vectors below are kept
 .save v(strobe) v(dqsp) v(dqsn) v(xdl.l4) v(xdl.l8) v(xdl.l12) v(xdl.l16) v(xdl.l20) v(xdl.l24) v(xdl.l28) v(xdl.l32) v(dstrobe) v(vdd)
 .option trtol=20 klu
 .tran 0.5p {tlast} 0 2p uic
