@@ -287,6 +287,22 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   process as MOS gates did: the range is 6.4 ps at ff 0 C and 16 ps at ss 110 C (cksplit, schematic),
   and the 8 ps range at ff is open.
 
+- **Two units a cell in every group broke the line's steps.** To halve the devices that the line
+  costs every simulation, the cells of groups 1 to 6 were merged two to a cell (an 8-fin switch onto
+  0.48 fF, a 2-fin pull-down and a second wire load on the inner net), with group 5 and the lower
+  groups moved so that each merged cell sat on one node of a pair. The dly bench (schematic, all
+  twelve points) then gave steps up to 4.39 ps at ss 110 C and 5.09 ps with doubled wire loads, at
+  codes 4 mod 8, because group 1's one cell sat on a falling node and weighed 0.75 of a unit at tt;
+  with group 1 back as two unit cells, a step at code 24 came out -0.27 ps at ss 110 C with doubled
+  wires. A node's delay is not linear in its load and its neighbours' loads, and the merge had moved
+  units off the pairs of nodes that each group used to load together, so 63 units and 64 no longer
+  added up alike; the range at ff 0 C with doubled wires also fell to 121.8 ps. Merging only group
+  6, whose two units share a node already (286 devices), left every node's load in place, but its
+  cells weighed about 4% less than two unit cells (less junction perimeter under one 8-fin switch
+  than under two 4-fin ones), so the carry into code 64 stepped -1.4 ps at ff 0 C to -2.7 ps at ss
+  110 C and no point was monotonic (dly bench, schematic, all twelve points). The line keeps its 127
+  unit cells; a merged cell would need its capacitor raised by that share and checked at every point.
+
 - **The model's strobe delay deck lost its edge at ss 110 C, code 127, with the switched-capacitor
   line.** The deck sent one strobe pulse after a parked strobe and timed clk_e on it. The first
   pulses after a long rest come through the new line narrower than the running clock's (the cells'
