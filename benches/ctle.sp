@@ -15,10 +15,12 @@ Vrxen rx_en 0 {vdd}
 Vtxen tx_en 0 0
 Xbias iref tx_en rx_en nb_tx nb vdds vdds 0 bias
 
-* pad: 30 ohm source (60 ohm odt || 40 ohm dram is 24 ohm) at 0.7 vddq, pad and esd stand-in
+* pad held at the mid level through the odt ({60*rs}, in tx_drv) in parallel with the dram's 40 ohm
 Vpad src0 0 {0.7*vddq} ac 1
 Vswing src src0 0
-Rpad src inp 30
+Rpad src inp {60*rs*40/(60*rs+40)}
+
+* pad and esd stand-in
 Cpad inp 0 {150f*cs}
 
 * vref_dac at mid code 32: 0.702 vddq
