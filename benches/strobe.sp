@@ -44,6 +44,10 @@ cw5 dstrobe 0 {cw*cs}
 cw6 iref 0 {cw*cs}
 cw7 nb_tx 0 {cw*cs}
 
+* the sparse solver's newton from zero ends in nan at ff 0 C once the bias cell's loop is in the deck
+* (the bias cell alone converges); klu reaches the same point, nb as the bias bench has it
+.option klu
+
 .control
 tran 0.5p 6.9n 0 1p
 
