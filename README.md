@@ -52,9 +52,8 @@ temperature end at cw 0.15 fF; the doubled wire loads are in the same run's `spe
 | write eye width at 50 mV, one level | >= 0.45 UI | 0.66 | 0.375 (open) | 0.69 | lane, schematic |
 | write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.63 | 0.48 | 0.85 | lane, schematic |
 | read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.39 | 0.30 | 0.50 | lane, schematic |
-| CTLE boost at 7 GHz, top code | >= 5.5 dB | 9.64 | 9.45 | 8.05 | ctle, schematic |
-| CTLE boost at 7 GHz, flat code | within 1 dB | -0.41 | -0.62 | -0.24 | ctle, schematic |
-| CTLE boost, top code, ss 110 C with rs = cs = 0.8 (project row) | >= 5.5 dB | | 6.72 | | ctle, schematic |
+| CTLE boost at 7 GHz, top code | >= 5.5 dB | 9.15 | 8.73 | 7.76 | ctle, schematic |
+| CTLE boost at 7 GHz, flat code | within 1 dB | -0.41 | -0.63 | -0.24 | ctle, schematic |
 | DFE tap range | >= 60 mV | 73.4 | 63.4 | 79.3 | dfe, schematic |
 | DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe, schematic |
 | DFE tap settled at the other phase's node (worse end) | <= 71 ps | 37.0 | 47.8 | 30.5 | dfe, schematic |
@@ -106,18 +105,14 @@ twelve points take about 89 CPU-minutes by their run folders' times, the lane's 
 67 (a write deck 5 and a read deck 10 to 13 a point), lane3 with its training about 20, the dfe
 bench's eighteen points 34 and the slicer's twelve 13, all with eight jobs sharing the machine. BSIM-CMG costs
 about 10 us a device evaluation here, so a bench costs its devices times its Newton iterations.
-The same dly deck took 12 to 13 CPU-minutes a point on the machine of a later run, twice the figure
-above, so CI's time depends on the machine it meets. The open item, with what was tried and what is
-left to try, is `budget:ci_cpu` in `signoff/pending`.
+The open item, with what is left to try, is `budget:ci_cpu` in `signoff/pending`.
 
 The block benches were also run once at six crossings of process, temperature, supplies and passive
 spread that the locked corners leave out (`make crossed`, outside CI; `docs/crossed_corners.md`).
-At slow devices and 110 C with fast passives the CTLE's top boost fell to 4.05 dB, the summer's gain
-to 0.79 and ser8 stopped working, since every CML swing there is a unit current into a resistor at
-0.8 of nominal. Those runs were made before junctions. The CTLE's tails now run from a local
-low-density mirror and stay saturated there, with a top boost of 6.72 dB (ctle bench, schematic),
-which the project's row `ctle_boost_top_x3` holds; the summer and ser8 stand in `signoff/pending`
-until the bias is mended.
+At slow devices and 110 C with fast passives the CTLE's top boost fell to 4.05 dB (5.34 dB with
+the switched capacitors), the summer's gain to 0.79 and ser8 stopped working, since every CML swing
+there is a unit current into a resistor at 0.8 of nominal; these stand in `signoff/pending` until
+the bias is mended. Those runs were made before junctions.
 
 ## Use
 

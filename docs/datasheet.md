@@ -73,11 +73,6 @@ own corner before and with the codes trained at tt now (`docs/lane.md`).
 | strobe delay range | >= 75 ps | 148.0 / 152.0 | 203.0 / 157.1 | 109.5 / 152.0 | dly |
 | largest strobe delay step | <= 3 ps | 1.70 / 1.43 | 2.38 / 1.54 | 1.28 / 1.42 | dly |
 
-Since the CTLE's tails moved to a local low-density mirror (`docs/ctle.md`), its top code gives 9.64,
-9.45 and 8.05 dB and its flat code -0.41, -0.62 and -0.24 dB at tt, ss 110 C and ff 0 C (ctle bench,
-schematic, clean-clone CI run of 36b3f8f), and 6.72 dB at ss 110 C with rs = cs = 0.8 (ctle bench,
-schematic, `signoff sim` of f417ff1).
-
 The tap range before was the worse temperature end; CI now reads it at each corner's own
 temperature. The CTLE's top code moved with its capacitors, which now spread with the capacitor
 corner (`docs/ctle.md`), and the strobe range with the new 32-stage line, whose capacitors do too
