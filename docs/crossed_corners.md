@@ -24,14 +24,6 @@ x3 and x4 pair each device corner with the opposite passive spread. x5 and x6 sp
 from VDDQ. At x5 the off pull-ups of `tx_drv` (slvt pmos with their sources on VDDQ, gates driven
 from vdd) see 70 mV of gate-source voltage.
 
-## Since these runs
-
-The tables below are from the runs made before the CTLE's tails moved to a local low-density mirror
-(`docs/ctle.md`). With that mirror and the bias cell in the ctle bench, the top boost at x3 is 6.72 dB
-and the tails keep 71 mV over V_DSAT there (ctle bench, schematic), and the project's row
-`ctle_boost_top_x3` holds it in CI. The strobe bench now takes the bias cell from iref and runs at
-x4, x6 and at ff 0 C (the last with KLU), so its failures listed below are those of the former bench.
-
 ## Method
 
 `tools/crossed_corners.py` (`make crossed`) runs each bench once at the typical point with `signoff
