@@ -394,3 +394,9 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   peaking CTLE crosses ahead of its input, and the slicer takes a new level on a clock rise 4.4 ps
   before the pad crosses vref (tt 25 C). The `rx_timing` block deck now measures that delay against
   the model's own CTLE (1.8 ps at tt), and the logic trains to 38.
+
+- **The CTLE on a local tail mirror left the dfe and slicer decks without an operating point at tt
+  0 C.** With the CTLE's tails moved to a local low-density mirror (branch i15-ctle), the clean-clone
+  CI run of 36b3f8f lost dfe_tap_settle and slicer_resolve at tt 0 C, 1x and 2x wire loads
+  ('Transient op failed'), while the ctle bench met every row. The change was taken back out of main;
+  the decks need a start for the mirror's nodes, or the mirror a defined state, before it lands again.
