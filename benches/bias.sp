@@ -1,115 +1,168 @@
-bias: unit current, cml swing, wake and off current
+bias: swing loop on each side, wake, settling and off current
+.include benches/models/sources.spice
 * default corner for hand runs; signoff appends the corner's own
 .param vdd=0.7 vddq=0.7 rs=1.0 cs=1.0 cw=0.15e-15
 
 vdd_tx vdd_tx 0 {vdd}
 vdd_rx vdd_rx 0 {vdd}
-vbench vb 0 {vdd}
-vcml vcml 0 {vdd}
+vbench vbench 0 {vdd}
+vcml_tx vcml_tx 0 {vdd}
+vcml_rx vcml_rx 0 {vdd}
+vddq vddq 0 {vddq}
+vlo lo 0 0
+* the corner's resistor spread, for the unit current's target
+vspread spread 0 {rs}
+vhi hi 0 {vdd}
 
-* resistor spread, read back for the target current
-rrs vb rsn {1k*rs}
-vrs rsn 0 0
-
-* reference current: bench source with 1 meg output resistance
-iiref vb iref 10u
-riref vb iref 1meg
+* reference current as the lane gives it
+xiref vbench iref iref_steady current=10u
 
 * enables from the logic: tx at 5 ns, rx at 10 ns
 vtx tx_src 0 pwl(0 0 5n 0 5.02n {vdd})
 vrx rx_src 0 pwl(0 0 10n 0 10.02n {vdd})
 rtx tx_src tx_r 100
 rrx rx_src rx_r 100
-xtx1 0 vb tx_r tx_b INVx2_ASAP7_75t_R
-xtx2 0 vb tx_b tx_en INVx2_ASAP7_75t_R
-xrx1 0 vb rx_r rx_b INVx2_ASAP7_75t_R
-xrx2 0 vb rx_b rx_en INVx2_ASAP7_75t_R
+xtx1 0 vbench tx_r tx_b INVx2_ASAP7_75t_R
+xtx2 0 vbench tx_b tx_en INVx2_ASAP7_75t_R
+xrx1 0 vbench rx_r rx_b INVx2_ASAP7_75t_R
+xrx2 0 vbench rx_b rx_en INVx2_ASAP7_75t_R
 
 xbias iref tx_en rx_en nb_tx nb_rx vdd_tx vdd_rx 0 bias
 
-* stand-in for the gates of about 100 unit tails on each side
-Ngtx 0 nb_tx 0 0 nmos_lvt l=20n nfin=4 nf=100
+* gates of the other tails on each side: ser8 and the post-tap stage hold about 160 unit
+* fingers on nb_tx, the read path about 100 on nb_rx
+Ngtx 0 nb_tx 0 0 nmos_lvt l=20n nfin=4 nf=160
 Ngrx 0 nb_rx 0 0 nmos_lvt l=20n nfin=4 nf=100
-cw_nbtx nb_tx 0 {cw*cs}
-cw_nbrx nb_rx 0 {cw*cs}
-cw_iref iref 0 {cw*cs}
 
-* unit device at the reference's own bias (drain at its gate, bench follower)
-eunit du 0 nb_rx 0 1
-vunit du dum 0
-Nunit dum nb_rx 0 0 nmos_lvt l=20n nfin=4 nf=1
+* transmit stack: a mux_latch with input 1 selected by a sel_gen whose clock inputs sit at the
+* clock buffer's levels, data at the cml levels of the stage before; select 2 and hold low
+vckh ckh 0 {vdd}
+vckl ckl 0 {vdd*(1-0.3/0.7)}
+rckh ckh ckhs 50
+rckl ckl ckls 50
+xsel ckhs ckls ckhs ckls s1 s1n nb_tx vcml_tx 0 sel_gen
+xoff ckls ckhs ckhs ckls s2 s2n nb_tx vcml_tx 0 sel_gen
+vd1p d1p 0 {vdd}
+vd1n d1n 0 {vdd*(1-0.3/0.7)}
+xml d1p d1n d1p d1n s1 s2 s2 qp qn nb_tx vcml_tx 0 mux_latch
 
-* dummy cml pairs of 6 units into 1k loads, one per side, inputs at cml levels
-vinp inp 0 {vdd}
-vinn inn 0 {vdd-0.3}
-Ntlr tlr nb_rx srx 0 nmos_lvt l=20n nfin=4 nf=6
-vsrx srx 0 0
-Nprx orp inp tlr 0 nmos_lvt l=20n nfin=4 nf=6
-Nnrx orn inn tlr 0 nmos_lvt l=20n nfin=4 nf=6
-Rprx vcml orp {1k*rs}
-Rnrx vcml orn {1k*rs}
-Ntlt tlt nb_tx stx 0 nmos_lvt l=20n nfin=4 nf=6
-vstx stx 0 0
-Nptx otp inp tlt 0 nmos_lvt l=20n nfin=4 nf=6
-Nntx otn inn tlt 0 nmos_lvt l=20n nfin=4 nf=6
-Rptx vcml otp {1k*rs}
-Rntx vcml otn {1k*rs}
+* receive stack: a ctle with its pad at vref, code 0, into two summers at tap code 0
+vvr vrs 0 {0.7*vddq}
+rvr vrs vref 6k
+cvr vref 0 {2p*cs}
+vpb pb 0 {0.7*vddq}
+rpb pb pad 30
+xpad pad 0 pad
+xctle pad vref cp cn lo lo lo nb_rx vcml_rx vddq 0 ctle
+xsum cp cn lo hi sp sn lo lo lo lo lo nb_rx vcml_rx 0 dfe_sum
+xtwin cp cn lo hi tp tn lo lo lo lo lo nb_rx vcml_rx 0 dfe_sum
+
+cw1 nb_tx 0 {cw*cs}
+cw2 nb_rx 0 {cw*cs}
+cw3 iref 0 {cw*cs}
+cw4 s1 0 {cw*cs}
+cw5 s2 0 {cw*cs}
+cw6 qp 0 {cw*cs}
+cw7 qn 0 {cw*cs}
+cw8 cp 0 {cw*cs}
+cw9 cn 0 {cw*cs}
+cw10 sp 0 {cw*cs}
+cw11 sn 0 {cw*cs}
+cw12 vref 0 {cw*cs}
 
 .tran 2p 40n
+.save v(spread) v(nb_tx) v(nb_rx) v(tx_en) v(rx_en) v(vdd_tx) v(xbias.xr_tx) v(xbias.xr_rx) v(qp) v(qn) v(sp) v(sn)
++ i(vdd_tx) i(vdd_rx) @n.xbias.nrttx[ids] @n.xbias.nrtrx[ids]
 
 .control
 run
-meas tran vsup avg v(vdd_rx) from=38n to=40n
-meas tran irs avg i(vrs) from=38n to=40n
+meas tran vsup avg v(vdd_tx) from=38n to=40n
 let half = vsup/2
-let rspread = vsup/(irs*1k)
-meas tran ioff avg i(vdd_rx) from=3n to=4.5n
+
+* off: both sides disabled
+meas tran ioffr avg i(vdd_rx) from=3n to=4.5n
 meas tran iofft avg i(vdd_tx) from=3n to=4.5n
-let off_na = -(ioff + iofft)*1e9
-meas tran nbf avg v(nb_rx) from=38n to=40n
-meas tran nbmax max v(nb_rx) from=10n to=40n
-meas tran ten when v(rx_en)=$&half rise=1
-let lo = 0.99*nbf
-meas tran tlo when v(nb_rx)=$&lo cross=last
-let twake = tlo
-let hi = 1.01*nbf
-if nbmax gt hi
-  meas tran thi when v(nb_rx)=$&hi cross=last
-  if thi gt tlo
-    let twake = thi
-  end
-end
-let wake_ns = (twake - ten)*1e9
-meas tran itr avg i(vsrx) from=38n to=40n
-meas tran itt avg i(vstx) from=38n to=40n
-meas tran iunit avg i(vunit) from=38n to=40n
-let iu_ua = iunit*1e6
-let itail_ua = itr/6*1e6
-let itail_tx_ua = itt/6*1e6
+let off_na = -(ioffr + iofft)*1e9
+
+* settled levels
+meas tran nbt avg v(nb_tx) from=38n to=40n
+meas tran nbr avg v(nb_rx) from=38n to=40n
+meas tran xrt avg v(xbias.xr_tx) from=38n to=40n
+meas tran xrr avg v(xbias.xr_rx) from=38n to=40n
+meas tran vqp avg v(qp) from=38n to=40n
+meas tran vqn avg v(qn) from=38n to=40n
+meas tran vsp avg v(sp) from=38n to=40n
+meas tran vsn avg v(sn) from=38n to=40n
+meas tran iut avg @n.xbias.nrttx[ids] from=38n to=40n
+meas tran iur avg @n.xbias.nrtrx[ids] from=38n to=40n
+let target_mv = 300*vsup/0.7
+let replica_tx_mv = (vsup - xrt)*1000
+let replica_rx_mv = (vsup - xrr)*1000
+let swing_tx_mv = (vqp - vqn)*1000
+let swing_rx_mv = 2*(vsup - (vsp + vsn)/2)*1000
+let iu_tx_ua = iut*1e6
+let iu_ua = iur*1e6
+meas tran rspread avg v(spread) from=38n to=40n
 let iu_target_ua = 50*(vsup/0.7)/rspread
 let iu_error_pct = (iu_ua/iu_target_ua - 1)*100
-meas tran vrp avg v(orp) from=38n to=40n
-meas tran vrn avg v(orn) from=38n to=40n
-meas tran vtp avg v(otp) from=38n to=40n
-meas tran vtn avg v(otn) from=38n to=40n
-let swing_mv = (vrn - vrp)*1000
-let swing_tx_mv = (vtn - vtp)*1000
+let iu_tx_error_pct = (iu_tx_ua/iu_target_ua - 1)*100
+let nb_tx_mv = nbt*1000
+let nb_rx_mv = nbr*1000
+
+* wake: enable at vdd/2 to nb within 1% of its final value for good
+meas tran tent when v(tx_en)=$&half rise=1
+meas tran tenr when v(rx_en)=$&half rise=1
+let lo = 0.99*nbt
+let hi = 1.01*nbt
+meas tran tlot when v(nb_tx)=$&lo cross=last
+let twt = tlot
+meas tran nbtmax max v(nb_tx) from=5n to=40n
+if nbtmax gt hi
+  meas tran thit when v(nb_tx)=$&hi cross=last
+  if thit gt twt
+    let twt = thit
+  end
+end
+let lo = 0.99*nbr
+let hi = 1.01*nbr
+meas tran tlor when v(nb_rx)=$&lo cross=last
+let twr = tlor
+meas tran nbrmax max v(nb_rx) from=10n to=40n
+if nbrmax gt hi
+  meas tran thir when v(nb_rx)=$&hi cross=last
+  if thir gt twr
+    let twr = thir
+  end
+end
+let wake_tx_ns = (twt - tent)*1e9
+let wake_ns = (twr - tenr)*1e9
+
+* ringing: overshoot of nb above its final value after each enable
+let overshoot_tx_pct = (nbtmax/nbt - 1)*100
+let overshoot_rx_pct = (nbrmax/nbr - 1)*100
+
 meas tran irx avg i(vdd_rx) from=38n to=40n
 meas tran itx avg i(vdd_tx) from=38n to=40n
 let bias_rx_uw = -irx*vsup*1e6
 let bias_tx_uw = -itx*vsup*1e6
-meas tran vnb avg v(nb_rx) from=38n to=40n
-meas tran vxr avg v(xbias.xr_rx) from=38n to=40n
-meas tran vvr avg v(xbias.vr_rx) from=38n to=40n
-meas tran vtl avg v(tlr) from=38n to=40n
-meas tran vpg avg v(xbias.pg_rx) from=38n to=40n
+
 echo iu_ua = $&iu_ua
-echo itail_ua = $&itail_ua
-echo itail_tx_ua = $&itail_tx_ua
+echo iu_tx_ua = $&iu_tx_ua
+echo iu_target_ua = $&iu_target_ua
 echo iu_error_pct = $&iu_error_pct
-echo swing_mv = $&swing_mv
+echo iu_tx_error_pct = $&iu_tx_error_pct
+echo target_mv = $&target_mv
+echo replica_tx_mv = $&replica_tx_mv
+echo replica_rx_mv = $&replica_rx_mv
 echo swing_tx_mv = $&swing_tx_mv
+echo swing_rx_mv = $&swing_rx_mv
+echo swing_mv = $&swing_rx_mv
+echo nb_tx_mv = $&nb_tx_mv
+echo nb_rx_mv = $&nb_rx_mv
 echo wake_ns = $&wake_ns
+echo wake_tx_ns = $&wake_tx_ns
+echo overshoot_tx_pct = $&overshoot_tx_pct
+echo overshoot_rx_pct = $&overshoot_rx_pct
 echo off_na = $&off_na
 echo bias_rx_uw = $&bias_rx_uw
 echo bias_tx_uw = $&bias_tx_uw

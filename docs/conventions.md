@@ -44,11 +44,14 @@ VDD_RX. A differential signal is `NAMEp`/`NAMEn`. Bus bits are numbered without 
 `tap4`), bit 0 the least significant. Codes and enables are CMOS levels (0 or vdd).
 
 ## Bias
-Every CML tail mirrors the port `nb`, which `bias` makes from a diode-connected reference of
-`nmos_lvt nfin=4 nf=1 l=20n` carrying the unit current I_u = 50 uA * (vdd / 0.7 V) / rs. A tail of
-`nmos_lvt nfin=4 nf=K l=20n` therefore carries about K * I_u, and a load of R * rs gives a swing that
-follows vdd and holds over the resistor spread. `nb_tx` and `nb_rx` fall to 0 with `tx_en` and `rx_en`.
-Block benches stand in for `bias` with a bench current source into that reference device.
+Every CML tail is `nmos_lvt nfin=4 l=20n` with its gate on the port `nb`, and one finger of it
+carries the unit current I_u. `bias` sets `nb` so that a replica stack of one unit swings 0.3 V x
+vdd / 0.7 V across its {R*rs} load, which makes I_u = 50 uA * (vdd / 0.7 V) / rs in a saturated tail.
+A tail of `nf=K` then carries K I_u, and a load of R * rs swings in proportion to vdd at every rs.
+This holds only while the tail is saturated, so every tail is sized to keep V_DS above the model's
+`vdssat` at ss 110 C with rs = 0.8, where I_u is 1.25 times its tt value, and the benches print that
+margin. `nb_tx` and `nb_rx` fall to 0 with `tx_en` and `rx_en`. Benches bias their blocks with `bias`
+itself, fed with 10 uA from `iref_steady` (`benches/models/sources.spice`) as the lane is.
 
 CML signals swing about 0.3 V single-ended below vdd, as a CML latch on ASAP7 needs.
 
