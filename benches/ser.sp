@@ -1,17 +1,28 @@
 ser: 8:1 serialiser, PRBS7 words from the core at 1.75 Gb/s out at 14 Gb/s
 .include spice/ser8.spice
+.include benches/models/sources.spice
 .param vdd=0.70 vddq=0.70 rs=1.0 cs=1.0 cw=0.15e-15
 .param ui=71.4286p tw={8*ui}
-* tck rises at tck0 + k*tw after reset; txd changes launch after each rise
-.param tck0=918.8p launch=40p
-.param tsample=1704.2p
+* tck rises at tck0 + k*tw after reset; txd changes launch after each rise. The reset, the words and
+* the compared bits come 56 UI (4 ns) after tx_en, so bias is settled at every corner
+.param tshift={56*ui}
+.param tck0={918.8p+tshift} launch=40p
+.param tsample={1704.2p+tshift}
 
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
 vdb vdb 0 {vdd}
-* bias block stand-in: bench current into the reference device
-ib vdb nb {50u*vdd/0.7/rs}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+
+* bias from the reference current. tx_en rises at the start: with the tails already running, no
+* operating point was found (gmin and source stepping both ended in nan), while from tx_en low the
+* operating point is direct
+xiref vdb iref iref_steady current=10u
+vten tens 0 pwl(0 0 20p {vdd})
+xe1 0 vdl tens tenm INVx2_ASAP7_75t_R
+xe2 0 vdl tenm ten INVx2_ASAP7_75t_R
+xbias iref ten 0 nb nb_rx vdb vdb 0 bias
+cw_iref iref 0 {cw*cs}
+cw_nbrx nb_rx 0 {cw*cs}
 
 * one time base: ck7 rises at 0 mod 2 ui, ck14 falls 0.25 ui before, ck3p5 rises 0.25 ui after
 vk14p k14p 0 pulse({vdd-0.3} {vdd} {1.25*ui-5p} 10p 10p {ui/2-10p} {ui})
@@ -27,8 +38,8 @@ vk3p5n k3p5n 0 pulse({vdd} {vdd-0.3} {4.25*ui-5p} 10p 10p {4*ui/2-10p} {4*ui})
 rk3p5p k3p5p ck3p5p 50
 rk3p5n k3p5n ck3p5n 50
 
-* reset from the core, released at 0.6 ns
-vrst rsts 0 pwl(0 {vdd} 0.6n {vdd} 0.62n 0)
+* reset from the core, released 0.6 ns into the shifted time base
+vrst rsts 0 pwl(0 {vdd} {0.6n+tshift} {vdd} {0.62n+tshift} 0)
 xr1 0 vdl rsts rstm INVx2_ASAP7_75t_R
 xr2 0 vdl rstm rst INVx2_ASAP7_75t_R
 
@@ -60,28 +71,23 @@ xt7b 0 vdl txm7 txd7 INVx2_ASAP7_75t_R
 
 xdut txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 ck14p ck14n ck7p ck7n ck3p5p ck3p5n rst dp dn c14p c14n tck nb vdd 0 ser8
 
-* loads: stand-ins of the post-tap latches' input pairs (two CML pairs, 16 fins each) and of the core's clock root
-Nld1 ldn dp ldt 0 nmos_lvt nfin=4 nf=4 l=20n
-Nld2 ldp dn ldt 0 nmos_lvt nfin=4 nf=4 l=20n
-Nld3 ldt nb 0 0 nmos_lvt nfin=4 nf=4 l=20n
-Nld4 len dp let 0 nmos_lvt nfin=4 nf=4 l=20n
-Nld5 lep dn let 0 nmos_lvt nfin=4 nf=4 l=20n
-Nld6 let nb 0 0 nmos_lvt nfin=4 nf=4 l=20n
-* the post-tap latches' clock pairs: rvt, 32 fins each side, one latch on each phase
-Nlc1 lcn c14p lct 0 nmos_rvt nfin=4 nf=8 l=20n
-Nlc2 lcp c14n lct 0 nmos_rvt nfin=4 nf=8 l=20n
-Nlc3 lct nb 0 0 nmos_lvt nfin=4 nf=8 l=20n
-Nlc4 lfn c14n lft 0 nmos_rvt nfin=4 nf=8 l=20n
-Nlc5 lfp c14p lft 0 nmos_rvt nfin=4 nf=8 l=20n
-Nlc6 lft nb 0 0 nmos_lvt nfin=4 nf=8 l=20n
-rldn vdl ldn {1000*rs}
-rldp vdl ldp {1000*rs}
-rlen vdl len {1000*rs}
-rlep vdl lep {1000*rs}
-rlcn vdl lcn {1000*rs}
-rlcp vdl lcp {1000*rs}
-rlfn vdl lfn {1000*rs}
-rlfp vdl lfp {1000*rs}
+* loads: the post-tap flip-flop and both converters, as tx_path joins them, and the driver's input inverters
+xpm dp dn c14n c14p mp mn nb vdl 0 cml_latch
+xps mp mn c14p c14n pp pn nb vdl 0 cml_latch
+xmain dp dn main nb vdl 0 cml2cmos
+xpost pn pp post nb vdl 0 cml2cmos
+Nmp mb main vdl vdl pmos_lvt nfin=3 nf=2
+Nmn mb main 0 0 nmos_lvt nfin=4 nf=1
+Npp pb post vdl vdl pmos_lvt nfin=3 nf=2
+Npn pb post 0 0 nmos_lvt nfin=4 nf=1
+cwl1 mp 0 {cw*cs}
+cwl2 mn 0 {cw*cs}
+cwl3 pp 0 {cw*cs}
+cwl4 pn 0 {cw*cs}
+cwl5 main 0 {cw*cs}
+cwl6 post 0 {cw*cs}
+cwl7 mb 0 {cw*cs}
+cwl8 pb 0 {cw*cs}
 xk1 0 vdl tck tk1 INVx2_ASAP7_75t_R
 xk2 0 vdl tck tk2 INVx2_ASAP7_75t_R
 cwk1 dp 0 {cw*cs}
@@ -91,6 +97,16 @@ cwk2 dn 0 {cw*cs}
 * measurement probe only
 bvd vd 0 v=v(dp)-v(dn)
 .save v(vd) v(dp) v(dn) v(tck) v(txs4) v(txd4) i(vdd)
+* tail headroom: V_DS - vdssat of every cml tail
+.save v(nb) v(xdut.xl14.t) @n.xdut.xl14.n1[vdssat] v(xdut.xl7a.t) @n.xdut.xl7a.n1[vdssat] v(xdut.xl7b.t) @n.xdut.xl7b.n1[vdssat]
++ v(xdut.xl3a.t) @n.xdut.xl3a.n1[vdssat] v(xdut.xl3b.t) @n.xdut.xl3b.n1[vdssat] v(xdut.xl3c.t) @n.xdut.xl3c.n1[vdssat]
++ v(xdut.xl3d.t) @n.xdut.xl3d.n1[vdssat] v(xdut.xg14a.t) @n.xdut.xg14a.n1[vdssat] v(xdut.xg14b.t) @n.xdut.xg14b.n1[vdssat]
++ v(xdut.xg14h.t) @n.xdut.xg14h.n1[vdssat] v(xdut.xg7a1.t) @n.xdut.xg7a1.n1[vdssat] v(xdut.xg7a2.t) @n.xdut.xg7a2.n1[vdssat]
++ v(xdut.xg7b1.t) @n.xdut.xg7b1.n1[vdssat] v(xdut.xg7b2.t) @n.xdut.xg7b2.n1[vdssat] v(xdut.xg7h.t) @n.xdut.xg7h.n1[vdssat]
++ v(xdut.xg3m1.t) @n.xdut.xg3m1.n1[vdssat] v(xdut.xg3m2.t) @n.xdut.xg3m2.n1[vdssat] v(xdut.xg3s1.t) @n.xdut.xg3s1.n1[vdssat]
++ v(xdut.xg3s2.t) @n.xdut.xg3s2.n1[vdssat] v(xdut.xg3h.t) @n.xdut.xg3h.n1[vdssat] v(xdut.xb14.t) @n.xdut.xb14.n1[vdssat]
++ v(xdut.xb7.t) @n.xdut.xb7.n1[vdssat] v(xdut.xb35.t) @n.xdut.xb35.n1[vdssat] v(xdut.xdiv.tm) @n.xdut.xdiv.n1[vdssat]
++ v(xdut.xdiv.ts) @n.xdut.xdiv.n9[vdssat] v(xpm.tail) @n.xpm.n7[vdssat] v(xps.tail) @n.xps.n7[vdssat]
 
 * dp-dn at each UI centre against what was sent, word 2 bit 0 first
 .meas tran v0 find v(vd) at={tsample+0*ui}
@@ -253,6 +269,8 @@ bvd vd 0 v=v(dp)-v(dn)
 .meas tran h38 param='min(h37,m38)'
 .meas tran e39 param='e38+0.5-0.5*sgn(m39)'
 .meas tran h39 param='min(h38,m39)'
+* the corner's resistor spread beside the figures: every swing should be free of it
+.meas tran ser_rs param='rs'
 .meas tran ser_bits param='40'
 .meas tran ser_errors param='e39'
 * inner eye height: smallest margin on either side, both sides added
@@ -332,4 +350,620 @@ bvd vd 0 v=v(dp)-v(dn)
 * txd launch at the pins against the tck rise: source midpoint plus the two bench inverters
 .meas tran tdrv trig v(txs4) val={vdd/2} cross=1 targ v(txd4) val={vdd/2} cross=1
 .meas tran ser_launch_ps param='1e12*(launch+tdrv-(tck3-tck0-2*tw))'
+.control
+run
+* tail headroom, V_DS - vdssat of every cml tail. Settled: the best margin within each compared UI,
+* the lowest of those over the 40 UI. A pair's crossing (a clock edge, or a full-swing txd changing
+* while its latch is open) pulls the tail node down for a few ps; the lowest instant over the
+* compared bits is tail_dip_mv
+let late = time ge 5.6685e-9
+let tail_dip_mv = 1e3
+let tail_mux_mv = 1e3
+let tail_sel_mv = 1e3
+let tail_ckbuf_mv = 1e3
+let tail_div_mv = 1e3
+let tail_latch_mv = 1e3
+let margin = 1e3*(v(xdut.xl14.t) - @n.xdut.xl14.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xl14: settled $&settled mV, dip $&dip mV"
+if settled lt tail_mux_mv
+  let tail_mux_mv = settled
+end
+let margin = 1e3*(v(xdut.xl7a.t) - @n.xdut.xl7a.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xl7a: settled $&settled mV, dip $&dip mV"
+if settled lt tail_mux_mv
+  let tail_mux_mv = settled
+end
+let margin = 1e3*(v(xdut.xl7b.t) - @n.xdut.xl7b.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xl7b: settled $&settled mV, dip $&dip mV"
+if settled lt tail_mux_mv
+  let tail_mux_mv = settled
+end
+let margin = 1e3*(v(xdut.xl3a.t) - @n.xdut.xl3a.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xl3a: settled $&settled mV, dip $&dip mV"
+if settled lt tail_mux_mv
+  let tail_mux_mv = settled
+end
+let margin = 1e3*(v(xdut.xl3b.t) - @n.xdut.xl3b.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xl3b: settled $&settled mV, dip $&dip mV"
+if settled lt tail_mux_mv
+  let tail_mux_mv = settled
+end
+let margin = 1e3*(v(xdut.xl3c.t) - @n.xdut.xl3c.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xl3c: settled $&settled mV, dip $&dip mV"
+if settled lt tail_mux_mv
+  let tail_mux_mv = settled
+end
+let margin = 1e3*(v(xdut.xl3d.t) - @n.xdut.xl3d.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xl3d: settled $&settled mV, dip $&dip mV"
+if settled lt tail_mux_mv
+  let tail_mux_mv = settled
+end
+let margin = 1e3*(v(xdut.xg14a.t) - @n.xdut.xg14a.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xg14a: settled $&settled mV, dip $&dip mV"
+if settled lt tail_sel_mv
+  let tail_sel_mv = settled
+end
+let margin = 1e3*(v(xdut.xg14b.t) - @n.xdut.xg14b.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xg14b: settled $&settled mV, dip $&dip mV"
+if settled lt tail_sel_mv
+  let tail_sel_mv = settled
+end
+let margin = 1e3*(v(xdut.xg14h.t) - @n.xdut.xg14h.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xg14h: settled $&settled mV, dip $&dip mV"
+if settled lt tail_sel_mv
+  let tail_sel_mv = settled
+end
+let margin = 1e3*(v(xdut.xg7a1.t) - @n.xdut.xg7a1.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xg7a1: settled $&settled mV, dip $&dip mV"
+if settled lt tail_sel_mv
+  let tail_sel_mv = settled
+end
+let margin = 1e3*(v(xdut.xg7a2.t) - @n.xdut.xg7a2.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xg7a2: settled $&settled mV, dip $&dip mV"
+if settled lt tail_sel_mv
+  let tail_sel_mv = settled
+end
+let margin = 1e3*(v(xdut.xg7b1.t) - @n.xdut.xg7b1.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xg7b1: settled $&settled mV, dip $&dip mV"
+if settled lt tail_sel_mv
+  let tail_sel_mv = settled
+end
+let margin = 1e3*(v(xdut.xg7b2.t) - @n.xdut.xg7b2.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xg7b2: settled $&settled mV, dip $&dip mV"
+if settled lt tail_sel_mv
+  let tail_sel_mv = settled
+end
+let margin = 1e3*(v(xdut.xg7h.t) - @n.xdut.xg7h.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xg7h: settled $&settled mV, dip $&dip mV"
+if settled lt tail_sel_mv
+  let tail_sel_mv = settled
+end
+let margin = 1e3*(v(xdut.xg3m1.t) - @n.xdut.xg3m1.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xg3m1: settled $&settled mV, dip $&dip mV"
+if settled lt tail_sel_mv
+  let tail_sel_mv = settled
+end
+let margin = 1e3*(v(xdut.xg3m2.t) - @n.xdut.xg3m2.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xg3m2: settled $&settled mV, dip $&dip mV"
+if settled lt tail_sel_mv
+  let tail_sel_mv = settled
+end
+let margin = 1e3*(v(xdut.xg3s1.t) - @n.xdut.xg3s1.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xg3s1: settled $&settled mV, dip $&dip mV"
+if settled lt tail_sel_mv
+  let tail_sel_mv = settled
+end
+let margin = 1e3*(v(xdut.xg3s2.t) - @n.xdut.xg3s2.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xg3s2: settled $&settled mV, dip $&dip mV"
+if settled lt tail_sel_mv
+  let tail_sel_mv = settled
+end
+let margin = 1e3*(v(xdut.xg3h.t) - @n.xdut.xg3h.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xg3h: settled $&settled mV, dip $&dip mV"
+if settled lt tail_sel_mv
+  let tail_sel_mv = settled
+end
+let margin = 1e3*(v(xdut.xb14.t) - @n.xdut.xb14.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xb14: settled $&settled mV, dip $&dip mV"
+if settled lt tail_ckbuf_mv
+  let tail_ckbuf_mv = settled
+end
+let margin = 1e3*(v(xdut.xb7.t) - @n.xdut.xb7.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xb7: settled $&settled mV, dip $&dip mV"
+if settled lt tail_ckbuf_mv
+  let tail_ckbuf_mv = settled
+end
+let margin = 1e3*(v(xdut.xb35.t) - @n.xdut.xb35.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xb35: settled $&settled mV, dip $&dip mV"
+if settled lt tail_ckbuf_mv
+  let tail_ckbuf_mv = settled
+end
+let margin = 1e3*(v(xdut.xdiv.tm) - @n.xdut.xdiv.n1[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xdiv_master: settled $&settled mV, dip $&dip mV"
+if settled lt tail_div_mv
+  let tail_div_mv = settled
+end
+let margin = 1e3*(v(xdut.xdiv.ts) - @n.xdut.xdiv.n9[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xdiv_slave: settled $&settled mV, dip $&dip mV"
+if settled lt tail_div_mv
+  let tail_div_mv = settled
+end
+let margin = 1e3*(v(xpm.tail) - @n.xpm.n7[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xpm: settled $&settled mV, dip $&dip mV"
+if settled lt tail_latch_mv
+  let tail_latch_mv = settled
+end
+let margin = 1e3*(v(xps.tail) - @n.xps.n7[vdssat])
+let dip = vecmin(margin*late + 1e3*(1 - late))
+if dip lt tail_dip_mv
+  let tail_dip_mv = dip
+end
+let settled = 1e3
+let k = 0
+while k lt 40
+  let ta = 5.6685e-9 + k*71.4286e-12
+  let tb = ta + 71.4286e-12
+  let ia = floor(mean(time lt ta)*length(time) + 0.5)
+  let ib = floor(mean(time lt tb)*length(time) + 0.5) - 1
+  let best = vecmax(margin[ia,ib])
+  if best lt settled
+    let settled = best
+  end
+  let k = k + 1
+end
+echo "tail margin of xps: settled $&settled mV, dip $&dip mV"
+if settled lt tail_latch_mv
+  let tail_latch_mv = settled
+end
+echo "tail_mux_mv = $&tail_mux_mv"
+echo "tail_sel_mv = $&tail_sel_mv"
+echo "tail_ckbuf_mv = $&tail_ckbuf_mv"
+echo "tail_div_mv = $&tail_div_mv"
+echo "tail_latch_mv = $&tail_latch_mv"
+echo "tail_dip_mv = $&tail_dip_mv"
+let nb_mv = 1e3*v(nb)[length(v(nb)) - 1]
+echo "nb_mv = $&nb_mv"
+.endc
 .end

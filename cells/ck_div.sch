@@ -21,35 +21,35 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nb}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {master tail} 45 35 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 220 0 0 0 {name=N2 flavour=lvt nfin=4 nf=2 l=20n}
+C {asap7/nfet.sym} 220 0 0 0 {name=N2 flavour=slvt nfin=4 nf=8 l=20n}
 C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=xm1}
 C {lab_pin.sym} 200 0 0 0 {name=l6 lab=ckp}
 C {lab_pin.sym} 240 30 0 0 {name=l7 lab=tm}
 C {lab_pin.sym} 240 0 0 0 {name=l8 lab=vss}
 T {master tracks with ck high} 265 35 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 440 0 0 0 {name=N3 flavour=lvt nfin=4 nf=2 l=20n}
+C {asap7/nfet.sym} 440 0 0 0 {name=N3 flavour=slvt nfin=4 nf=8 l=20n}
 C {lab_pin.sym} 460 -30 0 0 {name=l9 lab=xm2}
 C {lab_pin.sym} 420 0 0 0 {name=l10 lab=ckn}
 C {lab_pin.sym} 460 30 0 0 {name=l11 lab=tm}
 C {lab_pin.sym} 460 0 0 0 {name=l12 lab=vss}
-C {asap7/nfet.sym} 660 0 0 0 {name=N4 flavour=slvt nfin=4 nf=2 l=20n}
+C {asap7/nfet.sym} 660 0 0 0 {name=N4 flavour=slvt nfin=4 nf=6 l=20n}
 C {lab_pin.sym} 680 -30 0 0 {name=l13 lab=in}
 C {lab_pin.sym} 640 0 0 0 {name=l14 lab=qn}
 C {lab_pin.sym} 680 30 0 0 {name=l15 lab=xm1}
 C {lab_pin.sym} 680 0 0 0 {name=l16 lab=vss}
 T {takes the inverse of the slave} 705 35 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 880 0 0 0 {name=N5 flavour=slvt nfin=4 nf=2 l=20n}
+C {asap7/nfet.sym} 880 0 0 0 {name=N5 flavour=slvt nfin=4 nf=6 l=20n}
 C {lab_pin.sym} 900 -30 0 0 {name=l17 lab=ip}
 C {lab_pin.sym} 860 0 0 0 {name=l18 lab=qp}
 C {lab_pin.sym} 900 30 0 0 {name=l19 lab=xm1}
 C {lab_pin.sym} 900 0 0 0 {name=l20 lab=vss}
-C {asap7/nfet.sym} 0 180 0 0 {name=N6 flavour=slvt nfin=4 nf=2 l=20n}
+C {asap7/nfet.sym} 0 180 0 0 {name=N6 flavour=slvt nfin=4 nf=6 l=20n}
 C {lab_pin.sym} 20 150 0 0 {name=l21 lab=in}
 C {lab_pin.sym} -20 180 0 0 {name=l22 lab=ip}
 C {lab_pin.sym} 20 210 0 0 {name=l23 lab=xm2}
 C {lab_pin.sym} 20 180 0 0 {name=l24 lab=vss}
 T {storage} 45 215 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 220 180 0 0 {name=N7 flavour=slvt nfin=4 nf=2 l=20n}
+C {asap7/nfet.sym} 220 180 0 0 {name=N7 flavour=slvt nfin=4 nf=6 l=20n}
 C {lab_pin.sym} 240 150 0 0 {name=l25 lab=ip}
 C {lab_pin.sym} 200 180 0 0 {name=l26 lab=in}
 C {lab_pin.sym} 240 210 0 0 {name=l27 lab=xm2}
@@ -74,34 +74,34 @@ C {lab_pin.sym} -20 360 0 0 {name=l38 lab=nb}
 C {lab_pin.sym} 20 390 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 20 360 0 0 {name=l40 lab=vss}
 T {slave tail} 45 395 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 220 360 0 0 {name=N10 flavour=lvt nfin=4 nf=2 l=20n}
+C {asap7/nfet.sym} 220 360 0 0 {name=N10 flavour=slvt nfin=4 nf=8 l=20n}
 C {lab_pin.sym} 240 330 0 0 {name=l41 lab=xs1}
 C {lab_pin.sym} 200 360 0 0 {name=l42 lab=ckn}
 C {lab_pin.sym} 240 390 0 0 {name=l43 lab=ts}
 C {lab_pin.sym} 240 360 0 0 {name=l44 lab=vss}
 T {slave tracks with ck low} 265 395 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 440 360 0 0 {name=N11 flavour=lvt nfin=4 nf=2 l=20n}
+C {asap7/nfet.sym} 440 360 0 0 {name=N11 flavour=slvt nfin=4 nf=8 l=20n}
 C {lab_pin.sym} 460 330 0 0 {name=l45 lab=xs2}
 C {lab_pin.sym} 420 360 0 0 {name=l46 lab=ckp}
 C {lab_pin.sym} 460 390 0 0 {name=l47 lab=ts}
 C {lab_pin.sym} 460 360 0 0 {name=l48 lab=vss}
-C {asap7/nfet.sym} 660 360 0 0 {name=N12 flavour=slvt nfin=4 nf=2 l=20n}
+C {asap7/nfet.sym} 660 360 0 0 {name=N12 flavour=slvt nfin=4 nf=6 l=20n}
 C {lab_pin.sym} 680 330 0 0 {name=l49 lab=qn}
 C {lab_pin.sym} 640 360 0 0 {name=l50 lab=ip}
 C {lab_pin.sym} 680 390 0 0 {name=l51 lab=xs1}
 C {lab_pin.sym} 680 360 0 0 {name=l52 lab=vss}
-C {asap7/nfet.sym} 880 360 0 0 {name=N13 flavour=slvt nfin=4 nf=2 l=20n}
+C {asap7/nfet.sym} 880 360 0 0 {name=N13 flavour=slvt nfin=4 nf=6 l=20n}
 C {lab_pin.sym} 900 330 0 0 {name=l53 lab=qp}
 C {lab_pin.sym} 860 360 0 0 {name=l54 lab=in}
 C {lab_pin.sym} 900 390 0 0 {name=l55 lab=xs1}
 C {lab_pin.sym} 900 360 0 0 {name=l56 lab=vss}
-C {asap7/nfet.sym} 0 540 0 0 {name=N14 flavour=slvt nfin=4 nf=2 l=20n}
+C {asap7/nfet.sym} 0 540 0 0 {name=N14 flavour=slvt nfin=4 nf=6 l=20n}
 C {lab_pin.sym} 20 510 0 0 {name=l57 lab=qn}
 C {lab_pin.sym} -20 540 0 0 {name=l58 lab=qp}
 C {lab_pin.sym} 20 570 0 0 {name=l59 lab=xs2}
 C {lab_pin.sym} 20 540 0 0 {name=l60 lab=vss}
 T {storage} 45 575 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 220 540 0 0 {name=N15 flavour=slvt nfin=4 nf=2 l=20n}
+C {asap7/nfet.sym} 220 540 0 0 {name=N15 flavour=slvt nfin=4 nf=6 l=20n}
 C {lab_pin.sym} 240 510 0 0 {name=l61 lab=qp}
 C {lab_pin.sym} 200 540 0 0 {name=l62 lab=qn}
 C {lab_pin.sym} 240 570 0 0 {name=l63 lab=xs2}

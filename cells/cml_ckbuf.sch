@@ -17,13 +17,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nb}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {tail 12 I_u for 8 ps edges} 45 35 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 220 0 0 0 {name=N2 flavour=slvt nfin=4 nf=8 l=20n}
+C {asap7/nfet.sym} 220 0 0 0 {name=N2 flavour=slvt nfin=4 nf=24 l=20n}
 C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 200 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 240 30 0 0 {name=l7 lab=t}
 C {lab_pin.sym} 240 0 0 0 {name=l8 lab=vss}
-T {input pair: about 19 uA a fin steers fully} 265 35 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 440 0 0 0 {name=N3 flavour=slvt nfin=4 nf=8 l=20n}
+T {input pair: 2 fingers a unit keeps the tail node near 0.33 V at ss 110 C} 265 35 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 440 0 0 0 {name=N3 flavour=slvt nfin=4 nf=24 l=20n}
 C {lab_pin.sym} 460 -30 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 420 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 460 30 0 0 {name=l11 lab=t}
