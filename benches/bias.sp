@@ -17,9 +17,11 @@ vhi hi 0 {vdd}
 * reference current as the lane gives it
 xiref vbench iref iref_steady current=10u
 
-* enables from the logic: tx at 5 ns, rx at 10 ns
-vtx tx_src 0 pwl(0 0 5n 0 5.02n {vdd})
-vrx rx_src 0 pwl(0 0 10n 0 10.02n {vdd})
+* enables from the logic: both sides run at the operating point, go off at 2 ns, and wake again,
+* tx at 12 ns and rx at 17 ns. With every receive tail off the cold operating point has no solution
+* (the ctle's and summers' inner nodes float), so the run starts awake
+vtx tx_src 0 pwl(0 {vdd} 2n {vdd} 2.02n 0 12n 0 12.02n {vdd})
+vrx rx_src 0 pwl(0 {vdd} 2n {vdd} 2.02n 0 17n 0 17.02n {vdd})
 rtx tx_src tx_r 100
 rrx rx_src rx_r 100
 xtx1 0 vbench tx_r tx_b INVx2_ASAP7_75t_R
@@ -29,10 +31,12 @@ xrx2 0 vbench rx_b rx_en INVx2_ASAP7_75t_R
 
 xbias iref tx_en rx_en nb_tx nb_rx vdd_tx vdd_rx 0 bias
 
-* gates of the other tails on each side: ser8 and the post-tap stage hold about 160 unit
-* fingers on nb_tx, the read path about 100 on nb_rx
-Ngtx 0 nb_tx 0 0 nmos_lvt l=20n nfin=4 nf=160
-Ngrx 0 nb_rx 0 0 nmos_lvt l=20n nfin=4 nf=100
+* the other tails on each side: ser8 and the post-tap stage hold about 160 unit fingers on nb_tx,
+* the read path about 100 on nb_rx. Their drains sit on a bench source at a tail node's level, since a
+* gate load with drain and source on one node leaves the cold operating point singular
+vtails tails 0 0.3
+Ngtx tails nb_tx 0 0 nmos_lvt l=20n nfin=4 nf=160
+Ngrx tails nb_rx 0 0 nmos_lvt l=20n nfin=4 nf=100
 
 * transmit stack: a mux_latch with input 1 selected by a sel_gen whose clock inputs sit at the
 * clock buffer's levels, data at the cml levels of the stage before; select 2 and hold low
@@ -70,31 +74,31 @@ cw10 sp 0 {cw*cs}
 cw11 sn 0 {cw*cs}
 cw12 vref 0 {cw*cs}
 
-.tran 2p 40n
+.tran 2p 35n
 .save v(spread) v(nb_tx) v(nb_rx) v(tx_en) v(rx_en) v(vdd_tx) v(xbias.xr_tx) v(xbias.xr_rx) v(qp) v(qn) v(sp) v(sn)
 + i(vdd_tx) i(vdd_rx) @n.xbias.nrttx[ids] @n.xbias.nrtrx[ids]
 
 .control
 run
-meas tran vsup avg v(vdd_tx) from=38n to=40n
+meas tran vsup avg v(vdd_tx) from=33n to=35n
 let half = vsup/2
 
 * off: both sides disabled
-meas tran ioffr avg i(vdd_rx) from=3n to=4.5n
-meas tran iofft avg i(vdd_tx) from=3n to=4.5n
+meas tran ioffr avg i(vdd_rx) from=10n to=11.5n
+meas tran iofft avg i(vdd_tx) from=10n to=11.5n
 let off_na = -(ioffr + iofft)*1e9
 
 * settled levels
-meas tran nbt avg v(nb_tx) from=38n to=40n
-meas tran nbr avg v(nb_rx) from=38n to=40n
-meas tran xrt avg v(xbias.xr_tx) from=38n to=40n
-meas tran xrr avg v(xbias.xr_rx) from=38n to=40n
-meas tran vqp avg v(qp) from=38n to=40n
-meas tran vqn avg v(qn) from=38n to=40n
-meas tran vsp avg v(sp) from=38n to=40n
-meas tran vsn avg v(sn) from=38n to=40n
-meas tran iut avg @n.xbias.nrttx[ids] from=38n to=40n
-meas tran iur avg @n.xbias.nrtrx[ids] from=38n to=40n
+meas tran nbt avg v(nb_tx) from=33n to=35n
+meas tran nbr avg v(nb_rx) from=33n to=35n
+meas tran xrt avg v(xbias.xr_tx) from=33n to=35n
+meas tran xrr avg v(xbias.xr_rx) from=33n to=35n
+meas tran vqp avg v(qp) from=33n to=35n
+meas tran vqn avg v(qn) from=33n to=35n
+meas tran vsp avg v(sp) from=33n to=35n
+meas tran vsn avg v(sn) from=33n to=35n
+meas tran iut avg @n.xbias.nrttx[ids] from=33n to=35n
+meas tran iur avg @n.xbias.nrtrx[ids] from=33n to=35n
 let target_mv = 300*vsup/0.7
 let replica_tx_mv = (vsup - xrt)*1000
 let replica_rx_mv = (vsup - xrr)*1000
@@ -102,7 +106,7 @@ let swing_tx_mv = (vqp - vqn)*1000
 let swing_rx_mv = 2*(vsup - (vsp + vsn)/2)*1000
 let iu_tx_ua = iut*1e6
 let iu_ua = iur*1e6
-meas tran rspread avg v(spread) from=38n to=40n
+meas tran rspread avg v(spread) from=33n to=35n
 let iu_target_ua = 50*(vsup/0.7)/rspread
 let iu_error_pct = (iu_ua/iu_target_ua - 1)*100
 let iu_tx_error_pct = (iu_tx_ua/iu_target_ua - 1)*100
@@ -110,13 +114,13 @@ let nb_tx_mv = nbt*1000
 let nb_rx_mv = nbr*1000
 
 * wake: enable at vdd/2 to nb within 1% of its final value for good
-meas tran tent when v(tx_en)=$&half rise=1
-meas tran tenr when v(rx_en)=$&half rise=1
+meas tran tent when v(tx_en)=$&half rise=1 td=5n
+meas tran tenr when v(rx_en)=$&half rise=1 td=5n
 let lo = 0.99*nbt
 let hi = 1.01*nbt
 meas tran tlot when v(nb_tx)=$&lo cross=last
 let twt = tlot
-meas tran nbtmax max v(nb_tx) from=5n to=40n
+meas tran nbtmax max v(nb_tx) from=12n to=35n
 if nbtmax gt hi
   meas tran thit when v(nb_tx)=$&hi cross=last
   if thit gt twt
@@ -127,7 +131,7 @@ let lo = 0.99*nbr
 let hi = 1.01*nbr
 meas tran tlor when v(nb_rx)=$&lo cross=last
 let twr = tlor
-meas tran nbrmax max v(nb_rx) from=10n to=40n
+meas tran nbrmax max v(nb_rx) from=17n to=35n
 if nbrmax gt hi
   meas tran thir when v(nb_rx)=$&hi cross=last
   if thir gt twr
@@ -141,8 +145,8 @@ let wake_ns = (twr - tenr)*1e9
 let overshoot_tx_pct = (nbtmax/nbt - 1)*100
 let overshoot_rx_pct = (nbrmax/nbr - 1)*100
 
-meas tran irx avg i(vdd_rx) from=38n to=40n
-meas tran itx avg i(vdd_tx) from=38n to=40n
+meas tran irx avg i(vdd_rx) from=33n to=35n
+meas tran itx avg i(vdd_tx) from=33n to=35n
 let bias_rx_uw = -irx*vsup*1e6
 let bias_tx_uw = -itx*vsup*1e6
 
@@ -166,6 +170,8 @@ echo overshoot_rx_pct = $&overshoot_rx_pct
 echo off_na = $&off_na
 echo bias_rx_uw = $&bias_rx_uw
 echo bias_tx_uw = $&bias_tx_uw
+* batch mode would run the analysis a second time after this block
+quit
 .endc
 
 .end

@@ -156,5 +156,7 @@ let nb_mv = 1e3*mean(v(nb))
 echo "nb_mv = $&nb_mv"
 let rs_spread = v(spread)[0]
 echo "rs = $&rs_spread"
+* batch mode would run the analysis a second time after this block
+quit
 .endc
 .end

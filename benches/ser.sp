@@ -965,5 +965,7 @@ echo "tail_latch_mv = $&tail_latch_mv"
 echo "tail_dip_mv = $&tail_dip_mv"
 let nb_mv = 1e3*v(nb)[length(v(nb)) - 1]
 echo "nb_mv = $&nb_mv"
+* batch mode would run the analysis a second time after this block
+quit
 .endc
 .end

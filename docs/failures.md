@@ -378,3 +378,47 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   peaking CTLE crosses ahead of its input, and the slicer takes a new level on a clock rise 4.4 ps
   before the pad crosses vref (tt 25 C). The `rx_timing` block deck now measures that delay against
   the model's own CTLE (1.8 ps at tt), and the logic trains to 38.
+
+## Bias swing loop and transmit headroom
+- **The swing loop's amplifier stuck at ss 110 C (first cut).** The lvt pmos mirror (l = 100 nm)
+  needed 0.48 V of source-gate voltage, which left the input pair's drains 35 mV above their tail,
+  in triode. `nb_tx` stopped at 0.37 V and the replica swung 0.18 V against 0.285 V. Fix: a 64-fin
+  slvt mirror with l = 80 nm.
+- **The loop held the swing only to 5% at ss 110 C with fast passives.** The amplifier compared the
+  replica's drain, at the CML low level near 0.4 V, so its input pair's tail sat near 0.15 V and its
+  output devices ran at the edge of saturation, the nmos at tt and the pmos at ss (gain about 14).
+  Fix: the amplifier reads a tap two thirds down the replica load (vdd - 0.2 V x vdd / 0.7 V) against
+  the same point of the divider, which puts its inputs near 0.5 V.
+- **The divider's switch moved the target by 1%.** A 6-fin switch at the divider's foot dropped
+  6 mV. Fix: a 32-fin switch and a 280 kohm divider.
+- **A disabled side drew 75 uA.** With the divider cut at its foot, both amplifier inputs rose to
+  vdd when the side was off, and current ran from the mirror gate's pull-up through both input devices
+  into `nb` against its pull-down. Fix: the divider is cut at the top, so the inputs fall to 0.
+- **A disabled side leaked 1.5 uA at ss 110 C.** The slvt mirror, with its gate at the supply,
+  leaked into `nb`'s pull-down. Fix: an lvt header on the mirror's sources, off with the side.
+- **The receive replica's unit left saturation at ss 110 C with fast passives.** With the summer's
+  own pair density (2 fingers a unit) the unit's drain sat 11 mV under vdssat, and `nb_rx` rose to
+  hold the swing, which would give every saturated receive tail more than I_u. Fix: 8 fingers of
+  pair in the replica.
+- **sel_gen's tail could not be saturated with a 0.4 V swing.** Its top pair's drains sit at the
+  output low level, and at ss 110 C with fast passives vdd - 0.38 V is below the node that the tail
+  needs above it. Fix: a 0.3 V swing (1.5 kohm), with the latches' selects slvt, so that the on
+  select's tail node is about 0.3 V and an off select's gate, 0.3 V lower, has no drive above it.
+- **rvt selects and clock pairs starved every three-high tail.** With the tail node at vdd less an
+  rvt gate-source voltage, a mux_latch tail sat 80 mV under vdssat at ss 110 C with fast passives
+  (`ser`). Fix: slvt selects and clock pairs at 4 fingers a unit and slvt pairs at 3 fingers a unit
+  in mux_latch, sel_gen, cml_latch and ck_div, as in the bias replica, and 2 fingers a unit in the
+  clock buffers' pairs.
+- **The ser bench found no operating point with the bias running.** With `tx_en` at the supply,
+  gmin stepping, source stepping and the transient operating point all ended in NaN; with an ideal
+  bias, or without the converters on `dp`, the same deck converged. The cause was not found. The bench
+  now raises `tx_en` at the start, from an operating point with every tail off that is found
+  directly, and compares bits from 4 ns on, after the bias has woken.
+- **The bias bench had no operating point at 0 C.** It started with both sides off; with every
+  receive tail off, the ctle's and the summers' inner nodes are held only by leakage, and at ss 0 C
+  and ff 0 C gmin stepping, source stepping and the transient operating point all failed. Fix: the
+  bench starts with both sides awake, turns them off at 2 ns and wakes them again. Its gate-load
+  stand-ins also had drain and source on one node; their drains are now on a bench source.
+- **Every deck with a control block ran its transient twice.** In batch mode ngspice runs the
+  analysis again after the control block unless the block ends with `quit`. The ser, posttap and
+  bias decks end with it now.

@@ -53,23 +53,32 @@ move. The runts never fall in a hold phase.
 
 ## Design
 
-**mux_latch.** One 6 I_u tail (`nfin=4 nf=6`) feeds three 32-fin rvt switches, gated by `s1`, `s2`
-and `h`. Each switch feeds a 20-fin slvt pair (the storage pair has 16 fins) onto 1 kohm loads. The
-switches are rvt because a hot lvt switch that is off still leaks past the hold pair (see the
-failures below). The first stage's data pairs take `txd` and its complement from a kit inverter at
-full CMOS swing, which makes them the CMOS-to-CML converters as well.
+Every tail is a multiple of the bias unit (`nmos_lvt nfin=4`, one finger for I_u), and every
+device stacked on it has a fixed number of fingers a unit, the same as the replica stack in `bias`:
+4 for a select or clock device whose gate sits at vdd when on, 3 for a data or storage pair above it,
+2 for a pair standing directly on its tail. A tail then sits at the replica's drain voltage and
+carries its multiple of I_u, and at ss 110 C with fast passives (I_u 1.25 times its tt value) it
+stays saturated by 35 mV or more with its inputs settled (see the figures).
 
-**sel_gen.** A 4 I_u tail, a 24-fin rvt bottom pair (`b`) and a 12-fin slvt top pair (`a`), with
-2 kohm loads. The larger load pulls the off selects about 0.35 V below vdd, well below the latch
-tail node, and so keeps the off switches off. The pulses at the 14 Gb/s stage are 36.2-36.7 ps wide
-at tt.
+**mux_latch.** One 6 I_u tail (`nf=6`) feeds three 96-fin slvt switches gated by `s1`, `s2` and
+`h`. Each switch feeds a 72-fin slvt pair, the storage pair too, onto 1 kohm loads. The switches are
+slvt because the tail node now sits near 0.3 V: an off switch's gate, 0.3 V below the on switch's,
+has no drive above the tail node (the former rvt switches held the tail node near 0.15 V, under
+vdssat). The first stage's data pairs take `txd` and its complement from a kit inverter at full CMOS
+swing, which makes them the CMOS-to-CML converters as well.
 
-**cml_ckbuf.** One pair, a 12 I_u tail, 32-fin slvt devices and 500 ohm loads. The ck14 buffer drives
+**sel_gen.** A 4 I_u tail, a 64-fin slvt bottom pair (`b`) and a 48-fin slvt top pair (`a`), with
+1.5 kohm loads, so the selects swing 0.3 V like every other CML signal. A larger swing cannot be had
+with a saturated tail: the top pair's drains sit at the output low level, and at ss 110 C with fast
+passives vdd - 0.38 V is below the node that the tail needs above it.
+
+**cml_ckbuf.** One pair, a 12 I_u tail, 96-fin slvt devices and 500 ohm loads. The ck14 buffer drives
 three sel_gen tops and the post-tap latches' two clock pairs.
 
-**ck_div.** Two 2 I_u CML latches with 3 kohm loads. The word clock comes from a 32-fin slvt pmos
-gated by `in`, against a half-I_u pull-down, and then two inverters. The pmos has 0.3 V of gate drive.
-That is slow, but tck only runs at 1.75 GHz.
+**ck_div.** Two 2 I_u CML latches with 3 kohm loads, 32-fin slvt clock pairs and 24-fin slvt data
+and storage pairs. The word clock comes from a 32-fin slvt pmos gated by `in`, against a half-I_u
+pull-down, and then two inverters. The pmos has 0.3 V of gate drive. That is slow, but tck only
+runs at 1.75 GHz.
 
 **ser8.** It holds 3 cml_ckbuf, 13 sel_gen (two selects and one hold buffer at 14 Gb/s; four
 selects and one hold buffer at each lower stage), 7 mux_latch, ck_div and 8 kit inverters. The
@@ -78,63 +87,76 @@ nets between blocks carry `{cw*cs}`.
 ## Figures
 
 Bench `ser` (`benches/ser.sp`) sends PRBS7 cut into 8-bit words (txd0 first) from PWL sources through
-two INVx2 each. Words 0 and 1 cover the reset, and words 2 to 6 (40 bits) are compared at each UI
-centre. The clocks are 0.3 V differential trapezoids with 10 ps edges through 50 ohm, all from one
-time base. `nb` comes from a bench current into the reference device. `rst` is pulsed at the start.
-`dp/dn` is loaded by two 16-fin CML pairs (the post-tap latches' inputs), `c14p/c14n` by two 32-fin
-rvt clock pairs, and `tck` by two INVx2.
+two INVx2 each. The clocks are 0.3 V differential trapezoids with 10 ps edges through 50 ohm, all from
+one time base. `nb` comes from `bias`, fed with 10 uA from `iref_steady`; `tx_en` rises at the start
+and the reset, the words and the compared bits follow 56 UI (4 ns) later, when the bias has settled
+at every corner. Words 0 and 1 cover the reset, and words 2 to 6 (40 bits) are compared at each UI
+centre. `dp/dn` drives the post-tap flip-flop (two `cml_latch` on `c14p/c14n`) and the main
+converter, the flip-flop drives the post converter, and both converters drive copies of the driver's
+input inverters, as in `tx_path`. `tck` drives two INVx2.
 
-| figure | tt | ss 110 C | ff 0 C | tt, 2x wires | ss 110 C, 2x wires |
-|---|---|---|---|---|---|
-| bit errors of 40 (`ser_errors`) | 0 | 0 | 0 | 0 | 0 |
-| inner eye height at UI centre, differential (`ser_eye_mv`) | 438 mV | 175 mV | 489 mV | 437 mV | 171 mV |
-| dp single-ended swing (`ser_swing_mv`) | 275 mV | 196 mV | 305 mV | 273 mV | 195 mV |
-| DCD (`ser_dcd_ui`) | 0.0010 UI | 0.0012 UI | 0.0007 UI | 0.0010 UI | 0.0013 UI |
-| ser8 power incl. the three clock buffers (`ser_power_mw`) | 4.19 mW | 3.00 mW | 5.89 mW | 4.19 mW | 3.00 mW |
+The tail margin is V_DS - vdssat of every tail from half a UI before the first compared bit to the
+end. The settled figure is, for each tail, the best margin within each UI, the lowest of those over
+the 40 UI, and the table gives the worst tail of each kind. The dip is the lowest instant of any tail.
 
-At ff 0 C with 2x wires: no errors, a 489 mV eye, 303 mV swing, 5.89 mW and 0.0007 UI DCD.
+All figures from the schematic, run `ser` at each point (cw = 0.15 fF). x2 is ff 110 C at 0.665 V
+with rs = cs = 0.8, x3 ss 110 C with rs = cs = 0.8, x4 ff 0 C with rs = cs = 1.2, x5 tt at vdd
+0.665 V and vddq 0.735 V, x6 tt at vdd 0.735 V and vddq 0.665 V; ss 0 C is the first crossing.
 
-At tt, the 20-80% edges are 7.5-8 ps on `dp` single-ended (5.7-6.0 ps on dp-dn), and 6.5 ps on
-`c14p` (swing 0.27 V). At ss 110 C, the dp-dn edges have a median of 8 ps. The slowest is 47 ps, a
-transition that starts from a partly settled level after a long run of one value.
-The 14 Gb/s selects swing 0.35 V with 8.5 ps edges. The tails carry about 6 mA in all. By design
-share, the clock buffers take about 1.2 mW and the rest about 3 mW, against budgets of 3.0 and
-5.0 mW.
+| figure | tt | ss 110 C | ff 0 C | ss 0 C | ff 110 C | x2 | x3 | x4 | x5 | x6 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bit errors of 40 (`ser_errors`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| inner eye height, differential, mV (`ser_eye_mv`) | 448 | 380 | 497 | 414 | 492 | 443 | 450 | 391 | 429 | 467 |
+| dp single-ended swing, mV (`ser_swing_mv`) | 327 | 301 | 349 | 308 | 344 | 306 | 298 | 351 | 309 | 345 |
+| swing against tt, % | 0 | -7.9 | +6.9 | -5.8 | +5.4 | -6.4 | -8.7 | +7.3 | -5.4 | +5.7 |
+| DCD, UI (`ser_dcd_ui`) | 0.0007 | 0.0001 | 0.0012 | 0.0001 | 0.0001 | 0.0002 | 0.0012 | 0.0082 | 0.0001 | 0.0012 |
+| power incl. the three clock buffers, mW (`ser_power_mw`) | 4.81 | 3.68 | 6.64 | 3.56 | 6.98 | 5.64 | 5.40 | 4.49 | 4.31 | 5.33 |
+| settled tail margin, mux_latch, mV (`tail_mux_mv`) | 155 | 106 | 176 | 142 | 127 | 103 | 38 | 222 | 139 | 170 |
+| settled tail margin, sel_gen, mV (`tail_sel_mv`) | 156 | 107 | 177 | 142 | 131 | 102 | 35 | 225 | 140 | 171 |
+| settled tail margin, cml_ckbuf, mV (`tail_ckbuf_mv`) | 221 | 171 | 251 | 190 | 220 | 175 | 82 | 313 | 195 | 246 |
+| settled tail margin, ck_div, mV (`tail_div_mv`) | 158 | 113 | 181 | 146 | 137 | 110 | 42 | 230 | 143 | 175 |
+| settled tail margin, post-tap latches, mV (`tail_latch_mv`) | 157 | 108 | 179 | 145 | 132 | 105 | 39 | 228 | 141 | 173 |
+| lowest instant of any tail, mV (`tail_dip_mv`) | -4 | -22 | 10 | -26 | 1 | -15 | -78 | 58 | -14 | 7 |
+| `nb`, mV (`nb_mv`) | 428 | 433 | 429 | 433 | 435 | 420 | 508 | 384 | 422 | 434 |
+| txd launch after the tck rise, ps (`ser_launch_ps`) | 30 | 34 | 37 | 13 | 49 | 47 | 45 | 22 | 28 | 33 |
 
-**txd timing window at tt.** The launch is the txd change at the ser8 pins, counted from the tck rise
-at vdd/2 (`ser_launch_ps`). All 40 bits arrived right from -35 ps to +96 ps. The run at -44 ps had
-3 errors, and the run at +106 ps had 7. The window is therefore about -40 to +100 ps, or 140 ps (two
-UI). It is the 3.5 Gb/s stage's 143 ps window for `txd0` and `txd1`, less setup and hold. The bench
-launches at +50 ps, near the centre.
+The swing stays within 10% of tt at every point, because `bias` holds it at 0.3 V x vdd / 0.7 V
+(plus the overshoot that `ser_swing_mv` includes) over process, temperature and rs. The lowest
+instants below zero all come from the first stage: while a 3.5 Gb/s latch is open, its full-swing
+txd input crosses mid-rail and pulls the tail node down for about 40 ps (x3: -78 mV at 6.70 ns, xl3b,
+as txd1 falls). A clock pair's crossing takes the clock buffers' and the dividers' tails to about
+17 mV at x3 and no lower. With the inputs settled every tail keeps at least 35 mV.
 
-![txd launch scan at tt](plots/ser8_launch_tt.png)
+The runs were not repeated with doubled wire loads. The edge rates, the selects' widths and the
+txd window were not measured again on the new stacks. `ser_tck_ps` shows the tck rise 4-47 ps
+later than the former design's tt rise, which the bench's `tck0` still carries, so the launch falls
+13-49 ps after tck instead of the former 45-56 ps, inside the former -40 to +100 ps window.
 
-![ser8 output eye at tt](plots/ser8_eye_tt.png)
+Former design, for reference (bench current into a reference device, 2x wires where marked): eye
+438 / 175 / 489 mV and swing 275 / 196 / 305 mV at tt / ss 110 C / ff 0 C. The plots below are of
+that design and were not redrawn.
 
-![ser8 output eye at ss 110 C](plots/ser8_eye_ss110.png)
+![txd launch scan at tt, former stacks](plots/ser8_launch_tt.png)
+
+![ser8 output eye at tt, former stacks](plots/ser8_eye_tt.png)
+
+![ser8 output eye at ss 110 C, former stacks](plots/ser8_eye_ss110.png)
 
 ## For the next blocks
 
-- `dp/dn` crosses 7.5 ps after the `c14p/c14n` rising crossing at tt. The post-tap flip-flop's first
-  latch closes on that edge and needs at least about 3 ps, so the margin at tt is about 4.5 ps. It
-  was not measured at ss or with 2x wires.
-- `dp/dn` swings 0.26-0.28 V single-ended at tt and 0.20 V at ss 110 C, centred below vdd.
-- `tck` is CMOS, and its rise is about 70 ps after the 3.5 GHz edge. The core must launch `txd`
-  inside the window above, counted from the tck rise at the ser8 pins.
+- `dp/dn` swings 0.3 V x vdd / 0.7 V single-ended below vdd, within 10% of tt at every corner and
+  crossing.
+- `tck` is CMOS. The core must launch `txd` inside the window above, counted from the tck rise at
+  the ser8 pins.
+- The stacks' devices grew to keep the tails saturated (see Design), so each stage loads the one
+  before with about three to four times the gate area of the former design.
 
 ## Not met or not run
 
-- dp swing is 0.26-0.28 V at tt against the 0.3 V budget, and 0.20 V at ss 110 C. The tails sit
-  at 0.15-0.2 V in the three-high stack and carry less than their nominal current. The eye at ss is
-  still 175 mV.
-- The clock buffers swing 0.27 V at tt and 0.24 V at ss 110 C, short of 0.3 V for the same reason.
-  Their edges hold the budget. ck14 has 6.5 ps at tt and 6.0-6.5 ps at ss 110 C, and the more heavily
-  loaded ck3p5 has 7.5-8.5 ps at ss. The 14 Gb/s selects are 37.2 ps wide at ss.
-- The txd window was scanned at tt only. The bench's `tck0` is the tt tck rise. At the other corners
-  tck moves by up to 7 ps, and `ser_launch_ps` reports where the launch then falls: 45-56 ps, with
-  no errors.
-- ck_div's own power was not separated from the total. By design it is two 2 I_u tails plus the
-  half-I_u converter, about 0.16 mW, plus tck's switching.
+- The txd window, the edge rates and the doubled wire loads were not run on the new stacks.
+- The settled margin is the design criterion. At the crossings named above a tail leaves saturation
+  for a few ps, as in any CML stage.
+- ck_div's own power was not separated from the total.
 
 ## Design failures
 
@@ -150,3 +172,11 @@ launches at +50 ps, near the centre.
   7 Gb/s outputs drifted during hold (6 errors in 40, inner eye -368 mV). Fix: rvt switches in
   mux_latch (32 fins) and an rvt bottom pair in sel_gen. ss 110 C then had no errors and a
   175 mV eye.
+- **Tails in triode at ss 110 C with fast passives.** With rvt switches the tail node sat at vdd
+  less an rvt gate-source voltage, about 0.14 V, while a unit tail needs 0.22 V there. One latch on
+  the real bias and sel_gen sat 68 mV under vdssat and ser8 lost 12 of 40 bits. Fix: slvt switches
+  and clock pairs at 4 fingers a unit, slvt pairs at 3 fingers a unit, the clock buffers' pairs at 2,
+  and 0.3 V selects (1.5 kohm), which a saturated sel_gen tail can give. The slvt switches do not
+  bring back the hold failure above: the tail node now sits 0.26-0.36 V high, so an off select's
+  gate, 0.3 V under the on select's, is at most about 0.12 V above it, under the slvt threshold, and
+  every point of the table keeps all 40 bits.

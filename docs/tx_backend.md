@@ -27,14 +27,16 @@ driver of 12 slices. `ffe1 ffe0` selects 0 to 3 of its slices to follow `post` i
 
 ## Design
 
-**cml_latch.** The load is 880 ohm. Below it sit a 16-fin slvt input pair and a 32-fin slvt hold pair,
-then a 32-fin rvt clock pair, then an 8 I_u tail (`nfin=4 nf=8`). With this three-high stack on
-0.7 V, the tail node sits at 0.15-0.18 V. The tail holds about 6.7 I_u there, and 880 ohm turns that
-into a 0.3 V swing. The clock pair is rvt because on a 0.3 V clock an slvt off-device still
-conducts with 0.2 V on its gate. The hold pair is twice the input pair, which keeps its loop gain above one.
-A {4k*rs} resistor in series with each data input forms an RC of about 6 ps with the input pair's
-gates. It delays only the data, so clk-q does not move, and it buys the hold margin that a
-flip-flop needs when its data come from the same clock edge.
+**cml_latch.** The load is 1 kohm. Below it sit a 72-fin slvt input pair and a 72-fin slvt hold
+pair, then a 96-fin slvt clock pair, then a 6 I_u tail (`nfin=4 nf=6`), the fingers a unit of the
+bias replica, so the tail node sits near 0.3 V and the tail stays saturated at ss 110 C with fast
+passives. The 6 I_u make 0.3 V across 1 kohm. The clock pair is slvt: on a 0.3 V clock the off
+device's gate is 0.3 V under the on device's and has no drive above the tail node. The hold pair
+equals the input pair, a loop gain of about 5. A resistor in series with each data input forms an RC
+with the input pair's gates. It delays only the data, so clk-q does not move, and it buys the hold
+margin that a flip-flop needs when its data come from the same clock edge. It went from {4k*rs} to
+{900*rs} with the pair's growth from 16 to 72 fins, which keeps the RC of about 6 ps to first order;
+the hold scan below was not rerun on the new latch.
 
 **cml2cmos.** Two 16-fin slvt source followers (2 I_u each) move the CML level down to mid-rail. Each
 follower drives an inverter chain, and weak 1-fin inverters cross-couple the two chains at both
@@ -64,22 +66,39 @@ neither.
 Benches: `txdrv` is `benches/txdrv.sp`. It drives `main` and `post` through the cml2cmos output
 stage from 15 ps source edges. The pad carries the `pad` cell and a CTLE input-device stand-in, and
 feeds a 20 ps lossless 45 ohm line to 60 ohm to VDDQ || 200 fF. `posttap` is `benches/posttap.sp`. It
-runs 14 Gb/s PRBS7 from a 50 ohm CML source with 18 ps edges and a 14 GHz CML clock with 0.3 V swing
-and 8 ps edges through 50 ohm. The two latches and two converters are loaded by the driver's input
-inverters.
+runs 14 Gb/s PRBS7 from a 50 ohm CML source with 18 ps edges and a 14 GHz CML clock with 8 ps edges
+through 50 ohm, both at the CML swing that `bias` holds (0.3 V x vdd / 0.7 V). `nb` comes from `bias`
+itself, fed with 10 uA from `iref_steady`. The two latches and two converters are loaded by the
+driver's input inverters. The latches' tail margin is V_DS - vdssat with the inputs settled: the best
+margin within each UI, the lowest of those over 56 UI from 0.5 ns.
 
-The figures are as the benches print them. The columns are corner and temperature; 2x means the wire
-loads are doubled (cw = 0.30 fF).
+The figures are as the benches print them, from the schematic. The columns are corner and
+temperature; 2x means the wire loads are doubled (cw = 0.30 fF). The posttap rows are from the runs on
+the swing-loop bias; the 2x columns were not rerun for them. The txdrv rows are from the former runs,
+since nothing in tx_drv changed.
+
+The posttap bench at the crossings of `tools/crossed_corners.py` (x2 ff 110 C at 0.665 V with
+rs = cs = 0.8, x3 ss 110 C with rs = cs = 0.8, x4 ff 0 C with rs = cs = 1.2, x5 tt at vdd 0.665 V and
+vddq 0.735 V, x6 tt at vdd 0.735 V and vddq 0.665 V):
+
+| figure (posttap) | x2 | x3 | x4 | x5 | x6 |
+|---|---|---|---|---|---|
+| clkq_ps | 6.1 | 6.0 | 9.1 | 7.8 | 7.6 |
+| c2c_dcd_ps | 0.44 | 3.16 | 1.48 | 0.68 | 0.36 |
+| c2c_skew_ps | 1.1 | 2.0 | 1.7 | 1.7 | 1.2 |
+| settled tail margin of the latches, mV | 115 | 47 | 237 | 149 | 182 |
+| lowest instant of the latches' tails, mV | 90 | 23 | 193 | 116 | 147 |
 
 | figure (bench) | tt | ss 110 C | ss 0 C | ff 0 C | ff 110 C | tt 2x | ss 110 C 2x | budget |
 |---|---|---|---|---|---|---|---|---|
-| clkq_ps (posttap) | 3.6 | 4.2 | 4.0 | 3.1 | 3.0 | 3.8 | 4.5 | <= 25 at ss |
-| c2c_dcd_ps (posttap) | 0.27 | 0.48 | 1.38 | 0.50 | 1.42 | 0.34 | 0.64 | <= 2 |
-| c2c_skew_ps, main vs post (posttap) | 1.0 | 2.4 | 1.0 | 2.0 | 1.2 | 0.7 | 3.4 | matched |
-| c2c delay rise/fall, ps (posttap) | 14.2/14.2 | 18.0/17.8 | 18.0/16.6 | 11.8/12.2 | 12.1/13.2 | 16.0/16.0 | 21.1/20.9 | |
-| post_lag_err_ps (posttap) | -6.9 | -3.5 | -6.2 | -8.1 | -6.6 | -6.3 | -2.2 | see below |
-| latches_mw, two (posttap) | 0.47 | 0.32 | 0.33 | 0.67 | 0.65 | 0.46 | 0.32 | |
-| c2c_mw, two (posttap) | 0.28 | 0.22 | 0.20 | 0.40 | 0.42 | 0.29 | 0.22 | with latches 2.5 at tt |
+| clkq_ps (posttap) | 7.7 | 8.3 | 8.8 | 6.6 | 5.8 | | | <= 25 at ss |
+| c2c_dcd_ps (posttap) | 0.09 | 0.55 | 2.08 | 0.40 | 1.14 | | | <= 2 |
+| c2c_skew_ps, main vs post (posttap) | 1.4 | 3.2 | 3.0 | 0.3 | 0.9 | | | matched |
+| c2c delay rise/fall, ps (posttap) | 17.1/17.0 | 22.6/22.4 | 22.5/21.0 | 13.7/13.9 | 14.3/15.2 | | | |
+| post_lag_err_ps (posttap) | -0.6 | 1.3 | 0.0 | -2.4 | -1.9 | | | see below |
+| latches_mw, two (posttap) | 0.43 | 0.33 | 0.32 | 0.59 | 0.62 | | | |
+| c2c_mw, two (posttap) | 0.29 | 0.23 | 0.21 | 0.41 | 0.44 | | | with latches 2.5 at tt |
+| settled tail margin of the latches, mV (posttap) | 166 | 117 | 151 | 189 | 141 | | | > 0 |
 | rdown_ohm (txdrv) | 39.8 | 49.6 | | 31.9 | | 39.8 | | 40 +/-10% |
 | rup_ohm (txdrv) | 40.2 | 51.6 | | 31.7 | | 40.2 | | 40 +/-10% |
 | rodt_ohm (txdrv) | 61.0 | 78.7 | | 47.9 | | 61.0 | | 60 |
@@ -92,6 +111,11 @@ loads are doubled (cw = 0.30 fF).
 | hiz_leak_ua (txdrv) | 0.0015 | 0.13 | | 0.0003 | | | | |
 
 Unmet:
+- **Converter duty-cycle distortion at ss 0 C and at ss 110 C with fast passives.** `c2c_dcd_ps` is
+  2.08 ps at ss 0 C and 3.16 ps at x3 against the 2 ps budget. At x3 the main converter, fed straight
+  from the bench source, already shows 2.7 ps (24.1 ps rising delay against 21.4 ps falling), so the
+  converter itself sets most of it; cml2cmos was not changed here. The former design's
+  1.38 ps at ss 0 C was measured on an ideal bias and a fixed 0.3 V input swing.
 - **Output resistance spread.** Over ss 110 C to ff 0 C, rdown runs -20/+24%, rup -21/+29% and
   rodt -20/+31%, against the +/-10% budget. The reason is given under Design.
 - **Driver and termination energy.** At tt with half zeros it is 2.87 mW, against a budget of 2.5 mW.
