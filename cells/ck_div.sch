@@ -26,7 +26,7 @@ C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=xm1}
 C {lab_pin.sym} 200 0 0 0 {name=l6 lab=ckp}
 C {lab_pin.sym} 240 30 0 0 {name=l7 lab=tm}
 C {lab_pin.sym} 240 0 0 0 {name=l8 lab=vss}
-T {master tracks with ck high} 265 35 0 0 0.2 0.2 {}
+T {master tracks with ck high; slvt, 4 fingers a unit, for tail headroom} 265 35 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 440 0 0 0 {name=N3 flavour=slvt nfin=4 nf=8 l=20n}
 C {lab_pin.sym} 460 -30 0 0 {name=l9 lab=xm2}
 C {lab_pin.sym} 420 0 0 0 {name=l10 lab=ckn}

@@ -23,7 +23,7 @@ C {lab_pin.sym} 0 130 0 0 {name=l13 sig_type=std_logic lab=qn}
 C {res.sym} 0 200 0 0 {name=R3 value="\{900*rs\}" m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l14 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 0 230 0 0 {name=l15 sig_type=std_logic lab=dpi}
-T {hold: the input lags the clock edge by about 6 ps} 40 190 0 0 0.2 0.2 {}
+T {hold: delays the data, not the clock} 40 190 0 0 0.2 0.2 {}
 C {res.sym} 0 300 0 0 {name=R4 value="\{900*rs\}" m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l16 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 0 330 0 0 {name=l17 sig_type=std_logic lab=dni}
