@@ -422,3 +422,11 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
 - **Every deck with a control block ran its transient twice.** In batch mode ngspice runs the
   analysis again after the control block unless the block ends with `quit`. The ser, posttap and
   bias decks end with it now.
+- **The lane's write deck finds no operating point with the new stacks (open).** On a copy of the tt
+  write deck, cut to 30 ps, gmin stepping, source stepping and the transient operating point all
+  fail. In the operating point that the old stacks reach, the held latches (`dp/dn`, `ap/an`,
+  `bp/bn`, `q2`, `q4` and the post-tap latches) sit at their metastable points, and the wider pairs'
+  higher loop gain leaves Newton no way through. Raising `tx_en` at the start, as the logic does ahead
+  of a burst and as the ser bench now does, gives the operating point directly (5 s); initial
+  conditions on those latches' outputs also let source stepping through. The lane itself has not
+  been changed.
