@@ -5,6 +5,7 @@ dfe loop settling and summer gain, one half-rate slice clocked by ck_split (the 
 .param tap_top=0
 .csparam tap_top={tap_top}
 .param dlo=-15m dhi=15m
+.include models/sources.spice
 
 * the last stages of dly_line at code 64: input buffer, two line stages standing for l31 and l32
 * with their switched-capacitor cells (group 6 on; groups 0 and 5 off, inner net held at vss),
@@ -56,9 +57,10 @@ vddq vddq 0 {vddq}
 vlo lo 0 0
 vhi hi 0 {vdd}
 
-* bias stand-in: bench current into the reference diode
-iref vdd nb {50u*vdd/0.7/rs}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+* bias from the bench's 10 uA reference, both sides enabled
+vbench vbench 0 {vdd}
+xiref vbench iref iref_steady current=10u
+xbias iref vdd vdd nb_tx nb vdd vdd 0 bias
 
 * vref_dac stand-in: 0.7 vddq through its 6 k output, decoupled
 vvr vrs 0 {0.7*vddq}
@@ -102,9 +104,11 @@ xdiv clk_e rst ck2 ck4 ld rck vdd 0 rx_div
 xdese qe ee clk_e clk_e ld rxe0 rxe1 rxe2 rxe3 erre vdd 0 deser4
 xdeso qo eo clk_o clk_e ld rxo0 rxo1 rxo2 rxo3 erro vdd 0 deser4
 
-* the ctles' other loads: a summer at code 0 on each, so that each ctle drives two summers as in
-* rx_path; the one on the odd ctle, the even summer's twin, is read in the dc search
-xsd cpe cne lo hi dume dumen lo lo lo lo lo nb vdd 0 dfe_sum
+* the ctles' other loads, so that each ctle drives two summers as in rx_path. The one on the odd
+* ctle, at code 0, is the even summer's twin and is read in the dc search. The one on the even ctle
+* is the odd summer's twin at the top code with its feedback held, whose tap cells the dc search
+* reads: the loop's own feedback comes from slicers that have no defined state at dc.
+xsd cpe cne lo hi dume dumen hi hi hi hi hi nb vdd 0 dfe_sum
 xsa cpo cno lo hi sa san lo lo lo lo lo nb vdd 0 dfe_sum
 
 * KLU reaches each operating point in about a quarter of the sparse solver's iterations; a
@@ -162,6 +166,7 @@ cw25 dume 0 {cw*cs}
 cw26 dumen 0 {cw*cs}
 cw27 sa 0 {cw*cs}
 cw28 san 0 {cw*cs}
+cw29 nb_tx 0 {cw*cs}
 
 .control
 * dc search over the odd pad's offset: the summer's gain and the pad
@@ -185,8 +190,20 @@ let mo = v(xso.cs)[13] - @n.xso.n3[vdssat]
 let tail_margin_mv = 1e3*min(me, mo)
 let tail_vdsat_mv = 1e3*max(@n.xse.n3[vdssat], @n.xso.n3[vdssat])
 let cm_in_mv = 1e3*(v(cpo)[13] + v(cno)[13])/2
+
+* the same for the 31 tap cells of the top-code twin, all on: the worst unit
+let tap_margin = 1
+let k = 1
+while k < 32
+  let m = v(xsd.u{$&k}d)[13] - @n.xsd.nu{$&k}[vdssat]
+  if m < tap_margin
+    let tap_margin = m
+  end
+  let k = k + 1
+end
+let tap_margin_mv = 1e3*tap_margin
 let sum_cm_mv = 1e3*(v(sumo)[13] + v(sumon)[13])/2
-print gain dneg dpos tail_margin_mv tail_vdsat_mv cm_in_mv sum_cm_mv
+print gain dneg dpos tail_margin_mv tail_vdsat_mv tap_margin_mv cm_in_mv sum_cm_mv
 
 alterparam dlo = $plevlo
 alterparam dhi = $plevhi

@@ -2,18 +2,17 @@ dfe tap staircase: two static copies of dfe_sum on the ctle, feedback held low a
 .param vdd=0.7 vddq=0.7 rs=1 cs=1 cw=0.15f
 .param tc=250p
 .csparam tc={tc}
+.include models/sources.spice
 
 vdd vdd 0 {vdd}
 vddq vddq 0 {vddq}
 vlo lo 0 0
 vhi hi 0 {vdd}
 
-* bias stand-in: bench current into the reference diode; the copies have their own, so that
-* their code steps do not kick the ctle's tail
-iref vdd nb {50u*vdd/0.7/rs}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
-irefs vdd nbs {50u*vdd/0.7/rs}
-Nrefs nbs nbs 0 0 nmos_lvt nfin=4 nf=1 l=20n
+* bias from the bench's 10 uA reference, both sides enabled
+vbench vbench 0 {vdd}
+xiref vbench iref iref_steady current=10u
+xbias iref vdd vdd nb_tx nb vdd vdd 0 bias
 
 * vref_dac stand-in: 0.7 vddq through its 6 k output, decoupled
 vvr vrs 0 {0.7*vddq}
@@ -35,8 +34,8 @@ vc1 k1 0 pulse(0 {vdd} {2*tc} 5p 5p {2*tc-5p} {4*tc})
 vc2 k2 0 pulse(0 {vdd} {4*tc} 5p 5p {4*tc-5p} {8*tc})
 vc3 k3 0 pulse(0 {vdd} {8*tc} 5p 5p {8*tc-5p} {16*tc})
 vc4 k4 0 pulse(0 {vdd} {16*tc} 5p 5p {16*tc-5p} {32*tc})
-xsa cpo cno lo hi sa san k0 k1 k2 k3 k4 nbs vdd 0 dfe_sum
-xsb cpo cno hi lo sb sbn k0 k1 k2 k3 k4 nbs vdd 0 dfe_sum
+xsa cpo cno lo hi sa san k0 k1 k2 k3 k4 nb vdd 0 dfe_sum
+xsb cpo cno hi lo sb sbn k0 k1 k2 k3 k4 nb vdd 0 dfe_sum
 
 * wire loads on the nets between blocks
 cw1 pado 0 {cw*cs}
@@ -48,7 +47,7 @@ cw6 san 0 {cw*cs}
 cw7 sb 0 {cw*cs}
 cw8 sbn 0 {cw*cs}
 cw9 nb 0 {cw*cs}
-cw10 nbs 0 {cw*cs}
+cw10 nb_tx 0 {cw*cs}
 
 .option klu
 .control

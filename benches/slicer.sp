@@ -2,6 +2,7 @@ sa_slicer resolve time, 20 mV at its input from the dfe summer, one half-rate sl
 .param vdd=0.7 vddq=0.7 rs=1 cs=1 cw=0.15f
 .param ui=71.43p tp={2*ui} duty=0.5 tstb=100p tlat=100p tedge=20p
 .param dlo=-15m dhi=15m
+.include models/sources.spice
 
 * the last stages of dly_line at code 64: input buffer, two line stages standing for l31 and l32
 * with their switched-capacitor cells (group 6 on; groups 0 and 5 off, inner net held at vss),
@@ -54,9 +55,10 @@ vddq vddq 0 {vddq}
 vlo lo 0 0
 vhi hi 0 {vdd}
 
-* bias stand-in: bench current into the reference diode
-iref vdd nb {50u*vdd/0.7/rs}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+* bias from the bench's 10 uA reference, both sides enabled
+vbench vbench 0 {vdd}
+xiref vbench iref iref_steady current=10u
+xbias iref vdd vdd nb_tx nb vdd vdd 0 bias
 
 * vref_dac stand-in: 0.7 vddq through its 6 k output, decoupled
 vvr vrs 0 {0.7*vddq}
@@ -161,6 +163,7 @@ cw25 dume 0 {cw*cs}
 cw26 dumen 0 {cw*cs}
 cw27 sa 0 {cw*cs}
 cw28 san 0 {cw*cs}
+cw29 nb_tx 0 {cw*cs}
 
 .control
 * dc search over the odd pad's offset: the pad offsets for +-20 mV at the even slicer input,
