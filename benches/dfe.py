@@ -18,8 +18,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-TAPS = ["tap_range_mv", "tap_steps", "tap_top_mv", "step_min_mv"]
-LOOP = ["gain", "dneg", "dpos", "tail_margin_mv", "tail_vdsat_mv", "tap_margin_mv", "cm_in_mv", "sum_cm_mv", "settle_ps",
+TAPS = ["tap_range_mv", "tap_steps", "tap_top_mv", "step_min_mv", "tap_margin_mv"]
+LOOP = ["gain", "dneg", "dpos", "tail_margin_mv", "tail_vdsat_mv", "cm_in_mv", "sum_cm_mv", "settle_ps",
         "settle_fall_ps", "settle_rise_ps", "tap_ps", "residual_pct", "residual_mv", "odd_edge_ps", "slicer_in_mv"]
 MINUTES = 20
 

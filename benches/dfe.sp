@@ -104,11 +104,9 @@ xdiv clk_e rst ck2 ck4 ld rck vdd 0 rx_div
 xdese qe ee clk_e clk_e ld rxe0 rxe1 rxe2 rxe3 erre vdd 0 deser4
 xdeso qo eo clk_o clk_e ld rxo0 rxo1 rxo2 rxo3 erro vdd 0 deser4
 
-* the ctles' other loads, so that each ctle drives two summers as in rx_path. The one on the odd
-* ctle, at code 0, is the even summer's twin and is read in the dc search. The one on the even ctle
-* is the odd summer's twin at the top code with its feedback held, whose tap cells the dc search
-* reads: the loop's own feedback comes from slicers that have no defined state at dc.
-xsd cpe cne lo hi dume dumen hi hi hi hi hi nb vdd 0 dfe_sum
+* the ctles' other loads: a summer at code 0 on each, so that each ctle drives two summers as in
+* rx_path; the one on the odd ctle, the even summer's twin, is read in the dc search
+xsd cpe cne lo hi dume dumen lo lo lo lo lo nb vdd 0 dfe_sum
 xsa cpo cno lo hi sa san lo lo lo lo lo nb vdd 0 dfe_sum
 
 * KLU reaches each operating point in about a quarter of the sparse solver's iterations; a
@@ -131,6 +129,11 @@ xsa cpo cno lo hi sa san lo lo lo lo lo nb vdd 0 dfe_sum
 + v(xsplit.de_t)={vdd} v(xsplit.de_c)=0 v(xsplit.do_c)={vdd} v(xsplit.en_et)={vdd} v(xsplit.en_etb)=0
 + v(xsplit.en_ec)=0 v(xsplit.en_ecb)={vdd} v(xsplit.en_oc)={vdd} v(xsplit.en_ocb)=0 v(xsplit.en_ot)=0
 + v(xsplit.leqb)={vdd} v(xsplit.lcqb)=0 v(xsplit.loqb)={vdd}
+* each summer's local bias chain starts near its own level: from zero, gmin stepping through the
+* bias cell's loop and these diode nodes failed at 0 C
+.nodeset v(xse.pb)={0.5*vdd} v(xse.nbl)={0.45*vdd} v(xse.nbt)={0.43*vdd} v(xso.pb)={0.5*vdd}
++ v(xso.nbl)={0.45*vdd} v(xso.nbt)={0.43*vdd} v(xsa.pb)={0.5*vdd} v(xsa.nbl)={0.45*vdd}
++ v(xsa.nbt)={0.43*vdd} v(xsd.pb)={0.5*vdd} v(xsd.nbl)={0.45*vdd} v(xsd.nbt)={0.43*vdd}
 * rx_div starts in its reset state, as rst holds it: its stack nodes are held only by leakage, and
 * the operating points at ss failed gmin and source stepping there without a start
 .nodeset v(xdiv.d2_a)=0 v(xdiv.d2_b)={vdd} v(xdiv.o2)=0 v(xdiv.c2b)={vdd} v(ck2)=0
@@ -190,20 +193,8 @@ let mo = v(xso.cs)[13] - @n.xso.n3[vdssat]
 let tail_margin_mv = 1e3*min(me, mo)
 let tail_vdsat_mv = 1e3*max(@n.xse.n3[vdssat], @n.xso.n3[vdssat])
 let cm_in_mv = 1e3*(v(cpo)[13] + v(cno)[13])/2
-
-* the same for the 31 tap cells of the top-code twin, all on: the worst unit
-let tap_margin = 1
-let k = 1
-while k < 32
-  let m = v(xsd.u{$&k}d)[13] - @n.xsd.nu{$&k}[vdssat]
-  if m < tap_margin
-    let tap_margin = m
-  end
-  let k = k + 1
-end
-let tap_margin_mv = 1e3*tap_margin
 let sum_cm_mv = 1e3*(v(sumo)[13] + v(sumon)[13])/2
-print gain dneg dpos tail_margin_mv tail_vdsat_mv tap_margin_mv cm_in_mv sum_cm_mv
+print gain dneg dpos tail_margin_mv tail_vdsat_mv cm_in_mv sum_cm_mv
 
 alterparam dlo = $plevlo
 alterparam dhi = $plevhi

@@ -81,6 +81,19 @@ while c < 32
   end
   let c = c + 1
 end
-print tap_range_mv tap_steps tap_top_mv step_min_mv
+
+* V_DS - vdssat of the worst of the 31 tap cells, all on at the top code, from the last time point
+let last = length(time) - 1
+let tap_margin = 1
+let k = 1
+while k < 32
+  let m = v(xsa.u{$&k}d)[last] - @n.xsa.nu{$&k}[vdssat]
+  if m < tap_margin
+    let tap_margin = m
+  end
+  let k = k + 1
+end
+let tap_margin_mv = 1e3*tap_margin
+print tap_range_mv tap_steps tap_top_mv step_min_mv tap_margin_mv
 .endc
 .end

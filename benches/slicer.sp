@@ -128,6 +128,11 @@ xsa cpo cno lo hi sa san lo lo lo lo lo nb vdd 0 dfe_sum
 + v(xsplit.de_t)={vdd} v(xsplit.de_c)=0 v(xsplit.do_c)={vdd} v(xsplit.en_et)={vdd} v(xsplit.en_etb)=0
 + v(xsplit.en_ec)=0 v(xsplit.en_ecb)={vdd} v(xsplit.en_oc)={vdd} v(xsplit.en_ocb)=0 v(xsplit.en_ot)=0
 + v(xsplit.leqb)={vdd} v(xsplit.lcqb)=0 v(xsplit.loqb)={vdd}
+* each summer's local bias chain starts near its own level: from zero, gmin stepping through the
+* bias cell's loop and these diode nodes failed at 0 C
+.nodeset v(xse.pb)={0.5*vdd} v(xse.nbl)={0.45*vdd} v(xse.nbt)={0.43*vdd} v(xso.pb)={0.5*vdd}
++ v(xso.nbl)={0.45*vdd} v(xso.nbt)={0.43*vdd} v(xsa.pb)={0.5*vdd} v(xsa.nbl)={0.45*vdd}
++ v(xsa.nbt)={0.43*vdd} v(xsd.pb)={0.5*vdd} v(xsd.nbl)={0.45*vdd} v(xsd.nbt)={0.43*vdd}
 * rx_div starts in its reset state, as rst holds it: its stack nodes are held only by leakage, and
 * the operating points at ss failed gmin and source stepping there without a start
 .nodeset v(xdiv.d2_a)=0 v(xdiv.d2_b)={vdd} v(xdiv.o2)=0 v(xdiv.c2b)={vdd} v(ck2)=0
