@@ -4,7 +4,7 @@ dfe loop settling and summer gain, one half-rate slice clocked by ck_split (the 
 * the top code's tap amplitude, from dfe_taps.sp: benches/dfe.py writes it here
 .param tap_top=0
 .csparam tap_top={tap_top}
-.param dlo=-15m dhi=15m
+.param dlo=-15m dhi=15m dstart=-15m
 .include models/sources.spice
 
 * the last stages of dly_line at code 64: input buffer, two line stages standing for l31 and l32
@@ -72,12 +72,15 @@ cvr vref 0 {2p*cs}
 * tlat - 1 UI after a strobe edge: clk_e follows the strobe by 85 ps (ff 0 C) to 140 ps
 * (ss 110 C), so each level has 55 to 110 ps to settle before the edge that samples it.
 vpb pb 0 {0.7*vddq}
-vpd pde pb dc {dlo} pwl(0 {dlo} {tstb+3*tp+tlat-ui} {dlo} {tstb+3*tp+tlat-ui+tedge} {dhi}
-+ {tstb+4*tp+tlat-ui} {dhi} {tstb+4*tp+tlat-ui+tedge} {dlo})
+* The transient starts where the dc search starts (odd pad 26 mV low, even pad at dstart, the
+* search's own level), an operating point that the search has just found from zero; the pads reach
+* their levels 50 ps in. Started at the searched levels, the operating point failed at ss 0 C.
+vpd pde pb dc {dlo} pwl(0 {dstart} 30p {dstart} 50p {dlo} {tstb+3*tp+tlat-ui} {dlo}
++ {tstb+3*tp+tlat-ui+tedge} {dhi} {tstb+4*tp+tlat-ui} {dhi} {tstb+4*tp+tlat-ui+tedge} {dlo})
 rpe pde pade 30
 xpe pade 0 pad
 xce pade vref cpe cne lo lo lo nb vdd vddq 0 ctle
-vpo pdo pb 0
+vpo pdo pb dc 0 pwl(0 -26m 30p -26m 50p 0)
 rpo pdo pado 30
 xpo pado 0 pad
 xco pado vref cpo cno lo lo lo nb vdd vddq 0 ctle
