@@ -70,9 +70,9 @@ cvr vref 0 {2p*cs}
 * tlat - 1 UI after a strobe edge: clk_e follows the strobe by 85 ps (ff 0 C) to 140 ps
 * (ss 110 C), so each level has 55 to 110 ps to settle before the edge that samples it.
 vpb pb 0 {0.7*vddq}
-* The transient starts where the dc search starts (odd pad 26 mV low, even pad at dstart, the
-* search's own level), an operating point that the search has just found from zero; the pads reach
-* their levels 50 ps in. Started at the searched levels, the operating point failed at ss 0 C.
+* The operating point takes the sources' dc values; the waveforms start where the dc search starts
+* (odd pad 26 mV low, even pad at dstart) and reach their levels 50 ps in. With waveforms that started
+* at the searched levels the operating point failed at ss 0 C; with these it converged at every point.
 vpd pde pb dc {dlo} pwl(0 {dstart} 30p {dstart} 50p {dlo} {tstb+3*tp+tlat-ui} {dlo}
 + {tstb+3*tp+tlat-ui+tedge} {dhi} {tstb+4*tp+tlat-ui} {dhi} {tstb+4*tp+tlat-ui+tedge} {dlo})
 rpe pde pade 30

@@ -10,11 +10,11 @@ outputs drive the other phase's tap pair directly, with no retiming. Schematics:
 
 | cell | port | dir | level | note |
 |---|---|---|---|---|
-| dfe_sum | inp, inn | in | CM 0.49..0.53 V (ctle output) | nmos_slvt 4 fins x 10 each side |
+| dfe_sum | inp, inn | in | CM 0.48..0.53 V (ctle output) | nmos_slvt 4 fins x 10 each side |
 | dfe_sum | fbp, fbn | in | CMOS on vdd | the other phase's data slicer q, qb; fbp high pulls outp down |
-| dfe_sum | outp, outn | out | CM 0.60 V at tt, top code | outp rises with inp; 450 ohm * rs loads |
+| dfe_sum | outp, outn | out | CM 0.60 V at tt, top code | outp rises with inp; 550 ohm * rs loads |
 | dfe_sum | tap0..tap4 | in | CMOS on vdd | binary code 0..31, tap0 the least significant |
-| dfe_sum | nb | in | | bias reference gate (Design conventions, Bias); input tail about 8.5 I_u, tap 31 units |
+| dfe_sum | nb | in | | bias reference gate (Design conventions, Bias); input tail about 7.2 I_u, tap 31 units of 0.1 I_u, local bias 3 I_u |
 | dfe_sum | vdd, vss | supply | | VDD_RX |
 | sa_slicer | inp, inn | in | from dfe_sum | nmos_lvt 4 fins x 2 each side |
 | sa_slicer | clk | in | CMOS | high: evaluate; low: precharge. About 12 fins nmos + 16 fins pmos of gate |
@@ -26,33 +26,35 @@ outputs drive the other phase's tap pair directly, with no retiming. Schematics:
 ## Circuit
 
 **dfe_sum.** A CML summer: an input pair and a tap pair steered by fbp/fbn at CMOS levels, both into
-450 ohm * rs loads. The ctle's output common mode is only 0.486 V at ss 110 C, so the input pair is
-slvt (4 fins x 10) and its tail runs at a quarter of the bias reference's current density. The tail's
-gate `nbl` comes from a local diode of 16 fins fed with I_u through a 1:1 nmos and pmos mirror from
-`nb`, and the tail itself is 40 fingers of 4 fins, nominally 10 I_u. At ss 110 C the low density
-brings the tail's saturation voltage (BSIM-CMG's vdssat) to 0.11 V, against 0.18 V for a tail
-mirrored straight from `nb` in an operating-point run of the summer alone. The summer's tail node sits
-near 0.22 V there, so the tail keeps about 0.1 V of margin at every corner.
-The mirror chain's output conductance leaves about 8.5 I_u in the tail. Only the common mode sees the
-tail's drain capacitance, so the larger device costs no bandwidth.
+550 ohm * rs loads. Every current in the cell is mirrored from `nb` by one device like the bias
+reference (`N6`, 4 fins), whose I_u a pmos mirror of three fingers copies into two local diodes:
+`nbl` (16 fins) for the input tail and `nbt` (20 fins) for the tap cells. The tail and the cells
+therefore run at a quarter and a fifth of the reference's current density, and their saturation
+voltage (BSIM-CMG's vdssat) is about 0.12 V at ss 110 C, against 0.19 V for a device mirrored
+straight from `nb` there. The pmos fingers keep `pb` about 0.1 V above N6's own vdssat at ss 110 C
+with rs 0.8. With one finger N6 left saturation there and the cell lost 18% of I_u.
 
-The input pair is the ctle's load: 40 slvt fins a side on each of the two summers. A larger pair (4
-fins x 16 on a tail mirrored straight from `nb`) gave the same headroom but took the ctle's code-0
-response at 7 GHz to -0.92 dB at ss 110 C with doubled wires, against the specification's limit of
--1 dB. With 4 x 10 it is -0.67 dB.
+The ctle's output common mode is 0.48 V at ss 110 C, so the input pair is slvt (4 fins x 10) and its
+tail (`N3`, 29 fingers of 4 fins) carries about 7.2 I_u. A wider pair loads the ctle (see Design
+failures). The 550 ohm loads set a gain of at least 0.9 from the ctle output at every corner and
+crossing, with the summing node's common mode where the 450 ohm loads and an 8.5 I_u tail had it.
 
-The tap current is the sum of 31 identical unit cells. Each unit is a stack of two 1-fin mirrors on
-`nb` (about 0.12 I_u), so the tap amplitude is 31 * 0.12 * I_u * 450 ohm, which follows vdd and holds
-over the resistor spread like every other CML swing.
+The tap current is the sum of 31 identical unit cells. Each is one 2-fin device on `nbt` carrying
+0.1 I_u, so the tap amplitude is 31 * 0.1 * I_u * 550 ohm * rs, which follows vdd and holds over
+the resistor spread like every other CML swing. The tap pair is slvt (4 fins x 3). At the top code
+and ss 110 C with rs 0.8 it takes 0.42 V of gate drive for its 160 uA, which leaves the common
+source `ts` at 0.25 V. Below `ts` a cell needs its switches (2 fins each, 55 mV for the two of a
+partial row) and its own vdssat. A larger tap pair would give more room but slows the other phase's
+slicer, which drives it.
 
 The code is thermometer-decoded with static CMOS in two levels. Rows: r1 = tap3 | tap4, r2 = tap4,
 r3 = tap3 & tap4. Columns: c_k = (tap2..tap0 >= k), k = 1..7. Unit k = 8r + c (c = 1..8) is on when its
 row is full (row r+1 line high) or when the row is the partial one and its column is reached (row r and
-column c), through nmos switches in series with the unit. Every code step therefore adds one whole unit
-and removes none: the steps are monotonic by construction, not by matching.
+column c), through nmos switches between `ts` and the unit's drain. Every code step therefore adds
+one whole unit and removes none: the steps are monotonic by construction, not by matching.
 
 A dummy branch to hold the output common mode constant over the code was left out: the common mode
-falls by half the tap amplitude, about 35 mV, at the top code.
+falls by half the tap amplitude, about 42 mV at tt, at the top code.
 
 **sa_slicer.** A StrongARM latch: clocked tail (4 fins x 3), input pair (4 fins x 2; 10 mV / sqrt(8) =
 3.5 mV sigma), cross-coupled nmos (2 x 2) and pmos (2), precharge of the outputs (6 fins) and of the
@@ -81,6 +83,9 @@ Both benches build one half-rate slice with every block on its real neighbours:
   unit loads of a mid code, and its 4-fin output buffer). `clk_e` drives two slicers, `rx_div` and both
   `deser4` (one as clk, one as ckw); `clk_o` drives two slicers and the odd `deser4`'s clk.
 - Every net between blocks carries `{cw*cs}`.
+- `nb` comes from the `bias` cell, fed by a 10 uA reference current with 1 Mohm output resistance
+  (`iref_steady` of `benches/models/sources.spice`, already flowing at the operating point), both
+  enables at the supply. The ctles and every summer share it, as in `rx_path`.
 - A dc search before the transient sweeps the odd pad's offset and reads the summer on the odd ctle
   at code 0, the even summer's twin: it gives the summer's gain and the even pad offsets that put
   -20 mV and +20 mV at the even slicer's input. The transient then uses them, and prints the input it
@@ -92,9 +97,15 @@ Both benches build one half-rate slice with every block on its real neighbours:
 The dfe bench's strobe has 48% duty, so clk_o rises 66.6 to 68.4 ps after clk_e, about the 67.5 ps
 of the design review's case DR1; the slicer bench's has 50%. The tap staircase has a deck of its own,
 `benches/dfe_taps.sp`: the odd pad at vref into a ctle whose two summers are static copies with their
-feedback held low and high, stepping through codes 0 to 31 in one transient, 100 ps a code, each read
-95 ps into its code. `benches/dfe.py` runs it first, then the slice (`benches/dfe.sp`) for 1.05 ns,
+feedback held low and high, stepping through codes 0 to 31 in one transient, 250 ps a code, each read
+5 ps before the next code. `benches/dfe.py` runs it first, then the slice (`benches/dfe.sp`) for 1.05 ns,
 with the top code's amplitude as the loop's step; the slice runs only as long as the loop needs.
+
+The operating points start from nodesets: the slicers, `ck_split`'s latches and `rx_div` in the
+state that the strobe and `rst` give at time zero, and each summer's local bias chain (`pb`, `nbl`,
+`nbt`) near its own level. The tap cells are read in the staircase deck because the loop's own
+feedback comes from slicers, which have no defined state at dc: the even data slicer's outputs were
+found both near 0.1 V there, with the odd summer's tap pair off.
 
 Figure definitions:
 
@@ -108,6 +119,7 @@ Figure definitions:
 | odd_edge_ps | dfe | clk_e to clk_o rising edges |
 | gain | dfe | differential dc gain from the ctle output to the summing node, over +-10 mV of pad |
 | tail_margin_mv | dfe | V_DS - vdssat of the input tail, worse of the two loop summers, at the dc search's centre (odd pad at vref, even pad 15 mV below); vdssat is BSIM-CMG's own, read through @device |
+| tap_margin_mv | dfe | V_DS - vdssat of the worst of the 31 tap cells of the static copy whose fbn is high, at the staircase's last time point (top code, every cell on, pad at vref) |
 | resolve_ps | slicer | clk_e edge (50%) to the later of q and qb crossing vdd/2, worse of both decisions, 20 mV at the slicer's input |
 | strongarm_ps, latch_ps | slicer | clk_e edge to the falling StrongARM output (vdd/2), and from there to the later of q, qb |
 | slicer_uw | slicer | the data slicer's own supply over one 7 GHz period |
@@ -115,35 +127,36 @@ Figure definitions:
 ## Figures
 
 All figures are from the schematic netlists, with every device's junction areas and the
-switched-capacitor loads of dly_line and ck_split, one ngspice run for each bench, corner,
-temperature and wire load, with the decks as committed (`signoff sim signoff/pilmux.toml dfe` and
-`slicer`, every point of their rows). The dfe bench took 1.0 to 1.6 CPU minutes a run and the slicer
-bench 0.9 to 1.3, with no shunt, no raised gmin and no rerun at 1 ps.
+switched-capacitor loads of dly_line and ck_split, the bias cell fed from its 10 uA reference, one
+ngspice run for each bench, corner, temperature and wire load, with the decks as committed
+(`signoff sim signoff/pilmux.toml dfe --corner tt,ss,ff -j 2` and the same for `slicer`, every point
+of their rows). A dfe point took 1.9 to 2.8 minutes of wall time with two points running at once,
+with no shunt, no raised gmin and no rerun at 1 ps.
 
 Bench dfe, doubled wire loads (cw 0.30 fF):
 
-| corner | tap range, mV | monotonic steps | settle, ps | tap, ps | residual at clk_o, % / mV | clk_o after clk_e, ps | gain | tail margin, mV | ctle output CM, mV | slicer input, mV |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss 110 C | 63.4 | 31 | 55.5 | 12.5 | -1.2 / -1.5 | 68.5 | 1.06 | 107 | 486 | 20.1 |
-| ss 0 C | 67.1 | 31 | 53.4 | 11.4 | -4.3 / -5.7 | 68.6 | 1.27 | 110 | 488 | 20.1 |
-| tt 25 C | 73.4 | 31 | 39.5 | 9.3 | -3.7 / -5.4 | 68.4 | 1.28 | 131 | 508 | 19.9 |
-| tt 0 C | 74.3 | 31 | 38.7 | 9.0 | -3.8 / -5.7 | 68.4 | 1.34 | 133 | 508 | 19.9 |
-| tt 110 C | 70.5 | 31 | 42.3 | 9.9 | -3.4 / -4.8 | 68.4 | 1.13 | 128 | 507 | 20.0 |
-| ff 0 C | 79.3 | 31 | 30.5 | 7.1 | -3.1 / -5.0 | 68.7 | 1.38 | 151 | 531 | 19.2 |
-| ff 110 C | 75.3 | 31 | 33.2 | 7.7 | -2.6 / -3.9 | 68.8 | 1.16 | 143 | 530 | 19.8 |
-| row | >= 60 | >= 16 | <= 71 | | | | >= 0.8 | > 0 | | |
+| corner | tap range, mV | monotonic steps | settle, ps | tap, ps | residual at clk_o, % / mV | clk_o after clk_e, ps | gain | tail margin, mV | tap cell margin, mV | ctle output CM, mV | slicer input, mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss 110 C | 79.4 | 31 | 57.0 | 13.3 | -3.0 / -4.7 | 68.5 | 1.20 | 111 | 120 | 482 | 20.0 |
+| ss 0 C | 74.3 | 31 | 55.4 | 13.0 | -7.6 / -11.3 | 68.6 | 1.40 | 120 | 156 | 487 | 20.2 |
+| tt 25 C | 83.7 | 31 | 41.1 | 10.5 | -5.9 / -9.8 | 68.4 | 1.43 | 139 | 174 | 505 | 19.8 |
+| tt 0 C | 82.7 | 31 | 40.3 | 10.3 | -6.1 / -10.1 | 68.4 | 1.49 | 141 | 183 | 506 | 19.8 |
+| tt 110 C | 88.0 | 31 | 43.4 | 10.4 | -5.1 / -9.0 | 68.4 | 1.27 | 132 | 142 | 501 | 19.9 |
+| ff 0 C | 90.5 | 31 | 31.9 | 8.1 | -4.3 / -7.8 | 68.7 | 1.54 | 159 | 202 | 528 | 19.1 |
+| ff 110 C | 95.1 | 31 | 34.1 | 8.1 | -3.3 / -6.4 | 68.8 | 1.30 | 149 | 156 | 524 | 19.5 |
+| row | >= 60 | >= 16 | <= 71 | | | | >= 0.8 | > 0 | > 0 | | |
 
-Bench dfe, cw 0.15 fF (gain and tail margin are dc figures and the same as above):
+Bench dfe, cw 0.15 fF (gain and the margins are dc figures and the same as above):
 
 | corner | tap range, mV | monotonic steps | settle, ps | tap, ps | residual at clk_o, % / mV | clk_o after clk_e, ps |
 |---|---|---|---|---|---|---|
-| ss 110 C | 63.4 | 31 | 47.8 | 11.0 | -4.0 / -5.1 | 67.5 |
-| ss 0 C | 67.1 | 31 | 43.6 | 9.9 | -4.2 / -5.7 | 67.7 |
-| tt 25 C | 73.4 | 31 | 34.8 | 8.2 | -3.3 / -4.9 | 68.1 |
-| tt 0 C | 74.3 | 31 | 34.1 | 7.9 | -3.5 / -5.2 | 68.2 |
-| tt 110 C | 70.5 | 31 | 37.0 | 8.7 | -3.0 / -4.2 | 68.0 |
-| ff 0 C | 79.3 | 31 | 28.2 | 6.4 | -2.8 / -4.4 | 68.5 |
-| ff 110 C | 75.3 | 31 | 30.5 | 7.0 | -2.3 / -3.5 | 68.5 |
+| ss 110 C | 79.5 | 31 | 49.1 | 11.7 | -6.9 / -11.0 | 67.5 |
+| ss 0 C | 74.3 | 31 | 45.5 | 11.4 | -7.7 / -11.5 | 67.7 |
+| tt 25 C | 83.7 | 31 | 36.2 | 9.3 | -5.3 / -8.9 | 68.1 |
+| tt 0 C | 82.7 | 31 | 35.6 | 9.1 | -5.5 / -9.1 | 68.2 |
+| tt 110 C | 88.0 | 31 | 38.1 | 9.4 | -4.5 / -8.0 | 68.0 |
+| ff 0 C | 90.5 | 31 | 29.5 | 7.4 | -3.8 / -6.9 | 68.5 |
+| ff 110 C | 95.1 | 31 | 31.5 | 7.4 | -3.0 / -5.7 | 68.6 |
 
 Bench slicer, 20 mV at the slicer's input; resolve time (row <= 45 ps), its two parts, and the data
 slicer's supply power at 7 GHz:
@@ -158,39 +171,67 @@ tt 25 missing True True
 | ff 0 C | 23.7 | 12.7 | 11.1 | 22.1 | 97 / 92 |
 | ff 110 C | 25.9 | 14.2 | 11.7 | 24.0 | 94 / 90 |
 
-Junctions moved these figures. Against the runs before them (same benches, devices without
-junction areas), the tap settles 8 to 12 ps later at ss (47.8 against 37.7 ps at 110 C and cw
-0.15 fF, 55.5 against 45.9 with doubled wires) and 4 to 7 ps later at tt and ff, and the slicer
-resolves 6 to 7 ps later at ss (42.2 against 35.3 ps with doubled wires at 110 C) and 3 to 4 ps
-later at tt and ff.
-The tap range, the gain and the tail margin moved by under 1%.
+The tap cells keep at least 120 mV above their vdssat and the input tail at least 111 mV at the
+locked corners. In an operating-point run of one summer pair on its ctle (not a bench), with the
+bias cell's output replaced by a reference device carrying 1.25 x 47.5 uA (the unit current of
+0.665 V with rs 0.8) at ss 110 C and rs = cs = 0.8, the worst tap cell keeps 65 mV and the input tail
+97 mV; with 10% more current still, 50 and 79 mV.
 
-The input each slicer bench run found 10 ps before the deciding edges was 19.5 to 20.1 mV. The odd
-summer's common mode at the top code is 0.54 V at ss 110 C and 0.63 V at ff 0 C. With the new summer
-the ctle bench's code-0 response at 7 GHz over dc is -0.67 dB at ss 110 C with doubled wires (limit
--1 dB) and its top code 6.63 dB (limit 5.5 dB).
+The odd summer's common mode at the top code is 0.57 V at ss 110 C and 0.58 V at ff 0 C (the sweep's
+centre, `sum_cm_mv`). The ctle bench, which loads the ctle with two summers, was not rerun with this
+summer.
 
-Supply: each dfe_sum draws its input tail (about 8.5 I_u, 0.43 mA at tt), its local bias (2 I_u) and
-up to 31 tap units (about 0.19 mA), at most about 0.5 mW at tt. Two summers and four slicers stay
-within the 2.0 mW of the read budget.
+Supply: each dfe_sum draws its input tail (about 7.2 I_u, 0.36 mA at tt), its local bias (3 I_u) and
+up to 31 tap cells (0.16 mA at the top code), about 0.46 mW at tt (operating-point run, not a
+bench). Two summers and four slicers stay within the 2.0 mW of the read budget.
+
+### Crossed corners
+
+Both benches were run at the six crossings of `tools/crossed_corners.py` (`docs/crossed_corners.md`
+gives them; cw 0.15 fF, each crossing's own temperature) by `python3 tools/crossed_corners.py WORK
+--jobs 2 --benches dfe,slicer`, with the decks as committed. Every run worked, and the tt rerun
+agreed with signoff's tt figures.
+
+| figure | x1 | x2 | x3 | x4 | x5 | x6 | row or budget |
+|---|---|---|---|---|---|---|---|
+| tap range, mV | 74.3 | 81.2 | 67.6 | 97.8 | 76.8 | 90.6 | >= 60 |
+| monotonic steps | 31 | 31 | 31 | 31 | 31 | 31 | >= 16 |
+| tap cell margin, mV | 156 | 126 | 75 | 250 | 156 | 192 | > 0 |
+| tail margin, mV | 120 | 123 | 109 | 180 | 119 | 162 | > 0 |
+| gain | 1.40 | 1.21 | 0.91 | 1.95 | 1.37 | 1.49 | >= 0.8 |
+| ctle output CM, mV | 487 | 481 | 508 | 519 | 477 | 536 | |
+| settle, ps | 45.5 | 34.1 | 44.6 | 32.4 | 38.0 | 34.8 | <= 71 |
+| tap, ps | 11.4 | 8.1 | 9.7 | 9.1 | 9.7 | 8.9 | |
+| residual at clk_o, % / mV | -7.7 / -11.5 | -3.8 / -6.2 | -5.8 / -7.9 | -4.4 / -8.7 | -5.9 / -9.1 | -4.6 / -8.4 | |
+| slicer resolve, ps | 33.4 | 26.3 | 35.3 | 23.7 | 28.6 | 26.1 | <= 45 |
+| slicer input found, mV | 20.0 | 19.6 | 20.0 | 14.9 | 19.7 | 19.2 | |
+
+At x3 (ss 110 C with rs = cs = 0.8) the dc searches now find their levels at -22.6 and +22.9 mV of
+pad. At x4 the transient found only 14.9 mV at the slicer input, against the 20 mV that the dc
+search set, so that resolve time is for a smaller input than the row's. The crossings were not run
+with doubled wire loads.
 
 ## Not met and open
 
 - The plan splits the slicer's budget into 38 ps for the StrongARM and 8 ps for its output latch at
-  ss 110 C with doubled wires. The StrongARM takes 21.4 ps and the output stage 21.6 ps (8-fin tap
-  pair, the deserialiser's input and wires on q and qb), so the total of 42.2 ps is inside the row
-  (45 ps) and the plan's sum, but the output stage alone exceeds its share.
-- At clk_o's own edge the odd summing node has overshot its final level by 1.5 to 3.9% of the step
-  (2.3 to 5.2 mV), not fallen short of it: the tap settles 46 ps after the deciding edge at the worst
-  point, 22 ps before the other phase samples.
-- Both benches ran longer than 2 CPU minutes at some points (dfe 2.7 to 3.5, slicer up to 2.9), the
-  dfe bench's tap staircase being most of its time. With the staircase in its own deck and KLU at the
-  operating points, the dfe bench took 110 CPU-seconds a point at tt (six points) with settling within
-  0.07 ps and tap range within 0.002 mV of the one-deck bench.
+  ss 110 C with doubled wires. The output stage (the 12-fin tap pair, the deserialiser's input and
+  wires on q and qb) takes about as long as the StrongARM, so the total is inside the row (45 ps) and
+  the plan's sum, but the output stage alone exceeds its share.
+- At clk_o's own edge the odd summing node has overshot its final level by 3.0 to 7.7% of the step
+  (4.7 to 11.5 mV), more than with the former summer (at most 4.3%, 5.7 mV). The tap settles within
+  10% at most 57 ps after the deciding edge, 11 ps before the other phase samples.
+- The tap amplitude at tt went from 73 to 84 mV (2.7 mV a code), since the range has to hold 60 mV at
+  ss 110 C with rs 0.8. The model's typed tap figures and the lane's tap code, trained on the model,
+  date from the former summer.
 - The threshold DAC's step and range were not measured; the input offset to cover is about 5 mV sigma
   (input pair 3.5 mV, latch pairs referred to the input), 3 sigma about 15 mV.
-- The benches need their nodesets and the rx_div reset to reach an operating point; a deck that
-  rearranges the slice may need them renewed.
+- The operating points at 0 C rest on nodesets and are fragile: a change of the summer's switch size
+  or of its pmos mirror moved the dc search at ss 0 C from converging to failing and back, the solver
+  reporting singular nodes in `deser4`, `ck_split` and the slicers. The transient's own operating
+  point is found at the sources' dc values (odd pad at vref, even pad at its searched level); the
+  pads' waveforms then start 26 and 15 mV below vref at time zero and return by 50 ps, hundreds of
+  picoseconds before the measured edges. A deck that rearranges the slice may need its nodesets
+  renewed.
 
 ## Design failures
 
@@ -227,3 +268,18 @@ within the 2.0 mW of the read budget.
 - **A dc code sweep stepped gmin at every point.** Each logic step of the code failed plain newton on
   the whole slice, so 64 dc points took longer than the transient. The tap staircase is read in the
   transient from two static copies, one for each feedback state.
+- **Tap cells in triode at ss 110 C with rs = cs = 0.8, tap range 49 mV.** Units of two stacked 1-fin
+  devices on `nb` ran at the reference's overdrive (vdssat 0.19 V), the 8-fin lvt tap pair left `ts`
+  at 0.14 V, and a partial row's 1-fin switches took 60 mV: the worst unit sat 147 mV below vdssat.
+  Units are one 2-fin device on the 20-fin `nbt` diode, the switches 2 fins, the tap pair slvt 4 x 3
+  and the loads 550 ohm.
+- **The local mirror lost 18% of I_u there.** A 1-finger pmos diode pulled `pb` to 0.2 V and N6 left
+  saturation; the pmos has three fingers.
+- **A 16-fin slvt tap pair on 450 ohm slowed the slicer by 0.9 ps** (43.1 ps at ss 110 C with 2x wires).
+  With 550 ohm loads a 12-fin pair is enough and costs 0.5 ps.
+- **No +-20 mV found at the slicer input at ss 110 C with rs 0.8.** The gain from the ctle output was
+  0.79, and +-26 mV at the pad gave about 20.2 mV. With 550 ohm loads the gain is 0.91.
+- **No operating point at 0 C once the bias cell fed the decks.** Gmin and source stepping failed in the
+  dc search and in the transient's own operating point. Nodesets on each summer's `pb`, `nbl` and `nbt`
+  bring the search through. The transient's operating point converged once the pads' waveforms started
+  at the search's first point, an empirical fix (see Not met and open).

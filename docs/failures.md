@@ -181,6 +181,34 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   cw=0.15f`) came after the header's in the deck that benches/dfe.py wrote, so the doubled-wire
   points gave the single-wire figures to the last digit. benches/spice.py drops a deck's defaults of
   every parameter that the header sets, with a unit test.
+- **Tap cells in triode at ss 110 C with fast passives (rs = cs = 0.8), tap range 49 mV.** Each unit
+  was a stack of two 1-fin devices on `nb`, at the reference's own overdrive (vdssat 0.19 V there).
+  The 8-fin lvt tap pair needed 0.52 V of gate drive, which left its common source at 0.14 V, and a
+  partial row's two 1-fin switches took 60 mV more: the worst unit sat 147 mV below its vdssat. A
+  unit is now one 2-fin device on a local 20-fin diode (vdssat 0.12 V), the switches have 2 fins and
+  the tap pair is slvt 4 x 3 on 550 ohm loads.
+- **The summer's local mirror lost 18% of I_u at ss 110 C with rs 0.8.** Its 1-finger pmos diode
+  pulled `pb` to 0.2 V, so the nmos that copies `nb` left saturation. Three fingers keep it 0.1 V
+  above its vdssat.
+- **A 16-fin slvt tap pair on 450 ohm loads slowed the slicer by 0.9 ps**, to 43.1 ps at ss 110 C with
+  doubled wires (row 45 ps), since the slicer drives it. 550 ohm loads need less tap current for the
+  same range, and a 12-fin pair costs 0.5 ps.
+- **The dfe and slicer decks found no +-20 mV at the slicer input at ss 110 C with rs 0.8.** The
+  summer's gain from the CTLE output was 0.79 there, and the search's +-26 mV at the pad reached
+  about 20.2 mV. With 550 ohm loads the gain is 0.91 and the levels lie near +-22.7 mV of pad.
+- **A tap-cell margin read on the loop's odd summer came out at -109 mV.** At dc the even data
+  slicer's outputs both sat near 0.1 V, so the odd summer's tap pair was off. The margin is read in
+  the staircase deck, on a copy whose feedback is held.
+- **No operating point at 0 C once the bias cell fed the decks.** Gmin and source stepping failed
+  ("trouble with node iref") in the dc search at tt and ss 0 C in the slicer deck and at ss 0 C in the
+  dfe deck, and in the transient's own operating point at ss 0 C, where the even pad sat at its
+  searched level. The same points converged with a 1-finger pmos mirror, or with 1-fin switches in
+  the old summer, so the failure lay in the solver's path and not in a missing DC path. Nodesets on
+  each summer's `pb`, `nbl` and `nbt` bring the dc search through at the locked corners and the six
+  crossings. The transient's operating point at ss 0 C converged once the pads' waveforms started at
+  the search's first point and moved to their levels in the first 50 ps, although the operating
+  point itself is solved at the sources' dc values: the fix is empirical, and the 0 C points remain
+  fragile.
 
 ## Strobe path (strobe_rx, dly_line, ck_split)
 - **No DC operating point.** A self-biased receiver input ahead of a long chain; a cross-coupled pair
