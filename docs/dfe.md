@@ -59,7 +59,7 @@ falls by half the tap amplitude, about 42 mV at tt, at the top code.
 **sa_slicer.** A StrongARM latch: clocked tail (4 fins x 3), input pair (4 fins x 2; 10 mV / sqrt(8) =
 3.5 mV sigma), cross-coupled nmos (2 x 2) and pmos (2), precharge of the outputs (6 fins) and of the
 integration nodes x, y (2 fins). Its outputs on, op drive the held output stage, whose q, qb drive the
-other phase's 8-fin tap pair: on pulls q up through a 4-fin pmos and, through an inverter (ra), pulls qb
+other phase's 12-fin tap pair: on pulls q up through a 4-fin pmos and, through an inverter (ra), pulls qb
 down through a 4-fin nmos; op does the same for qb and q. Both outputs therefore move one gate after
 the StrongARM decides. While clk is low on and op are high, all four drivers are off, and a pair of
 1-fin cross-coupled inverters keeps q, qb.
@@ -158,18 +158,23 @@ Bench dfe, cw 0.15 fF (gain and the margins are dc figures and the same as above
 | ff 0 C | 90.5 | 31 | 29.5 | 7.4 | -3.8 / -6.9 | 68.5 |
 | ff 110 C | 95.1 | 31 | 31.5 | 7.4 | -3.0 / -5.7 | 68.6 |
 
-Bench slicer, 20 mV at the slicer's input; resolve time (row <= 45 ps), its two parts, and the data
-slicer's supply power at 7 GHz:
+Bench slicer, 20 mV at the slicer's input; resolve time (row <= 45 ps), its two parts, the data
+slicer's supply power at 7 GHz, and the smallest input the transient found 10 ps before a deciding
+edge. A point took 1.4 to 2.0 minutes of wall time.
 
-| corner | resolve, 2x wires, ps | StrongARM, ps | output stage, ps | resolve, cw 0.15 fF, ps | supply, 2x / 1x wires, uW |
-|---|---|---|---|---|---|
-| ss 110 C | 42.2 | 21.4 | 21.6 | 36.2 | 52 / 50 |
-| ss 0 C | 37.8 | 17.7 | 20.7 | 33.0 | 55 / 52 |
-tt 25 missing True True
-| tt 0 C | 29.3 | 15.0 | 14.9 | 26.5 | 74 / 70 |
-| tt 110 C | 32.3 | 17.2 | 15.7 | 28.7 | 71 / 68 |
-| ff 0 C | 23.7 | 12.7 | 11.1 | 22.1 | 97 / 92 |
-| ff 110 C | 25.9 | 14.2 | 11.7 | 24.0 | 94 / 90 |
+| corner | resolve, 2x wires, ps | StrongARM, ps | output stage, ps | resolve, cw 0.15 fF, ps | supply, 2x / 1x wires, uW | slicer input, mV |
+|---|---|---|---|---|---|---|
+| ss 110 C | 42.6 | 21.6 | 22.1 | 36.8 | 53 / 50 | 19.9 |
+| ss 0 C | 38.2 | 17.7 | 21.1 | 33.4 | 55 / 53 | 20.0 |
+| tt 0 C | 29.6 | 15.0 | 15.2 | 26.8 | 75 / 70 | 19.4 |
+| tt 110 C | 32.7 | 17.3 | 16.1 | 29.1 | 72 / 68 | 19.8 |
+| ff 0 C | 24.0 | 12.7 | 11.3 | 22.5 | 98 / 93 | 17.8 |
+| ff 110 C | 26.3 | 14.3 | 12.1 | 24.4 | 95 / 90 | 19.0 |
+
+Against the former summer (8-fin lvt tap pair, fed from a bench current), the slicer resolves 0.4 ps
+later at ss 110 C with doubled wires (42.6 against 42.2 ps), most of it in the output stage that
+drives the tap pair (22.1 against 21.6 ps). At ff 0 C with doubled wires the transient found 17.8 mV
+at the slicer input, so that resolve time is for a smaller input than the row's.
 
 The tap cells keep at least 120 mV above their vdssat and the input tail at least 111 mV at the
 locked corners. In an operating-point run of one summer pair on its ctle (not a bench), with the
