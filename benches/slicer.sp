@@ -1,7 +1,8 @@
 sa_slicer resolve time, 20 mV at its input from the dfe summer, one half-rate slice clocked by ck_split
 .param vdd=0.7 vddq=0.7 rs=1 cs=1 cw=0.15f
 .param ui=71.43p tp={2*ui} duty=0.5 tstb=100p tlat=100p tedge=20p
-.param dlo=-15m dhi=15m
+.param dlo=-15m dhi=15m dstart=-15m
+.include models/sources.spice
 
 * the last stages of dly_line at code 64: input buffer, two line stages standing for l31 and l32
 * with their switched-capacitor cells (group 6 on; groups 0 and 5 off, inner net held at vss),
@@ -54,9 +55,10 @@ vddq vddq 0 {vddq}
 vlo lo 0 0
 vhi hi 0 {vdd}
 
-* bias stand-in: bench current into the reference diode
-iref vdd nb {50u*vdd/0.7/rs}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+* bias from the bench's 10 uA reference, both sides enabled
+vbench vbench 0 {vdd}
+xiref vbench iref iref_steady current=10u
+xbias iref vdd vdd nb_tx nb vdd vdd 0 bias
 
 * vref_dac stand-in: 0.7 vddq through its 6 k output, decoupled
 vvr vrs 0 {0.7*vddq}
@@ -68,12 +70,15 @@ cvr vref 0 {2p*cs}
 * tlat - 1 UI after a strobe edge: clk_e follows the strobe by 85 ps (ff 0 C) to 140 ps
 * (ss 110 C), so each level has 55 to 110 ps to settle before the edge that samples it.
 vpb pb 0 {0.7*vddq}
-vpd pde pb dc {dlo} pwl(0 {dlo} {tstb+3*tp+tlat-ui} {dlo} {tstb+3*tp+tlat-ui+tedge} {dhi}
-+ {tstb+4*tp+tlat-ui} {dhi} {tstb+4*tp+tlat-ui+tedge} {dlo})
+* The operating point takes the sources' dc values; the waveforms start where the dc search starts
+* (odd pad 26 mV low, even pad at dstart) and reach their levels 50 ps in. With waveforms that started
+* at the searched levels the operating point failed at ss 0 C; with these it converged at every point.
+vpd pde pb dc {dlo} pwl(0 {dstart} 30p {dstart} 50p {dlo} {tstb+3*tp+tlat-ui} {dlo}
++ {tstb+3*tp+tlat-ui+tedge} {dhi} {tstb+4*tp+tlat-ui} {dhi} {tstb+4*tp+tlat-ui+tedge} {dlo})
 rpe pde pade 30
 xpe pade 0 pad
 xce pade vref cpe cne lo lo lo nb vdd vddq 0 ctle
-vpo pdo pb 0
+vpo pdo pb dc 0 pwl(0 -26m 30p -26m 50p 0)
 rpo pdo pado 30
 xpo pado 0 pad
 xco pado vref cpo cno lo lo lo nb vdd vddq 0 ctle
@@ -126,6 +131,11 @@ xsa cpo cno lo hi sa san lo lo lo lo lo nb vdd 0 dfe_sum
 + v(xsplit.de_t)={vdd} v(xsplit.de_c)=0 v(xsplit.do_c)={vdd} v(xsplit.en_et)={vdd} v(xsplit.en_etb)=0
 + v(xsplit.en_ec)=0 v(xsplit.en_ecb)={vdd} v(xsplit.en_oc)={vdd} v(xsplit.en_ocb)=0 v(xsplit.en_ot)=0
 + v(xsplit.leqb)={vdd} v(xsplit.lcqb)=0 v(xsplit.loqb)={vdd}
+* each summer's local bias chain starts near its own level: from zero, gmin stepping through the
+* bias cell's loop and these diode nodes failed at 0 C
+.nodeset v(xse.pb)={0.5*vdd} v(xse.nbl)={0.45*vdd} v(xse.nbt)={0.43*vdd} v(xso.pb)={0.5*vdd}
++ v(xso.nbl)={0.45*vdd} v(xso.nbt)={0.43*vdd} v(xsa.pb)={0.5*vdd} v(xsa.nbl)={0.45*vdd}
++ v(xsa.nbt)={0.43*vdd} v(xsd.pb)={0.5*vdd} v(xsd.nbl)={0.45*vdd} v(xsd.nbt)={0.43*vdd}
 * rx_div starts in its reset state, as rst holds it: its stack nodes are held only by leakage, and
 * the operating points at ss failed gmin and source stepping there without a start
 .nodeset v(xdiv.d2_a)=0 v(xdiv.d2_b)={vdd} v(xdiv.o2)=0 v(xdiv.c2b)={vdd} v(ck2)=0
@@ -161,6 +171,7 @@ cw25 dume 0 {cw*cs}
 cw26 dumen 0 {cw*cs}
 cw27 sa 0 {cw*cs}
 cw28 san 0 {cw*cs}
+cw29 nb_tx 0 {cw*cs}
 
 .control
 * dc search over the odd pad's offset: the pad offsets for +-20 mV at the even slicer input,
