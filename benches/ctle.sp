@@ -1,4 +1,5 @@
 ctle: boost per code, pad against vref from vref_dac, loaded by both dfe_sum input pairs
+.include models/sources.spice
 .param vdd=0.7 vddq=0.7 rs=1 cs=1 cw=0.15e-15
 .param b0=0 b1=0 cal=0
 
@@ -7,14 +8,19 @@ Vddc vddc 0 {vdd}
 Vdds vdds 0 {vdd}
 Vddq vddq 0 {vddq}
 
-* bias stand-in: bench current into the reference device
-Iref vdds nb {50u*(vdd/0.7)/rs}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+* bias from the reference current, receive side on as in a read
+Vbench vbench 0 {vdd}
+Xiref vbench iref iref_steady current=10u
+Vrxen rx_en 0 {vdd}
+Vtxen tx_en 0 0
+Xbias iref tx_en rx_en nb_tx nb vdds vdds 0 bias
 
-* pad: 30 ohm source (60 ohm odt || 40 ohm dram is 24 ohm) at 0.7 vddq, pad and esd stand-in
+* pad held at the mid level through the odt ({60*rs}, in tx_drv) in parallel with the dram's 40 ohm
 Vpad src0 0 {0.7*vddq} ac 1
 Vswing src src0 0
-Rpad src inp 30
+Rpad src inp {60*rs*40/(60*rs+40)}
+
+* pad and esd stand-in
 Cpad inp 0 {150f*cs}
 
 * vref_dac at mid code 32: 0.702 vddq
@@ -45,6 +51,11 @@ Cw6 sep 0 {cw*cs}
 Cw7 sen 0 {cw*cs}
 Cw8 sop 0 {cw*cs}
 Cw9 son 0 {cw*cs}
+Cw10 iref 0 {cw*cs}
+Cw11 nb_tx 0 {cw*cs}
+
+* cs read back for the degeneration capacitance
+Vcs csv 0 {cs}
 
 .control
 set noaskquit
@@ -58,7 +69,13 @@ let power_mw = (-i(vddc)*v(vddc) - i(vddq)*v(vddq))*1e3
 let out_cm_v = (v(outp)+v(outn))/2
 let vref_v = v(vref)
 let tail_v = v(xctle.sa)
-print ctle_idd_ua vref_iddq_ua power_mw out_cm_v vref_v tail_v
+let tail_ua = @n.xctle.n3[ids]*1e6
+let iu_ua = @n.xbias.nrefrx[ids]*1e6
+let tail_vdsat_mv = 1e3*max(@n.xctle.n3[vdssat], @n.xctle.n4[vdssat])
+let tail_margin_mv = 1e3*min(v(xctle.sa) - @n.xctle.n3[vdssat], v(xctle.sb) - @n.xctle.n4[vdssat])
+print ctle_idd_ua vref_iddq_ua power_mw out_cm_v vref_v tail_v tail_ua iu_ua tail_vdsat_mv tail_margin_mv
+let csval = v(csv)
+set csn = "$&csval"
 ac dec 20 1meg 40g
 let g = db((v(outp)-v(outn))/(v(inp)-v(vref)))
 meas ac dc_gain0_db find g at=1meg
@@ -83,6 +100,14 @@ print boost_mid_db
 alterparam b0=0
 alterparam b1=1
 reset
+* degeneration at code 2 as seen between the sources at 7 GHz, the switch included; the branch
+* current is that of C3, {120f*cs}, so the 120f below must follow the schematic
+ac lin 1 7g 7g
+let zdeg = (v(xctle.sa)-v(xctle.sb)) / j(2*pi*7e9*120e-15*$csn) / (v(xctle.sa)-v(xctle.ma))
+let degen_c_ff = -1e15/(2*pi*7e9*imag(zdeg))
+let degen_c_of_cs_ff = degen_c_ff/$csn
+let degen_r_ohm = real(zdeg)
+print degen_c_ff degen_c_of_cs_ff degen_r_ohm
 ac dec 20 1meg 40g
 let g = db((v(outp)-v(outn))/(v(inp)-v(vref)))
 meas ac dc_gain2_db find g at=1meg

@@ -1,6 +1,7 @@
 ctle_pulse: one read bit through the 9 dB channel into the ctle, cursors at each code
 .include models/channel9.spice
 .include models/dram_pin.spice
+.include models/sources.spice
 .param vdd=0.7 vddq=0.7 rs=1 cs=1 cw=0.15e-15
 .param b0=0 b1=0
 
@@ -8,9 +9,12 @@ Vddc vddc 0 {vdd}
 Vdds vdds 0 {vdd}
 Vddq vddq 0 {vddq}
 
-* bias stand-in: bench current into the reference device
-Iref vdds nb {50u*(vdd/0.7)/rs}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+* bias from the reference current, receive side on as in a read
+Vbench vbench 0 {vdd}
+Xiref vbench iref iref_steady current=10u
+Vrxen rx_en 0 {vdd}
+Vtxen tx_en 0 0
+Xbias iref tx_en rx_en nb_tx nb vdds vdds 0 bias
 
 * the dram drives one bit high after zeros, its pad through the channel to ours
 Vd din 0 pwl(0 0 1n 0 1.005n {vdd} 1.0714n {vdd} 1.0764n 0)
@@ -45,6 +49,8 @@ Cw6 sep 0 {cw*cs}
 Cw7 sen 0 {cw*cs}
 Cw8 sop 0 {cw*cs}
 Cw9 son 0 {cw*cs}
+Cw10 iref 0 {cw*cs}
+Cw11 nb_tx 0 {cw*cs}
 
 .options noinit
 .control

@@ -7,12 +7,13 @@ strobe receiver: duty, common-mode step, supply current on and off
 vddr vddr 0 {vdd}
 vdd vdd 0 {vdd}
 
-* bias stand-in: the bench current into the reference device; with on=0 the
-* current stops and a pull-down holds nb at 0, as the bias cell does with rx_en low
-ibias vdd nb {on*50u*(vdd/0.7)/rs}
-nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
-vrxoff rxoff 0 {(1-on)*vdd}
-noff nb rxoff 0 0 nmos_lvt nfin=2 nf=1 l=20n
+* bias from the reference current; on=0 takes rx_en low, and the bias cell
+* pulls nb to 0
+vbench vbench 0 {vdd}
+xiref vbench iref iref_steady current=10u
+vrxen rx_en 0 {on*vdd}
+vtxen tx_en 0 0
+xbias iref tx_en rx_en nb_tx nb vdd vdd 0 bias
 
 * strobe as in the lane's reads; at tcm both legs step 20 mV down, the harder
 * direction for the nmos input pair's tail
@@ -40,6 +41,12 @@ cw2 dqsn 0 {cw*cs}
 cw3 nb 0 {cw*cs}
 cw4 strobe 0 {cw*cs}
 cw5 dstrobe 0 {cw*cs}
+cw6 iref 0 {cw*cs}
+cw7 nb_tx 0 {cw*cs}
+
+* the sparse solver's newton from zero ends in nan at ff 0 C once the bias cell's loop is in the deck
+* (the bias cell alone converges); klu reaches the same point, nb as the bias bench has it
+.option klu
 
 .control
 tran 0.5p 6.9n 0 1p

@@ -1,11 +1,18 @@
 vref_dac: level and step over all 64 codes, loaded by the ctle's vref input
+.include models/sources.spice
 .param vdd=0.7 vddq=0.7 rs=1 cs=1 cw=0.15e-15
 .csparam vqc = {vddq}
 
 Vddq vddq 0 {vddq}
 Vddc vddc 0 {vdd}
-Iref vddc nb {50u*(vdd/0.7)/rs}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+
+* bias from the reference current, receive side on
+Vdds vdds 0 {vdd}
+Vbench vbench 0 {vdd}
+Xiref vbench iref iref_steady current=10u
+Vrxen rx_en 0 {vdd}
+Vtxen tx_en 0 0
+Xbias iref tx_en rx_en nb_tx nb vdds vdds 0 bias
 
 * code bits through the driving gates' own resistance
 Vk0 k0s 0 0
@@ -31,6 +38,9 @@ Cw1 vref 0 {cw*cs}
 Cw2 inp 0 {cw*cs}
 Cw3 outp 0 {cw*cs}
 Cw4 outn 0 {cw*cs}
+Cw5 nb 0 {cw*cs}
+Cw6 iref 0 {cw*cs}
+Cw7 nb_tx 0 {cw*cs}
 
 .control
 set noaskquit

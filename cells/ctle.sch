@@ -91,15 +91,15 @@ T {with the load: pole ~28 GHz, 21 at ss; peak near 14 GHz} 1440 505 0 0 0.15 0.
 C {capa.sym} 1760 460 0 0 {name=C2 value="\{4f*cs\}" m=1}
 C {lab_pin.sym} 1760 430 0 0 {name=l13p lab=outp}
 C {lab_pin.sym} 1760 490 0 1 {name=l13m lab=vss}
-C {asap7/nfet.sym} 2060 460 0 0 {name=N3 flavour=lvt nfin=4 nf=6 l=20n}
+C {asap7/nfet.sym} 2060 460 0 0 {name=N3 flavour=lvt nfin=4 nf=36 l=20n}
 C {lab_pin.sym} 2080 430 0 1 {name=l14d lab=sa}
-C {lab_pin.sym} 2040 460 0 0 {name=l14g lab=nb}
+C {lab_pin.sym} 2040 460 0 0 {name=l14g lab=nbl}
 C {lab_pin.sym} 2080 490 0 1 {name=l14s lab=vss}
 C {lab_pin.sym} 2080 460 0 1 {name=l14b lab=vss}
-T {6 I_u, ~260 uA at 0.2 V} 2040 505 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2360 460 0 0 {name=N4 flavour=lvt nfin=4 nf=6 l=20n}
+T {6 I_u at a sixth of the unit's density: vdsat 0.11 V at ss 110 C} 2040 505 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 2360 460 0 0 {name=N4 flavour=lvt nfin=4 nf=36 l=20n}
 C {lab_pin.sym} 2380 430 0 1 {name=l15d lab=sb}
-C {lab_pin.sym} 2340 460 0 0 {name=l15g lab=nb}
+C {lab_pin.sym} 2340 460 0 0 {name=l15g lab=nbl}
 C {lab_pin.sym} 2380 490 0 1 {name=l15s lab=vss}
 C {lab_pin.sym} 2380 460 0 1 {name=l15b lab=vss}
 C {res.sym} 260 700 0 0 {name=R1 value="\{2000*rs\}" m=1}
@@ -189,3 +189,27 @@ C {lab_pin.sym} 1780 1060 0 1 {name=l30d lab=t0}
 C {lab_pin.sym} 1740 1090 0 0 {name=l30g lab=boost1}
 C {lab_pin.sym} 1780 1120 0 1 {name=l30s lab=pm}
 C {lab_pin.sym} 1780 1090 0 1 {name=l30b lab=vdd}
+T {local tail bias} 100 1240 0 0 0.3 0.3 {}
+C {asap7/nfet.sym} 260 1330 0 0 {name=N30 flavour=lvt nfin=4 nf=1 l=20n}
+C {lab_pin.sym} 280 1300 0 1 {name=l34d lab=pb}
+C {lab_pin.sym} 240 1330 0 0 {name=l34g lab=nb}
+C {lab_pin.sym} 280 1360 0 1 {name=l34s lab=vss}
+C {lab_pin.sym} 280 1330 0 1 {name=l34b lab=vss}
+T {one unit: I_u} 240 1375 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 560 1330 0 0 {name=N31 flavour=lvt nfin=4 nf=4 l=20n}
+C {lab_pin.sym} 580 1300 0 1 {name=l35d lab=pb}
+C {lab_pin.sym} 540 1330 0 0 {name=l35g lab=pb}
+C {lab_pin.sym} 580 1360 0 1 {name=l35s lab=vdd}
+C {lab_pin.sym} 580 1330 0 1 {name=l35b lab=vdd}
+T {low density: pb stays above 0.34 V, so the unit stays saturated} 540 1375 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 860 1330 0 0 {name=N32 flavour=lvt nfin=4 nf=4 l=20n}
+C {lab_pin.sym} 880 1300 0 1 {name=l36d lab=nbl}
+C {lab_pin.sym} 840 1330 0 0 {name=l36g lab=pb}
+C {lab_pin.sym} 880 1360 0 1 {name=l36s lab=vdd}
+C {lab_pin.sym} 880 1330 0 1 {name=l36b lab=vdd}
+C {asap7/nfet.sym} 1160 1330 0 0 {name=N33 flavour=lvt nfin=4 nf=6 l=20n}
+C {lab_pin.sym} 1180 1300 0 1 {name=l37d lab=nbl}
+C {lab_pin.sym} 1140 1330 0 0 {name=l37g lab=nbl}
+C {lab_pin.sym} 1180 1360 0 1 {name=l37s lab=vss}
+C {lab_pin.sym} 1180 1330 0 1 {name=l37b lab=vss}
+T {tail reference, 1:6 to N3 and N4} 1140 1375 0 0 0.15 0.15 {}

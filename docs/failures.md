@@ -123,6 +123,20 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   Each source now drives a {120f*cs} capacitor to a node of its own, a 4 x 32-fin switch joins the
   two nodes at codes 1 and 2, and 20 kohm to vss holds them at every code. Since the capacitors now
   spread with cs, 120 fF (not 90) keeps 7.8 dB at ff, where the zero is highest.
+- **Tails in triode at ss 110 C with fast passives.** Fed by the bias cell (ctle bench, rs = cs = 0.8),
+  each tail had 194 mV across it against a V_DSAT of 214 mV and carried 280 uA where six units
+  give 336 uA. The bench's current into a reference device had hidden part of it. The tails mirrored
+  nb at the unit's own density, so their V_DSAT followed the reference's gate drive, while the pad's
+  common mode leaves the tails only 0.18 to 0.26 V. Each tail is now 36 fingers on a local
+  6-finger diode, which a pmos mirror feeds with one unit: V_DSAT is 114 mV and the margin 71 mV
+  there, and the top code's boost rose from 5.55 to 6.72 dB.
+- **The first local mirror lost 18% of its current at ss 110 C.** Its 1-finger pmos diode sat
+  0.48 V below vdd, leaving the unit nmos that feeds it 0.18 V, and the tails carried 4.3 units. A
+  4-finger pmos diode keeps that drain above 0.34 V, and the tails now carry 5.5 to 6.6 units over
+  corners and crossings.
+- **The `--at rs` crossing stopped at signoff** once the bench current, the deck's only use of
+  `{rs}`, gave way to the bias cell. The pad source is now the ODT ({60*rs}) in parallel with the
+  DRAM's 40 ohm, which is what the pad sees, instead of a fixed 30 ohm.
 
 ## DFE summer and slicer
 - **Resistors came out as 1 kohm.** Unescaped braces let xschem's default stand; values are now
@@ -339,6 +353,11 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   fifth rise, followed through every fourth line node to clk_e; at tt the delays agree with the
   single-pulse deck's within 1.4 ps, and at ss 110 C the range is 238 ps (model block deck,
   schematic), as the dly bench gives. A read burst's preamble covers the first pulses.
+- **The strobe bench found no operating point at ff 0 C with the bias cell.** The sparse solver's
+  Newton iterations ended in NaN on every node, and gmin and source stepping failed. The bias cell
+  alone, and the old bench with its bench current, converge there. The deck now uses KLU, which
+  reaches the operating point with nb at 0.425 V, as the bias bench has it. At tt every figure is the
+  same with either solver.
 
 ## Receive dividers, deserialisers and bias
 - **TSPC deserialiser flops floated with the strobe parked**, so the operating point failed; static

@@ -39,14 +39,15 @@ The centre tap has no DC path, so the termination dissipates only the differenti
 
 The strobe bench (`benches/strobe.sp`) feeds the receiver as the lane does, from the strobe source
 through a 9 dB channel ladder on each leg, and loads it with dly_line at code 40. The bias comes
-from the bench current into the reference device. At 4.75 ns both legs step 20 mV down, the harder
-direction for the nmos pair. `cm_shift_ps` is the larger of the moves of the mean rising and the
-mean falling edge, over seven edges after the step has settled at the pins against seven edges
-before it, each timed from the start of its own source period. The windows start 4 ns into the
-run, because the channel's slow tail moves the strobe's mean for that long after the source starts
-and that alone moves the edges by about 1.5 ps. `duty_pct` is taken over the seven edges before the
-step at vdd/2, `power_uw` is the receiver's own supply over the same window, and `off_ua` is its
-supply current at the operating point with `nb` held at 0.
+from the bias cell, fed with 10 uA of reference current, and the deck solves with KLU. At 4.75 ns
+both legs step 20 mV down, the harder direction for the nmos pair. `cm_shift_ps` is the larger of
+the moves of the mean rising and the mean falling edge, over seven edges after the step has settled
+at the pins against seven edges before it, each timed from the start of its own source period. The
+windows start 4 ns into the run, because the channel's slow tail moves the strobe's mean for that
+long after the source starts and that alone moves the edges by about 1.5 ps. `duty_pct` is taken
+over the seven edges before the step at vdd/2, `power_uw` is the receiver's own supply over the same
+window, and `off_ua` is its supply current at the operating point with rx_en low, where the bias
+cell holds `nb` at 0.
 
 | run (schematic, cw 0.15 fF) | duty | edge move, rising / falling | power | off current |
 |---|---|---|---|---|
@@ -58,6 +59,9 @@ supply current at the operating point with `nb` held at 0.
 
 With doubled wire loads (cw 0.30 fF) the duty is 50.09% at tt, 50.16% at ss 110 C and 50.25% at ff
 0 C, and the largest edge move is 0.25 ps. A 20 mV step up moves the edges by 0.18 ps at ss 0 C.
+The table's runs took `nb` from a bench current into a reference device. With the bias cell (strobe
+bench, schematic, cw 0.15 fF) the duty is 50.02%, 50.01%, 50.21%, 49.13% and 50.75% in the table's
+order, the largest edge move 0.29 ps (ss 110 C), and the power 657, 496, 913, 475 and 944 uW.
 
 ### dly_line
 The line is 32 identical inverter stages of 6 fins (lvt) between a 2-fin input buffer and a 4-fin
