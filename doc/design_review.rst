@@ -265,7 +265,9 @@ faults (CR1 to CR5) and six in the logic and training (TR1 to TR6).
      - High
      - Degeneration by ideal capacitors behind a switch; the tail saturated at 1.25 I_u; the top code
        placed for 0.8 R.
-     - ctle bench at the locked corners and at ss with fast passives (the tail is not mended yet).
+     - ctle bench at the locked corners, and the project's row ``ctle_boost_top_x3`` (ctle bench at
+       ss 110 C with rs = cs = 0.8): the tail on a local low-density mirror keeps 71 mV over V_DSAT
+       there, and the top code gives 6.72 dB (schematic).
    * - TR1
      - Every write burst lost its last four words: tx_en followed wr_en while oe reached the driver
        four words later.
