@@ -70,7 +70,7 @@ let out_cm_v = (v(outp)+v(outn))/2
 let vref_v = v(vref)
 let tail_v = v(xctle.sa)
 let tail_ua = @n.xctle.n3[ids]*1e6
-let iu_ua = @n.xbias.nrefrx[ids]*1e6
+let iu_ua = @n.xbias.nrtrx[ids]*1e6
 let tail_vdsat_mv = 1e3*max(@n.xctle.n3[vdssat], @n.xctle.n4[vdssat])
 let tail_margin_mv = 1e3*min(v(xctle.sa) - @n.xctle.n3[vdssat], v(xctle.sb) - @n.xctle.n4[vdssat])
 print ctle_idd_ua vref_iddq_ua power_mw out_cm_v vref_v tail_v tail_ua iu_ua tail_vdsat_mv tail_margin_mv

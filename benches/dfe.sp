@@ -137,6 +137,8 @@ xsa cpo cno lo hi sa san lo lo lo lo lo nb vdd 0 dfe_sum
 .nodeset v(xse.pb)={0.5*vdd} v(xse.nbl)={0.45*vdd} v(xse.nbt)={0.43*vdd} v(xso.pb)={0.5*vdd}
 + v(xso.nbl)={0.45*vdd} v(xso.nbt)={0.43*vdd} v(xsa.pb)={0.5*vdd} v(xsa.nbl)={0.45*vdd}
 + v(xsa.nbt)={0.43*vdd} v(xsd.pb)={0.5*vdd} v(xsd.nbl)={0.45*vdd} v(xsd.nbt)={0.43*vdd}
+* the ctles' local tail mirrors and the bias cell's receive output start near their levels too
+.nodeset v(xce.pb)={0.5*vdd} v(xce.nbl)={0.45*vdd} v(xco.pb)={0.5*vdd} v(xco.nbl)={0.45*vdd} v(nb)=0.43
 * rx_div starts in its reset state, as rst holds it: its stack nodes are held only by leakage, and
 * the operating points at ss failed gmin and source stepping there without a start
 .nodeset v(xdiv.d2_a)=0 v(xdiv.d2_b)={vdd} v(xdiv.o2)=0 v(xdiv.c2b)={vdd} v(ck2)=0

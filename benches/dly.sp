@@ -1,16 +1,17 @@
 strobe delay: lane strobe through strobe_rx into dly_line, loaded by ck_split, all 128 codes in one run
 .include models/sources.spice
 .include models/channel9.spice
-.param tp={1/7e9} tfirst=3.85n settle=100p settle_high=400p tlast=150n
+.param tp={1/7e9} tfirst=5.85n settle=100p settle_high=400p tlast=150n
 .csparam tp={tp} tfirst={tfirst} settle={settle} settle_high={settle_high}
 
 * no operating point: the bench starts unpowered and the supplies ramp, so every state
 * is one the circuit takes by itself
 vdd vdd 0 pwl(0 0 100p {vdd})
 
-* bias stand-in: bench current into the reference device
-ib vdd nb pwl(0 0 100p {50u*vdd/0.7/rs})
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+* the bias cell from the lane's 10 uA reference, receive side on and transmit side off, as in the
+* lane's reads; it wakes with the supply ramp and settles within 4.5 ns at every corner (docs/bias.md)
+xiref vdd iref iref_steady current=10u
+xbias iref 0 vdd nb_tx nb vdd vdd 0 bias
 
 * strobe as in the lane: pod legs at the dram, one channel ladder a leg
 xdqs srcp srcn strobe_source
@@ -56,6 +57,8 @@ cw2 dqsn 0 {cw*cs}
 cw3 strobe 0 {cw*cs}
 cw4 dstrobe 0 {cw*cs}
 cw7 nb 0 {cw*cs}
+cw8 nb_tx 0 {cw*cs}
+cw9 iref 0 {cw*cs}
 
 * trtol 20 halved the run time of the former 20-stage line's deck and moved no delay by more than
 * 0.01 ps. With the 32-stage line the 2 ps step scatters the code delays at ff by a few tenths of a
@@ -71,7 +74,8 @@ let delay = vector(nc)*0
 let broken = 0
 let dprev = 0
 
-* the channels' slow tail moves the strobe's edges for about 4 ns: code 0 is timed from tfirst
+* the channels' slow tail moves the strobe's edges for about 4 ns and the bias settles within 4.5 ns
+* of the supply ramp: code 0 is timed from tfirst
 stop when time > $&tfirst
 run
 let twait = tfirst

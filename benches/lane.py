@@ -69,6 +69,10 @@ CODES = {
 
 # when a trained code replaces the bench's own in the decks
 CODE_MOVE = 50e-12
+# when the write deck raises tx_en, as the logic does ahead of a burst: with the transmit tails
+# running from the start the held latches sit at their metastable points and the write deck finds no
+# operating point (docs/failures.md), while from tx_en low it is found directly
+TX_WAKE = 20e-12
 
 
 class LaneError(Exception):
@@ -149,7 +153,7 @@ class Lane:
         # the write burst opens with a clock pattern on which the DRAM trains its VrefDQ and phase
         self.written = np.concatenate([np.tile([1, 0], args.training_bits // 2),
                                        self.sent[:args.settle_bits + args.bits + 2 * args.spare_bits]])
-        reset = args.reset_ns * 1e-9
+        reset = (args.wake_ns + args.reset_ns) * 1e-9
         self.first_word = int(np.ceil((reset + args.launch_ps * 1e-12) / WORD)) + 1
         self.first_bit_time = self.first_word * WORD
 
@@ -193,7 +197,9 @@ class Lane:
         for name, value in final.items():
             if name not in nets:
                 continue
-            if value == start[name]:
+            if name == "tx_en" and write:
+                lines.append(f"vc_{name} {name} 0 pwl(0 0 {TX_WAKE:.3e} 0 {TX_WAKE + 20e-12:.3e} {level(value, 'vdd')})")
+            elif value == start[name]:
                 lines.append(f"vc_{name} {name} 0 {level(value, 'vdd')}")
             else:
                 lines.append(f"vc_{name} {name} 0 pwl(0 {level(start[name], 'vdd')} {CODE_MOVE:.3e} "
@@ -226,7 +232,7 @@ class Lane:
     def write_deck(self):
         lines = self.preamble("write direction")
         lines += self.clocks()
-        reset = self.args.reset_ns * 1e-9
+        reset = (self.args.wake_ns + self.args.reset_ns) * 1e-9
         lines.append(f"vrst ser_rst_src 0 pwl(0 {{vdd}} {reset:.4e} {{vdd}} {reset + 20e-12:.4e} 0)")
         lines.append("xrst 0 vdd_tx ser_rst_src ser_rst_b INVx2_ASAP7_75t_R")
         lines.append("xrst2 0 vdd_tx ser_rst_b ser_rst INVx2_ASAP7_75t_R")
@@ -454,7 +460,8 @@ def main():
     parser.add_argument("--read-settle-bits", type=int, default=32, help="read bits ahead of the compared words, the receive pipeline's latency included")
     parser.add_argument("--training-bits", type=int, default=32, help="clock pattern that opens the write burst")
     parser.add_argument("--spare-bits", type=int, default=20, help="bits sent past the compared ones; the write latency search stops short of them")
-    parser.add_argument("--reset-ns", type=float, default=1.0, help="release of ser_rst; it sets the phase of tck that the txd timing assumes")
+    parser.add_argument("--wake-ns", type=float, default=4.5, help="tx_en rises at the start; the bias settles within 4.5 ns at every corner (docs/bias.md)")
+    parser.add_argument("--reset-ns", type=float, default=1.0, help="release of ser_rst after the wake; it sets the phase of tck that the txd timing assumes")
     parser.add_argument("--read-reset-ns", type=float, default=0.5, help="release of rx_rst")
     parser.add_argument("--preamble-ns", type=float, default=0.3, help="strobe toggling ahead of the first read bit")
     parser.add_argument("--launch-ps", type=float, default=150.0, help="txd source change after the word boundary")

@@ -260,6 +260,23 @@ echo "figure tx_fall_ps $&fall"
 """
 
 
+def bias_lines(supply_node):
+    """the bias cell from the 10 uA reference, as in the lane's read deck: the receive side on, the
+    transmit side off; nb is its receive output"""
+    return "\n".join([
+        "* the bias cell from the lane's 10 uA reference (1 Mohm, 20 fF source), receive side on",
+        f"iiref {supply_node} iref 10u", f"riref {supply_node} iref 1meg", "ciref iref 0 20f",
+        f"xbias iref 0 {supply_node} nb_tx nb {supply_node} {supply_node} 0 bias",
+        "cwnbtx nb_tx 0 {cw*cs}"])
+
+
+def summer_nodesets(*instances):
+    """a start for each summer's local bias chain: without it the dfe bench found no operating point
+    at 0 C (benches/dfe.sp)"""
+    return ".nodeset " + " ".join(f"v({inst}.pb)={{0.5*vdd}} v({inst}.nbl)={{0.45*vdd}} v({inst}.nbt)={{0.43*vdd}}"
+                                  for inst in instances)
+
+
 def ctle_deck(cells, folder, supply):
     x = cells.instance
     control = []
@@ -277,9 +294,7 @@ vddc vddc 0 {{vdd}}
 vdds vdds 0 {{vdd}}
 vddq vddq 0 {{vddq}}
 
-* bias stand-in: bench current into the reference device
-iref vdds nb {{50u*(vdd/0.7)/rs}}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+{bias_lines("vdds")}
 
 * pad: 30 ohm (60 ohm odt against the 40 ohm dram driver) at 0.7 vddq
 vpad src 0 {{0.7*vddq}} ac 1
@@ -299,6 +314,7 @@ rb1 b1s b1 1k
 * next stage: the even and odd dfe_sum, taps at code 0
 {x("xsume", "dfe_sum", inp="outp", inn="outn", fbp="vdds", fbn="0", outp="sep", outn="sen", tap0=0, tap1=0, tap2=0, tap3=0, tap4=0, nb="nb", vdd="vdds", vss="0")}
 {x("xsumo", "dfe_sum", inp="outp", inn="outn", fbp="vdds", fbn="0", outp="sop", outn="son", tap0=0, tap1=0, tap2=0, tap3=0, tap4=0, nb="nb", vdd="vdds", vss="0")}
+{summer_nodesets("xsume", "xsumo")}
 cw1 inp 0 {{cw*cs}}
 cw2 vref 0 {{cw*cs}}
 cw3 outp 0 {{cw*cs}}
@@ -334,8 +350,7 @@ def dfe_deck(cells, supply):
     return f"""
 vdd vdd 0 {{vdd}}
 vddq vddq 0 {{vddq}}
-iref vdd nb {{50u*(vdd/0.7)/rs}}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+{bias_lines("vdd")}
 
 * vref_dac at code 32 and the pad at 0.7 vddq through 30 ohm, into the ctle at the top code
 vk5 k5 0 {{vddq}}
@@ -356,6 +371,7 @@ vk4 k4 0 0
 vfp fp 0 0
 vfn fn 0 {{vdd}}
 {x("xsum", "dfe_sum", inp="cp", inn="cn", fbp="fp", fbn="fn", outp="sa", outn="san", tap0="k0", tap1="k1", tap2="k2", tap3="k3", tap4="k4", nb="nb", vdd="vdd", vss="0")}
+{summer_nodesets("xsum")}
 * its next stage: the data and error slicers, clock low
 {x("xd", "sa_slicer", inp="sa", inn="san", clk=0, q="q", qb="qb", thr0=0, thr1=0, thr2=0, thr3=0, thr4=0, thr5="vdd", vdd="vdd", vss="0")}
 {x("xe", "sa_slicer", inp="sa", inn="san", clk=0, q="e", qb="eb", thr0=0, thr1=0, thr2=0, thr3=0, thr4="vdd", thr5="vdd", vdd="vdd", vss="0")}
@@ -476,8 +492,7 @@ def resolve_deck(cells, supply, cm, after_high, after_low, ctle_cm):
                         f"rspa spa sa {load}", f"rsna sna san {load}", "cwsa sa 0 {cw*cs}", "cwsan san 0 {cw*cs}"])
     return f"""
 vdd vdd 0 {{vdd}}
-iref vdd nb {{50u*(vdd/0.7)/rs}}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+{bias_lines("vdd")}
 {SLICER_CLOCK}
 {x("xdrive", "INVx2_ASAP7_75t_R", VSS="0", VDD="vdd", A="ck0", Y="ckb")}
 {x("xbufa", "INVx3_ASAP7_75t_R", VSS="0", VDD="vdd", A="ckb", Y="clka")}
@@ -487,6 +502,7 @@ Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
 * next stage: the other phase's summer (its feedback pair) and the deserialiser's data input
 vcm cmo 0 {ctle_cm:.6g}
 {x("xso", "dfe_sum", inp="cmo", inn="cmo", fbp="q_a", fbn="qn_a", outp="so", outn="son", tap0="vdd", tap1="vdd", tap2="vdd", tap3="vdd", tap4="vdd", nb="nb", vdd="vdd", vss="0")}
+{summer_nodesets("xso")}
 {x("xdes", "deser4", d="q_a", err=0, clk="clka", ckw="clka", ld=0, q0="w0", q1="w1", q2="w2", q3="w3", qe="we", vdd="vdd", vss="0")}
 cwq q_a 0 {{cw*cs}}
 cwqn qn_a 0 {{cw*cs}}
@@ -525,8 +541,7 @@ def rx_timing_deck(cells, supply, folder):
 .param tc={RX_STEP_AT + 50e-12:.4e}
 vdd vdd 0 {{vdd}}
 vddq vddq 0 {{vddq}}
-iref vdd nb {{50u*(vdd/0.7)/rs}}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+{bias_lines("vdd")}
 
 * the far end's step, its low level against the odt to its high one, through 30 ohm
 vk5 k5 0 {{vddq}}
@@ -539,6 +554,7 @@ rpad src pad 30
 * both summers on the ctle, taps at code 0; the even one into its data and error slicers
 {x("xsume", "dfe_sum", inp="cp", inn="cn", fbp="vdd", fbn="0", outp="sa", outn="san", tap0=0, tap1=0, tap2=0, tap3=0, tap4=0, nb="nb", vdd="vdd", vss="0")}
 {x("xsumo", "dfe_sum", inp="cp", inn="cn", fbp="vdd", fbn="0", outp="so", outn="son", tap0=0, tap1=0, tap2=0, tap3=0, tap4=0, nb="nb", vdd="vdd", vss="0")}
+{summer_nodesets("xsume", "xsumo")}
 
 * slicer clock: high at the operating point, low from 30 ps, and the timed rise at tc
 vck ck0 0 pwl(0 {{vdd}} 25p {{vdd}} 40p 0 {{tc-7.5p}} 0 {{tc+7.5p}} {{vdd}})
@@ -631,9 +647,7 @@ def strobe_code_deck(cells):
 .param tp={{1/7e9}} tr=20p ta=20p lo={{0.4*vddq}} hi={{vddq}}
 vdd vdd 0 {{vdd}}
 
-* bias stand-in for the strobe receiver's cml stages
-iref vdd nb {{50u*(vdd/0.7)/rs}}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+{bias_lines("vdd")}
 
 * forwarded strobe, 50 ohm a leg: high at the operating point, then a 7 GHz clock from ta
 vsp srcp 0 pulse({{hi}} {{lo}} {{ta-tr/2}} {{tr}} {{tr}} {{tp/2-tr}} {{tp}})
@@ -706,8 +720,7 @@ def strobe_duty_deck(cells, duty, periods, trim_change):
     return f"""
 .include {ROOT}/benches/models/channel9.spice
 vdd vdd 0 {{vdd}}
-iref vdd nb {{50u*(vdd/0.7)/rs}}
-Nref nb nb 0 0 nmos_lvt nfin=4 nf=1 l=20n
+{bias_lines("vdd")}
 
 * pod legs of the dram's strobe, 40 ohm, 21 ps edges; leg p rises first
 vsp sp 0 pwl({legs["p"]})
