@@ -442,11 +442,14 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   before the pad crosses vref (tt 25 C). The `rx_timing` block deck now measures that delay against
   the model's own CTLE (1.8 ps at tt), and the logic trains to 38.
 
-- **The CTLE on a local tail mirror left the dfe and slicer decks without an operating point at tt
-  0 C.** With the CTLE's tails moved to a local low-density mirror (branch i15-ctle), the clean-clone
-  CI run of 36b3f8f lost dfe_tap_settle and slicer_resolve at tt 0 C, 1x and 2x wire loads
-  ('Transient op failed'), while the ctle bench met every row. The change was taken back out of main;
-  the decks need a start for the mirror's nodes, or the mirror a defined state, before it lands again.
+- **The CTLE on a local tail mirror left the dfe and slicer decks without an operating point at 0
+  C.** With the CTLE's tails moved to a local low-density mirror, the clean-clone CI run of 36b3f8f
+  lost dfe_tap_settle and slicer_resolve at tt 0 C, 1x and 2x wire loads ('Transient op failed'),
+  while the ctle bench met every row. With the summers' own local chains started by nodesets the tt
+  0 C points converged, but the slicer deck still failed at ss 0 C, singular first at ck_split's and
+  the slicers' latch nodes after gmin stepping through the mirrors' diode nodes. Fix: the decks also
+  start each CTLE's `pb` and `nbl` and the bias cell's `nb_rx` near their levels, as they do the
+  summers' chains.
 
 ## Bias swing loop and transmit headroom
 - **The swing loop's amplifier stuck at ss 110 C (first cut).** The lvt pmos mirror (l = 100 nm)
@@ -491,11 +494,11 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
 - **Every deck with a control block ran its transient twice.** In batch mode ngspice runs the
   analysis again after the control block unless the block ends with `quit`. The ser, posttap and
   bias decks end with it now.
-- **The lane's write deck finds no operating point with the new stacks (open).** On a copy of the tt
+- **The lane's write deck found no operating point with the new stacks.** On a copy of the tt
   write deck, cut to 30 ps, gmin stepping, source stepping and the transient operating point all
-  fail. In the operating point that the old stacks reach, the held latches (`dp/dn`, `ap/an`,
+  failed. In the operating point that the old stacks reach, the held latches (`dp/dn`, `ap/an`,
   `bp/bn`, `q2`, `q4` and the post-tap latches) sit at their metastable points, and the wider pairs'
-  higher loop gain leaves Newton no way through. Raising `tx_en` at the start, as the logic does ahead
-  of a burst and as the ser bench now does, gives the operating point directly (5 s); initial
-  conditions on those latches' outputs also let source stepping through. The lane itself has not
-  been changed.
+  higher loop gain leaves Newton no way through. Fix: the write deck raises `tx_en` 20 ps into the
+  run, as the logic does ahead of a burst and as the ser bench does, and releases `ser_rst` 4.5 ns
+  later, once the bias has woken (4.48 ns at ss 110 C, bias bench). The operating point is then found
+  directly, and the write direction carried every bit at tt with both wire loads.
