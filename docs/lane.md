@@ -114,7 +114,15 @@ with FFE at its top code, and the model's eyes are 27 to 34% taller than the tra
 and 31% taller in the read direction at tt. The transmit path's junction capacitance slows its
 edges at ss, and the model's block decks do not yet carry that into its eyes (`signoff/pending`).
 
-CI's `lane` bench runs the tt codes above at every corner, given as `--code` (FFE 3, boost 1, tap
-13, thr_do 33, dly 86; the error slicers stay at the bench's 44): each deck finds its operating point
-at the bench's own codes and moves to these at 50 ps. Training at each corner would add about
+CI's `lane` bench runs codes trained at tt 25 C through the 9 dB channel at every corner, given
+as `--code`. With the swing-loop bias, the CTLE's local tail mirror and the summer's new tail (issue
+"Bias and headroom") the logic trained on the model, from block figures measured on those
+schematics, to boost 1, tap 17, FFE 3, thr 32/33/63/63, dly 83 and trim 3, in 63,493 wclk cycles;
+the lane runs FFE 3, boost 1, tap 17, thr_do 33, dly 83 and trim 3, and the error slicers stay at
+the bench's 44. At tt, one run each (schematic), it carried 0 of 127 write bits and 0 of 144 read
+bits wrong, with a write eye of 128.4 mV and 0.625 UI (122.2 mV and 0.609 UI with doubled wire
+loads). Each deck finds its operating point at the bench's own codes and moves to these at 50 ps.
+The write deck raises `tx_en` 20 ps into the run and releases `ser_rst` 4.5 ns later, when the bias
+has woken at every corner (`--wake-ns`); with `tx_en` high from the start the held latches sat at
+their metastable points and no operating point was found. Training at each corner would add about
 5 CPU-minutes a point.
