@@ -232,8 +232,10 @@ faults (CR1 to CR5) and six in the logic and training (TR1 to TR6).
      - High
      - A swing loop: a replica of the three-high stack with its load drives nb; every stack
        saturated at 1.25 I_u at ss 110 C.
-     - ser, dfe and bias benches fed by the real bias at ss 110 C and at ss with fast passives,
-       the swing at every corner and crossing within 10% (not built yet).
+     - The rows ``bias_swing_tx``, ``bias_swing_rx`` (every corner) and their ``_x3`` and ``_x4``
+       twins (bias bench), ``ser_bits_x3`` (ser bench), ``dfe_tap_range_x3``,
+       ``dfe_tap_settle_x3`` and ``slicer_resolve_x3``, all at ss 110 C with rs = cs = 0.8 on the
+       bias cell. The receive swing at x3 and x4 is still open (``signoff/pending``).
    * - CR2
      - The error slicers' threshold DAC could not reach the data level (top code 54 to 120 mV against
        120 to 180 mV), so the error thresholds trained to 63 and LMS left the tap at 0.
@@ -266,8 +268,8 @@ faults (CR1 to CR5) and six in the logic and training (TR1 to TR6).
      - Degeneration by ideal capacitors behind a switch; the tail saturated at 1.25 I_u; the top code
        placed for 0.8 R.
      - ctle bench at the locked corners, and the project's row ``ctle_boost_top_x3`` (ctle bench at
-       ss 110 C with rs = cs = 0.8): the tail on a local low-density mirror keeps 71 mV over V_DSAT
-       there, and the top code gives 6.72 dB (schematic).
+       ss 110 C with rs = cs = 0.8): the tail on a local low-density mirror keeps 56 mV over V_DSAT
+       there, and the top code gives 6.46 dB with the swing-loop bias (schematic).
    * - TR1
      - Every write burst lost its last four words: tx_en followed wr_en while oe reached the driver
        four words later.

@@ -101,9 +101,12 @@ hot and fast. Against tt the replica swing moves from -6.6% (x3) to +8.4% (ff 11
 mux_latch's from -7.5% to +6.8%, so the transmit swing stays within 10% everywhere, ss 110 C with
 fast passives included. `nb` rises without overshoot and settles in at most 4.9 ns (x3).
 
-The summers' swing does not follow: it falls 24% at x3 and rises 17% at x4. The receive unit itself
-holds (`iu_error_pct` 0.0% at x3), so the spread comes from `dfe_sum`'s own mirror chain from `nb` to
-its low-density tail, whose current ratio moves with process, temperature and rs.
+The summers' swing follows less closely. With `dfe_sum`'s tail on its pmos mirror into local
+diodes, `swing_rx_mv` is 200.9 mV at tt, 192.5 at ss 110 C (-4.2%), 215.7 at ff 0 C (+7.4%), 177.0 at
+x3 (-11.9%) and 227.9 at x4 (+13.5%), from bias runs at those five points on the merged cells. The
+receive unit itself holds, so beyond the target's own vdd scaling (5% at x3 and x4) the spread comes
+from the summer's mirror chain from `nb` to its tail, whose current ratio is 7.19 I_u at tt, 6.77 at
+x3 and 7.65 at x4. The rows `bias_swing_rx_x3` and `bias_swing_rx_x4` stay open for it.
 
 ![nb after each enable at four points](plots/bias_corners.png)
 

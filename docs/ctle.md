@@ -128,6 +128,11 @@ there, the top code holds 6.72 dB without moving its degeneration, so the codes 
 and code 3 still acts as code 2. The tails carry 5.55 to 6.57 units, the spread of the local mirror
 and of channel-length modulation across 0.18 to 0.26 V of drain voltage.
 
+The table above was run on the former bias cell. On the swing-loop bias (`bias`, with the summers'
+new tails as the CTLE's load) the ctle bench gives, at the locked corners and both temperature ends,
+a top boost of 7.44 to 10.37 dB and a low code of -0.67 to -0.21 dB, and at x3 6.46 dB with 56 mV of
+tail margin (ctle bench, schematic, tt/ss/ff at 0 and 110 C and ss with rs = cs = 0.8).
+
 `benches/vref_dac.sp`: all 64 codes, loaded by a ctle's vref input, the ctle biased by the bias cell.
 
 | figure | tt | ss 110 C | ff 0 C | budget |
