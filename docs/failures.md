@@ -502,3 +502,14 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   run, as the logic does ahead of a burst and as the ser bench does, and releases `ser_rst` 4.5 ns
   later, once the bias has woken (4.48 ns at ss 110 C, bias bench). The operating point is then found
   directly, and the write direction carried every bit at tt with both wire loads.
+
+- **The summer's tail did not follow the bias's unit current at x3 and x4.** With the swing loop
+  holding the replica, a `dfe_sum` on a `ctle` swung 177.0 mV at x3 and 227.9 mV at x4 against 200.9
+  at tt (bias bench): its tail carried 6.77, 7.19 and 7.65 I_u there. The tail sat up to 0.13 V
+  below its 16-fin diode's drain, and the 20 nm pmos mirror's output followed its drain voltage.
+  Tried (branch i15-rxswing): a diode whose drain follows the tail node through a branch on the input
+  pair's current density, and a 60 nm pmos mirror. The swing then held within 10% at tt, ss, ff and
+  all six crossings, but the dfe and slicer decks found their operating point at tt 0 C only with a
+  nodeset on the new node, and at ss 0 C only with that nodeset at 0.25 x vdd (0.15, 0.2, 0.3 and
+  0.35 x vdd, and none, all failed gmin and source stepping). Open: those decks need an operating
+  point that does not hang on one start value before the summer can change.
