@@ -52,7 +52,7 @@ xml d1p d1n d1p d1n s1 s2 s2 qp qn nb_tx vcml_tx 0 mux_latch
 
 * receive stack: a ctle with its pad at vref, code 0, into two summers at tap code 0
 vvr vrs 0 {0.7*vddq}
-rvr vrs vref {6k*rs}
+rvr vrs vref 6k
 cvr vref 0 {2p*cs}
 vpb pb 0 {0.7*vddq}
 rpb pb pad 30

@@ -16,7 +16,7 @@ xbias iref vdd vdd nb_tx nb vdd vdd 0 bias
 
 * vref_dac stand-in: 0.7 vddq through its 6 k output, decoupled
 vvr vrs 0 {0.7*vddq}
-rvr vrs vref {6k*rs}
+rvr vrs vref 6k
 cvr vref 0 {2p*cs}
 
 * the pad at vref through 30 ohm and 150 fF, so the summing nodes carry the tap alone

@@ -62,7 +62,7 @@ xbias iref vdd vdd nb_tx nb vdd vdd 0 bias
 
 * vref_dac stand-in: 0.7 vddq through its 6 k output, decoupled
 vvr vrs 0 {0.7*vddq}
-rvr vrs vref {6k*rs}
+rvr vrs vref 6k
 cvr vref 0 {2p*cs}
 
 * pads through 30 ohm and 150 fF. The odd pad sits at vref, so the odd summing node carries

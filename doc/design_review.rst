@@ -234,8 +234,8 @@ faults (CR1 to CR5) and six in the logic and training (TR1 to TR6).
        saturated at 1.25 I_u at ss 110 C.
      - The rows ``bias_swing_tx``, ``bias_swing_rx`` (every corner) and their ``_x3`` and ``_x4``
        twins (bias bench), ``ser_bits_x3`` (ser bench), ``dfe_tap_range_x3``,
-       ``dfe_tap_settle_x3`` and ``slicer_resolve_x3``, all at ss 110 C with rs = cs = 0.8 on the
-       bias cell. The receive swing at x3 and x4 is still open (``signoff/pending``).
+       ``dfe_tap_settle_x3``, all at ss 110 C with rs = cs = 0.8 on the bias cell, and the slicer
+       at x3 in ``make crossed``. The receive swing at x3 and x4 is still open (``signoff/pending``).
    * - CR2
      - The error slicers' threshold DAC could not reach the data level (top code 54 to 120 mV against
        120 to 180 mV), so the error thresholds trained to 63 and LMS left the tap at 0.
