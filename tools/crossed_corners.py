@@ -204,7 +204,9 @@ class Runner:
             log(f"base {bench}")
             done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
             printed.write_text(done.stdout + done.stderr)
-        runs = sorted(path for path in (out / "spec" / bench).glob("tt*") if path.is_dir())
+        # a project row with its own rs and cs adds runs at tt; the base is the one without them
+        runs = sorted(path for path in (out / "spec" / bench).glob("tt*")
+                      if path.is_dir() and "_rs_" not in path.name and "_cs_" not in path.name)
         state = {"bench": bench, "run": None, "figures": {}, "status": "failed", "note": ""}
         if len(runs) != 1:
             state["note"] = f"signoff sim made {len(runs)} runs"
@@ -216,7 +218,8 @@ class Runner:
         command = "command" in self.config[bench]
         text = (runs[0] / ("command.log" if command else "run.log")).read_text(errors="replace")
         state["figures"] = figures_in(text)
-        summary = {key: value for key, _, value in SUMMARY.findall(printed.read_text())}.get(bench, "")
+        summary = {key: value for key, point, value in SUMMARY.findall(printed.read_text())
+                   if "rs=" not in point and "cs=" not in point}.get(bench, "")
         errors = [line.strip() for line in (summary if command else text).splitlines() if failing(line)]
         if errors:
             state["note"] = errors[0]

@@ -48,7 +48,74 @@ The benches run were ctle, dfe, slicer, strobe, ser, posttap, txdrv, vref_dac, c
 and dly, one run each at every crossing, with dly last. The schematics and benches that the runs
 read are those of commit cb9c9df.
 
-## Results
+## Second run: swing-loop bias and headroom
+
+The crossings were run again on the cells of the issue "Bias and headroom": `bias` with its swing
+loop, the transmit stacks with slvt selects and clock pairs, the CTLE on its local tail mirror and
+`dfe_sum` on its pmos mirror into local diodes, with every bench on the bias cell (commit 848301b
+holds the same cells and benches, apart from the vref_dac stand-in of the dfe and slicer decks, which
+was scaled by rs during part of the run and is a fixed 6 kohm again; at tt it is the same). The runs
+were `python3 tools/crossed_corners.py build/crossed --jobs 5`, in parts by `--benches`, and the
+table was written by one last call over the kept runs. `deser` was not run again: neither its cells
+nor its bench changed, and it takes no bias. `ser` comes from its first pass, before the project
+row `ser_bits_x3` made signoff's own tt run of that bench an rs crossing. Figures are from the
+schematic. Only figures with a row or budget are shown, and a bold figure lies outside it.
+
+| bench | figure | tt | x1 | x2 | x3 | x4 | x5 | x6 | limit or budget |
+|---|---|---|---|---|---|---|---|---|---|
+| ctle | power_mw | 0.53137 | 0.37714 | 0.63211 | 0.56732 | 0.52925 | 0.4809 | 0.58354 | <= 1.5 (budget: ctle + vref_dac 1.5 mW) |
+| ctle | boost_low_db | -0.41764 | -0.6669 | -0.22525 | -0.25673 | -0.71551 | -0.39441 | -0.41379 | -1 to 1 (row ctle_boost_low) |
+| ctle | boost_top_db | 9.61 | 10.372 | 7.3305 | 6.463 | 11.491 | 9.573 | 9.4746 | >= 5.5 (row ctle_boost_top) |
+| dfe | tap_range_mv | 86.894 | 78.301 | 85.293 | 75.214 | 99.835 | 80.34 | 93.559 | >= 60 (row dfe_tap_range) |
+| dfe | tap_steps | 31 | 31 | 31 | 31 | 31 | 31 | 31 | >= 16 (row dfe_tap_steps) |
+| dfe | gain | 1.4526 | 1.4364 | 1.2309 | 0.94876 | 1.9596 | 1.3986 | 1.5035 | >= 0.8 (budget: gain from the CTLE output >= 0.8) |
+| dfe | tail_margin_mv | 112.19 | 98.177 | 82.924 | 59.264 | 142.39 | 95.905 | 129.11 | >= 0 (budget: every tail in saturation) |
+| dfe | settle_ps | 36.164 | 45.315 | 33.975 | 44.302 | 32.394 | 37.965 | 34.716 | <= 71 (row dfe_tap_settle) |
+| slicer | resolve_ps | 27.28 | 33.493 | 26.283 | 35.229 | 23.696 | 28.693 | 26.132 | <= 45 (row slicer_resolve) |
+| ser | ser_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | <= 0 (budget: every bit through the serialiser) |
+| ser | ser_swing_mv | 326.8 | 307.68 | 305.89 | 298.34 | 350.64 | 309.04 | 345.31 | 294.1 to 359.5 (its tt +/-10 %, issue Bias and headroom) |
+| ser | ser_dcd_ui | 0.00071274 | 0.00010546 | 0.00016831 | 0.0012161 | 0.0081502 | 0.00012958 | 0.0012189 | <= 0.02 (budget: DCD <= 0.02 UI) |
+| ser | ser_power_mw | 4.8068 | 3.5596 | 5.635 | 5.398 | 4.4907 | 4.3136 | 5.3287 | <= 5 (budget: ser8 + sel_gen + ck_div 5.0 mW) |
+| strobe | duty_pct | 49.874 | 48.892 | 50.209 | 48.462 | 50.506 | 49.58 | 50.104 | 48 to 52 (budget: duty 50 +/- 2 % before trim) |
+| posttap | clkq_ps | 7.7104 | 8.8015 | 6.061 | 5.9521 | 9.1493 | 7.8029 | 7.6108 | <= 25 (budget: clk-q <= 25 ps) |
+| posttap | c2c_dcd_ps | 0.0934 | **2.0762** | 0.4386 | **3.162** | 1.4783 | 0.6778 | 0.3621 | <= 2 (budget: cml2cmos DCD <= 2 ps) |
+| txdrv | rdown_ohm | 39.8 | **47.66** | **33.419** | 37.769 | 43.806 | failed | 39.528 | 36 to 44 (budget: output R 40 ohm +/- 10 %) |
+| txdrv | rup_ohm | 40.206 | **48.61** | **33.716** | 39.84 | 43.655 | failed | 40.633 | 36 to 44 (budget: output R 40 ohm +/- 10 %) |
+| txdrv | rise_ps | 8.295 | 11.003 | 6.5138 | 8.4159 | 9.4337 | failed | 8.1253 | <= 20 (budget: edges <= 20 ps) |
+| txdrv | fall_ps | 8.507 | 11.477 | 6.817 | 9.319 | 9.607 | failed | 8.264 | <= 20 (budget: edges <= 20 ps) |
+| txdrv | predrv_mw | 0.38379 | 0.30893 | 0.3956 | 0.31205 | 0.49195 | failed | 0.38339 | <= 2 (budget: pre-drivers 2.0 mW) |
+| vref_dac | step_max_mv | 3.4132 | 3.2449 | 3.2566 | 3.3101 | 3.5524 | 3.5804 | 3.2462 | <= 5 (budget: step <= 5 mV) |
+| vref_dac | power_max_mw | 0.032526 | 0.024457 | 0.036809 | 0.036475 | 0.029995 | 0.035872 | 0.029343 | <= 0.2 (budget: 0.2 mW) |
+| cksplit | trim_range_ps | 9.4792 | 13.03 | 8.1163 | 12.329 | 8.007 | 9.9268 | 9.1156 | >= 8 (budget: trim_o moves clk_o +/- 4 ps) |
+| cksplit | skew_trimmed_ps | 0.14743 | 0.044571 | 0.55357 | 0.59857 | 0.35957 | 0.38393 | 0.019571 | -1 to 1 (budget: skew <= 1 ps after trim) |
+| bias | swing_tx_mv | 304.05 | 285.82 | 286.61 | 281.21 | 324.62 | 287.35 | 320.84 | 273.642 to 334.452 (budget: swing within 10 % over corners) |
+| bias | swing_mv | 200.91 | **180.82** | 198.56 | **177** | **227.94** | 185.03 | 217.2 | 180.823 to 221.005 (budget: swing within 10 % over corners) |
+| bias | wake_ns | 2.2345 | 3.3264 | 1.9596 | 4.0523 | 1.4327 | 2.4518 | 2.0406 | <= 20 (budget: wake <= 20 ns) |
+| dly | range_ps | 154.02 | 203.06 | 136.74 | 193.93 | 132.1 | 161.41 | 148.17 | >= 75 (row strobe_delay_range) |
+| dly | step_max_ps | 1.47 | 1.99 | 1.36 | 1.81 | 1.48 | 1.56 | 1.44 | <= 3 (row strobe_delay_step) |
+| dly | monotonic | 1 | 1 | 1 | 1 | 1 | 1 | 1 | >= 1 (row strobe_delay_monotonic) |
+
+Every block works at every crossing except the txdrv bench at x5, which stops with "Timestep too
+small" at 2.93 ns on the ideal source that drives its post input (`signoff/pending`, crossed:x5_txdrv).
+Its resistance and edge figures at x5, printed before the stop, lie within their budgets. Outside a
+budget are:
+
+- the receive swing (`swing_mv`, a `dfe_sum` on a `ctle`) at x1 (-10.0%), x3 (-11.9%) and x4
+  (+13.5%), through the summer's own mirror chain (`docs/bias.md`; rows `bias_swing_rx_x3` and
+  `bias_swing_rx_x4` stand open);
+- cml2cmos's duty-cycle distortion at x1 (2.08 ps) and x3 (3.16 ps) against 2 ps;
+- ser8's power at x2 (5.64 mW), x3 (5.40 mW) and x6 (5.33 mW) against 5.0 mW, since the loop raises
+  the unit current with the fast passives and the supply;
+- tx_drv's output resistance at x1 and x2, as in the first run.
+
+What failed in the first run is mended at x3: the CTLE's top code gives 6.46 dB, the DFE's tap range
+is 75.2 mV with a summer gain of 0.95, the slicer resolves 20 mV in 35.2 ps, and ser8 carries all 40
+bits at 298 mV. The strobe bench now reaches its operating point at x4 and x6. The project's own rows
+`ctle_boost_top_x3`, `ser_bits_x3`, `dfe_tap_range_x3`, `dfe_tap_settle_x3` and the bias swing rows
+keep these cases in CI. The slicer at x3 is not a row, since signoff refuses an rs crossing for a
+deck whose own text has no rs (crossed:x3_slicer in `signoff/pending`).
+
+## Results of the first run
 
 The table below is generated by `tools/crossed_corners.py`. It was made by `python3
 tools/crossed_corners.py /tmp/crossed --jobs 5`, which is the `make crossed` command with another
@@ -280,7 +347,7 @@ even where the log holds some figures.
 | dly | step_min_ps | 1.08 | 1.069 | 1.18 | 1.113 | 1.05 | 1.1 | 1.03 |  |
 | dly | monotonic | 1 | 1 | 1 | 1 | 1 | 1 | 1 | >= 1 (row strobe_delay_monotonic) |
 
-## Failures and misses
+## Failures and misses of the first run
 
 Five runs failed to work, and eleven figures, counted once for each crossing, lie outside a limit or
 budget. They are listed by bench, with the cause where the logs show it.

@@ -513,3 +513,11 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   nodeset on the new node, and at ss 0 C only with that nodeset at 0.25 x vdd (0.15, 0.2, 0.3 and
   0.35 x vdd, and none, all failed gmin and source stepping). Open: those decks need an operating
   point that does not hang on one start value before the summer can change.
+
+- **Scaling the vref_dac stand-in by rs cost the slicer deck its operating point at ss 0 C.** The
+  dfe, slicer and bias decks stand in for the DAC's output with 6 kohm from 0.7 x vddq. Written as
+  {6k*rs}, so that signoff would take an rs crossing for the slicer deck, it is 7.2 kohm at ss, and
+  the slicer deck's operating point at ss 0 C then failed gmin and source stepping at both wire
+  loads, as with the unchanged deck before the CTLEs' mirrors had their start. Back at 6 kohm the
+  same points converge (38.3 ps with doubled wires). The deck's operating point hangs on small
+  changes, which is the same open item as the summer's new branch above.
