@@ -47,40 +47,42 @@ logic; none comes from an extracted layout.
 
 ## Results
 
-The figures come from one `.ci/run` of a clean clone of commit f6e3a8d on 2026-12-21 (`signoff run
-signoff/pilmux.toml`), schematic: ngspice on the xschem netlists with junction areas on every device
-and wire loads on every net. Beside each stands the figure of the clean-clone run of 4e7cb3b, made
-before the devices carried junctions and while dly_line, ck_split and the CTLE still loaded
-through devices with drain and source on one node, so each move holds both changes. Block figures
-are the worse temperature end at cw 0.15 fF. The lane compares 127 write bits and 144 to 152 read
-bits a run, and a transistor run proves no low error rate. The lane ran with codes trained at its
-own corner before and with the codes trained at tt now (`docs/lane.md`).
+The figures come from one `.ci/run` of a clean clone of commit 8b20f74 on 2026-12-21 (`signoff run
+signoff/pilmux.toml`, SIGNOFF OPEN), schematic: ngspice on the xschem netlists with junction areas on
+every device and wire loads on every net, with `bias` holding the CML swing by its replica loop and
+every bench biased by it. Beside each stands the figure of the clean-clone run of f6e3a8d, made on
+the former bias (a unit current into a diode reference, the benches fed by a bench current) and the
+former CTLE and summer tails, so each move holds those changes. Block figures are the worse
+temperature end at cw 0.15 fF. The lane compares 127 write bits and 144 to 152 read bits a run, and
+a transistor run proves no low error rate. Both runs used codes trained at tt (`docs/lane.md`).
 
 | row | limit | tt now / before | ss 110 C now / before | ff 0 C now / before | bench |
 |---|---|---|---|---|---|
 | PRBS7 write and read, 9 dB, errors | 0 | 0 / 0 | 0 / 0 | 0 / 0 | lane |
 | PRBS7 through the 3 dB channel at tt, errors | 0 | 0 / 0 | | | lane3 |
-| write eye height at the DRAM pad | >= 50 mV | 138.3 / 143.9 | 91.0 / 112.5 | 164.7 / 127.6 | lane |
-| write eye width at 50 mV, one level | >= 0.45 UI | 0.66 / 0.66 | 0.375 / 0.55 (open) | 0.69 / 0.53 | lane |
-| write energy | <= 1.8 pJ/bit | 0.63 / 0.63 | 0.48 / 0.47 | 0.85 / 0.80 | lane |
-| read energy | <= 1.0 pJ/bit | 0.39 / 0.37 | 0.30 / 0.29 | 0.50 / 0.48 | lane |
-| CTLE boost at 7 GHz, top code | >= 5.5 dB | 9.15 / 8.22 | 8.73 / 6.61 | 7.76 / 9.29 | ctle |
-| CTLE boost at 7 GHz, flat code | within 1 dB | -0.41 / -0.44 | -0.63 / -0.64 | -0.24 / -0.29 | ctle |
-| DFE tap range | >= 60 mV | 73.4 / 70.5 | 63.4 / 63.3 | 79.3 / 75.3 | dfe |
+| write eye height at the DRAM pad | >= 50 mV | 128.4 / 138.3 | 89.6 / 91.0 | 156.4 / 164.7 | lane |
+| write eye width at 50 mV, one level | >= 0.45 UI | 0.625 / 0.66 | 0.4375 / 0.375 (open) | 0.67 / 0.69 | lane |
+| write energy | <= 1.8 pJ/bit | 0.68 / 0.63 | 0.53 / 0.48 | 0.90 / 0.85 | lane |
+| read energy | <= 1.0 pJ/bit | 0.40 / 0.39 | 0.31 / 0.30 | 0.51 / 0.50 | lane |
+| CTLE boost at 7 GHz, top code | >= 5.5 dB | 9.61 / 9.15 | 9.41 / 8.73 | 8.01 / 7.76 | ctle |
+| CTLE boost at 7 GHz, flat code | within 1 dB | -0.42 / -0.41 | -0.63 / -0.63 | -0.25 / -0.24 | ctle |
+| DFE tap range | >= 60 mV | 85.9 / 73.4 | 78.3 / 63.4 | 93.4 / 79.3 | dfe |
 | DFE monotonic tap steps | >= 16 | 31 / 31 | 31 / 31 | 31 / 31 | dfe |
-| DFE tap settled at the other phase's node | <= 71 ps | 37.0 / 30.8 | 47.8 / 37.8 | 30.5 / 25.7 | dfe |
-| slicer resolves 20 mV at its input | <= 45 ps | 28.7 / 24.5 | 36.2 / 29.7 | 24.0 / 20.9 | slicer |
-| strobe delay range | >= 75 ps | 148.0 / 152.0 | 203.0 / 157.1 | 109.5 / 152.0 | dly |
-| largest strobe delay step | <= 3 ps | 1.70 / 1.43 | 2.38 / 1.54 | 1.28 / 1.42 | dly |
+| DFE tap settled at the other phase's node | <= 71 ps | 38.1 / 37.0 | 49.0 / 47.8 | 31.4 / 30.5 | dfe |
+| slicer resolves 20 mV at its input | <= 45 ps | 29.1 / 28.7 | 36.8 / 36.2 | 24.4 / 24.0 | slicer |
+| strobe delay range | >= 75 ps | 147.9 / 148.0 | 203.1 / 203.0 | 109.5 / 109.5 | dly |
+| largest strobe delay step | <= 3 ps | 1.69 / 1.70 | 2.37 / 2.38 | 1.27 / 1.28 | dly |
 
-The tap range before was the worse temperature end; CI now reads it at each corner's own
-temperature. The CTLE's top code moved with its capacitors, which now spread with the capacitor
-corner (`docs/ctle.md`), and the strobe range with the new 32-stage line, whose capacitors do too
-(`docs/strobe.md`). The tap and the slicer are 5 to 10 ps slower with junctions (`docs/dfe.md`). At
-ss 110 C the write eye closed to 0.375 UI, 91 mV, with FFE at its top code: the transmit path's
-junction capacitance slows its edges where ser8's swing is already short, and the row stands open
-in `signoff/pending`. With doubled wire loads the slowest points are 55.5 ps for the tap and
-42.2 ps for the slicer (ss 110 C) and 127.4 ps of strobe range (ff 0 C).
+The summer's tail on its local diodes widened the tap range by 12 to 15 mV, and the CTLE's tails,
+saturated now, raised the top boost by 0.3 to 0.7 dB. At ss 110 C the write eye opened from 0.375 to
+0.4375 UI with the transmit stacks' headroom, still short of 0.45 UI with FFE at its top code, and the
+row stands open in `signoff/pending`. The write energy rose by 0.05 pJ/bit with the stacks' wider
+pairs. The strobe delay moved by at most 0.1 ps on the bias cell. With doubled wire loads the slowest
+points are 56.8 ps for the tap and 42.6 ps for the slicer (ss 110 C) and 127.4 ps of strobe range
+(ff 0 C). The same run holds the project's own rows at ss 110 C with fast passives (x3): CTLE top
+boost 6.46 dB, DFE tap range 75.2 mV and settling 44.3 ps, ser8 0 of 40 bits wrong; and the transmit
+swing at every corner and at x3 and x4 (281.2 to 324.6 mV against 304.0 at tt). The receive swing
+misses its rows at x3 (177.0 mV) and x4 (227.9 mV), which stand open.
 
 The channels (9.50, 3.25 and 11.50 dB at 7 GHz, pulse within 0.02% of the FFT of S21), the logic
 bench (1 failure in 43 cases, open) and the reset test (0 unknown outputs) are as before.
@@ -89,9 +91,11 @@ bench (1 failure in 43 cases, open) and the reset test (0 unknown outputs) are a
 
 Every data-path block is transistors with junctions, no device has drain and source on one node,
 and no deck sets a shunt or raises gmin. The lane carries PRBS7 through the 9 dB channel both ways
-at every corner, and through the 3 dB channel at tt. The write eye at ss 110 C, the model's
-agreement, the error slicers' threshold range, the mismatch bench, the logic's flow and the stretch
-rows are open; each is listed with its reason in `signoff/pending`.
+at every corner, and through the 3 dB channel at tt. Every CML block is biased by the swing loop,
+and the transmit swing holds within 10% of tt at every corner and crossing. The receive swing at
+three crossings, the write eye at ss 110 C, the model's agreement, the error slicers' threshold
+range, the mismatch bench, the logic's flow and the stretch rows are open; each is listed with its
+reason in `signoff/pending`.
 
 ## Blocks
 
