@@ -180,12 +180,12 @@ with the process, so the range is 6.4 ps at ff 0 C, below the 8 ps that trim_o n
 +/- 4 ps, and steps reach 3 ps at ss 110 C, where a residual of up to 1.5 ps can remain. This is open.
 
 `benches/dly.sp` feeds strobe_rx as the lane does, from `strobe_source` through one `channel9`
-ladder a leg, with `nb` from the bench current into the reference device. The line's output is
+ladder a leg, with `nb` from the bias cell fed by the lane's 10 uA reference. The line's output is
 loaded by ck_split's front: the 20 devices of ck_split that drive its nets ahead of the swap latches
 (ta, t0, ca, c0, tb, t, cb, c) with their wire loads, which `benches/dly.py` takes from ck_split's
-netlist as built. The bench starts unpowered and ramps vdd and the bias in 100 ps, so no state is
-forced. The channels' slow tail moves the strobe's edges for about 4 ns, so timing starts
-at 3.85 ns, and from there every code from 0 to 127 is stepped in one transient, all bits switching
+netlist as built. The bench starts unpowered and ramps vdd in 100 ps, so no state is forced. The
+channels' slow tail moves the strobe's edges for about 4 ns and the bias cell settles within 4.5 ns
+of the ramp, so timing starts at 5.85 ns, and from there every code from 0 to 127 is stepped in one transient, all bits switching
 together through 1 kohm into 9 fF (a 20 ps edge).
 
 A code's delay runs from the rising differential crossing at the receiver's pins to the line
