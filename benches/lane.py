@@ -153,8 +153,9 @@ class Lane:
         # the write burst opens with a clock pattern on which the DRAM trains its VrefDQ and phase
         self.written = np.concatenate([np.tile([1, 0], args.training_bits // 2),
                                        self.sent[:args.settle_bits + args.bits + 2 * args.spare_bits]])
-        reset = (args.wake_ns + args.reset_ns) * 1e-9
-        self.first_word = int(np.ceil((reset + args.launch_ps * 1e-12) / WORD)) + 1
+        # ser_rst's release, after the bias's wake; the txd words are timed from it
+        self.write_reset = (args.wake_ns + args.reset_ns) * 1e-9
+        self.first_word = int(np.ceil((self.write_reset + args.launch_ps * 1e-12) / WORD)) + 1
         self.first_bit_time = self.first_word * WORD
 
     # deck pieces
@@ -232,13 +233,13 @@ class Lane:
     def write_deck(self):
         lines = self.preamble("write direction")
         lines += self.clocks()
-        reset = (self.args.wake_ns + self.args.reset_ns) * 1e-9
+        reset = self.write_reset
         lines.append(f"vrst ser_rst_src 0 pwl(0 {{vdd}} {reset:.4e} {{vdd}} {reset + 20e-12:.4e} 0)")
         lines.append("xrst 0 vdd_tx ser_rst_src ser_rst_b INVx2_ASAP7_75t_R")
         lines.append("xrst2 0 vdd_tx ser_rst_b ser_rst INVx2_ASAP7_75t_R")
         # the eight txd bits, launched a word apart through kit inverters as the logic's flops would
-        # drive them: tck rises about 115 ps past the word boundary at tt with ser_rst released at
-        # 1 ns, and ser8 takes txd from 40 ps before to 100 ps after that rise. Kit flip-flops on tck
+        # drive them: tck rises about 115 ps past the word boundary at tt with ser_rst released 1 ns
+        # after the wake, and ser8 takes txd from 40 ps before to 100 ps after that rise. Kit flip-flops on tck
         # gave the write deck no operating point at ss, their latches having no defined state
         words = int(np.ceil(len(self.written) / 8))
         sent = np.concatenate([self.written, np.zeros(words * 8 - len(self.written), int)])
