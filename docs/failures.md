@@ -521,3 +521,14 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   loads, as with the unchanged deck before the CTLEs' mirrors had their start. Back at 6 kohm the
   same points converge (38.3 ps with doubled wires). The deck's operating point hangs on small
   changes, which is the same open item as the summer's new branch above.
+
+- **The txdrv bench stops at crossing x5 (open).** At tt with vdd 0.665 V and vddq 0.735 V the
+  transient ends with "Timestep too small" at 2.93 ns, on the ideal source that drives the post
+  input's inverter (`epp`), after the resistance and edge figures are printed. Neither the deck nor
+  tx_drv changed since the first crossed run, where x5 ran through, and a rerun of the same folder
+  fails the same way. Cause not found; the bench's ideal sources are the first suspect, since a
+  real cml2cmos would drive those inputs.
+- **make crossed lost its base run for benches with a row at its own rs and cs.** signoff's tt run
+  of ctle, bias and ser then made more than one run folder, and the tool refused the base. Fix: the
+  tool takes the run without rs and cs. For ser, whose only row is at x3, signoff makes no plain tt
+  run at all, so its crossings come from the pass before that row.
