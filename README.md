@@ -33,14 +33,14 @@ deserialisers.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of a clean clone of commit f6e3a8d on 2026-12-21
-(`signoff run signoff/pilmux.toml`). Rows marked schematic are ngspice runs of the xschem netlists,
-with junction areas on every device and wire loads on every net; the lane compares 127 write bits
+Every figure below comes from one `.ci/run` of a clean clone of commit 8b20f74 on 2026-12-21
+(`signoff run signoff/pilmux.toml`, SIGNOFF OPEN), with every CML block biased by the swing loop.
+Rows marked schematic are ngspice runs of the xschem netlists, with junction areas on every device and wire loads on every net; the lane compares 127 write bits
 and 144 to 152 read bits a run, and a transistor run proves no low error rate. CI's lane runs at
 every corner with the codes that the logic trained on the model at tt through the 9 dB channel;
 lane3 trains its own through the 3 dB channel (`docs/lane.md`). Block figures are the worse
 temperature end at cw 0.15 fF; the doubled wire loads are in the same run's `spec/table.md`, and
-`docs/datasheet.md` gives each figure beside the one before junctions.
+`docs/datasheet.md` gives each figure beside the one on the former bias.
 
 | row | limit | tt | ss 110 C | ff 0 C | bench, source |
 |---|---|---|---|---|---|
@@ -48,18 +48,18 @@ temperature end at cw 0.15 fF; the doubled wire loads are in the same run's `spe
 | PRBS7 read, 9 dB, errors (bits compared) | 0 | 0 (144) | 0 (152) | 0 (144) | lane, schematic |
 | PRBS7 at tt, doubled wire loads, errors write / read | 0 | 0 / 0 | | | lane, schematic |
 | PRBS7 through the 3 dB channel at tt, errors write / read (bits compared) | 0 | 0 (127) / 0 (152) | | | lane3, schematic |
-| write eye height at the DRAM pad | >= 50 mV | 138.3 | 91.0 | 164.7 | lane, schematic |
-| write eye width at 50 mV, one level | >= 0.45 UI | 0.66 | 0.375 (open) | 0.69 | lane, schematic |
-| write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.63 | 0.48 | 0.85 | lane, schematic |
-| read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.39 | 0.30 | 0.50 | lane, schematic |
-| CTLE boost at 7 GHz, top code | >= 5.5 dB | 9.15 | 8.73 | 7.76 | ctle, schematic |
-| CTLE boost at 7 GHz, flat code | within 1 dB | -0.41 | -0.63 | -0.24 | ctle, schematic |
-| DFE tap range | >= 60 mV | 73.4 | 63.4 | 79.3 | dfe, schematic |
+| write eye height at the DRAM pad | >= 50 mV | 128.4 | 89.6 | 156.4 | lane, schematic |
+| write eye width at 50 mV, one level | >= 0.45 UI | 0.625 | 0.4375 (open) | 0.67 | lane, schematic |
+| write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.68 | 0.53 | 0.90 | lane, schematic |
+| read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.40 | 0.31 | 0.51 | lane, schematic |
+| CTLE boost at 7 GHz, top code | >= 5.5 dB | 9.61 | 9.41 | 8.01 | ctle, schematic |
+| CTLE boost at 7 GHz, flat code | within 1 dB | -0.42 | -0.63 | -0.25 | ctle, schematic |
+| DFE tap range (worse end) | >= 60 mV | 85.9 | 78.3 | 93.4 | dfe, schematic |
 | DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe, schematic |
-| DFE tap settled at the other phase's node (worse end) | <= 71 ps | 37.0 | 47.8 | 30.5 | dfe, schematic |
-| slicer resolves 20 mV at its input (worse end) | <= 45 ps | 28.7 | 36.2 | 24.0 | slicer, schematic |
-| strobe delay range (worse end) | >= 75 ps | 148.0 | 203.0 | 109.5 | dly, schematic |
-| largest strobe delay step (worse end) | <= 3 ps | 1.70 | 2.38 | 1.28 | dly, schematic |
+| DFE tap settled at the other phase's node (worse end) | <= 71 ps | 38.1 | 49.0 | 31.4 | dfe, schematic |
+| slicer resolves 20 mV at its input (worse end) | <= 45 ps | 29.1 | 36.8 | 24.4 | slicer, schematic |
+| strobe delay range (worse end) | >= 75 ps | 147.9 | 203.1 | 109.5 | dly, schematic |
+| largest strobe delay step (worse end) | <= 3 ps | 1.69 | 2.37 | 1.27 | dly, schematic |
 | channel loss at 7 GHz, 9 dB / 3 dB / 11 dB | 9-10 / 3-3.5 / 11-12 dB | 9.50 / 3.25 / 11.50 | | | channel, bench model |
 | channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel, bench model |
 | logic bench on the model, failures in 43 cases | 0 | 1 (open) | | | logic, logic |
@@ -68,7 +68,7 @@ temperature end at cw 0.15 fF; the doubled wire loads are in the same run's `spe
 The model's agreement with the transistors is printed only where the lane trains its own codes: in
 trained runs at each corner (`docs/lane.md`, schematic and model) the model's read eye is 31% taller
 than the transistors' at tt and 27% at ss, and its write eye 34% taller at ss, against the 20% row.
-With doubled wire loads the slowest points are 55.5 ps for the tap (ss 110 C), 42.2 ps for the
+With doubled wire loads the slowest points are 56.8 ps for the tap (ss 110 C), 42.6 ps for the
 slicer (ss 110 C) and 127.4 ps of strobe delay range at ff 0 C.
 
 The model's own ramp (`make model`, model with measured block parameters, not in CI, run before
