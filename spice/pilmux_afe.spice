@@ -8,6 +8,9 @@
 + rxe0 rxe1 rxe2 rxe3 rxo0 rxo1 rxo2 rxo3 erre erro rck iref tx_en rx_en vdd_tx vdd_rx vddq vss
 xbias iref tx_en rx_en nb_tx nb_rx vdd_tx vdd_rx vss bias
 xpad dq vss pad
+* the strobe pins carry the same pad cell as dq
+xpadqp dqsp vss pad
+xpadqn dqsn vss pad
 xtx txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 ck14p ck14n ck7p ck7n ck3p5p ck3p5n ser_rst tck
 + ffe0 ffe1 oe odt_en dq nb_tx vdd_tx vddq vss tx_path
 xrx dq dqsp dqsn vr0 vr1 vr2 vr3 vr4 vr5 boost0 boost1 cal_en tap0 tap1 tap2 tap3 tap4
@@ -18,4 +21,6 @@ xrx dq dqsp dqsn vr0 vr1 vr2 vr3 vr4 vr5 boost0 boost1 cal_en tap0 tap1 tap2 tap
 cw_nb_tx nb_tx vss {cw*cs}
 cw_nb_rx nb_rx vss {cw*cs}
 cw_dq dq vss {cw*cs}
+cw_dqsp dqsp vss {cw*cs}
+cw_dqsn dqsn vss {cw*cs}
 .ends pilmux_afe

@@ -27,7 +27,7 @@ rp sp outp 50
 rn sn outn 50
 .ends cml_clock
 
-* forwarded read strobe at the dram: two pod legs of 40 ohm, 0 to vddq
+* forwarded read strobe at the dram: two pod legs of 40 ohm, 0 to vddq, each onto a 200 fF pin
 * farp rises at delay; the bench puts one channel ladder on each leg
 * the trapezoid on a dc source for each leg's level at time 0, as cml_clock
 .subckt strobe_source farp farn params: freq=7e9 edge=21p delay=0 duty=0.5 level={vddq}
@@ -37,6 +37,10 @@ bp sp 0 v = ({level}) * v(w)
 bn sn sn0 v = -({level}) * v(w)
 rp sp farp 40
 rn sn farn 40
+* the dram's strobe pins carry the same pad capacitance as its dq pin (dram_pin.spice), which is the
+* dram's own and does not follow the ip's corners
+cpadp farp 0 200f
+cpadn farn 0 200f
 .ends strobe_source
 
 * reference current from vdd into a diode-connected nmos
