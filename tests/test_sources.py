@@ -20,6 +20,8 @@ vp sp 0 pulse(0 {level} {delay} {edge} {edge} {duty / freq - edge} {1 / freq})
 vn sn 0 pulse({level} 0 {delay} {edge} {edge} {duty / freq - edge} {1 / freq})
 rp sp farp 40
 rn sn farn 40
+cpadp farp 0 200f
+cpadn farn 0 200f
 .ends
 """
 
