@@ -304,3 +304,68 @@ faults (CR1 to CR5) and six in the logic and training (TR1 to TR6).
      - h1/h0 from the error levels split by the previous bit, in one unit.
      - logic bench FFE cases on parameter files measured at every corner; the lane's write eye with
        the trained FFE (not built yet).
+
+Third review of the lane
+------------------------
+
+A reading of the circuits and benches with probe decks of single blocks (the bias loop's gain,
+start-up and replica offsets, the ser bench with the post path timed, the txdrv bench at x5, the
+strobe bench with pad capacitance), and lanes trained at their own corner, found six faults
+(CR6 to CR11). The loop's stability (phase margin 74 to 96 degrees), its start-up from 0 V and its
+single crossing were checked and hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - CR6
+     - Every swing hangs on one unit device: the replica's 4-fin tail sets about 155 tails, and a
+       3 sigma offset (10.6 mV) moves the transmit swing to 353.6 mV at ff 0 C with slow passives
+       and 273.1 mV at ss with fast passives; the ctle and dfe_sum mirror references are one unit.
+     - High
+     - References of several units at the tail's own density, at most 3% of swing for a 3 sigma
+       offset of any one reference device; 50 mV of drain room on the loop amplifier.
+     - bias bench with each reference device at +3 and -3 sigma at x3 and x4 (not built yet).
+   * - CR7
+     - The post tap reaches the driver 9.8 to 13.6 ps early, because the mux_latch's clock-to-output
+       is 8 to 10 ps longer than the cml_latch slave's; the posttap bench drives d from ideal sources.
+     - High
+     - Main and post launched alike; the posttap bench fed by ser8.
+     - ser bench ``post_skew_ps`` within +/-2 ps at every corner; the write eye at ss 110 C (not
+       built yet).
+   * - CR8
+     - The pending reason of the txdrv bench at x5 was untrue: it stops at 2.928 ns on
+       ``epp#branch`` with junction areas and runs to its end without them.
+     - Medium
+     - Find the junction that stops it and mend the circuit or deck.
+     - txdrv bench at x5 runs to its end (not built yet; the reason in ``signoff/pending`` now says
+       what was seen).
+   * - CR9
+     - The strobe pins had no pad capacitance, so the strobe channel lost 0.7 dB less at 7 GHz and
+       3.6 dB less at 21 GHz than the data's.
+     - Medium
+     - The DRAM's 200 fF on each strobe leg (``strobe_source``) and the IP's pad cell on dqsp and
+       dqsn (``pilmux_afe``), in every deck that carries the strobe.
+     - lane, dly, strobe and cksplit benches and training's strobe decks with the pads; the strobe
+       duty and delay figures come from those runs.
+   * - CR10
+     - The swing loop's amplifier is thin at the crossing: 16.7 dB of loop gain at ss with fast
+       passives, and a -20 mV replica offset takes its output pmos out of saturation.
+     - Medium
+     - Amplifier devices with at least 50 mV of drain room at every corner and crossing.
+     - bias bench prints the amplifier's device margins and loop error at every corner and crossing
+       (not built yet).
+   * - CR11
+     - The lane could not train at ss or ff: training's block decks had no operating point at ss
+       110 C (a slicer's thermal node) and ff 0 C (a gate-load stand-in with drain, source and body
+       on ground), and CI's lane ran codes trained at tt.
+     - High
+     - Real next stages as the decks' loads; every deck that training or the model runs reaches its
+       operating point at every corner and temperature end.
+     - ``make training-decks`` at tt, ss and ff, both temperature ends and doubled wires; CI's lane
+       trained at its own corner.
