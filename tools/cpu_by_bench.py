@@ -3,8 +3,8 @@
 
 python3 tools/cpu_by_bench.py --root BUILD_SIGNOFF --pid PID --out cpu.txt
 
-Every process whose working folder lies under ROOT is charged to the first two folders below ROOT
-(the configuration's run and the bench's point). A process's user and system time are read from
+Every process whose working folder lies under ROOT is charged to the first DEPTH folders below ROOT
+(for signoff's build/signoff/NAME: spec, the bench and its point). A process's user and system time are read from
 /proc/PID/stat at each sample, so a process loses at most one interval of its time; a process that
 never lived through a sample is not seen at all. It stops when PID exits and writes one line a
 folder, and the total, in CPU-minutes."""
@@ -19,7 +19,7 @@ from pathlib import Path
 TICK = os.sysconf("SC_CLK_TCK")
 
 
-def sample(root, seen):
+def sample(root, depth, seen):
     for entry in os.scandir("/proc"):
         if not entry.name.isdigit():
             continue
@@ -34,7 +34,7 @@ def sample(root, seen):
         cpu = (int(fields[11]) + int(fields[12])) / TICK
         start = fields[19]
         parts = Path(cwd).relative_to(root).parts
-        key = "/".join(parts[:2]) if parts else "."
+        key = "/".join(parts[:depth]) if parts else "."
         command = stat.split("(", 1)[1].rsplit(")", 1)[0]
         seen[(entry.name, start)] = (key, command, cpu)
 
@@ -43,13 +43,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", required=True, help="folder whose run folders are charged")
     parser.add_argument("--pid", type=int, required=True, help="stop when this process exits")
+    parser.add_argument("--depth", type=int, default=3, help="folders below ROOT that name a point")
     parser.add_argument("--interval", type=float, default=2.0)
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
     root = str(Path(args.root).resolve())
     seen = {}
     while Path(f"/proc/{args.pid}").exists():
-        sample(root, seen)
+        sample(root, args.depth, seen)
         time.sleep(args.interval)
     by_folder = defaultdict(float)
     by_command = defaultdict(float)
