@@ -1,5 +1,6 @@
 bias: swing loop on each side, wake, settling and off current
 .include benches/models/sources.spice
+.include benches/models/channel9.spice
 * default corner for hand runs; signoff appends the corner's own
 .param vdd=0.7 vddq=0.7 rs=1.0 cs=1.0 cw=0.15e-15
 
@@ -31,13 +32,6 @@ xrx2 0 vbench rx_b rx_en INVx2_ASAP7_75t_R
 
 xbias iref tx_en rx_en nb_tx nb_rx vdd_tx vdd_rx 0 bias
 
-* the other tails on each side: ser8 and the post-tap stage hold about 160 unit fingers on nb_tx,
-* the read path about 100 on nb_rx. Their drains sit on a bench source at a tail node's level, since a
-* gate load with drain and source on one node leaves the cold operating point singular
-vtails tails 0 0.3
-Ngtx tails nb_tx 0 0 nmos_lvt l=20n nfin=4 nf=160
-Ngrx tails nb_rx 0 0 nmos_lvt l=20n nfin=4 nf=100
-
 * transmit stack: a mux_latch with input 1 selected by a sel_gen whose clock inputs sit at the
 * clock buffer's levels, data at the cml levels of the stage before; select 2 and hold low
 vckh ckh 0 {vdd}
@@ -50,6 +44,34 @@ vd1p d1p 0 {vdd}
 vd1n d1n 0 {vdd*(1-0.3/0.7)}
 xml d1p d1n d1p d1n s1 s2 s2 qp qn nb_tx vcml_tx 0 mux_latch
 
+* the rest of nb_tx's load, the blocks of ser8 and the post-tap stage with their own tails on it,
+* held where the stack above leaves them: latches transparent to input 1, the divider in reset
+xb14 ckhs ckls c14p c14n nb_tx vcml_tx 0 cml_ckbuf
+xb7 ckhs ckls c7p c7n nb_tx vcml_tx 0 cml_ckbuf
+xb35 ckhs ckls c35p c35n nb_tx vcml_tx 0 cml_ckbuf
+xga1 ckhs ckls ckhs ckls sa1 sa1n nb_tx vcml_tx 0 sel_gen
+xgb1 ckls ckhs ckhs ckls sb1 sb1n nb_tx vcml_tx 0 sel_gen
+xga2 ckhs ckls ckhs ckls sa2 sa2n nb_tx vcml_tx 0 sel_gen
+xgb2 ckls ckhs ckhs ckls sb2 sb2n nb_tx vcml_tx 0 sel_gen
+xga3 ckhs ckls ckhs ckls sa3 sa3n nb_tx vcml_tx 0 sel_gen
+xgb3 ckls ckhs ckhs ckls sb3 sb3n nb_tx vcml_tx 0 sel_gen
+xga4 ckhs ckls ckhs ckls sa4 sa4n nb_tx vcml_tx 0 sel_gen
+xgb4 ckls ckhs ckhs ckls sb4 sb4n nb_tx vcml_tx 0 sel_gen
+xga5 ckhs ckls ckhs ckls sa5 sa5n nb_tx vcml_tx 0 sel_gen
+xgb5 ckls ckhs ckhs ckls sb5 sb5n nb_tx vcml_tx 0 sel_gen
+xgb6 ckls ckhs ckhs ckls sb6 sb6n nb_tx vcml_tx 0 sel_gen
+xl1 d1p d1n d1p d1n sa1 sb1 sb1 q1p q1n nb_tx vcml_tx 0 mux_latch
+xl2 d1p d1n d1p d1n sa2 sb2 sb2 q2p q2n nb_tx vcml_tx 0 mux_latch
+xl3 d1p d1n d1p d1n sa3 sb3 sb3 q3p q3n nb_tx vcml_tx 0 mux_latch
+xl4 d1p d1n d1p d1n sa4 sb4 sb4 q4p q4n nb_tx vcml_tx 0 mux_latch
+xl5 q1p q1n q1p q1n sa5 sb5 sb5 q5p q5n nb_tx vcml_tx 0 mux_latch
+xl6 q2p q2n q2p q2n sa5 sb6 sb6 q6p q6n nb_tx vcml_tx 0 mux_latch
+xdiv ckhs ckls vcml_tx dvp dvn dsp dsn tck nb_tx vcml_tx 0 ck_div
+xpm q5p q5n ckhs ckls mp mn nb_tx vcml_tx 0 cml_latch
+xps mp mn ckhs ckls pp pn nb_tx vcml_tx 0 cml_latch
+xmain q5p q5n main nb_tx vcml_tx 0 cml2cmos
+xpost pn pp post nb_tx vcml_tx 0 cml2cmos
+
 * receive stack: a ctle with its pad at vref, code 0, into two summers at tap code 0
 vvr vrs 0 {0.7*vddq}
 rvr vrs vref 6k
@@ -60,6 +82,15 @@ xpad pad 0 pad
 xctle pad vref cp cn lo lo lo nb_rx vcml_rx vddq 0 ctle
 xsum cp cn lo hi sp sn lo lo lo lo lo nb_rx vcml_rx 0 dfe_sum
 xtwin cp cn lo hi tp tn lo lo lo lo lo nb_rx vcml_rx 0 dfe_sum
+
+* the rest of nb_rx's load: the strobe receiver, its strobe held at the dram's first level
+* through the 9 dB channel onto the strobe pads
+xdqs srcp srcn strobe_source delay=1
+xchp srcp dqsp 0 channel9
+xchn srcn dqsn 0 channel9
+xpadqp dqsp 0 pad
+xpadqn dqsn 0 pad
+xstrobe dqsp dqsn strobe nb_rx vcml_rx 0 strobe_rx
 
 cw1 nb_tx 0 {cw*cs}
 cw2 nb_rx 0 {cw*cs}
@@ -73,8 +104,53 @@ cw9 cn 0 {cw*cs}
 cw10 sp 0 {cw*cs}
 cw11 sn 0 {cw*cs}
 cw12 vref 0 {cw*cs}
+cw13 dqsp 0 {cw*cs}
+cw14 dqsn 0 {cw*cs}
+cw15 strobe 0 {cw*cs}
+cw16 c14p 0 {cw*cs}
+cw17 c14n 0 {cw*cs}
+cw18 c7p 0 {cw*cs}
+cw19 c7n 0 {cw*cs}
+cw20 c35p 0 {cw*cs}
+cw21 c35n 0 {cw*cs}
+cw22 sa1 0 {cw*cs}
+cw23 sb1 0 {cw*cs}
+cw24 sa2 0 {cw*cs}
+cw25 sb2 0 {cw*cs}
+cw26 sa3 0 {cw*cs}
+cw27 sb3 0 {cw*cs}
+cw28 sa4 0 {cw*cs}
+cw29 sb4 0 {cw*cs}
+cw30 sa5 0 {cw*cs}
+cw31 sb5 0 {cw*cs}
+cw32 sb6 0 {cw*cs}
+cw33 q1p 0 {cw*cs}
+cw34 q1n 0 {cw*cs}
+cw35 q2p 0 {cw*cs}
+cw36 q2n 0 {cw*cs}
+cw37 q3p 0 {cw*cs}
+cw38 q3n 0 {cw*cs}
+cw39 q4p 0 {cw*cs}
+cw40 q4n 0 {cw*cs}
+cw41 q5p 0 {cw*cs}
+cw42 q5n 0 {cw*cs}
+cw43 q6p 0 {cw*cs}
+cw44 q6n 0 {cw*cs}
+cw45 dvp 0 {cw*cs}
+cw46 dvn 0 {cw*cs}
+cw47 dsp 0 {cw*cs}
+cw48 dsn 0 {cw*cs}
+cw49 tck 0 {cw*cs}
+cw50 mp 0 {cw*cs}
+cw51 mn 0 {cw*cs}
+cw52 pp 0 {cw*cs}
+cw53 pn 0 {cw*cs}
+cw54 main 0 {cw*cs}
+cw55 post 0 {cw*cs}
 
-.tran 2p 35n
+* steps up to 20 ps: nothing here moves faster than the enables, whose edges set their own steps.
+* With 50 ps the transient stopped at the transmit wake ('Timestep too small' at iref)
+.tran 2p 35n 0 20p
 .save v(spread) v(nb_tx) v(nb_rx) v(tx_en) v(rx_en) v(vdd_tx) v(xbias.xr_tx) v(xbias.xr_rx) v(qp) v(qn) v(sp) v(sn)
 + i(vdd_tx) i(vdd_rx) @n.xbias.nrttx[ids] @n.xbias.nrtrx[ids]
 

@@ -58,9 +58,19 @@ Testbench `bias` (`benches/bias.sp`). `iref` comes from `iref_steady` (10 uA, 1 
 lane. The enables come through kit inverters: both sides run at the operating point, go off at 2 ns
 and wake again, tx at 12 ns and rx at 17 ns. `nb_tx` drives a `mux_latch` whose input 1 is selected
 by a `sel_gen` with its clock inputs at the clock buffer's levels, with data at the CML levels of the
-stage before, and the gates of 160 more unit fingers. `nb_rx` drives a `ctle` with its pad at vref
-(code 0) into two `dfe_sum` at tap code 0, and the gates of 100 more unit fingers. The real stacks
-run on their own supplies, so the bias power and off current are the cell's own.
+stage before. `nb_rx` drives a `ctle` with its pad at vref (code 0) into two `dfe_sum` at tap code 0.
+The rest of each line's load is the blocks themselves, each with its own tail under its own stack,
+so no bench device stands in for a gate load:
+
+| line | blocks in the bench | unit fingers of tail |
+|---|---|---|
+| `nb_tx` | ser8's 3 `cml_ckbuf`, 13 `sel_gen`, 7 `mux_latch` and `ck_div`; the post-tap stage's 2 `cml_latch` and 2 `cml2cmos` | 154.5 |
+| `nb_rx` | `ctle`, 2 `dfe_sum` (one finger each, their local mirrors), `strobe_rx` | 23, and the strobe receiver's bias detector |
+
+The blocks beyond the measured stacks are held static: the latches transparent to input 1 and
+`ck_div` in reset, at the clock and data levels of the first stack, and `strobe_rx` with its strobe
+held at the DRAM's first level (`strobe_source`) through the 9 dB channel onto the strobe pads. The
+real stacks run on their own supplies, so the bias power and off current are the cell's own.
 
 | figure | meaning |
 |---|---|
