@@ -51,7 +51,9 @@ cw10 nb_tx 0 {cw*cs}
 
 .option klu
 .control
-tran 0.25p 8n 0 2p
+* steps up to 10 ps: between its edges a code only settles, and against 2 ps steps the amplitudes
+* moved by less than 0.001 mV, where 25 ps moved the smallest step by 0.12 mV
+tran 0.25p 8n 0 10p
 let tend = time[length(time) - 1]
 if tend < 7.999e-9
   echo "no figures: the transient ended at $&tend s, short of its stop"

@@ -191,7 +191,9 @@ set plevhi = "$&dpos"
 alterparam dlo = $plevlo
 alterparam dhi = $plevhi
 reset
-tran 0.25p 0.95n 0 1p
+* steps up to 2 ps: against 1 ps the resolve time moved by 0.04 ps at tt, and the transient takes
+* 44% fewer points
+tran 0.25p 0.95n 0 2p
 let tend = time[length(time) - 1]
 if tend < 0.949e-9
   echo "no figures: the transient ended at $&tend s, short of its stop"
