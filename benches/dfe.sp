@@ -204,9 +204,9 @@ print gain dneg dpos tail_margin_mv tail_vdsat_mv cm_in_mv sum_cm_mv
 alterparam dlo = $plevlo
 alterparam dhi = $plevhi
 reset
-* steps up to 4 ps: against 2 ps the settling moved by 0.04 ps at tt, and the transient takes
-* 40% fewer points
-tran 0.25p 1.05n 0 4p
+* steps up to 3 ps: against 2 ps the settling moved by 0.06 ps at ff 0 C, where 4 ps moved it by
+* 0.52 ps, and the transient takes a quarter fewer points
+tran 0.25p 1.05n 0 3p
 let tend = time[length(time) - 1]
 if tend < 1.049e-9
   echo "no figures: the transient ended at $&tend s, short of its stop"
