@@ -111,6 +111,21 @@ hot and fast. Against tt the replica swing moves from -6.6% (x3) to +8.4% (ff 11
 mux_latch's from -7.5% to +6.8%, so the transmit swing stays within 10% everywhere, ss 110 C with
 fast passives included. `nb` rises without overshoot and settles in at most 4.9 ns (x3).
 
+The table was made with gate loads of 160 and 100 unit fingers in place of the blocks on `nb_tx` and
+`nb_rx`. With the blocks themselves, at the five points that CI runs, every swing, replica and unit
+current is unchanged to 0.001 mV and 0.001 uA, and the wake moves as below (bias bench, schematic,
+cw 0.15 fF). The receive line now carries 23 unit fingers rather than 103, and the transmit line
+the tails' capacitance at their own drains.
+
+| figure | tt | ss 110 C | ff 0 C | x3 | x4 |
+|---|---|---|---|---|---|
+| wake_ns (rx), gate loads | 2.23 | 3.93 | 1.36 | | |
+| wake_ns (rx), blocks | 2.11 | 3.77 | 1.25 | 3.78 | 1.37 |
+| wake_tx_ns, gate loads | 2.49 | 4.48 | 1.56 | | |
+| wake_tx_ns, blocks | 2.55 | 4.56 | 1.61 | 4.94 | 1.62 |
+| swing_tx_mv, blocks | 304.0 | 286.8 | 320.5 | 281.2 | 324.6 |
+| swing_rx_mv, blocks | 200.9 | 192.5 | 215.7 | 177.0 | 227.9 |
+
 The summers' swing follows less closely. With `dfe_sum`'s tail on its pmos mirror into local
 diodes, `swing_rx_mv` is 200.9 mV at tt, 192.5 at ss 110 C (-4.2%), 215.7 at ff 0 C (+7.4%), 177.0 at
 x3 (-11.9%) and 227.9 at x4 (+13.5%), from bias runs at those five points on the merged cells. The

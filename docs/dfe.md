@@ -100,6 +100,9 @@ of the design review's case DR1; the slicer bench's has 50%. The tap staircase h
 feedback held low and high, stepping through codes 0 to 31 in one transient, 250 ps a code, each read
 5 ps before the next code. `benches/dfe.py` runs it first, then the slice (`benches/dfe.sp`) for 1.05 ns,
 with the top code's amplitude as the loop's step; the slice runs only as long as the loop needs.
+The transients' steps are capped at 10 ps in the staircase, 3 ps in the loop and 2 ps in the slicer
+bench. Each sat at its cap for most points with the former 2, 2 and 1 ps (`docs/failures.md`, Bench
+run time).
 
 The operating points start from nodesets: the slicers, `ck_split`'s latches and `rx_div` in the
 state that the strobe and `rst` give at time zero, and each summer's local bias chain (`pb`, `nbl`,
@@ -129,54 +132,54 @@ Figure definitions:
 All figures are from the schematic netlists, with every device's junction areas and the
 switched-capacitor loads of dly_line and ck_split, the bias cell fed from its 10 uA reference, one
 ngspice run for each bench, corner, temperature and wire load, with the decks as committed
-(`signoff sim signoff/pilmux.toml dfe --corner tt,ss,ff -j 2` and the same for `slicer`, every point
-of their rows). A dfe point took 1.9 to 2.8 minutes of wall time with two points running at once,
-with no shunt, no raised gmin and no rerun at 1 ps.
+(`signoff sim signoff/pilmux.toml dfe -j 1` and the same for `slicer`, every point of their rows). A dfe point took 78 CPU-seconds on average (19 points, 1,475 s) on a machine where
+`tools/cpuref` prints 26 s, with no shunt, no raised gmin and no rerun at 1 ps.
 
 Bench dfe, doubled wire loads (cw 0.30 fF):
 
 | corner | tap range, mV | monotonic steps | settle, ps | tap, ps | residual at clk_o, % / mV | clk_o after clk_e, ps | gain | tail margin, mV | tap cell margin, mV | ctle output CM, mV | slicer input, mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss 110 C | 79.4 | 31 | 57.0 | 13.3 | -3.0 / -4.7 | 68.5 | 1.20 | 111 | 120 | 482 | 20.0 |
-| ss 0 C | 74.3 | 31 | 55.4 | 13.0 | -7.6 / -11.3 | 68.6 | 1.40 | 120 | 156 | 487 | 20.2 |
-| tt 25 C | 83.7 | 31 | 41.1 | 10.5 | -5.9 / -9.8 | 68.4 | 1.43 | 139 | 174 | 505 | 19.8 |
-| tt 0 C | 82.7 | 31 | 40.3 | 10.3 | -6.1 / -10.1 | 68.4 | 1.49 | 141 | 183 | 506 | 19.8 |
-| tt 110 C | 88.0 | 31 | 43.4 | 10.4 | -5.1 / -9.0 | 68.4 | 1.27 | 132 | 142 | 501 | 19.9 |
-| ff 0 C | 90.5 | 31 | 31.9 | 8.1 | -4.3 / -7.8 | 68.7 | 1.54 | 159 | 202 | 528 | 19.1 |
-| ff 110 C | 95.1 | 31 | 34.1 | 8.1 | -3.3 / -6.4 | 68.8 | 1.30 | 149 | 156 | 524 | 19.5 |
+| ss 110 C | 82.9 | 31 | 56.9 | 13.2 | -3.0 / -5.0 | 68.5 | 1.22 | 80 | 112 | 453 | 20.0 |
+| ss 0 C | 78.3 | 31 | 55.2 | 12.7 | -7.4 / -11.7 | 68.6 | 1.44 | 98 | 147 | 469 | 20.2 |
+| tt 25 C | 86.9 | 31 | 40.8 | 10.3 | -5.5 / -9.6 | 68.2 | 1.45 | 112 | 167 | 480 | 19.8 |
+| tt 0 C | 85.9 | 31 | 40.1 | 10.2 | -5.7 / -9.8 | 68.3 | 1.51 | 117 | 176 | 484 | 19.8 |
+| tt 110 C | 91.4 | 31 | 43.2 | 10.3 | -5.0 / -9.1 | 68.3 | 1.29 | 94 | 135 | 464 | 19.9 |
+| ff 0 C | 93.4 | 31 | 31.9 | 8.3 | -3.8 / -7.1 | 68.9 | 1.56 | 129 | 196 | 498 | 19.2 |
+| ff 110 C | 99.5 | 31 | 34.2 | 8.3 | -3.2 / -6.3 | 68.9 | 1.33 | 100 | 146 | 476 | 19.5 |
 | row | >= 60 | >= 16 | <= 71 | | | | >= 0.8 | > 0 | > 0 | | |
 
 Bench dfe, cw 0.15 fF (gain and the margins are dc figures and the same as above):
 
 | corner | tap range, mV | monotonic steps | settle, ps | tap, ps | residual at clk_o, % / mV | clk_o after clk_e, ps |
 |---|---|---|---|---|---|---|
-| ss 110 C | 79.5 | 31 | 49.1 | 11.7 | -6.9 / -11.0 | 67.5 |
-| ss 0 C | 74.3 | 31 | 45.5 | 11.4 | -7.7 / -11.5 | 67.7 |
-| tt 25 C | 83.7 | 31 | 36.2 | 9.3 | -5.3 / -8.9 | 68.1 |
-| tt 0 C | 82.7 | 31 | 35.6 | 9.1 | -5.5 / -9.1 | 68.2 |
-| tt 110 C | 88.0 | 31 | 38.1 | 9.4 | -4.5 / -8.0 | 68.0 |
-| ff 0 C | 90.5 | 31 | 29.5 | 7.4 | -3.8 / -6.9 | 68.5 |
-| ff 110 C | 95.1 | 31 | 31.5 | 7.4 | -3.0 / -5.7 | 68.6 |
+| ss 110 C | 82.9 | 31 | 49.0 | 11.7 | -6.7 / -11.1 | 67.5 |
+| ss 0 C | 78.3 | 31 | 45.3 | 11.2 | -7.2 / -11.3 | 67.6 |
+| tt 25 C | 86.9 | 31 | 35.9 | 8.9 | -5.1 / -8.9 | 68.2 |
+| tt 0 C | 85.9 | 31 | 35.4 | 8.8 | -5.4 / -9.2 | 68.5 |
+| tt 110 C | 91.4 | 31 | 38.0 | 9.3 | -4.4 / -8.1 | 67.9 |
+| ff 0 C | 93.4 | 31 | 29.4 | 7.2 | -3.4 / -6.4 | 68.2 |
+| ff 110 C | 99.5 | 31 | 31.6 | 7.6 | -2.7 / -5.4 | 68.7 |
 
 Bench slicer, 20 mV at the slicer's input; resolve time (row <= 45 ps), its two parts, the data
 slicer's supply power at 7 GHz, and the smallest input the transient found 10 ps before a deciding
-edge. A point took 1.4 to 2.0 minutes of wall time.
+edge. A point took 71 CPU-seconds on average (12 points, 846 s) on a machine where
+`tools/cpuref` prints 26 s.
 
 | corner | resolve, 2x wires, ps | StrongARM, ps | output stage, ps | resolve, cw 0.15 fF, ps | supply, 2x / 1x wires, uW | slicer input, mV |
 |---|---|---|---|---|---|---|
-| ss 110 C | 42.6 | 21.6 | 22.1 | 36.8 | 53 / 50 | 19.9 |
-| ss 0 C | 38.2 | 17.7 | 21.1 | 33.4 | 55 / 53 | 20.0 |
-| tt 0 C | 29.6 | 15.0 | 15.2 | 26.8 | 75 / 70 | 19.4 |
-| tt 110 C | 32.7 | 17.3 | 16.1 | 29.1 | 72 / 68 | 19.8 |
-| ff 0 C | 24.0 | 12.7 | 11.3 | 22.5 | 98 / 93 | 17.8 |
-| ff 110 C | 26.3 | 14.3 | 12.1 | 24.4 | 95 / 90 | 19.0 |
+| ss 110 C | 42.6 | 21.6 | 22.1 | 36.7 | 52 / 50 | 19.9 |
+| ss 0 C | 38.3 | 17.7 | 21.1 | 33.5 | 55 / 52 | 20.0 |
+| tt 0 C | 29.7 | 15.1 | 15.3 | 26.9 | 75 / 71 | 19.4 |
+| tt 110 C | 32.7 | 17.3 | 16.1 | 29.2 | 72 / 69 | 19.8 |
+| ff 0 C | 24.0 | 12.7 | 11.4 | 22.5 | 98 / 93 | 18.0 |
+| ff 110 C | 26.2 | 14.2 | 12.1 | 24.4 | 95 / 91 | 19.0 |
 
 Against the former summer (8-fin lvt tap pair, fed from a bench current), the slicer resolves 0.4 ps
 later at ss 110 C with doubled wires (42.6 against 42.2 ps), most of it in the output stage that
-drives the tap pair (22.1 against 21.6 ps). At ff 0 C with doubled wires the transient found 17.8 mV
+drives the tap pair (22.1 against 21.6 ps). At ff 0 C with cw 0.15 fF the transient found 18.0 mV
 at the slicer input, so that resolve time is for a smaller input than the row's.
 
-The tap cells keep at least 120 mV above their vdssat and the input tail at least 111 mV at the
+The tap cells keep at least 111 mV above their vdssat and the input tail at least 80 mV at the
 locked corners. In an operating-point run of one summer pair on its ctle (not a bench), with the
 bias cell's output replaced by a reference device carrying 1.25 x 47.5 uA (the unit current of
 0.665 V with rs 0.8) at ss 110 C and rs = cs = 0.8, the worst tap cell keeps 65 mV and the input tail
@@ -222,8 +225,8 @@ with doubled wire loads.
   ss 110 C with doubled wires. The output stage (the 12-fin tap pair, the deserialiser's input and
   wires on q and qb) takes about as long as the StrongARM, so the total is inside the row (45 ps) and
   the plan's sum, but the output stage alone exceeds its share.
-- At clk_o's own edge the odd summing node has overshot its final level by 3.0 to 7.7% of the step
-  (4.7 to 11.5 mV), more than with the former summer (at most 4.3%, 5.7 mV). The tap settles within
+- At clk_o's own edge the odd summing node has overshot its final level by 2.7 to 7.4% of the step
+  (5.0 to 11.7 mV), more than with the former summer (at most 4.3%, 5.7 mV). The tap settles within
   10% at most 57 ps after the deciding edge, 11 ps before the other phase samples.
 - The tap amplitude at tt went from 73 to 84 mV (2.7 mV a code), since the range has to hold 60 mV at
   ss 110 C with rs 0.8. The model's typed tap figures and the lane's tap code, trained on the model,

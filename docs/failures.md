@@ -532,3 +532,23 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   of ctle, bias and ser then made more than one run folder, and the tool refused the base. Fix: the
   tool takes the run without rs and cs. For ser, whose only row is at x3, signoff makes no plain tt
   run at all, so its crossings come from the pass before that row.
+
+## Bench run time (dfe, slicer, bias)
+- **The bias bench spent 230 CPU-seconds a point on a static deck.** `.tran 2p 35n` caps every
+  step at 2 ps, so the transient took 17,526 points at tt, although nothing in the deck moves
+  faster than the enables. Fix: steps up to 20 ps (1,779 points). With 50 ps the transient stopped
+  at the transmit wake at tt ('Timestep too small', node iref, 13.0 ns) once the real transmit
+  blocks were in the deck, so the cap is 20 ps, with which every point of the bench runs.
+- **The bias bench's gate loads sat on a bench source, and the receive one was four times too
+  large.** 160 and 100 unit fingers with their drains on a 0.3 V source stood for the other tails on
+  `nb_tx` and `nb_rx`. Since the CTLE's and the summers' tails moved onto local mirrors, the read
+  path puts only 23 fingers on `nb_rx` (one in the ctle, one in each summer, 20 in `strobe_rx`).
+  Fix: the real blocks, each on its own stack: the rest of ser8, the post-tap stage and
+  `strobe_rx`. The swings and the unit current stay within 0.001 mV and 0.001 uA at tt, ss 110 C
+  and ff 0 C; the receive wake is 0.11 to 0.16 ns shorter and the transmit wake 55 to 82 ps longer
+  (4.56 ns at ss 110 C).
+- **The dfe and slicer transients sat at their step caps.** The staircase took 4,160 points for
+  8 ns at a 2 ps cap, the loop 633 for 1.05 ns at 2 ps and the slicer 1,056 for 0.95 ns at 1 ps,
+  with 2.5 to 3.6 Newton iterations a point. Fix: caps of 10, 3 and 2 ps. A 25 ps cap on the
+  staircase moved its smallest step by 0.12 mV (5% of it), and a 4 ps cap on the loop moved the
+  settling by 0.52 ps at ff 0 C (0.73% of its row), where 3 ps moves it by 0.06 ps.
