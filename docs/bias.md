@@ -58,9 +58,19 @@ Testbench `bias` (`benches/bias.sp`). `iref` comes from `iref_steady` (10 uA, 1 
 lane. The enables come through kit inverters: both sides run at the operating point, go off at 2 ns
 and wake again, tx at 12 ns and rx at 17 ns. `nb_tx` drives a `mux_latch` whose input 1 is selected
 by a `sel_gen` with its clock inputs at the clock buffer's levels, with data at the CML levels of the
-stage before, and the gates of 160 more unit fingers. `nb_rx` drives a `ctle` with its pad at vref
-(code 0) into two `dfe_sum` at tap code 0, and the gates of 100 more unit fingers. The real stacks
-run on their own supplies, so the bias power and off current are the cell's own.
+stage before. `nb_rx` drives a `ctle` with its pad at vref (code 0) into two `dfe_sum` at tap code 0.
+The rest of each line's load is the blocks themselves, each with its own tail under its own stack,
+so no bench device stands in for a gate load:
+
+| line | blocks in the bench | unit fingers of tail |
+|---|---|---|
+| `nb_tx` | ser8's 3 `cml_ckbuf`, 13 `sel_gen`, 7 `mux_latch` and `ck_div`; the post-tap stage's 2 `cml_latch` and 2 `cml2cmos` | 154.5 |
+| `nb_rx` | `ctle`, 2 `dfe_sum` (one finger each, their local mirrors), `strobe_rx` | 23, and the strobe receiver's bias detector |
+
+The blocks beyond the measured stacks are held static: the latches transparent to input 1 and
+`ck_div` in reset, at the clock and data levels of the first stack, and `strobe_rx` with its strobe
+held at the DRAM's first level (`strobe_source`) through the 9 dB channel onto the strobe pads. The
+real stacks run on their own supplies, so the bias power and off current are the cell's own.
 
 | figure | meaning |
 |---|---|
@@ -100,6 +110,21 @@ The replica holds its target to within 1 to 5%, the error being the amplifier's 
 hot and fast. Against tt the replica swing moves from -6.6% (x3) to +8.4% (ff 110 C), and the
 mux_latch's from -7.5% to +6.8%, so the transmit swing stays within 10% everywhere, ss 110 C with
 fast passives included. `nb` rises without overshoot and settles in at most 4.9 ns (x3).
+
+The table was made with gate loads of 160 and 100 unit fingers in place of the blocks on `nb_tx` and
+`nb_rx`. With the blocks themselves, at the five points that CI runs, every swing, replica and unit
+current is unchanged to 0.001 mV and 0.001 uA, and the wake moves as below (bias bench, schematic,
+cw 0.15 fF). The receive line now carries 23 unit fingers rather than 103, and the transmit line
+the tails' capacitance at their own drains.
+
+| figure | tt | ss 110 C | ff 0 C | x3 | x4 |
+|---|---|---|---|---|---|
+| wake_ns (rx), gate loads | 2.23 | 3.93 | 1.36 | | |
+| wake_ns (rx), blocks | 2.11 | 3.77 | 1.25 | 3.78 | 1.37 |
+| wake_tx_ns, gate loads | 2.49 | 4.48 | 1.56 | | |
+| wake_tx_ns, blocks | 2.55 | 4.56 | 1.61 | 4.94 | 1.62 |
+| swing_tx_mv, blocks | 304.0 | 286.8 | 320.5 | 281.2 | 324.6 |
+| swing_rx_mv, blocks | 200.9 | 192.5 | 215.7 | 177.0 | 227.9 |
 
 The summers' swing follows less closely. With `dfe_sum`'s tail on its pmos mirror into local
 diodes, `swing_rx_mv` is 200.9 mV at tt, 192.5 at ss 110 C (-4.2%), 215.7 at ff 0 C (+7.4%), 177.0 at
