@@ -264,6 +264,14 @@ class Lane:
         lines += self.transient(self.write_stop, "write.txt", WRITE_VECTORS.values())
         return "\n".join(lines) + "\n"
 
+    @staticmethod
+    def capture():
+        """The logic's capture flops on rck, the load that the deserialisers and rck drive in the chip."""
+        lines = []
+        for name in READ_OUTPUTS + ["erre", "erro"]:
+            lines += [f"xcap_{name} 0 vdd_rx rck {name} {name}_qn DFFHQNx1_ASAP7_75t_R", f"cw_{name} {name} 0 {{cw*cs}}"]
+        return lines + ["cw_rck rck 0 {cw*cs}"]
+
     def read_deck(self):
         lines = self.preamble("read direction")
         start = self.args.read_reset_ns * 1e-9 + self.args.preamble_ns * 1e-9
@@ -276,7 +284,8 @@ class Lane:
         # the forwarded strobe: edge-aligned with the data, through its own pair of channels
         lines += [f"xdqs dqs_srcp dqs_srcn strobe_source delay={start % (2 * UI):.5e}",
                   f"xchp dqs_srcp dqsp_ch 0 channel{self.args.channel}", f"xchn dqs_srcn dqsn_ch 0 channel{self.args.channel}",
-                  "vmqp dqsp_ch dqsp 0", "vmqn dqsn_ch dqsn 0"]
+                  "vmqp dqsp_ch dqsp 0", "vmqn dqsn_ch dqsn 0",
+                  "xpadqp dqsp 0 pad", "xpadqn dqsn 0 pad", "cw_dqsp dqsp 0 {cw*cs}", "cw_dqsn dqsn 0 {cw*cs}"]
         reset = self.args.read_reset_ns * 1e-9
         lines.append(f"vrxrst rx_rst_src 0 pwl(0 {{vdd}} {reset:.4e} {{vdd}} {reset + 20e-12:.4e} 0)")
         lines.append("xrxrst 0 vdd_rx rx_rst_src rx_rst_b INVx2_ASAP7_75t_R")
@@ -287,6 +296,9 @@ class Lane:
         nets = set(self.rx_ports) | {"tx_en", "rx_en", "ffe0", "ffe1", "oe", "odt_en"}
         lines += self.codes("read", nets) + ["vidle idle 0 0"]
         lines += self.pad_side() + [rx, driver]
+        # the stand-ins' outputs are ideal bridges, which no load changes
+        if not self.args.behavioural:
+            lines += self.capture()
         # the compared bits, and three words for the channel, the slicers and the deserialiser's pipeline
         self.read_stop = start + (self.args.read_settle_bits + self.count + 24) * UI
         self.read_vectors = READ_VECTORS | ({} if self.args.behavioural else READ_PROBES)
@@ -305,6 +317,7 @@ class Lane:
         solver = "" if self.args.behavioural else " klu"
         return [f".save {' '.join(vectors)}", f".option method={method}{solver}",
                 f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
+                "rusage totiter traniter tranpoints trancuriters cputime",
                 "let transient_end = time[length(time) - 1]", "echo transient_end $&transient_end",
                 f"linearize {' '.join(vectors)}",
                 f"wrdata {name} {' '.join(vectors)}", "quit", ".endc", ".end"]
