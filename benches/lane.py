@@ -67,6 +67,8 @@ CODES = {
 }
 
 
+# the step of the written waveforms, which the eyes and compares sample
+PRINT_STEP = 1e-12
 # when a trained code replaces the bench's own in the decks
 CODE_MOVE = 50e-12
 # when the write deck raises tx_en, as the logic does ahead of a burst: with the transmit tails
@@ -238,9 +240,10 @@ class Lane:
         lines.append("xrst 0 vdd_tx ser_rst_src ser_rst_b INVx2_ASAP7_75t_R")
         lines.append("xrst2 0 vdd_tx ser_rst_b ser_rst INVx2_ASAP7_75t_R")
         # the eight txd bits, launched a word apart through kit inverters as the logic's flops would
-        # drive them: tck rises about 115 ps past the word boundary at tt with ser_rst released 1 ns
-        # after the wake, and ser8 takes txd from 40 ps before to 100 ps after that rise. Kit flip-flops on tck
-        # gave the write deck no operating point at ss, their latches having no defined state
+        # drive them: tck rises about 115 ps past the word boundary at tt with ser_rst released 0.43 ns
+        # (1 ns less a word) after the wake, and ser8 takes txd from 40 ps before to 100 ps after that
+        # rise. Kit flip-flops on tck gave the write deck no operating point at ss, their latches having
+        # no defined state
         words = int(np.ceil(len(self.written) / 8))
         sent = np.concatenate([self.written, np.zeros(words * 8 - len(self.written), int)])
         times = [0.0] + [(self.first_word + w) * WORD + self.args.launch_ps * 1e-12 for w in range(words)]
@@ -316,7 +319,7 @@ class Lane:
         # sparse solver, and ngspice keeps only the vectors written, not every inner node of every device
         solver = "" if self.args.behavioural else " klu"
         return [f".save {' '.join(vectors)}", f".option method={method}{solver}",
-                f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
+                f".tran {PRINT_STEP:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
                 "rusage totiter traniter tranpoints trancuriters cputime",
                 "let transient_end = time[length(time) - 1]", "echo transient_end $&transient_end",
                 f"linearize {' '.join(vectors)}",
@@ -473,9 +476,10 @@ def main():
     parser.add_argument("--settle-bits", type=int, default=16, help="write bits sent between the training pattern and the compared ones")
     parser.add_argument("--read-settle-bits", type=int, default=32, help="read bits ahead of the compared words, the receive pipeline's latency included")
     parser.add_argument("--training-bits", type=int, default=32, help="clock pattern that opens the write burst")
-    parser.add_argument("--spare-bits", type=int, default=20, help="bits sent past the compared ones; the write latency search stops short of them")
+    parser.add_argument("--spare-bits", type=int, default=16, help="bits sent past the compared ones; the write latency search stops short of them (11 UI at tt, 12 at ss 110 C)")
     parser.add_argument("--wake-ns", type=float, default=4.5, help="tx_en rises at the start; the bias settles within 4.5 ns at every corner (docs/bias.md)")
-    parser.add_argument("--reset-ns", type=float, default=1.0, help="release of ser_rst after the wake; it sets the phase of tck that the txd timing assumes")
+    parser.add_argument("--reset-ns", type=float, default=1.0 - WORD * 1e9,
+                        help="release of ser_rst after the wake; it sets the phase of tck that the txd timing assumes, which repeats every word")
     parser.add_argument("--read-reset-ns", type=float, default=0.5, help="release of rx_rst")
     parser.add_argument("--preamble-ns", type=float, default=0.3, help="strobe toggling ahead of the first read bit")
     parser.add_argument("--launch-ps", type=float, default=150.0, help="txd source change after the word boundary")

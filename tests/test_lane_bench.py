@@ -139,3 +139,33 @@ def test_trained_codes_move_after_the_operating_point():
     read = bench.codes("read", {"swap", "dly3", "dly5"})
     assert "vc_swap swap 0 pwl(0 0 5.000e-11 0 7.000e-11 {vdd})" in read
     assert "vc_dly3 dly3 0 {vdd}" in read and "vc_dly5 dly5 0 {vdd}" in read
+
+
+def test_read_deck_carries_the_strobe_pads_and_capture_flops(tmp_path):
+    """The strobe legs have the pad cell and wire loads as dq does, and each deserialiser output and
+    rck drive the logic's capture flops on the receive supply."""
+    environment = fake_ngspice(tmp_path, "echo 'doAnalyses: TRANSIENT:  Timestep too small'\nexit 0\n")
+    subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--untrained", "--directions", "read"],
+                   env=environment, capture_output=True, text=True, timeout=60)
+    deck = (tmp_path / "read.sp").read_text()
+    for leg in ("dqsp", "dqsn"):
+        assert re.search(rf"(?m)^x\S+ {leg} 0 pad$", deck) and re.search(rf"(?m)^cw_{leg} {leg} 0 {{cw\*cs}}$", deck)
+    outputs = [f"rxe{bit}" for bit in range(4)] + [f"rxo{bit}" for bit in range(4)] + ["erre", "erro"]
+    for name in outputs:
+        assert re.search(rf"(?m)^x\S+ 0 vdd_rx rck {name} \S+ DFFHQNx1_ASAP7_75t_R$", deck)
+        assert re.search(rf"(?m)^cw_{name} {name} 0 {{cw\*cs}}$", deck)
+    assert len(re.findall(r"(?m)^x\S+ 0 vdd_rx rck .*DFFHQNx1_ASAP7_75t_R$", deck)) == len(outputs)
+    assert re.search(r"(?m)^cw_rck rck 0 {cw\*cs}$", deck)
+
+
+def test_write_reset_keeps_the_clock_phase(tmp_path):
+    """ser_rst is released after the bias's 4.48 ns wake at ss 110 C, at the clocks' phase of a
+    release at 5.5 ns, on which the txd timing rests."""
+    environment = fake_ngspice(tmp_path, "echo 'doAnalyses: TRANSIENT:  Timestep too small'\nexit 0\n")
+    subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--untrained", "--directions", "write"],
+                   env=environment, capture_output=True, text=True, timeout=60)
+    deck = (tmp_path / "write.sp").read_text()
+    release = float(re.search(r"(?m)^vrst ser_rst_src 0 pwl\(0 {vdd} (\S+) ", deck)[1])
+    word = 8 / 14e9
+    assert 4.48e-9 < release < 5.5e-9
+    assert abs((5.5e-9 - release) / word - round((5.5e-9 - release) / word)) < 1e-3
