@@ -532,3 +532,17 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   of ctle, bias and ser then made more than one run folder, and the tool refused the base. Fix: the
   tool takes the run without rs and cs. For ser, whose only row is at x3, signoff makes no plain tt
   run at all, so its crossings come from the pass before that row.
+
+- **The stand-in read deck had no operating point with the capture flip-flops.** With a
+  DFFHQNx1_ASAP7_75t_R on each of the stand-in rx_path's bridge outputs and rck, gmin stepping,
+  source stepping and the transient operating point all failed at tt, while the transistor read
+  deck with the same loads reached its operating point at all 18 codes of `lane_op`. The cause
+  was not found. The stand-ins' outputs are ideal sources that no load changes, so the stand-in
+  deck keeps the strobe pads and leaves the flip-flops out.
+- **Shorter lane decks moved the eyes.** At tt with the codes trained at tt, 8 write settle bits
+  instead of 16 lowered the write eye from 128.35 to 127.58 mV and 0.625 to 0.609 UI, because the
+  clock pattern's low-frequency tail through the 9 dB channel still reached the first compared
+  bits (3.8 mV). Ending the read run 4 UI past the compared bits raised the read eye from 222.4 to
+  226.0 mV, since the inner height is taken over fewer patterns. A 3 ps step cap lowered both eyes
+  further. Each moved a figure by more than 1% of its limit (model agreement rows included), so
+  the decks keep their settle, their read length and the 2 ps cap (docs/lane.md, Run length and CPU).

@@ -6,7 +6,25 @@ signoff gives it. Each direction is one ngspice deck written from `$SIGNOFF_HEAD
 `$SIGNOFF_NETLIST`. The write deck holds ser8, the post tap, both cml2cmos, tx_drv, the bias, the pad
 and the powered-down CTLE and Vref DAC that sit on it, the channel and the DRAM pin. The read deck
 holds the DRAM pin sending PRBS7 with its strobe, one channel ladder on DQ and one on each strobe leg,
-the pad, the whole receive path and the driver whose pull-ups are the ODT.
+a pad cell on DQ and on each strobe leg, the whole receive path, the driver whose pull-ups are the
+ODT, and the logic's capture flip-flops.
+
+## Loads
+
+Each net between the bench's blocks carries the wire load `{cw*cs}`, as the schematics' local nets
+do. The pins and the read outputs also carry what the chip and its logic put on them.
+
+| net | load besides the wire load |
+|---|---|
+| dq, dqsp, dqsn | the `pad` cell, 150 fF scaled by cs |
+| rxe0 to rxe3, rxo0 to rxo3, erre, erro | the D input of a DFFHQNx1_ASAP7_75t_R clocked by rck |
+| rck | the clock inputs of those ten flip-flops |
+
+The flip-flops stand in for the logic's capture stage. They run on vdd_rx, so the read energy
+includes them, and their outputs are left open. The compare still samples the deserialiser
+outputs on rck, not the flip-flops. The DRAM's strobe pins carry 200 fF, as its DQ pin does
+(`strobe_source` in `benches/models/sources.spice`). The stand-in run (`lane_behavioural`) has the
+strobe pads but no flip-flops, since the stand-ins' outputs are ideal sources.
 
 ## Codes
 
@@ -114,15 +132,53 @@ with FFE at its top code, and the model's eyes are 27 to 34% taller than the tra
 and 31% taller in the read direction at tt. The transmit path's junction capacitance slows its
 edges at ss, and the model's block decks do not yet carry that into its eyes (`signoff/pending`).
 
-CI's `lane` bench runs codes trained at tt 25 C through the 9 dB channel at every corner, given
-as `--code`. With the swing-loop bias, the CTLE's local tail mirror and the summer's new tail (issue
-"Bias and headroom") the logic trained on the model, from block figures measured on those
-schematics, to boost 1, tap 17, FFE 3, thr 32/33/63/63, dly 83 and trim 3, in 63,493 wclk cycles;
-the lane runs FFE 3, boost 1, tap 17, thr_do 33, dly 83 and trim 3, and the error slicers stay at
-the bench's 44. At tt, one run each (schematic), it carried 0 of 127 write bits and 0 of 144 read
-bits wrong, with a write eye of 128.4 mV and 0.625 UI (122.2 mV and 0.609 UI with doubled wire
-loads). Each deck finds its operating point at the bench's own codes and moves to these at 50 ps.
-The write deck raises `tx_en` 20 ps into the run and releases `ser_rst` 4.5 ns later, when the bias
-has woken at every corner (`--wake-ns`); with `tx_en` high from the start the held latches sat at
-their metastable points and no operating point was found. Training at each corner would add about
-5 CPU-minutes a point.
+With the swing-loop bias, the CTLE's local tail mirror and the summer's new tail (issue "Bias and
+headroom") the logic trained on the model at tt 25 C, from block figures measured on those
+schematics, to boost 1, tap 17, FFE 3, thr 32/33/63/63, dly 83 and trim 3, in 63,493 wclk cycles.
+Run with FFE 3, boost 1, tap 17, thr_do 33, dly 83 and trim 3 and the error slicers at the bench's
+44, the lane at tt (one run each, schematic) carried 0 of 127 write bits and 0 of 144 read bits
+wrong, with a write eye of 128.4 mV and 0.625 UI (122.2 mV and 0.609 UI with doubled wire loads).
+CI's `lane` bench now trains at its own corner and temperature, as `lane3` does, so `make lane
+CORNER=ss` trains at ss before its decks run.
+
+## Run length and CPU
+
+Both decks integrate by gear with KLU under a 2 ps step cap. Every step sits at the cap, with
+about four Newton iterations a point (`rusage`, printed at the end of each deck's log), so a deck's
+CPU follows its simulated time. The write deck raises `tx_en` 20 ps into the run, since with
+`tx_en` high from the start the held latches sat at their metastable points and no operating
+point was found. It releases `ser_rst` at 4.93 ns, after the bias's wake (4.48 ns at ss 110 C), at
+the same phase of the three clocks as a release at 5.5 ns, so the txd timing holds. The burst then
+carries the 32-bit clock pattern, 16 settle bits, the 127 compared bits and 16 spare bits. The
+write latency search covers 0 to 13 UI (11 UI at tt, 12 UI at ss 110 C). The read deck releases
+`rx_rst` at 0.5 ns, starts the data at 0.8 ns and compares the rck words from 32 UI on, 144 or 152
+bits a run.
+
+The runs below used the codes trained at tt (`--untrained` with FFE 3, boost 1, tap 17, thr_do 33,
+dly 83 and trim 3), with the strobe pads and capture flip-flops, on a machine where
+`tools/cpuref` prints 24.8 s. CPU is user and system seconds of the deck's own process. The read
+deck is the same before and after.
+
+| deck, run | CPU before / after | time points before / after | figures before / after |
+|---|---|---|---|
+| write, tt 25 C | 477 / 421 s | 10,637 / 10,201 | 0 errors; 128.352 / 128.350 mV; 0.625 / 0.625 UI; 0.67568 / 0.67568 pJ |
+| write, ss 110 C | 443 / 448 s | 10,579 / 10,156 | 0 errors; 89.624 / 89.603 mV; 0.4375 / 0.4375 UI; 0.52989 / 0.52988 pJ |
+| read, tt 25 C | 1029 s | 6,976 | 0 errors in 144; 0.3969 pJ; eye at the summing node 222.4 mV |
+| read, ss 110 C | 1076 s | 7,029 | 0 errors in 144; 0.3098 pJ; eye at the summing node 191.9 mV |
+
+The CPU of one deck varies by about 10% from run to run on a shared machine, so the time points
+are the better measure of the change. The capture flip-flops add 3.5% to the read deck (2 ns of
+it, 168 against 162 s).
+
+Three further cuts were run at tt and not kept, since each moved a figure by more than 1% of its
+limit, counting the model agreement rows (20%), which the eye heights feed:
+
+| cut | CPU | what moved |
+|---|---|---|
+| 8 settle bits | write 396 s | write eye 127.58 mV and 0.609 UI |
+| read run 4 UI past the compared bits (128 bits) | read 867 s | read eye 226.0 mV |
+| both, with a 3 ps step cap | write 310 s, read 675 s | write eye 126.15 mV, read eye 219.2 mV |
+
+The clock pattern's low-frequency tail still reaches the first compared write bits through the
+9 dB channel (3.8 mV after 8 settle bits, 0.3 mV after 16). The read eye is the inner height over
+every clk_e edge of the run, so a shorter run samples fewer patterns and reports a taller eye.
