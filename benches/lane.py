@@ -354,7 +354,8 @@ class Lane:
         training = self.args.training_bits
         bits = self.sent[self.args.settle_bits:self.args.settle_bits + self.count]
         start = self.first_bit_time + (training + self.args.settle_bits) * UI
-        latencies = range(0, self.args.spare_bits - 2)
+        # the eye's phases reach 1.5 UI past a bit, so a latency of spare_bits - 2 still fits the run
+        latencies = range(0, self.args.spare_bits - 1)
         # the burst's latency through the serialiser and channel, in whole UI, places the training
         # pattern; the DRAM's level and phase come from that pattern alone
         latency, _ = measure.align(time, wave["pad"], bits, UI, start, latencies)
@@ -476,7 +477,7 @@ def main():
     parser.add_argument("--settle-bits", type=int, default=16, help="write bits sent between the training pattern and the compared ones")
     parser.add_argument("--read-settle-bits", type=int, default=32, help="read bits ahead of the compared words, the receive pipeline's latency included")
     parser.add_argument("--training-bits", type=int, default=32, help="clock pattern that opens the write burst")
-    parser.add_argument("--spare-bits", type=int, default=16, help="bits sent past the compared ones; the write latency search stops short of them (11 UI at tt, 12 at ss 110 C)")
+    parser.add_argument("--spare-bits", type=int, default=16, help="bits sent past the compared ones; the write latency search stops short of them (11 UI at tt, 12 at ss 110 C, 14 on the stand-ins)")
     parser.add_argument("--wake-ns", type=float, default=4.5, help="tx_en rises at the start; the bias settles within 4.5 ns at every corner (docs/bias.md)")
     parser.add_argument("--reset-ns", type=float, default=1.0 - WORD * 1e9,
                         help="release of ser_rst after the wake; it sets the phase of tck that the txd timing assumes, which repeats every word")
