@@ -141,6 +141,15 @@ wrong, with a write eye of 128.4 mV and 0.625 UI (122.2 mV and 0.609 UI with dou
 CI's `lane` bench now trains at its own corner and temperature, as `lane3` does, so `make lane
 CORNER=ss` trains at ss before its decks run.
 
+Trained at tt 25 C with the strobe pads and the capture flip-flops (`signoff sim
+signoff/pilmux.toml lane --corner tt`, schematic, cw 0.15 fF), the logic reached the same codes,
+with thr 32/33/63/63 and swap 0, in 63,493 wclk cycles. The lane carried 0 of 127 write bits and 0
+of 144 read bits wrong, with a write eye of 128.35 mV and 0.625 UI, 0.676 pJ a bit written and
+0.397 pJ a bit read. The model's write eye was 149.5 mV, 16.5% taller than the transistors'. Its
+read eye was 338.7 mV against 222.65 mV, 52.1% taller, which misses the 20% of
+`model_agreement_read`. The transistors' read eye was 243.0 mV before the swing-loop bias and the
+strobe pads, and the model's 319.3 mV.
+
 ## Run length and CPU
 
 Both decks integrate by gear with KLU under a 2 ps step cap. Every step sits at the cap, with
@@ -168,7 +177,9 @@ deck is the same before and after.
 
 The CPU of one deck varies by about 10% from run to run on a shared machine, so the time points
 are the better measure of the change. The capture flip-flops add 3.5% to the read deck (2 ns of
-it, 168 against 162 s).
+it, 168 against 162 s). Training at the lane's corner adds about 520 CPU-s a point (the trained tt
+run's 2,741 s less its decks and a stopped second point), so a trained point costs about 1,970
+CPU-s against the 1,506 s that the two decks cost before.
 
 Three further cuts were run at tt and not kept, since each moved a figure by more than 1% of its
 limit, counting the model agreement rows (20%), which the eye heights feed:
