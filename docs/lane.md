@@ -147,8 +147,8 @@ with thr 32/33/63/63 and swap 0, in 63,493 wclk cycles. The lane carried 0 of 12
 of 144 read bits wrong, with a write eye of 128.35 mV and 0.625 UI, 0.676 pJ a bit written and
 0.397 pJ a bit read. The model's write eye was 149.5 mV, 16.5% taller than the transistors'. Its
 read eye was 338.7 mV against 222.65 mV, 52.1% taller, which misses the 20% of
-`model_agreement_read`. The transistors' read eye was 243.0 mV before the swing-loop bias and the
-strobe pads, and the model's 319.3 mV.
+`model_agreement_read`. In the trained tt run with junctions above, the transistors' read eye was
+243.0 mV and the model's 319.3 mV.
 
 ## Run length and CPU
 
