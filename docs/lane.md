@@ -148,7 +148,8 @@ of 144 read bits wrong, with a write eye of 128.35 mV and 0.625 UI, 0.676 pJ a b
 0.397 pJ a bit read. The model's write eye was 149.5 mV, 16.5% taller than the transistors'. Its
 read eye was 338.7 mV against 222.65 mV, 52.1% taller, which misses the 20% of
 `model_agreement_read`. In the trained tt run with junctions above, the transistors' read eye was
-243.0 mV and the model's 319.3 mV.
+243.0 mV and the model's 319.3 mV. The strobe pads take 3.0 mV of the read eye at tt (225.4 mV
+without them and 222.4 mV with them, untrained codes of the table below).
 
 ## Run length and CPU
 
