@@ -67,6 +67,8 @@ CODES = {
 }
 
 
+# the step of the written waveforms, which the eyes and compares sample
+PRINT_STEP = 1e-12
 # when a trained code replaces the bench's own in the decks
 CODE_MOVE = 50e-12
 # when the write deck raises tx_en, as the logic does ahead of a burst: with the transmit tails
@@ -238,9 +240,10 @@ class Lane:
         lines.append("xrst 0 vdd_tx ser_rst_src ser_rst_b INVx2_ASAP7_75t_R")
         lines.append("xrst2 0 vdd_tx ser_rst_b ser_rst INVx2_ASAP7_75t_R")
         # the eight txd bits, launched a word apart through kit inverters as the logic's flops would
-        # drive them: tck rises about 115 ps past the word boundary at tt with ser_rst released 1 ns
-        # after the wake, and ser8 takes txd from 40 ps before to 100 ps after that rise. Kit flip-flops on tck
-        # gave the write deck no operating point at ss, their latches having no defined state
+        # drive them: tck rises about 115 ps past the word boundary at tt with ser_rst released 0.43 ns
+        # (1 ns less a word) after the wake, and ser8 takes txd from 40 ps before to 100 ps after that
+        # rise. Kit flip-flops on tck gave the write deck no operating point at ss, their latches having
+        # no defined state
         words = int(np.ceil(len(self.written) / 8))
         sent = np.concatenate([self.written, np.zeros(words * 8 - len(self.written), int)])
         times = [0.0] + [(self.first_word + w) * WORD + self.args.launch_ps * 1e-12 for w in range(words)]
@@ -264,6 +267,14 @@ class Lane:
         lines += self.transient(self.write_stop, "write.txt", WRITE_VECTORS.values())
         return "\n".join(lines) + "\n"
 
+    @staticmethod
+    def capture():
+        """The logic's capture flops on rck, the load that the deserialisers and rck drive in the chip."""
+        lines = []
+        for name in READ_OUTPUTS + ["erre", "erro"]:
+            lines += [f"xcap_{name} 0 vdd_rx rck {name} {name}_qn DFFHQNx1_ASAP7_75t_R", f"cw_{name} {name} 0 {{cw*cs}}"]
+        return lines + ["cw_rck rck 0 {cw*cs}"]
+
     def read_deck(self):
         lines = self.preamble("read direction")
         start = self.args.read_reset_ns * 1e-9 + self.args.preamble_ns * 1e-9
@@ -276,7 +287,8 @@ class Lane:
         # the forwarded strobe: edge-aligned with the data, through its own pair of channels
         lines += [f"xdqs dqs_srcp dqs_srcn strobe_source delay={start % (2 * UI):.5e}",
                   f"xchp dqs_srcp dqsp_ch 0 channel{self.args.channel}", f"xchn dqs_srcn dqsn_ch 0 channel{self.args.channel}",
-                  "vmqp dqsp_ch dqsp 0", "vmqn dqsn_ch dqsn 0"]
+                  "vmqp dqsp_ch dqsp 0", "vmqn dqsn_ch dqsn 0",
+                  "xpadqp dqsp 0 pad", "xpadqn dqsn 0 pad", "cw_dqsp dqsp 0 {cw*cs}", "cw_dqsn dqsn 0 {cw*cs}"]
         reset = self.args.read_reset_ns * 1e-9
         lines.append(f"vrxrst rx_rst_src 0 pwl(0 {{vdd}} {reset:.4e} {{vdd}} {reset + 20e-12:.4e} 0)")
         lines.append("xrxrst 0 vdd_rx rx_rst_src rx_rst_b INVx2_ASAP7_75t_R")
@@ -287,6 +299,9 @@ class Lane:
         nets = set(self.rx_ports) | {"tx_en", "rx_en", "ffe0", "ffe1", "oe", "odt_en"}
         lines += self.codes("read", nets) + ["vidle idle 0 0"]
         lines += self.pad_side() + [rx, driver]
+        # the stand-ins' outputs are ideal bridges, which no load changes
+        if not self.args.behavioural:
+            lines += self.capture()
         # the compared bits, and three words for the channel, the slicers and the deserialiser's pipeline
         self.read_stop = start + (self.args.read_settle_bits + self.count + 24) * UI
         self.read_vectors = READ_VECTORS | ({} if self.args.behavioural else READ_PROBES)
@@ -304,7 +319,8 @@ class Lane:
         # sparse solver, and ngspice keeps only the vectors written, not every inner node of every device
         solver = "" if self.args.behavioural else " klu"
         return [f".save {' '.join(vectors)}", f".option method={method}{solver}",
-                f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
+                f".tran {PRINT_STEP:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
+                "rusage totiter traniter tranpoints trancuriters cputime",
                 "let transient_end = time[length(time) - 1]", "echo transient_end $&transient_end",
                 f"linearize {' '.join(vectors)}",
                 f"wrdata {name} {' '.join(vectors)}", "quit", ".endc", ".end"]
@@ -338,7 +354,8 @@ class Lane:
         training = self.args.training_bits
         bits = self.sent[self.args.settle_bits:self.args.settle_bits + self.count]
         start = self.first_bit_time + (training + self.args.settle_bits) * UI
-        latencies = range(0, self.args.spare_bits - 2)
+        # the eye's phases reach 1.5 UI past a bit, so a latency of spare_bits - 2 still fits the run
+        latencies = range(0, self.args.spare_bits - 1)
         # the burst's latency through the serialiser and channel, in whole UI, places the training
         # pattern; the DRAM's level and phase come from that pattern alone
         latency, _ = measure.align(time, wave["pad"], bits, UI, start, latencies)
@@ -460,9 +477,10 @@ def main():
     parser.add_argument("--settle-bits", type=int, default=16, help="write bits sent between the training pattern and the compared ones")
     parser.add_argument("--read-settle-bits", type=int, default=32, help="read bits ahead of the compared words, the receive pipeline's latency included")
     parser.add_argument("--training-bits", type=int, default=32, help="clock pattern that opens the write burst")
-    parser.add_argument("--spare-bits", type=int, default=20, help="bits sent past the compared ones; the write latency search stops short of them")
+    parser.add_argument("--spare-bits", type=int, default=16, help="bits sent past the compared ones; the write latency search stops short of them (11 UI at tt, 12 at ss 110 C, 14 on the stand-ins)")
     parser.add_argument("--wake-ns", type=float, default=4.5, help="tx_en rises at the start; the bias settles within 4.5 ns at every corner (docs/bias.md)")
-    parser.add_argument("--reset-ns", type=float, default=1.0, help="release of ser_rst after the wake; it sets the phase of tck that the txd timing assumes")
+    parser.add_argument("--reset-ns", type=float, default=1.0 - WORD * 1e9,
+                        help="release of ser_rst after the wake; it sets the phase of tck that the txd timing assumes, which repeats every word")
     parser.add_argument("--read-reset-ns", type=float, default=0.5, help="release of rx_rst")
     parser.add_argument("--preamble-ns", type=float, default=0.3, help="strobe toggling ahead of the first read bit")
     parser.add_argument("--launch-ps", type=float, default=150.0, help="txd source change after the word boundary")
