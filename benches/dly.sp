@@ -52,6 +52,9 @@ xdl strobe dstrobe dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd 0 dly_line
 * the whole of ck_split with its slicer, rx_div and deser4 clock loads cost half of the run
 xck dstrobe vdd 0 ck_split_front
 
+* the strobe pins' pads, as pilmux_afe has them
+xpadqp dqsp 0 pad
+xpadqn dqsn 0 pad
 cw1 dqsp 0 {cw*cs}
 cw2 dqsn 0 {cw*cs}
 cw3 strobe 0 {cw*cs}

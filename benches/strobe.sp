@@ -35,7 +35,9 @@ vd5 dly5 0 {vdd}
 vd6 dly6 0 0
 xdly strobe dstrobe dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd 0 dly_line
 
-* wire loads on nets between blocks
+* the strobe pins' pads, as pilmux_afe has them, and wire loads on nets between blocks
+xpadqp dqsp 0 pad
+xpadqn dqsn 0 pad
 cw1 dqsp 0 {cw*cs}
 cw2 dqsn 0 {cw*cs}
 cw3 nb 0 {cw*cs}
