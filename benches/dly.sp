@@ -80,11 +80,12 @@ let dprev = 0
 
 * the channels' slow tail moves the strobe's edges for about 4 ns and the bias settles within 4.5 ns
 * of the supply ramp: code 0 is timed from tfirst
+* a pause can end exactly at its time, which the checks below allow for by a femtosecond
 stop when time > $&tfirst
 run
 let twait = tfirst
 let tnow = time[length(time) - 1]
-if tnow < twait
+if tnow < twait - 1e-15
   echo "the transient stopped at $&tnow s, short of its pause at $&twait s"
   quit
 end
@@ -142,7 +143,7 @@ while c < nc
   stop when time > $&twait
   resume
   let tnow = time[length(time) - 1]
-  if tnow < twait
+  if tnow < twait - 1e-15
     echo "the transient stopped at $&tnow s, short of its pause at $&twait s"
     quit
   end
@@ -157,7 +158,7 @@ while c < nc
   stop when time > $&twait
   resume
   let tnow = time[length(time) - 1]
-  if tnow < twait
+  if tnow < twait - 1e-15
     echo "the transient stopped at $&tnow s, short of its pause at $&twait s"
     quit
   end
