@@ -21,16 +21,53 @@ cw2 clk_e 0 {cw*cs}
 cw3 clk_o 0 {cw*cs}
 cw4 swap 0 {cw*cs}
 
-* stand-in for 2 sa_slicer clocks + deserialiser on each output:
-* 4 strongarm clock devices, nmos_lvt nfin=8 nf=2, gate load only
-Nle1 0 clk_e 0 0 nmos_lvt nfin=8 nf=2 l=20n
-Nle2 0 clk_e 0 0 nmos_lvt nfin=8 nf=2 l=20n
-Nle3 0 clk_e 0 0 nmos_lvt nfin=8 nf=2 l=20n
-Nle4 0 clk_e 0 0 nmos_lvt nfin=8 nf=2 l=20n
-Nlo1 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
-Nlo2 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
-Nlo3 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
-Nlo4 0 clk_o 0 0 nmos_lvt nfin=8 nf=2 l=20n
+* the next stage as rx_path wires it, on a supply of its own so that vdd's current is ck_split's:
+* the data and error slicers of each phase, the divider on clk_e and both deserialisers. The
+* slicers' inputs come from the summers' 550 ohm loads at their common mode with 10 mV each way,
+* their thresholds at the lane's code 32, and the divider leaves reset before the first trim code
+vddl vddl 0 {vdd}
+vsp sps 0 {vdd - 0.1 + 0.01}
+vsn sns 0 {vdd - 0.1 - 0.01}
+rsep sps sep {550*rs}
+rsen sns sen {550*rs}
+rsop sps sop {550*rs}
+rson sns son {550*rs}
+vthr thr 0 {vdd}
+vrst rst 0 pwl(0 {vdd} 200p {vdd} 220p 0)
+xsde sep sen clk_e de deb 0 0 0 0 0 thr vddl 0 sa_slicer
+xsee sep sen clk_e ee eeb 0 0 0 0 0 thr vddl 0 sa_slicer
+xsdo sop son clk_o do dob 0 0 0 0 0 thr vddl 0 sa_slicer
+xseo sop son clk_o eo eob 0 0 0 0 0 thr vddl 0 sa_slicer
+xdiv clk_e rst ck2 ck4 ld rck vddl 0 rx_div
+xdese de ee clk_e clk_e ld rxe0 rxe1 rxe2 rxe3 erre vddl 0 deser4
+xdeso do eo clk_o clk_e ld rxo0 rxo1 rxo2 rxo3 erro vddl 0 deser4
+cw5 sep 0 {cw*cs}
+cw6 sen 0 {cw*cs}
+cw7 sop 0 {cw*cs}
+cw8 son 0 {cw*cs}
+cw9 de 0 {cw*cs}
+cw10 deb 0 {cw*cs}
+cw11 do 0 {cw*cs}
+cw12 dob 0 {cw*cs}
+cw13 ee 0 {cw*cs}
+cw14 eo 0 {cw*cs}
+cw15 eeb 0 {cw*cs}
+cw16 eob 0 {cw*cs}
+cw17 ck2 0 {cw*cs}
+cw18 ck4 0 {cw*cs}
+cw19 ld 0 {cw*cs}
+cw20 rck 0 {cw*cs}
+cw21 rxe0 0 {cw*cs}
+cw22 rxe1 0 {cw*cs}
+cw23 rxe2 0 {cw*cs}
+cw24 rxe3 0 {cw*cs}
+cw25 erre 0 {cw*cs}
+cw26 rxo0 0 {cw*cs}
+cw27 rxo1 0 {cw*cs}
+cw28 rxo2 0 {cw*cs}
+cw29 rxo3 0 {cw*cs}
+cw30 erro 0 {cw*cs}
+cw31 rst 0 {cw*cs}
 
 .tran 1p {t1+9*tsw}
 
