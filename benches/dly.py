@@ -26,10 +26,8 @@ FRONT = {"ta", "t0", "ca", "c0", "tb", "t", "cb", "c"}
 
 
 def ck_split_front(netlist):
-    """A subcircuit of ck_split's devices that drive its front nets, with their wire loads, taken from
-    ck_split's netlist as built. The devices behind t and c (the swap latches' clock devices and the
-    output gating) load them as gates: each keeps its gate on t or c, its body and any rail, and its
-    other nets go to nodes held at its own rail, vdd for a pmos and vss for an nmos."""
+    """A subcircuit of ck_split's devices that drive its front nets, and their wire loads, taken from
+    ck_split's netlist as built."""
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     match = re.search(r"(?ims)^\.subckt\s+ck_split\s+(.*?)$(.*?)^\.ends", text)
     if not match:
@@ -37,7 +35,7 @@ def ck_split_front(netlist):
     ports = match[1].split()
     if ports[0] != "in" or ports[-2:] != ["vdd", "vss"]:
         raise spice.SpiceError(f"ck_split's ports are {ports}, not in ... vdd vss")
-    kept, loads = [], []
+    kept = []
     for line in match[2].splitlines():
         words = line.split()
         if not words or words[0][0] not in "NnCc":
@@ -48,20 +46,12 @@ def ck_split_front(netlist):
             outside = set(nets) - FRONT - {"in", "vdd", "vss"}
             if outside:
                 raise spice.SpiceError(f"ck_split's front device {words[0]} reaches {sorted(outside)}")
-        elif words[0][0] in "Nn" and nets[1] in {"t", "c"}:
-            rail = "vdd" if "pmos" in words[5] else "vss"
-            drain = nets[0] if nets[0] in {"vdd", "vss"} else f"{rail}_d"
-            source = nets[2] if nets[2] in {"vdd", "vss"} else f"{rail}_s"
-            loads.append(" ".join([f"{words[0]}_gate", drain, nets[1], source, nets[3], *words[5:]]))
     devices = [line for line in kept if line[0] in "Nn"]
     drains = {line.split()[1] for line in devices}
     if drains != FRONT:
         raise spice.SpiceError(f"ck_split's front drives {sorted(drains)}, not {sorted(FRONT)}")
-    if not loads:
-        raise spice.SpiceError("no device of ck_split is gated by t or c")
-    holds = ["vhold_vdd_d vdd_d vdd 0", "vhold_vdd_s vdd_s vdd 0", "vhold_vss_d vss_d vss 0", "vhold_vss_s vss_s vss 0"]
     return "\n".join(["* ck_split's front, from its netlist (benches/dly.py)", ".subckt ck_split_front in vdd vss",
-                      *kept, "* the gates behind t and c", *holds, *loads, ".ends ck_split_front"])
+                      *kept, ".ends ck_split_front"])
 
 
 def main():

@@ -47,10 +47,9 @@ xrx dqsp dqsn strobe nb vdd 0 strobe_rx
 xdl strobe dstrobe dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd 0 dly_line
 
 * the line's load: ck_split's front, every device of ck_split that drives ta, t0, ca, c0, tb, t,
-* cb or c, with their wire loads, as benches/dly.py takes them from ck_split's netlist. The swap
-* latches' clock devices and the gating behind t and c load them as gates whose other nets are held
-* at their rails: the whole of ck_split with its slicer, rx_div and deser4 clock loads cost half of
-* the run
+* cb or c, with their wire loads, as benches/dly.py takes them from ck_split's netlist. What lies
+* behind t and c (the swap latches, the gating and the trim) does not load the line's output, and
+* the whole of ck_split with its slicer, rx_div and deser4 clock loads cost half of the run
 xck dstrobe vdd 0 ck_split_front
 
 * the strobe pins' pads, as pilmux_afe has them

@@ -77,9 +77,7 @@ def test_line_load_is_ck_split_front(tmp_path):
     deck = (tmp_path / "dly.sp").read_text()
     front = deck[deck.index(".subckt ck_split_front"):deck.index(".ends ck_split_front")]
     assert "Ntbp t tb" in front and "Cw_t t vss" in front
-    # the latch device behind t loads it as a gate, its other nets held at its rail
-    assert "Nl1p2_gate vdd_d t vdd_s vdd pmos_lvt" in front
-    assert "s1b" not in front and "l1x" not in front
+    assert "Nl1p2" not in front and "s1b" not in front
 
 
 def test_netlist_without_ck_split_fails(tmp_path):
