@@ -532,3 +532,41 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   of ctle, bias and ser then made more than one run folder, and the tool refused the base. Fix: the
   tool takes the run without rs and cs. For ser, whose only row is at x3, signoff makes no plain tt
   run at all, so its crossings come from the pass before that row.
+
+## Strobe benches
+
+- **The strobe lost less in its channel than the data (review CR9).** `strobe_source` drove each
+  leg through 40 ohm with no capacitance at the DRAM's pins, and the strobe decks put no pad cell
+  on dqsp and dqsn, while dq carries 150 fF at the IP and 200 fF at the DRAM. The strobe channel
+  then lost 0.7 dB less at 7 GHz and 3.6 dB less at 21 GHz than the data's. Fix: the source
+  carries the DRAM pins' 200 fF, and the dly and strobe decks put the pad cell on each pin beside
+  its wire load. The delay line's figures barely move (range 287.59 against 287.57 ps at ss 110 C
+  with doubled wires, code 0 0.45 ps later). The cksplit deck carries no strobe.
+- **The cksplit bench loaded ck_split with grounded gates.** Its stand-in for the slicers and the
+  deserialisers was eight nmos gates with drain, source and body on ground. Fix: the next stage as
+  rx_path wires it (four sa_slicers, rx_div and both deser4), on a supply of its own, with the
+  slicers' inputs from the summers' 550 ohm loads and their thresholds at code 32.
+- **The dly bench stopped on a false short pause.** At tt 0 C a pause ended exactly at its own
+  time, and the deck's check (`tnow < twait`) took the equal times for a transient that had given
+  up at code 65. Fix: the checks allow one femtosecond.
+- **Gate loads on ck_split's t and c stalled the dly deck at ff 0 C (open).** The 24 devices of
+  ck_split behind t and c were added to the line's load as gates, their drains and sources on
+  nodes held at their rails through 0 V sources. At tt and ss the figures came out as before, but
+  at ff 0 C the transient made no progress for 15 minutes at 24.2 ns (code 43), where the deck
+  without them runs through in 13. The gates were taken out again; t and c carry their wire loads
+  only. The cause was not found.
+- **Codes timed back to back left the control nets unsettled.** To halve the dly bench's CPU, a
+  deck visited the codes in gray order, so that each code switches one group of cells, set each
+  code as soon as the timed edge had passed that group by two line nodes, and timed the next code
+  on the first edge that reached the group 105 ps (405 ps from bit 3 up) after the code was set.
+  At ss 110 C with doubled wires it took 475 CPU-seconds against 810 for the deck in use, but codes
+  3 and 15 came out 1.1 ps early, code 6 0.44 ps early and code 106 0.23 ps late, so the largest
+  step rose from 2.69 to 2.99 ps and the smallest fell from 1.17 to 0.90 ps. The control nets
+  were measured in that deck: 100 ps after a change they were 130 to 150 mV off their rails for
+  bits 1 to 3 at ss 110 C (within 17 mV at tt), and they reached the ripple that the line's edges
+  put on them (2 to 20 mV) after about 200 ps for bits 0 to 2 and 300 ps for bits 3 to 6. The
+  deck in use only meets its 100 ps rule because a timed edge then needs the line's insertion
+  delay to reach the later groups. Open: a faster deck must give each group at least that much
+  settling, which by estimate leaves about a sixth of the run to save. Note also that at the 2 ps
+  step one code timed on 14 successive edges at tt spreads over 0.066 ps, more than the 0.03 ps
+  that a step figure may move through a speed change.
