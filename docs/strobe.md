@@ -38,7 +38,8 @@ The centre tap has no DC path, so the termination dissipates only the differenti
 (V_diff^2 / 100 ohm).
 
 The strobe bench (`benches/strobe.sp`) feeds the receiver as the lane does, from the strobe source
-through a 9 dB channel ladder on each leg, and loads it with dly_line at code 40. The bias comes
+through a 9 dB channel ladder on each leg, and loads it with dly_line at code 40. Each pin carries
+the pad cell and its wire load, as in pilmux_afe, and the source carries the DRAM pins' 200 fF. The bias comes
 from the bias cell, fed with 10 uA of reference current, and the deck solves with KLU. At 4.75 ns
 both legs step 20 mV down, the harder direction for the nmos pair. `cm_shift_ps` is the larger of
 the moves of the mean rising and the mean falling edge, over seven edges after the step has settled
@@ -62,6 +63,12 @@ With doubled wire loads (cw 0.30 fF) the duty is 50.09% at tt, 50.16% at ss 110 
 The table's runs took `nb` from a bench current into a reference device. With the bias cell (strobe
 bench, schematic, cw 0.15 fF) the duty is 50.02%, 50.01%, 50.21%, 49.13% and 50.75% in the table's
 order, the largest edge move 0.29 ps (ss 110 C), and the power 657, 496, 913, 475 and 944 uW.
+With the pads on the pins and the DRAM's 200 fF at the source (strobe bench, schematic, cw 0.15 fF,
+commit 7d9d9fc) the duty is 49.87% at tt 25 C, 49.76% at ss 110 C and 50.09% at ff 0 C, the largest
+edge move 0.33 ps (ss 110 C, 0.23 ps at tt and 0.18 ps at ff 0 C), and the power 677, 513 and
+938 uW. The same decks with neither the pad cells nor the 200 fF gave 49.87%, 49.76% and 50.10%,
+edge moves of 0.22, 0.31 and 0.17 ps and 678, 514 and 939 uW, so the pads move the duty by less
+than 0.01% and the edges by up to 0.02 ps.
 
 ### dly_line
 The line is 32 identical inverter stages of 6 fins (lvt) between a 2-fin input buffer and a 4-fin
@@ -139,35 +146,45 @@ k is 2^k cells, switched together by the control net `ct{k}`, which an inverter 
 
 Benches: `benches/dly.py`, which runs `benches/dly.sp` (described with its tables below), and
 `benches/cksplit.sp` (ck_split fed by two kit inverters; trim codes 0..7, then swap toggled at eight
-phases of the clock). In cksplit both outputs are loaded by a stand-in for two slicer clocks and
-the deserialiser: four `nmos_lvt nfin=8 nf=2` gates each.
+phases of the clock). In cksplit both outputs are loaded by the next stage as rx_path wires it:
+the data and error slicers of each phase, rx_div on clk_e and both deser4, on a supply of their own
+so that vdd's current stays ck_split's and the source inverters'. The slicers' inputs come from
+the summers' 550 ohm loads at vdd - 0.1 V with 10 mV each way, their thresholds sit at code 32, and
+rx_div leaves reset at 220 ps.
 
 Status: first cut. The figures below come from the runs named with each.
 
 | figure | tt 25 C | ss 110 C, 2x wires | ff 0 C, 2x wires | source |
 |---|---|---|---|---|
-| strobe pins to dly_line output, code 0 | 185.5 ps | 281.3 ps | 154.4 ps | dly bench |
-| dly_line range, code 127 over 0 | 154.0 ps | 287.1 ps | 127.4 ps | dly bench |
-| largest / smallest step | 1.48 / 0.67 ps | 2.68 / 1.18 ps | 1.31 / 0.56 ps | dly bench |
+| strobe pins to dly_line output, code 0 | 185.9 ps | 282.0 ps | 154.6 ps | dly bench, with pads |
+| dly_line range, code 127 over 0 | 154.0 ps | 287.6 ps | 127.4 ps | dly bench, with pads |
+| largest / smallest step | 1.48 / 0.67 ps | 2.69 / 1.17 ps | 1.30 / 0.59 ps | dly bench, with pads |
 | every code's edge followed through the line | yes | yes | yes | dly bench |
-| strobe_rx output duty | 50.09% | 50.16% | 50.25% | strobe bench |
+| strobe_rx output duty | 49.87% | 49.76% | 50.09% | strobe bench, with pads, cw 0.15 fF |
 | strobe_rx / dly_line / ck_split supply | 16 / 329 / 93 uW | 15 / 286 / 88 uW | - | former dly bench and line, 50 ohm sources (first 56 codes) |
 | strobe termination (2 x 50 ohm) | 358 uW | 426 uW | - | former dly bench, 50 ohm sources |
 
-The cksplit bench with the switched capacitive trim (schematic, cw 0.15 fF, runs ck_tt, ck_ss and
-ck_ff of commit ca210e6). Each run reaches its operating point by ngspice's own gmin stepping, with
-no shunt and the default gmin, and no transient gives up.
+The cksplit bench with the switched capacitive trim and the next stage as its load (schematic,
+cw 0.15 fF, commit 33ae4b7, one `signoff sim` run a corner). Each run reaches its operating point by
+ngspice's own gmin stepping, with no shunt and the default gmin, and no transient gives up.
 
 | figure (cksplit, schematic, cw 0.15 fF) | tt 25 C | ss 110 C | ff 0 C |
 |---|---|---|---|
-| trim range, code 7 over 0 | 9.48 ps | 15.95 ps | 6.41 ps |
-| clk_o spacing error, codes 0..7 | -5.55 .. +3.93 ps | -9.90 .. +6.06 ps | -3.39 .. +3.01 ps |
-| largest step | 1.57 ps | 2.96 ps | 1.41 ps |
-| residual after trim | 0.15 ps (code 4) | 0.11 ps (code 4) | 0.50 ps (code 4) |
-| clk_e duty | 45.5% | 42.5% | 47.2% |
-| shortest pulse around eight swaps | 63.4 ps | 56.5 ps | 66.6 ps |
-| sampling edge move at swap | 71.9 ps | 72.5 ps | 71.6 ps |
-| vdd supply, ck_split and the two source inverters | 121 uW | 106 uW | 144 uW |
+| trim range, code 7 over 0 | 9.47 ps | 15.95 ps | 6.39 ps |
+| clk_o spacing error, codes 0..7 | -6.42 .. +3.05 ps | -11.05 .. +4.90 ps | -4.14 .. +2.24 ps |
+| largest step | 1.57 ps | 2.96 ps | 1.13 ps |
+| residual after trim | 0.48 ps (code 5) | 0.71 ps (code 5) | 0.27 ps (code 4) |
+| clk_e duty | 44.2% | 41.1% | 45.9% |
+| shortest pulse around eight swaps | 61.5 ps | 54.3 ps | 64.7 ps |
+| sampling edge move at swap | 72.0 ps | 72.5 ps | 71.7 ps |
+| vdd supply, ck_split and the two source inverters | 126 uW | 111 uW | 151 uW |
+
+With the former stand-in of eight grounded nmos gates (commit ca210e6) the same bench gave a range
+of 9.48, 15.95 and 6.41 ps, spacing errors of -5.55 .. +3.93, -9.90 .. +6.06 and -3.39 .. +3.01 ps,
+largest steps of 1.57, 2.96 and 1.41 ps, a clk_e duty of 45.5%, 42.5% and 47.2%, shortest pulses
+of 63.4, 56.5 and 66.6 ps, swap moves of 71.9, 72.5 and 71.6 ps and 121, 106 and 144 uW (tt, ss
+110 C, ff 0 C). With the real loads a run takes 13 to 15 CPU-minutes here (792 to 922 s, with
+cpuref at 29.6 s), and the runs at ss 0 C and ff 110 C were not made yet.
 
 The MOS-gate trim it replaced gave, on the same bench and netlist step: range 9.00 / 10.95 / 8.94 ps,
 spacing error -5.11 .. +3.89 / -3.44 .. +7.51 / -6.27 .. +2.67 ps, clk_e duty 43.2 / 36.1 / 45.4%,
@@ -183,7 +200,10 @@ with the process, so the range is 6.4 ps at ff 0 C, below the 8 ps that trim_o n
 ladder a leg, with `nb` from the bias cell fed by the lane's 10 uA reference. The line's output is
 loaded by ck_split's front: the 20 devices of ck_split that drive its nets ahead of the swap latches
 (ta, t0, ca, c0, tb, t, cb, c) with their wire loads, which `benches/dly.py` takes from ck_split's
-netlist as built. The bench starts unpowered and ramps vdd in 100 ps, so no state is forced. The
+netlist as built. The 24 devices behind t and c (the swap latches' clock devices and the output
+gating) are not in the deck, so t and c carry only their wire loads; they are four stages from the
+line's output. The strobe pins carry the pad cell and the source the DRAM pins' 200 fF, as in the
+strobe bench. The bench starts unpowered and ramps vdd in 100 ps, so no state is forced. The
 channels' slow tail moves the strobe's edges for about 4 ns and the bias cell settles within 4.5 ns
 of the ramp, so timing starts at 5.85 ns, and from there every code from 0 to 127 is stepped in one transient, all bits switching
 together through 1 kohm into 9 fF (a 20 ps edge).
@@ -200,22 +220,39 @@ its own delay, the settling time, the wait for the strobe's next rise and the 40
 longer; the former bench held every code five strobe periods (715 ps). If any edge cannot be
 followed, or is not where the strobe's phase puts it, the bench prints no figures.
 
-The present line's figures come from this bench, one `signoff sim signoff/pilmux.toml dly` run a
-point on commit 046ea1d (schematic, ngspice on the xschem netlists). Every point ran its transient
-to the end at the 2 ps step, with no 1 ps rerun, and no log names a singular matrix or a step too
-small. The run time is the point's wall time from its deck to its last file, one ngspice thread
-each, three points at a time on 8 cores, so it is close to its CPU time.
+The present line's figures come from this bench with the pads, one
+`signoff sim signoff/pilmux.toml dly` run a point (schematic, ngspice on the xschem
+netlists). Every point ran its transient to the end at the 2 ps step, and no log names a singular
+matrix or a step too small. The run time is the point's wall time from its deck to its last file,
+one ngspice thread each, with up to three points beside other simulations on 8 cores, where
+`tools/cpuref` printed 29.6 s (12 s on the machine that the CPU budget assumes). Deck A is the
+committed one. Deck G had the 24 gates behind t and c in the front, which were taken out again
+after its ff 0 C point stalled (docs/failures.md); on a 16-code run at tt they moved codes 0 to 3
+by less than 0.001 ps. The points marked not run were not finished at the time of writing, and
+deck G's tt 0 C point stopped at code 65 on the false short pause mended since.
 
-| run (schematic) | delay code 0 / 127 | range | largest step | smallest step | monotonic | transient | step | run time |
+| run (schematic) | deck | delay code 0 / 127 | range | largest step | smallest step | monotonic | transient | run time |
 |---|---|---|---|---|---|---|---|---|
-| tt 25 C, cw 0.15 fF | 185.5 / 339.5 ps | 154.0 ps | 1.48 ps | 0.67 ps | 1 | 67.2 ns | 2 ps | 5.0 min |
-| ss 0 C, cw 0.15 fF | 235.0 / 438.0 ps | 203.0 ps | 1.98 ps | 0.98 ps | 1 | 74.2 ns | 2 ps | 6.1 min |
-| ss 110 C, cw 0.15 fF | 253.4 / 490.8 ps | 237.4 ps | 2.38 ps | 1.16 ps | 1 | 78.8 ns | 2 ps | 5.6 min |
-| ff 0 C, cw 0.15 fF | 145.2 / 254.7 ps | 109.5 ps | 1.28 ps | 0.06 ps | 1 | 61.3 ns | 2 ps | 5.0 min |
-| ff 110 C, cw 0.15 fF | 158.3 / 284.9 ps | 126.6 ps | 1.25 ps | 0.57 ps | 1 | 63.2 ns | 2 ps | 5.2 min |
-| tt 110 C, cw 0.15 fF | 196.8 / 369.6 ps | 172.8 ps | 1.70 ps | 0.89 ps | 1 | 69.7 ns | 2 ps | 5.2 min |
-| ss 110 C, cw 0.30 fF | 281.3 / 568.5 ps | 287.1 ps | 2.68 ps | 1.18 ps | 1 | 85.5 ns | 2 ps | 5.6 min |
-| ff 0 C, cw 0.30 fF | 154.4 / 281.8 ps | 127.4 ps | 1.31 ps | 0.56 ps | 1 | 62.7 ns | 2 ps | 4.9 min |
+| tt 0 C, cw 0.15 fF | A | 181.6 / 329.6 ps | 147.98 ps | 1.41 ps | 0.66 ps | 1 | 68.1 ns | 12.4 min |
+| tt 110 C, cw 0.15 fF | G | 197.3 / 370.2 ps | 172.84 ps | 1.69 ps | 0.88 ps | 1 | 71.7 ns | 16.6 min |
+| ss 0 C, cw 0.15 fF | G | 235.4 / 438.5 ps | 203.06 ps | 1.98 ps | 1.00 ps | 1 | 76.2 ns | 17.3 min |
+| ss 110 C, cw 0.15 fF | G | 254.1 / 491.7 ps | 237.62 ps | 2.38 ps | 1.15 ps | 1 | 81.0 ns | 18.0 min |
+| ff 0 C, cw 0.15 fF | A | 145.4 / 255.0 ps | 109.52 ps | 1.33 ps | 0.10 ps | 1 | 63.3 ns | 12.7 min |
+| ff 110 C, cw 0.15 fF | A | 158.7 / 285.4 ps | 126.62 ps | 1.27 ps | 0.52 ps | 1 | 65.2 ns | 11.7 min |
+| tt 0 C, cw 0.30 fF | G | 197.2 / 373.8 ps | 176.59 ps | 1.64 ps | 0.76 ps | 1 | 71.8 ns | 17.4 min |
+| tt 110 C, cw 0.30 fF | G | 214.2 / 420.3 ps | 206.10 ps | 1.91 ps | 0.88 ps | 1 | 74.9 ns | 17.3 min |
+| ss 0 C, cw 0.30 fF | A | 261.7 / 508.1 ps | 246.38 ps | 2.31 ps | 1.02 ps | 1 | 82.3 ns | 13.6 min |
+| ss 110 C, cw 0.30 fF | A | 282.0 / 569.6 ps | 287.59 ps | 2.69 ps | 1.17 ps | 1 | 87.5 ns | 13.6 min |
+| ff 0 C, cw 0.30 fF | A | 154.6 / 282.1 ps | 127.41 ps | 1.30 ps | 0.59 ps | 1 | 64.7 ns | 12.7 min |
+| ff 110 C, cw 0.30 fF | | not run | | | | | | |
+
+With the pads the figures barely move. At ss 110 C with doubled wires the same deck without the pad
+cells (the source already carrying the DRAM's 200 fF) gave a range of 287.57 ps against 287.59 ps,
+steps of 2.68 and 1.17 ps against 2.69 and 1.17 ps, and code 0 0.45 ps earlier (281.56 against
+282.02 ps). At tt 25 C the pads gave 154.01 ps, 1.48 and 0.67 ps, and at ff 0 C 109.52 ps, 1.33 and
+0.10 ps, against 154.0 ps, 1.48 and 0.67 ps and 109.5 ps, 1.28 and 0.06 ps on the former bias
+without either (commit 046ea1d). Those three runs with the pads had the front without the gates
+behind t and c.
 
 The steps grow towards code 127, at ss 110 C with doubled wire loads from about 2.0 ps at the
 bottom codes to 2.7 ps at the top, and the carry into bit 5 is the smallest step there (1.18 ps).
@@ -226,14 +263,17 @@ At ff the 2 ps step leaves the code delays scattered by a few tenths of a picose
 steps of codes 1 to 23 run from 0.06 to 1.28 ps at 2 ps, and from 0.75 to 0.91 ps when the same
 deck, cut to 24 codes, runs at 1 ps. A settling time of 300 ps instead of 100 ps leaves the scatter
 at 2 ps as it is (0.21 to 1.37 ps), and so does trtol 7 instead of 20 (0.06 to 1.28 ps), so it is
-the step's, not the circuit's. The smallest step at
-ff 0 C (0.06 ps, code 6 to 7) is therefore the 2 ps deck's figure; with the former line a 2 ps step
+the step's, not the circuit's. At tt the same code timed on 14 successive edges spreads over
+0.066 ps (185.876 to 185.942 ps, code 0), so a step at 2 ps carries up to about 0.07 ps of it. The
+smallest step at ff 0 C (0.06 ps, code 6 to 7) is therefore the 2 ps deck's figure; with the former line a 2 ps step
 moved clk_e's edges at tt by the same 1.0 ps at every edge to 0.13 ps.
 
-Open: the per-clock duty of clk_e (46%) is not trimmed; the trim sets the spacing of the two
-sampling edges. The line has 350 devices (254 of them in the cells) against 219 with the MOS-gate
-loads, but a point takes 5 to 6 CPU-minutes at 2 ps against 6 to 10 before and 14 at ff 0 C with
-its rerun, so the twelve points cost about 65 CPU-minutes of CI's 200. At ff the 2 ps step scatters
+Open: the per-clock duty of clk_e (44.2% at tt with its real loads) is not trimmed; the trim sets the spacing of the two
+sampling edges. The line has 350 devices (254 of them in the cells), and a point takes 12.6 to
+13.5 CPU-minutes here (767 s at tt 25 C, 810 s at ss 110 C with doubled wires, 759 s at ff 0 C,
+with cpuref at 29.6 s), about 5.2 to 5.5 on the budget's machine, so the twelve points cost about
+65 of CI's 200 CPU-minutes there. A deck that timed the codes back to back cut this by 41% at ss
+110 C but left the control nets unsettled (docs/failures.md). At ff the 2 ps step scatters
 the steps by a few tenths of a picosecond (above), which leaves the smallest step at ff 0 C close to
 0 in the bench's figures.
 
