@@ -52,6 +52,9 @@ xdl strobe dstrobe dly0 dly1 dly2 dly3 dly4 dly5 dly6 vdd 0 dly_line
 * the whole of ck_split with its slicer, rx_div and deser4 clock loads cost half of the run
 xck dstrobe vdd 0 ck_split_front
 
+* the strobe pins' pads, as pilmux_afe has them
+xpadqp dqsp 0 pad
+xpadqn dqsn 0 pad
 cw1 dqsp 0 {cw*cs}
 cw2 dqsn 0 {cw*cs}
 cw3 strobe 0 {cw*cs}
@@ -76,11 +79,12 @@ let dprev = 0
 
 * the channels' slow tail moves the strobe's edges for about 4 ns and the bias settles within 4.5 ns
 * of the supply ramp: code 0 is timed from tfirst
+* a pause can end exactly at its time, which the checks below allow for by a femtosecond
 stop when time > $&tfirst
 run
 let twait = tfirst
 let tnow = time[length(time) - 1]
-if tnow < twait
+if tnow < twait - 1e-15
   echo "the transient stopped at $&tnow s, short of its pause at $&twait s"
   quit
 end
@@ -138,7 +142,7 @@ while c < nc
   stop when time > $&twait
   resume
   let tnow = time[length(time) - 1]
-  if tnow < twait
+  if tnow < twait - 1e-15
     echo "the transient stopped at $&tnow s, short of its pause at $&twait s"
     quit
   end
@@ -153,7 +157,7 @@ while c < nc
   stop when time > $&twait
   resume
   let tnow = time[length(time) - 1]
-  if tnow < twait
+  if tnow < twait - 1e-15
     echo "the transient stopped at $&tnow s, short of its pause at $&twait s"
     quit
   end
