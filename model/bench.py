@@ -5,6 +5,9 @@ Run by signoff as a command bench (`model`). It measures the blocks at 0 C and 1
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes a parameter file and channel tables for each
 temperature, builds the model, and runs tb_link on channel9 and channel3 with the temperature ramped
 in both directions of traffic. It prints the row figures as `name = number`.
+
+With MODEL_DECKS=check in its environment (make training-decks) it runs the block decks alone, at
+the header's own temperature and wire load, and prints a line a deck.
 """
 
 import argparse
@@ -93,6 +96,40 @@ def worst(results):
     }
 
 
+def check_decks(jobs):
+    """every block deck at the header's point: a line a deck, and 1 if any failed"""
+    corner = environment_value("SIGNOFF_CORNER")
+    header = Path(environment_value("SIGNOFF_HEADER"))
+    netlist = Path(environment_value("SIGNOFF_NETLIST"))
+    folder = Path(environment_value("SIGNOFF_DIR")) / "decks"
+    text = header.read_text()
+    temps = re.findall(r"(?im)^\.temp\s+(\S+)", text)
+    wires = re.findall(r"(?im)^\.param\s+cw\s*=\s*(\S+)", text)
+    if len(temps) != 1 or len(wires) != 1:
+        raise BenchError(f"{header} sets the temperature {len(temps)} times and cw {len(wires)} times")
+    temp, wire = float(temps[0]), float(wires[0])
+    results = blocks.run_decks(header, netlist, [temp], folder, jobs, keep_going=True)[temp]
+    failed = 0
+    for name in blocks.DECKS:
+        result = results[name]
+        verdict = f"failed: {result}" if isinstance(result, Exception) else "ok"
+        failed += verdict != "ok"
+        cpu = blocks.CPU_SECONDS.get(f"{name}_{temp:g}")
+        print(f"deck {name:<12} {corner} {temp:>3g} C  cw {wire:.3g}  {verdict}  "
+              f"{'-' if cpu is None else f'{cpu:.1f}'} cpu s", flush=True)
+    if not failed:
+        blocks.merge(results)
+        try:
+            measured = blocks.figures(results, folder, temp, blocks.DUTY_ARGS, corner)
+        except blocks.MeasureError as error:
+            print(f"figures {corner} {temp:g} C cw {wire:.3g} failed: {error}")
+            return 1
+        blocks.write(measured, folder / f"measured_{temp:g}.txt", corner, temp)
+        print(f"figures {corner} {temp:g} C cw {wire:.3g} ok, {len(measured)} in {folder / f'measured_{temp:g}.txt'}")
+    print(f"deck_failures = {failed}")
+    return 1 if failed else 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--bits", type=int, default=2_000_000, help="bits a channel a direction over the ramp")
@@ -101,6 +138,12 @@ def main():
     parser.add_argument("--duty", type=float, default=0.48, help="the DRAM strobe's duty")
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
+    if os.environ.get("MODEL_DECKS") == "check":
+        try:
+            return check_decks(args.jobs)
+        except (BenchError, blocks.MeasureError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
     try:
         corner = environment_value("SIGNOFF_CORNER")
         header = Path(environment_value("SIGNOFF_HEADER"))

@@ -498,7 +498,9 @@ vdd vdd 0 {{vdd}}
 {x("xbufa", "INVx3_ASAP7_75t_R", VSS="0", VDD="vdd", A="ckb", Y="clka")}
 {source}
 {x("xda", "sa_slicer", inp="sa", inn="san", clk="clka", q="q_a", qb="qn_a", thr0=0, thr1=0, thr2=0, thr3=0, thr4=0, thr5="vdd", vdd="vdd", vss="0")}
-.nodeset v(q_a)={{vdd}} v(qn_a)=0
+* the clock is high at the operating point, so the slicer holds the decision its first input
+* (100 mV low) gives; a start in the other state left no operating point at ss 110 C
+.nodeset v(q_a)=0 v(qn_a)={{vdd}}
 * next stage: the other phase's summer (its feedback pair) and the deserialiser's data input
 vcm cmo 0 {ctle_cm:.6g}
 {x("xso", "dfe_sum", inp="cmo", inn="cmo", fbp="q_a", fbn="qn_a", outp="so", outn="son", tap0="vdd", tap1="vdd", tap2="vdd", tap3="vdd", tap4="vdd", nb="nb", vdd="vdd", vss="0")}
@@ -612,9 +614,37 @@ def model_ctle_crossing(path, zero, pole1, pole2):
     return grid[k - 1] + dt * (-out[k - 1]) / (out[k] - out[k - 1])
 
 
-def strobe_code_deck(cells):
-    """strobe_rx, dly_line and ck_split: clk_e's delay after the strobe's rising crossing at every
-    16th code and 127, a run a code on a running clock"""
+def clock_loads(cells, cm, load):
+    """ck_split's next stage as rx_path wires it: clk_e clocks the even slicers, rx_div and the even
+    deser4, and the odd deser4's word clock; clk_o the odd slicers and the odd deser4. Each phase's
+    slicers see its summer's output, the summer's common mode through its load resistors, 0.1 V apart"""
+    x = cells.instance
+    thr_data = {f"thr{bit}": ("vdd" if (32 >> bit) & 1 else 0) for bit in range(6)}
+    thr_err = {f"thr{bit}": ("vdd" if (RX_ERR_CODE >> bit) & 1 else 0) for bit in range(6)}
+    lines = []
+    for phase, sign in (("e", 1), ("o", -1)):
+        lines += [f"vsp{phase} sp{phase} 0 {{{cm:.6g}+{sign * 0.05:g}}}", f"vsn{phase} sn{phase} 0 {{{cm:.6g}-{sign * 0.05:g}}}",
+                  f"rsp{phase} sp{phase} s{phase}p {load}", f"rsn{phase} sn{phase} s{phase}n {load}",
+                  x(f"xsd{phase}", "sa_slicer", inp=f"s{phase}p", inn=f"s{phase}n", clk=f"clk_{phase}", q=f"d{phase}",
+                    qb=f"d{phase}b", vdd="vdd", vss="0", **thr_data),
+                  x(f"xse{phase}", "sa_slicer", inp=f"s{phase}p", inn=f"s{phase}n", clk=f"clk_{phase}", q=f"e{phase}",
+                    qb=f"e{phase}b", vdd="vdd", vss="0", **thr_err)]
+    lines += [
+        "* rx_rst is released 100 ps into the run, as the logic releases it after the bias wakes",
+        "vrxrst rx_rst 0 pwl(0 {vdd} 100p {vdd} 120p 0)",
+        x("xdiv", "rx_div", clk="clk_e", rst="rx_rst", ck2="ck2", ck4="ck4", ld="ld", rck="rck", vdd="vdd", vss="0"),
+        x("xdese", "deser4", d="de", err="ee", clk="clk_e", ckw="clk_e", ld="ld", q0="we0", q1="we1", q2="we2", q3="we3",
+          qe="wee", vdd="vdd", vss="0"),
+        x("xdeso", "deser4", d="do", err="eo", clk="clk_o", ckw="clk_e", ld="ld", q0="wo0", q1="wo1", q2="wo2", q3="wo3",
+          qe="woe", vdd="vdd", vss="0")]
+    lines += [f"cwl{k} {net} 0 {{cw*cs}}" for k, net in
+              enumerate(("sep", "sen", "sop", "son", "de", "deb", "do", "dob", "ee", "eo", "ck2", "ck4", "ld"))]
+    return "\n".join(lines)
+
+
+def strobe_code_deck(cells, cm, codes):
+    """strobe_rx, dly_line and ck_split: clk_e's delay after the strobe's rising crossing at the
+    given codes, a run a code on a running clock"""
     x = cells.instance
     bit_levels = {f"dly{i}": f"(floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)}))" for i in range(7)}
     line = cells.inverter_levels("dly_line", {"in": "1", **bit_levels})
@@ -622,7 +652,7 @@ def strobe_code_deck(cells):
         raise MeasureError("dly_line: no inverter path from in to out")
     line_ic = "\n".join(f".ic v(xdl.{net})={{vdd*{level}}}" for net, level in sorted(line.items()) if net != "out")
     codes = "\n".join(f"vd{i} dly{i} 0 {{vdd*(floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)}))}}" for i in range(7))
-    loads = "\n".join(f"Nl{side}{k} 0 clk_{side} 0 0 nmos_lvt nfin=8 nf=2 l=20n" for side in "eo" for k in range(4))
+    loads = clock_loads(cells, cm, cells.resistor("dfe_sum", "vdd", "outp"))
     # the timed edge is the strobe's fifth rise: the first pulses after the parked strobe come
     # through the switched-capacitor line narrower than the steady clock's (the first dies at ss
     # 110 C, code 127), so the line is timed on a running clock, followed through every fourth node
@@ -636,8 +666,10 @@ def strobe_code_deck(cells):
     follow += [f"meas tran tdl when v(dlo)=$&vh rise=1 td=$&{previous}", "meas tran tx when v(clk_e)=$&vh rise=1 td=$&tdl"]
     ordered = " and ".join(f"({later} gt {earlier})" for earlier, later in
                            zip(["tref", "tin", *[f"t{node}" for node in hops], "tdl"], ["tin", *[f"t{node}" for node in hops], "tdl", "tx"]))
-    control = ['set stop = "2.2e-9"', "let tlook = 20e-12 + 4.4/7e9", 'set tlook = "$&tlook"']
-    for code in reversed(DLY_CODES):
+    # the first run of a deck stops past the longest delay met, 570 ps at ss code 127; each later
+    # run 40 ps after the edge of the code before, whose delay is longer
+    control = ['set stop = "1.65e-9"', "let tlook = 20e-12 + 4.4/7e9", 'set tlook = "$&tlook"']
+    for code in sorted(codes, reverse=True):
         control += [f"alterparam code = {code}", "reset", "tran 1p $stop 0 2p", *follow,
                     f"if {ordered}", "let delay = 1e12*(tx - tref)", f'echo "figure dly_code{code}_ps $&delay"', "end",
                     "let stop = tx + 40e-12", 'set stop = "$&stop"', "destroy $curplot"]
@@ -649,11 +681,16 @@ vdd vdd 0 {{vdd}}
 
 {bias_lines("vdd")}
 
-* forwarded strobe, 50 ohm a leg: high at the operating point, then a 7 GHz clock from ta
+* forwarded strobe, 50 ohm a leg: high at the operating point, then a 7 GHz clock from ta. With
+* no channel the dram's pins, with their 200 fF, are the ip's own
 vsp srcp 0 pulse({{hi}} {{lo}} {{ta-tr/2}} {{tr}} {{tr}} {{tp/2-tr}} {{tp}})
 vsn srcn 0 pulse({{lo}} {{hi}} {{ta-tr/2}} {{tr}} {{tr}} {{tp/2-tr}} {{tp}})
 rsp srcp dqsp 50
 rsn srcn dqsn 50
+cpadp dqsp 0 200f
+cpadn dqsn 0 200f
+{x("xpadqp", "pad", pad="dqsp", vss="0")}
+{x("xpadqn", "pad", pad="dqsn", vss="0")}
 
 {codes}
 vsw swap 0 0
@@ -663,7 +700,7 @@ vt2 trim2 0 {{vdd}}
 {x("xrx", "strobe_rx", dqsp="dqsp", dqsn="dqsn", out="rxo", nb="nb", vdd="vdd", vss="0")}
 {x("xdl", "dly_line", **{"in": "rxo"}, out="dlo", dly0="dly0", dly1="dly1", dly2="dly2", dly3="dly3", dly4="dly4", dly5="dly5", dly6="dly6", vdd="vdd", vss="0")}
 {x("xck", "ck_split", **{"in": "dlo"}, clk_e="clk_e", clk_o="clk_o", swap="swap", trim0="trim0", trim1="trim1", trim2="trim2", vdd="vdd", vss="0")}
-* two slicer clocks and a deserialiser on each output
+* the next stage
 {loads}
 cw1 dqsp 0 {{cw*cs}}
 cw2 dqsn 0 {{cw*cs}}
@@ -674,6 +711,8 @@ cw6 clk_o 0 {{cw*cs}}
 * every inverter of the line starts at the level its code and a high input give it, and the
 * operating point goes straight to gmin stepping
 .option noopiter
+* KLU takes 11% less time than the sparse solver on this deck
+.option klu
 {line_ic}
 {CK_SPLIT_NODESET.format(name="xck")}
 
@@ -693,11 +732,11 @@ CK_SPLIT_NODESET = """.ic v({name}.s1b)={{vdd}} v({name}.l1qb)=0 v({name}.s2)=0 
 + v({name}.leqb)={{vdd}} v({name}.lcqb)=0 v({name}.loqb)={{vdd}}"""
 
 
-def strobe_duty_deck(cells, duty, periods, trim_change):
+def strobe_duty_deck(cells, cm, duty, periods, trim_change):
     """the lane's strobe through channel9 into strobe_rx, dly_line at code 40 and ck_split: duty at
     the pins and after the receiver, and clk_o's spacing after clk_e at trim 0 and 7"""
     x = cells.instance
-    loads = "\n".join(f"Nl{side}{k} 0 clk_{side} 0 0 nmos_lvt nfin=8 nf=2 l=20n" for side in "eo" for k in range(4))
+    loads = clock_loads(cells, cm, cells.resistor("dfe_sum", "vdd", "outp"))
     edge = 21e-12
     start = 50e-12
     high = duty * PERIOD
@@ -727,8 +766,12 @@ vsp sp 0 pwl({legs["p"]})
 vsn sn 0 pwl({legs["n"]})
 rsp sp farp 40
 rsn sn farn 40
+cpadp farp 0 200f
+cpadn farn 0 200f
 xchp farp dqsp 0 channel9
 xchn farn dqsn 0 channel9
+{x("xpadqp", "pad", pad="dqsp", vss="0")}
+{x("xpadqn", "pad", pad="dqsn", vss="0")}
 
 vd0 dly0 0 0
 vd1 dly1 0 0
@@ -750,6 +793,7 @@ cw4 dlo 0 {{cw*cs}}
 cw5 clk_e 0 {{cw*cs}}
 cw6 clk_o 0 {{cw*cs}}
 {CK_SPLIT_NODESET.format(name="xck")}
+.option klu
 
 .control
 set num_threads=1
@@ -882,50 +926,99 @@ def ctle_figures(folder):
     return out
 
 
-def measure_temperatures(header, netlist, temps, folder, jobs=3, rebuild=True, corner=""):
-    """{temp: {name: (value, source)}}: every deck of every temperature, at most `jobs` at once"""
+# each deck with the decks whose figures it is written from, longest first within a wave
+DECKS = {"dfe": (), "strobe_duty": ("dfe",), "threshold": ("dfe",), "strobe_codes1": ("dfe",), "strobe_codes2": ("dfe",),
+         "strobe_codes3": ("dfe",), "rx_timing": (), "resolve": ("dfe", "threshold"), "ctle": (), "tx": ()}
+# the delay codes in three decks, each run of a code being whole in itself
+CODE_GROUPS = {"strobe_codes1": DLY_CODES[6:], "strobe_codes2": DLY_CODES[3:6], "strobe_codes3": DLY_CODES[:3]}
+DUTY_ARGS = dict(duty=0.48, periods=22, trim_change=15)
+
+
+def deck_body(cells, name, supply, done):
+    """the deck's text, from the figures of the decks it waits for"""
+    if name in ("threshold", "resolve", "strobe_duty", *CODE_GROUPS):
+        cm, ctle_cm = need(done["dfe"], ["summer_cm_v", "ctle_cm_v"], "dfe")
+    if name == "tx":
+        return tx_deck(cells, supply)
+    if name == "ctle":
+        return ctle_deck(cells, "{folder}", supply)
+    if name == "rx_timing":
+        return rx_timing_deck(cells, supply, "{folder}")
+    if name == "dfe":
+        return dfe_deck(cells, supply)
+    if name == "threshold":
+        return threshold_deck(cells, supply, cm)
+    if name == "resolve":
+        after_high, after_low = need(done["threshold"], ["threshold_a_v", "threshold_d_v"], "threshold")
+        return resolve_deck(cells, supply, cm, after_high, after_low, ctle_cm)
+    if name in CODE_GROUPS:
+        return strobe_code_deck(cells, cm, CODE_GROUPS[name])
+    if name == "strobe_duty":
+        return strobe_duty_deck(cells, cm, **DUTY_ARGS)
+    raise MeasureError(f"no deck {name}")
+
+
+def run_decks(header, netlist, temps, folder, jobs=3, rebuild=True, keep_going=False):
+    """{temp: {deck: figures, or the MeasureError that stopped it}}, at most `jobs` decks at once. A
+    failure cancels what has not started, unless keep_going, where only the decks that wait for the
+    failed one are left out"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = Cells(netlist, rebuild)
     netlist = Path(netlist).resolve()
-    duty_args = dict(duty=0.48, periods=22, trim_change=15)
     plans = {}
     for temp in temps:
         text = header_at(header, temp)
         local = folder / f"header_{temp:g}.spice"
         local.write_text(text)
-        supply = supplies(text)
-        plans[temp] = (local, supply)
+        plans[temp] = (local, supplies(text))
 
-    def run(temp, name, body):
-        return run_deck(folder, f"{name}_{temp:g}", plans[temp][0], netlist, body.replace("{folder}", str(folder / f"{name}_{temp:g}")))
-
-    # the slicer's decks need the summer's output level and then the threshold, so they run in turn
-    def slicer_chain(temp):
-        supply = plans[temp][1]
-        dfe = run(temp, "dfe", dfe_deck(cells, supply))
-        cm, ctle_cm = need(dfe, ["summer_cm_v", "ctle_cm_v"], "dfe")
-        threshold = run(temp, "threshold", threshold_deck(cells, supply, cm))
-        after_high, after_low = need(threshold, ["threshold_a_v", "threshold_d_v"], "threshold")
-        resolve = run(temp, "resolve", resolve_deck(cells, supply, cm, after_high, after_low, ctle_cm))
-        return {**dfe, **threshold, **resolve}
+    def run(temp, name):
+        deck = f"{name}_{temp:g}"
+        body = deck_body(cells, name, plans[temp][1], results[temp])
+        return run_deck(folder, deck, plans[temp][0], netlist, body.replace("{folder}", str(folder / deck)))
 
     results = {temp: {} for temp in temps}
+    waiting = [(temp, name) for name in DECKS for temp in temps]
+    running = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {}
-        for temp in temps:
-            supply = plans[temp][1]
-            futures[pool.submit(slicer_chain, temp)] = (temp, "slicer")
-            for name, body in (("strobe_duty", strobe_duty_deck(cells, **duty_args)),
-                               ("strobe_codes", strobe_code_deck(cells)),
-                               ("tx", tx_deck(cells, supply)),
-                               ("ctle", ctle_deck(cells, "{folder}", supply)),
-                               ("rx_timing", rx_timing_deck(cells, supply, "{folder}"))):
-                futures[pool.submit(run, temp, name, body)] = (temp, name)
-        for future in concurrent.futures.as_completed(futures):
-            temp, name = futures[future]
-            results[temp][name] = future.result()
-    return {temp: figures(results[temp], folder, temp, duty_args, corner) for temp in temps}
+        while waiting or running:
+            for temp, name in list(waiting):
+                if len(running) >= jobs:
+                    break
+                after = [results[temp].get(first) for first in DECKS[name]]
+                if any(isinstance(result, MeasureError) for result in after):
+                    waiting.remove((temp, name))
+                    results[temp][name] = MeasureError(f"not run: {', '.join(DECKS[name])} failed")
+                elif all(result is not None for result in after):
+                    waiting.remove((temp, name))
+                    running[pool.submit(run, temp, name)] = (temp, name)
+            finished, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in finished:
+                temp, name = running.pop(future)
+                try:
+                    results[temp][name] = future.result()
+                except MeasureError as error:
+                    if not keep_going:
+                        for other in running:
+                            other.cancel()
+                        raise
+                    results[temp][name] = error
+    return results
+
+
+def merge(results):
+    """the figures of decks that share one block's figures, as figures() takes them"""
+    results["slicer"] = {**results["dfe"], **results["threshold"], **results["resolve"]}
+    results["strobe_codes"] = {key: value for name in CODE_GROUPS for key, value in results[name].items()}
+
+
+def measure_temperatures(header, netlist, temps, folder, jobs=3, rebuild=True, corner=""):
+    """{temp: {name: (value, source)}}: every deck of every temperature, at most `jobs` at once"""
+    results = run_decks(header, netlist, temps, folder, jobs, rebuild)
+    for result in results.values():
+        merge(result)
+    return {temp: figures(results[temp], Path(folder), temp, DUTY_ARGS, corner) for temp in temps}
 
 
 SLICER_DECKS = {"summer_gain": "dfe", "tap_range_mv": "dfe", "slicer_offset_mv": "threshold", "slicer_hysteresis_mv": "threshold",
