@@ -35,6 +35,8 @@ RX_STEP_AT = 150e-12
 RX_BISECTIONS = 7
 RX_WINDOW = (-40e-12, 60e-12)
 RX_ERR_CODE = 44
+# the strobe duty deck's delay code
+DUTY_CODE = 40
 NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|failed!|simulation\(s\) aborted|"
                            r"interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|"
                            r"^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit|"
@@ -623,12 +625,14 @@ def clock_loads(cells, cm, load):
     thr_err = {f"thr{bit}": ("vdd" if (RX_ERR_CODE >> bit) & 1 else 0) for bit in range(6)}
     lines = []
     for phase, sign in (("e", 1), ("o", -1)):
-        lines += [f"vsp{phase} sp{phase} 0 {{{cm:.6g}+{sign * 0.05:g}}}", f"vsn{phase} sn{phase} 0 {{{cm:.6g}-{sign * 0.05:g}}}",
+        lines += [f"vsp{phase} sp{phase} 0 {cm + sign * 0.05:.6g}", f"vsn{phase} sn{phase} 0 {cm - sign * 0.05:.6g}",
                   f"rsp{phase} sp{phase} s{phase}p {load}", f"rsn{phase} sn{phase} s{phase}n {load}",
                   x(f"xsd{phase}", "sa_slicer", inp=f"s{phase}p", inn=f"s{phase}n", clk=f"clk_{phase}", q=f"d{phase}",
                     qb=f"d{phase}b", vdd="vdd", vss="0", **thr_data),
                   x(f"xse{phase}", "sa_slicer", inp=f"s{phase}p", inn=f"s{phase}n", clk=f"clk_{phase}", q=f"e{phase}",
-                    qb=f"e{phase}b", vdd="vdd", vss="0", **thr_err)]
+                    qb=f"e{phase}b", vdd="vdd", vss="0", **thr_err),
+                  ".nodeset " + " ".join(f"v({net})={{vdd}} v({net}b)=0" if sign > 0 else f"v({net})=0 v({net}b)={{vdd}}"
+                                         for net in (f"d{phase}", f"e{phase}"))]
     lines += [
         "* rx_rst is released 100 ps into the run, as the logic releases it after the bias wakes",
         "vrxrst rx_rst 0 pwl(0 {vdd} 100p {vdd} 120p 0)",
@@ -642,15 +646,19 @@ def clock_loads(cells, cm, load):
     return "\n".join(lines)
 
 
+def line_start(cells, bit_levels):
+    """every inverter of dly_line at the level that its code and a high input give it"""
+    line = cells.inverter_levels("dly_line", {"in": "1", **bit_levels})
+    if "out" not in line:
+        raise MeasureError("dly_line: no inverter path from in to out")
+    return "\n".join(f".ic v(xdl.{net})={{vdd*{level}}}" for net, level in sorted(line.items()) if net != "out")
+
 def strobe_code_deck(cells, cm, codes):
     """strobe_rx, dly_line and ck_split: clk_e's delay after the strobe's rising crossing at the
     given codes, a run a code on a running clock"""
     x = cells.instance
     bit_levels = {f"dly{i}": f"(floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)}))" for i in range(7)}
-    line = cells.inverter_levels("dly_line", {"in": "1", **bit_levels})
-    if "out" not in line:
-        raise MeasureError("dly_line: no inverter path from in to out")
-    line_ic = "\n".join(f".ic v(xdl.{net})={{vdd*{level}}}" for net, level in sorted(line.items()) if net != "out")
+    line_ic = line_start(cells, bit_levels)
     codes = "\n".join(f"vd{i} dly{i} 0 {{vdd*(floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)}))}}" for i in range(7))
     loads = clock_loads(cells, cm, cells.resistor("dfe_sum", "vdd", "outp"))
     # the timed edge is the strobe's fifth rise: the first pulses after the parked strobe come
@@ -732,7 +740,7 @@ CK_SPLIT_NODESET = """.ic v({name}.s1b)={{vdd}} v({name}.l1qb)=0 v({name}.s2)=0 
 + v({name}.leqb)={{vdd}} v({name}.lcqb)=0 v({name}.loqb)={{vdd}}"""
 
 
-def strobe_duty_deck(cells, cm, duty, periods, trim_change):
+def strobe_duty_deck(cells, cm, duty, periods, trim_change, rest=0.15):
     """the lane's strobe through channel9 into strobe_rx, dly_line at code 40 and ck_split: duty at
     the pins and after the receiver, and clk_o's spacing after clk_e at trim 0 and 7"""
     x = cells.instance
@@ -741,13 +749,14 @@ def strobe_duty_deck(cells, cm, duty, periods, trim_change):
     start = 50e-12
     high = duty * PERIOD
     # each leg rests near its own mean before the first edge, so the ladder's slow tail starts
-    # nearly settled; 0.15 V off it, so the receiver sits firmly high at the operating point (50 mV
-    # left it near its trip point, where the operating point failed at ss 0 C)
+    # nearly settled, and 0.15 V off it, so the receiver sits firmly high at the operating point:
+    # with 50 mV the operating point failed at ff 0 C. The tail of the larger rest adds 0.3% to the
+    # duty at the pins and 1.1 ps to the trim-0 spacing at tt
     legs = {}
     for leg, level in (("p", 0), ("n", 1)):
         mean = duty if level == 0 else 1 - duty
-        offset = 0.05 if level == 0 else -0.05
-        points = [f"0 {{{mean:.4f}*vddq+{offset}}}"]
+        offset = rest if level == 0 else -rest
+        points = [f"0 {{{mean:.4f}*vddq{offset:+g}}}"]
         t = start
         for _ in range(periods):
             for width in (high, PERIOD - high):
@@ -756,6 +765,7 @@ def strobe_duty_deck(cells, cm, duty, periods, trim_change):
                 t += width
         legs[leg] = " ".join(points)
     change = start + trim_change * PERIOD
+    codes = "\n".join(f"vd{bit} dly{bit} 0 {'{vdd}' if (DUTY_CODE >> bit) & 1 else 0}" for bit in range(7))
     return f"""
 .include {ROOT}/benches/models/channel9.spice
 vdd vdd 0 {{vdd}}
@@ -773,13 +783,7 @@ xchn farn dqsn 0 channel9
 {x("xpadqp", "pad", pad="dqsp", vss="0")}
 {x("xpadqn", "pad", pad="dqsn", vss="0")}
 
-vd0 dly0 0 0
-vd1 dly1 0 0
-vd2 dly2 0 0
-vd3 dly3 0 {{vdd}}
-vd4 dly4 0 0
-vd5 dly5 0 {{vdd}}
-vd6 dly6 0 0
+{codes}
 vsw swap 0 0
 vt trim 0 pwl(0 0 {change:.5e} 0 {change + 20e-12:.5e} {{vdd}})
 {x("xrx", "strobe_rx", dqsp="dqsp", dqsn="dqsn", out="rxo", nb="nb", vdd="vdd", vss="0")}
@@ -792,8 +796,9 @@ cw3 rxo 0 {{cw*cs}}
 cw4 dlo 0 {{cw*cs}}
 cw5 clk_e 0 {{cw*cs}}
 cw6 clk_o 0 {{cw*cs}}
+.option noopiter klu
+{line_start(cells, {f"dly{bit}": str((DUTY_CODE >> bit) & 1) for bit in range(7)})}
 {CK_SPLIT_NODESET.format(name="xck")}
-.option klu
 
 .control
 set num_threads=1

@@ -532,3 +532,13 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   of ctle, bias and ser then made more than one run folder, and the tool refused the base. Fix: the
   tool takes the run without rs and cs. For ser, whose only row is at x3, signoff makes no plain tt
   run at all, so its crossings come from the pass before that row.
+
+- **Training's block decks stopped at ss 110 C and at 0 C (review CR11).** With the lane training
+  at its own corner, `resolve_110` at ss found no operating point (singular at `n40#t` and `qn_a`
+  of the timed slicer), and `strobe_duty_0` found none at ss 0 C and ff 0 C. The resolve deck's
+  nodeset put the slicer's outputs high while its clock was high and its first input 100 mV low,
+  so Newton started in the state that input forbids. Fix: the nodeset is the state that input
+  gives (q low). The strobe decks loaded clk_e and clk_o with eight gate stand-ins whose drain,
+  source and body sat on ground (`nle2#t` singular). Fix: the real next stage as rx_path wires it
+  (four sa_slicers fed through the summer's load resistors at its output level, rx_div held in
+  reset until 100 ps, both deser4s), with the DRAM's 200 fF and the pad cell on each strobe leg.

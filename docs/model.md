@@ -161,13 +161,15 @@ level.
 | `dfe` | the same front end at boost 2, a summer in series with a differential source, loaded by a data and an error slicer | `summer_gain` (plus and minus 5 mV a leg), `tap_range_mv` (codes 0 and 31, feedback either way), the output common mode |
 | `threshold` | four `sa_slicer`s, at codes 32, 63 and 31 after a high decision and at 32 after a low one, each fed through the summer's load resistor (read from its netlist) at the summer's output level, clock through kit inverters | `slicer_offset_mv` (code 32, the mean over both histories), `slicer_hysteresis_mv` (after low less after high), `slicer_thr_step_mv` ((code 63 - code 31) / 62), ten halvings of +/-250 mV over one-edge runs |
 | `resolve` | `sa_slicer` at code 32 fed the same way, loaded by the other phase's summer and a `deser4`, inputs alternating in sign from one edge to the next | `slicer_resolve_ps` at 20 mV beyond the threshold for its history, `slicer_tau_ps` from 20 mV and 5 mV, the slower sign of each |
-| `strobe_codes` | `strobe_rx`, `dly_line` and `ck_split` loaded by the slicer clocks, strobe 0.4 VDDQ to VDDQ a leg through 50 ohm as a 7 GHz clock, one run a code, the line's inverters started at their levels; the fifth rise is timed and followed through every fourth line node | `dly_code0_ps` to `dly_code127_ps`, clk_e's rise after the input crossing at every 16th code |
-| `strobe_duty` | the DRAM's 48% strobe (40 ohm, 21 ps) through channel9 into the same chain at dly 40, trim 0 and then 7 | `strobe_duty_pins`, `strobe_duty_rx`, `trim_skew0_ps` (clk_o's spacing less one UI at trim 0, less the spacing the pins bring), `trim_step_ps` |
+| `strobe_codes1` to `strobe_codes3` | `strobe_rx`, `dly_line` and `ck_split` loaded by their next stage as in rx_path (four `sa_slicer`s, `rx_div` and both `deser4`s), strobe 0.4 VDDQ to VDDQ a leg through 50 ohm as a 7 GHz clock, with the DRAM's 200 fF and the pad cell on each pin, one run a code, three codes a deck, the line's inverters started at their levels; the fifth rise is timed and followed through every fourth line node | `dly_code0_ps` to `dly_code127_ps`, clk_e's rise after the input crossing at every 16th code |
+| `strobe_duty` | the DRAM's 48% strobe (40 ohm, 21 ps, 200 fF at its pins) through channel9 into the same chain and load at dly 40, trim 0 and then 7 | `strobe_duty_pins`, `strobe_duty_rx`, `trim_skew0_ps` (clk_o's spacing less one UI at trim 0, less the spacing the pins bring), `trim_step_ps` |
 | `rx_timing` | the pad stepped from 0.4 VDDQ to VDDQ in 30 ps through 30 ohm, `vref_dac` at code 32, the CTLE at boost 2 loaded by both summers (taps at code 0), the even summer's data and error slicers; the slicer clock through kit inverters, its one rise moved by seven halvings of -40 to +60 ps about the step | `rx_delay_ps`: the earliest clock rise at the slicer that takes the new level, less the time at which the model's own CTLE (the fitted top code), driven by the same pad less vref, crosses zero |
 
-The strobe legs rest near their mean level before the first edge, so that the ladder's slow tail
-does not move the edges much; the legs start 50 mV apart so that the receiver sits firmly high at
-the operating point. The figures are averaged over whole periods from the tenth source period to
+The slicers of the strobe decks are fed through the summer's load resistors at the output level
+that the `dfe` deck measured, 0.1 V apart (the even phase high), so these decks run after it. The
+strobe legs rest near their mean level before the first edge, so that the ladder's slow tail
+does not move the edges much; each leg starts 0.15 V off its mean, p above and n below, so that the receiver sits firmly
+high at the operating point. The figures are averaged over whole periods from the tenth source period to
 the fifteenth, when the trim moves, and from the seventeenth to the twenty-first. The clock spacing
 still drifts by about 0.1 ps a period there as the ladder's tail settles, and the arrival duty
 through channel9 comes to 46.7% at tt, against the 46.6% of the channel bench.
@@ -272,6 +274,14 @@ and the strobe moves to the new centre, as centring does in idle gaps. The edges
 within a segment, so the smaller margin is at its end, where it is measured. Errors and bits count
 only within the segments. The boost code is the one with the widest eye with one tap among those
 whose first post-cursor the tap can cancel.
+
+`make training-decks` runs every one of these decks through `signoff sim signoff/pilmux.toml
+model_scan` with `MODEL_DECKS=check`, which makes `model/bench.py` run the decks alone at the
+header's own temperature and wire load and print a line a deck (its name, corner, temperature, cw,
+ok or the failure, CPU seconds) and whether the figures could be taken from them. The points are tt,
+ss and ff at 0 C and 110 C, and tt 25 C with doubled wires (cw 0.30 fF), one at a time on three
+cores; the target exits 1 when any deck fails. A deck whose input comes from a failed deck is
+reported as not run.
 
 ## Model bench
 
