@@ -659,7 +659,7 @@ def strobe_code_deck(cells, cm, codes):
     x = cells.instance
     bit_levels = {f"dly{i}": f"(floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)}))" for i in range(7)}
     line_ic = line_start(cells, bit_levels)
-    codes = "\n".join(f"vd{i} dly{i} 0 {{vdd*(floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)}))}}" for i in range(7))
+    sources = "\n".join(f"vd{i} dly{i} 0 {{vdd*(floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)}))}}" for i in range(7))
     loads = clock_loads(cells, cm, cells.resistor("dfe_sum", "vdd", "outp"))
     # the timed edge is the strobe's fifth rise: the first pulses after the parked strobe come
     # through the switched-capacitor line narrower than the steady clock's (the first dies at ss
@@ -700,7 +700,7 @@ cpadn dqsn 0 200f
 {x("xpadqp", "pad", pad="dqsp", vss="0")}
 {x("xpadqn", "pad", pad="dqsn", vss="0")}
 
-{codes}
+{sources}
 vsw swap 0 0
 vt0 trim0 0 0
 vt1 trim1 0 0

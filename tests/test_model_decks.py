@@ -95,3 +95,11 @@ def test_a_failed_deck_leaves_out_the_decks_that_wait_for_it(monkeypatch, tmp_pa
     assert results["tx"] == {"x": 1.0}
     with pytest.raises(blocks.MeasureError, match="no operating point"):
         blocks.run_decks(header, tmp_path / "cells.spice", [25.0], tmp_path, jobs=2)
+
+
+def test_the_code_decks_time_every_code_once(cells):
+    timed = []
+    for name in blocks.CODE_GROUPS:
+        body = blocks.deck_body(cells, name, {"vdd": 0.7, "vddq": 0.7}, FIGURES)
+        timed += [int(line.split()[-1]) for line in body.splitlines() if line.startswith("alterparam code = ")]
+    assert sorted(timed) == blocks.DLY_CODES

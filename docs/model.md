@@ -167,9 +167,9 @@ level.
 
 The slicers of the strobe decks are fed through the summer's load resistors at the output level
 that the `dfe` deck measured, 0.1 V apart (the even phase high), so these decks run after it. The
-strobe legs rest near their mean level before the first edge, so that the ladder's slow tail
-does not move the edges much; each leg starts 0.15 V off its mean, p above and n below, so that the receiver sits firmly
-high at the operating point. The figures are averaged over whole periods from the tenth source period to
+strobe legs rest near their mean level before the first edge, so that the ladder's slow tail does
+not move the edges much. Each leg starts 0.15 V off its mean, p above and n below, so that the
+receiver sits firmly high at the operating point; 50 mV gave none at ff 0 C. The figures are averaged over whole periods from the tenth source period to
 the fifteenth, when the trim moves, and from the seventeenth to the twenty-first. The clock spacing
 still drifts by about 0.1 ps a period there as the ladder's tail settles, and the arrival duty
 through channel9 comes to 46.7% at tt, against the 46.6% of the channel bench.
@@ -449,8 +449,15 @@ Its tests are in `tests/test_model_budget.py`.
   every node with a gmin of 1e-10 as the lane does; the code deck's CPU time fell by half.
 - The strobe duty deck's legs started 50 mV apart around their means with a nodeset on ck_split,
   and the operating point failed at ss 0 C; with the legs 0.15 V apart it converged but the
-  ladder's tail moved the arrival duty by 1%. The legs stay 50 mV apart, ck_split starts from
-  initial conditions and the shunts are those of the lane.
+  ladder's tail moved the arrival duty by 1%. The legs then stayed 50 mV off their means, with
+  ck_split started from initial conditions.
+- Eight gate loads with drain, source and body on ground stood in for ck_split's next stage, and
+  the strobe duty deck found no operating point at ff 0 C (singular at `nle2#t`). The strobe decks
+  now carry the real next stage. With it, the duty deck still found none at ff 0 C with the legs
+  50 mV off their means, also with the line started at its levels; with 0.15 V and the line
+  started as in the code deck it converges at every corner. At tt 25 C the larger rest moves
+  `strobe_duty_pins` from 0.4655 to 0.4687, `strobe_duty_rx` from 0.4639 to 0.4681 and the trim-0
+  spacing from -11.53 to -10.44 ps, the ladder's tail not yet settled in the measured periods.
 - Three slices with their summers and the CTLE, clocked low at the operating point, gave no
   operating point (gmin and source stepping failed) and took 35 s a bisection step. The slicers are
   fed through the summer's load resistor at its output level, the clock is high at the operating
