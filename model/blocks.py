@@ -500,9 +500,10 @@ vdd vdd 0 {{vdd}}
 {x("xbufa", "INVx3_ASAP7_75t_R", VSS="0", VDD="vdd", A="ckb", Y="clka")}
 {source}
 {x("xda", "sa_slicer", inp="sa", inn="san", clk="clka", q="q_a", qb="qn_a", thr0=0, thr1=0, thr2=0, thr3=0, thr4=0, thr5="vdd", vdd="vdd", vss="0")}
-* the clock is high at the operating point, so the slicer holds the decision its first input
-* (100 mV low) gives; a start in the other state left no operating point at ss 110 C
-.nodeset v(q_a)=0 v(qn_a)={{vdd}}
+* the clock is high at the operating point, so the latch and the outputs start in the decision its
+* first input (100 mV low) gives: a start with the outputs in the other state left no operating point
+* at ss 110 C, and one with the outputs alone at ss 0 C
+.nodeset v(xda.op)=0 v(xda.on)={{vdd}} v(xda.ra)=0 v(xda.rb)={{vdd}} v(q_a)=0 v(qn_a)={{vdd}}
 * next stage: the other phase's summer (its feedback pair) and the deserialiser's data input
 vcm cmo 0 {ctle_cm:.6g}
 {x("xso", "dfe_sum", inp="cmo", inn="cmo", fbp="q_a", fbn="qn_a", outp="so", outn="son", tap0="vdd", tap1="vdd", tap2="vdd", tap3="vdd", tap4="vdd", nb="nb", vdd="vdd", vss="0")}
