@@ -535,10 +535,17 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
 
 - **Training's block decks stopped at ss 110 C and at 0 C (review CR11).** With the lane training
   at its own corner, `resolve_110` at ss found no operating point (singular at `n40#t` and `qn_a`
-  of the timed slicer), and `strobe_duty_0` found none at ss 0 C and ff 0 C. The resolve deck's
-  nodeset put the slicer's outputs high while its clock was high and its first input 100 mV low,
-  so Newton started in the state that input forbids. Fix: the nodeset is the state that input
-  gives (q low). The strobe decks loaded clk_e and clk_o with eight gate stand-ins whose drain,
-  source and body sat on ground (`nle2#t` singular). Fix: the real next stage as rx_path wires it
-  (four sa_slicers fed through the summer's load resistors at its output level, rx_div held in
-  reset until 100 ps, both deser4s), with the DRAM's 200 fF and the pad cell on each strobe leg.
+  of the timed slicer), and `strobe_duty_0` found none at ss 0 C and ff 0 C. At ss 0 C the
+  resolve deck found an operating point but timed no edge, so it printed no figure. The resolve
+  deck's nodeset put the slicer's outputs high while its clock was high and its first input 100 mV
+  low. With the outputs alone started low, ss 0 C lost its operating point (`n42#t` and `q_a`).
+  Fix: the latch's two nodes, its output inverters and the outputs all start in the low decision;
+  the operating point then converges at tt, ss and ff at both temperature ends. The strobe decks
+  loaded clk_e and clk_o with eight gate stand-ins whose drain, source and body sat on ground
+  (`nle2#t` singular). Fix: the real next stage as rx_path wires it (four sa_slicers fed through
+  the summer's load resistors at its output level, rx_div held in reset until 100 ps, both
+  deser4s), with the DRAM's 200 fF and the pad cell on each strobe leg. With that load the duty
+  deck still found no operating point at ff 0 C while its legs rested 50 mV off their means, with
+  or without the line started at its levels; it converges with the legs 0.15 V off and the line
+  started as in the code deck, at the cost of a strobe_duty_pins 0.3% higher at tt (the ladder's
+  tail from the larger rest is not settled in the measured periods).

@@ -466,6 +466,11 @@ Its tests are in `tests/test_model_budget.py`.
 - The operating point left the slicer's output latch in the same state for either input sign, so
   the falling resolve runs timed no edge. Every timed decision now follows one made in the
   transient, with the inputs alternating in sign in one run.
+- The resolve deck started its slicer's outputs high while the clock was high and the first input
+  100 mV low, and found no operating point at ss 110 C; with the outputs alone started low, none at
+  ss 0 C. The latch's nodes, its output inverters and the outputs now all start in the low
+  decision, and the operating point converges at every corner and temperature end. It may still
+  settle in the other or a balanced state, which the first clock edge of the run clears.
 - ngspice keeps a vector in the plot of the analysis that made it, so bisection bounds kept as
   vectors vanished with each run's plot. They pass between runs as strings.
 - The strobe line's delay grows by 30 ps from 0 C to 110 C at tt (code 64), 0.43 UI, so a strobe code
