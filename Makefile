@@ -41,12 +41,12 @@ model: netlists
 # every block deck of training and the model at tt, ss and ff at both temperature ends, and at tt
 # with doubled wires: a line a deck, run one point at a time on at most three cores
 DECK_POINTS := tt:temp=0 tt:temp=110 ss:temp=0 ss:temp=110 ff:temp=0 ff:temp=110 tt:cw=0.30e-15
-training-decks: netlists
+training-decks: netlists logic-build
 	@mkdir -p build/training-decks; status=0; for point in $(DECK_POINTS); do \
 	    corner=$${point%%:*}; at=$${point#*:}; out=build/training-decks/$$corner-$${at/=/-}; \
 	    MODEL_DECKS=check signoff sim $(CONFIG) model_scan --corner $$corner --at $$at -j 1 --out $$out \
 	        > $$out.log 2>&1 || status=1; \
-	    grep -h '^deck \|^figures ' $$out/spec/model_scan/*/command.log 2>/dev/null \
+	    grep -h '^deck \|^figures \|^training ' $$out/spec/model_scan/*/command.log 2>/dev/null \
 	        || { echo "$$corner $$at: no deck ran; see $$out.log"; status=1; }; \
 	done; exit $$status
 

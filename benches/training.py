@@ -33,6 +33,8 @@ EYES = re.compile(r"^lane_train: model eyes: read (\S+) mV at \S+ ps, write (\S+
 CODES = ("boost", "tap", "ffe", "thr_de", "thr_do", "thr_ee", "thr_eo", "dly", "swap", "trim")
 # vref stays at mid-scale except while the eye scan runs
 VREF_MID = 32
+# the top of each trim's range; boost, ffe and swap are choices among settings, not trims
+TOP = {"tap": 31, "thr_de": 63, "thr_do": 63, "thr_ee": 63, "thr_eo": 63, "dly": 127, "trim": 7}
 
 
 class TrainingError(Exception):
@@ -65,6 +67,11 @@ def logic_codes(text, log):
     return codes, {"read_eye_mv": float(eyes[0][0]), "write_eye_mv": float(eyes[0][1])}, int(cycles)
 
 
+def codes_at_ends(codes):
+    """the trims that training left at an end of their range"""
+    return [name for name, top in TOP.items() if codes[name] in (0, top)]
+
+
 def train(header, netlist, folder, corner, channel, jobs=2):
     """{code: value} that the logic trained, the model's noise-free inner eyes at those codes (read at
     the even summing node, write at the DRAM pad, mV), and a line saying where the codes came from"""
@@ -74,9 +81,23 @@ def train(header, netlist, folder, corner, channel, jobs=2):
     folder.mkdir(parents=True, exist_ok=True)
     temp = header_temperature(header)
 
-    # block figures, parameters and channel tables at the lane's corner and temperature
+    # block figures at the lane's corner and temperature
     try:
         measured = blocks.measure_temperatures(header, netlist, [temp], folder / "measure", jobs, corner=corner)[temp]
+    except blocks.MeasureError as error:
+        raise TrainingError(str(error)) from None
+    return train_on(measured, folder, corner, temp, channel)
+
+
+def train_on(measured, folder, corner, temp, channel):
+    """train() from block figures already measured at the corner and temperature"""
+    if not BINARY.is_file():
+        raise TrainingError(f"{BINARY.relative_to(ROOT)} is not built: make logic-build")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # parameters and channel tables
+    try:
         blocks.write(measured, folder / "measured.txt", corner, temp)
         figures = model_params.build(corner, int(round(temp)), measured)
     except (blocks.MeasureError, model_params.ParamsError) as error:

@@ -7,7 +7,8 @@ temperature, builds the model, and runs tb_link on channel9 and channel3 with th
 in both directions of traffic. It prints the row figures as `name = number`.
 
 With MODEL_DECKS=check in its environment (make training-decks) it runs the block decks alone, at
-the header's own temperature and wire load, and prints a line a deck.
+the header's own temperature and wire load, prints a line a deck, and then trains the logic on the
+model through channel9 from those figures, as the lane does.
 """
 
 import argparse
@@ -26,6 +27,8 @@ import blocks  # noqa: E402
 import params as model_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import training  # noqa: E402
 SOURCES = ["model_pkg.sv", "channel.sv", "ctle.sv", "vref_dac.sv", "dfe_sum.sv", "slicer.sv", "strobe_path.sv",
            "deserialiser.sv", "transmitter.sv", "prbs7_checker.sv", "afe_model.sv", "dram_model.sv", "tb_link.sv"]
 LINT = ["-Wall", "-Wno-DECLFILENAME", "-Wno-BLKSEQ", "-Wno-ZERODLY", "-Wno-PINCONNECTEMPTY", "-Wno-SYNCASYNCNET",
@@ -125,8 +128,23 @@ def check_decks(jobs):
             print(f"figures {corner} {temp:g} C cw {wire:.3g} failed: {error}")
             return 1
         blocks.write(measured, folder / f"measured_{temp:g}.txt", corner, temp)
-        print(f"figures {corner} {temp:g} C cw {wire:.3g} ok, {len(measured)} in {folder / f'measured_{temp:g}.txt'}")
-    print(f"deck_failures = {failed}")
+        print(f"figures {corner} {temp:g} C cw {wire:.3g} ok, {len(measured)} in {folder / f'measured_{temp:g}.txt'}", flush=True)
+
+        # the lane's training on those figures through channel9
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            codes, _, _ = training.train_on(measured, folder / "training", corner, temp, "9")
+        except training.TrainingError as error:
+            codes, verdict = None, f"failed: {error}"
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
+        if codes:
+            ends = training.codes_at_ends(codes)
+            verdict = f"failed: {', '.join(ends)} at an end of the range" if ends else "ok"
+            verdict += ", " + " ".join(f"{name} {codes[name]}" for name in training.CODES)
+        failed += not verdict.startswith("ok")
+        print(f"training {corner} {temp:g} C cw {wire:.3g} {verdict}  {cpu:.1f} cpu s")
+    print(f"failures = {failed}")
     return 1 if failed else 0
 
 
