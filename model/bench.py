@@ -27,8 +27,6 @@ import blocks  # noqa: E402
 import params as model_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import training  # noqa: E402
 SOURCES = ["model_pkg.sv", "channel.sv", "ctle.sv", "vref_dac.sv", "dfe_sum.sv", "slicer.sv", "strobe_path.sv",
            "deserialiser.sv", "transmitter.sv", "prbs7_checker.sv", "afe_model.sv", "dram_model.sv", "tb_link.sv"]
 LINT = ["-Wall", "-Wno-DECLFILENAME", "-Wno-BLKSEQ", "-Wno-ZERODLY", "-Wno-PINCONNECTEMPTY", "-Wno-SYNCASYNCNET",
@@ -130,7 +128,9 @@ def check_decks(jobs):
         blocks.write(measured, folder / f"measured_{temp:g}.txt", corner, temp)
         print(f"figures {corner} {temp:g} C cw {wire:.3g} ok, {len(measured)} in {folder / f'measured_{temp:g}.txt'}", flush=True)
 
-        # the lane's training on those figures through channel9
+        # the lane's training on those figures through channel9; training imports this module
+        sys.path.insert(0, str(ROOT / "benches"))
+        import training
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             codes, _, _ = training.train_on(measured, folder / "training", corner, temp, "9")

@@ -43,3 +43,9 @@ def test_the_header_sets_one_temperature(tmp_path):
     header.write_text("* ss\n.param vdd=0.665\n")
     with pytest.raises(training.TrainingError, match="0 times"):
         training.header_temperature(header)
+
+
+def test_a_trim_at_an_end_of_its_range_is_named():
+    codes, _, _ = training.logic_codes(RUN, "logic.txt")
+    assert training.codes_at_ends(codes) == []
+    assert training.codes_at_ends(codes | {"trim": 7, "thr_ee": 0}) == ["thr_ee", "trim"]
