@@ -549,3 +549,11 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   or without the line started at its levels; it converges with the legs 0.15 V off and the line
   started as in the code deck, at the cost of a strobe_duty_pins 0.3% higher at tt (the ladder's
   tail from the larger rest is not settled in the measured periods).
+
+- **Training at ss 110 C stops in the model's tap-settle check (open).** With the resolve deck
+  running at ss 110 C, the measured `slicer_resolve_ps` (34.23 ps, 20 mV past threshold, slower
+  sign) exceeds the typed `tap_settle_ps` (34.0 ps, dfe bench), so afe_model finds the tap settling
+  -0.23 ps after the decision and stops the logic's run. The two figures come from different
+  benches and input levels (the resolve deck reads 3.5 to 5 ps slower than the dfe bench's own
+  resolve figures at every corner). Open: the tap's delay after the decision should come from the
+  same deck as the resolve time, for example from the resolve deck's loading summer.

@@ -278,10 +278,12 @@ whose first post-cursor the tap can cancel.
 `make training-decks` runs every one of these decks through `signoff sim signoff/pilmux.toml
 model_scan` with `MODEL_DECKS=check`, which makes `model/bench.py` run the decks alone at the
 header's own temperature and wire load and print a line a deck (its name, corner, temperature, cw,
-ok or the failure, CPU seconds) and whether the figures could be taken from them. The points are tt,
-ss and ff at 0 C and 110 C, and tt 25 C with doubled wires (cw 0.30 fF), one at a time on three
-cores; the target exits 1 when any deck fails. A deck whose input comes from a failed deck is
-reported as not run.
+ok or the failure, CPU seconds) and whether the figures could be taken from them. It then trains the
+logic on the model from those figures through channel9, as the lane does (`benches/training.py`),
+and prints the codes. The points are tt, ss and ff at 0 C and 110 C, and tt 25 C with doubled wires
+(cw 0.30 fF), one at a time on three cores. The target exits 1 when any deck fails, when training
+fails, or when it leaves a threshold, the tap, the strobe delay or the trim at an end of its range.
+A deck whose input comes from a failed deck is reported as not run.
 
 ## Model bench
 
