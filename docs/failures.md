@@ -605,3 +605,28 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   settling, which by estimate leaves about a sixth of the run to save. Note also that at the 2 ps
   step one code timed on 14 successive edges at tt spreads over 0.066 ps, more than the 0.03 ps
   that a step figure may move through a speed change.
+
+- **Training's block decks stopped at ss 110 C and at 0 C (review CR11).** With the lane training
+  at its own corner, `resolve_110` at ss found no operating point (singular at `n40#t` and `qn_a`
+  of the timed slicer), and `strobe_duty_0` found none at ss 0 C and ff 0 C. At ss 0 C the
+  resolve deck found an operating point but timed no edge, so it printed no figure. The resolve
+  deck's nodeset put the slicer's outputs high while its clock was high and its first input 100 mV
+  low. With the outputs alone started low, ss 0 C lost its operating point (`n42#t` and `q_a`).
+  Fix: the latch's two nodes, its output inverters and the outputs all start in the low decision;
+  the operating point then converges at tt, ss and ff at both temperature ends. The strobe decks
+  loaded clk_e and clk_o with eight gate stand-ins whose drain, source and body sat on ground
+  (`nle2#t` singular). Fix: the real next stage as rx_path wires it (four sa_slicers fed through
+  the summer's load resistors at its output level, rx_div held in reset until 100 ps, both
+  deser4s), with the DRAM's 200 fF and the pad cell on each strobe leg. With that load the duty
+  deck still found no operating point at ff 0 C while its legs rested 50 mV off their means, with
+  or without the line started at its levels; it converges with the legs 0.15 V off and the line
+  started as in the code deck, at the cost of a strobe_duty_pins 0.3% higher at tt (the ladder's
+  tail from the larger rest is not settled in the measured periods).
+
+- **Training at ss 110 C stops in the model's tap-settle check (open).** With the resolve deck
+  running at ss 110 C, the measured `slicer_resolve_ps` (34.23 ps, 20 mV past threshold, slower
+  sign) exceeds the typed `tap_settle_ps` (34.0 ps, dfe bench), so afe_model finds the tap settling
+  -0.23 ps after the decision and stops the logic's run. The two figures come from different
+  benches and input levels (the resolve deck reads 3.5 to 5 ps slower than the dfe bench's own
+  resolve figures at every corner). Open: the tap's delay after the decision should come from the
+  same deck as the resolve time, for example from the resolve deck's loading summer.
