@@ -351,8 +351,9 @@ single crossing were checked and hold.
      - Medium
      - The DRAM's 200 fF on each strobe leg (``strobe_source``) and the IP's pad cell on dqsp and
        dqsn (``pilmux_afe``), in every deck that carries the strobe.
-     - lane, dly, strobe and cksplit benches and training's strobe decks with the pads; the strobe
-       duty and delay figures come from those runs.
+     - lane, dly and strobe benches and training's strobe decks with the pads; the strobe duty and
+       delay figures come from those runs. The cksplit bench drives ck_split from a clock through
+       kit inverters and carries no strobe.
    * - CR10
      - The swing loop's amplifier is thin at the crossing: 16.7 dB of loop gain at ss with fast
        passives, and a -20 mV replica offset takes its output pmos out of saturation.

@@ -33,14 +33,16 @@ deserialisers.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of a clean clone of commit 8b20f74 on 2026-12-21
-(`signoff run signoff/pilmux.toml`, SIGNOFF OPEN), with every CML block biased by the swing loop.
-Rows marked schematic are ngspice runs of the xschem netlists, with junction areas on every device and wire loads on every net; the lane compares 127 write bits
-and 144 to 152 read bits a run, and a transistor run proves no low error rate. CI's lane runs at
-every corner with the codes that the logic trained on the model at tt through the 9 dB channel;
-lane3 trains its own through the 3 dB channel (`docs/lane.md`). Block figures are the worse
+Every figure below comes from one `.ci/run` of a clean clone of commit c5113cb on 2026-12-22
+(`signoff run signoff/pilmux.toml`, SIGNOFF OPEN, 42 of 59 items), with every CML block biased by
+the swing loop. Rows marked schematic are ngspice runs of the xschem netlists, with junction areas
+on every device and wire loads on every net; the lane compares 127 write bits and 144 to 152 read
+bits a run, and a transistor run proves no low error rate. The lane trains its own codes at each of
+its points (the logic on the real-number model, from block figures measured at that point) and
+lane3 trains through the 3 dB channel (`docs/lane.md`). The strobe pins carry the DRAM's 200 fF and
+the IP's pad cell, and the read outputs the logic's capture flip-flops. Block figures are the worse
 temperature end at cw 0.15 fF; the doubled wire loads are in the same run's `spec/table.md`, and
-`docs/datasheet.md` gives each figure beside the one on the former bias.
+`docs/datasheet.md` gives each figure beside the one of the former run.
 
 | row | limit | tt | ss 110 C | ff 0 C | bench, source |
 |---|---|---|---|---|---|
@@ -48,28 +50,29 @@ temperature end at cw 0.15 fF; the doubled wire loads are in the same run's `spe
 | PRBS7 read, 9 dB, errors (bits compared) | 0 | 0 (144) | 0 (152) | 0 (144) | lane, schematic |
 | PRBS7 at tt, doubled wire loads, errors write / read | 0 | 0 / 0 | | | lane, schematic |
 | PRBS7 through the 3 dB channel at tt, errors write / read (bits compared) | 0 | 0 (127) / 0 (152) | | | lane3, schematic |
-| write eye height at the DRAM pad | >= 50 mV | 128.4 | 89.6 | 156.4 | lane, schematic |
-| write eye width at 50 mV, one level | >= 0.45 UI | 0.625 | 0.4375 (open) | 0.67 | lane, schematic |
-| write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.68 | 0.53 | 0.90 | lane, schematic |
-| read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.40 | 0.31 | 0.51 | lane, schematic |
+| write eye height at the DRAM pad | >= 50 mV | 128.4 | 89.6 | 138.1 | lane, schematic |
+| write eye width at 50 mV, one level | >= 0.45 UI | 0.625 | 0.4375 (open) | 0.594 | lane, schematic |
+| write energy, supplies and DRAM termination supply | <= 1.8 pJ/bit | 0.68 | 0.53 | 0.88 | lane, schematic |
+| read energy, supplies and strobe termination | <= 1.0 pJ/bit | 0.39 | 0.30 | 0.51 | lane, schematic |
+| model eye against the transistors', read / write | <= 20% | 43.4 / 16.5 (open) | 28.5 / 36.4 (open) | 15.2 / 12.3 | lane, schematic and model |
 | CTLE boost at 7 GHz, top code | >= 5.5 dB | 9.61 | 9.41 | 8.01 | ctle, schematic |
 | CTLE boost at 7 GHz, flat code | within 1 dB | -0.42 | -0.63 | -0.25 | ctle, schematic |
-| DFE tap range (worse end) | >= 60 mV | 85.9 | 78.3 | 93.4 | dfe, schematic |
+| DFE tap range | >= 60 mV | 86.9 | 82.9 | 93.4 | dfe, schematic |
 | DFE monotonic tap steps | >= 16 | 31 | 31 | 31 | dfe, schematic |
-| DFE tap settled at the other phase's node (worse end) | <= 71 ps | 38.1 | 49.0 | 31.4 | dfe, schematic |
-| slicer resolves 20 mV at its input (worse end) | <= 45 ps | 29.1 | 36.8 | 24.4 | slicer, schematic |
-| strobe delay range (worse end) | >= 75 ps | 147.9 | 203.1 | 109.5 | dly, schematic |
-| largest strobe delay step (worse end) | <= 3 ps | 1.69 | 2.37 | 1.27 | dly, schematic |
+| DFE tap settled at the other phase's node (worse end) | <= 71 ps | 38.0 | 49.0 | 31.6 | dfe, schematic |
+| slicer resolves 20 mV at its input (worse end) | <= 45 ps | 29.2 | 36.7 | 24.4 | slicer, schematic |
+| strobe delay range (worse end) | >= 75 ps | 148.0 | 203.1 | 109.5 | dly, schematic |
+| largest strobe delay step (worse end) | <= 3 ps | 1.69 | 2.37 | 1.33 | dly, schematic |
 | channel loss at 7 GHz, 9 dB / 3 dB / 11 dB | 9-10 / 3-3.5 / 11-12 dB | 9.50 / 3.25 / 11.50 | | | channel, bench model |
 | channel pulse against the FFT of S21 | <= 5% | 0.02% | | | channel, bench model |
 | logic bench on the model, failures in 43 cases | 0 | 1 (open) | | | logic, logic |
 | reset test, unknown outputs | 0 | 0 | | | reset, logic |
 
-The model's agreement with the transistors is printed only where the lane trains its own codes: in
-trained runs at each corner (`docs/lane.md`, schematic and model) the model's read eye is 31% taller
-than the transistors' at tt and 27% at ss, and its write eye 34% taller at ss, against the 20% row.
-With doubled wire loads the slowest points are 56.8 ps for the tap (ss 110 C), 42.6 ps for the
-slicer (ss 110 C) and 127.4 ps of strobe delay range at ff 0 C.
+The lane trained at ss 110 C with FFE at its top code 3, and the write eye there is 0.4375 UI wide
+against 0.45. The model's eyes are up to 43% taller than the transistors' (read at tt). With doubled
+wire loads the slowest points are 56.9 ps for the tap and 42.6 ps for the slicer (ss 110 C) and
+127.4 ps of strobe delay range at ff 0 C; the lane at tt with doubled wires gives 0 errors and a
+write eye of 122.2 mV and 0.609 UI.
 
 The model's own ramp (`make model`, model with measured block parameters, not in CI, run before
 junctions) gives 0 errors
@@ -83,29 +86,31 @@ first lane at tt, before this change (schematic, 127 write and 152 read bits, 1 
 ## Status
 
 Every data-path block is transistors, every device carries junction areas and perimeters estimated
-from the kit's layout rules, and no device has drain and source on one node: the strobe delay
-line, ck_split's trim and the CTLE's degeneration switch onto capacitors (`docs/conventions.md`,
-`docs/strobe.md`, `docs/ctle.md`). No deck sets a shunt resistor or raises gmin, and no transient
-reruns at a finer step. The lane carries PRBS7 through the 9 dB channel both ways at every corner
-and with doubled wire loads, with the codes that the logic trained on the real-number model at tt
-(`docs/lane.md`); `lane3` trains its own codes through the 3 dB channel. Trained at each corner,
-the lane is also error-free everywhere, but at ss 110 C the write eye is 0.375 UI wide against the
-0.45 UI row, and the model's eyes are up to 34% taller than the transistors'. The error slicers'
-threshold DAC does not reach the data level at the slicer input. The mismatch bench, the logic's
-OpenROAD flow and the stretch rows are not built. Each open item stands with its reason in
-`signoff/pending`.
+from the kit's layout rules, and no device has drain and source on one node, in the cells or in the
+benches: the blocks' loads in the bench decks and in training's decks are the real next stages
+(`docs/conventions.md`, `docs/strobe.md`, `docs/model.md`). No deck sets a shunt resistor or raises
+gmin, and no transient reruns at a finer step. Every deck that training and the model run reaches
+its operating point and runs to its end at tt, ss and ff at both temperature ends and at tt with
+doubled wire loads (`make training-decks`, 70 decks, run of c5113cb). The lane trains at its own
+corner and carries PRBS7 through the 9 dB channel both ways at tt, ss 110 C and ff 0 C and with
+doubled wire loads, and through the 3 dB channel at tt (clean-clone CI of c5113cb). At ss 110 C the
+write eye is 0.4375 UI wide against the 0.45 UI row, and the model's eyes are up to 43% taller than
+the transistors'. The error slicers' threshold DAC does not reach the data level at the slicer input,
+so their thresholds train to the top code at most points. The mismatch bench, the logic's OpenROAD
+flow and the stretch rows are not built. Each open item stands with its reason in `signoff/pending`.
 
 CI builds the netlists and the logic bench's binary, runs the unit tests (the logic's lint,
 synthesis and benches, and the measurement, model, runner and source tests), then `signoff run` on
-each configuration in `signoff/`. The clean-clone run of f6e3a8d took 31.6 minutes and 209
-CPU-minutes (12,494 s user and 51 s system, `/usr/bin/time -v`) on 8 cores with an empty HOME and
-nothing else running, and that of aa741a9, with the same figures, 36.1 minutes and 240
-CPU-minutes, against 200 CPU-minutes in all; the run of 4e7cb3b took 364. The dly bench's
-twelve points take about 89 CPU-minutes by their run folders' times, the lane's four points about
-67 (a write deck 5 and a read deck 10 to 13 a point), lane3 with its training about 20, the dfe
-bench's eighteen points 34 and the slicer's twelve 13, all with eight jobs sharing the machine. BSIM-CMG costs
-about 10 us a device evaluation here, so a bench costs its devices times its Newton iterations.
-The open item, with what is left to try, is `budget:ci_cpu` in `signoff/pending`.
+each configuration in `signoff/`. The clean-clone run of c5113cb took 77 minutes and 443
+CPU-minutes (26,503 s user and 82 s system, `/usr/bin/time -v`) on 8 cores with an empty HOME, with
+`make training-decks` running beside it on up to three cores; `tools/cpuref` printed 28.6 s before
+it and 25.6 s after it, so the run is about 196 CPU-minutes on a machine where cpuref prints 12 s,
+against 130 asked of today's benches. By run folder (CPU-minutes on this machine): the lane 172 on
+4 points (about 19 of each point is training), lane3 43, dly 155 on 12 points, dfe 24 on 19, slicer
+14 on 12, ser 4.4, bias 4.0, ctle 1.7 and the rest under 5. Every transient of the dly, lane and
+training decks sits at its 2 ps step cap with about four Newton iterations a point, so a bench costs
+its simulated time times its devices. The open item, with what was tried, is `budget:ci_cpu` in
+`signoff/pending`.
 
 The block benches were also run once at six crossings of process, temperature, supplies and passive
 spread that the locked corners leave out (`make crossed`, outside CI; `docs/crossed_corners.md`).
@@ -122,6 +127,7 @@ the bias is mended. Those runs were made before junctions.
 | `make test` | builds the netlists from the schematics, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make logic` | the logic's lint, synthesis (no latch) and unit benches, and the Icarus reset test |
 | `make model` | the model's 0 to 110 C ramp at every corner, with parameters measured from block decks and codes from the model's own scan |
+| `make training-decks` | every block deck of training and the model at tt, ss and ff at both temperature ends and at tt with doubled wires, a line a deck, then the logic trained on each point's figures; fails on a deck that does not run and on a code at an end of its range |
 | `make lane-op` | short read runs at every 16th strobe delay code and both tap ends, at every corner: each must reach its operating point |
 
 `make lane-behavioural` runs the same bench with ideal stand-ins for the transmit and receive

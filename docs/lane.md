@@ -88,6 +88,22 @@ parameter files (`docs/model.md`, Parameter file), which the logic bench uses.
 
 ## Results
 
+In CI the lane trains at each of its points. The codes of the clean-clone run of c5113cb
+(schematic and model, 9 dB channel unless named), with the eyes at those codes:
+
+| run | boost | tap | ffe | thr de/do/ee/eo | dly | swap | trim | read eye, mV (model) | write eye, mV (model) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 25 C, cw 0.15 fF | 1 | 12 | 3 | 32/33/63/63 | 83 | 0 | 5 | 255.4 (366.2) | 128.4 (149.5) |
+| tt 25 C, cw 0.30 fF | 1 | 10 | 3 | 33/33/63/63 | 56 | 0 | 4 | 262.0 (377.4) | 122.2 (149.4) |
+| ss 110 C, cw 0.15 fF | 1 | 5 | 3 | 32/32/57/57 | 51 | 0 | 5 | 261.8 (336.3) | 89.6 (122.2) |
+| ff 0 C, cw 0.15 fF | 2 | 1 | 2 | 33/33/63/63 | 84 | 0 | 4 | 247.7 (285.3) | 138.1 (155.1) |
+| lane3, 3 dB, tt 25 C | 1 | 0 | 0 | 32/33/63/63 | 86 | 0 | 4 | 367.2 (521.8) | 287.1 (296.6) |
+
+Every run is error-free both ways. The error thresholds end at 63 everywhere but ss, and lane3's tap
+and FFE end at 0, so those trainings count as failed (`signoff/pending`, `training:codes_at_ends`).
+The table below is from the earlier runs.
+
+
 The same runs, with the read and write eyes and the model's eyes at the trained codes (schematic;
 127 write bits and 144 or 152 read bits a run; the model's eyes are noise-free, over a PRBS7
 period). At tt the agreement figures come from the run's recorded waveforms and its training files,

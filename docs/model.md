@@ -285,6 +285,25 @@ and prints the codes. The points are tt, ss and ff at 0 C and 110 C, and tt 25 C
 fails, or when it leaves a threshold, the tap, the strobe delay or the trim at an end of its range.
 A deck whose input comes from a failed deck is reported as not run.
 
+One run of the target on commit c5113cb (schematic, 2026-12-22, 7,670 CPU-seconds, with CI's run
+beside it on the same machine) ran all 70 decks to their end with an operating point: ten decks at
+each of the seven points, 9 to 260 CPU-seconds a deck. The logic trained at every point, and the
+codes were:
+
+| point | boost | tap | ffe | thr_de, thr_do | thr_ee, thr_eo | dly | swap | trim |
+|---|---|---|---|---|---|---|---|---|
+| tt 0 C | 1 | 22 | 3 | 32, 33 | 63, 63 | 27 | 0 | 5 |
+| tt 110 C | 1 | 6 | 3 | 33, 33 | 63, 63 | 66 | 0 | 4 |
+| tt 25 C, cw 0.30 fF | 1 | 10 | 3 | 33, 33 | 63, 63 | 56 | 0 | 4 |
+| ss 0 C | 1 | 10 | 3 | 32, 32 | 63, 63 | 28 | 1 | 6 |
+| ss 110 C | 1 | 5 | 3 | 32, 32 | 57, 57 | 51 | 0 | 5 |
+| ff 0 C | 2 | 1 | 2 | 33, 33 | 63, 63 | 84 | 0 | 4 |
+| ff 110 C | 2 | 0 | 3 | 32, 33 | 63, 63 | 58 | 0 | 5 |
+
+The target therefore exits 1: the error slicers' thresholds end at the top of their DAC at six of
+the seven points, and the tap at 0 at ff 110 C. Both are failed trainings, listed in
+`signoff/pending` (`training:codes_at_ends`, `review:CR2`).
+
 ## Model bench
 
 `signoff sim signoff/pilmux.toml model --corner C` runs `model/bench.py` as a command bench: it
