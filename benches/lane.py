@@ -478,7 +478,7 @@ def main():
     parser.add_argument("--read-settle-bits", type=int, default=32, help="read bits ahead of the compared words, the receive pipeline's latency included")
     parser.add_argument("--training-bits", type=int, default=32, help="clock pattern that opens the write burst")
     parser.add_argument("--spare-bits", type=int, default=16, help="bits sent past the compared ones; the write latency search stops short of them (11 UI at tt, 12 at ss 110 C, 14 on the stand-ins)")
-    parser.add_argument("--wake-ns", type=float, default=4.5, help="tx_en rises at the start; the bias settles within 4.5 ns at every corner (docs/bias.md)")
+    parser.add_argument("--wake-ns", type=float, default=4.5, help="tx_en rises at the start; the bias bench's transmit wake is at most 4.56 ns at the locked corners (ss 110 C, docs/bias.md), ahead of ser_rst")
     parser.add_argument("--reset-ns", type=float, default=1.0 - WORD * 1e9,
                         help="release of ser_rst after the wake; it sets the phase of tck that the txd timing assumes, which repeats every word")
     parser.add_argument("--read-reset-ns", type=float, default=0.5, help="release of rx_rst")

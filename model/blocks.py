@@ -654,6 +654,7 @@ def line_start(cells, bit_levels):
         raise MeasureError("dly_line: no inverter path from in to out")
     return "\n".join(f".ic v(xdl.{net})={{vdd*{level}}}" for net, level in sorted(line.items()) if net != "out")
 
+
 def strobe_code_deck(cells, cm, codes):
     """strobe_rx, dly_line and ck_split: clk_e's delay after the strobe's rising crossing at the
     given codes, a run a code on a running clock"""
