@@ -35,8 +35,9 @@ RX_STEP_AT = 150e-12
 RX_BISECTIONS = 7
 RX_WINDOW = (-40e-12, 60e-12)
 RX_ERR_CODE = 44
-# the strobe duty deck's delay code
+# the strobe duty deck's delay code, and the code at which the strobe code decks' start is found
 DUTY_CODE = 40
+START_CODE = 64
 NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|failed!|simulation\(s\) aborted|"
                            r"interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|"
                            r"^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit|"
@@ -655,37 +656,15 @@ def line_start(cells, bit_levels):
     return "\n".join(f".ic v(xdl.{net})={{vdd*{level}}}" for net, level in sorted(line.items()) if net != "out")
 
 
-def strobe_code_deck(cells, cm, codes):
-    """strobe_rx, dly_line and ck_split: clk_e's delay after the strobe's rising crossing at the
-    given codes, a run a code on a running clock"""
+def strobe_code_circuit(cells, cm, code):
+    """strobe_rx, dly_line and ck_split on a forwarded strobe, loaded as rx_path loads them"""
     x = cells.instance
     bit_levels = {f"dly{i}": f"(floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)}))" for i in range(7)}
     line_ic = line_start(cells, bit_levels)
     sources = "\n".join(f"vd{i} dly{i} 0 {{vdd*(floor(code/{2 ** i})-2*floor(code/{2 ** (i + 1)}))}}" for i in range(7))
     loads = clock_loads(cells, cm, cells.resistor("dfe_sum", "vdd", "outp"))
-    # the timed edge is the strobe's fifth rise: the first pulses after the parked strobe come
-    # through the switched-capacitor line narrower than the steady clock's (the first dies at ss
-    # 110 C, code 127), so the line is timed on a running clock, followed through every fourth node
-    hops = [f"l{node}" for node in range(4, 33, 4)]
-    follow = ["let vh = v(vdd)[0]/2", "let vdq = v(dqsp) - v(dqsn)", "let tref = 0", "let tin = 0", "let tdl = 0", "let tx = 0",
-              "meas tran tref when vdq=0 rise=1 td=$tlook", "meas tran tin when v(rxo)=$&vh rise=1 td=$&tref"]
-    previous = "tin"
-    for node in hops:
-        follow += [f"let t{node} = 0", f"meas tran t{node} when v(xdl.{node})=$&vh fall=1 td=$&{previous}"]
-        previous = f"t{node}"
-    follow += [f"meas tran tdl when v(dlo)=$&vh rise=1 td=$&{previous}", "meas tran tx when v(clk_e)=$&vh rise=1 td=$&tdl"]
-    ordered = " and ".join(f"({later} gt {earlier})" for earlier, later in
-                           zip(["tref", "tin", *[f"t{node}" for node in hops], "tdl"], ["tin", *[f"t{node}" for node in hops], "tdl", "tx"]))
-    # the first run of a deck stops past the longest delay met, 570 ps at ss code 127; each later
-    # run 40 ps after the edge of the code before, whose delay is longer
-    control = ['set stop = "1.65e-9"', "let tlook = 20e-12 + 4.4/7e9", 'set tlook = "$&tlook"']
-    for code in sorted(codes, reverse=True):
-        control += [f"alterparam code = {code}", "reset", "tran 1p $stop 0 2p", *follow,
-                    f"if {ordered}", "let delay = 1e12*(tx - tref)", f'echo "figure dly_code{code}_ps $&delay"', "end",
-                    "let stop = tx + 40e-12", 'set stop = "$&stop"', "destroy $curplot"]
-    control = "\n".join(control)
     return f"""
-.param code=127
+.param code={code}
 .param tp={{1/7e9}} tr=20p ta=20p lo={{0.4*vddq}} hi={{vddq}}
 vdd vdd 0 {{vdd}}
 
@@ -718,13 +697,101 @@ cw3 rxo 0 {{cw*cs}}
 cw4 dlo 0 {{cw*cs}}
 cw5 clk_e 0 {{cw*cs}}
 cw6 clk_o 0 {{cw*cs}}
-* every inverter of the line starts at the level its code and a high input give it, and the
-* operating point goes straight to gmin stepping
-.option noopiter
+* every inverter of the line starts at the level its code and a high input give it
 * KLU takes 11% less time than the sparse solver on this deck
 .option klu
 {line_ic}
 {CK_SPLIT_NODESET.format(name="xck")}
+"""
+
+
+def strobe_op_deck(cells, cm):
+    """the code decks' circuit at START_CODE, run to its transient's operating point, which the log
+    prints"""
+    return f"""{strobe_code_circuit(cells, cm, START_CODE)}
+* gmin stepping from zero, as plain Newton meets a singular matrix at ck_split's inner nodes
+.option noopiter
+
+.control
+set num_threads=1
+tran 1p 2p 0 1p
+.endc
+"""
+
+
+def operating_point(log):
+    """{node: volts} of the initial transient solution that ngspice printed in a log"""
+    text = Path(log).read_text(errors="replace")
+    parts = text.split("Initial Transient Solution")
+    if len(parts) != 2:
+        raise MeasureError(f"{log} prints {len(parts) - 1} initial transient solutions, not one")
+    lines = parts[1].splitlines()
+    heads = [k for k, line in enumerate(lines[:8]) if line.split()[:2] == ["Node", "Voltage"]]
+    if not heads:
+        raise MeasureError(f"{log}: the initial transient solution has no table")
+    point = {}
+    for line in lines[heads[0] + 2:]:
+        words = line.split()
+        if not words:
+            break
+        if len(words) != 2:
+            raise MeasureError(f"{log}: {line.strip()!r} in the initial transient solution")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{log}: {line.strip()!r} in the initial transient solution") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{log}: {line.strip()!r} in the initial transient solution")
+        if not words[0].endswith("#branch"):
+            point[words[0].lower()] = value
+    if len(point) < 100:
+        raise MeasureError(f"{log} prints {len(point)} node voltages in its initial transient solution")
+    return point
+
+
+def start_lines(point, circuit):
+    """the operating point as nodesets, leaving out the nets that the code sets and those that the
+    circuit holds by initial conditions"""
+    joined = re.sub(r"\n\+", " ", circuit)
+    own = set()
+    for line in joined.splitlines():
+        if re.match(r"(?i)\.ic\s", line):
+            own.update(name.lower() for name in re.findall(r"v\(([^)]+)\)", line))
+    own.update(f"dly{bit}" for bit in range(7))
+    items = [f"v({node})={value:.6g}" for node, value in sorted(point.items()) if node not in own]
+    return "\n".join(".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8))
+
+
+def strobe_code_deck(cells, cm, codes, start):
+    """clk_e's delay after the strobe's rising crossing at the given codes, a run a code on a
+    running clock, each operating point found from `start`, deck strobe_op's"""
+    # the timed edge is the strobe's fifth rise: the first pulses after the parked strobe come
+    # through the switched-capacitor line narrower than the steady clock's (the first dies at ss
+    # 110 C, code 127), so the line is timed on a running clock, followed through every fourth node
+    hops = [f"l{node}" for node in range(4, 33, 4)]
+    follow = ["let vh = v(vdd)[0]/2", "let vdq = v(dqsp) - v(dqsn)", "let tref = 0", "let tin = 0", "let tdl = 0", "let tx = 0",
+              "meas tran tref when vdq=0 rise=1 td=$tlook", "meas tran tin when v(rxo)=$&vh rise=1 td=$&tref"]
+    previous = "tin"
+    for node in hops:
+        follow += [f"let t{node} = 0", f"meas tran t{node} when v(xdl.{node})=$&vh fall=1 td=$&{previous}"]
+        previous = f"t{node}"
+    follow += [f"meas tran tdl when v(dlo)=$&vh rise=1 td=$&{previous}", "meas tran tx when v(clk_e)=$&vh rise=1 td=$&tdl"]
+    ordered = " and ".join(f"({later} gt {earlier})" for earlier, later in
+                           zip(["tref", "tin", *[f"t{node}" for node in hops], "tdl"], ["tin", *[f"t{node}" for node in hops], "tdl", "tx"]))
+    # the first run of a deck stops past the longest delay met, 570 ps at ss code 127; each later
+    # run 40 ps after the edge of the code before, whose delay is longer
+    control = ['set stop = "1.65e-9"', "let tlook = 20e-12 + 4.4/7e9", 'set tlook = "$&tlook"']
+    for code in sorted(codes, reverse=True):
+        control += [f"alterparam code = {code}", "reset", "tran 1p $stop 0 2p", *follow,
+                    f"if {ordered}", "let delay = 1e12*(tx - tref)", f'echo "figure dly_code{code}_ps $&delay"', "end",
+                    "let stop = tx + 40e-12", 'set stop = "$&stop"', "destroy $curplot"]
+    control = "\n".join(control)
+    circuit = strobe_code_circuit(cells, cm, 127)
+    return f"""{circuit}
+* deck strobe_op's operating point as the start: plain Newton reaches each code's own from it in
+* about 50 iterations, where gmin stepping from zero takes about 460. These nodesets come last, so
+* they replace the slicer outputs' own, which lie far from the operating point
+{start_lines(start, circuit)}
 
 .control
 set num_threads=1
@@ -934,8 +1001,9 @@ def ctle_figures(folder):
 
 
 # each deck with the decks whose figures it is written from, longest first within a wave
-DECKS = {"dfe": (), "strobe_duty": ("dfe",), "threshold": ("dfe",), "strobe_codes1": ("dfe",), "strobe_codes2": ("dfe",),
-         "strobe_codes3": ("dfe",), "rx_timing": (), "resolve": ("dfe", "threshold"), "ctle": (), "tx": ()}
+DECKS = {"dfe": (), "strobe_op": ("dfe",), "strobe_duty": ("dfe",), "threshold": ("dfe",),
+         "strobe_codes1": ("dfe", "strobe_op"), "strobe_codes2": ("dfe", "strobe_op"), "strobe_codes3": ("dfe", "strobe_op"),
+         "rx_timing": (), "resolve": ("dfe", "threshold"), "ctle": (), "tx": ()}
 # the delay codes in three decks, each run of a code being whole in itself
 CODE_GROUPS = {"strobe_codes1": DLY_CODES[6:], "strobe_codes2": DLY_CODES[3:6], "strobe_codes3": DLY_CODES[:3]}
 DUTY_ARGS = dict(duty=0.48, periods=22, trim_change=15)
@@ -943,7 +1011,7 @@ DUTY_ARGS = dict(duty=0.48, periods=22, trim_change=15)
 
 def deck_body(cells, name, supply, done):
     """the deck's text, from the figures of the decks it waits for"""
-    if name in ("threshold", "resolve", "strobe_duty", *CODE_GROUPS):
+    if name in ("threshold", "resolve", "strobe_duty", "strobe_op", *CODE_GROUPS):
         cm, ctle_cm = need(done["dfe"], ["summer_cm_v", "ctle_cm_v"], "dfe")
     if name == "tx":
         return tx_deck(cells, supply)
@@ -958,8 +1026,12 @@ def deck_body(cells, name, supply, done):
     if name == "resolve":
         after_high, after_low = need(done["threshold"], ["threshold_a_v", "threshold_d_v"], "threshold")
         return resolve_deck(cells, supply, cm, after_high, after_low, ctle_cm)
+    if name == "strobe_op":
+        return strobe_op_deck(cells, cm)
     if name in CODE_GROUPS:
-        return strobe_code_deck(cells, cm, CODE_GROUPS[name])
+        if not done.get("strobe_op"):
+            raise MeasureError("strobe_op gave no operating point")
+        return strobe_code_deck(cells, cm, CODE_GROUPS[name], done["strobe_op"])
     if name == "strobe_duty":
         return strobe_duty_deck(cells, cm, **DUTY_ARGS)
     raise MeasureError(f"no deck {name}")
@@ -983,7 +1055,10 @@ def run_decks(header, netlist, temps, folder, jobs=3, rebuild=True, keep_going=F
     def run(temp, name):
         deck = f"{name}_{temp:g}"
         body = deck_body(cells, name, plans[temp][1], results[temp])
-        return run_deck(folder, deck, plans[temp][0], netlist, body.replace("{folder}", str(folder / deck)))
+        figures = run_deck(folder, deck, plans[temp][0], netlist, body.replace("{folder}", str(folder / deck)))
+        if name == "strobe_op":
+            return operating_point(folder / deck / f"{deck}.log")
+        return figures
 
     results = {temp: {} for temp in temps}
     waiting = [(temp, name) for name in DECKS for temp in temps]

@@ -26,7 +26,9 @@ PORTS = {
     "INVx3_ASAP7_75t_R": "VSS VDD A Y",
 }
 FIGURES = {"dfe": {"summer_cm_v": 0.6, "ctle_cm_v": 0.48},
-           "threshold": {"threshold_a_v": 0.001, "threshold_d_v": -0.001}}
+           "threshold": {"threshold_a_v": 0.001, "threshold_d_v": -0.001},
+           "strobe_op": {"vdd": 0.7, "iref": 0.394468, "xck.gcm": 0.31, "xck.s2": 0.0, "dly6": 0.7, "xdl.a": 0.7,
+                         "de": 0.094}}
 
 
 @pytest.fixture()
@@ -103,3 +105,34 @@ def test_the_code_decks_time_every_code_once(cells):
         body = blocks.deck_body(cells, name, {"vdd": 0.7, "vddq": 0.7}, FIGURES)
         timed += [int(line.split()[-1]) for line in body.splitlines() if line.startswith("alterparam code = ")]
     assert sorted(timed) == blocks.DLY_CODES
+
+
+def test_the_code_decks_start_from_the_operating_point_but_not_on_what_they_set(cells):
+    body = blocks.deck_body(cells, "strobe_codes1", {"vdd": 0.7, "vddq": 0.7}, FIGURES)
+    starts = " ".join(line for line in body.splitlines() if line.startswith(".nodeset "))
+    assert "v(iref)=0.394468" in starts and "v(xck.gcm)=0.31" in starts
+    # the slicers' own nodesets lie far from the operating point, so the later ones replace them
+    assert body.rindex("v(de)=0.094") > body.rindex("v(de)={vdd}")
+    # ck_split's initial conditions, the line's and the code's own nets stay as the code sets them
+    assert "v(xck.s2)=" not in starts and "v(xdl.a)=" not in starts and "v(dly6)=" not in starts
+    assert "noopiter" not in body
+    assert "noopiter" in blocks.deck_body(cells, "strobe_op", {"vdd": 0.7, "vddq": 0.7}, FIGURES)
+
+
+def test_an_operating_point_is_read_from_the_log():
+    point = blocks.operating_point(ROOT / "tests" / "cases" / "initial_solution.log")
+    assert point["vdd"] == 0.7 and point["xbias.enb_tx"] == 0.699999 and point["xck.gcm"] == 0.670346
+    assert not any(name.endswith("#branch") for name in point)
+    assert len(point) == 120
+
+
+def test_a_log_without_a_whole_operating_point_fails(tmp_path):
+    text = (ROOT / "tests" / "cases" / "initial_solution.log").read_text()
+    cut = tmp_path / "cut.log"
+    cut.write_text(text.replace("Initial Transient Solution", "Transient"))
+    with pytest.raises(blocks.MeasureError, match="initial transient solutions"):
+        blocks.operating_point(cut)
+    damaged = tmp_path / "damaged.log"
+    damaged.write_text(text.replace("0.394468", "nan"))
+    with pytest.raises(blocks.MeasureError, match="iref"):
+        blocks.operating_point(damaged)

@@ -161,7 +161,8 @@ level.
 | `dfe` | the same front end at boost 2, a summer in series with a differential source, loaded by a data and an error slicer | `summer_gain` (plus and minus 5 mV a leg), `tap_range_mv` (codes 0 and 31, feedback either way), the output common mode |
 | `threshold` | four `sa_slicer`s, at codes 32, 63 and 31 after a high decision and at 32 after a low one, each fed through the summer's load resistor (read from its netlist) at the summer's output level, clock through kit inverters | `slicer_offset_mv` (code 32, the mean over both histories), `slicer_hysteresis_mv` (after low less after high), `slicer_thr_step_mv` ((code 63 - code 31) / 62), ten halvings of +/-250 mV over one-edge runs |
 | `resolve` | `sa_slicer` at code 32 fed the same way, loaded by the other phase's summer and a `deser4`, inputs alternating in sign from one edge to the next | `slicer_resolve_ps` at 20 mV beyond the threshold for its history, `slicer_tau_ps` from 20 mV and 5 mV, the slower sign of each |
-| `strobe_codes1` to `strobe_codes3` | `strobe_rx`, `dly_line` and `ck_split` loaded by their next stage as in rx_path (four `sa_slicer`s, `rx_div` and both `deser4`s), strobe 0.4 VDDQ to VDDQ a leg through 50 ohm as a 7 GHz clock, with the DRAM's 200 fF and the pad cell on each pin, one run a code, three codes a deck, the line's inverters started at their levels; the fifth rise is timed and followed through every fourth line node | `dly_code0_ps` to `dly_code127_ps`, clk_e's rise after the input crossing at every 16th code |
+| `strobe_codes1` to `strobe_codes3` | `strobe_rx`, `dly_line` and `ck_split` loaded by their next stage as in rx_path (four `sa_slicer`s, `rx_div` and both `deser4`s), strobe 0.4 VDDQ to VDDQ a leg through 50 ohm as a 7 GHz clock, with the DRAM's 200 fF and the pad cell on each pin, one run a code, three codes a deck, the line's inverters started at their levels and every other net at `strobe_op`'s operating point; the fifth rise is timed and followed through every fourth line node | `dly_code0_ps` to `dly_code127_ps`, clk_e's rise after the input crossing at every 16th code |
+| `strobe_op` | the code decks' circuit at code 64, run to its transient's operating point by gmin stepping | no figure; the operating point, read from the log, which the code decks take as nodesets |
 | `strobe_duty` | the DRAM's 48% strobe (40 ohm, 21 ps, 200 fF at its pins) through channel9 into the same chain and load at dly 40, trim 0 and then 7 | `strobe_duty_pins`, `strobe_duty_rx`, `trim_skew0_ps` (clk_o's spacing less one UI at trim 0, less the spacing the pins bring), `trim_step_ps` |
 | `rx_timing` | the pad stepped from 0.4 VDDQ to VDDQ in 30 ps through 30 ohm, `vref_dac` at code 32, the CTLE at boost 2 loaded by both summers (taps at code 0), the even summer's data and error slicers; the slicer clock through kit inverters, its one rise moved by seven halvings of -40 to +60 ps about the step | `rx_delay_ps`: the earliest clock rise at the slicer that takes the new level, less the time at which the model's own CTLE (the fitted top code), driven by the same pad less vref, crosses zero |
 
