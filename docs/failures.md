@@ -553,6 +553,32 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   staircase moved its smallest step by 0.12 mV (5% of it), and a 4 ps cap on the loop moved the
   settling by 0.52 ps at ff 0 C (0.73% of its row), where 3 ps moves it by 0.06 ps.
 
+## Bench run time (training's block decks)
+- **Each strobe code run found its operating point by gmin stepping from zero.** With
+  `.option noopiter` every run of a code took about 460 iterations (11 CPU-seconds of the 54 that a
+  code takes at tt 25 C) to reach its operating point. Plain Newton from zero met a singular matrix
+  at ck_split's `gcm` between two off pmos devices, source stepping failed, and a gmin factor of 100
+  or 1,000 saved only 3 to 27% of the iterations. Fix: deck `strobe_op` runs the code decks' circuit
+  at code 64 to its operating point by gmin stepping, once a temperature, and the three code decks
+  take that point as nodesets on every net that no initial condition holds. Plain Newton then
+  reaches each code's own point in 34 to 50 iterations (0.7 to 1.3 s), within 0.15 mV of the point
+  that gmin stepping finds, and no run falls back to gmin stepping at any of the eight points
+  checked. The decks' own nodesets on the slicer outputs (rail to rail) lie far from the operating
+  point, where both even outputs sit near 0.09 V with clk_e high. Kept in place of the point's
+  values, they left Newton with a singular matrix at `xdeso.r1`, so the point's nodesets come last
+  and replace them. With the former and the new decks run side by side at tt 25 C (cpuref 27.1 s
+  beside them), the three code decks took 457 CPU-seconds against 523, and `strobe_op` took 12, so
+  a point costs about 53 CPU-seconds less. Every `dly_code` figure at tt 0, 25 and 110 C, ss 0 and
+  110 C, ff 0 and 110 C and tt with doubled wires came out as printed before, except codes 0 and 64
+  at ff 0 C, each 0.001 ps earlier.
+- **A 2 ps step in the strobe duty deck changed the trained codes.** At a 2 ps cap the duty deck took
+  134 to 156 CPU-seconds at tt 25 C, ss 110 C, ff 0 C and tt with doubled wires, against 202 at
+  1 ps at tt 25 C, with the duties within 0.00034 and clk_o's spacing within 0.12 ps. That moved
+  `trim_skew0_ps` by 2% of its value at tt (-5.97 to -5.85 ps). The logic, trained on the model
+  with only these figures changed, ended with thr_eo 56 instead of 57 at ss 110 C, and with tap 13,
+  dly 55 and trim 5 instead of 10, 56 and 4 at tt with doubled wires, while the CI figures
+  reproduced CI's codes exactly. The duty deck stays at 1 ps.
+
 ## Lane decks (strobe pads, capture loads, run length)
 - **The stand-in read deck had no operating point with the capture flip-flops.** With a
   DFFHQNx1_ASAP7_75t_R on each of the stand-in rx_path's bridge outputs and rck, gmin stepping,
