@@ -71,10 +71,15 @@ CODES = {
 PRINT_STEP = 1e-12
 # when a trained code replaces the bench's own in the decks
 CODE_MOVE = 50e-12
-# when the write deck raises tx_en, as the logic does ahead of a burst: with the transmit tails
-# running from the start the held latches sit at their metastable points and the write deck finds no
-# operating point (docs/failures.md), while from tx_en low it is found directly
-TX_WAKE = 20e-12
+# tx_path's latches as idle txd words leave them: each CML latch's outputs (p, n) by their nets in
+# the write deck, p low, and each converter's cross-coupled inverters (a2, b2, b3, out) at main 0
+# and post 1
+CML_LATCHES = [(f"xtx.xser.{name}p", f"xtx.xser.{name}n") for name in ("q1", "q2", "q3", "q4", "a", "b")] + [
+    ("xtx.dp", "xtx.dn"), ("xtx.mp", "xtx.mn"), ("xtx.pp", "xtx.pn")]
+CONVERTER_LATCHES = [("xtx.xmain.a2", "xtx.xmain.b2", "xtx.xmain.b3", "xtx.main", 0),
+                     ("xtx.xpost.a2", "xtx.xpost.b2", "xtx.xpost.b3", "xtx.post", 1)]
+# the latches' CML swing
+LATCH_SWING = 0.3
 
 
 class LaneError(Exception):
@@ -155,8 +160,8 @@ class Lane:
         # the write burst opens with a clock pattern on which the DRAM trains its VrefDQ and phase
         self.written = np.concatenate([np.tile([1, 0], args.training_bits // 2),
                                        self.sent[:args.settle_bits + args.bits + 2 * args.spare_bits]])
-        # ser_rst's release, after the bias's wake; the txd words are timed from it
-        self.write_reset = (args.wake_ns + args.reset_ns) * 1e-9
+        # ser_rst's release, from which the txd words are timed
+        self.write_reset = args.reset_ns * 1e-9
         self.first_word = int(np.ceil((self.write_reset + args.launch_ps * 1e-12) / WORD)) + 1
         self.first_bit_time = self.first_word * WORD
 
@@ -200,9 +205,7 @@ class Lane:
         for name, value in final.items():
             if name not in nets:
                 continue
-            if name == "tx_en" and write:
-                lines.append(f"vc_{name} {name} 0 pwl(0 0 {TX_WAKE:.3e} 0 {TX_WAKE + 20e-12:.3e} {level(value, 'vdd')})")
-            elif value == start[name]:
+            if value == start[name]:
                 lines.append(f"vc_{name} {name} 0 {level(value, 'vdd')}")
             else:
                 lines.append(f"vc_{name} {name} 0 pwl(0 {level(start[name], 'vdd')} {CODE_MOVE:.3e} "
@@ -240,8 +243,8 @@ class Lane:
         lines.append("xrst 0 vdd_tx ser_rst_src ser_rst_b INVx2_ASAP7_75t_R")
         lines.append("xrst2 0 vdd_tx ser_rst_b ser_rst INVx2_ASAP7_75t_R")
         # the eight txd bits, launched a word apart through kit inverters as the logic's flops would
-        # drive them: tck rises about 115 ps past the word boundary at tt with ser_rst released 0.43 ns
-        # (1 ns less a word) after the wake, and ser8 takes txd from 40 ps before to 100 ps after that
+        # drive them: tck rises about 115 ps past the word boundary at tt with ser_rst released 5 UI
+        # past one, and ser8 takes txd from 40 ps before to 100 ps after that
         # rise. Kit flip-flops on tck gave the write deck no operating point at ss, their latches having
         # no defined state
         words = int(np.ceil(len(self.written) / 8))
@@ -264,8 +267,22 @@ class Lane:
                   "vmterm vddq_dram dram_vq 0", "vdram_in dram_in 0 0", "vdram_mode dram_rd 0 0",
                   "xdram dram_pad dram_in dram_rd dram_vq 0 dram_pin"]
         self.write_stop = self.first_bit_time + (len(self.written) - self.args.spare_bits) * UI
+        if not self.args.behavioural:
+            lines += self.latch_states()
         lines += self.transient(self.write_stop, "write.txt", WRITE_VECTORS.values())
         return "\n".join(lines) + "\n"
+
+    def latch_states(self):
+        """With tx_en high from the start each held latch of tx_path also has its metastable point,
+        where Newton lands and stays, and nodesets alone did not lead it out. The operating point
+        holds every latch by .ic in the state that idle txd words leave, and the transient releases
+        them at its first step."""
+        low = self.vdd - LATCH_SWING
+        lines = [f".ic v({p})={low:.4g} v({n})={self.vdd:.4g}" for p, n in CML_LATCHES]
+        for a2, b2, b3, out, bit in CONVERTER_LATCHES:
+            same, other = (self.vdd, 0) if bit else (0, self.vdd)
+            lines.append(f".ic v({a2})={other:.4g} v({b2})={same:.4g} v({b3})={other:.4g} v({out})={same:.4g}")
+        return lines
 
     @staticmethod
     def capture():
@@ -478,9 +495,8 @@ def main():
     parser.add_argument("--read-settle-bits", type=int, default=32, help="read bits ahead of the compared words, the receive pipeline's latency included")
     parser.add_argument("--training-bits", type=int, default=32, help="clock pattern that opens the write burst")
     parser.add_argument("--spare-bits", type=int, default=16, help="bits sent past the compared ones; the write latency search stops short of them (11 UI at tt, 12 at ss 110 C, 14 on the stand-ins)")
-    parser.add_argument("--wake-ns", type=float, default=4.5, help="tx_en rises at the start; the bias bench's transmit wake is at most 4.56 ns at the locked corners (ss 110 C, docs/bias.md), ahead of ser_rst")
-    parser.add_argument("--reset-ns", type=float, default=1.0 - WORD * 1e9,
-                        help="release of ser_rst after the wake; it sets the phase of tck that the txd timing assumes, which repeats every word")
+    parser.add_argument("--reset-ns", type=float, default=5 * UI * 1e9,
+                        help="release of ser_rst, with tx_en high from the operating point; it sets the phase of tck that the txd timing assumes, which repeats every word")
     parser.add_argument("--read-reset-ns", type=float, default=0.5, help="release of rx_rst")
     parser.add_argument("--preamble-ns", type=float, default=0.3, help="strobe toggling ahead of the first read bit")
     parser.add_argument("--launch-ps", type=float, default=150.0, help="txd source change after the word boundary")

@@ -158,14 +158,22 @@ def test_read_deck_carries_the_strobe_pads_and_capture_flops(tmp_path):
     assert re.search(r"(?m)^cw_rck rck 0 {cw\*cs}$", deck)
 
 
-def test_write_reset_keeps_the_clock_phase(tmp_path):
-    """ser_rst is released after the bias's 4.48 ns wake at ss 110 C, at the clocks' phase of a
-    release at 5.5 ns, on which the txd timing rests."""
+def test_write_deck_starts_awake_at_the_clock_phase(tmp_path):
+    """The write deck starts from an operating point with tx_en high and every latch of tx_path held
+    by .ic as idle txd words leave it, and releases ser_rst within the first word at the clocks'
+    phase of a release at 5.5 ns, on which the txd timing rests."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane
     environment = fake_ngspice(tmp_path, "echo 'doAnalyses: TRANSIENT:  Timestep too small'\nexit 0\n")
     subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--untrained", "--directions", "write"],
                    env=environment, capture_output=True, text=True, timeout=60)
     deck = (tmp_path / "write.sp").read_text()
+    assert re.search(r"(?m)^vc_tx_en tx_en 0 {vdd}$", deck)
     release = float(re.search(r"(?m)^vrst ser_rst_src 0 pwl\(0 {vdd} (\S+) ", deck)[1])
     word = 8 / 14e9
-    assert 4.48e-9 < release < 5.5e-9
+    assert 0 < release < word
     assert abs((5.5e-9 - release) / word - round((5.5e-9 - release) / word)) < 1e-3
+    for p, n in lane.CML_LATCHES:
+        assert re.search(rf"(?m)^\.ic v\({re.escape(p)}\)=0\.4 v\({re.escape(n)}\)=0\.7$", deck)
+    assert re.search(r"(?m)^\.ic v\(xtx\.xmain\.a2\)=0\.7 v\(xtx\.xmain\.b2\)=0 v\(xtx\.xmain\.b3\)=0\.7 v\(xtx\.main\)=0$", deck)
+    assert re.search(r"(?m)^\.ic v\(xtx\.xpost\.a2\)=0 v\(xtx\.xpost\.b2\)=0\.7 v\(xtx\.xpost\.b3\)=0 v\(xtx\.post\)=0\.7$", deck)
