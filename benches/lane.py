@@ -244,9 +244,8 @@ class Lane:
         lines.append("xrst2 0 vdd_tx ser_rst_b ser_rst INVx2_ASAP7_75t_R")
         # the eight txd bits, launched a word apart through kit inverters as the logic's flops would
         # drive them: tck rises about 115 ps past the word boundary at tt with ser_rst released 5 UI
-        # past one, and ser8 takes txd from 40 ps before to 100 ps after that
-        # rise. Kit flip-flops on tck gave the write deck no operating point at ss, their latches having
-        # no defined state
+        # past one, and ser8 takes txd from 40 ps before to 100 ps after that rise. Kit flip-flops on
+        # tck gave the write deck no operating point at ss, their latches having no defined state
         words = int(np.ceil(len(self.written) / 8))
         sent = np.concatenate([self.written, np.zeros(words * 8 - len(self.written), int)])
         times = [0.0] + [(self.first_word + w) * WORD + self.args.launch_ps * 1e-12 for w in range(words)]
