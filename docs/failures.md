@@ -567,6 +567,20 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   226.0 mV, since the inner height is taken over fewer patterns. A 3 ps step cap lowered both eyes
   further. Each moved a figure by more than 1% of its limit (model agreement rows included), so
   the decks keep their settle, their read length and the 2 ps cap (docs/lane.md, Run length and CPU).
+- **The write deck spent a quarter of its run on the bias's wake.** It raised `tx_en` 20 ps into the
+  run and released `ser_rst` 4.93 ns later, so 4.57 ns of its 19.36 ns (2,300 of 10,201 time points
+  at tt) went into a wake that the bias bench measures. Started with `tx_en` high and with nodesets
+  on the CML latches' outputs, the deck's gmin and source stepping failed at tt, with singular
+  matrices in the post converter and the driver, because each cml2cmos holds two cross-coupled
+  inverter pairs that are latches as well. Fix: `.ic` on both outputs of every CML latch in tx_path
+  and on the converters' inverters, in the state that idle txd words leave, so that the operating
+  point holds them and the transient releases them. `ck_div` needs none, since `ser_rst` holds it.
+  `ser_rst` is released at 5 UI, eight words earlier at the same clock phase. The operating point is
+  reached at tt, ss 110 C and ff 0 C, with doubled wires at tt and ff, and at tt 0 and 110 C, ss 0 C
+  and ff 110 C (first 30 ps only). With the codes trained in CI, the five CI points take 22% fewer
+  time points and less CPU (15 to 19%, 422 against 340 s at ss 110 C), and no write figure moves by
+  more than 0.03 mV, 0.0001 pJ or 0.03 points of model error, with the same width, latency and zero
+  errors (docs/lane.md, Run length and CPU).
 
 ## Strobe benches
 

@@ -169,16 +169,18 @@ without them and 222.4 mV with them, untrained codes of the table below).
 
 ## Run length and CPU
 
-Both decks integrate by gear with KLU under a 2 ps step cap. Every step sits at the cap, with
-about four Newton iterations a point (`rusage`, printed at the end of each deck's log), so a deck's
-CPU follows its simulated time. The write deck raises `tx_en` 20 ps into the run, since with
-`tx_en` high from the start the held latches sat at their metastable points and no operating
-point was found. It releases `ser_rst` at 4.93 ns, after the bias's wake (4.48 ns at ss 110 C), at
-the same phase of the three clocks as a release at 5.5 ns, so the txd timing holds. The burst then
-carries the 32-bit clock pattern, 16 settle bits, the 127 compared bits and 16 spare bits. The
-write latency search covers 0 to 13 UI (11 UI at tt, 12 UI at ss 110 C). The read deck releases
-`rx_rst` at 0.5 ns, starts the data at 0.8 ns and compares the rck words from 32 UI on, 144 or 152
-bits a run.
+Both decks integrate by gear with KLU under a 2 ps step cap. Every step sits at the cap, with about
+four Newton iterations a point (`rusage`, printed at the end of each deck's log), so a deck's CPU
+follows its simulated time. The write deck starts from an operating point with `tx_en` high, as the
+bias is once the logic has raised `tx_en` ahead of a burst, and the bias bench measures the wake
+itself. With the transmit tails running, each held latch of tx_path also has a metastable operating
+point, so the deck holds every CML latch and the cross-coupled inverters of both converters by `.ic`
+in the state that idle txd words leave (p low, `main` low, `post` high), and the transient releases
+them. It releases `ser_rst` at 5 UI, at the same phase of the three clocks as a release at 5.5 ns,
+so the txd timing holds. The burst then carries the 32-bit clock pattern, 16 settle bits, the 127
+compared bits and 16 spare bits. The write latency search covers 0 to 13 UI (11 UI at tt, 12 UI at
+ss 110 C). The read deck releases `rx_rst` at 0.5 ns, starts the data at 0.8 ns and compares the rck
+words from 32 UI on, 144 or 152 bits a run.
 
 The runs below used the codes trained at tt (`--untrained` with FFE 3, boost 1, tap 17, thr_do 33,
 dly 83 and trim 3), with the strobe pads and capture flip-flops, on a machine where
@@ -197,6 +199,27 @@ are the better measure of the change. The capture flip-flops add 3.5% to the rea
 it, 168 against 162 s). Training at the lane's corner adds about 520 CPU-s a point (the trained tt
 run's 2,741 s less its decks and a stopped second point), so a trained point costs about 1,970
 CPU-s against the 1,506 s that the two decks cost before.
+
+Starting the write deck awake took 4.57 ns out of its run. The runs below used the codes that CI
+trained at each point (`--untrained` with those codes, write direction only) against the write decks
+of the clean-clone CI run of c5113cb, on a shared machine where `tools/cpuref` printed 23.4 s to
+32.2 s. CPU is user and system seconds of one deck with another deck running beside it. Every run
+has 0 errors in 127 bits and the same latency before and after, and each model error sets the same
+model eye against the transistors' eye.
+
+| write deck, run | CPU before / after | time points before / after | eye before / after | pJ a bit before / after | model error before / after |
+|---|---|---|---|---|---|
+| tt 25 C | 381 / 318 s | 10,201 / 7,910 | 128.350 / 128.372 mV, 0.625 / 0.625 UI | 0.67568 / 0.67573 | 16.517 / 16.497% |
+| tt 25 C, doubled wires | 391 / 379 s | 10,185 / 7,872 | 122.220 / 122.191 mV, 0.609 / 0.609 UI | 0.68101 / 0.68106 | 22.271 / 22.300% |
+| ss 110 C | 422 / 340 s | 10,156 / 7,855 | 89.603 / 89.594 mV, 0.4375 / 0.4375 UI | 0.52988 / 0.52999 | 36.397 / 36.411% |
+| ff 0 C | 434 / 369 s | 10,668 / 8,344 | 138.113 / 138.139 mV, 0.594 / 0.594 UI | 0.87932 / 0.87937 | 12.325 / 12.304% |
+| 3 dB channel, tt 25 C | 395 / 320 s | 10,640 / 8,304 | 287.107 / 287.105 mV, 0.781 / 0.781 UI | 0.62414 / 0.62422 | 3.295 / 3.295% |
+
+The CPU with doubled wires, and at ff after, is half of what signoff's two runs of that corner
+took together (782 s before and 758 s after at tt, 738 s after at ff), with a busier machine
+during the runs after. The receive supply's share of the write energy rose from about 1e-6 to
+5e-5 pJ a bit (1.5e-4 pJ at ss 110 C), a few microamperes into the powered-down receive side once
+the burst starts. Its cause was not traced, and it is below 0.01% of the energy limit.
 
 Three further cuts were run at tt and not kept, since each moved a figure by more than 1% of its
 limit, counting the model agreement rows (20%), which the eye heights feed:
