@@ -576,11 +576,11 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   and on the converters' inverters, in the state that idle txd words leave, so that the operating
   point holds them and the transient releases them. `ck_div` needs none, since `ser_rst` holds it.
   `ser_rst` is released at 5 UI, eight words earlier at the same clock phase. The operating point is
-  reached at tt, ss 110 C and ff 0 C, with doubled wires at tt and ff, and at tt 0 and 110 C, ss 0 C
-  and ff 110 C (first 30 ps only). With the codes trained in CI, the five CI points take 22% fewer
-  time points and less CPU (15 to 19%, 422 against 340 s at ss 110 C), and no write figure moves by
-  more than 0.03 mV, 0.0001 pJ or 0.03 points of model error, with the same width, latency and zero
-  errors (docs/lane.md, Run length and CPU).
+  reached at tt, ss 110 C and ff 0 C, with doubled wires at tt, ss and ff (full runs), and at tt 0
+  and 110 C, ss 0 C and ff 110 C (first 30 ps only). With the codes trained in CI, the five CI
+  points take 22% fewer time points and less CPU (15 to 19%, 422 against 340 s at ss 110 C), and no
+  write figure moves by more than 0.03 mV, 0.0001 pJ or 0.03 points of model error, with the same
+  width, latency and zero errors (docs/lane.md, Run length and CPU).
 
 ## Strobe benches
 
