@@ -606,6 +606,35 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   step one code timed on 14 successive edges at tt spreads over 0.066 ps, more than the 0.03 ps
   that a step figure may move through a speed change.
 
+- **A shorter wait before odd codes moved the largest step at ff 0 C.** An odd code only raises
+  bit 0, and at ss 110 C with doubled wires codes 1 and 3 timed 40 ps after their change came
+  within 0.011 ps of their delay 400 ps after it. A deck that set each odd code 15 ps past the
+  predicted exit and timed it 40 ps after the change, with the even codes' margin and settling
+  as before, cut the transient by 6 to 11% (87.5 to 82.0 ns at ss 110 C with doubled wires,
+  888 against 772 CPU-seconds, cpuref at about 24 to 29 s). Range and largest step stayed within
+  0.02 ps at ss 110 C with doubled wires, tt 0 C, ff 110 C and ff 0 C with doubled wires, but at
+  ff 0 C the largest step fell from 1.33 to 1.28 ps (1.7% of its limit). The odd codes there moved
+  by up to 0.21 ps either way with a mean of 0.002 ps, and at ff 110 C code 18 moved 0.25 ps
+  although its own wait was unchanged. The moves look like the 2 ps step's scatter at ff
+  (docs/strobe.md), and they follow the times at which the codes are changed: a supply ramp ending
+  1 ps later moved only codes 0 and 1 (0.026 ps) at ff 110 C, and a breakpoint every half period
+  moved no code at ff 0 C. The deck was not kept. Open: the ff step figures must be freed of that
+  scatter before any change to the deck's timing can be judged against the 1% rule.
+
+- **Even codes need their full wait.** Where bit 1 or bit 2 changes, the delay keeps creeping
+  after the change. At ss 110 C with doubled wires code 4 was 1.58 ps early 40 ps after its
+  change, 0.59 ps at 70 ps and 0.05 ps at 139 ps, against its delay 400 ps after it, and code 15
+  set after code 8 was 1.6 ps early at 40 ps. A deck with a 15 ps margin before every code and
+  300 ps of settling from bit 3 up timed code 28 115 ps after its change instead of 233 ps, and
+  the code came 0.12 ps early, although no figure moved at that point (808 CPU-seconds). Bits 3
+  to 6 themselves settle within 300 ps (codes 8, 16, 32 and 64 within 0.01 ps of their delays
+  at 400 ps).
+
+- **A settled channel does not allow an earlier start.** With every node of both channel
+  ladders, the pins and the receiver's centre tap started at the strobe's mean, code 0 at ss
+  110 C with doubled wires came 3.7 ps early when timed from 3 ns and 0.64 ps early from 4 ns.
+  The receiver and the bias, which wake with the supply, set the start at 5.85 ns.
+
 - **Training's block decks stopped at ss 110 C and at 0 C (review CR11).** With the lane training
   at its own corner, `resolve_110` at ss found no operating point (singular at `n40#t` and `qn_a`
   of the timed slicer), and `strobe_duty_0` found none at ss 0 C and ff 0 C. At ss 0 C the
