@@ -615,11 +615,13 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   0.02 ps at ss 110 C with doubled wires, tt 0 C, ff 110 C and ff 0 C with doubled wires, but at
   ff 0 C the largest step fell from 1.33 to 1.28 ps (1.7% of its limit). The odd codes there moved
   by up to 0.21 ps either way with a mean of 0.002 ps, and at ff 110 C code 18 moved 0.25 ps
-  although its own wait was unchanged. The moves look like the 2 ps step's scatter at ff
-  (docs/strobe.md), and they follow the times at which the codes are changed: a supply ramp ending
-  1 ps later moved only codes 0 and 1 (0.026 ps) at ff 110 C, and a breakpoint every half period
-  moved no code at ff 0 C. The deck was not kept. Open: the ff step figures must be freed of that
-  scatter before any change to the deck's timing can be judged against the 1% rule.
+  although its own wait was unchanged. The moves are the 2 ps step's scatter at ff
+  (docs/strobe.md), which follows the times at which the codes are changed. With a 1 ps step the
+  two decks' codes 0 to 39 at ff 0 C agree within 0.010 ps and their steps within 0.020 ps (steps
+  of 0.59 to 0.93 ps, against 0.10 to 1.33 ps at 2 ps), while a supply ramp ending 1 ps later
+  moved only codes 0 and 1 (0.026 ps) at ff 110 C and a breakpoint every half period moved no
+  code at ff 0 C. The deck was not kept. Open: the ff step figures must be freed of that scatter
+  before any change to the deck's timing can be judged against the 1% rule.
 
 - **Even codes need their full wait.** Where bit 1 or bit 2 changes, the delay keeps creeping
   after the change. At ss 110 C with doubled wires code 4 was 1.58 ps early 40 ps after its
