@@ -33,7 +33,7 @@ deserialisers.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of a clean clone of commit c5113cb on 2026-12-22
+Every figure below comes from one `.ci/run` of a clean clone of commit 0df6f09 on 2026-12-22
 (`signoff run signoff/pilmux.toml`, SIGNOFF OPEN, 42 of 59 items), with every CML block biased by
 the swing loop. Rows marked schematic are ngspice runs of the xschem netlists, with junction areas
 on every device and wire loads on every net; the lane compares 127 write bits and 144 to 152 read
@@ -93,7 +93,7 @@ gmin, and no transient reruns at a finer step. Every deck that training and the 
 its operating point and runs to its end at tt, ss and ff at both temperature ends and at tt with
 doubled wire loads (`make training-decks`, 70 decks, run of c5113cb). The lane trains at its own
 corner and carries PRBS7 through the 9 dB channel both ways at tt, ss 110 C and ff 0 C and with
-doubled wire loads, and through the 3 dB channel at tt (clean-clone CI of c5113cb). At ss 110 C the
+doubled wire loads, and through the 3 dB channel at tt (clean-clone CI of 0df6f09). At ss 110 C the
 write eye is 0.4375 UI wide against the 0.45 UI row, and the model's eyes are up to 43% taller than
 the transistors'. The error slicers' threshold DAC does not reach the data level at the slicer input,
 so their thresholds train to the top code at most points. The mismatch bench, the logic's OpenROAD
@@ -101,16 +101,18 @@ flow and the stretch rows are not built. Each open item stands with its reason i
 
 CI builds the netlists and the logic bench's binary, runs the unit tests (the logic's lint,
 synthesis and benches, and the measurement, model, runner and source tests), then `signoff run` on
-each configuration in `signoff/`. The clean-clone run of c5113cb took 77 minutes and 443
-CPU-minutes (26,503 s user and 82 s system, `/usr/bin/time -v`) on 8 cores with an empty HOME, with
-`make training-decks` running beside it on up to three cores; `tools/cpuref` printed 28.6 s before
-it and 25.6 s after it, so the run is about 196 CPU-minutes on a machine where cpuref prints 12 s,
-against 130 asked of today's benches. By run folder (CPU-minutes on this machine): the lane 172 on
-4 points (about 19 of each point is training), lane3 43, dly 155 on 12 points, dfe 24 on 19, slicer
-14 on 12, ser 4.4, bias 4.0, ctle 1.7 and the rest under 5. Every transient of the dly, lane and
-training decks sits at its 2 ps step cap with about four Newton iterations a point, so a bench costs
-its simulated time times its devices. The open item, with what was tried, is `budget:ci_cpu` in
-`signoff/pending`.
+each configuration in `signoff/`. The clean-clone run of 0df6f09 took 70 minutes and 468
+CPU-minutes (27,994 s user and 94 s system, `/usr/bin/time -v`) on 8 cores with an empty HOME and
+nothing beside it. `tools/cpuref` printed 27.7 s before it and 33.4 s after it, so the run is 168 to
+203 CPU-minutes on a machine where cpuref prints 12 s (184 at the mean), against 130 asked of
+today's benches. By run folder (CPU-minutes on this machine): dly 175 on 12 points, the lane 171 on
+4 points, lane3 41, dfe 25 on 19, slicer 16 on 12, the logic bench 12, ser 5.7, bias 4.6, ctle 1.9
+and the rest under 3. The dly decks did not change since the run of c5113cb, where they took 155,
+so the machine ran those decks 13% slower than then. Every transient of the dly, lane and
+training decks sits at its 2 ps step cap with about four Newton iterations a point, and three
+quarters of the CPU go to the transistor model's evaluation, so a bench costs its simulated time
+times its devices. The open item, with what was tried and why the locked rows' decks alone exceed
+130, is `budget:ci_cpu` in `signoff/pending`.
 
 The block benches were also run once at six crossings of process, temperature, supplies and passive
 spread that the locked corners leave out (`make crossed`, outside CI; `docs/crossed_corners.md`).

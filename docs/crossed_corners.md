@@ -50,7 +50,7 @@ read are those of commit cb9c9df.
 
 ## Second run: swing-loop bias and headroom
 
-The crossings were run again on the cells of the issue "Bias and headroom": `bias` with its swing
+The crossings were run again on the cells with the swing loop: `bias` with its swing
 loop, the transmit stacks with slvt selects and clock pairs, the CTLE on its local tail mirror and
 `dfe_sum` on its pmos mirror into local diodes, with every bench on the bias cell (commit 848301b
 holds the same cells and benches, apart from the vref_dac stand-in of the dfe and slicer decks, which
@@ -73,7 +73,7 @@ schematic. Only figures with a row or budget are shown, and a bold figure lies o
 | dfe | settle_ps | 36.164 | 45.315 | 33.975 | 44.302 | 32.394 | 37.965 | 34.716 | <= 71 (row dfe_tap_settle) |
 | slicer | resolve_ps | 27.28 | 33.493 | 26.283 | 35.229 | 23.696 | 28.693 | 26.132 | <= 45 (row slicer_resolve) |
 | ser | ser_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | <= 0 (budget: every bit through the serialiser) |
-| ser | ser_swing_mv | 326.8 | 307.68 | 305.89 | 298.34 | 350.64 | 309.04 | 345.31 | 294.1 to 359.5 (its tt +/-10 %, issue Bias and headroom) |
+| ser | ser_swing_mv | 326.8 | 307.68 | 305.89 | 298.34 | 350.64 | 309.04 | 345.31 | 294.1 to 359.5 (its tt +/-10 %) |
 | ser | ser_dcd_ui | 0.00071274 | 0.00010546 | 0.00016831 | 0.0012161 | 0.0081502 | 0.00012958 | 0.0012189 | <= 0.02 (budget: DCD <= 0.02 UI) |
 | ser | ser_power_mw | 4.8068 | 3.5596 | 5.635 | 5.398 | 4.4907 | 4.3136 | 5.3287 | <= 5 (budget: ser8 + sel_gen + ck_div 5.0 mW) |
 | strobe | duty_pct | 49.874 | 48.892 | 50.209 | 48.462 | 50.506 | 49.58 | 50.104 | 48 to 52 (budget: duty 50 +/- 2 % before trim) |

@@ -54,7 +54,9 @@ each of its points, the strobe pins carry the DRAM's 200 fF and the pad cell, an
 the capture flip-flops. Beside each stands the figure of the clean-clone run of 8b20f74, whose lane
 ran codes trained at tt with neither pads on the strobe nor capture loads. Block figures are the
 worse temperature end at cw 0.15 fF. The lane compares 127 write bits and 144 to 152 read bits a
-run, and a transistor run proves no low error rate.
+run, and a transistor run proves no low error rate. The clean-clone run of 0df6f09, whose write
+deck starts with the bias awake and whose strobe code runs start from one operating point, gave
+every figure of the table to the digits shown (the write eye at tt 128.37 mV, at ss 110 C 89.59 mV).
 
 | row | limit | tt now / before | ss 110 C now / before | ff 0 C now / before | bench |
 |---|---|---|---|---|---|

@@ -148,9 +148,9 @@ with FFE at its top code, and the model's eyes are 27 to 34% taller than the tra
 and 31% taller in the read direction at tt. The transmit path's junction capacitance slows its
 edges at ss, and the model's block decks do not yet carry that into its eyes (`signoff/pending`).
 
-With the swing-loop bias, the CTLE's local tail mirror and the summer's new tail (issue "Bias and
-headroom") the logic trained on the model at tt 25 C, from block figures measured on those
-schematics, to boost 1, tap 17, FFE 3, thr 32/33/63/63, dly 83 and trim 3, in 63,493 wclk cycles.
+With the swing-loop bias, the CTLE's local tail mirror and the summer's new tail, the logic trained
+on the model at tt 25 C, from block figures measured on those schematics, to boost 1, tap 17,
+FFE 3, thr 32/33/63/63, dly 83 and trim 3, in 63,493 wclk cycles.
 Run with FFE 3, boost 1, tap 17, thr_do 33, dly 83 and trim 3 and the error slicers at the bench's
 44, the lane at tt (one run each, schematic) carried 0 of 127 write bits and 0 of 144 read bits
 wrong, with a write eye of 128.4 mV and 0.625 UI (122.2 mV and 0.609 UI with doubled wire loads).
