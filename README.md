@@ -91,7 +91,7 @@ benches: the blocks' loads in the bench decks and in training's decks are the re
 (`docs/conventions.md`, `docs/strobe.md`, `docs/model.md`). No deck sets a shunt resistor or raises
 gmin, and no transient reruns at a finer step. Every deck that training and the model run reaches
 its operating point and runs to its end at tt, ss and ff at both temperature ends and at tt with
-doubled wire loads (`make training-decks`, 70 decks, run of c5113cb). The lane trains at its own
+doubled wire loads (`make training-decks`, 77 decks, run of f060683). The lane trains at its own
 corner and carries PRBS7 through the 9 dB channel both ways at tt, ss 110 C and ff 0 C and with
 doubled wire loads, and through the 3 dB channel at tt (clean-clone CI of 0df6f09). At ss 110 C the
 write eye is 0.4375 UI wide against the 0.45 UI row, and the model's eyes are up to 43% taller than

@@ -286,10 +286,11 @@ and prints the codes. The points are tt, ss and ff at 0 C and 110 C, and tt 25 C
 fails, or when it leaves a threshold, the tap, the strobe delay or the trim at an end of its range.
 A deck whose input comes from a failed deck is reported as not run.
 
-One run of the target on commit c5113cb (schematic, 2026-12-22, 7,670 CPU-seconds, with CI's run
-beside it on the same machine) ran all 70 decks to their end with an operating point: ten decks at
-each of the seven points, 9 to 260 CPU-seconds a deck. The logic trained at every point, and the
-codes were:
+One run of the target on commit f060683 (schematic, 2026-12-22, 7,375 CPU-seconds of decks and
+188 of training, with `lane_op` runs beside it for its first twenty minutes) ran all 77 decks to their
+end with an operating point: eleven decks at each of the seven points, `strobe_op` included, 5 to 267
+CPU-seconds a deck. The logic trained at every point, and the codes were those of the former run on
+c5113cb, before `strobe_op`:
 
 | point | boost | tap | ffe | thr_de, thr_do | thr_ee, thr_eo | dly | swap | trim |
 |---|---|---|---|---|---|---|---|---|

@@ -37,4 +37,4 @@ that shows it. Figures are from schematic runs (`signoff sim signoff/pilmux.toml
 | CR8 | txdrv bench at x5 runs to its end | not built yet (`crossed:x5_txdrv` in `signoff/pending`) |
 | CR9 | lane, dly and strobe benches and training's strobe decks with the DRAM's 200 fF and the pad cell on each strobe pin | met: every deck that carries the strobe has the pads. The dly range moves 0.02 ps at ss 110 C with doubled wires (287.59 ps) and the strobe duty within 0.01% at tt, ss 110 C and ff 0 C (49.87, 49.76, 50.09%; dly and strobe benches, schematic, branch i23-strobe); the lane's read eye at tt loses 3.0 mV (lane bench, schematic, branch i23-lane). The cksplit bench is fed by an ideal clock through kit inverters and carries no strobe |
 | CR10 | bias bench: the amplifier's device margins at every corner and crossing | not built yet |
-| CR11 | `make training-decks`: every deck of training and the model at tt, ss and ff, both temperature ends, and tt with doubled wires; CI's lane trained at its own corner | decks met, training open: every one of the 70 decks (ten at each of tt, ss and ff at 0 C and 110 C and tt with doubled wires) reaches its operating point and runs to its end (`make training-decks` on c5113cb, schematic); CI's lane trains at each of its four points and is error-free at each (clean-clone CI of c5113cb). The error slicers' thresholds still train to 63 at six of seven points (`review:CR2`) |
+| CR11 | `make training-decks`: every deck of training and the model at tt, ss and ff, both temperature ends, and tt with doubled wires; CI's lane trained at its own corner | decks met, training open: every one of the 77 decks (eleven at each of tt, ss and ff at 0 C and 110 C and tt with doubled wires) reaches its operating point and runs to its end (`make training-decks` on f060683, schematic); CI's lane trains at each of its four points and is error-free at each (clean-clone CI of 0df6f09). The error slicers' thresholds still train to 63 at six of seven points (`review:CR2`) |
