@@ -111,6 +111,22 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
 - **No hold margin at ss 110 C.** The post-tap flip-flop failed with d crossing at the clock; {4k*rs}
   in series with each latch data input gives it hold margin.
 
+- **Main and post launched alike, held back by CI.** The post tap reached the driver 9.8 to 13.6 ps
+  early, because ser8's final mux_latch has a clk-q 8 to 10 ps longer than the post flip-flop's slave
+  and `d` went straight to the main converter. Main retimed by a cml_latch flip-flop equal to the
+  post one (post a flip-flop of main, a master latch as the post slave's load), with cml2cmos's
+  followers at 24 fins and its first-inverter nmos at 3 fins (duty-cycle distortion at most 1.62 ps
+  at every corner and crossing, posttap bench) and tx_drv's `oeb` inverter at 16 fins (the txdrv
+  bench then runs to its end at x5), gave a post skew of +0.78, +0.93 and +1.10 ps at tt, ss 110 C
+  and ff 0 C (+2.07 ps at x3; ser bench, schematic) and a write eye of 109.9 mV and 0.594 UI at ss
+  110 C (lane trained at its corner, write only, schematic). In the clean-clone CI of 06052e7 the
+  lane's write deck at ff 0 C then found no operating point (singular at the post converter's first
+  inverter, "Timestep too small" at `iref`); with the 16-fin followers, or without the `.ic` on the
+  converters' cross-coupled inverters, that deck's operating point was found. The bias bench at ff
+  0 C with rs = cs = 1.2 found none either, and with either change alone (the new followers, or the
+  three latches added to `nb_tx`) it stopped at `iref` at ff 0 C, so that bench's operating point
+  hangs on small changes. None of it is landed.
+
 ## CTLE and Vref
 - **Code 0 as a hard short** gave 6 dB of gain and saturated at the pad swing. 1.2 kohm in the code-0
   branch, with the MOS-gate capacitors switched off at code 0, keeps it flat.
@@ -524,14 +540,47 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
 
 - **The txdrv bench stops at crossing x5 (open).** At tt with vdd 0.665 V and vddq 0.735 V the
   transient ends with "Timestep too small" at 2.93 ns, on the ideal source that drives the post
-  input's inverter (`epp`), after the resistance and edge figures are printed. Neither the deck nor
-  tx_drv changed since the first crossed run, where x5 ran through, and a rerun of the same folder
-  fails the same way. Cause not found; the bench's ideal sources are the first suspect, since a
-  real cml2cmos would drive those inputs.
+  input's inverter (`epp`), after the resistance and edge figures are printed. This note first said
+  that neither the deck nor tx_drv had changed since the first crossed run, where x5 ran through;
+  that run came before the junction areas, and without them the deck runs to its end. The faults
+  found under it are under Transmit back end (held back by CI).
 - **make crossed lost its base run for benches with a row at its own rs and cs.** signoff's tt run
   of ctle, bias and ser then made more than one run folder, and the tool refused the base. Fix: the
   tool takes the run without rs and cs. For ser, whose only row is at x3, signoff makes no plain tt
   run at all, so its crossings come from the pass before that row.
+
+- **References of several units and a two-stage swing amplifier (not landed).** The replica tail of
+  each side was built of 16 units at the tails' density (stack and load scaled), with a first stage
+  of a 32-fin slvt pair and lvt mirror at 40 nm and a second stage of one 16-fin sram-flavour nmos on
+  `nb` into {4k*rs}, compensated by {300f*cs} in series with {1.5k*rs}. At tt, ss 110 C and x3 every
+  bias device's 3 sigma offset moved the transmit swing by at most 2.5% (279.5 to 284.1 mV at x3),
+  the loop error was under 0.8% at every point run, the amplifier's devices had 70 mV of drain room
+  or more and the phase margin was 82 degrees or more (bias bench, schematic). Not landed, because
+  the bias bench's transient stopped at the transmit wake at ff 0 C ("Timestep too small" at
+  `iref`), several offset cases at x4 found no operating point, `nb` overshot by 4 to 12% at the
+  enable, and each side drew 0.48 to 0.72 mW. With the first stage held at vdd while off the
+  overshoot went, but `nb` woke in 11 to 12 ns, after the ser deck's first compared bit at x3.
+- **A summer tail chain at matched drain voltages (not landed).** `dfe_sum`'s local chain was
+  rebuilt as a 12-unit reference on `nb`, a cascoded 80 nm pmos mirror whose cascodes sit at 0.25 vdd
+  from a divider, and a 60 nm tail whose 30-finger reference has its drain held at the tail node by a
+  copy of the input pair; the ctle's reference became three units (four stopped the bias bench's
+  transient at ff 0 C). The tail held 7.10 to 7.33 I_u at every corner and crossing, the receive
+  swing was 188.9 mV at x3 and 213.4 mV at x4 (-5.3% and +7.0% of tt) and every 3 sigma reference
+  offset kept it within 185.3 to 192.5 mV at x3 and 206.6 to 220.4 mV at x4 (bias bench,
+  schematic), with the dfe rows met at tt, ss, ff and x3. Not landed, because the dfe loop deck and
+  the slicer deck then found no operating point at ss 0 C; without their start values for the
+  summers and ctles ss 0 C converged and tt 0 C did not. This follows the earlier summer whose tail
+  diode's drain followed the tail node, which converged at ss 0 C only from one start value.
+- **The dfe and slicer decks' starts with that summer (not landed).** Every start that converged
+  reached the same levels, so the summer's chain has one state. Two of the decks' starts failed
+  instead: a fixed nodeset of 0.43 V on `nb`, which runs from 0.38 V (x4) to 0.51 V (x3), and a dc
+  search that began with the odd pad 26 mV below vref. With no `nb` nodeset, the search in two halves
+  from vref and the even pad's dc value at the search's first point, both decks found their
+  operating point and met every row at tt, ss and ff at both temperature ends, with both wire loads,
+  and at x3 and x4 (tap range 85.8 to 101.7 mV, settle at most 56.5 ps, slicer at most 42.7 ps;
+  schematic). But at ss 0 C they converged only from the summers' and ctles' nodesets exactly: at
+  0.7, 0.85, 1.15 and 1.3 times those values they did not, and the singular nodes sat in `rx_div`,
+  `ck_split`, `deser4` and the slicers rather than in the summer.
 
 ## Bench run time (dfe, slicer, bias)
 - **The bias bench spent 230 CPU-seconds a point on a static deck.** `.tran 2p 35n` caps every
