@@ -36,6 +36,8 @@ NGSPICE_ERROR = spice.ERROR
 # the vectors each direction writes, by the names its measurement reads them under
 WRITE_VECTORS = {"pad": "v(dram_pad)", "i_tx": "i(vtx)", "i_rx": "i(vrx)", "i_q": "i(vq)", "i_term": "i(vmterm)",
                  "v_term": "v(dram_vq)"}
+# and, with the word register, tck and the txd pins, for the register's launch
+LAUNCH_VECTORS = {"tck": "v(tck)"} | {f"txd{bit}": f"v(txd{bit})" for bit in range(8)}
 READ_OUTPUTS = [f"rxe{bit}" for bit in range(4)] + [f"rxo{bit}" for bit in range(4)]
 READ_VECTORS = {"rck": "v(rck)"} | {name: f"v({name})" for name in READ_OUTPUTS} | {
     "i_tx": "i(vtx)", "i_rx": "i(vrx)", "i_q": "i(vq)", "v_qp": "v(dqsp)", "v_qn": "v(dqsn)", "i_qp": "i(vmqp)",
@@ -80,10 +82,42 @@ CONVERTER_LATCHES = [("xtx.xmain.a2", "xtx.xmain.b2", "xtx.xmain.b3", "xtx.main"
                      ("xtx.xpost.a2", "xtx.xpost.b2", "xtx.xpost.b3", "xtx.post", 1)]
 # the latches' CML swing
 LATCH_SWING = 0.3
+# the write deck's power-up run, from 0 V to a settled bias: iref and nb_tx approach their levels
+# with about 1 ns to go e-fold at tt, and nb_tx still moved 0.65 mV in the last of 6 ns
+POWER_UP = 8e-9
+# how far the power-up deck moves every source's first change, past its end
+HOLD = 10e-9
 
 
 class LaneError(Exception):
     pass
+
+
+def crossings(time, wave, level):
+    """(time, rising) of each crossing of level, by linear interpolation."""
+    above = wave > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    at = time[idx] + (level - wave[idx]) * (time[idx + 1] - time[idx]) / (wave[idx + 1] - wave[idx])
+    return list(zip(at, wave[idx + 1] > wave[idx]))
+
+
+def read_raw(path):
+    """Vector names and rows (one a time point) of an ngspice ASCII raw file."""
+    path = Path(path)
+    if not path.exists():
+        raise LaneError(f"{path} was not written")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        at = lines.index("Variables:")
+        names = [lines[at + 1 + k].split()[1] for k in range(count)]
+        values = [float(word) for line in lines[lines.index("Values:") + 1:] for word in line.split()[-1:]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise LaneError(f"{path} is not an ASCII raw file ({error})") from None
+    if len(values) != count * points:
+        raise LaneError(f"{path} holds {len(values)} values, not {count} vectors at {points} points")
+    return names, np.array(values).reshape(points, count)
 
 
 def environment_value(name):
@@ -193,7 +227,7 @@ class Lane:
         fixed["swap"] = codes["swap"]
         return fixed
 
-    def codes(self, direction, nets):
+    def codes(self, direction, nets, shift=0.0):
         """Sources of the codes, each a CMOS level on the core supply as the logic holds it. The
         operating point is found at the bench's own codes, which reach one at every corner; a code
         that training set otherwise moves to its value at CODE_MOVE, as the logic writes a code, long
@@ -208,16 +242,16 @@ class Lane:
             if value == start[name]:
                 lines.append(f"vc_{name} {name} 0 {level(value, 'vdd')}")
             else:
-                lines.append(f"vc_{name} {name} 0 pwl(0 {level(start[name], 'vdd')} {CODE_MOVE:.3e} "
-                             f"{level(start[name], 'vdd')} {CODE_MOVE + 20e-12:.3e} {level(value, 'vdd')})")
+                lines.append(f"vc_{name} {name} 0 pwl(0 {level(start[name], 'vdd')} {CODE_MOVE + shift:.3e} "
+                             f"{level(start[name], 'vdd')} {CODE_MOVE + shift + 20e-12:.3e} {level(value, 'vdd')})")
         return lines
 
-    def clocks(self):
+    def clocks(self, shift=0.0):
         """The write clocks from one time base: ck7 edges a quarter UI after ck14's falling edges,
         ck3p5 edges a quarter UI after ck7's rising edges."""
         # ngspice stops with "timestep too small" where two sources' breakpoints coincide to within
         # rounding, so the slower clocks sit a few femtoseconds off their ideal phase
-        ck14 = 0.0
+        ck14 = shift
         ck7 = ck14 + UI / 2 + UI / 4 + 11e-15
         ck3p5 = ck7 + UI / 4 + 12e-15
         return [f"xck14 ck14p ck14n cml_clock freq=14e9 delay={ck14:.5e}",
@@ -235,41 +269,103 @@ class Lane:
         return ["xbias iref tx_en rx_en nb_tx nb_rx vdd_tx vdd_rx 0 bias", "xpad dq 0 pad",
                 "cw_dq dq 0 {cw*cs}", "cw_nb_tx nb_tx 0 {cw*cs}", "cw_nb_rx nb_rx 0 {cw*cs}"]
 
-    def write_deck(self):
+    def write_deck(self, start=None, power=False):
+        """The write run. With start (node voltages from the power-up deck) it begins from them at
+        its first step (uic), the word register's slaves in the idle word. With power it is the
+        power-up deck: the sources held at their first level (every change moved HOLD later),
+        the txd pins at the idle word, the run from 0 V until the bias has settled. The stand-ins'
+        deck finds its own operating point."""
+        register = start is not None
+        shift = HOLD if power else 0.0
         lines = self.preamble("write direction")
-        lines += self.clocks()
-        reset = self.write_reset
+        lines += self.clocks(shift)
+        reset = self.write_reset + shift
         lines.append(f"vrst ser_rst_src 0 pwl(0 {{vdd}} {reset:.4e} {{vdd}} {reset + 20e-12:.4e} 0)")
         lines.append("xrst 0 vdd_tx ser_rst_src ser_rst_b INVx2_ASAP7_75t_R")
         lines.append("xrst2 0 vdd_tx ser_rst_b ser_rst INVx2_ASAP7_75t_R")
-        # the eight txd bits, launched a word apart through kit inverters as the logic's flops would
-        # drive them: tck rises about 115 ps past the word boundary at tt with ser_rst released 5 UI
-        # past one, and ser8 takes txd from 40 ps before to 100 ps after that rise. Kit flip-flops on
-        # tck gave the write deck no operating point at ss, their latches having no defined state
         words = int(np.ceil(len(self.written) / 8))
         sent = np.concatenate([self.written, np.zeros(words * 8 - len(self.written), int)])
-        times = [0.0] + [(self.first_word + w) * WORD + self.args.launch_ps * 1e-12 for w in range(words)]
+        if self.args.behavioural or not register:
+            # the stand-in takes its bits from lane_serial; txd only loads its pins
+            times = [0.0] + [(self.first_word + w) * WORD + self.args.launch_ps * 1e-12 for w in range(words)]
+        else:
+            # the logic's word register: eight kit flip-flops on tck through one clock buffer, each
+            # driving its txd pin through an inverter, as the flow places them, on the logic's own
+            # supply. Word w reaches the flip-flops' D a word ahead, midway between two tck rises
+            # (tck rises about 400 ps past a word boundary at tt with ser_rst released 5 UI past one),
+            # so the launch is the flip-flops' own at every corner
+            times = [0.0] + [(self.first_word + w - 1) * WORD + self.args.launch_ps * 1e-12 for w in range(words)]
+            lines += ["vcore vdd_core 0 {vdd}", "xtckbuf 0 vdd_core tck tck_core BUFx4_ASAP7_75t_R",
+                      "cw_tck_core tck_core 0 {cw*cs}"]
         for bit in range(8):
             levels = [0] + [int(sent[8 * w + bit]) for w in range(words)]
             values = ["0" if not value else "{vdd}" for value in levels]
-            lines.append(expression_pwl(f"btxd{bit}", f"txd{bit}_src", times, values, 15e-12))
-            lines.append(f"xtxda{bit} 0 vdd_tx txd{bit}_src txd{bit}_b INVx2_ASAP7_75t_R")
-            lines.append(f"xtxdb{bit} 0 vdd_tx txd{bit}_b txd{bit} INVx2_ASAP7_75t_R")
+            if not self.args.behavioural and not register:
+                # the operating point's txd pins: the idle word as the register's inverters hold it
+                lines.append(f"vtxd{bit} txd{bit} 0 0")
+            elif self.args.behavioural:
+                lines.append(expression_pwl(f"btxd{bit}", f"txd{bit}_src", times, values, 15e-12))
+                lines.append(f"xtxda{bit} 0 vdd_tx txd{bit}_src txd{bit}_b INVx2_ASAP7_75t_R")
+                lines.append(f"xtxdb{bit} 0 vdd_tx txd{bit}_b txd{bit} INVx2_ASAP7_75t_R")
+            else:
+                lines.append(expression_pwl(f"btxd{bit}", f"txd{bit}_d", times, values, 15e-12))
+                lines.append(f"xtxff{bit} 0 vdd_core tck_core txd{bit}_d txd{bit}_qn DFFHQNx1_ASAP7_75t_R")
+                lines.append(f"xtxdrv{bit} 0 vdd_core txd{bit}_qn txd{bit} INVx3_ASAP7_75t_R")
+                lines.append(f"cw_txd{bit}_qn txd{bit}_qn 0 {{cw*cs}}")
         tx = self.instance("xtx", self.tx_ports, "tx_path", {"nb": "nb_tx", "vdd": "vdd_tx"})
         front = ["xvref vr0 vr1 vr2 vr3 vr4 vr5 vref vddq 0 vref_dac",
                  "xctle dq vref cp cn boost0 boost1 cal_en nb_rx vdd_rx vddq 0 ctle",
                  "cw_vref vref 0 {cw*cs}", "cw_cp cp 0 {cw*cs}", "cw_cn cn 0 {cw*cs}"]
         nets = set(self.tx_ports) | {"tx_en", "rx_en", "vr0", "vr1", "vr2", "vr3", "vr4", "vr5", "boost0", "boost1", "cal_en"}
-        lines += self.codes("write", nets)
+        lines += self.codes("write", nets, shift)
         lines += self.pad_side() + [tx] + front
         lines += [f"xch dq dram_pad 0 channel{self.args.channel}",
                   "vmterm vddq_dram dram_vq 0", "vdram_in dram_in 0 0", "vdram_mode dram_rd 0 0",
                   "xdram dram_pad dram_in dram_rd dram_vq 0 dram_pin"]
         self.write_stop = self.first_bit_time + (len(self.written) - self.args.spare_bits) * UI
-        if not self.args.behavioural:
-            lines += self.latch_states()
-        lines += self.transient(self.write_stop, "write.txt", WRITE_VECTORS.values())
+        if self.args.behavioural:
+            lines += self.transient(self.write_stop, "write.txt", WRITE_VECTORS.values())
+        elif power:
+            # at a 10 ps or 200 ps step cap the run took longer or stopped at ff 0 C; the raw file
+            # keeps every 0.5 ns
+            lines += self.latch_states() + [".option method=gear klu", f".tran 0.5n {POWER_UP:.4e} 0 2p uic",
+                                             ".control", "set num_threads=1", "run", "linearize", "set filetype=ascii",
+                                             "write power.raw", "quit", ".endc", ".end"]
+        else:
+            # KLU takes no .ic on a node that only independent sources drive (it has no diagonal
+            # element), and those nodes are set by their sources anyway
+            driven = {word.lower() for line in lines if re.match(r"(?i)v\S*\s", line) for word in line.split()[1:3]}
+            lines += [f".ic v({node})={value:.6g}" for node, value in start.items()
+                      if node.lower() not in driven and not node.lower().startswith(("xck", "xiref."))]
+            # the word register holds the idle word 0: its slaves, which tck low in reset leaves
+            # closed, start from QN high
+            lines += [f".ic v(txd{bit}_qn)={self.vdd:.4g}" for bit in range(8)]
+            lines += self.transient(self.write_stop, "write.txt", (WRITE_VECTORS | LAUNCH_VECTORS).values(), uic=True)
         return "\n".join(lines) + "\n"
+
+    def power_up(self):
+        """The write deck's starting state. ngspice found no operating point for the write deck
+        with the word register at ff 0 C, by Newton, gmin or source stepping, nor for the deck
+        without it once the register's nets were taken out (the kit flip-flops' clocked inverters
+        have inner nodes that float while tck is low, and a capacitor open at dc could decide
+        between converging and not). So the deck without the register runs from 0 V with every
+        source held at its first level until the bias has settled, and the write run starts from
+        its last point."""
+        self.run_op("power", self.write_deck(power=True))
+        names, rows = read_raw(self.folder / "power.raw")
+        if "time" not in names or "v(nb_tx)" not in names:
+            raise LaneError("the power-up run wrote no time or nb_tx")
+        time, nb = rows[:, names.index("time")], rows[:, names.index("v(nb_tx)")]
+        if time[-1] < POWER_UP * (1 - 1e-6):
+            raise LaneError(f"the power-up run stopped at {time[-1]:.4g} s, short of {POWER_UP:.4g} s")
+        before = np.interp(time[-1] - 1e-9, time, nb)
+        if abs(nb[-1] - before) > 0.5e-3:
+            raise LaneError(f"nb_tx still moves by {(nb[-1] - before) * 1e3:.2f} mV in the power-up run's last ns")
+        start = {}
+        for k, name in enumerate(names):
+            if name.startswith("v(") and "#" not in name:
+                start[name[2:-1]] = rows[-1, k]
+        return start
 
     def latch_states(self):
         """With tx_en high from the start each held latch of tx_path also has its metastable point,
@@ -324,7 +420,7 @@ class Lane:
         lines += self.transient(self.read_stop, "read.txt", self.read_vectors.values())
         return "\n".join(lines) + "\n"
 
-    def transient(self, stop, name, vectors):
+    def transient(self, stop, name, vectors, uic=False):
         vectors = list(vectors)
         step = self.args.step_ps * 1e-12
         # with a 2 ps step the trapezoidal rule stopped the read run with "timestep too small" at the
@@ -335,7 +431,7 @@ class Lane:
         # sparse solver, and ngspice keeps only the vectors written, not every inner node of every device
         solver = "" if self.args.behavioural else " klu"
         return [f".save {' '.join(vectors)}", f".option method={method}{solver}",
-                f".tran {PRINT_STEP:.3e} {stop:.5e} 0 {step:.3e}", ".control", "set num_threads=1", "run",
+                f".tran {PRINT_STEP:.3e} {stop:.5e} 0 {step:.3e}" + (" uic" if uic else ""), ".control", "set num_threads=1", "run",
                 "rusage totiter traniter tranpoints trancuriters cputime",
                 "let transient_end = time[length(time) - 1]", "echo transient_end $&transient_end",
                 f"linearize {' '.join(vectors)}",
@@ -365,8 +461,43 @@ class Lane:
             raise LaneError(f"ngspice {name} stopped at {ends[0] if ends else 'an unknown time'} s, short of {stop:.4g} s; see {log}")
         return self.folder / f"{name}.txt"
 
+    def run_op(self, name, deck):
+        """A deck's log, for a deck that writes its own results; an error line or a non-zero exit
+        fails the lane."""
+        path = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        path.write_text(deck)
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT,
+                                  timeout=self.args.minutes * 60)
+        text = log.read_text(errors="replace")
+        found = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+        if done.returncode or found:
+            raise LaneError(f"ngspice {name} failed ({done.returncode}): {found[:2]}; see {log}")
+        return text
+
+    def launch(self, time, wave):
+        """The word register's launch: each txd pin's crossings of vdd/2 after the tck rise at
+        ser8's pin, from the first word after the reset to the run's end, earliest and latest."""
+        half = self.vdd / 2
+        rises = crossings(time, wave["tck"], half)
+        rises = [r for r, up in rises if up and r > self.first_bit_time - WORD]
+        if len(rises) < 4:
+            raise LaneError(f"tck rose {len(rises)} times after the first word")
+        offsets = []
+        for bit in range(8):
+            for moment, _ in crossings(time, wave[f"txd{bit}"], half):
+                before = [r for r in rises if r <= moment]
+                if before and moment - before[-1] < WORD / 2:
+                    offsets.append(moment - before[-1])
+        if len(offsets) < 16:
+            raise LaneError(f"only {len(offsets)} txd changes follow a tck rise")
+        return {"write_txd_launch_min_ps": min(offsets) * 1e12, "write_txd_launch_max_ps": max(offsets) * 1e12}
+
     def measure_write(self, path):
-        time, wave = measure.read_wrdata(path, list(WRITE_VECTORS))
+        register = not self.args.behavioural
+        names = list(WRITE_VECTORS) + (list(LAUNCH_VECTORS) if register else [])
+        time, wave = measure.read_wrdata(path, names)
         training = self.args.training_bits
         bits = self.sent[self.args.settle_bits:self.args.settle_bits + self.count]
         start = self.first_bit_time + (training + self.args.settle_bits) * UI
@@ -386,7 +517,8 @@ class Lane:
         energy, total = measure.energy_per_bit(time, {
             "vdd_tx": -wave["i_tx"] * self.vdd, "vdd_rx": -wave["i_rx"] * self.vdd, "vddq": -wave["i_q"] * self.vddq,
             "dram_termination": wave["i_term"] * self.vddq}, first, stop, self.count)
-        return {"write_errors": errors, "write_bits": len(bits), "write_eye_mv": height * 1000, "write_eye_ui": width,
+        launch = self.launch(time, wave) if register else {}
+        return launch | {"write_errors": errors, "write_bits": len(bits), "write_eye_mv": height * 1000, "write_eye_ui": width,
                 "write_latency_ui": latency, "write_vref_mv": level * 1000, "write_phase_ui": phase,
                 "write_eye_level_mv": centre_level * 1000, "write_eye_phase_ui": centre % 1.0,
                 "write_pj_per_bit": total} | {f"write_pj_{name}": value for name, value in energy.items()}
@@ -465,10 +597,17 @@ class Lane:
             return self.check_operating_points()
         if not self.args.behavioural and not self.args.untrained:
             self.train()
-        decks = {"write": self.write_deck(), "read": self.read_deck()}
+        decks = {"write": None, "read": self.read_deck()}
         directions = [name for name in decks if name in self.args.directions]
+
+        def one(name):
+            if name == "read":
+                return self.run_deck(name, decks[name])
+            if self.args.behavioural:
+                return self.run_deck(name, self.write_deck())
+            return self.run_deck(name, self.write_deck(self.power_up()))
         with concurrent.futures.ThreadPoolExecutor(len(directions)) as pool:
-            files = dict(zip(directions, pool.map(lambda name: self.run_deck(name, decks[name]), directions)))
+            files = dict(zip(directions, pool.map(one, directions)))
         figures = {}
         if "write" in files:
             figures |= self.measure_write(files["write"])
@@ -498,7 +637,8 @@ def main():
                         help="release of ser_rst, with tx_en high from the operating point; it sets the phase of tck that the txd timing assumes, which repeats every word")
     parser.add_argument("--read-reset-ns", type=float, default=0.5, help="release of rx_rst")
     parser.add_argument("--preamble-ns", type=float, default=0.3, help="strobe toggling ahead of the first read bit")
-    parser.add_argument("--launch-ps", type=float, default=150.0, help="txd source change after the word boundary")
+    parser.add_argument("--launch-ps", type=float, default=115.0,
+                        help="change of the word register's D inputs after the word boundary a word ahead (the stand-ins: of txd)")
     parser.add_argument("--rck-sample-ps", type=float, default=100.0)
     parser.add_argument("--step-ps", type=float, default=2.0, help="largest time step")
     parser.add_argument("--minutes", type=float, default=60.0)

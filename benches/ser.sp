@@ -3,10 +3,12 @@ ser: 8:1 serialiser, PRBS7 words from the core at 1.75 Gb/s out at 14 Gb/s
 .include benches/models/sources.spice
 .param vdd=0.70 vddq=0.70 rs=1.0 cs=1.0 cw=0.15e-15
 .param ui=71.4286p tw={8*ui}
-* tck rises at tck0 + k*tw after reset; txd changes launch after each rise. The reset, the words and
-* the compared bits come 56 UI (4 ns) after tx_en, so bias is settled at every corner
+* tck rises near tck0 + 4 ui + k*tw after the reset (tt); word k reaches the word register's D
+* inputs at tdk + launch + k*tw, midway between two rises, and the register launches it on the rise
+* at tck0 + 4 ui + (k - 1)*tw. The reset, the words and the compared bits come 56 UI (4 ns) after
+* tx_en, so bias is settled at every corner
 .param tshift={56*ui}
-.param tck0={918.8p+tshift} launch=40p
+.param tck0={918.8p+tshift} launch=0 tdk={tck0-tw}
 .param tsample={1704.2p+tshift}
 
 vdd vdd 0 {vdd}
@@ -43,31 +45,43 @@ vrst rsts 0 pwl(0 {vdd} {0.6n+tshift} {vdd} {0.62n+tshift} 0)
 xr1 0 vdl rsts rstm INVx2_ASAP7_75t_R
 xr2 0 vdl rstm rst INVx2_ASAP7_75t_R
 
-* words from the core: txd changes at tck0 + launch + k*tw, word k of a PRBS7 sequence
-vtx0 txs0 0 pwl(0 {vdd*0} {tck0+launch+0*tw-10p} {vdd*0} {tck0+launch+0*tw+10p} {vdd*0} {tck0+launch+1*tw-10p} {vdd*0} {tck0+launch+1*tw+10p} {vdd*0} {tck0+launch+2*tw-10p} {vdd*0} {tck0+launch+2*tw+10p} {vdd*1} {tck0+launch+3*tw-10p} {vdd*1} {tck0+launch+3*tw+10p} {vdd*0} {tck0+launch+4*tw-10p} {vdd*0} {tck0+launch+4*tw+10p} {vdd*1} {tck0+launch+5*tw-10p} {vdd*1} {tck0+launch+5*tw+10p} {vdd*0})
-xt0a 0 vdl txs0 txm0 INVx2_ASAP7_75t_R
-xt0b 0 vdl txm0 txd0 INVx2_ASAP7_75t_R
-vtx1 txs1 0 pwl(0 {vdd*0} {tck0+launch+0*tw-10p} {vdd*0} {tck0+launch+0*tw+10p} {vdd*0} {tck0+launch+1*tw-10p} {vdd*0} {tck0+launch+1*tw+10p} {vdd*0} {tck0+launch+2*tw-10p} {vdd*0} {tck0+launch+2*tw+10p} {vdd*1} {tck0+launch+3*tw-10p} {vdd*1} {tck0+launch+3*tw+10p} {vdd*0} {tck0+launch+4*tw-10p} {vdd*0} {tck0+launch+4*tw+10p} {vdd*1} {tck0+launch+5*tw-10p} {vdd*1} {tck0+launch+5*tw+10p} {vdd*1})
-xt1a 0 vdl txs1 txm1 INVx2_ASAP7_75t_R
-xt1b 0 vdl txm1 txd1 INVx2_ASAP7_75t_R
-vtx2 txs2 0 pwl(0 {vdd*0} {tck0+launch+0*tw-10p} {vdd*0} {tck0+launch+0*tw+10p} {vdd*0} {tck0+launch+1*tw-10p} {vdd*0} {tck0+launch+1*tw+10p} {vdd*1} {tck0+launch+2*tw-10p} {vdd*1} {tck0+launch+2*tw+10p} {vdd*1} {tck0+launch+3*tw-10p} {vdd*1} {tck0+launch+3*tw+10p} {vdd*1} {tck0+launch+4*tw-10p} {vdd*1} {tck0+launch+4*tw+10p} {vdd*1} {tck0+launch+5*tw-10p} {vdd*1} {tck0+launch+5*tw+10p} {vdd*1})
-xt2a 0 vdl txs2 txm2 INVx2_ASAP7_75t_R
-xt2b 0 vdl txm2 txd2 INVx2_ASAP7_75t_R
-vtx3 txs3 0 pwl(0 {vdd*0} {tck0+launch+0*tw-10p} {vdd*0} {tck0+launch+0*tw+10p} {vdd*0} {tck0+launch+1*tw-10p} {vdd*0} {tck0+launch+1*tw+10p} {vdd*0} {tck0+launch+2*tw-10p} {vdd*0} {tck0+launch+2*tw+10p} {vdd*1} {tck0+launch+3*tw-10p} {vdd*1} {tck0+launch+3*tw+10p} {vdd*0} {tck0+launch+4*tw-10p} {vdd*0} {tck0+launch+4*tw+10p} {vdd*0} {tck0+launch+5*tw-10p} {vdd*0} {tck0+launch+5*tw+10p} {vdd*1})
-xt3a 0 vdl txs3 txm3 INVx2_ASAP7_75t_R
-xt3b 0 vdl txm3 txd3 INVx2_ASAP7_75t_R
-vtx4 txs4 0 pwl(0 {vdd*0} {tck0+launch+0*tw-10p} {vdd*0} {tck0+launch+0*tw+10p} {vdd*1} {tck0+launch+1*tw-10p} {vdd*1} {tck0+launch+1*tw+10p} {vdd*1} {tck0+launch+2*tw-10p} {vdd*1} {tck0+launch+2*tw+10p} {vdd*0} {tck0+launch+3*tw-10p} {vdd*0} {tck0+launch+3*tw+10p} {vdd*1} {tck0+launch+4*tw-10p} {vdd*1} {tck0+launch+4*tw+10p} {vdd*1} {tck0+launch+5*tw-10p} {vdd*1} {tck0+launch+5*tw+10p} {vdd*1})
-xt4a 0 vdl txs4 txm4 INVx2_ASAP7_75t_R
-xt4b 0 vdl txm4 txd4 INVx2_ASAP7_75t_R
-vtx5 txs5 0 pwl(0 {vdd*0} {tck0+launch+0*tw-10p} {vdd*0} {tck0+launch+0*tw+10p} {vdd*1} {tck0+launch+1*tw-10p} {vdd*1} {tck0+launch+1*tw+10p} {vdd*0} {tck0+launch+2*tw-10p} {vdd*0} {tck0+launch+2*tw+10p} {vdd*0} {tck0+launch+3*tw-10p} {vdd*0} {tck0+launch+3*tw+10p} {vdd*1} {tck0+launch+4*tw-10p} {vdd*1} {tck0+launch+4*tw+10p} {vdd*0} {tck0+launch+5*tw-10p} {vdd*0} {tck0+launch+5*tw+10p} {vdd*1})
-xt5a 0 vdl txs5 txm5 INVx2_ASAP7_75t_R
-xt5b 0 vdl txm5 txd5 INVx2_ASAP7_75t_R
-vtx6 txs6 0 pwl(0 {vdd*1} {tck0+launch+0*tw-10p} {vdd*1} {tck0+launch+0*tw+10p} {vdd*0} {tck0+launch+1*tw-10p} {vdd*0} {tck0+launch+1*tw+10p} {vdd*0} {tck0+launch+2*tw-10p} {vdd*0} {tck0+launch+2*tw+10p} {vdd*1} {tck0+launch+3*tw-10p} {vdd*1} {tck0+launch+3*tw+10p} {vdd*0} {tck0+launch+4*tw-10p} {vdd*0} {tck0+launch+4*tw+10p} {vdd*1} {tck0+launch+5*tw-10p} {vdd*1} {tck0+launch+5*tw+10p} {vdd*0})
-xt6a 0 vdl txs6 txm6 INVx2_ASAP7_75t_R
-xt6b 0 vdl txm6 txd6 INVx2_ASAP7_75t_R
-vtx7 txs7 0 pwl(0 {vdd*0} {tck0+launch+0*tw-10p} {vdd*0} {tck0+launch+0*tw+10p} {vdd*0} {tck0+launch+1*tw-10p} {vdd*0} {tck0+launch+1*tw+10p} {vdd*0} {tck0+launch+2*tw-10p} {vdd*0} {tck0+launch+2*tw+10p} {vdd*0} {tck0+launch+3*tw-10p} {vdd*0} {tck0+launch+3*tw+10p} {vdd*0} {tck0+launch+4*tw-10p} {vdd*0} {tck0+launch+4*tw+10p} {vdd*0} {tck0+launch+5*tw-10p} {vdd*0} {tck0+launch+5*tw+10p} {vdd*1})
-xt7a 0 vdl txs7 txm7 INVx2_ASAP7_75t_R
-xt7b 0 vdl txm7 txd7 INVx2_ASAP7_75t_R
+* words from the core, word k of a PRBS7 sequence: the logic's word register, eight kit flip-flops
+* on tck through one clock buffer, each driving its txd pin through an inverter, as the flow places
+* them; their D inputs change at tdk + launch + k*tw
+xckb 0 vdl tck tckc BUFx4_ASAP7_75t_R
+cwkc tckc 0 {cw*cs}
+vtx0 txs0 0 pwl(0 {vdd*0} {tdk+launch+0*tw-10p} {vdd*0} {tdk+launch+0*tw+10p} {vdd*0} {tdk+launch+1*tw-10p} {vdd*0} {tdk+launch+1*tw+10p} {vdd*0} {tdk+launch+2*tw-10p} {vdd*0} {tdk+launch+2*tw+10p} {vdd*1} {tdk+launch+3*tw-10p} {vdd*1} {tdk+launch+3*tw+10p} {vdd*0} {tdk+launch+4*tw-10p} {vdd*0} {tdk+launch+4*tw+10p} {vdd*1} {tdk+launch+5*tw-10p} {vdd*1} {tdk+launch+5*tw+10p} {vdd*0})
+xf0 0 vdl tckc txs0 txq0 DFFHQNx1_ASAP7_75t_R
+xd0 0 vdl txq0 txd0 INVx3_ASAP7_75t_R
+cwq0 txq0 0 {cw*cs}
+vtx1 txs1 0 pwl(0 {vdd*0} {tdk+launch+0*tw-10p} {vdd*0} {tdk+launch+0*tw+10p} {vdd*0} {tdk+launch+1*tw-10p} {vdd*0} {tdk+launch+1*tw+10p} {vdd*0} {tdk+launch+2*tw-10p} {vdd*0} {tdk+launch+2*tw+10p} {vdd*1} {tdk+launch+3*tw-10p} {vdd*1} {tdk+launch+3*tw+10p} {vdd*0} {tdk+launch+4*tw-10p} {vdd*0} {tdk+launch+4*tw+10p} {vdd*1} {tdk+launch+5*tw-10p} {vdd*1} {tdk+launch+5*tw+10p} {vdd*1})
+xf1 0 vdl tckc txs1 txq1 DFFHQNx1_ASAP7_75t_R
+xd1 0 vdl txq1 txd1 INVx3_ASAP7_75t_R
+cwq1 txq1 0 {cw*cs}
+vtx2 txs2 0 pwl(0 {vdd*0} {tdk+launch+0*tw-10p} {vdd*0} {tdk+launch+0*tw+10p} {vdd*0} {tdk+launch+1*tw-10p} {vdd*0} {tdk+launch+1*tw+10p} {vdd*1} {tdk+launch+2*tw-10p} {vdd*1} {tdk+launch+2*tw+10p} {vdd*1} {tdk+launch+3*tw-10p} {vdd*1} {tdk+launch+3*tw+10p} {vdd*1} {tdk+launch+4*tw-10p} {vdd*1} {tdk+launch+4*tw+10p} {vdd*1} {tdk+launch+5*tw-10p} {vdd*1} {tdk+launch+5*tw+10p} {vdd*1})
+xf2 0 vdl tckc txs2 txq2 DFFHQNx1_ASAP7_75t_R
+xd2 0 vdl txq2 txd2 INVx3_ASAP7_75t_R
+cwq2 txq2 0 {cw*cs}
+vtx3 txs3 0 pwl(0 {vdd*0} {tdk+launch+0*tw-10p} {vdd*0} {tdk+launch+0*tw+10p} {vdd*0} {tdk+launch+1*tw-10p} {vdd*0} {tdk+launch+1*tw+10p} {vdd*0} {tdk+launch+2*tw-10p} {vdd*0} {tdk+launch+2*tw+10p} {vdd*1} {tdk+launch+3*tw-10p} {vdd*1} {tdk+launch+3*tw+10p} {vdd*0} {tdk+launch+4*tw-10p} {vdd*0} {tdk+launch+4*tw+10p} {vdd*0} {tdk+launch+5*tw-10p} {vdd*0} {tdk+launch+5*tw+10p} {vdd*1})
+xf3 0 vdl tckc txs3 txq3 DFFHQNx1_ASAP7_75t_R
+xd3 0 vdl txq3 txd3 INVx3_ASAP7_75t_R
+cwq3 txq3 0 {cw*cs}
+vtx4 txs4 0 pwl(0 {vdd*0} {tdk+launch+0*tw-10p} {vdd*0} {tdk+launch+0*tw+10p} {vdd*1} {tdk+launch+1*tw-10p} {vdd*1} {tdk+launch+1*tw+10p} {vdd*1} {tdk+launch+2*tw-10p} {vdd*1} {tdk+launch+2*tw+10p} {vdd*0} {tdk+launch+3*tw-10p} {vdd*0} {tdk+launch+3*tw+10p} {vdd*1} {tdk+launch+4*tw-10p} {vdd*1} {tdk+launch+4*tw+10p} {vdd*1} {tdk+launch+5*tw-10p} {vdd*1} {tdk+launch+5*tw+10p} {vdd*1})
+xf4 0 vdl tckc txs4 txq4 DFFHQNx1_ASAP7_75t_R
+xd4 0 vdl txq4 txd4 INVx3_ASAP7_75t_R
+cwq4 txq4 0 {cw*cs}
+vtx5 txs5 0 pwl(0 {vdd*0} {tdk+launch+0*tw-10p} {vdd*0} {tdk+launch+0*tw+10p} {vdd*1} {tdk+launch+1*tw-10p} {vdd*1} {tdk+launch+1*tw+10p} {vdd*0} {tdk+launch+2*tw-10p} {vdd*0} {tdk+launch+2*tw+10p} {vdd*0} {tdk+launch+3*tw-10p} {vdd*0} {tdk+launch+3*tw+10p} {vdd*1} {tdk+launch+4*tw-10p} {vdd*1} {tdk+launch+4*tw+10p} {vdd*0} {tdk+launch+5*tw-10p} {vdd*0} {tdk+launch+5*tw+10p} {vdd*1})
+xf5 0 vdl tckc txs5 txq5 DFFHQNx1_ASAP7_75t_R
+xd5 0 vdl txq5 txd5 INVx3_ASAP7_75t_R
+cwq5 txq5 0 {cw*cs}
+vtx6 txs6 0 pwl(0 {vdd*1} {tdk+launch+0*tw-10p} {vdd*1} {tdk+launch+0*tw+10p} {vdd*0} {tdk+launch+1*tw-10p} {vdd*0} {tdk+launch+1*tw+10p} {vdd*0} {tdk+launch+2*tw-10p} {vdd*0} {tdk+launch+2*tw+10p} {vdd*1} {tdk+launch+3*tw-10p} {vdd*1} {tdk+launch+3*tw+10p} {vdd*0} {tdk+launch+4*tw-10p} {vdd*0} {tdk+launch+4*tw+10p} {vdd*1} {tdk+launch+5*tw-10p} {vdd*1} {tdk+launch+5*tw+10p} {vdd*0})
+xf6 0 vdl tckc txs6 txq6 DFFHQNx1_ASAP7_75t_R
+xd6 0 vdl txq6 txd6 INVx3_ASAP7_75t_R
+cwq6 txq6 0 {cw*cs}
+vtx7 txs7 0 pwl(0 {vdd*0} {tdk+launch+0*tw-10p} {vdd*0} {tdk+launch+0*tw+10p} {vdd*0} {tdk+launch+1*tw-10p} {vdd*0} {tdk+launch+1*tw+10p} {vdd*0} {tdk+launch+2*tw-10p} {vdd*0} {tdk+launch+2*tw+10p} {vdd*0} {tdk+launch+3*tw-10p} {vdd*0} {tdk+launch+3*tw+10p} {vdd*0} {tdk+launch+4*tw-10p} {vdd*0} {tdk+launch+4*tw+10p} {vdd*0} {tdk+launch+5*tw-10p} {vdd*0} {tdk+launch+5*tw+10p} {vdd*1})
+xf7 0 vdl tckc txs7 txq7 DFFHQNx1_ASAP7_75t_R
+xd7 0 vdl txq7 txd7 INVx3_ASAP7_75t_R
+cwq7 txq7 0 {cw*cs}
 
 xdut txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 ck14p ck14n ck7p ck7n ck3p5p ck3p5n rst dp dn c14p c14n tck nb vdd 0 ser8
 
@@ -88,15 +102,20 @@ cwl5 main 0 {cw*cs}
 cwl6 post 0 {cw*cs}
 cwl7 mb 0 {cw*cs}
 cwl8 pb 0 {cw*cs}
-xk1 0 vdl tck tk1 INVx2_ASAP7_75t_R
-xk2 0 vdl tck tk2 INVx2_ASAP7_75t_R
 cwk1 dp 0 {cw*cs}
 cwk2 dn 0 {cw*cs}
 
-.tran 0.5p {tsample+42*ui}
+* the run starts at power-up (uic): every node at 0 V but those below, the supplies on from the
+* first step. The operating point with the bias off found no solution at some corners, by every
+* solver and stepping, and a capacitor open at dc could decide between converging and not
+* (docs/failures.md, The txd handover). The word register's slaves, closed while tck is low in
+* reset, and the converters' cross-coupled inverters start in the idle word's state
+.ic v(txq0)={vdd} v(txq1)={vdd} v(txq2)={vdd} v(txq3)={vdd} v(txq4)={vdd} v(txq5)={vdd} v(txq6)=0 v(txq7)={vdd}
+.ic v(xmain.a2)={vdd} v(xmain.b2)=0 v(xmain.b3)={vdd} v(main)=0 v(xpost.a2)=0 v(xpost.b2)={vdd} v(xpost.b3)=0 v(post)={vdd}
+.tran 0.5p {tsample+42*ui} uic
 * measurement probe only
 bvd vd 0 v=v(dp)-v(dn)
-.save v(vd) v(dp) v(dn) v(tck) v(txs4) v(txd4) i(vdd)
+.save v(vd) v(dp) v(dn) v(tck) v(txd0) v(txd1) v(txd3) v(txd4) i(vdd)
 * tail headroom: V_DS - vdssat of every cml tail
 .save v(nb) v(xdut.xl14.t) @n.xdut.xl14.n1[vdssat] v(xdut.xl7a.t) @n.xdut.xl7a.n1[vdssat] v(xdut.xl7b.t) @n.xdut.xl7b.n1[vdssat]
 + v(xdut.xl3a.t) @n.xdut.xl3a.n1[vdssat] v(xdut.xl3b.t) @n.xdut.xl3b.n1[vdssat] v(xdut.xl3c.t) @n.xdut.xl3c.n1[vdssat]
@@ -108,7 +127,7 @@ bvd vd 0 v=v(dp)-v(dn)
 + v(xdut.xb7.t) @n.xdut.xb7.n1[vdssat] v(xdut.xb35.t) @n.xdut.xb35.n1[vdssat] v(xdut.xdiv.tm) @n.xdut.xdiv.n1[vdssat]
 + v(xdut.xdiv.ts) @n.xdut.xdiv.n9[vdssat] v(xpm.tail) @n.xpm.n7[vdssat] v(xps.tail) @n.xps.n7[vdssat]
 
-* dp-dn at each UI centre against what was sent, word 2 bit 0 first
+* dp-dn at each UI centre against what was sent, word 1 bit 0 first
 .meas tran v0 find v(vd) at={tsample+0*ui}
 .meas tran m0 param='-v0'
 .meas tran v1 find v(vd) at={tsample+1*ui}
@@ -344,12 +363,17 @@ bvd vd 0 v=v(dp)-v(dn)
 .meas tran pf5 param='(tf5-tsample)/ui-floor((tf5-tsample)/ui)'
 .meas tran ser_dcd_ui param='abs(pr1+pr2+pr3+pr4+pr5-pf1-pf2-pf3-pf4-pf5)/5'
 .meas tran ser_cross_ui param='(pr1+pr2+pr3+pr4+pr5+pf1+pf2+pf3+pf4+pf5)/10'
-* word clock: third rise after reset, against the bench's tck0
-.meas tran tck3 when v(tck)={vdd/2} rise=3
-.meas tran ser_tck_ps param='1e12*(tck3-tck0-2*tw)'
-* txd launch at the pins against the tck rise: source midpoint plus the two bench inverters
-.meas tran tdrv trig v(txs4) val={vdd/2} cross=1 targ v(txd4) val={vdd/2} cross=1
-.meas tran ser_launch_ps param='1e12*(launch+tdrv-(tck3-tck0-2*tw))'
+* word clock: the rise that launches word 3, against the bench's expectation (in reset tck
+* follows ck3p5, so rises are not counted from the start)
+.meas tran tckw when v(tck)={vdd/2} rise=1 td={tck0+4*ui+2*tw-100p}
+.meas tran ser_tck_ps param='1e12*(tckw-tck0-4*ui-2*tw)'
+* txd launch at the pins after that tck rise at ser8's pin: word 3 changes txd0, txd1, txd3 and txd4
+.meas tran tl0 when v(txd0)={vdd/2} cross=1 td={tck0+4*ui+2*tw-100p}
+.meas tran tl1 when v(txd1)={vdd/2} cross=1 td={tck0+4*ui+2*tw-100p}
+.meas tran tl3 when v(txd3)={vdd/2} cross=1 td={tck0+4*ui+2*tw-100p}
+.meas tran tl4 when v(txd4)={vdd/2} cross=1 td={tck0+4*ui+2*tw-100p}
+.meas tran ser_launch_ps param='1e12*(max(max(tl0,tl1),max(tl3,tl4))-tckw)'
+.meas tran ser_launch_min_ps param='1e12*(min(min(tl0,tl1),min(tl3,tl4))-tckw)'
 .control
 run
 * tail headroom, V_DS - vdssat of every cml tail. Settled: the best margin within each compared UI,

@@ -122,10 +122,10 @@ C {lab_pin.sym} 900 540 0 0 {name=l72 lab=vss}
 T {reset sets q high} 925 575 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 720 0 0 {name=N17 flavour=slvt nfin=4 nf=8 l=20n}
 C {lab_pin.sym} 20 690 0 0 {name=l73 lab=o}
-C {lab_pin.sym} -20 720 0 0 {name=l74 lab=in}
+C {lab_pin.sym} -20 720 0 0 {name=l74 lab=ip}
 C {lab_pin.sym} 20 750 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 720 0 0 {name=l76 lab=vdd}
-T {on with in 0.3 V below vdd, off at vdd} 45 755 0 0 0.2 0.2 {}
+T {on with ip 0.3 V below vdd, off at vdd: tck is the master's inverse, rising after the ck edge that ends ser8's txd2/txd3 select} 45 755 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 220 720 0 0 {name=N18 flavour=lvt nfin=2 nf=1 l=20n}
 C {lab_pin.sym} 240 690 0 0 {name=l77 lab=o}
 C {lab_pin.sym} 200 720 0 0 {name=l78 lab=nb}

@@ -103,7 +103,7 @@ TYPED = {
 ASSUMED = {
     "slicer_thr_step_mv": (2.0, "docs/dfe.md leaves the threshold DAC's step unmeasured; 31 steps then cover a 15 mV 3-sigma offset and a data level up to 62 mV"),
     "slicer_tau_ps": (4.0, "regeneration time constant of the StrongARM latch, not measured"),
-    "tx_latency_ui": (10.0, "ser8 and driver latency from the tck edge that takes a word to its first bit at the pad, not measured"),
+    "tx_latency_ui": (14.0, "ser8 and driver latency from the tck rise that launches a word to its first bit at the pad, not measured"),
     "slicer_offset_mv": (0.0, "systematic offset at threshold code 32, zero without mismatch"),
 }
 

@@ -16,11 +16,12 @@ module transmitter
   timeunit 1ps;
   timeprecision 1fs;
 
-  // ck3p5 rises at UI + 4 k UI; ck_div's tck follows each of its edges by TCK_DELAY
+  // ck3p5 rises at UI + 4 k UI; ck_div's tck follows each of its edges by TCK_DELAY. txd may change
+  // from the tck rise to TXD_AFTER after it: the datasheet's window opens 25 ps after the rise, which
+  // the logic's flip-flops' clock-to-output gives and the RTL's zero-delay launch stands for
   localparam real CK3P5_PHASE = UI;
   localparam real TCK_DELAY = 70.0;
-  localparam real TXD_BEFORE = 40.0;
-  localparam real TXD_AFTER = 100.0;
+  localparam real TXD_AFTER = 300.0;
 
   // post slices' share at each code, [0] at 0 C and [1] at 110 C
   real vddq, post [2][4];
@@ -44,13 +45,14 @@ module transmitter
     assert (latency >= 2 && latency < 48) else $fatal(1, "transmitter: latency %0d UI", latency);
     foreach (slot_index[i]) slot_index[i] = -1;
     drive = vddq;
-    tck = 1'b1;
+    tck = 1'b0;
     last_tck_rise = -1.0e9;
     running = 1'b0;
     previous = 1'b0;
   end
 
-  // ck_div: held with tck high in reset, then toggling on every ck3p5 edge
+  // ck_div: held with tck low in reset (the master high), then toggling on every ck3p5 edge, the
+  // first of which raises it
   initial begin
     longint k;
     forever begin
@@ -65,7 +67,7 @@ module transmitter
         k++;
       end
       running = 1'b0;
-      tck = 1'b1;
+      tck = 1'b0;
     end
   end
 
@@ -75,10 +77,11 @@ module transmitter
       else $error("transmitter: tck period %f ps", $realtime - last_tck_rise);
     last_tck_rise = $realtime;
     first = longint'($floor(($realtime - TCK_DELAY) / UI + 0.5)) + longint'(latency);
-    // ser8 takes the word in the middle of the txd window
+    // ser8 takes the word within the txd window: its first half is selected from about 5 UI after
+    // the rise, its second half waits in latches that close on the next rise
     fork
       begin
-        #(4 * UI);
+        #(2 * UI);
         for (longint i = 0; i < 8; i++) begin
           slot_bit[6'((first + i) % 64)] = txd[3'(i)];
           slot_index[6'((first + i) % 64)] = first + i;
@@ -87,11 +90,11 @@ module transmitter
     join_none
   endtask
 
-  // txd may change only from TXD_BEFORE before to TXD_AFTER after a tck rise
+  // txd may change only from the tck rise to TXD_AFTER after it
   always @(txd) if (running && last_tck_rise > 0.0) begin
     automatic real phase = $realtime - last_tck_rise;
     while (phase >= 8 * UI) phase -= 8 * UI;
-    assert (phase <= TXD_AFTER || phase >= 8 * UI - TXD_BEFORE)
+    assert (phase <= TXD_AFTER)
       else $error("transmitter: txd changed %f ps after tck", phase);
   end
 

@@ -31,20 +31,29 @@ xg3m2 c35n c35p mn mp sm2 sm2_n nb vdd vss sel_gen
 xg3s1 c35p c35n sn sp ss1 ss1_n nb vdd vss sel_gen
 xg3s2 c35p c35n sp sn ss2 ss2_n nb vdd vss sel_gen
 xg3h c35p c35n vdd vss h3a h3b nb vdd vss sel_gen
-xl3a txd3 txd3_n txd7 txd7_n sm1 sm2 h3a q1p q1n nb vdd vss mux_latch
-xl3b txd1 txd1_n txd5 txd5_n ss1 ss2 h3b q2p q2n nb vdd vss mux_latch
-xl3c txd2 txd2_n txd6 txd6_n sm1 sm2 h3a q3p q3n nb vdd vss mux_latch
-xl3d txd0 txd0_n txd4 txd4_n ss1 ss2 h3b q4p q4n nb vdd vss mux_latch
+xl3a txd3 txd3_n txd7l txd7_n sm1 sm2 h3a q1p q1n nb vdd vss mux_latch
+xl3b txd1 txd1_n txd5l txd5_n ss1 ss2 h3b q2p q2n nb vdd vss mux_latch
+xl3c txd2 txd2_n txd6l txd6_n sm1 sm2 h3a q3p q3n nb vdd vss mux_latch
+xl3d txd0 txd0_n txd4l txd4_n ss1 ss2 h3b q4p q4n nb vdd vss mux_latch
+
+* the word's second half waits in kit latches, open while tck is low and closed at its rise: the
+* core launches the next word on that rise while the first stage still selects txd4/txd5 (to about
+* 1.3 UI after it) and txd6/txd7 (to about 3.3 UI after), so only txd0..txd3 bound txd at the pins.
+* x1: a latch's output only has to settle within the 4 UI before its select closes
+xh4 vss vdd tck txd4 txd4l DLLx1_ASAP7_75t_R
+xh5 vss vdd tck txd5 txd5l DLLx1_ASAP7_75t_R
+xh6 vss vdd tck txd6 txd6l DLLx1_ASAP7_75t_R
+xh7 vss vdd tck txd7 txd7l DLLx1_ASAP7_75t_R
 
 * cmos words enter the first latches as full-swing pairs
 xi0 vss vdd txd0 txd0_n INVx1_ASAP7_75t_R
 xi1 vss vdd txd1 txd1_n INVx1_ASAP7_75t_R
 xi2 vss vdd txd2 txd2_n INVx1_ASAP7_75t_R
 xi3 vss vdd txd3 txd3_n INVx1_ASAP7_75t_R
-xi4 vss vdd txd4 txd4_n INVx1_ASAP7_75t_R
-xi5 vss vdd txd5 txd5_n INVx1_ASAP7_75t_R
-xi6 vss vdd txd6 txd6_n INVx1_ASAP7_75t_R
-xi7 vss vdd txd7 txd7_n INVx1_ASAP7_75t_R
+xi4 vss vdd txd4l txd4_n INVx1_ASAP7_75t_R
+xi5 vss vdd txd5l txd5_n INVx1_ASAP7_75t_R
+xi6 vss vdd txd6l txd6_n INVx1_ASAP7_75t_R
+xi7 vss vdd txd7l txd7_n INVx1_ASAP7_75t_R
 
 * wire loads between blocks
 cw1 c14p vss {cw*cs}
@@ -104,4 +113,8 @@ cw54 txd4_n vss {cw*cs}
 cw55 txd5_n vss {cw*cs}
 cw56 txd6_n vss {cw*cs}
 cw57 txd7_n vss {cw*cs}
+cw58 txd4l vss {cw*cs}
+cw59 txd5l vss {cw*cs}
+cw60 txd6l vss {cw*cs}
+cw61 txd7l vss {cw*cs}
 .ends ser8

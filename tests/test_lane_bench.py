@@ -158,22 +158,38 @@ def test_read_deck_carries_the_strobe_pads_and_capture_flops(tmp_path):
     assert re.search(r"(?m)^cw_rck rck 0 {cw\*cs}$", deck)
 
 
-def test_write_deck_starts_awake_at_the_clock_phase(tmp_path):
-    """The write deck starts from an operating point with tx_en high and every latch of tx_path held
-    by .ic as idle txd words leave it, and releases ser_rst within the first word at the clocks'
-    phase of a release at 5.5 ns, on which the txd timing rests."""
+def test_write_deck_powers_up_then_starts_at_the_clock_phase(tmp_path):
+    """The power-up deck holds tx_en high, every source at its first level past its own end, and
+    every latch of tx_path by .ic as idle txd words leave it; the write deck starts from the power-up
+    run's last point (uic), with the word register's slaves at the idle word, and releases ser_rst
+    within the first word at the clocks' phase of a release at 5.5 ns, on which the txd timing rests."""
     sys.path.insert(0, str(ROOT / "benches"))
     import lane
-    environment = fake_ngspice(tmp_path, "echo 'doAnalyses: TRANSIENT:  Timestep too small'\nexit 0\n")
+    # the stand-in ngspice writes a settled power-up run (nb_tx and a txd pin over 0..8 ns) and then
+    # abandons the write run
+    points = "".join(f" {k}\\t{k * 0.5e-9:.4e}\\n\\t0.43\\n\\t0\\n" for k in range(17))
+    raw = ("Title: fake\\nNo. Variables: 3\\nNo. Points: 17\\nVariables:\\n\\t0\\ttime\\ttime\\n"
+           "\\t1\\tv(nb_tx)\\tvoltage\\n\\t2\\tv(txd0)\\tvoltage\\nValues:\\n" + points)
+    environment = fake_ngspice(tmp_path, f"if [ \"$2\" = power.sp ]; then printf '{raw}' > power.raw; exit 0; fi\n"
+                                         "echo 'doAnalyses: TRANSIENT:  Timestep too small'\nexit 0\n")
     subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "--untrained", "--directions", "write"],
                    env=environment, capture_output=True, text=True, timeout=60)
+    power = (tmp_path / "power.sp").read_text()
+    assert re.search(r"(?m)^vc_tx_en tx_en 0 {vdd}$", power)
+    assert re.search(r"(?m)^\.tran \S+ 8\.0000e-09 0 2p uic$", power)
+    held = float(re.search(r"(?m)^vrst ser_rst_src 0 pwl\(0 {vdd} (\S+) ", power)[1])
+    assert held > lane.POWER_UP
+    for p, n in lane.CML_LATCHES:
+        assert re.search(rf"(?m)^\.ic v\({re.escape(p)}\)=0\.4 v\({re.escape(n)}\)=0\.7$", power)
+    assert re.search(r"(?m)^\.ic v\(xtx\.xmain\.a2\)=0\.7 v\(xtx\.xmain\.b2\)=0 v\(xtx\.xmain\.b3\)=0\.7 v\(xtx\.main\)=0$", power)
+    assert re.search(r"(?m)^\.ic v\(xtx\.xpost\.a2\)=0 v\(xtx\.xpost\.b2\)=0\.7 v\(xtx\.xpost\.b3\)=0 v\(xtx\.post\)=0\.7$", power)
+    assert re.search(r"(?m)^vtxd0 txd0 0 0$", power) and "DFFHQNx1" not in power
     deck = (tmp_path / "write.sp").read_text()
     assert re.search(r"(?m)^vc_tx_en tx_en 0 {vdd}$", deck)
+    assert re.search(r"(?m)^\.tran \S+ \S+ 0 \S+ uic$", deck)
+    assert re.search(r"(?m)^\.ic v\(nb_tx\)=0\.43$", deck) and re.search(r"(?m)^\.ic v\(txd0_qn\)=0\.7$", deck)
+    assert re.search(r"(?m)^xtxff0 0 vdd_core tck_core txd0_d txd0_qn DFFHQNx1_ASAP7_75t_R$", deck)
     release = float(re.search(r"(?m)^vrst ser_rst_src 0 pwl\(0 {vdd} (\S+) ", deck)[1])
     word = 8 / 14e9
     assert 0 < release < word
     assert abs((5.5e-9 - release) / word - round((5.5e-9 - release) / word)) < 1e-3
-    for p, n in lane.CML_LATCHES:
-        assert re.search(rf"(?m)^\.ic v\({re.escape(p)}\)=0\.4 v\({re.escape(n)}\)=0\.7$", deck)
-    assert re.search(r"(?m)^\.ic v\(xtx\.xmain\.a2\)=0\.7 v\(xtx\.xmain\.b2\)=0 v\(xtx\.xmain\.b3\)=0\.7 v\(xtx\.main\)=0$", deck)
-    assert re.search(r"(?m)^\.ic v\(xtx\.xpost\.a2\)=0 v\(xtx\.xpost\.b2\)=0\.7 v\(xtx\.xpost\.b3\)=0 v\(xtx\.post\)=0\.7$", deck)
