@@ -83,10 +83,11 @@ CONVERTER_LATCHES = [("xtx.xmain.a2", "xtx.xmain.b2", "xtx.xmain.b3", "xtx.main"
 # the latches' CML swing
 LATCH_SWING = 0.3
 # the write deck's power-up run, from 0 V to a settled bias: iref and nb_tx approach their levels
-# with about 1 ns to go e-fold at tt, and nb_tx still moved 0.65 mV in the last of 6 ns
-POWER_UP = 8e-9
+# with about 1 ns to go e-fold, and nb_tx still moved 0.65 mV in the last of 6 ns at tt and 1.26 mV
+# in the last of 8 ns at ss 110 C
+POWER_UP = 10e-9
 # how far the power-up deck moves every source's first change, past its end
-HOLD = 10e-9
+HOLD = 12e-9
 
 
 class LaneError(Exception):

@@ -100,7 +100,9 @@ covers it; the status of each is kept in the review table of the documents (Revi
      - High
      - The ser bench measures the txd window against tck; the flow constrains txd to it; the lane
        is run with txd at both limits.
-     - ser bench (window at tt); flow constraint and lane at both limits (not built yet).
+     - ser_window bench at every corner (rows txd_window_early, txd_window_late); lane with txd from
+       kit flip-flops on tck (rows txd_launch_early, txd_launch_late); flow constraint and lane at
+       both limits (not built yet). Flip-flops on the former tck lost bits at tt and ss: fixed.
    * - R6
      - A 100 ps strobe line is shorter than one UI plus the widest eye plus drift (about 120 ps).
      - High

@@ -165,10 +165,10 @@ def test_write_deck_powers_up_then_starts_at_the_clock_phase(tmp_path):
     within the first word at the clocks' phase of a release at 5.5 ns, on which the txd timing rests."""
     sys.path.insert(0, str(ROOT / "benches"))
     import lane
-    # the stand-in ngspice writes a settled power-up run (nb_tx and a txd pin over 0..8 ns) and then
+    # the stand-in ngspice writes a settled power-up run (nb_tx and a txd pin over 0..10 ns) and then
     # abandons the write run
-    points = "".join(f" {k}\\t{k * 0.5e-9:.4e}\\n\\t0.43\\n\\t0\\n" for k in range(17))
-    raw = ("Title: fake\\nNo. Variables: 3\\nNo. Points: 17\\nVariables:\\n\\t0\\ttime\\ttime\\n"
+    points = "".join(f" {k}\\t{k * 0.5e-9:.4e}\\n\\t0.43\\n\\t0\\n" for k in range(21))
+    raw = ("Title: fake\\nNo. Variables: 3\\nNo. Points: 21\\nVariables:\\n\\t0\\ttime\\ttime\\n"
            "\\t1\\tv(nb_tx)\\tvoltage\\n\\t2\\tv(txd0)\\tvoltage\\nValues:\\n" + points)
     environment = fake_ngspice(tmp_path, f"if [ \"$2\" = power.sp ]; then printf '{raw}' > power.raw; exit 0; fi\n"
                                          "echo 'doAnalyses: TRANSIENT:  Timestep too small'\nexit 0\n")
@@ -176,7 +176,7 @@ def test_write_deck_powers_up_then_starts_at_the_clock_phase(tmp_path):
                    env=environment, capture_output=True, text=True, timeout=60)
     power = (tmp_path / "power.sp").read_text()
     assert re.search(r"(?m)^vc_tx_en tx_en 0 {vdd}$", power)
-    assert re.search(r"(?m)^\.tran \S+ 8\.0000e-09 0 2p uic$", power)
+    assert re.search(rf"(?m)^\.tran \S+ {lane.POWER_UP:.4e} 0 2p uic$", power)
     held = float(re.search(r"(?m)^vrst ser_rst_src 0 pwl\(0 {vdd} (\S+) ", power)[1])
     assert held > lane.POWER_UP
     for p, n in lane.CML_LATCHES:

@@ -95,6 +95,36 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   off switches leaked past the hold pair. 2 kohm select loads fixed it.
 - **Latches lost their hold at ss 110 C.** Hot lvt switches leaked (6 errors in 40). rvt switches in
   mux_latch and an rvt bottom pair in sel_gen fixed it.
+- **txd from flip-flops on tck lost bits at tt and ss 110 C.** Eight kit DFFHQNx1 on tck through a
+  BUFx4, each driving its txd pin through an INVx3, left 16 of 128 write bits wrong at tt and 20 at
+  ss 110 C (no write eye there), every one in the slots of txd0 and txd1; ser8 alone with kit
+  flip-flops straight from the tck pin lost 8 to 13 of 104. tck was ck_div's master: it rose about
+  50 ps after the ck3p5 edge that opens `ss1`, the select of txd0 and txd1, and `ss1` closed about
+  93 ps after the rise, so txd had to reach the pins within about 65 ps of it (tt; 60 ps at ss),
+  while a flip-flop launches 72 to 150 ps after it. The -40 to +100 ps window of the datasheet had
+  been measured on the former stacks and not again. The benches passed because their txd sources
+  were timed from the bench's word boundary for tt's tck phase. Fix: tck is the master's inverse,
+  rising after the ck3p5 edge that closes `sm1` (txd2/txd3), and txd4 to txd7 wait in kit DLLx1
+  latches open while tck is low, so only txd0 to txd3 bound the window: txd may change from 0 to
+  14 ps through 314 to 358 ps after the rise at every corner and crossing run (ser_window bench),
+  and the lane's word register launches 73 to 139 ps after it. A phase of tck alone, with no
+  latches, leaves a 130 ps window that the register's launch spread (about 55 to 150 ps over the
+  corners) fills with under 15 ps to spare either side; the window had to grow.
+
+## Operating points with the word register (ser, ser_window, lane write)
+- **No operating point at ff 0 C.** With the word register's kit flip-flops in the write deck,
+  ngspice found no operating point at ff 0 C by Newton, gmin stepping, source stepping or its
+  transient operating point, with KLU or the sparse solver, with .ic or nodesets on the flip-flops'
+  outputs or none, and with more stepping iterations (singular matrix at flip-flop, latch and
+  converter inner nodes, then "timestep too small" at `iref`). The ser deck without any register
+  changed from converging to failing at ff 0 C when four wire capacitors, open at dc, were added on
+  the latched txd nets, and with KLU the same deck then failed at tt: the operating point was a
+  matter of the matrix's order. Fix: the ser and ser_window decks start at power-up (`uic`: every
+  node at 0 V but the register's slaves and the converters' cross-coupled inverters, the bias woken
+  by the deck as before), and the lane's write deck runs the deck without the register from 0 V for
+  8 ns with every source held at its first level, checks that nb_tx has settled (under 0.5 mV in the
+  last ns; 6 ns left 0.65 mV at tt), and starts the write run from that run's last point. KLU takes
+  no .ic on a node that only independent sources drive, so those nodes are left to their sources.
 
 ## Transmit back end (cml_latch, cml2cmos, tx_drv)
 - **Latch never held.** The three-high stack put the tail in triode at 0.7 V and the slvt off-side

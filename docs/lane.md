@@ -75,16 +75,21 @@ sign and magnitude, bit 5 the sign; the error slicers' data level ends at the to
 DAC (63) at tt and ff, whose range is short of the data level at the slicer input (see
 `signoff/pending`), so the tap trains on a data level that is too low.
 
-| run | boost | tap | ffe | thr de/do/ee/eo | dly | swap | trim | summer gain | rx_delay_ps | threshold step |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt 25 C, cw 0.15 fF | 2 | 0 | 3 | 32/33/63/63 | 38 | 0 | 6 | 1.285 | 1.85 | 2.96 mV |
-| tt 25 C, cw 0.30 fF | 2 | 0 | 3 | 32/33/63/63 | 26 | 0 | 4 | 1.285 | 3.53 | 3.50 mV |
-| ss 110 C, cw 0.15 fF | 2 | 0 | 3 | 33/33/58/59 | 75 | 1 | 5 | 1.064 | 4.77 | 3.87 mV |
-| ff 0 C, cw 0.15 fF | 2 | 2 | 1 | 33/33/63/63 | 26 | 0 | 5 | 1.379 | 0.42 | 1.76 mV |
-| lane3, 3 dB, tt 25 C | 1 | 0 | 0 | 32/33/63/63 | 44 | 0 | 5 | 1.285 | 1.85 | 2.96 mV |
+| run | boost | tap | ffe | thr de/do/ee/eo | dly | swap | trim | summer gain | rx_delay_ps |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 25 C, cw 0.15 fF | 2 | 0 | 3 | 32/33/63/63 | 38 | 0 | 6 | 1.285 | 1.85 |
+| tt 25 C, cw 0.30 fF | 2 | 0 | 3 | 32/33/63/63 | 26 | 0 | 4 | 1.285 | 3.53 |
+| ss 110 C, cw 0.15 fF | 2 | 0 | 3 | 33/33/58/59 | 75 | 1 | 5 | 1.064 | 4.77 |
+| ff 0 C, cw 0.15 fF | 2 | 2 | 1 | 33/33/63/63 | 26 | 0 | 5 | 1.379 | 0.42 |
+| lane3, 3 dB, tt 25 C | 1 | 0 | 0 | 32/33/63/63 | 44 | 0 | 5 | 1.285 | 1.85 |
 
 The summer gain and `rx_delay_ps` of the three locked corners are the typed figures of the model's
-parameter files (`docs/model.md`, Parameter file), which the logic bench uses.
+parameter files (`docs/model.md`, Parameter file), which the logic bench uses. The threshold DAC's
+step is not in the table: the step that these runs printed came before the junction areas and the
+present 550 ohm summer. The threshold deck of training (`model/blocks.py`), in the lane runs of
+commit 0b8bd81 (`signoff sim signoff/pilmux.toml lane`, schematic), puts the error slicers' code 63 at
++135.0 mV and code 31 at -141.4 mV at the slicer input at tt (4.46 mV a step), and at +216.6 and
+-216.6 mV at ss 110 C (6.99 mV a step).
 
 ## Results
 
@@ -171,13 +176,21 @@ without them and 222.4 mV with them, untrained codes of the table below).
 
 Both decks integrate by gear with KLU under a 2 ps step cap. Every step sits at the cap, with about
 four Newton iterations a point (`rusage`, printed at the end of each deck's log), so a deck's CPU
-follows its simulated time. The write deck starts from an operating point with `tx_en` high, as the
+follows its simulated time. The write deck starts with `tx_en` high and the bias settled, as the
 bias is once the logic has raised `tx_en` ahead of a burst, and the bias bench measures the wake
-itself. With the transmit tails running, each held latch of tx_path also has a metastable operating
-point, so the deck holds every CML latch and the cross-coupled inverters of both converters by `.ic`
-in the state that idle txd words leave (p low, `main` low, `post` high), and the transient releases
-them. It releases `ser_rst` at 5 UI, at the same phase of the three clocks as a release at 5.5 ns,
-so the txd timing holds. The burst then carries the 32-bit clock pattern, 16 settle bits, the 127
+itself. txd comes from the logic's word register as the flow places it: eight kit DFFHQNx1 on `tck`
+through one BUFx4, each driving its txd pin through an INVx3, on the logic's own supply (not counted
+in the write energy); word w reaches the flip-flops' D inputs midway between two tck rises, a word
+ahead of the rise that launches it. ngspice found no operating point for that deck at ff 0 C
+(`docs/failures.md`, Operating points with the word register), so the bench first runs the deck
+without the register from 0 V for 8 ns, every source held at its first level and every CML latch
+and the cross-coupled inverters of both converters held by `.ic` in the state that idle txd words
+leave (p low, `main` low, `post` high), checks that `nb_tx` moved under 0.5 mV in its last ns, and
+starts the write run (`uic`) from that run's last point, with the register's slaves at the idle
+word. It releases `ser_rst` at 5 UI, at the same phase of the three clocks as a release at 5.5 ns,
+so tck's phase, on which the D timing rests, holds. The lane prints the register's launch, the
+earliest and latest txd change after a tck rise at ser8's pin (`write_txd_launch_min_ps`,
+`write_txd_launch_max_ps`). The burst then carries the 32-bit clock pattern, 16 settle bits, the 127
 compared bits and 16 spare bits. The write latency search covers 0 to 13 UI (11 UI at tt, 12 UI at
 ss 110 C). The read deck releases `rx_rst` at 0.5 ns, starts the data at 0.8 ns and compares the rck
 words from 32 UI on, 144 or 152 bits a run.

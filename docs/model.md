@@ -59,10 +59,11 @@ The logic-side ports are exactly the AFE interface of the logic: `txd[7:0]`, `tc
 | `dqs_far` | in | the DRAM's strobe at its source, edge-aligned with its data |
 
 Time zero is a rising edge of the bench's 14 GHz clock, and ck3p5 rises at 1 UI + 4k UI. `tck` is
-held high while `ser_rst` is high; from the first ck3p5 edge at least 15 ps after its release it
-toggles 70 ps after every ck3p5 edge, a period of exactly 8 UI computed from absolute time, so it
-keeps phase with an 875 MHz `wclk` that the bench makes on the same grid (16 UI). A word is taken
-4 UI after a `tck` rise, and its bit 0 leaves 10 UI after the ck3p5 edge before that rise. `rck`
+held low while `ser_rst` is high, as ck_div's master inverse is; from the first ck3p5 edge at least
+15 ps after its release it toggles 70 ps after every ck3p5 edge, the first toggle a rise, a period of
+exactly 8 UI computed from absolute time, so it keeps phase with an 875 MHz `wclk` that the bench
+makes on the same grid (16 UI). A word is taken 2 UI after a `tck` rise, and its bit 0 leaves 14 UI
+after the ck3p5 edge before that rise (`tx_latency_ui`, typed, not measured). `rck`
 follows the strobe through the deserialiser's edge count and is high in reset.
 
 Every module carries `timeunit 1ps` and `timeprecision 1fs`. A bench that compiles the model with
@@ -217,7 +218,7 @@ DRAM 0x21. Figures from the model are estimates under these assumptions.
 | every module | parameters inside a sane range at start (gains, poles in order, steps, jitter) |
 | `channel` | table size, settling to its final level, fewer than 512 live events |
 | `ctle`, `vref_dac`, `strobe_path`, `transmitter`, `afe_model` | codes known; boost at most 2 |
-| `transmitter` | tck period 8 UI; txd changes only from 40 ps before to 100 ps after a tck rise |
+| `transmitter` | tck period 8 UI; txd changes only from a tck rise to 300 ps after it (the datasheet's window opens 25 ps after the rise, which the RTL's zero-delay launch stands for) |
 | `strobe_path` | clk_o 0.6 to 1.4 UI after clk_e, except within 8 strobe periods of a code change or swap |
 | `deserialiser` | rck period 8 UI within 0.5 UI while the strobe runs |
 | `afe_model` | ODT on and the driver off whenever the read clocks run |

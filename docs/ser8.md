@@ -23,11 +23,15 @@ the stage before holds it, so no sequencing latches are needed and all eight pat
   change while `a` is low. With `bp = vdd` and `bn = vss`, the gate is a buffer with the same delay,
   which makes the hold signals.
 - `ck_div`: a divide-by-two of the 3.5 GHz clock. `ip/in` (master) changes just after `ckp` rises,
-  and `qp/qn` (slave) just after it falls. `rst` (CMOS, active high) sets both high. `tck` is the
-  master as a CMOS word clock.
+  and `qp/qn` (slave) just after it falls. `rst` (CMOS, active high) pulls both high against the
+  tails, so in reset the master follows the clock and the divider's phase after the release is set
+  by the release. `tck` is the master's inverse as a CMOS word clock: low in reset.
 - `ser8`: `txd0` is sent first. `dp/dn` is the 14 Gb/s output. `c14p/c14n` is the buffered 14 GHz
-  clock, the same net that times the last stage. `tck` rises about 70 ps after the 3.5 GHz edge that
-  opens the window for `txd0` and `txd1`.
+  clock, the same net that times the last stage. `tck` rises 16 to 27 ps (tt, ss 110 C, ff 0 C) after
+  the bench's expected phase, about 50 ps after the 3.5 GHz edge that closes the select of `txd2` and
+  `txd3` and opens that of `txd4` and `txd5`. The logic launches a word on that rise: `txd0` to `txd3`
+  enter the first stage directly, `txd4` to `txd7` through kit latches that are open while `tck` is
+  low and close on its rise. txd may change from 25 ps to 300 ps after the rise (the window below).
 
 ## Clock phases (input requirement)
 
@@ -76,13 +80,27 @@ passives vdd - 0.38 V is below the node that the tail needs above it.
 three sel_gen tops and the post-tap latches' two clock pairs.
 
 **ck_div.** Two 2 I_u CML latches with 3 kohm loads, 32-fin slvt clock pairs and 24-fin slvt data
-and storage pairs. The word clock comes from a 32-fin slvt pmos gated by `in`, against a half-I_u
-pull-down, and then two inverters. The pmos has 0.3 V of gate drive. That is slow, but tck only
-runs at 1.75 GHz.
+and storage pairs. The word clock comes from a 32-fin slvt pmos gated by `ip`, against a half-I_u
+pull-down, and then two inverters, so `tck` is the master's inverse. The pmos has 0.3 V of gate
+drive. That is slow, but tck only runs at 1.75 GHz.
+
+**Word interface.** The first stage takes `txd0`/`txd1` when `ss1` closes, `txd2`/`txd3` when `sm1`
+closes, `txd4`/`txd5` when `ss2` closes and `txd6`/`txd7` when `sm2` closes, 2 UI apart. A word
+whose eight bits all went straight to the first stage could change only in the 2 UI between the
+last select of the word before and the first of its own: about 130 ps, 65 ps either side of the
+former tck rise, which kit flip-flops on tck (72 to 150 ps after the rise) missed at tt and ss.
+Now `tck` rises about 50 ps after the ck3p5 edge that closes `sm1`, and `txd4` to `txd7` pass four
+kit DLLx1 latches, open while `tck` is low: a latch opens after `sm2` has taken the word before's
+`txd6`/`txd7` and closes on the rise that launches the next word, while `ss2` and `sm2` still
+select this word's second half (about 1.3 and 3.3 UI after the rise). So only `txd0` to `txd3`
+bound txd at the pins: a change must come after the latches close (the early edge, 0 to 14 ps after
+the rise) and before `ss1` closes on `txd0`/`txd1` (the late edge, 314 to 358 ps). The latches'
+outputs settle well within the 5 UI before their selects close, so x1 cells serve. The eight CML
+paths are unchanged and alike; the latches sit in front of the first stage's CMOS inputs.
 
 **ser8.** It holds 3 cml_ckbuf, 13 sel_gen (two selects and one hold buffer at 14 Gb/s; four
-selects and one hold buffer at each lower stage), 7 mux_latch, ck_div and 8 kit inverters. The
-nets between blocks carry `{cw*cs}`.
+selects and one hold buffer at each lower stage), 7 mux_latch, ck_div, 4 kit DLLx1 latches and 8 kit
+inverters. The nets between blocks carry `{cw*cs}`.
 
 ## Figures
 
