@@ -40,6 +40,7 @@ MINUTES = 30
 
 
 def pwl(times, levels, edge=20e-12):
+    """A PWL string that moves to each level over edge, centred on its time."""
     points = [(0.0, levels[0])]
     for when, level, before in zip(times[1:], levels[1:], levels[:-1]):
         if level != before:
@@ -48,13 +49,14 @@ def pwl(times, levels, edge=20e-12):
 
 
 def words(count):
-    """Every bit changes at every word, so a bit taken a word early or late is wrong: the first eight
-    bits of PRBS7 and their complement in turn."""
+    """Every bit changes at every word, so a bit taken a word early or late is wrong: PRBS7's ninth to
+    sixteenth bits and their complement in turn."""
     first = [int(b) for b in measure.prbs7(16)[8:]]
     return [first if k % 2 == 0 else [1 - b for b in first] for k in range(count)]
 
 
 def deck(header, netlist, offsets, step):
+    """The window deck's text, the words sent (two before the probes) and the transient's end."""
     count = len(offsets) + 2
     sent = words(count)
     # word k changes the pins at TCK0 + (k - 1) * WORD + offset; words 0 and 1 cover the reset

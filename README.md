@@ -17,7 +17,7 @@ deserialisers.
 ```
  txd[7:0] @1.75 Gb/s        ck14 ck7 ck3p5 (CML)                         iref  tx_en rx_en
      |                            |                                         |
- [ser8: 4 mux_latch @3.5G -> 2 @7G -> 1 @14G, sel_gen 25% selects, ck_div]  [bias] -> nb_tx, nb_rx
+ [ser8: latches on txd4..7, 4 mux_latch @3.5G -> 2 @7G -> 1 @14G, ck_div]    [bias] -> nb_tx, nb_rx
      | d (CML 14 Gb/s) ----> [cml_latch x2: post tap, d one UI late]
  [cml2cmos] main            [cml2cmos] post (inverted)
      |                          |
@@ -83,6 +83,21 @@ eye plots `docs/plots/write_eye_tt.png` and `docs/plots/read_eye_tt.png` are fro
 first lane at tt, before this change (schematic, 127 write and 152 read bits, 1 ps steps);
 `docs/plots/training_trace.png` is from the logic bench (logic, on the model with typed parameters).
 
+The write rows of the table came with txd from sources timed by the bench for tt's tck phase; with
+that ser8, txd launched by kit flip-flops on tck lost bits at tt and ss 110 C (ff 0 C passed;
+`docs/failures.md`, Serialiser). Since commit 0b8bd81 tck is ck_div's master inverse and txd4 to txd7
+wait in latches that close on its rise, so ser8 takes a txd change from 10 ps to 314 ps after the
+rise at every corner and crossing run, or wider (`ser_window` bench, schematic; the datasheet asks 25
+to 300 ps), and the lane launches txd from the logic's word register, eight kit flip-flops on tck
+through a clock buffer. Lane runs with that register (`signoff sim`, trained at each point,
+schematic, 127 write bits a run): at tt (commit 0b8bd81) 0 of 127 write and 0 of 144 read bits
+wrong, a write eye of 128.3 mV and 0.625 UI and 0.676 pJ a bit written, with the register launching
+97 to 101 ps after the tck rise; at tt with doubled wires (0b8bd81) 0 and 0 of 152, 122.3 mV and
+0.609 UI, launch 99 to 104 ps; at ss 110 C (0e0bddc) 0 and 0 of 152, 89.8 mV and 0.4375 UI (the open
+`write_eye_width` row, as before), 0.530 pJ, launch 134 to 142 ps; at ff 0 C (0e0bddc) 0 and 0 of
+144, 138.2 mV and 0.594 UI, 0.880 pJ, launch 73 to 77 ps; lane3 at tt (0e0bddc) 0 and 0 of 152,
+287.1 mV and 0.781 UI. Every write figure is within 0.2 mV, 0.001 UI and 0.004 pJ of the table's.
+
 ## Status
 
 Every data-path block is transistors, every device carries junction areas and perimeters estimated
@@ -93,7 +108,11 @@ gmin, and no transient reruns at a finer step. Every deck that training and the 
 its operating point and runs to its end at tt, ss and ff at both temperature ends and at tt with
 doubled wire loads (`make training-decks`, 77 decks, run of f060683). The lane trains at its own
 corner and carries PRBS7 through the 9 dB channel both ways at tt, ss 110 C and ff 0 C and with
-doubled wire loads, and through the 3 dB channel at tt (clean-clone CI of 0df6f09). At ss 110 C the
+doubled wire loads, and through the 3 dB channel at tt (clean-clone CI of 0df6f09, txd from sources
+timed by the bench; with txd from the logic's word register, the lane runs of 0b8bd81 and 0e0bddc
+above). ser8 takes txd inside the datasheet's window at every corner and crossing run, and the word
+register launches inside it (`docs/ser8.md`); the flow's output constraint on txd and the lane at
+both limits of the window are not built (`review:R5`). At ss 110 C the
 write eye is 0.4375 UI wide against the 0.45 UI row, and the model's eyes are up to 43% taller than
 the transistors'. The error slicers' threshold DAC does not reach the data level at the slicer input,
 so their thresholds train to the top code at most points. The mismatch bench, the logic's OpenROAD

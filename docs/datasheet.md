@@ -22,10 +22,10 @@ logic; none comes from an extracted layout.
 
 | pin | direction | function |
 |---|---|---|
-| txd0 .. txd7 | in | write bits at 1.75 Gb/s, CMOS, launched on tck; txd0 is sent first |
+| txd0 .. txd7 | in | write bits at 1.75 Gb/s, CMOS, launched on tck's rise; txd0 is sent first; txd4 .. txd7 wait in ser8's latches, which close on that rise |
 | ck14p/n, ck7p/n, ck3p5p/n | in | CML write clocks; ck7's edges lag ck14's falling edges by 0.25 UI, ck3p5's lag ck7's rising edges by 0.25 UI |
 | ser_rst | in | serialiser divider reset, CMOS, active high; fixes the bit order |
-| tck | out | 1.75 GHz CMOS word clock for the logic; txd must change from 40 ps before to 100 ps after its rise (tt) |
+| tck | out | 1.75 GHz CMOS word clock for the logic, low in reset; txd must change from 25 ps to 300 ps after its rise at the pin. ser8 takes every change from 10 to 314 ps after it at every corner and crossing run, 7 to 352 ps at tt, -1 to 336 ps at ss 110 C, 4 to 358 ps at ff 0 C (`ser_window` bench, schematic, commit 0b8bd81; `docs/ser8.md`) |
 | ffe0, ffe1 | in | number of post-tap slices, 0 to 3 of 12 |
 | oe, odt_en | in | driver enable; 60 ohm ODT to VDDQ while oe is low |
 | dq | inout | the pad, 150 fF |
@@ -85,12 +85,29 @@ wire loads the slowest points are 56.9 ps for the tap and 42.6 ps for the slicer
 6.46 dB, tap range 75.2 mV and settling 44.3 ps, ser8 0 of 40 bits wrong, transmit swing 281.2 and
 324.6 mV); the receive swing misses at x3 (177.0 mV) and x4 (227.9 mV), which stand open.
 
+The write rows above came with txd from sources timed by the bench for tt's tck phase. With that
+ser8, txd launched by kit flip-flops on tck lost bits at tt and ss 110 C (ff 0 C passed). Since
+commit 0b8bd81 tck is ck_div's master inverse and txd4 to txd7 wait in latches that close on its
+rise; ser8 then takes txd from 10 to 314 ps after the rise at every corner and crossing run (the tck
+row above), and the lane launches txd from the logic's word register, eight kit DFFHQNx1 on tck
+through a BUFx4, each driving its pin through an INVx3. Lane runs with that register (`signoff sim`,
+trained at each point, schematic, 127 write bits a run): at tt (commit 0b8bd81) 0 of 127 write and 0
+of 144 read bits wrong, a write eye of 128.3 mV and 0.625 UI and 0.676 pJ a bit written, with the
+register launching 97 to 101 ps after the tck rise; at tt with doubled wires (0b8bd81) 0 and 0 of
+152, 122.3 mV and 0.609 UI, launch 99 to 104 ps; at ss 110 C (0e0bddc) 0 and 0 of 152, 89.8 mV and
+0.4375 UI (the open `write_eye_width` row, as before), 0.530 pJ, launch 134 to 142 ps; at ff 0 C
+(0e0bddc) 0 and 0 of 144, 138.2 mV and 0.594 UI, 0.880 pJ, launch 73 to 77 ps; lane3 at tt (0e0bddc)
+0 and 0 of 152, 287.1 mV and 0.781 UI. Every write figure is within 0.2 mV, 0.001 UI and 0.004 pJ of
+the table's.
+
 ## Status
 
 Every data-path block is transistors with junctions, no device has drain and source on one node,
 and no deck sets a shunt or raises gmin. Every deck of training reaches its operating point at every
 corner and temperature end. The lane, trained at its own corner, carries PRBS7 through the 9 dB
-channel both ways at every corner, and through the 3 dB channel at tt. Every CML block is biased by the swing loop,
+channel both ways at every corner, and through the 3 dB channel at tt, with txd from the logic's word
+register of kit flip-flops on tck (lane runs of 0b8bd81 and 0e0bddc; the table's run timed txd from
+the bench). Every CML block is biased by the swing loop,
 and the transmit swing holds within 10% of tt at every corner and crossing. The receive swing at
 three crossings, the write eye at ss 110 C, the model's agreement, the error slicers' threshold
 range, the mismatch bench, the logic's flow and the stretch rows are open; each is listed with its

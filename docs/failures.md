@@ -105,9 +105,9 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   been measured on the former stacks and not again. The benches passed because their txd sources
   were timed from the bench's word boundary for tt's tck phase. Fix: tck is the master's inverse,
   rising after the ck3p5 edge that closes `sm1` (txd2/txd3), and txd4 to txd7 wait in kit DLLx1
-  latches open while tck is low, so only txd0 to txd3 bound the window: txd may change from 0 to
-  14 ps through 314 to 358 ps after the rise at every corner and crossing run (ser_window bench),
-  and the lane's word register launches 73 to 139 ps after it. A phase of tck alone, with no
+  latches open while tck is low, so only txd0 to txd3 bound the window: ser8 takes a change from
+  10 ps to 314 ps after the rise at every corner and crossing run, or wider (ser_window bench), and
+  the word register launches 73 to 139 ps after it (ser bench). A phase of tck alone, with no
   latches, leaves a 130 ps window that the register's launch spread (about 55 to 150 ps over the
   corners) fills with under 15 ps to spare either side; the window had to grow.
 
@@ -122,9 +122,11 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   matter of the matrix's order. Fix: the ser and ser_window decks start at power-up (`uic`: every
   node at 0 V but the register's slaves and the converters' cross-coupled inverters, the bias woken
   by the deck as before), and the lane's write deck runs the deck without the register from 0 V for
-  8 ns with every source held at its first level, checks that nb_tx has settled (under 0.5 mV in the
-  last ns; 6 ns left 0.65 mV at tt), and starts the write run from that run's last point. KLU takes
-  no .ic on a node that only independent sources drive, so those nodes are left to their sources.
+  10 ns with every source held at its first level, checks that nb_tx has settled (under 0.5 mV in
+  the last ns; 6 ns left 0.65 mV at tt, 8 ns 1.26 mV at ss 110 C, as iref charges through the
+  reference diode), and starts the write run from that run's last point. KLU takes no .ic on a node
+  that only independent sources drive ("cannot create a new element", then "out of memory"), so
+  those nodes are left to their sources.
 
 ## Transmit back end (cml_latch, cml2cmos, tx_drv)
 - **Latch never held.** The three-high stack put the tail in triode at 0.7 V and the slvt off-side

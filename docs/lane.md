@@ -183,7 +183,7 @@ through one BUFx4, each driving its txd pin through an INVx3, on the logic's own
 in the write energy); word w reaches the flip-flops' D inputs midway between two tck rises, a word
 ahead of the rise that launches it. ngspice found no operating point for that deck at ff 0 C
 (`docs/failures.md`, Operating points with the word register), so the bench first runs the deck
-without the register from 0 V for 8 ns, every source held at its first level and every CML latch
+without the register from 0 V for 10 ns, every source held at its first level and every CML latch
 and the cross-coupled inverters of both converters held by `.ic` in the state that idle txd words
 leave (p low, `main` low, `post` high), checks that `nb_tx` moved under 0.5 mV in its last ns, and
 starts the write run (`uic`) from that run's last point, with the register's slaves at the idle

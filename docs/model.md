@@ -341,8 +341,9 @@ Results from the model with measured parameters (`signoff sim signoff/pilmux.tom
 
 Every run is error-free with at least 0.247 UI of strobe margin over the ramp, but `codes_in_range`
 is 0 at every corner: the error slicers' thresholds sit at their top code (the summer's measured
-gain of 1.06 to 1.38 puts the data level near 180 mV at the summing node, beyond the 31 threshold
-steps of 1.8 to 3.9 mV), the trim sits at its top code 7, and at ss the 3 dB channel's tap reaches
+gain of 1.06 to 1.38 puts the data level near 180 mV at the summing node, beyond the threshold
+DAC's top code in that run; the step it measured then came before the junction areas and the present
+summer), the trim sits at its top code 7, and at ss the 3 dB channel's tap reaches
 31. The strobe code moves by about 20 codes (0.35 UI) over each ramp and is tracked. The block
 simulation takes 343 to 439 CPU seconds a corner for both temperatures, above the 3 minutes aimed
 at; the threshold, resolve and tx decks are the largest.

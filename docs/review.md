@@ -18,7 +18,7 @@ that shows it. Figures are from schematic runs (`signoff sim signoff/pilmux.toml
 | R2 | `deser` bench reset rule; read-write-read case in the logic bench | met on the model (logic): both reads right after a write burst |
 | R3 | logic bench case forcing the range move | met on the model (logic): one swap, 126 reads right, codes per UI 58 against the model's 58.2 |
 | R4 | logic bench: idle-gap request and grant | met on the model (logic): 3 full gaps and 3 cut short by a user read, code restored each time |
-| R5 | `ser_window` bench: txd window against tck; lane with txd from the logic's flip-flops; flow constraint; lane at both limits | met at tt, ss 110 C and ff 0 C (rows `txd_window_early`, `txd_window_late`, `txd_launch_early`, `txd_launch_late` against the datasheet's 25 to 300 ps): ser8 takes txd from WINDOW_EARLY to WINDOW_LATE ps after the tck rise, and the lane's kit flip-flops on tck through a BUFx4 launch it LAUNCH_RANGE ps after (schematic, runs of 0b8bd81); open: the flow's output constraint and the lane at both limits (`review:R5`) |
+| R5 | `ser_window` bench: txd window against tck; lane with txd from the logic's flip-flops; flow constraint; lane at both limits | met at tt, ss 110 C and ff 0 C (rows `txd_window_early`, `txd_window_late`, `txd_launch_early`, `txd_launch_late` against the datasheet's 25 to 300 ps): ser8 takes txd from 10 to 314 ps after the tck rise at every corner and crossing run, or wider, and the lane's kit flip-flops on tck through a BUFx4 launch it 73 to 142 ps after (schematic, runs of 0b8bd81 and 0e0bddc); open: the flow's output constraint and the lane at both limits (`review:R5`) |
 | R6 | `dly` bench at ff 0 C with doubled wire loads against 125 ps | open (`review:R6` in signoff/pending): a sign-off goal on the dly range named a figure that signoff does not keep, so no gate holds 125 ps yet; 127.4 ps at ff 0 C with doubled wire loads (dly bench, schematic, clean clone of f6e3a8d) |
 | DR10 | logic bench idle-gap case; model ramp with reruns | met on the model (logic): the grant is a training read of PRBS7 and strobe |
 | DR11 | `model/budget.py`; model ramp strobe margin | budget counts off-centre terms against one side in full; clk_o trim saturates at code 7 at every corner (the strobe chain's own skew exceeds the trim range), listed in `signoff/pending` |

@@ -93,8 +93,8 @@ Now `tck` rises about 50 ps after the ck3p5 edge that closes `sm1`, and `txd4` t
 kit DLLx1 latches, open while `tck` is low: a latch opens after `sm2` has taken the word before's
 `txd6`/`txd7` and closes on the rise that launches the next word, while `ss2` and `sm2` still
 select this word's second half (about 1.3 and 3.3 UI after the rise). So only `txd0` to `txd3`
-bound txd at the pins: a change must come after the latches close (the early edge, 0 to 14 ps after
-the rise) and before `ss1` closes on `txd0`/`txd1` (the late edge, 314 to 358 ps). The latches'
+bound txd at the pins: a change must come after the latches close (the early edge, at most 10 ps
+after the rise) and before `ss1` closes on `txd0`/`txd1` (the late edge, 314 to 369 ps). The latches'
 outputs settle well within the 5 UI before their selects close, so x1 cells serve. The eight CML
 paths are unchanged and alike; the latches sit in front of the first stage's CMOS inputs.
 
@@ -104,57 +104,82 @@ inverters. The nets between blocks carry `{cw*cs}`.
 
 ## Figures
 
-Bench `ser` (`benches/ser.sp`) sends PRBS7 cut into 8-bit words (txd0 first) from PWL sources through
-two INVx2 each. The clocks are 0.3 V differential trapezoids with 10 ps edges through 50 ohm, all from
-one time base. `nb` comes from `bias`, fed with 10 uA from `iref_steady`; `tx_en` rises at the start
-and the reset, the words and the compared bits follow 56 UI (4 ns) later, when the bias has settled
-at every corner. Words 0 and 1 cover the reset, and words 2 to 6 (40 bits) are compared at each UI
-centre. `dp/dn` drives the post-tap flip-flop (two `cml_latch` on `c14p/c14n`) and the main
-converter, the flip-flop drives the post converter, and both converters drive copies of the driver's
-input inverters, as in `tx_path`. `tck` drives two INVx2.
+Bench `ser` (`benches/ser.sp`) sends PRBS7 cut into 8-bit words (txd0 first) from the logic's word
+register as the flow places it: eight kit DFFHQNx1 on `tck` through one BUFx4, each driving its txd
+pin through an INVx3, their D inputs changing midway between two tck rises. The clocks are 0.3 V
+differential trapezoids with 10 ps edges through 50 ohm, all from one time base. `nb` comes from
+`bias`, fed with 10 uA from `iref_steady`. The deck starts at power-up (`uic`, every node at 0 V but
+the register's slaves and the converters' cross-coupled inverters, `docs/failures.md`); `tx_en` rises
+at the start and the reset, the words and the compared bits follow 56 UI (4 ns) later, when the bias
+has settled at every corner. Five words (40 bits) are compared at each UI centre. `dp/dn` drives the
+post-tap flip-flop (two `cml_latch` on `c14p/c14n`) and the main converter, the flip-flop drives the
+post converter, and both converters drive copies of the driver's input inverters, as in `tx_path`.
 
 The tail margin is V_DS - vdssat of every tail from half a UI before the first compared bit to the
 end. The settled figure is, for each tail, the best margin within each UI, the lowest of those over
 the 40 UI, and the table gives the worst tail of each kind. The dip is the lowest instant of any tail.
 
-All figures from the schematic, run `ser` at each point (cw = 0.15 fF). x2 is ff 110 C at 0.665 V
-with rs = cs = 0.8, x3 ss 110 C with rs = cs = 0.8, x4 ff 0 C with rs = cs = 1.2, x5 tt at vdd
-0.665 V and vddq 0.735 V, x6 tt at vdd 0.735 V and vddq 0.665 V; ss 0 C is the first crossing.
+All figures from the schematic, `signoff sim signoff/pilmux.toml ser` at each point on commit
+0b8bd81 (cw = 0.15 fF). x1 is ss 0 C at 0.665 V with rs = cs = 1.2, x2 ff 110 C at 0.665 V with
+rs = cs = 0.8, x3 ss 110 C with rs = cs = 0.8, x4 ff 0 C with rs = cs = 1.2, x5 tt at vdd 0.665 V and
+vddq 0.735 V, x6 tt at vdd 0.735 V and vddq 0.665 V.
 
-| figure | tt | ss 110 C | ff 0 C | ss 0 C | ff 110 C | x2 | x3 | x4 | x5 | x6 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| bit errors of 40 (`ser_errors`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| inner eye height, differential, mV (`ser_eye_mv`) | 448 | 380 | 497 | 414 | 492 | 443 | 450 | 391 | 429 | 467 |
-| dp single-ended swing, mV (`ser_swing_mv`) | 327 | 301 | 349 | 308 | 344 | 306 | 298 | 351 | 309 | 345 |
-| swing against tt, % | 0 | -7.9 | +6.9 | -5.8 | +5.4 | -6.4 | -8.7 | +7.3 | -5.4 | +5.7 |
-| DCD, UI (`ser_dcd_ui`) | 0.0007 | 0.0001 | 0.0012 | 0.0001 | 0.0001 | 0.0002 | 0.0012 | 0.0082 | 0.0001 | 0.0012 |
-| power incl. the three clock buffers, mW (`ser_power_mw`) | 4.81 | 3.68 | 6.64 | 3.56 | 6.98 | 5.64 | 5.40 | 4.49 | 4.31 | 5.33 |
-| settled tail margin, mux_latch, mV (`tail_mux_mv`) | 155 | 106 | 176 | 142 | 127 | 103 | 38 | 222 | 139 | 170 |
-| settled tail margin, sel_gen, mV (`tail_sel_mv`) | 156 | 107 | 177 | 142 | 131 | 102 | 35 | 225 | 140 | 171 |
-| settled tail margin, cml_ckbuf, mV (`tail_ckbuf_mv`) | 221 | 171 | 251 | 190 | 220 | 175 | 82 | 313 | 195 | 246 |
-| settled tail margin, ck_div, mV (`tail_div_mv`) | 158 | 113 | 181 | 146 | 137 | 110 | 42 | 230 | 143 | 175 |
-| settled tail margin, post-tap latches, mV (`tail_latch_mv`) | 157 | 108 | 179 | 145 | 132 | 105 | 39 | 228 | 141 | 173 |
-| lowest instant of any tail, mV (`tail_dip_mv`) | -4 | -22 | 10 | -26 | 1 | -15 | -78 | 58 | -14 | 7 |
-| `nb`, mV (`nb_mv`) | 428 | 433 | 429 | 433 | 435 | 420 | 508 | 384 | 422 | 434 |
-| txd launch after the tck rise, ps (`ser_launch_ps`) | 30 | 34 | 37 | 13 | 49 | 47 | 45 | 22 | 28 | 33 |
+| figure | tt | ss 110 C | ff 0 C | x1 | x2 | x3 | x4 | x5 | x6 |
+|---|---|---|---|---|---|---|---|---|---|
+| bit errors of 40 (`ser_errors`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| inner eye height, differential, mV (`ser_eye_mv`) | 447 | 373 | 497 | 412 | 442 | 444 | 392 | 428 | 467 |
+| dp single-ended swing, mV (`ser_swing_mv`) | 327 | 298 | 349 | 306 | 305 | 296 | 352 | 309 | 346 |
+| DCD, UI (`ser_dcd_ui`) | 0.0007 | 0.0003 | 0.0013 | 0.0003 | 0.0001 | 0.0005 | 0.0072 | 0.0000 | 0.0010 |
+| power incl. the three clock buffers, mW (`ser_power_mw`) | 4.82 | 3.65 | 6.65 | 3.55 | 5.65 | 5.37 | 4.51 | 4.32 | 5.34 |
+| settled tail margin, mux_latch, mV (`tail_mux_mv`) | 155 | 107 | 176 | 142 | 103 | 39 | 221 | 139 | 169 |
+| settled tail margin, sel_gen, mV (`tail_sel_mv`) | 156 | 108 | 176 | 142 | 102 | 36 | 225 | 140 | 171 |
+| settled tail margin, cml_ckbuf, mV (`tail_ckbuf_mv`) | 221 | 172 | 251 | 190 | 175 | 82 | 313 | 195 | 246 |
+| settled tail margin, ck_div, mV (`tail_div_mv`) | 159 | 114 | 181 | 146 | 110 | 43 | 230 | 143 | 176 |
+| settled tail margin, post-tap latches, mV (`tail_latch_mv`) | 157 | 109 | 179 | 146 | 105 | 39 | 228 | 141 | 172 |
+| lowest instant of any tail, mV (`tail_dip_mv`) | 128 | 86 | 152 | 95 | 83 | 18 | 189 | 104 | 146 |
+| `nb`, mV (`nb_mv`) | 428 | 433 | 429 | 433 | 420 | 508 | 384 | 422 | 434 |
+| tck rise after the bench's expected phase, ps (`ser_tck_ps`) | 25 | 27 | 16 | 47 | 7 | 16 | 30 | 29 | 22 |
+| word register's launch after the tck rise, ps (`ser_launch_min_ps` to `ser_launch_ps`) | 97-101 | 136-139 | 73-76 | 129-132 | 91-94 | 135-138 | 74-77 | 107-110 | 90-93 |
 
 The swing stays within 10% of tt at every point, because `bias` holds it at 0.3 V x vdd / 0.7 V
-(plus the overshoot that `ser_swing_mv` includes) over process, temperature and rs. The lowest
-instants below zero all come from the first stage: while a 3.5 Gb/s latch is open, its full-swing
-txd input crosses mid-rail and pulls the tail node down for about 40 ps (x3: -78 mV at 6.70 ns, xl3b,
-as txd1 falls). A clock pair's crossing takes the clock buffers' and the dividers' tails to about
-17 mV at x3 and no lower. With the inputs settled every tail keeps at least 35 mV.
+(plus the overshoot that `ser_swing_mv` includes) over process, temperature and rs. The first
+stage's tails no longer dip below zero: txd4 to txd7 now change while their latches are closed, and
+txd0 to txd3 while their own latches hold. A clock pair's crossing takes the clock buffers' and the
+dividers' tails lowest, to 18 mV at x3. With the inputs settled every tail keeps at least 36 mV.
 
-The runs were not repeated with doubled wire loads. The edge rates, the selects' widths and the
-txd window were not measured again on the new stacks. `ser_tck_ps` shows the tck rise 4-47 ps
-later than the former design's tt rise, which the bench's `tck0` still carries, so the launch falls
-13-49 ps after tck instead of the former 45-56 ps, inside the former -40 to +100 ps window.
+### txd window
+
+Bench `ser_window` (`benches/ser_window.py`) runs ser8 as the ser bench does, with txd from sources
+through two INVx2 each, and moves every word's eight bits together to a new offset from the tck rise:
+late offsets of 300 to 440 ps (20 ps apart) in turn with early offsets of -30 to +40 ps (10 ps
+apart), every bit changing at every word. Each word is compared bit by bit at the UI centres with
+ser8's latency: a wrong txd0 or txd1 fails the late offset at which the word arrived, a wrong bit of
+the other six the early offset at which the next word arrived. The offsets are measured in the run,
+from the tck rise at ser8's pin to the first (early) or last (late) txd pin crossing vdd/2. The rows
+`txd_window_early` and `txd_window_late` hold the window around the datasheet's 25 to 300 ps at every
+corner; the lane's word register launches inside it (rows `txd_launch_early`, `txd_launch_late`,
+`docs/lane.md`). Schematic, `signoff sim signoff/pilmux.toml ser_window` on commit 0b8bd81, 16 words a
+run; the launch and margins are the ser bench's register against this window.
+
+| figure | tt | ss 110 C | ff 0 C | x1 | x2 | x3 | x4 | x5 | x6 |
+|---|---|---|---|---|---|---|---|---|---|
+| earliest change with no wrong bit, ps (`txd_early_ps`; failing probe before it) | 6.9 (-3.3) | -1.0 (-11.1) | 3.8 (-6.3) | -1.0 (-11.5) | 4.0 (-6.1) | -0.2 (-10.5) | 9.6 (-0.3) | 3.9 (-6.4) | 9.3 (-0.8) |
+| latest change with no wrong bit, ps (`txd_late_ps`; failing probe after it) | 351.8 (371.9) | 335.5 (355.6) | 358.1 (378.1) | 314.0 (334.1) | 369.2 (389.3) | 346.3 (366.5) | 343.8 (363.9) | 349.1 (369.2) | 354.0 (374.1) |
+| word register's launch (ser bench), ps | 97-101 | 136-139 | 73-76 | 129-132 | 91-94 | 135-138 | 74-77 | 107-110 | 90-93 |
+| margin before the launch, ps | 90 | 137 | 69 | 130 | 87 | 135 | 64 | 103 | 80 |
+| margin after the launch, ps | 251 | 196 | 282 | 182 | 275 | 209 | 267 | 239 | 261 |
+
+The window opens when the latches close, a few ps after the tck rise, and closes when `ss1` takes
+txd0 and txd1, 314 to 369 ps after it; it is narrowest at x1 (slow devices and slow passives at
+0 C), whose late edge is 14 ps past the datasheet's 300 ps. The word register's launch keeps at
+least 64 ps from the early edge (x4) and 182 ps from the late edge (x1). With the former tck (the
+master itself) and no latches, the window was about 130 ps wide and centred on the rise, and the
+register lost bits at tt and ss (`docs/failures.md`). The edge rates, the selects' widths and the
+doubled wire loads were not run on these stacks.
 
 Former design, for reference (bench current into a reference device, 2x wires where marked): eye
-438 / 175 / 489 mV and swing 275 / 196 / 305 mV at tt / ss 110 C / ff 0 C. The plots below are of
-that design and were not redrawn.
-
-![txd launch scan at tt, former stacks](plots/ser8_launch_tt.png)
+438 / 175 / 489 mV and swing 275 / 196 / 305 mV at tt / ss 110 C / ff 0 C. The eye plots below are
+of that design and were not redrawn.
 
 ![ser8 output eye at tt, former stacks](plots/ser8_eye_tt.png)
 
@@ -164,19 +189,25 @@ that design and were not redrawn.
 
 - `dp/dn` swings 0.3 V x vdd / 0.7 V single-ended below vdd, within 10% of tt at every corner and
   crossing.
-- `tck` is CMOS. The core must launch `txd` inside the window above, counted from the tck rise at
-  the ser8 pins.
+- `tck` is CMOS, low in reset. The logic launches `txd` on its rise; txd must change from 25 ps to
+  300 ps after the rise at ser8's pin (the window above holds at least from 10 to 314 ps).
 - The stacks' devices grew to keep the tails saturated (see Design), so each stage loads the one
   before with about three to four times the gate area of the former design.
 
 ## Not met or not run
 
-- The txd window, the edge rates and the doubled wire loads were not run on the new stacks.
+- The edge rates, the selects' widths and the doubled wire loads were not run on the new stacks; the
+  window was measured with 10 ps (early) and 20 ps (late) steps, so each edge is known to that step.
 - The settled margin is the design criterion. At the crossings named above a tail leaves saturation
   for a few ps, as in any CML stage.
 - ck_div's own power was not separated from the total.
 
 ## Design failures
+
+- **txd from flip-flops on tck lost bits.** With tck from the master and every txd bit straight into
+  the first stage, the window was about 130 ps around the rise, and kit flip-flops launch 72 to
+  150 ps after it. Fix: tck from the master's inverse and latches on txd4 to txd7 (Word interface;
+  `docs/failures.md`).
 
 - **Pairs starved (first cut).** The first cut used lvt pairs with about 37 uA a fin. The tails sat
   at 0.13 V, the buffer swung 0.2 V, and the divider never toggled. Fix: slvt pairs at about 15-19 uA
