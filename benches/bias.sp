@@ -148,9 +148,11 @@ cw53 pn 0 {cw*cs}
 cw54 main 0 {cw*cs}
 cw55 post 0 {cw*cs}
 
-* steps up to 20 ps: nothing here moves faster than the enables, whose edges set their own steps.
-* With 50 ps the transient stopped at the transmit wake ('Timestep too small' at iref)
-.tran 2p 35n 0 20p
+* steps up to 10 ps: nothing here moves faster than the enables, whose edges set their own steps.
+* With 50 ps the transient stopped at the transmit wake ('Timestep too small' at iref), and with
+* 20 ps at ff 0 C once ck_div's word clock came from the master's inverse (at 2.28 ns, the enables'
+* fall, 'Timestep too small' at vcml_rx); 10 ps and 5 ps gave the same swings there
+.tran 2p 35n 0 10p
 .save v(spread) v(nb_tx) v(nb_rx) v(tx_en) v(rx_en) v(vdd_tx) v(xbias.xr_tx) v(xbias.xr_rx) v(qp) v(qn) v(sp) v(sn)
 + i(vdd_tx) i(vdd_rx) @n.xbias.nrttx[ids] @n.xbias.nrtrx[ids]
 

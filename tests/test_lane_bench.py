@@ -176,7 +176,7 @@ def test_write_deck_powers_up_then_starts_at_the_clock_phase(tmp_path):
                    env=environment, capture_output=True, text=True, timeout=60)
     power = (tmp_path / "power.sp").read_text()
     assert re.search(r"(?m)^vc_tx_en tx_en 0 {vdd}$", power)
-    assert re.search(rf"(?m)^\.tran \S+ {lane.POWER_UP:.4e} 0 2p uic$", power)
+    assert re.search(rf"(?m)^\.tran \S+ {lane.POWER_UP:.4e} 0 5p uic$", power)
     held = float(re.search(r"(?m)^vrst ser_rst_src 0 pwl\(0 {vdd} (\S+) ", power)[1])
     assert held > lane.POWER_UP
     for p, n in lane.CML_LATCHES:

@@ -127,6 +127,12 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   reference diode), and starts the write run from that run's last point. KLU takes no .ic on a node
   that only independent sources drive ("cannot create a new element", then "out of memory"), so
   those nodes are left to their sources.
+- **The bias bench stopped at ff 0 C.** Its nb_tx load holds a ck_div; with the word clock from the
+  master's inverse, the bench's transient at ff 0 C stopped at 2.28 ns, the enables' fall
+  ("timestep too small" at vcml_rx; clean-clone CI of 2819fe5, SIGNOFF FAIL on bias_swing_tx and
+  bias_swing_rx only). A 10 ps step cap, in place of 20 ps, runs it to its end with 320.5 and
+  215.7 mV there, and 5 ps gave the same; at tt, ss 110 C, x3 and x4 the swings are those of the
+  20 ps cap to 0.001 mV.
 
 ## Transmit back end (cml_latch, cml2cmos, tx_drv)
 - **Latch never held.** The three-high stack put the tail in triode at 0.7 V and the slvt off-side
