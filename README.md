@@ -120,7 +120,12 @@ flow and the stretch rows are not built. Each open item stands with its reason i
 
 CI builds the netlists and the logic bench's binary, runs the unit tests (the logic's lint,
 synthesis and benches, and the measurement, model, runner and source tests), then `signoff run` on
-each configuration in `signoff/`. The clean-clone run of 0df6f09 took 70 minutes and 468
+each configuration in `signoff/`. The clean-clone run of 9785f72, with the word register in the lane
+and the ser_window bench, gave SIGNOFF OPEN (46 of 63 spec items, every miss in `signoff/pending`)
+in 31.6 minutes and 204.6 CPU-minutes (12,233 s user, 43 s system) on 8 cores with an empty HOME;
+`tools/cpuref` printed 10.99 s before and 11.12 s after, so the run is about 222 CPU-minutes at 12 s,
+over the 200 that CI may take (`budget:ci_cpu`). Its lane figures match the runs above to 0.04 mV.
+The clean-clone run of 0df6f09 took 70 minutes and 468
 CPU-minutes (27,994 s user and 94 s system, `/usr/bin/time -v`) on 8 cores with an empty HOME and
 nothing beside it. `tools/cpuref` printed 27.7 s before it and 33.4 s after it, so the run is 168 to
 203 CPU-minutes on a machine where cpuref prints 12 s (184 at the mean), against 130 asked of

@@ -625,7 +625,9 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   step at 2 ps, so the transient took 17,526 points at tt, although nothing in the deck moves
   faster than the enables. Fix: steps up to 20 ps (1,779 points). With 50 ps the transient stopped
   at the transmit wake at tt ('Timestep too small', node iref, 13.0 ns) once the real transmit
-  blocks were in the deck, so the cap is 20 ps, with which every point of the bench runs.
+  blocks were in the deck, so the cap was 20 ps, with which every point of the bench ran until
+  ck_div's word clock came from the master's inverse; it is now 10 ps (Operating points with the
+  word register).
 - **The bias bench's gate loads sat on a bench source, and the receive one was four times too
   large.** 160 and 100 unit fingers with their drains on a 0.3 V source stood for the other tails on
   `nb_tx` and `nb_rx`. Since the CTLE's and the summers' tails moved onto local mirrors, the read
