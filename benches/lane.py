@@ -94,14 +94,6 @@ class LaneError(Exception):
     pass
 
 
-def crossings(time, wave, level):
-    """(time, rising) of each crossing of level, by linear interpolation."""
-    above = wave > level
-    idx = np.nonzero(above[1:] != above[:-1])[0]
-    at = time[idx] + (level - wave[idx]) * (time[idx + 1] - time[idx]) / (wave[idx + 1] - wave[idx])
-    return list(zip(at, wave[idx + 1] > wave[idx]))
-
-
 def read_raw(path):
     """Vector names and rows (one a time point) of an ngspice ASCII raw file."""
     path = Path(path)
@@ -353,7 +345,8 @@ class Lane:
         between converging and not). So the deck without the register runs from 0 V with every
         source held at its first level until the bias has settled, and the write run starts from
         its last point."""
-        self.run_op("power", self.write_deck(power=True))
+        (self.folder / "power.raw").unlink(missing_ok=True)
+        self.run_ngspice("power", self.write_deck(power=True))
         names, rows = read_raw(self.folder / "power.raw")
         if "time" not in names or "v(nb_tx)" not in names:
             raise LaneError("the power-up run wrote no time or nb_tx")
@@ -444,28 +437,19 @@ class Lane:
     def run_deck(self, name, deck):
         """A deck's transient, which finds its own operating point by KLU; an error line, a non-zero
         exit or a stop short of the deck's end fails the lane."""
-        path = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        path.write_text(deck)
         (self.folder / f"{name}.txt").unlink(missing_ok=True)
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT,
-                                  timeout=self.args.minutes * 60)
-        text = log.read_text(errors="replace")
-        # ASAP7 runs can abort and still exit 0, so the log decides
-        found = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
-        if done.returncode or found:
-            raise LaneError(f"ngspice {name} failed ({done.returncode}): {found[:2]}; see {log}")
+        text = self.run_ngspice(name, deck)
         # a transient that gives up can still end quietly with exit code 0, short of its stop time
         stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", deck)[1])
         ends = re.findall(r"(?m)^transient_end (\S+)", text)
         if len(ends) != 1 or float(ends[0]) < stop * (1 - 1e-6):
-            raise LaneError(f"ngspice {name} stopped at {ends[0] if ends else 'an unknown time'} s, short of {stop:.4g} s; see {log}")
+            raise LaneError(f"ngspice {name} stopped at {ends[0] if ends else 'an unknown time'} s, short of "
+                            f"{stop:.4g} s; see {self.folder / f'{name}.log'}")
         return self.folder / f"{name}.txt"
 
-    def run_op(self, name, deck):
-        """A deck's log, for a deck that writes its own results; an error line or a non-zero exit
-        fails the lane."""
+    def run_ngspice(self, name, deck):
+        """Writes and runs one deck and returns its log; an error line or a non-zero exit fails the
+        lane (ASAP7 runs can abort and still exit 0, so the log decides)."""
         path = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         path.write_text(deck)
@@ -482,13 +466,13 @@ class Lane:
         """The word register's launch: each txd pin's crossings of vdd/2 after the tck rise at
         ser8's pin, from the first word after the reset to the run's end, earliest and latest."""
         half = self.vdd / 2
-        rises = crossings(time, wave["tck"], half)
-        rises = [r for r, up in rises if up and r > self.first_bit_time - WORD]
+        at, up = measure.crossings(time, wave["tck"], half)
+        rises = [r for r, rising in zip(at, up) if rising and r > self.first_bit_time - WORD]
         if len(rises) < 4:
             raise LaneError(f"tck rose {len(rises)} times after the first word")
         offsets = []
         for bit in range(8):
-            for moment, _ in crossings(time, wave[f"txd{bit}"], half):
+            for moment in measure.crossings(time, wave[f"txd{bit}"], half)[0]:
                 before = [r for r in rises if r <= moment]
                 if before and moment - before[-1] < WORD / 2:
                     offsets.append(moment - before[-1])

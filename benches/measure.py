@@ -43,6 +43,14 @@ def read_wrdata(path, names):
     return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
+def crossings(time, value, level):
+    """Times at which value crosses level, by linear interpolation, and whether each is rising."""
+    above = value > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    at = time[idx] + (level - value[idx]) * (time[idx + 1] - time[idx]) / (value[idx + 1] - value[idx])
+    return at, value[idx + 1] > value[idx]
+
+
 def _sample(time, value, at):
     if at.min() < time[0] or at.max() > time[-1]:
         raise MeasureError("a sample lies outside the simulated time")

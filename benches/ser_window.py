@@ -106,9 +106,7 @@ def deck(header, netlist, offsets, step):
 
 def crossings(time, wave, level, after, before):
     """Times at which wave crosses level, by linear interpolation, within (after, before)."""
-    above = wave > level
-    idx = np.nonzero(above[1:] != above[:-1])[0]
-    t = time[idx] + (level - wave[idx]) * (time[idx + 1] - time[idx]) / (wave[idx + 1] - wave[idx])
+    t = measure.crossings(time, wave, level)[0]
     return t[(t > after) & (t < before)]
 
 
@@ -130,7 +128,8 @@ def analyse(path, sent, offsets, kinds, vdd):
     fails the offset at which the word arrived, a wrong bit among the other six the offset at which
     the next word arrived."""
     time, wave = measure.read_wrdata(path, VECTORS)
-    rises = [t for t in crossings(time, wave["tck"], vdd / 2, 0.0, time[-1]) if np.interp(t + 5e-12, time, wave["tck"]) > vdd / 2]
+    at, up = measure.crossings(time, wave["tck"], vdd / 2)
+    rises = list(at[up])
     probes = []
     for k in range(2, len(sent)):
         expected = TCK0 + (k - 1) * WORD
