@@ -39,7 +39,7 @@ xl3d txd0 txd0_n txd4l txd4_n ss1 ss2 h3b q4p q4n nb vdd vss mux_latch
 * the word's second half waits in kit latches, open while tck is low and closed at its rise: the
 * core launches the next word on that rise while the first stage still selects txd4/txd5 (to about
 * 1.3 UI after it) and txd6/txd7 (to about 3.3 UI after), so only txd0..txd3 bound txd at the pins.
-* x1: a latch's output only has to settle within the 4 UI before its select closes
+* x1: a latch opens about 5 UI before its select closes, and its output only has to settle by then
 xh4 vss vdd tck txd4 txd4l DLLx1_ASAP7_75t_R
 xh5 vss vdd tck txd5 txd5l DLLx1_ASAP7_75t_R
 xh6 vss vdd tck txd6 txd6l DLLx1_ASAP7_75t_R
