@@ -331,8 +331,8 @@ class Lane:
             driven = {word.lower() for line in lines if re.match(r"(?i)v\S*\s", line) for word in line.split()[1:3]}
             lines += [f".ic v({node})={value:.6g}" for node, value in start.items()
                       if node.lower() not in driven and not node.lower().startswith(("xck", "xiref."))]
-            # the word register holds the idle word 0: its slaves, which tck low in reset leaves
-            # closed, start from QN high
+            # the word register holds the idle word 0: its slaves start from QN high, and its D
+            # inputs hold 0 until the first word, so the edges tck makes while ser_rst is high take 0
             lines += [f".ic v(txd{bit}_qn)={self.vdd:.4g}" for bit in range(8)]
             lines += self.transient(self.write_stop, "write.txt", (WRITE_VECTORS | LAUNCH_VECTORS).values(), uic=True)
         return "\n".join(lines) + "\n"

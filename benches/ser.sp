@@ -364,7 +364,7 @@ bvd vd 0 v=v(dp)-v(dn)
 .meas tran ser_dcd_ui param='abs(pr1+pr2+pr3+pr4+pr5-pf1-pf2-pf3-pf4-pf5)/5'
 .meas tran ser_cross_ui param='(pr1+pr2+pr3+pr4+pr5+pf1+pf2+pf3+pf4+pf5)/10'
 * word clock: the rise that launches word 3, against the bench's expectation (in reset tck
-* follows ck3p5, so rises are not counted from the start)
+* follows ck3p5 at tt and ff and stays high at ss, so rises are not counted from the start)
 .meas tran tckw when v(tck)={vdd/2} rise=1 td={tck0+4*ui+2*tw-100p}
 .meas tran ser_tck_ps param='1e12*(tckw-tck0-4*ui-2*tw)'
 * txd launch at the pins after that tck rise at ser8's pin: word 3 changes txd0, txd1, txd3 and txd4

@@ -51,8 +51,8 @@ module transmitter
     previous = 1'b0;
   end
 
-  // ck_div: held with tck low in reset (the master high), then toggling on every ck3p5 edge, the
-  // first of which raises it
+  // ck_div's tck, held low while ser_rst is high (ck_div's own is no word clock then, docs/model.md),
+  // then toggling on every ck3p5 edge, the first of which raises it
   initial begin
     longint k;
     forever begin

@@ -25,7 +25,7 @@ logic; none comes from an extracted layout.
 | txd0 .. txd7 | in | write bits at 1.75 Gb/s, CMOS, launched on tck's rise; txd0 is sent first; txd4 .. txd7 wait in ser8's latches, which close on that rise |
 | ck14p/n, ck7p/n, ck3p5p/n | in | CML write clocks; ck7's edges lag ck14's falling edges by 0.25 UI, ck3p5's lag ck7's rising edges by 0.25 UI |
 | ser_rst | in | serialiser divider reset, CMOS, active high; fixes the bit order |
-| tck | out | 1.75 GHz CMOS word clock for the logic, low in reset; txd must change from 25 ps to 300 ps after its rise at the pin. ser8 takes every change from 10 to 314 ps after it at every corner and crossing run, 7 to 352 ps at tt, -1 to 336 ps at ss 110 C, 4 to 358 ps at ff 0 C (`ser_window` bench, schematic, commit 0b8bd81; `docs/ser8.md`) |
+| tck | out | 1.75 GHz CMOS word clock for the logic once ser_rst has fallen. While ser_rst is high tck is no word clock: it runs at the ck3p5 rate at tt and ff 0 C and stays high at ss 110 C (its first edge after the release a fall there), so logic on tck must be held in reset until ser_rst falls (the logic's reset synchroniser on tck holds it so). txd must change from 25 ps to 300 ps after its rise at the pin. ser8 takes every change from 10 to 314 ps after it at every corner and crossing run, 7 to 352 ps at tt, -1 to 336 ps at ss 110 C, 4 to 358 ps at ff 0 C (`ser_window` bench, schematic, commit 0b8bd81; `docs/ser8.md`) |
 | ffe0, ffe1 | in | number of post-tap slices, 0 to 3 of 12 |
 | oe, odt_en | in | driver enable; 60 ohm ODT to VDDQ while oe is low |
 | dq | inout | the pad, 150 fF |

@@ -59,11 +59,13 @@ The logic-side ports are exactly the AFE interface of the logic: `txd[7:0]`, `tc
 | `dqs_far` | in | the DRAM's strobe at its source, edge-aligned with its data |
 
 Time zero is a rising edge of the bench's 14 GHz clock, and ck3p5 rises at 1 UI + 4k UI. `tck` is
-held low while `ser_rst` is high, as ck_div's master inverse is; from the first ck3p5 edge at least
-15 ps after its release it toggles 70 ps after every ck3p5 edge, the first toggle a rise, a period of
-exactly 8 UI computed from absolute time, so it keeps phase with an 875 MHz `wclk` that the bench
-makes on the same grid (16 UI). A word is taken 2 UI after a `tck` rise, and its bit 0 leaves 14 UI
-after the ck3p5 edge before that rise (`tx_latency_ui`, typed, not measured). `rck`
+held low while `ser_rst` is high, which ck_div's `tck` is not (Serialiser, Ports: no word clock in
+reset, and at ss 110 C a fall as its first edge after the release); the logic holds everything on
+tck in reset until `ser_rst` falls, so the difference does not reach it. From the first ck3p5 edge
+at least 15 ps after its release it toggles 70 ps after every ck3p5 edge, the first toggle a rise, a
+period of exactly 8 UI computed from absolute time, so it keeps phase with an 875 MHz `wclk` that
+the bench makes on the same grid (16 UI). A word is taken 2 UI after a `tck` rise, and its bit 0
+leaves 14 UI after the ck3p5 edge before that rise (`tx_latency_ui`, typed, not measured). `rck`
 follows the strobe through the deserialiser's edge count and is high in reset.
 
 Every module carries `timeunit 1ps` and `timeprecision 1fs`. A bench that compiles the model with

@@ -23,9 +23,11 @@ the stage before holds it, so no sequencing latches are needed and all eight pat
   change while `a` is low. With `bp = vdd` and `bn = vss`, the gate is a buffer with the same delay,
   which makes the hold signals.
 - `ck_div`: a divide-by-two of the 3.5 GHz clock. `ip/in` (master) changes just after `ckp` rises,
-  and `qp/qn` (slave) just after it falls. `rst` (CMOS, active high) pulls both high against the
-  tails, so in reset the master follows the clock and the divider's phase after the release is set
-  by the release. `tck` is the master's inverse as a CMOS word clock: low in reset.
+  and `qp/qn` (slave) just after it falls. `rst` (CMOS, active high) pulls `in` and `qn` low against
+  the tails (both latches high), so in reset the master follows the clock and the divider's phase
+  after the release is set by the release. `tck` is the master's inverse as a CMOS word clock. In
+  reset it is none: it follows ck3p5 at tt and ff 0 C and stays high at ss 110 C (where its first
+  edge after the release is a fall), so logic on tck is held in reset until `rst` falls.
 - `ser8`: `txd0` is sent first. `dp/dn` is the 14 Gb/s output. `c14p/c14n` is the buffered 14 GHz
   clock, the same net that times the last stage. `tck` rises 16 to 27 ps (tt, ss 110 C, ff 0 C) after
   the bench's expected phase, about 50 ps after the 3.5 GHz edge that closes the select of `txd2` and
@@ -189,8 +191,9 @@ of that design and were not redrawn.
 
 - `dp/dn` swings 0.3 V x vdd / 0.7 V single-ended below vdd, within 10% of tt at every corner and
   crossing.
-- `tck` is CMOS, low in reset. The logic launches `txd` on its rise; txd must change from 25 ps to
-  300 ps after the rise at ser8's pin (the window above holds at least from 10 to 314 ps).
+- `tck` is CMOS and a word clock only once `ser_rst` has fallen (the ck_div port note). The logic
+  launches `txd` on its rise; txd must change from 25 ps to 300 ps after the rise at ser8's pin (the
+  window above holds at least from 10 to 314 ps).
 - The stacks' devices grew to keep the tails saturated (see Design), so each stage loads the one
   before with about three to four times the gate area of the former design.
 
