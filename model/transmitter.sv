@@ -51,7 +51,7 @@ module transmitter
     previous = 1'b0;
   end
 
-  // ck_div's tck, held low while ser_rst is high (ck_div's own is no word clock then, docs/model.md),
+  // the model's tck: held low while ser_rst is high (ck_div's is no word clock then, docs/model.md),
   // then toggling on every ck3p5 edge, the first of which raises it
   initial begin
     longint k;

@@ -27,7 +27,7 @@ the stage before holds it, so no sequencing latches are needed and all eight pat
   the tails (both latches high), so in reset the master follows the clock and the divider's phase
   after the release is set by the release. `tck` is the master's inverse as a CMOS word clock. In
   reset it is none: it follows ck3p5 at tt and ff 0 C and stays high at ss 110 C (where its first
-  edge after the release is a fall), so logic on tck is held in reset until `rst` falls.
+  edge after the release is a fall), so logic on tck must be held in reset until `rst` falls.
 - `ser8`: `txd0` is sent first. `dp/dn` is the 14 Gb/s output. `c14p/c14n` is the buffered 14 GHz
   clock, the same net that times the last stage. `tck` rises 16 to 27 ps (tt, ss 110 C, ff 0 C) after
   the bench's expected phase, about 50 ps after the 3.5 GHz edge that closes the select of `txd2` and
