@@ -16,9 +16,13 @@ vf1 ffe1 0 0
 * post carries the inverted bit one ui later
 vbm bm0 0 pwl(0.00p 1 663.93p 1 678.93p 0 1235.36p 0 1250.36p 1 1806.79p 1 1821.79p 0 1878.21p 0 1893.21p 1 2021.07p 1 2036.07p 0 2092.50p 0 2107.50p 1 2306.79p 1 2321.79p 0 2378.21p 0 2393.21p 1 2449.64p 1 2464.64p 0 2592.50p 0 2607.50p 1 2735.36p 1 2750.36p 0 2949.64p 0 2964.64p 1 3021.07p 1 3036.07p 0 3092.50p 0 3107.50p 1 3163.93p 1 3178.93p 0 3235.36p 0 3250.36p 1 3378.21p 1 3393.21p 0 3735.36p 0 3750.36p 1 3806.79p 1 3821.79p 0 3878.21p 0 3893.21p 1)
 vbp bp0 0 pwl(0.00p 0 735.36p 0 750.36p 1 1306.79p 1 1321.79p 0 1878.21p 0 1893.21p 1 1949.64p 1 1964.64p 0 2092.50p 0 2107.50p 1 2163.93p 1 2178.93p 0 2378.21p 0 2393.21p 1 2449.64p 1 2464.64p 0 2521.07p 0 2536.07p 1 2663.93p 1 2678.93p 0 2806.79p 0 2821.79p 1 3021.07p 1 3036.07p 0 3092.50p 0 3107.50p 1 3163.93p 1 3178.93p 0 3235.36p 0 3250.36p 1 3306.79p 1 3321.79p 0 3449.64p 0 3464.64p 1 3806.79p 1 3821.79p 0 3878.21p 0 3893.21p 1 3949.64p 1 3964.64p 0)
-emm bm bmo bm0 0 {vdd}
+* each through 100 ohm, a source resistance below the converter's own inverters' (the ideal source on
+* the gates alone stopped the transient at ss 110 C and at x2); about 0.1 ps with the gates
+emm bms bmo bm0 0 {vdd}
 vmo bmo 0 0
-epp bp 0 bp0 0 {vdd}
+rsm bms bm 100
+epp bps 0 bp0 0 {vdd}
+rsp bps bp 100
 Nm1 main bm vddb vddb pmos_lvt nfin=4 nf=1
 Nm2 main bm 0 0 nmos_lvt nfin=3 nf=1
 Np1 post bp vddb vddb pmos_lvt nfin=4 nf=1
@@ -40,10 +44,14 @@ cw1 main 0 {cw*cs}
 cw2 post 0 {cw*cs}
 cw3 pad 0 {cw*cs}
 
+
 .control
 op
 let vq = v(vqi)
 set vqs = "$&vq"
+* the controls are cmos levels on the run's vdd, as the logic drives them
+let vd = v(vddi)
+set vds = "$&vd"
 let vlo0 = v(pad)
 let rdown = 60*vlo0/(vq - vlo0)
 echo "rdown_ohm = $&rdown"
@@ -55,7 +63,7 @@ let vh = v(pad)
 let rup = 60*(v(vqi) - vh)/vh
 echo "rup_ohm = $&rup"
 alter voe dc=0
-alter vodt dc=0.7
+alter vodt dc=$vds
 alter rts 40
 op
 let vo = v(pad)
@@ -67,7 +75,7 @@ alter rtq 60
 op
 let leak = -i(vqi)*1e6
 echo "hiz_leak_ua = $&leak"
-alter voe dc=0.7
+alter voe dc=$vds
 alter vmo dc=0
 tran 1p 4.1n
 meas tran vl find v(pad) at=600p
@@ -94,22 +102,22 @@ echo "far_low_pct_vddq = $&lowpct"
 meas tran ipd avg i(vddi) from=1814p to=4100p
 meas tran iq avg i(vqi) from=1814p to=4100p
 meas tran iqd avg i(vqd) from=1814p to=4100p
-let ppre = -ipd*$vqs*1e3
+let ppre = -ipd*$vds*1e3
 let pdrv = -(iq + iqd)*$vqs*1e3
 echo "predrv_mw = $&ppre"
 echo "drv_term_mw = $&pdrv"
-alter vf0 dc=0.7
+alter vf0 dc=$vds
 tran 1p 1.3n
 meas tran h1 find v(far) at=1230p
 let step1 = ($fhs - h1)/($fhs - $fls)*100
 echo "post_step1_pct = $&step1"
 alter vf0 dc=0
-alter vf1 dc=0.7
+alter vf1 dc=$vds
 tran 1p 1.3n
 meas tran h2 find v(far) at=1230p
 let step2 = ($fhs - h2)/($fhs - $fls)*100
 echo "post_step2_pct = $&step2"
-alter vf0 dc=0.7
+alter vf0 dc=$vds
 tran 1p 1.3n
 meas tran h3 find v(far) at=1230p
 let step3 = ($fhs - h3)/($fhs - $fls)*100

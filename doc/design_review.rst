@@ -345,8 +345,10 @@ single crossing were checked and hold.
        ``epp#branch`` with junction areas and runs to its end without them.
      - Medium
      - Find the junction that stops it and mend the circuit or deck.
-     - txdrv bench at x5 runs to its end (not built yet; the reason in ``signoff/pending`` now says
-       what was seen).
+     - Rows ``txdrv_rise_x5`` and ``txdrv_fall_x5`` (txdrv bench at tt with vdd 0.665 V and vddq
+       0.735 V). The stop came with tx_drv's 1-fin ``oeb`` inverter, which let ``oeb`` move 0.25 V
+       below ground, and with the bench's controls at 0.7 V above that vdd; the inverter is 16 fins
+       and the controls follow vdd (``docs/failures.md``, Transmit back end).
    * - CR9
      - The strobe pins had no pad capacitance, so the strobe channel lost 0.7 dB less at 7 GHz and
        3.6 dB less at 21 GHz than the data's.

@@ -22,7 +22,7 @@ CONFIG = "signoff/pilmux.toml"
 LIMITS = ROOT / "signoff/pilmux.limits.toml"
 MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{}.pm"
 CW = 0.15e-15
-BENCHES = ["ctle", "dfe", "slicer", "strobe", "ser", "posttap", "txdrv", "vref_dac", "cksplit", "deser", "bias", "dly"]
+BENCHES = ["ctle", "dfe", "slicer", "strobe", "ser", "ser_window", "posttap", "txdrv", "vref_dac", "cksplit", "deser", "bias", "dly"]
 BASE_JOBS = 3
 SLOW = {"dly"}
 MINUTES = 120
@@ -92,11 +92,15 @@ def benches_of_config():
 
 
 def limits():
+    # the locked rows first, then the project's own rows that hold at every corner (the txd window)
     rows = {}
     for row in tomllib.loads(LIMITS.read_text())["spec"]:
         if row.get("stretch"):
             continue
         rows.setdefault(row["figure"], (row.get("min"), row.get("max"), row["name"]))
+    for row in tomllib.loads((ROOT / CONFIG).read_text()).get("spec", []):
+        if not row.get("stretch") and "corners" not in row and "at" not in row:
+            rows.setdefault(row["figure"], (row.get("min"), row.get("max"), row["name"]))
     return rows
 
 
@@ -198,15 +202,23 @@ class Runner:
         out = self.work / f"base_{bench}"
         printed = self.work / f"base_{bench}.out"
         if not (printed.is_file() and any(name == bench for name, _, _ in SUMMARY.findall(printed.read_text()))):
-            # the base is pinned to the corner itself, with no row's temperature or wire sweep
-            command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", "1", "--at", "temp=25",
-                       "--at", f"cw={CW!r}", "--out", str(out)]
+            # the base is pinned to the corner itself: --at overrides every row's own point (a row's
+            # temperature, wire load, passives or supplies), so signoff makes the one run at tt; signoff
+            # refuses a setting that a deck never reads, and no row can set that one, so it is dropped
+            pinned = {"temp": 25, "cw": CW} | {key: CROSSINGS["tt"][key] for key in ("vdd", "vddq", "rs", "cs")}
             log(f"base {bench}")
-            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+            while True:
+                command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", "1", "--out", str(out)]
+                for key, value in pinned.items():
+                    command += ["--at", f"{key}={value!r}"]
+                done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+                unused = re.search(r"never uses \{(\w+)\}", done.stdout + done.stderr)
+                if not (unused and unused[1] in pinned and unused[1] not in ("temp", "vdd")):
+                    break
+                del pinned[unused[1]]
+                shutil.rmtree(out, ignore_errors=True)
             printed.write_text(done.stdout + done.stderr)
-        # a project row with its own rs and cs adds runs at tt; the base is the one without them
-        runs = sorted(path for path in (out / "spec" / bench).glob("tt*")
-                      if path.is_dir() and "_rs_" not in path.name and "_cs_" not in path.name)
+        runs = sorted(path for path in (out / "spec" / bench).glob("tt*") if path.is_dir())
         state = {"bench": bench, "run": None, "figures": {}, "status": "failed", "note": ""}
         if len(runs) != 1:
             state["note"] = f"signoff sim made {len(runs)} runs"
@@ -218,8 +230,10 @@ class Runner:
         command = "command" in self.config[bench]
         text = (runs[0] / ("command.log" if command else "run.log")).read_text(errors="replace")
         state["figures"] = figures_in(text)
-        summary = {key: value for key, point, value in SUMMARY.findall(printed.read_text())
-                   if "rs=" not in point and "cs=" not in point}.get(bench, "")
+        summary = {key: value for key, point, value in SUMMARY.findall(printed.read_text())}.get(bench, "")
+        if not summary:
+            state["note"] = "signoff printed no summary line to check the figures against"
+            return state
         errors = [line.strip() for line in (summary if command else text).splitlines() if failing(line)]
         if errors:
             state["note"] = errors[0]

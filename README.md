@@ -138,12 +138,14 @@ quarters of the CPU go to the transistor model's evaluation, so a bench costs it
 times its devices. The open item, with what was tried and why the locked rows' decks alone exceed
 130, is `budget:ci_cpu` in `signoff/pending`.
 
-The block benches were also run once at six crossings of process, temperature, supplies and passive
+The block benches were also run at six crossings of process, temperature, supplies and passive
 spread that the locked corners leave out (`make crossed`, outside CI; `docs/crossed_corners.md`).
-At slow devices and 110 C with fast passives the CTLE's top boost fell to 4.05 dB (5.34 dB with
-the switched capacitors), the summer's gain to 0.79 and ser8 stopped working, since every CML swing
-there is a unit current into a resistor at 0.8 of nominal; these stand in `signoff/pending` until
-the bias is mended. Those runs were made before junctions.
+In the third run, on the swing-loop cells with tx_drv's enable inverter mended, every block bench
+runs to its end at every crossing; the receive swing at two crossings, cml2cmos's duty-cycle
+distortion and ser8's power at some, and the driver's resistance spread miss a row or the plan's
+budget there, each listed in `signoff/pending`. Rows of the project's own keep the mended cases in
+CI (`ctle_boost_top_x3`, `ser_bits_x3`, `dfe_tap_range_x3`, `dfe_tap_settle_x3`, the bias swings
+at x3 and x4, `txdrv_rise_x5`, `txdrv_fall_x5`).
 
 ## Use
 

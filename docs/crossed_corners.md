@@ -27,8 +27,11 @@ from vdd) see 70 mV of gate-source voltage.
 ## Method
 
 `tools/crossed_corners.py` (`make crossed`) runs each bench once at the typical point with `signoff
-sim signoff/pilmux.toml BENCH --corner tt --at temp=25 --at cw=1.5e-16`. The two `--at` settings
-hold the run at the tt corner itself, so that a row's temperature or wire-load sweep adds no runs.
+sim signoff/pilmux.toml BENCH --corner tt --at temp=25 --at cw=1.5e-16 --at vdd=0.7 --at vddq=0.7
+--at rs=1.0 --at cs=1.0`. The `--at` settings hold the run at the tt corner itself, so that a row's
+own temperature, wire load, passives or supplies add no runs; a setting that signoff refuses because
+the deck never reads it (rs and cs for txdrv) is left out. The first two runs set only temperature
+and wire load, and took the run without rs and cs where a row added one.
 That run folder holds the composed deck, the cells and the `.spiceinit` that loads the BSIM-CMG
 model. For each crossing the folder is copied, and the model file, `.temp` and the `.param` lines of
 vdd, vddq, rs, cs and cw are rewritten in the form that signoff writes them. ngspice then runs in
@@ -47,6 +50,91 @@ rewritten one only in `.temp 0.0` against `.temp 0`, and all 23 figures agreed.
 The benches run were ctle, dfe, slicer, strobe, ser, posttap, txdrv, vref_dac, cksplit, deser, bias
 and dly, one run each at every crossing, with dly last. The schematics and benches that the runs
 read are those of commit cb9c9df.
+
+## Third run: the cells of 4dd705c, and tx_drv mended
+
+The crossings were run a third time on the cells and benches of commit 4dd705c (the word register's
+era: ser8 on the swing-loop bias, the 32-stage strobe line), with `ser_window` added to the benches,
+by `python3 tools/crossed_corners.py WORK --jobs 6` (about 40 minutes on 8 cores). Every bench ran at
+every crossing and at tt, except the txdrv bench at x5, which stopped as before (2.93 ns, "timestep
+too small" at `epp`), and the ser bench's tt base, which the tool of that commit could not pick out
+(signoff made no plain tt run for a bench whose only row is at x3).
+
+What was mended then (docs/failures.md, Transmit back end):
+- **tx_drv at x5.** Its `oeb` inverter of 1 fin let `oeb` move from -0.25 to +0.23 V under the
+  slices' edges at x5; it is 16 fins (-32 to +36 mV). The bench drives its controls at the run's vdd
+  (it held them at 0.7 V, above x5's 0.665 V), counts the pre-drivers' power at vdd, and feeds
+  `main` and `post`'s inverter gates through 100 ohm, since the ideal source on those gates also
+  stopped its transient at the locked ss 110 C corner and, with gear integration tried in its place,
+  at x2. Rows `txdrv_rise_x5` and `txdrv_fall_x5` keep the case in CI.
+- **The tool's base run.** It now pins temperature, wire load, vdd, vddq, rs and cs with `--at` (see
+  Method), so ser and txdrv have their tt base.
+
+The txdrv and ser benches were then run again at every crossing on the mended tree; the other
+benches' crossing runs are those of 4dd705c, whose cells and benches they read are unchanged, with
+their tt bases run again by the mended tool (`python3 tools/crossed_corners.py WORK --jobs 6` over the
+kept runs, which also wrote the table). Figures are from the schematic, at 0.15 fF wire loads. Only
+figures with a row or budget are shown; a project row that holds at every corner (the txd window, the
+bias swings) is given where no locked row reads the figure, and a bold figure lies outside its limit.
+
+| bench | figure | tt | x1 | x2 | x3 | x4 | x5 | x6 | limit or budget |
+|---|---|---|---|---|---|---|---|---|---|
+| ctle | power_mw | 0.53137 | 0.37714 | 0.63211 | 0.56732 | 0.52925 | 0.4809 | 0.58354 | <= 1.5 (budget: ctle + vref_dac 1.5 mW) |
+| ctle | boost_low_db | -0.41764 | -0.6669 | -0.22525 | -0.25673 | -0.71551 | -0.39441 | -0.41379 | -1 to 1 (row ctle_boost_low) |
+| ctle | boost_top_db | 9.61 | 10.372 | 7.3305 | 6.463 | 11.491 | 9.573 | 9.4746 | >= 5.5 (row ctle_boost_top) |
+| dfe | tap_range_mv | 86.894 | 78.3 | 85.293 | 75.214 | 99.835 | 80.341 | 93.559 | >= 60 (row dfe_tap_range) |
+| dfe | tap_steps | 31 | 31 | 31 | 31 | 31 | 31 | 31 | >= 16 (row dfe_tap_steps) |
+| dfe | gain | 1.4526 | 1.4364 | 1.2309 | 0.94876 | 1.9596 | 1.3986 | 1.5035 | >= 0.8 (budget: gain from the CTLE output >= 0.8) |
+| dfe | tail_margin_mv | 112.19 | 98.177 | 82.924 | 59.264 | 142.39 | 95.905 | 129.11 | >= 0 (budget: every tail in saturation) |
+| dfe | settle_ps | 35.937 | 45.319 | 34.198 | 44.331 | 32.143 | 37.944 | 34.612 | <= 71 (row dfe_tap_settle) |
+| slicer | resolve_ps | 27.317 | 33.476 | 26.238 | 35.122 | 23.705 | 28.718 | 26.133 | <= 45 (row slicer_resolve) |
+| strobe | duty_pct | 49.87 | 48.892 | 50.208 | 48.452 | 50.513 | 49.577 | 50.102 | 48 to 52 (budget: duty 50 +/- 2 % before trim) |
+| ser | ser_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | <= 0 (budget: every bit through the serialiser) |
+| ser | ser_power_mw | 4.8187 | 3.5488 | **5.6464** | **5.367** | 4.5054 | 4.3235 | **5.3422** | <= 5 (budget: ser8 + sel_gen + ck_div 5.0 mW) |
+| ser | ser_dcd_ui | 0.00065938 | 0.00034821 | 0.00010379 | 0.00054511 | 0.0071965 | 2.4245e-05 | 0.00099481 | <= 0.02 (budget: DCD <= 0.02 UI) |
+| ser_window | txd_early_ps | 6.897 | -1.001 | 4.028 | -0.1588 | 9.643 | 3.931 | 9.255 | <= 25 (row txd_window_early) |
+| ser_window | txd_late_ps | 351.8 | 314 | 369.2 | 346.3 | 343.8 | 349.1 | 354 | >= 300 (row txd_window_late) |
+| posttap | clkq_ps | 7.7104 | 8.8015 | 6.061 | 5.9521 | 9.1493 | 7.8029 | 7.6108 | <= 25 (budget: clk-q <= 25 ps) |
+| posttap | c2c_dcd_ps | 0.0934 | **2.0762** | 0.4386 | **3.162** | 1.4783 | 0.6778 | 0.3621 | <= 2 (budget: cml2cmos DCD <= 2 ps) |
+| txdrv | rdown_ohm | 39.8 | **47.66** | **33.419** | 37.769 | 43.806 | 40.159 | 39.528 | 36 to 44 (budget: output R 40 ohm +/- 10 %) |
+| txdrv | rup_ohm | 40.206 | **48.61** | **33.716** | 39.84 | 43.655 | 39.842 | 40.633 | 36 to 44 (budget: output R 40 ohm +/- 10 %) |
+| txdrv | rise_ps | 8.3166 | 11.107 | 6.5188 | 8.5155 | 9.4521 | 8.3763 | 8.1419 | <= 20 (budget: edges <= 20 ps) |
+| txdrv | fall_ps | 8.384 | 11.339 | 7.055 | 9.267 | 9.545 | 8.976 | 8.072 | <= 20 (budget: edges <= 20 ps) |
+| txdrv | predrv_mw | 0.37793 | 0.30516 | 0.38909 | 0.30896 | 0.48352 | 0.3419 | 0.41661 | <= 2 (budget: pre-drivers 2.0 mW) |
+| vref_dac | step_max_mv | 3.4132 | 3.2449 | 3.2566 | 3.3101 | 3.5524 | 3.5804 | 3.2462 | <= 5 (budget: step <= 5 mV) |
+| vref_dac | power_max_mw | 0.032526 | 0.024457 | 0.036809 | 0.036475 | 0.029995 | 0.035872 | 0.029343 | <= 0.2 (budget: 0.2 mW) |
+| cksplit | trim_range_ps | 9.4726 | 13.043 | 8.1013 | 12.332 | 8.0104 | 9.9253 | 9.0994 | >= 8 (budget: trim_o moves clk_o +/- 4 ps) |
+| cksplit | skew_trimmed_ps | 0.48243 | 0.62043 | 0.19257 | 0.16393 | 0.10107 | 0.53357 | 0.28843 | -1 to 1 (budget: skew <= 1 ps after trim) |
+| deser | deser_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | <= 0 (budget: every bit captured) |
+| deser | deser_window_ps | 567.86 | 567.25 | 568.15 | 567.53 | 568.35 | 567.63 | 568.06 | >= 400 (budget: outputs valid >= 400 ps) |
+| bias | swing_tx_mv | 304.05 | 285.82 | 286.61 | 281.21 | 324.62 | 287.35 | 320.84 | 273.6 to 334.4 (row bias_swing_tx) |
+| bias | swing_rx_mv | 200.91 | 180.82 | 198.56 | **177** | **227.94** | 185.03 | 217.2 | 180.8 to 221 (row bias_swing_rx) |
+| bias | wake_ns | 2.1083 | 3.1916 | 1.8011 | 3.7786 | 1.374 | 2.3187 | 1.9216 | <= 20 (budget: wake <= 20 ns) |
+| dly | range_ps | 154.01 | 203.06 | 136.73 | 193.94 | 132.1 | 161.42 | 148.17 | >= 75 (row strobe_delay_range) |
+| dly | step_max_ps | 1.48 | 1.99 | 1.36 | 1.8 | 1.34 | 1.57 | 1.43 | <= 3 (row strobe_delay_step) |
+| dly | monotonic | 1 | 1 | 1 | 1 | 1 | 1 | 1 | >= 1 (row strobe_delay_monotonic) |
+
+Every bench runs to its end at every crossing. Outside a row or budget, all listed in
+`signoff/pending`:
+
+- the receive swing (`swing_rx_mv`, a `dfe_sum` on a `ctle`) at x3 (177.0 mV) and x4 (227.9 mV),
+  the open rows `bias_swing_rx_x3` and `bias_swing_rx_x4` with their three recorded attempts; at x1 it
+  is 180.82 mV, on the row's lower end (180.8) and 0.003 mV under the tool's own 10% of tt;
+- cml2cmos's duty-cycle distortion at x1 (2.08 ps) and x3 (3.16 ps) against the plan's 2 ps
+  (`crossed:c2c_dcd`);
+- ser8's power at x2 (5.65 mW), x3 (5.37 mW) and x6 (5.34 mW) against the plan's 5.0 mW
+  (`crossed:ser_power`);
+- tx_drv's output resistance at x1 (47.7 and 48.6 ohm) and x2 (33.4 and 33.7 ohm) against 40 ohm
+  +/-10%, inside the spread of the locked corners (`budget:tx_drv_output_r`).
+
+The slicer at x3 (35.1 ps against 45 ps) still stands as `crossed:x3_slicer`, since signoff refuses an
+rs crossing for that deck. The txd window holds at every crossing, with the least room at x1: the
+latest change without a wrong bit is 314 ps after the tck rise against the 300 ps that the datasheet
+gives the logic, and the earliest is -1.0 ps against 25 ps.
+
+Not run in the third pass: the lane benches (`lane`, `lane3`, `lane_op`, `lane_behavioural`), the
+channel, `ctle_pulse`, the model and the logic's benches; doubled wire loads; the rows' other
+temperature end at each crossing; mismatch. The crossings are outside CI except where a row keeps one.
 
 ## Second run: swing-loop bias and headroom
 

@@ -165,6 +165,25 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   three latches added to `nb_tx`) it stopped at `iref` at ff 0 C, so that bench's operating point
   hangs on small changes. None of it is landed.
 
+- **Enable inverter of 1 fin (crossing x5).** The txdrv bench stopped with "timestep too small" at
+  2.93 ns at tt with vdd 0.665 V and vddq 0.735 V. `oeb`, the inverse of `oe`, drives a gate of every
+  select gate and of each slice's two AOIs, 46 devices and 129 fins, and the edges at those gates'
+  outputs couple back into it; held low by a 1-fin inverter, it moved from -0.25 V to +0.23 V during
+  the data at x5 (txdrv bench, schematic). The deck also drove its controls at a fixed 0.7 V, above a
+  0.665 V vdd. Either a 16-fin inverter or the controls at the run's vdd let that run finish; the
+  inverter is 16 fins now (`oeb` between -32 and +36 mV at x5), and the bench drives `oe`, `odt_en`,
+  `ffe0` and `ffe1` at the run's vdd and counts the pre-drivers' power at vdd (it took VDDQ). Rows
+  `txdrv_rise_x5` and `txdrv_fall_x5` keep the case.
+- **The txdrv transient at ss 110 C and at x2.** The same bench stopped at 2.86 ns at the locked ss
+  corner too (1.30 ns with the 16-fin inverter), "timestep too small" at the ideal source that drives
+  `main`'s or `post`'s inverter gates. Gear integration ran ss 110 C through but stopped at x2 (ff
+  110 C at 0.665 V, rs = cs = 0.8) at 2.70 ns, where the trapezoidal rule ran through. Cause: the
+  ideal source sat on the inverters' gates with no resistance. Fix: each source drives them through
+  100 ohm, less than the converter's own inverters give (about 0.1 ps with the gates); with the
+  default trapezoidal rule the bench then runs to its end at tt, ss and ff at both temperature ends,
+  at tt and ss 110 C with doubled wire loads and at every crossing, with edges within 0.06 ps of the
+  gear runs.
+
 ## CTLE and Vref
 - **Code 0 as a hard short** gave 6 dB of gain and saturated at the pad swing. 1.2 kohm in the code-0
   branch, with the MOS-gate capacitors switched off at code 0, keeps it flat.
@@ -576,16 +595,20 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   same points converge (38.3 ps with doubled wires). The deck's operating point hangs on small
   changes, which is the same open item as the summer's new branch above.
 
-- **The txdrv bench stops at crossing x5 (open).** At tt with vdd 0.665 V and vddq 0.735 V the
-  transient ends with "Timestep too small" at 2.93 ns, on the ideal source that drives the post
-  input's inverter (`epp`), after the resistance and edge figures are printed. This note first said
+- **The txdrv bench stops at crossing x5 (mended).** At tt with vdd 0.665 V and vddq 0.735 V the
+  transient ended with "Timestep too small" at 2.93 ns, on the ideal source that drives the post
+  input's inverter (`epp`), after the resistance and edge figures were printed. This note first said
   that neither the deck nor tx_drv had changed since the first crossed run, where x5 ran through;
-  that run came before the junction areas, and without them the deck runs to its end. The faults
-  found under it are under Transmit back end (held back by CI).
+  that run came before the junction areas, and without them the deck runs to its end. The cause and
+  the fix are under Transmit back end (Enable inverter of 1 fin).
 - **make crossed lost its base run for benches with a row at its own rs and cs.** signoff's tt run
   of ctle, bias and ser then made more than one run folder, and the tool refused the base. Fix: the
   tool takes the run without rs and cs. For ser, whose only row is at x3, signoff makes no plain tt
   run at all, so its crossings come from the pass before that row.
+  In the third run the txdrv bench, whose only row is at x5, made no plain tt run either. Fix: the
+  tool pins the base run to tt with `--at` on temperature, wire load, vdd, vddq, rs and cs, which
+  overrides every row's own point, and drops a setting that signoff refuses because the deck never
+  reads it (rs and cs for txdrv); ser and txdrv then have their tt base.
 
 - **References of several units and a two-stage swing amplifier (not landed).** The replica tail of
   each side was built of 16 units at the tails' density (stack and load scaled), with a first stage

@@ -64,7 +64,7 @@ neither.
 ## Figures
 
 Benches: `txdrv` is `benches/txdrv.sp`. It drives `main` and `post` through the cml2cmos output
-stage from 15 ps source edges. The pad carries the `pad` cell and a CTLE input-device stand-in, and
+stage from 15 ps source edges behind 100 ohm. The pad carries the `pad` cell and a CTLE input-device stand-in, and
 feeds a 20 ps lossless 45 ohm line to 60 ohm to VDDQ || 200 fF. `posttap` is `benches/posttap.sp`. It
 runs 14 Gb/s PRBS7 from a 50 ohm CML source with 18 ps edges and a 14 GHz CML clock with 8 ps edges
 through 50 ohm, both at the CML swing that `bias` holds (0.3 V x vdd / 0.7 V). `nb` comes from `bias`
@@ -74,8 +74,13 @@ margin within each UI, the lowest of those over 56 UI from 0.5 ns.
 
 The figures are as the benches print them, from the schematic. The columns are corner and
 temperature; 2x means the wire loads are doubled (cw = 0.30 fF). The posttap rows are from the runs on
-the swing-loop bias; the 2x columns were not rerun for them. The txdrv rows are from the former runs,
-since nothing in tx_drv changed.
+the swing-loop bias; the 2x columns were not rerun for them. The txdrv rows are from runs on the
+16-fin `oeb` inverter, with the bench's controls at the run's vdd and its sources through 100 ohm (`signoff sim
+signoff/pilmux.toml txdrv` at each corner, with `--at` holding each run at its corner's own vdd and
+vddq, since the row `txdrv_rise_x5` otherwise moves every run to vdd 0.665 V and vddq 0.735 V). On
+the 1-fin inverter the same bench gave 8.30 / 8.51 ps and 2.94 mW of driver and termination power at
+tt (the run of `tools/crossed_corners.py` on 4dd705c) and stopped at ss 110 C (docs/failures.md,
+Transmit back end).
 
 The posttap bench at the crossings of `tools/crossed_corners.py` (x2 ff 110 C at 0.665 V with
 rs = cs = 0.8, x3 ss 110 C with rs = cs = 0.8, x4 ff 0 C with rs = cs = 1.2, x5 tt at vdd 0.665 V and
@@ -99,16 +104,16 @@ vddq 0.735 V, x6 tt at vdd 0.735 V and vddq 0.665 V):
 | latches_mw, two (posttap) | 0.43 | 0.33 | 0.32 | 0.59 | 0.62 | | | |
 | c2c_mw, two (posttap) | 0.29 | 0.23 | 0.21 | 0.41 | 0.44 | | | with latches 2.5 at tt |
 | settled tail margin of the latches, mV (posttap) | 166 | 117 | 151 | 189 | 141 | | | > 0 |
-| rdown_ohm (txdrv) | 39.8 | 49.6 | | 31.9 | | 39.8 | | 40 +/-10% |
-| rup_ohm (txdrv) | 40.2 | 51.6 | | 31.7 | | 40.2 | | 40 +/-10% |
-| rodt_ohm (txdrv) | 61.0 | 78.7 | | 47.9 | | 61.0 | | 60 |
-| rise_ps / fall_ps at the pad, 20-80% (txdrv) | 8.1 / 8.4 | 12.0 / 12.7 | | 5.5 / 5.8 | | 8.2 / 8.5 | | <= 20 |
-| far_swing_mv (txdrv) | 420 | 364 | | 480 | | 421 | | 0.6 VDDQ |
-| far_low_pct_vddq (txdrv) | 39.9 | 45.2 | | 34.7 | | 39.9 | | 40 |
-| post_step1/2/3_pct (txdrv) | 8.0/16.1/24.3 | 8.0/16.1/24.3 | | 7.9/16.0/24.2 | | 8.0/16.0/24.3 | | 8.3/16.7/25 ideal |
-| predrv_mw (txdrv) | 0.33 | 0.28 | | 0.42 | | 0.37 | | 2.0 at tt |
-| drv_term_mw, half zeros (txdrv) | 2.87 | 2.36 | | 3.48 | | 2.91 | | 2.5 at tt |
-| hiz_leak_ua (txdrv) | 0.0015 | 0.13 | | 0.0003 | | | | |
+| rdown_ohm (txdrv) | 39.8 | 49.6 | 47.7 | 31.9 | 33.0 | 39.8 | 49.6 | 40 +/-10% |
+| rup_ohm (txdrv) | 40.2 | 51.6 | 48.6 | 31.7 | 33.0 | 40.2 | 51.6 | 40 +/-10% |
+| rodt_ohm (txdrv) | 61.0 | 78.7 | 73.9 | 47.9 | 50.0 | 61.0 | 78.7 | 60 |
+| rise_ps / fall_ps at the pad, 20-80% (txdrv) | 8.3 / 8.4 | 12.4 / 12.8 | 11.1 / 11.3 | 5.6 / 5.8 | 6.3 / 6.7 | 8.3 / 8.6 | 12.6 / 12.9 | <= 20 |
+| far_swing_mv (txdrv) | 421 | 364 | 371 | 480 | 474 | 421 | 364 | 0.6 VDDQ |
+| far_low_pct_vddq (txdrv) | 39.9 | 45.2 | 44.3 | 34.7 | 35.5 | 39.9 | 45.2 | 40 |
+| post_step1/2/3_pct (txdrv) | 8.0/16.1/24.3 | 8.0/16.1/24.3 | 7.9/16.0/24.2 | 7.9/16.0/24.2 | 7.9/16.0/24.2 | 8.0/16.0/24.2 | 8.0/16.1/24.3 | 8.3/16.7/25 ideal |
+| predrv_mw (txdrv) | 0.38 | 0.32 | 0.31 | 0.47 | 0.50 | 0.41 | 0.35 | 2.0 at tt |
+| drv_term_mw, half zeros (txdrv) | 3.10 | 2.55 | 2.57 | 3.76 | 3.76 | 3.12 | 2.59 | 2.5 at tt |
+| hiz_leak_ua (txdrv) | 0.0015 | 0.13 | 0.00009 | 0.0003 | 0.43 | 0.0015 | 0.13 | |
 
 Unmet:
 - **Converter duty-cycle distortion at ss 0 C and at ss 110 C with fast passives.** `c2c_dcd_ps` is
@@ -118,7 +123,7 @@ Unmet:
   1.38 ps at ss 0 C was measured on an ideal bias and a fixed 0.3 V input swing.
 - **Output resistance spread.** Over ss 110 C to ff 0 C, rdown runs -20/+24%, rup -21/+29% and
   rodt -20/+31%, against the +/-10% budget. The reason is given under Design.
-- **Driver and termination energy.** At tt with half zeros it is 2.87 mW, against a budget of 2.5 mW.
+- **Driver and termination energy.** At tt with half zeros it is 3.10 mW, against a budget of 2.5 mW.
   The DC part alone is VDDQ^2/100 ohm/2 = 2.45 mW. The rest charges the pad (150 fF), the output
   devices' drains, the line and the far end's 200 fF on every rising edge. The budget leaves this
   out. The write total still has the room for it.
