@@ -346,9 +346,10 @@ single crossing were checked and hold.
      - Medium
      - Find the junction that stops it and mend the circuit or deck.
      - Rows ``txdrv_rise_x5`` and ``txdrv_fall_x5`` (txdrv bench at tt with vdd 0.665 V and vddq
-       0.735 V). The stop came with tx_drv's 1-fin ``oeb`` inverter, which let ``oeb`` move 0.25 V
-       below ground, and with the bench's controls at 0.7 V above that vdd; the inverter is 16 fins
-       and the controls follow vdd (``docs/failures.md``, Transmit back end).
+       0.735 V). The stop came with the bench's controls at 0.7 V above that vdd and its ideal
+       sources on the input inverters' gates; the controls follow vdd and the sources drive through
+       100 ohm (``docs/failures.md``, Transmit back end). The ``oeb`` node's 0.2 to 0.3 V movement
+       found on the way stays open (``txdrv:oeb`` in ``signoff/pending``).
    * - CR9
      - The strobe pins had no pad capacitance, so the strobe channel lost 0.7 dB less at 7 GHz and
        3.6 dB less at 21 GHz than the data's.

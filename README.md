@@ -140,7 +140,7 @@ times its devices. The open item, with what was tried and why the locked rows' d
 
 The block benches were also run at six crossings of process, temperature, supplies and passive
 spread that the locked corners leave out (`make crossed`, outside CI; `docs/crossed_corners.md`).
-In the third run, on the swing-loop cells with tx_drv's enable inverter mended, every block bench
+In the third run, on the swing-loop cells with the txdrv bench mended, every block bench
 runs to its end at every crossing; the receive swing at two crossings, cml2cmos's duty-cycle
 distortion and ser8's power at some, and the driver's resistance spread miss a row or the plan's
 budget there, each listed in `signoff/pending`. Rows of the project's own keep the mended cases in

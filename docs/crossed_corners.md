@@ -51,7 +51,7 @@ The benches run were ctle, dfe, slicer, strobe, ser, posttap, txdrv, vref_dac, c
 and dly, one run each at every crossing, with dly last. The schematics and benches that the runs
 read are those of commit cb9c9df.
 
-## Third run: the cells of 4dd705c, and tx_drv mended
+## Third run: the cells of 4dd705c, and the txdrv bench mended
 
 The crossings were run a third time on the cells and benches of commit 4dd705c (the word register's
 era: ser8 on the swing-loop bias, the 32-stage strobe line), with `ser_window` added to the benches,
@@ -61,14 +61,18 @@ too small" at `epp`), and the ser bench's tt base, which the tool of that commit
 (signoff made no plain tt run for a bench whose only row is at x3).
 
 What was mended then (docs/failures.md, Transmit back end):
-- **tx_drv at x5.** Its `oeb` inverter of 1 fin let `oeb` move from -0.25 to +0.23 V under the
-  slices' edges at x5; it is 16 fins (-32 to +36 mV). The bench drives its controls at the run's vdd
-  (it held them at 0.7 V, above x5's 0.665 V), counts the pre-drivers' power at vdd, and feeds
-  `main` and `post`'s inverter gates through 100 ohm, since the ideal source on those gates also
-  stopped its transient at the locked ss 110 C corner and, with gear integration tried in its place,
-  at x2. Rows `txdrv_rise_x5` and `txdrv_fall_x5` keep the case in CI.
+- **The txdrv bench.** It held its controls at 0.7 V, above x5's 0.665 V vdd, and drove `main`'s and
+  `post`'s inverter gates straight from ideal sources, which also stopped its transient at the locked
+  ss 110 C corner (and, with gear integration tried in its place, at x2). It drives the controls at
+  the run's vdd, counts the pre-drivers' power at vdd, and feeds the gates through 100 ohm. Rows
+  `txdrv_rise_x5` and `txdrv_fall_x5` keep the case in CI.
 - **The tool's base run.** It now pins temperature, wire load, vdd, vddq, rs and cs with `--at` (see
   Method), so ser and txdrv have their tt base.
+
+Found on the way and not mended: tx_drv's enable node `oeb`, held low by a 1-fin inverter, moves
+from -0.25 to +0.23 V at x5 (and by 0.2 to 0.3 V at every locked corner) under the edges of the 46
+gates it drives. A 16-fin inverter held it within 36 mV, but the lane's read deck at ff 0 C then
+found no operating point in CI, so it stays open (`txdrv:oeb` in `signoff/pending`).
 
 The txdrv and ser benches were then run again at every crossing on the mended tree; the other
 benches' crossing runs are those of 4dd705c, whose cells and benches they read are unchanged, with
@@ -98,9 +102,9 @@ bias swings) is given where no locked row reads the figure, and a bold figure li
 | posttap | c2c_dcd_ps | 0.0934 | **2.0762** | 0.4386 | **3.162** | 1.4783 | 0.6778 | 0.3621 | <= 2 (budget: cml2cmos DCD <= 2 ps) |
 | txdrv | rdown_ohm | 39.8 | **47.66** | **33.419** | 37.769 | 43.806 | 40.159 | 39.528 | 36 to 44 (budget: output R 40 ohm +/- 10 %) |
 | txdrv | rup_ohm | 40.206 | **48.61** | **33.716** | 39.84 | 43.655 | 39.842 | 40.633 | 36 to 44 (budget: output R 40 ohm +/- 10 %) |
-| txdrv | rise_ps | 8.3166 | 11.107 | 6.5188 | 8.5155 | 9.4521 | 8.3763 | 8.1419 | <= 20 (budget: edges <= 20 ps) |
-| txdrv | fall_ps | 8.384 | 11.339 | 7.055 | 9.267 | 9.545 | 8.976 | 8.072 | <= 20 (budget: edges <= 20 ps) |
-| txdrv | predrv_mw | 0.37793 | 0.30516 | 0.38909 | 0.30896 | 0.48352 | 0.3419 | 0.41661 | <= 2 (budget: pre-drivers 2.0 mW) |
+| txdrv | rise_ps | 8.2793 | 10.993 | 6.5178 | 8.4398 | 9.4365 | 8.3043 | 8.1023 | <= 20 (budget: edges <= 20 ps) |
+| txdrv | fall_ps | 8.511 | 11.473 | 6.831 | 9.349 | 9.611 | 8.909 | 8.252 | <= 20 (budget: edges <= 20 ps) |
+| txdrv | predrv_mw | 0.38379 | 0.30871 | 0.39592 | 0.31209 | 0.49167 | 0.34642 | 0.42376 | <= 2 (budget: pre-drivers 2.0 mW) |
 | vref_dac | step_max_mv | 3.4132 | 3.2449 | 3.2566 | 3.3101 | 3.5524 | 3.5804 | 3.2462 | <= 5 (budget: step <= 5 mV) |
 | vref_dac | power_max_mw | 0.032526 | 0.024457 | 0.036809 | 0.036475 | 0.029995 | 0.035872 | 0.029343 | <= 0.2 (budget: 0.2 mW) |
 | cksplit | trim_range_ps | 9.4726 | 13.043 | 8.1013 | 12.332 | 8.0104 | 9.9253 | 9.0994 | >= 8 (budget: trim_o moves clk_o +/- 4 ps) |

@@ -165,24 +165,27 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   three latches added to `nb_tx`) it stopped at `iref` at ff 0 C, so that bench's operating point
   hangs on small changes. None of it is landed.
 
-- **Enable inverter of 1 fin (crossing x5).** The txdrv bench stopped with "timestep too small" at
-  2.93 ns at tt with vdd 0.665 V and vddq 0.735 V. `oeb`, the inverse of `oe`, drives a gate of every
-  select gate and of each slice's two AOIs, 46 devices and 129 fins, and the edges at those gates'
-  outputs couple back into it; held low by a 1-fin inverter, it moved from -0.25 V to +0.23 V during
-  the data at x5 (txdrv bench, schematic). The deck also drove its controls at a fixed 0.7 V, above a
-  0.665 V vdd. Either a 16-fin inverter or the controls at the run's vdd let that run finish; the
-  inverter is 16 fins now (`oeb` between -32 and +36 mV at x5), and the bench drives `oe`, `odt_en`,
-  `ffe0` and `ffe1` at the run's vdd and counts the pre-drivers' power at vdd (it took VDDQ). Rows
-  `txdrv_rise_x5` and `txdrv_fall_x5` keep the case.
-- **The txdrv transient at ss 110 C and at x2.** The same bench stopped at 2.86 ns at the locked ss
-  corner too (1.30 ns with the 16-fin inverter), "timestep too small" at the ideal source that drives
-  `main`'s or `post`'s inverter gates. Gear integration ran ss 110 C through but stopped at x2 (ff
-  110 C at 0.665 V, rs = cs = 0.8) at 2.70 ns, where the trapezoidal rule ran through. Cause: the
-  ideal source sat on the inverters' gates with no resistance. Fix: each source drives them through
-  100 ohm, less than the converter's own inverters give (about 0.1 ps with the gates); with the
-  default trapezoidal rule the bench then runs to its end at tt, ss and ff at both temperature ends,
-  at tt and ss 110 C with doubled wire loads and at every crossing, with edges within 0.06 ps of the
-  gear runs.
+- **The txdrv bench at crossing x5.** It stopped with "timestep too small" at 2.93 ns at tt with vdd
+  0.665 V and vddq 0.735 V. The deck drove its controls (`oe`, `odt_en`, `ffe0`, `ffe1`) at a fixed
+  0.7 V, above that vdd; it drives them at the run's vdd now, and counts the pre-drivers' power at vdd
+  (it took VDDQ). It stopped at the locked ss 110 C corner too (2.86 ns), at the ideal source that
+  drives `main`'s or `post`'s inverter gates; gear integration ran that through but stopped at x2
+  (ff 110 C at 0.665 V, rs = cs = 0.8) at 2.70 ns. Cause: the ideal source sat on the gates with no
+  resistance. Fix: each source drives them through 100 ohm, less than the converter's own inverters
+  give (about 0.1 ps with the gates). With the trapezoidal rule the bench now runs to its end at tt,
+  ss and ff at both temperature ends, at tt and ss 110 C with doubled wire loads and at every
+  crossing. Rows `txdrv_rise_x5` and `txdrv_fall_x5` keep the case.
+- **The enable node `oeb` moves 0.2 to 0.3 V (open).** `oeb`, the inverse of `oe`, is a gate of every
+  select gate and of each slice's two AOIs (46 devices, 129 fins), and the edges at those gates'
+  outputs couple back into it. Held low by a 1-fin inverter, it moves from -0.26 to +0.25 V at tt,
+  -0.21 to +0.23 V at ss 110 C, -0.32 to +0.27 V at ff 0 C and -0.25 to +0.23 V at x5 while the
+  driver sends data (txdrv bench, schematic). A 16-fin inverter holds it between -32 and +36 mV at x5
+  and the txdrv bench runs at every point with it, but in the clean-clone CI of e85521d the lane's
+  read deck at ff 0 C found no operating point (dynamic and true gmin stepping and source stepping
+  failed, the first singular node `xrx.xsumo.c7`); that deck, rerun outside CI with 4 and 8 fins,
+  failed alike, and with 1 fin it reached its operating point. So the inverter stays at 1 fin; the
+  read deck's operating point hangs on small changes in tx_drv, as the write deck's and the bias
+  bench's did (Main and post launched alike, above).
 
 ## CTLE and Vref
 - **Code 0 as a hard short** gave 6 dB of gain and saturated at the pad swing. 1.2 kohm in the code-0
@@ -600,7 +603,7 @@ Each failure met while building pilmux, with its cause and the fix. Newest last 
   input's inverter (`epp`), after the resistance and edge figures were printed. This note first said
   that neither the deck nor tx_drv had changed since the first crossed run, where x5 ran through;
   that run came before the junction areas, and without them the deck runs to its end. The cause and
-  the fix are under Transmit back end (Enable inverter of 1 fin).
+  the fix are under Transmit back end (The txdrv bench at crossing x5).
 - **make crossed lost its base run for benches with a row at its own rs and cs.** signoff's tt run
   of ctle, bias and ser then made more than one run folder, and the tool refused the base. Fix: the
   tool takes the run without rs and cs. For ser, whose only row is at x3, signoff makes no plain tt

@@ -34,7 +34,7 @@ that shows it. Figures are from schematic runs (`signoff sim signoff/pilmux.toml
 | CR4 | `tests/test_leaf_netlist.py`; `lane_op` at every corner and with doubled wire loads; dly, dfe, slicer and the lane's decks with no shunt, no raised gmin and no 1 ps rerun | met: every device of every leaf netlist carries junction areas and perimeters from the kit's layout rules, and the netlist step refuses a device with drain and source on one node; dly_line, ck_split and the CTLE load through switches onto capacitors; no deck sets rshunt or gmin (schematic). No bench loads a block with a gate whose drain and source sit on one node: the cksplit bench, the bias bench and training's strobe decks carry the real next stages (cksplit, bias and model decks, schematic) |
 | CR6 | bias bench with each reference device at +3 and -3 sigma at x3 and x4 | not built yet |
 | CR7 | ser bench `post_skew_ps` at every corner; the write eye at ss 110 C | not built yet |
-| CR8 | txdrv bench at x5 runs to its end | met: rows `txdrv_rise_x5` and `txdrv_fall_x5`, 8.38 and 8.98 ps at x5 on tx_drv's 16-fin `oeb` inverter, the bench's controls at the run's vdd and its sources through 100 ohm (txdrv bench, schematic); the bench also runs to its end at tt, ss and ff at both temperature ends and at every crossing (`tools/crossed_corners.py`) |
+| CR8 | txdrv bench at x5 runs to its end | met: rows `txdrv_rise_x5` and `txdrv_fall_x5`, 8.30 and 8.91 ps at x5, the bench's controls at the run's vdd and its sources through 100 ohm (txdrv bench, schematic); the `oeb` node's movement found on the way is open (`txdrv:oeb`); the bench also runs to its end at tt, ss and ff at both temperature ends and at every crossing (`tools/crossed_corners.py`) |
 | CR9 | lane, dly and strobe benches and training's strobe decks with the DRAM's 200 fF and the pad cell on each strobe pin | met: every deck that carries the strobe has the pads. The dly range moves 0.02 ps at ss 110 C with doubled wires (287.59 ps) and the strobe duty within 0.01% at tt, ss 110 C and ff 0 C (49.87, 49.76, 50.09%; dly and strobe benches, schematic, branch i23-strobe); the lane's read eye at tt loses 3.0 mV (lane bench, schematic, branch i23-lane). The cksplit bench is fed by an ideal clock through kit inverters and carries no strobe |
 | CR10 | bias bench: the amplifier's device margins at every corner and crossing | not built yet |
 | CR11 | `make training-decks`: every deck of training and the model at tt, ss and ff, both temperature ends, and tt with doubled wires; CI's lane trained at its own corner | decks met, training open: every one of the 77 decks (eleven at each of tt, ss and ff at 0 C and 110 C and tt with doubled wires) reaches its operating point and runs to its end (`make training-decks` on f060683, schematic); CI's lane trains at each of its four points and is error-free at each (clean-clone CI of 0df6f09). The error slicers' thresholds still train to 63 at six of seven points (`review:CR2`) |

@@ -74,13 +74,11 @@ margin within each UI, the lowest of those over 56 UI from 0.5 ns.
 
 The figures are as the benches print them, from the schematic. The columns are corner and
 temperature; 2x means the wire loads are doubled (cw = 0.30 fF). The posttap rows are from the runs on
-the swing-loop bias; the 2x columns were not rerun for them. The txdrv rows are from runs on the
-16-fin `oeb` inverter, with the bench's controls at the run's vdd and its sources through 100 ohm (`signoff sim
-signoff/pilmux.toml txdrv` at each corner, with `--at` holding each run at its corner's own vdd and
-vddq, since the row `txdrv_rise_x5` otherwise moves every run to vdd 0.665 V and vddq 0.735 V). On
-the 1-fin inverter the same bench gave 8.30 / 8.51 ps and 2.94 mW of driver and termination power at
-tt (the run of `tools/crossed_corners.py` on 4dd705c) and stopped at ss 110 C (docs/failures.md,
-Transmit back end).
+the swing-loop bias; the 2x columns were not rerun for them. The txdrv rows are from runs with the bench's controls at the run's
+vdd and its sources through 100 ohm (`signoff sim signoff/pilmux.toml txdrv` at each corner, with
+`--at` holding each run at its corner's own vdd and vddq, since the row `txdrv_rise_x5` otherwise
+moves every run to vdd 0.665 V and vddq 0.735 V). With the controls at 0.7 V and the sources on the
+gates the bench stopped at ss 110 C and at x5 (docs/failures.md, Transmit back end).
 
 The posttap bench at the crossings of `tools/crossed_corners.py` (x2 ff 110 C at 0.665 V with
 rs = cs = 0.8, x3 ss 110 C with rs = cs = 0.8, x4 ff 0 C with rs = cs = 1.2, x5 tt at vdd 0.665 V and
@@ -107,12 +105,12 @@ vddq 0.735 V, x6 tt at vdd 0.735 V and vddq 0.665 V):
 | rdown_ohm (txdrv) | 39.8 | 49.6 | 47.7 | 31.9 | 33.0 | 39.8 | 49.6 | 40 +/-10% |
 | rup_ohm (txdrv) | 40.2 | 51.6 | 48.6 | 31.7 | 33.0 | 40.2 | 51.6 | 40 +/-10% |
 | rodt_ohm (txdrv) | 61.0 | 78.7 | 73.9 | 47.9 | 50.0 | 61.0 | 78.7 | 60 |
-| rise_ps / fall_ps at the pad, 20-80% (txdrv) | 8.3 / 8.4 | 12.4 / 12.8 | 11.1 / 11.3 | 5.6 / 5.8 | 6.3 / 6.7 | 8.3 / 8.6 | 12.6 / 12.9 | <= 20 |
+| rise_ps / fall_ps at the pad, 20-80% (txdrv) | 8.3 / 8.5 | 12.3 / 12.7 | 11.0 / 11.5 | 5.6 / 5.9 | 6.3 / 6.5 | 8.3 / 8.8 | 12.5 / 13.1 | <= 20 |
 | far_swing_mv (txdrv) | 421 | 364 | 371 | 480 | 474 | 421 | 364 | 0.6 VDDQ |
 | far_low_pct_vddq (txdrv) | 39.9 | 45.2 | 44.3 | 34.7 | 35.5 | 39.9 | 45.2 | 40 |
-| post_step1/2/3_pct (txdrv) | 8.0/16.1/24.3 | 8.0/16.1/24.3 | 7.9/16.0/24.2 | 7.9/16.0/24.2 | 7.9/16.0/24.2 | 8.0/16.0/24.2 | 8.0/16.1/24.3 | 8.3/16.7/25 ideal |
-| predrv_mw (txdrv) | 0.38 | 0.32 | 0.31 | 0.47 | 0.50 | 0.41 | 0.35 | 2.0 at tt |
-| drv_term_mw, half zeros (txdrv) | 3.10 | 2.55 | 2.57 | 3.76 | 3.76 | 3.12 | 2.59 | 2.5 at tt |
+| post_step1/2/3_pct (txdrv) | 8.0/16.1/24.3 | 8.0/16.1/24.3 | 7.9/16.0/24.2 | 7.9/16.0/24.2 | 7.9/16.0/24.2 | 8.0/16.1/24.3 | 8.0/16.1/24.3 | 8.3/16.7/25 ideal |
+| predrv_mw (txdrv) | 0.38 | 0.32 | 0.31 | 0.48 | 0.51 | 0.42 | 0.36 | 2.0 at tt |
+| drv_term_mw, half zeros (txdrv) | 2.94 | 2.45 | 2.45 | 3.54 | 3.56 | 2.99 | 2.51 | 2.5 at tt |
 | hiz_leak_ua (txdrv) | 0.0015 | 0.13 | 0.00009 | 0.0003 | 0.43 | 0.0015 | 0.13 | |
 
 Unmet:
@@ -123,7 +121,12 @@ Unmet:
   1.38 ps at ss 0 C was measured on an ideal bias and a fixed 0.3 V input swing.
 - **Output resistance spread.** Over ss 110 C to ff 0 C, rdown runs -20/+24%, rup -21/+29% and
   rodt -20/+31%, against the +/-10% budget. The reason is given under Design.
-- **Driver and termination energy.** At tt with half zeros it is 3.10 mW, against a budget of 2.5 mW.
+- **The enable node `oeb`.** Its 1-fin inverter holds 46 gates (129 fins), and the edges at their
+  outputs move it from -0.26 to +0.25 V at tt, -0.21 to +0.23 V at ss 110 C and -0.32 to +0.27 V at
+  ff 0 C while the driver sends data (txdrv bench, schematic). A 16-fin inverter holds it within
+  36 mV, but the lane's read deck at ff 0 C then found no operating point, nor did it with 4 or 8 fins
+  (docs/failures.md, Transmit back end), so the inverter stays at 1 fin and the item stays open.
+- **Driver and termination energy.** At tt with half zeros it is 2.94 mW, against a budget of 2.5 mW.
   The DC part alone is VDDQ^2/100 ohm/2 = 2.45 mW. The rest charges the pad (150 fF), the output
   devices' drains, the line and the far end's 200 fF on every rising edge. The budget leaves this
   out. The write total still has the room for it.
