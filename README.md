@@ -127,7 +127,9 @@ in 31.6 minutes and 204.6 CPU-minutes (12,233 s user, 43 s system) on 8 cores wi
 over the 200 that CI may take (`budget:ci_cpu`). Its lane figures match the runs above to 0.04 mV.
 The clean-clone run of 93d79e5, with the txdrv rows at x5, gave SIGNOFF OPEN (48 of 65 spec items)
 in 37.7 minutes and 243.1 CPU-minutes (14,534 s user, 52 s system), with cpuref at 13.72 s before and
-14.08 s after: 207 to 213 CPU-minutes at 12 s, still over 200.
+14.08 s after: 207 to 213 CPU-minutes at 12 s, still over 200. The run of 61d12e5, which changed
+only text, took 44.8 minutes and 292.3 CPU-minutes with cpuref at 12.23 and 11.86 s (about 291 at
+12 s), so this machine's speed moved between the runs more than cpuref shows.
 The clean-clone run of 0df6f09 took 70 minutes and 468
 CPU-minutes (27,994 s user and 94 s system, `/usr/bin/time -v`) on 8 cores with an empty HOME and
 nothing beside it. `tools/cpuref` printed 27.7 s before it and 33.4 s after it, so the run is 168 to
